@@ -1,0 +1,38 @@
+# INSTRA build, benches and sign-off
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BENCH ?= loop
+CORNER ?= tt
+export TMPDIR ?= /tmp
+
+.PHONY: all venv sim test signoff check plots clean
+
+all: check
+
+# Create the virtual environment
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# Run one bench at one corner
+sim: venv
+	signoff sim signoff/instra.toml $(BENCH) --corner $(CORNER)
+
+# Run the measurement and model tests
+test: venv
+	$(PY) -m pytest -q tests
+
+# Run the whole sign-off
+signoff: venv
+	signoff run signoff/instra.toml
+
+check: test signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,186 @@
+# Trim comparator offset bench
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import sim
+
+BITS = 31
+CODE = 16
+STEP_MV = 1.0
+OFFSETS_MV = (5.0, -5.0)
+PATTERN = (1, -1, -1, 1)
+CYCLE = 4e-9
+AZ_CYCLES = 4
+SETTLE_CYCLES = 2
+STROBE_HIGH = 2e-9
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.cdl"
+FLOP = "DFFHQNx1_ASAP7_75t_L"
+DEVICE = "@n.xbias.npre_p[delvtrand]"
+
+
+def flop_netlist(folder):
+    """The kit flop that takes comp, from the schematic netlist, with N before each device name and no w."""
+    # Use the CDL, because the parasitic networks of the layout netlist slowed this transient over twentyfold.
+    text = KIT_NETLIST.read_text(errors="replace")
+    found = re.search(rf"(?ims)^\.subckt\s+{FLOP}\s.*?^\.ends", text)
+    if not found:
+        raise sim.SimulationError(f"the kit netlist has no {FLOP}")
+    block = re.sub(r"(?m)^M(\S*)(.*?)\s[wW]=\S+", r"NM\1\2", found.group(0))
+    path = Path(folder) / "flop.sp"
+    path.write_text(block + "\n")
+    return path
+
+
+def bias_block(current):
+    """Supplies, references and the bias block at code CODE, with irb through the replica as in a trim."""
+    main = " ".join(f"main_t{k}" for k in range(BITS))
+    replica = " ".join(f"rep_t{k}" for k in range(BITS))
+    lines = ["Vdd vdd 0 {vdd}",
+             "Iref50 vdd iref50 50u", "Rref50 vdd iref50 1meg",
+             f"Irb vdd irb {current}", "Rrb vdd irb 1meg",
+             "Irr vdd irr 25u", "Rrr vdd irr 1meg"]
+    lines += [f"Vmain{k} main_t{k} 0 {{vdd*({CODE}<={k})}}" for k in range(BITS)]
+    lines += [f"Vrep{k} rep_t{k} 0 {{vdd*({CODE}<={k})}}" for k in range(BITS)]
+    lines += ["Vmode mode 0 {vdd}", "Vxchg xchg 0 {vdd}"]
+    lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd 0 driver_bias")
+    return "\n".join(lines)
+
+
+def replica_currents(corner):
+    """The irb that puts the replica STEP_MV above and below the diode's gate, by a secant over two .op runs."""
+    def operate(currents, name):
+        points = " ".join(f"{1e6 * current:.6f}" for current in currents)
+        deck = f"""* replica current search
+{sim.header(corner)}
+{sim.netlist(["driver_bias"])}
+.param irb_ua=25
+{bias_block("{irb_ua*1u}")}
+Vaz az 0 {{vdd}}
+Vstrobe strobe 0 0
+.control
+foreach current {points}
+  alterparam irb_ua=$current
+  reset
+  op
+  echo "replica_point $current" $&v(xbias.rep_top) $&v(vbn)
+end
+.endc
+.end
+"""
+        text = sim.run(deck, sim.work_folder("comparator"), name)
+        rows = [line.split() for line in text.splitlines() if line.startswith("replica_point")]
+        if len(rows) != len(currents):
+            raise sim.SimulationError("the replica current search lost an operating point")
+        return [(float(row[2]), float(row[3])) for row in rows]
+
+    # fit the replica voltage against irb
+    (low, gate), (high, _) = operate([25e-6, 26e-6], "search")
+    slope = (high - low) / 1e-6
+    targets = {sign: 25e-6 + (gate + sign * STEP_MV * 1e-3 - low) / slope for sign in (1, -1)}
+
+    # check the two currents
+    checked = operate([targets[1], targets[-1]], "check")
+    for sign, (replica, gate) in zip((1, -1), checked):
+        error = replica - gate - sign * STEP_MV * 1e-3
+        print(f"  replica {1e3 * (replica - gate):+.3f} mV from the diode's gate at irb "
+              f"{1e6 * targets[sign]:.4f} uA")
+        if abs(error) > 50e-6:
+            raise sim.SimulationError("the replica current search missed its target by more than 50 uV")
+    return targets
+
+
+def decisions(corner, currents, offset_mv, name):
+    """One transient with a planted offset, a decision for each step of PATTERN. Returns the comp levels."""
+    period = (AZ_CYCLES + SETTLE_CYCLES + 1) * CYCLE
+    irb_points, az_points, strobe_points, samples = ["0", f"{currents[PATTERN[0]]}"], [], [], []
+    edge = 20e-12
+    az_points += ["0 {vdd}"]
+    strobe_points += ["0 0"]
+    for index, sign in enumerate(PATTERN):
+        begin = index * period
+        az_fall = begin + AZ_CYCLES * CYCLE
+        strobe_rise = az_fall + SETTLE_CYCLES * CYCLE
+        strobe_fall = strobe_rise + STROBE_HIGH
+        if index:
+            irb_points += [f"{begin}", f"{currents[PATTERN[index - 1]]}",
+                           f"{begin + 100e-12}", f"{currents[sign]}"]
+            az_points += [f"{begin} 0", f"{begin + edge} {{vdd}}"]
+        az_points += [f"{az_fall} {{vdd}}", f"{az_fall + edge} 0"]
+        strobe_points += [f"{strobe_rise} 0", f"{strobe_rise + edge} {{vdd}}",
+                          f"{strobe_fall} {{vdd}}", f"{strobe_fall + edge} 0"]
+        samples.append((strobe_rise + 1e-9, begin + period - 0.2e-9))
+    stop = len(PATTERN) * period
+    irb_wave = " ".join(irb_points)
+    measures = []
+    for index, (early, late) in enumerate(samples):
+        measures.append(f"meas tran early{index} find v(comp) at={early}")
+        measures.append(f"meas tran late{index} find v(comp) at={late}")
+    measures.append("meas tran supply find v(vdd) at=1e-9")
+    deck = f"""* comparator with a planted offset of {offset_mv} mV
+{sim.header(corner)}
+{sim.netlist(["driver_bias"])}
+.include "{flop_netlist(sim.work_folder("comparator"))}"
+.option method=trap
+{bias_block(f"pwl({irb_wave})")}
+Vaz az_source 0 pwl({" ".join(az_points)})
+Vstrobe strobe_source 0 pwl({" ".join(strobe_points)})
+Raz az_source az 100
+Rstrobe strobe_source strobe 100
+Vclock clock 0 0
+Xflop clock comp flop_qn vdd 0 {FLOP}
+.tran 2p {stop} 0 2p
+.control
+alter {DEVICE} = {offset_mv * 1e-3}
+run
+print {DEVICE}
+{chr(10).join(measures)}
+.endc
+.end
+"""
+    text = sim.run(deck, sim.work_folder("comparator"), name)
+    planted = [line for line in text.splitlines() if "delvtrand" in line.lower() and "=" in line]
+    if not planted or abs(float(planted[-1].split("=")[1]) - offset_mv * 1e-3) > 1e-9:
+        raise sim.SimulationError(f"the planted offset is not on {DEVICE}")
+    names = [f"{kind}{index}" for index in range(len(PATTERN)) for kind in ("early", "late")]
+    values = sim.measures(text, names + ["supply"])
+    return [(values[f"early{index}"], values[f"late{index}"]) for index in range(len(PATTERN))], values["supply"]
+
+
+def main():
+    corner = sim.corner_name()
+    print(f"Comparator bench at corner {corner}, replica code {CODE}, offset planted on {DEVICE}.")
+
+    # set the replica just above and below the diode's gate
+    print("Searching the irb that sets the replica 1 mV from the diode's gate.")
+    currents = replica_currents(corner)
+
+    # run the decisions with each planted offset
+    errors = cases = 0
+    for offset in OFFSETS_MV:
+        print(f"Running auto-zero and strobe with {offset:+.1f} mV planted on the input pair.")
+        levels, supply = decisions(corner, currents, offset, f"offset{offset:+.0f}")
+        for sign, (early, late) in zip(PATTERN, levels):
+            expected = sign > 0
+            right = all((level > supply / 2) == expected for level in (early, late))
+            cases += 1
+            errors += not right
+            verdict = "right" if right else "wrong"
+            print(f"  replica {sign * STEP_MV:+.0f} mV: comp {early:.3f} V after strobe, "
+                  f"{late:.3f} V before the next, {verdict}")
+
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"{cases} decisions run, ngspice used {seconds:.0f} CPU seconds.")
+    print(f"comp_errors = {errors}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimulationError, OSError, ValueError) as error:
+        print(f"Comparator bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,29 @@
+* CML output driver
+.subckt cml_driver inp inn outp outn vtail vdd vss
+
+* predriver
+Rpre_p vdd pre_p {300*rscale} $ 0.3 V swing at 1.0 mA
+Rpre_n vdd pre_n {300*rscale}
+Npre_a pre_n inp pre_common vss nmos_lvt l=20n nfin=256 $ vgs 0.3 V at 0.5 mA keeps the tail saturated at ss
+Npre_b pre_p inn pre_common vss nmos_lvt l=20n nfin=256
+Npre_tail pre_common vtail pre_source vss nmos_lvt l=20n nfin=1280 $ 20 x the 64-fin diode, 1.0 mA
+Rpre_source pre_source vss {2k/20*rscale}
+
+* output stage
+Rout_p vdd outp {80*rscale} $ 0.29 V swing at ss
+Rout_n vdd outn {80*rscale}
+Nout_a outn pre_p out_common vss nmos_lvt l=20n nfin=1024 $ 3 mA at vgs 0.37 V, 60 mV tail margin at ss
+Nout_b outp pre_n out_common vss nmos_lvt l=20n nfin=1024
+Nout_tail out_common vtail out_source vss nmos_lvt l=20n nfin=3840 $ 60 x the 64-fin diode, 3.0 mA
+Rout_source out_source vss {2k/60*rscale}
+
+* wire loads
+Cw_pre_p pre_p vss {cwire}
+Cw_pre_n pre_n vss {cwire}
+Cw_pre_common pre_common vss {cwire}
+Cw_pre_source pre_source vss {cwire}
+Cw_outp outp vss {cwire}
+Cw_outn outn vss {cwire}
+Cw_out_common out_common vss {cwire}
+Cw_out_source out_source vss {cwire}
+.ends cml_driver

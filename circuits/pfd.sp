@@ -1,0 +1,19 @@
+* Tristate phase-frequency detector
+.subckt pfd ref fb up upb dn dnb vdd vss
+
+* clock the flops
+Xref ref vdd up rst vdd vss tspc_dff
+Xfb fb vdd dn rst vdd vss tspc_dff
+
+* reset both flops after a delay
+Xand vss vdd up dn rstb NAND2xp5_ASAP7_75t_L
+Xdelay1 vss vdd rstb delay1 INVx1_ASAP7_75t_L
+Xdelay2 vss vdd delay1 delay2 INVx1_ASAP7_75t_L
+Xdelay3 vss vdd delay2 delay3 INVx1_ASAP7_75t_L
+Xdelay4 vss vdd delay3 delay4 INVx1_ASAP7_75t_L
+Xdelay5 vss vdd delay4 rst INVx1_ASAP7_75t_L
+
+* drive the complements
+Xupb vss vdd up upb INVx1_ASAP7_75t_L
+Xdnb vss vdd dn dnb INVx1_ASAP7_75t_L
+.ends

@@ -1,0 +1,131 @@
+"""Loop measurements"""
+
+import math
+
+import numpy as np
+
+
+def _series(name, values, length=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < length:
+        raise ValueError(f"{name} has {array.size} values, needs at least {length}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _time(name, values, length=1):
+    array = _series(name, values, length)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must increase strictly")
+    return array
+
+
+def _same_length(*arrays):
+    if len({array.size for array in arrays}) != 1:
+        raise ValueError(f"unequal lengths {[array.size for array in arrays]}")
+
+
+def _positive(name, value):
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, got {value}")
+
+
+def crossings(t, v, level, rising=True):
+    """The times at which v crosses level, rising or falling, by linear interpolation between samples."""
+    t = _time("t", t, 2)
+    v = _series("v", v, 2)
+    _same_length(t, v)
+    if not math.isfinite(level):
+        raise ValueError(f"level must be finite, got {level}")
+
+    # Take a crossing where a sample lies beyond the level and the one before does not
+    before, after = v[:-1], v[1:]
+    if rising:
+        found = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        found = np.nonzero((before > level) & (after <= level))[0]
+    if found.size == 0:
+        raise ValueError(f"v never crosses {level} {'rising' if rising else 'falling'}")
+    share = (level - v[found]) / (v[found + 1] - v[found])
+    return t[found] + share * (t[found + 1] - t[found])
+
+
+def phase_offsets(ref_edges, fb_edges, period):
+    """For each ref edge, t_fb - t_ref to the nearest fb edge, and a slip flag.
+
+    A cycle slipped when [t_ref - period/2, t_ref + period/2) holds no fb edge or more than one.
+    """
+    ref = _time("ref_edges", ref_edges)
+    fb = _time("fb_edges", fb_edges)
+    _positive("period", period)
+
+    # Count fb edges in each window and pick the nearest of its neighbours
+    first = np.searchsorted(fb, ref - period / 2, side="left")
+    last = np.searchsorted(fb, ref + period / 2, side="left")
+    slips = (last - first) != 1
+    right = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
+    left = np.clip(right - 1, 0, fb.size - 1)
+    later = fb[right] - ref
+    earlier = fb[left] - ref
+    offsets = np.where(np.abs(earlier) <= np.abs(later), earlier, later)
+    return offsets, slips
+
+
+def lock_decision(offsets, slips, cycles=32, tolerance=50e-12):
+    """1 when the last `cycles` entries are all within tolerance with no slip, else 0."""
+    if cycles < 1:
+        raise ValueError("cycles must be at least 1")
+    _positive("tolerance", tolerance)
+    offsets = _series("offsets", offsets, cycles)
+    flags = np.asarray(slips)
+    if flags.ndim != 1 or flags.dtype.kind not in "biu":
+        raise ValueError("slips must be a one-dimensional array of flags")
+    _same_length(offsets, flags)
+    window = slice(offsets.size - cycles, None)
+    return int(np.all(np.abs(offsets[window]) <= tolerance) and not np.any(flags[window]))
+
+
+def static_phase_error(offsets):
+    """The magnitude of the mean offset."""
+    return abs(float(np.mean(_series("offsets", offsets))))
+
+
+def spur_dbc(t, vctrl, fref, kvco_lo):
+    """The reference spur at the LO (dBc) from the fref component of vctrl, as narrow-band FM sidebands.
+
+    The record's last whole reference periods are resampled uniformly and the fref bin of their DFT is taken.
+    kvco_lo is the LO's gain in Hz/V, half the ring's.
+    """
+    t = _time("t", t, 2)
+    vctrl = _series("vctrl", vctrl, 2)
+    _same_length(t, vctrl)
+    _positive("fref", fref)
+    _positive("kvco_lo", kvco_lo)
+    periods = math.floor((t[-1] - t[0]) * fref * (1 + 1e-12))
+    if periods < 8:
+        raise ValueError(f"the record spans {periods} reference periods, needs at least 8")
+
+    # Resample at twice the record's density at least, so narrow pump pulses survive
+    per_period = max(256, 2 * math.ceil(t.size / ((t[-1] - t[0]) * fref)))
+    count = periods * per_period
+    start = t[-1] - periods / fref
+    uniform = start + np.arange(count) * (periods / fref / count)
+    samples = np.interp(uniform, t, vctrl)
+    amplitude = 2 * abs(np.fft.rfft(samples)[periods]) / count
+    # Refuse a ripple at rounding level, which no running pump can leave
+    if amplitude <= 1e-12 * np.max(np.abs(samples)):
+        raise ValueError("vctrl has no component at fref, so the record cannot be the loop's")
+    return 20 * math.log10(kvco_lo * amplitude / (2 * fref))
+
+
+def model_error_pct(measured, modelled, initial):
+    """The largest per-cycle |measured - modelled| as a percentage of |initial|."""
+    measured = _series("measured", measured)
+    modelled = _series("modelled", modelled)
+    _same_length(measured, modelled)
+    if not math.isfinite(initial) or initial == 0:
+        raise ValueError(f"the initial error must be finite and nonzero, got {initial}")
+    return float(np.max(np.abs(measured - modelled)) / abs(initial) * 100)

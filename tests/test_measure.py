@@ -1,0 +1,224 @@
+"""Loop measurement tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+
+PERIOD = 4e-9
+FREF = 250e6
+
+
+def trapezoid(t, period, edge):
+    """A 0 to 1 clock with linear edges, rising at k period, so linear interpolation is exact on it."""
+    phase = np.mod(t, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return rise - fall
+
+
+# Edge times
+
+def test_crossings_rising_at_half_level():
+    t = np.linspace(0, 5 * PERIOD, 5001)
+    edges = measure.crossings(t, trapezoid(t, PERIOD, 20e-12), 0.5)
+    assert edges == pytest.approx(np.arange(5) * PERIOD + 10e-12, abs=1e-16)
+
+
+def test_crossings_falling_differs_from_rising():
+    t = np.linspace(0, 5 * PERIOD, 5001)
+    v = trapezoid(t, PERIOD, 20e-12)
+    edges = measure.crossings(t, v, 0.25, rising=False)
+    assert edges == pytest.approx(np.arange(5) * PERIOD + PERIOD / 2 + 15e-12, abs=1e-16)
+
+
+def test_crossings_uneven_samples():
+    t = np.array([0.0, 1.0, 1.5, 4.0])
+    v = np.array([0.0, 0.2, 0.4, 1.4])
+    assert measure.crossings(t, v, 0.9) == pytest.approx([2.75])
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0, 1.0], [0.0, 0.4, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 0.4, 1.0]),
+    ([0.0, 1.0, 2.0], [0.0, math.nan, 1.0]),
+    ([0.0, 1.0, 2.0], [0.0, 0.1, 0.2]),
+])
+def test_crossings_garbled_input_raises(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+
+
+# Phase offsets and slips
+
+def test_phase_offsets_late_fb_is_positive():
+    ref = np.arange(10) * PERIOD
+    offsets, slips = measure.phase_offsets(ref, ref + 30e-12, PERIOD)
+    assert offsets == pytest.approx(np.full(10, 30e-12), abs=1e-18)
+    assert not slips.any()
+
+
+def test_phase_offsets_early_fb_is_negative():
+    ref = np.arange(10) * PERIOD
+    offsets, _ = measure.phase_offsets(ref, ref - 1.3e-9, PERIOD)
+    assert offsets == pytest.approx(np.full(10, -1.3e-9), abs=1e-18)
+
+
+def test_phase_offsets_missing_edge_slips():
+    ref = np.arange(10) * PERIOD
+    fb = np.delete(ref + 10e-12, 4)
+    _, slips = measure.phase_offsets(ref, fb, PERIOD)
+    assert np.flatnonzero(slips).tolist() == [4]
+
+
+def test_phase_offsets_extra_edge_slips():
+    ref = np.arange(10) * PERIOD
+    fb = np.sort(np.append(ref + 10e-12, 6 * PERIOD + 1.5e-9))
+    _, slips = measure.phase_offsets(ref, fb, PERIOD)
+    assert np.flatnonzero(slips).tolist() == [6]
+
+
+@pytest.mark.parametrize("early, late, nearest", [(-10e-12, 20e-12, -10e-12), (-20e-12, 10e-12, 10e-12)])
+def test_phase_offsets_pick_nearest_either_side(early, late, nearest):
+    offsets, slips = measure.phase_offsets([PERIOD], [PERIOD + early, PERIOD + late], PERIOD)
+    assert offsets[0] == pytest.approx(nearest, abs=1e-18)
+    assert slips[0]
+
+
+@pytest.mark.parametrize("ref, fb, period", [
+    ([], [0.0], PERIOD),
+    ([0.0], [], PERIOD),
+    ([0.0, math.nan], [0.0, PERIOD], PERIOD),
+    ([PERIOD, 0.0], [0.0, PERIOD], PERIOD),
+    ([0.0, PERIOD], [0.0, PERIOD], 0.0),
+    ([0.0, PERIOD], [0.0, PERIOD], math.nan),
+])
+def test_phase_offsets_garbled_input_raises(ref, fb, period):
+    with pytest.raises(ValueError):
+        measure.phase_offsets(ref, fb, period)
+
+
+# Lock decision
+
+def test_lock_decision_locked():
+    offsets = np.full(40, 49e-12) * np.where(np.arange(40) % 2, 1, -1)
+    assert measure.lock_decision(offsets, np.zeros(40, bool)) == 1
+
+
+@pytest.mark.parametrize("where", [8, 39])
+def test_lock_decision_one_offset_out(where):
+    offsets = np.full(40, 20e-12)
+    offsets[where] = -51e-12
+    assert measure.lock_decision(offsets, np.zeros(40, bool)) == 0
+
+
+@pytest.mark.parametrize("where", [8, 39])
+def test_lock_decision_one_slip(where):
+    slips = np.zeros(40, bool)
+    slips[where] = True
+    assert measure.lock_decision(np.zeros(40), slips) == 0
+
+
+def test_lock_decision_looks_only_at_the_last_cycles():
+    offsets = np.zeros(40)
+    offsets[7] = 1e-9
+    slips = np.zeros(40, bool)
+    slips[3] = True
+    assert measure.lock_decision(offsets, slips) == 1
+
+
+@pytest.mark.parametrize("offsets, slips", [
+    (np.zeros(31), np.zeros(31, bool)),
+    (np.zeros(32), np.zeros(33, bool)),
+    (np.append(np.zeros(31), math.nan), np.zeros(32, bool)),
+    (np.zeros(32), np.full(32, math.nan)),
+    ([], []),
+])
+def test_lock_decision_garbled_input_raises(offsets, slips):
+    with pytest.raises(ValueError):
+        measure.lock_decision(offsets, slips)
+
+
+# Static phase error
+
+def test_static_phase_error_is_magnitude_of_mean():
+    assert measure.static_phase_error([30e-12, 20e-12]) == pytest.approx(25e-12)
+    assert measure.static_phase_error([-30e-12, -20e-12, 2e-12]) == pytest.approx(16e-12)
+
+
+@pytest.mark.parametrize("offsets", [[], [1e-12, math.nan]])
+def test_static_phase_error_garbled_input_raises(offsets):
+    with pytest.raises(ValueError):
+        measure.static_phase_error(offsets)
+
+
+# Reference spur
+
+def ripple(periods, amplitude, points=40000, seed=1):
+    """vctrl at 0.42 V with a fref tone, its second harmonic and a spike train, on uneven samples."""
+    generator = np.random.default_rng(seed)
+    t = np.sort(generator.uniform(0, periods * PERIOD, points))
+    t = np.concatenate(([0.0], t, [periods * PERIOD])) + 1.7e-9
+    v = 0.42 + amplitude * np.cos(2 * np.pi * FREF * t + 0.6) + 5e-3 * np.sin(4 * np.pi * FREF * t)
+    return t, v
+
+
+def test_spur_of_one_millivolt():
+    t, v = ripple(32, 1e-3)
+    expected = 20 * math.log10(0.7e9 * 1e-3 / (2 * FREF))
+    assert measure.spur_dbc(t, v, FREF, 0.7e9) == pytest.approx(expected, abs=0.02)
+
+
+def test_spur_doubles_with_ripple():
+    t, v = ripple(32, 2e-3)
+    expected = 20 * math.log10(0.7e9 * 2e-3 / (2 * FREF))
+    assert measure.spur_dbc(t, v, FREF, 0.7e9) == pytest.approx(expected, abs=0.02)
+
+
+def test_spur_with_partial_period_at_start():
+    t, v = ripple(12.6, 1e-3)
+    expected = 20 * math.log10(0.7e9 * 1e-3 / (2 * FREF))
+    assert measure.spur_dbc(t, v, FREF, 0.7e9) == pytest.approx(expected, abs=0.02)
+
+
+def test_spur_garbled_input_raises():
+    t, v = ripple(32, 1e-3)
+    short_t, short_v = ripple(7.5, 1e-3)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(short_t, short_v, FREF, 0.7e9)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t[:-1], v, FREF, 0.7e9)
+    with pytest.raises(ValueError):
+        measure.spur_dbc([], [], FREF, 0.7e9)
+    v[100] = math.nan
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, v, FREF, 0.7e9)
+    with pytest.raises(ValueError):
+        measure.spur_dbc(t, np.full(t.size, 0.42), FREF, 0.7e9)
+
+
+# Model error
+
+@pytest.mark.parametrize("measured, modelled", [
+    ([10e-12, 5e-12, 1e-12], [9e-12, 5e-12, 3e-12]),
+    ([1e-12, 5e-12, 10e-12], [3e-12, 5e-12, 9e-12]),
+])
+def test_model_error_takes_the_largest_difference(measured, modelled):
+    assert measure.model_error_pct(measured, modelled, 20e-12) == pytest.approx(10.0)
+    assert measure.model_error_pct(measured, modelled, -40e-12) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("measured, modelled, initial", [
+    ([1e-12, 2e-12], [1e-12], 20e-12),
+    ([], [], 20e-12),
+    ([1e-12], [1e-12], 0.0),
+    ([math.nan], [1e-12], 20e-12),
+])
+def test_model_error_garbled_input_raises(measured, modelled, initial):
+    with pytest.raises(ValueError):
+        measure.model_error_pct(measured, modelled, initial)
