@@ -28,8 +28,10 @@ sim: venv
 test: venv
 	$(PY) -m pytest -q tests
 
-# Run the whole sign-off
+# Print the open items, then run the whole sign-off
 signoff: venv
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	signoff run signoff/instra.toml
 
 check: test signoff

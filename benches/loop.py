@@ -1,6 +1,7 @@
 """Closed-loop bench"""
 
 import argparse
+import json
 import os
 import re
 import sys
@@ -22,7 +23,7 @@ N = 8
 PERIOD = loopdeck.PERIOD
 PHASE_START = 300e-12
 T_RELEASE = 24e-9
-T_SETTLE = 256e-9
+T_SETTLE = 192e-9
 WINDOW = 32
 TRIM_CODE = 16
 T_MAX = 2e-12
@@ -95,7 +96,11 @@ def main():
     parser = argparse.ArgumentParser(description="closed-loop transistor run and its comparison with the model")
     parser.add_argument("--swap", default="", help="hand runs only: blocks to replace by their behavioural models")
     parser.add_argument("--settle-ns", type=float, default=T_SETTLE * 1e9)
+    parser.add_argument("--analyse", metavar="FOLDER", help="hand use: measure an earlier run folder again")
     args = parser.parse_args()
+    if args.analyse:
+        reanalyse(args.analyse)
+        return
     swapped = [name for name in args.swap.split(",") if name]
 
     corner = sim.corner_name()
@@ -122,8 +127,8 @@ def main():
     common = dict(vdd=vdd, band=band_bits(band), trim_code=TRIM_CODE, t_release=T_RELEASE, t_switch=t_switch,
                   t_max=T_MAX, vpreset=vpreset, swapped=swapped)
     print("Start-up run with the preset held", flush=True)
-    text = sim.run(loopdeck.deck(title="Loop start-up", ref_delay=1e-9, t_stop=T_RELEASE + 2 * PERIOD,
-                                 save="startup.dat", **common), folder, "startup")
+    sim.run(loopdeck.deck(title="Loop start-up", ref_delay=1e-9, t_stop=T_RELEASE + 2 * PERIOD,
+                  save="startup.dat", **common), folder, "startup")
     startup = sim.read_table(folder / "startup.dat", ["ref", "fb", "vctrl", "supply"], until=T_RELEASE + 2 * PERIOD)
     fb_edges = measure.crossings(startup["time"], startup["fb"], vdd / 2)
     held = fb_edges[(fb_edges > T_RELEASE - 5 * PERIOD) & (fb_edges <= T_RELEASE)]
@@ -132,7 +137,11 @@ def main():
     fb_period = float(np.mean(np.diff(held)))
     f_start = N / fb_period
     first_fb = fb_edges[fb_edges > T_RELEASE][0]
-    ref_edge = first_fb - PHASE_START
+
+    # Place the reference edge on the side to which the ring's frequency offset drives the phase, so that the
+    # step and the pull-in do not add; a fast ring gives fb early, a negative error.
+    phase_start = -PHASE_START if f_start > F_TARGET else PHASE_START
+    ref_edge = first_fb - phase_start
     ref_delay = (ref_edge - loopdeck.EDGE / 2) % PERIOD
     print(f"Ring at the preset in the loop: {f_start / 1e9:.4f} GHz; first fb edge after release at "
           f"{first_fb * 1e9:.3f} ns; reference delay {ref_delay * 1e12:.1f} ps", flush=True)
@@ -150,6 +159,16 @@ def main():
     points = [line for line in text.split("\n") if "timepoints" in line.lower()]
     print(f"Closed-loop run took {cpu_s:.0f} s of ngspice CPU ({wall:.0f} s wall); {' '.join(points)}", flush=True)
 
+    setup = dict(vdd=vdd, kvco=kvco, i_up=i_up, i_down=i_down, r=r, c1=c1, c2=c2, vpreset=vpreset, f_start=f_start,
+                 band=band, t_switch=t_switch, t_stop=t_stop, cpu_s=cpu_s, corner=corner)
+    (folder / "loop.json").write_text(json.dumps(setup, indent=1) + "\n")
+    report(analyse(run, setup, folder))
+
+
+def analyse(run, setup, folder):
+    """The loop figures from a closed-loop run, and the settling against the model, written to settling.csv."""
+    vdd, t_switch, t_stop = setup["vdd"], setup["t_switch"], setup["t_stop"]
+
     # Measure edges from the release on
     ref_edges = measure.crossings(run["time"], run["ref"], vdd / 2)
     fb_edges = measure.crossings(run["time"], run["fb"], vdd / 2)
@@ -157,33 +176,51 @@ def main():
     offsets, slips = measure.phase_offsets(ref_edges, fb_edges, PERIOD)
     before = ref_edges < t_switch
     after = ref_edges >= t_switch
-    locked = measure.lock_decision(offsets[before], slips[before], cycles=WINDOW)
-    fallback = measure.lock_decision(offsets[after], slips[after], cycles=WINDOW)
-    phase_error = measure.static_phase_error(offsets[before][-WINDOW:])
+    figures = {
+        "locked": int(measure.lock_decision(offsets[before], slips[before], cycles=WINDOW)),
+        "fallback_locked": int(measure.lock_decision(offsets[after], slips[after], cycles=WINDOW)),
+        "phase_error_ps": measure.static_phase_error(offsets[before][-WINDOW:]) * 1e12,
+    }
     window = (run["time"] >= ref_edges[before][-WINDOW]) & (run["time"] <= ref_edges[before][-1])
-    spur = measure.spur_dbc(run["time"][window], run["vctrl"][window], 1 / PERIOD, kvco / 2)
-    supply = -run["supply"][window]
-    power = vdd * np.trapezoid(supply, run["time"][window]) / (run["time"][window][-1] - run["time"][window][0])
+    figures["spur_dbc"] = measure.spur_dbc(run["time"][window], run["vctrl"][window], 1 / PERIOD, setup["kvco"] / 2)
+    span = run["time"][window][-1] - run["time"][window][0]
+    figures["power_mw"] = 1e3 * vdd * np.trapezoid(-run["supply"][window], run["time"][window]) / span
 
     # Compare the settling with the model
-    params = loop.LoopParams.from_currents(i_up, i_down, kvco=kvco, r=r, c1=c1, c2=c2, n=N, fref=1 / PERIOD,
-                                           vctrl_start=vpreset, f_start=f_start)
+    params = loop.LoopParams.from_currents(setup["i_up"], setup["i_down"], kvco=setup["kvco"], r=setup["r"],
+                                           c1=setup["c1"], c2=setup["c2"], n=N, fref=1 / PERIOD,
+                                           vctrl_start=setup["vpreset"], f_start=setup["f_start"])
     bandwidth, margin = loop.bandwidth_and_margin(params)
     settling = offsets[before]
     modelled = loop.settle(params, settling[0], len(settling)).error
-    error_pct = measure.model_error_pct(settling, modelled, settling[0])
+    figures["model_error_pct"] = measure.model_error_pct(settling, modelled, settling[0])
     print(f"Model: bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg; initial error "
           f"{settling[0] * 1e12:.1f} ps", flush=True)
     for cycle in range(0, len(settling), 8):
         print(f"  cycle {cycle:3d}: transistors {settling[cycle] * 1e12:8.2f} ps, model {modelled[cycle] * 1e12:8.2f} ps")
+    vctrl = np.interp(ref_edges, run["time"], run["vctrl"])
+    table = np.column_stack([np.arange(len(offsets)), ref_edges * 1e9, offsets * 1e12,
+                             np.append(modelled, np.full(len(offsets) - len(modelled), np.nan)) * 1e12, vctrl])
+    np.savetxt(folder / "settling.csv", table, delimiter=",", fmt="%.6g",
+               header="cycle,ref_edge_ns,transistors_ps,model_ps,vctrl_v", comments="")
+    return figures
 
-    # Report the figures
-    print(f"locked = {int(locked)}")
-    print(f"fallback_locked = {int(fallback)}")
-    print(f"phase_error_ps = {phase_error * 1e12:.3f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"model_error_pct = {error_pct:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+
+def report(figures):
+    print(f"locked = {figures['locked']}")
+    print(f"fallback_locked = {figures['fallback_locked']}")
+    print(f"phase_error_ps = {figures['phase_error_ps']:.3f}")
+    print(f"spur_dbc = {figures['spur_dbc']:.2f}")
+    print(f"model_error_pct = {figures['model_error_pct']:.2f}")
+    print(f"power_mw = {figures['power_mw']:.3f}")
+
+
+def reanalyse(folder):
+    """Hand use: the figures of an earlier run folder, from its loop.json and loop.dat."""
+    folder = Path(folder)
+    setup = json.loads((folder / "loop.json").read_text())
+    run = sim.read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "supply"], until=setup["t_stop"])
+    report(analyse(run, setup, folder))
 
 
 if __name__ == "__main__":

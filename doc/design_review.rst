@@ -125,3 +125,54 @@ Second review
      - After the fifth decision the search counts the chosen band and its neighbour over 256 cycles each and keeps
        the one nearer the target.
      - None yet. The logic is not built, and the loop bench picks the band nearest 2.000 GHz itself.
+
+Review of the changes
+---------------------
+
+The changes in ``doc/architecture.rst`` were reviewed by hand calculation against the specification and the plan,
+without simulation. None of the fixes below is applied yet. Each case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff the comparator may leave 0.37 mV of residual offset (0.3 % of tail current). An 8-fin pair has
+       7.5 mV sigma, so input offset storage needs a gain above about 45, and the 50 fF storage capacitors add
+       0.36 to 0.47 mV rms of kT/C noise to every decision, which takes the budget line from 0.3 % to about 1 %.
+     - serious
+     - Budget the preamplifier gain and the kT/C noise, use two gain stages or output offset storage, raise the
+       capacitors to about 400 fF, and hold both plates on the diode's gate during az.
+     - None yet. The trim bench is not built, and ngspice devices are silent in transient.
+   * - 2
+     - A retrim while locked with irb and irr exchanged steps the tail by the sensitivity times their mismatch
+       (9 % at ff for 3 %), and a target within the comparator noise of a code boundary toggles the code at every
+       retrim.
+     - serious
+     - Exchange the currents only in the start-up trim, store the code difference, and move the main code only
+       when two successive retrims agree.
+     - None yet. The logic and the trim bench are not built.
+   * - 3
+     - Row 5 rests on the noise of the bench's current sources, because irb's relative noise reaches the tail
+       times 3.1 at ff while iref50's reaches it once. With equal sources the mirror's own flicker must be 15.7 dB
+       above the source's.
+     - serious
+     - Use identical source models in both modes, show the 15.7 dB in the noise budget, and state the irb limit
+       relative to iref50's.
+     - None yet. The driver's noise runs are not built.
+   * - 4
+     - At ss the band step near 2.0 GHz is about 7.5 %, so after the neighbour comparison vctrl can end near
+       0.342 V, at the pump's lower limit.
+     - minor
+     - Preset at about 0.65 vdd, the middle of the pump's window, and measure Kvco there.
+     - None yet. The loop at ss is not run.
+   * - 5
+     - Lock requires a finished trim, so each periodic retrim drops lock for about 2.6 us.
+     - minor
+     - Gate lock on the first trim only and report retrims in the status register.
+     - None yet. The logic is not built.
