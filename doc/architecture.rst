@@ -52,7 +52,8 @@ Oscillator bands
 The band bank was widened (7 fF unit, 46 fF fixed on each node) so that the bands reach below 1.8 GHz and above
 2.2 GHz at every corner. The 2.000 GHz point at 0.6 vdd therefore falls at band 10 at tt (band 2 at ss, band 26 at
 ff), and the band step there is about 4.5 % instead of 2 to 3 %. Kvco at 2.0 GHz is 1.68 GHz/V at tt, 1.43 at ss and
-1.79 at ff, inside the 1.0 to 2.0 GHz/V that the loop filter was designed for.
+1.79 at ff (hand runs of the ring library in ``benches/ringlib.py`` at 0.6 vdd, schematic), inside the 1.0 to
+2.0 GHz/V that the loop filter was designed for.
 
 Logic
 -----

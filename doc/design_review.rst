@@ -55,13 +55,14 @@ First review
      - serious
      - The loop bench measures only the parameters it compares, shows the fallback in the same run by switching
        the driver to its mirror after lock, and the whole transistor run is timed at tt first.
-     - Loop bench (rows ``lock_tt``, ``lock_fallback``), with its CPU time in the README.
+     - Loop bench (rows ``lock_tt``, ``lock_fallback``). The whole transistor run at tt took 32 minutes of CPU
+       (README), so the corners will use the two-run form.
    * - 7
      - The phase margin fell to 45.7 to 47.8 degrees over the Kvco, R, C and Icp spread.
      - minor
      - Design at Kvco 1.41 GHz/V with the zero at fc/6 and C2 = C1/36.
-     - Model tests (worst margin over the spread, ``tests/test_loop.py``); the loop bench prints bandwidth and
-       margin from the measured parameters.
+     - Model tests (worst margin over the spread, ``tests/test_loop.py``). The loop bench prints bandwidth and
+       margin from the measured parameters (63 degrees at tt).
    * - 8
      - The first band count opened 32 ns after hold while the preset needs up to 100 ns.
      - minor

@@ -59,6 +59,21 @@ Unknown model type when two runs shared a folder
    Two ngspice runs that wrote one start-up file in the same folder gave "Unknown model type bsimcmg_va". Every run
    has a folder of its own.
 
+Dividers
+--------
+
+CML divider stuck balanced at ss with passives at -20 %
+   With 44-fin hold pairs the latch loop gain gm R was about 0.94, so the latches never regenerated and outp sat on
+   outn. The hold pairs have 88 fins (gm/ID near 15) and the loads 680 Ohm instead of 560, for a loop gain near 1.6.
+
+No operating point for the divider chain at ff, -40 C
+   The self-biased ``cml2cmos`` sits at mid-rail at DC, and a TSPC stage clocked at mid-rail has no solution that
+   ngspice finds. The divider bench powers the chain up from 0 V with a 1 ns ramp.
+
+Tuning deck stopped at ss
+   The slowest stimulus ring had not finished its periods before the run ended, and a failed measure voids the run.
+   The tuning deck measures two periods in a 10 ns run, with capacitors chosen so that every ring finishes.
+
 Driver and its bias
 -------------------
 
@@ -98,3 +113,10 @@ Timestep too small in the closed loop with a 5 ps step
    reference-current node or refclk. Tighter tolerances, gear integration, a shunt resistance and filtering the
    divider's bias did not cure it, while a 2 ps maximum step ran clean. The loop and comparator benches use 2 ps,
    which doubles the run time.
+
+Start-up and closed-loop runs disagree on the first fb edge
+   The loop bench places the reference edge 300 ps from the first fb edge after release, as the start-up run found
+   it. The closed-loop run, whose longer stop time changes the step sequence, put that fb edge about 150 ps
+   elsewhere, so the loop started 146 ps from lock instead of 300 ps. The ring's start from its initial condition
+   is sensitive to the step sequence. The model comparison takes the measured first error, so the figures stand.
+   Running the start-up with the closed loop's own stop time and a stop breakpoint would make the two agree.
