@@ -7,7 +7,8 @@ driver's 3.0 mA tail is biased by a trimmed IR drop, with a 1:60 mirror of the 5
 
 Every figure here is from the schematic, simulated in ngspice 45 with the kit's BSIM-CMG models, ideal resistors
 and capacitors scaled with the corner and 0.15 fF of estimated wire load on every local net. No layout exists.
-The bench that made each figure is named beside it. The logic (``instra_ctrl``) is not built yet, so the benches
+The bench that made each figure is named beside it, and every figure comes from the ``signoff run`` of CI on
+commit 3eaa585 unless the text says otherwise. The logic (``instra_ctrl``) is not built yet, so the benches
 drive its outputs themselves.
 
 Operating conditions
