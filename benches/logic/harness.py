@@ -1,0 +1,163 @@
+"""Loop closure around instra_ctrl"""
+
+import logging
+from typing import NamedTuple
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.types import LogicArray
+
+from model.plant import thermometer_code
+
+PERIOD_PS = 4000
+COMP_DELAY_PS = 1000
+
+
+class Record(NamedTuple):
+    """One reference cycle: the logic's outputs after its clock edge and the plant at the end of the period."""
+
+    cycle: int
+    band: int
+    hold: int
+    cp_en: int
+    vctrl: float
+    ring_hz: float
+    phase_error_s: float
+    fb_edges: int
+    lock: int
+    mode: int
+    main_code: int
+    rep_code: int
+    az: int
+    strobe: int
+    xchg: int
+    comp: int
+
+
+class LoopHarness:
+    """Closes the loop: clk at 4 ns, fb from the plant and comp from the replica, one reference cycle at a time.
+
+    Each cycle the outputs are read after the rising clock edge, the plant and the replica are stepped, and the fb
+    edges of that period and a new comp (1 ns after the edge) are scheduled. An output that is unknown or a string
+    that is not a thermometer is kept in errors, and the plant then runs on the last good value.
+    """
+
+    def __init__(self, dut, plant, replica, log=None):
+        self.dut = dut
+        self.plant = plant
+        self.replica = replica
+        self.log = log or logging.getLogger("cocotb.harness")
+        self.cycles = 0
+        self.lock_cycle = None
+        self.release_cycle = None
+        self.history = []
+        self.errors = []
+        self._last = {"band": 16, "hold": 1, "cp_en": 0, "main_t": (1 << 31) - 1, "rep_t": (1 << 31) - 1, "az": 1,
+                      "strobe": 0, "xchg": 0, "lock": 0, "mode": 0}
+        self._codes = {"main_t": 0, "rep_t": 0}
+        self._comp = 0
+        self._tick = Event()
+        self._clock = None
+        self._task = None
+
+    async def start(self):
+        self.dut.fb.value = 0
+        self.dut.comp.value = 0
+        self._clock = Clock(self.dut.clk, PERIOD_PS, unit="ps")
+        self._clock.start(start_high=False)
+        self._task = cocotb.start_soon(self._close())
+
+    def stop(self):
+        if self._task is not None:
+            self._task.cancel()
+            self._task = None
+        if self._clock is not None:
+            self._clock.stop()
+            self._clock = None
+
+    async def reset(self, cycles=4):
+        """Assert rst_n for some cycles and release it on a falling clock edge."""
+        self.dut.rst_n.value = 0
+        for _ in range(cycles):
+            await RisingEdge(self.dut.clk)
+        await FallingEdge(self.dut.clk)
+        self.dut.rst_n.value = 1
+        self.release_cycle = self.cycles
+
+    async def run_until(self, done, cycles):
+        """Wait whole cycles until done(self) is true or the count runs out. Returns whether done came true."""
+        for _ in range(cycles):
+            self._tick.clear()
+            await self._tick.wait()
+            if done(self):
+                return True
+        return False
+
+    def _error(self, text):
+        message = f"cycle {self.cycles}: {text}"
+        self.errors.append(message)
+        self.log.error(message)
+
+    def _read(self, name):
+        value = getattr(self.dut, name).value
+        if not value.is_resolvable:
+            self._error(f"{name} is {value}")
+            return self._last[name]
+        number = value.to_unsigned() if isinstance(value, LogicArray) else int(value)
+        self._last[name] = number
+        return number
+
+    def _code(self, name):
+        try:
+            self._codes[name] = thermometer_code(self._read(name))
+        except ValueError as error:
+            self._error(f"{name}: {error}")
+        return self._codes[name]
+
+    async def _close(self):
+        while True:
+            await RisingEdge(self.dut.clk)
+            await ReadOnly()
+            self._cycle()
+
+    def _cycle(self):
+        band, hold, cp_en = self._read("band"), self._read("hold"), self._read("cp_en")
+        az, strobe, xchg = self._read("az"), self._read("strobe"), self._read("xchg")
+        lock, mode = self._read("lock"), self._read("mode")
+        main_code, rep_code = self._code("main_t"), self._code("rep_t")
+
+        # Step the plant and the replica over this period
+        edges = self.plant.step(band, hold, cp_en)
+        comp = self.replica.step(az, strobe, xchg, rep_code)
+
+        if lock and self.lock_cycle is None:
+            self.lock_cycle = self.cycles
+        self.history.append(Record(self.cycles, band, hold, cp_en, self.plant.vctrl, self.plant.ring_hz,
+                                   self.plant.phase_error_s, len(edges), lock, mode, main_code, rep_code, az, strobe,
+                                   xchg, comp))
+        self.cycles += 1
+
+        # Schedule fb high for half its period, and comp when it changes
+        half = self.plant.n / (2 * self.plant.ring_hz)
+        events = []
+        for index, edge in enumerate(edges):
+            rise = max(1, round(edge * 1e12))
+            fall = round((edge + half) * 1e12)
+            if index + 1 < len(edges):
+                fall = min(fall, round(edges[index + 1] * 1e12) - 1)
+            events += [(rise, self.dut.fb, 1), (max(fall, rise + 1), self.dut.fb, 0)]
+        if comp != self._comp:
+            events.append((COMP_DELAY_PS, self.dut.comp, comp))
+            self._comp = comp
+        if events:
+            cocotb.start_soon(self._drive(sorted(events, key=lambda event: event[0])))
+        self._tick.set()
+
+    async def _drive(self, events):
+        now = 0
+        for time_ps, signal, value in events:
+            if time_ps > now:
+                await Timer(time_ps - now, unit="ps")
+                now = time_ps
+            signal.value = value

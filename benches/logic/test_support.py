@@ -1,0 +1,241 @@
+"""Shared steps and checks for the logic cases"""
+
+import os
+from pathlib import Path
+
+import numpy as np
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from harness import LoopHarness
+from model.plant import Plant, Replica, RingTable
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+FREF = 250e6
+N = 8
+TARGET_HZ = N * FREF
+LOCK_LIMIT_CYCLES = round(15e-6 * FREF)
+RESET_CYCLES = 4
+SETTLE_CYCLES = 16
+VCTRL_WINDOW = (0.34, 0.53)
+
+# Register map
+CONTROL, BAND, TRIM, STATUS, TEMPERATURE, LAST_COUNT, WINDOW_LENGTH, WINDOW_COUNT, DIFFERENCE = range(9)
+LOCK, TRIM_DONE, TRIM_FAIL, MODE, LOST, RETRIM, SEARCHING = (1 << bit for bit in range(7))
+
+# The loop at each corner. tt is the loop bench's measurement; ss and ff scale R and C with the corner's
+# passives and take the PFD reset pulse measured there. The logic sees only whole fb edges, so these set how
+# fast the loop settles, never what the logic decides.
+LOOP = {
+    "tt": dict(icp=50.13e-6, passives=1.0, t_reset=48.5e-12, vdd=0.70),
+    "ss": dict(icp=50.13e-6, passives=1.2, t_reset=65.9e-12, vdd=0.665),
+    "ff": dict(icp=50.13e-6, passives=0.8, t_reset=36.9e-12, vdd=0.735),
+}
+
+# Trim targets (straight, exchanged) and the replica's comparator. The offset and noise are the auto-zeroed
+# comparator's residual and kT/C figures; the settling time is the replica model's own.
+TRIM_TARGETS = {"tt": (15, 16), "ss": (11, 12), "ff": (25, 27)}
+COMPARATOR = dict(offset_v=0.4e-3, noise_v=0.5e-3, settle_cycles=4.0)
+
+
+# Plant
+
+def ring_table(corner):
+    folder = Path(os.environ.get("INSTRA_RING_TABLES") or ROOT / "tests" / "cases")
+    return RingTable.from_json(folder / f"ring_{corner}.json")
+
+
+def vpreset(corner):
+    return 0.6 * LOOP[corner]["vdd"]
+
+
+def make_plant(corner, ring=None, **overrides):
+    loop = LOOP[corner]
+    fields = dict(icp_up=loop["icp"], icp_down=loop["icp"], r=7.1e3 * loop["passives"],
+                  c1=13.4e-12 * loop["passives"], c2=0.37e-12 * loop["passives"], t_reset=loop["t_reset"],
+                  divider_delay=100e-12, vpreset=vpreset(corner), vdd=loop["vdd"])
+    fields.update(overrides)
+    return Plant(ring or ring_table(corner), **fields)
+
+
+def make_replica(corner="tt", seed=1, **overrides):
+    straight, exchanged = TRIM_TARGETS[corner]
+    fields = dict(target_straight=straight, target_exchanged=exchanged, seed=seed, **COMPARATOR)
+    fields.update(overrides)
+    return Replica(**fields)
+
+
+# Checks on recorded cycles
+
+def nearest_band(ring, vctrl, target_hz=TARGET_HZ):
+    """The band whose frequency at vctrl is nearest the target, and that distance in Hz."""
+    errors = [abs(ring.frequency(band, vctrl) - target_hz) for band in range(32)]
+    band = int(np.argmin(errors))
+    return band, errors[band]
+
+
+def band_choice_error(ring, band, vctrl, cycles=256, target_hz=TARGET_HZ):
+    """How much farther from the target a band is than the nearest band, in counts of a window of cycles."""
+    _, best = nearest_band(ring, vctrl, target_hz)
+    chosen = abs(ring.frequency(band, vctrl) - target_hz)
+    return (chosen - best) * cycles / target_hz
+
+
+def expected_count(ring, band, vctrl, cycles, n=N, fref=FREF):
+    """fb edges of a ring held at vctrl over a window of reference cycles."""
+    return ring.frequency(band, vctrl) / n / fref * cycles
+
+
+def changes(history, field, start=0):
+    """(cycle, old, new) for every change of a recorded field from start on."""
+    found = []
+    for before, after in zip(history[start:], history[start + 1:]):
+        old, new = getattr(before, field), getattr(after, field)
+        if old != new:
+            found.append((after.cycle, old, new))
+    return found
+
+
+def strobe_timing(history, start=0):
+    """For each rising strobe: its cycle, the replica code, xchg, and the cycles since the code and az last
+    changed. The code counts as applied at start (a reset release). A strobe with no fall of az before it
+    raises, because its wait is unknown."""
+    found = []
+    code_at = history[start].cycle if start < len(history) else None
+    az_at = None
+    for index in range(max(start, 1), len(history)):
+        before, record = history[index - 1], history[index]
+        if record.rep_code != before.rep_code:
+            code_at = record.cycle
+        if before.az and not record.az:
+            az_at = record.cycle
+        if record.strobe and not before.strobe:
+            if az_at is None:
+                raise ValueError(f"strobe at cycle {record.cycle} with no fall of az before it")
+            found.append(dict(cycle=record.cycle, code=record.rep_code, xchg=record.xchg,
+                              since_code=record.cycle - code_at, since_az=record.cycle - az_at))
+    return found
+
+
+def trim_passes(history, start=0):
+    """The trim passes from start on: consecutive strobes from code 0 up, with xchg and the last code of each."""
+    passes = []
+    for strobe in strobe_timing(history, start):
+        if strobe["code"] == 0 or not passes:
+            passes.append(dict(first_cycle=strobe["cycle"], xchg=[], codes=[]))
+        passes[-1]["xchg"].append(strobe["xchg"])
+        passes[-1]["codes"].append(strobe["code"])
+        passes[-1]["last_cycle"] = strobe["cycle"]
+    return passes
+
+
+def settled_value(values, start, span, tolerance):
+    """The rule for a figure read from a transient: the first index from start after which the values have moved
+    by less than tolerance over the span before it, with that value. Raises when the record never settles."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError("the values must be a finite series")
+    if span < 1 or tolerance <= 0:
+        raise ValueError("span and tolerance must be positive")
+    for index in range(max(start, 0) + span, len(values)):
+        window = values[index - span:index + 1]
+        if window.max() - window.min() < tolerance:
+            return index, float(values[index])
+    raise ValueError(f"the values never stay within {tolerance} over {span} samples")
+
+
+def window_counts(history, start, length):
+    """fb edges in back-to-back windows of length cycles from start."""
+    edges = [record.fb_edges for record in history[start:]]
+    whole = len(edges) // length
+    return [sum(edges[k * length:(k + 1) * length]) for k in range(whole)]
+
+
+# Verdicts
+
+class Case:
+    """Collects the failed checks of one case and prints its verdict."""
+
+    def __init__(self, dut, name):
+        self.dut = dut
+        self.name = name
+        self.failed = []
+
+    def note(self, text):
+        print(f"  {self.name}: {text}", flush=True)
+
+    def check(self, condition, reason):
+        if not condition:
+            self.failed.append(reason)
+            print(f"  {self.name}: failed check: {reason}", flush=True)
+        return bool(condition)
+
+    def harness(self, harness):
+        self.check(not harness.errors, f"harness errors: {'; '.join(harness.errors[:3])}")
+        violations = harness.replica.violations
+        self.check(not violations, f"{len(violations)} comparator decisions out of protocol, first {violations[:1]}")
+
+    def finish(self):
+        if self.failed:
+            print(f"case {self.name}: FAIL: {'; '.join(self.failed)}", flush=True)
+            raise AssertionError("; ".join(self.failed))
+        print(f"case {self.name}: pass", flush=True)
+
+
+# Steps on the logic
+
+def idle_inputs(dut, temp_code=5):
+    dut.rst_n.value = 0
+    dut.temp_code.value = temp_code
+    dut.reg_we.value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+
+
+async def start(dut, plant, replica, temp_code=5):
+    """A harness around a fresh plant and replica, with the logic reset."""
+    idle_inputs(dut, temp_code)
+    harness = LoopHarness(dut, plant, replica, log=dut._log)
+    await harness.start()
+    await harness.reset(RESET_CYCLES)
+    return harness
+
+
+async def finish(harness):
+    harness.stop()
+    await Timer(10, unit="ns")
+
+
+async def write(dut, address, value):
+    """One register write, set up on a falling edge and taken on the next rising edge."""
+    await FallingEdge(dut.clk)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_we.value = 1
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.reg_we.value = 0
+
+
+async def read(dut, address):
+    await FallingEdge(dut.clk)
+    dut.reg_addr.value = address
+    await ReadOnly()
+    value = dut.reg_rdata.value
+    if not value.is_resolvable:
+        raise AssertionError(f"register {address} reads {value}")
+    return value.to_unsigned()
+
+
+async def run_to_lock(harness, limit=LOCK_LIMIT_CYCLES):
+    """Cycles from reset release to lock, or None when lock does not rise within limit cycles."""
+    release = harness.release_cycle
+    locked = await harness.run_until(lambda state: state.history[-1].lock == 1, limit)
+    return harness.lock_cycle - release if locked else None
+
+
+def search_end(history, start):
+    """The first cycle from start at which hold has fallen, or None."""
+    for record in history[start:]:
+        if not record.hold:
+            return record.cycle
+    return None

@@ -1,0 +1,188 @@
+// INSTRA controller
+`timescale 1ns/1ps
+
+module instra_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        fb,
+  input  logic        comp,
+  input  logic [3:0]  temp_code,
+  input  logic        reg_we,
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  output logic [7:0]  reg_rdata,
+  output logic [4:0]  band,
+  output logic        hold,
+  output logic        cp_en,
+  output logic [30:0] main_t,
+  output logic [30:0] rep_t,
+  output logic        mode,
+  output logic        strobe,
+  output logic        az,
+  output logic        xchg,
+  output logic        lock
+);
+
+  logic              rst_n_clk;
+  logic              rst_n_fb;
+  logic [7:0]        gray;
+  logic [11:0]       edges;
+  logic              enable;
+  logic              force_mirror;
+  logic              band_override;
+  logic              trim_override;
+  logic              restart;
+  logic              clear;
+  logic [4:0]        band_value;
+  logic [4:0]        search_band;
+  logic              searching;
+  logic              search_hold;
+  logic              search_cp_en;
+  logic              search_count_valid;
+  logic [11:0]       search_count;
+  logic              lock_count_valid;
+  logic [11:0]       lock_count;
+  logic              loss;
+  logic              code_write;
+  logic [4:0]        code_written;
+  logic [7:0]        window_length;
+  logic [7:0]        window_count;
+  logic [3:0]        temperature;
+  logic              temperature_change;
+  logic [4:0]        main_code;
+  logic [4:0]        rep_code;
+  logic [30:0]       main_therm;
+  logic [30:0]       rep_therm;
+  logic              trim_mode;
+  logic              trim_done;
+  logic              trim_fail;
+  logic              retrim_running;
+  logic signed [5:0] difference;
+
+  // Reset each clock domain
+  reset_sync clk_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(rst_n_clk));
+  reset_sync fb_reset  (.clk(fb),  .rst_n(rst_n), .rst_n_sync(rst_n_fb));
+
+  // Count feedback edges
+  fb_gray_counter fb_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray));
+
+  fb_edge_count edge_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray), .edges(edges));
+
+  temp_filter temperature_filter (
+    .clk       (clk),
+    .rst_n     (rst_n_clk),
+    .temp_code (temp_code),
+    .accepted  (temperature),
+    .changed   (temperature_change)
+  );
+
+  assign clear = !enable || restart;
+
+  band_search search (
+    .clk           (clk),
+    .rst_n         (rst_n_clk),
+    .clear         (clear),
+    .rerun         (loss),
+    .override      (band_override),
+    .edges         (edges),
+    .band          (search_band),
+    .hold          (search_hold),
+    .cp_en         (search_cp_en),
+    .searching     (searching),
+    .count_valid   (search_count_valid),
+    .count         (search_count)
+  );
+
+  lock_detect lock_detector (
+    .clk           (clk),
+    .rst_n         (rst_n_clk),
+    .active        (search_cp_en && !clear),
+    .trim_ready    (trim_done),
+    .edges         (edges),
+    .window_length (window_length),
+    .window_count  (window_count),
+    .lock          (lock),
+    .loss          (loss),
+    .count_valid   (lock_count_valid),
+    .count         (lock_count)
+  );
+
+  bias_trim trim (
+    .clk                (clk),
+    .rst_n              (rst_n_clk),
+    .clear              (clear),
+    .comp               (comp),
+    .locked             (lock),
+    .temperature_change (temperature_change),
+    .override           (trim_override),
+    .force_mirror       (force_mirror),
+    .code_write         (code_write),
+    .code_written       (code_written),
+    .main_code          (main_code),
+    .rep_code           (rep_code),
+    .az                 (az),
+    .strobe             (strobe),
+    .xchg               (xchg),
+    .mode               (trim_mode),
+    .trim_done          (trim_done),
+    .trim_fail          (trim_fail),
+    .retrim_running     (retrim_running),
+    .difference         (difference)
+  );
+
+  ctrl_regs registers (
+    .clk            (clk),
+    .rst_n          (rst_n_clk),
+    .reg_we         (reg_we),
+    .reg_addr       (reg_addr),
+    .reg_wdata      (reg_wdata),
+    .reg_rdata      (reg_rdata),
+    .band           (band),
+    .main_code      (main_code),
+    .temperature    (temperature),
+    .difference     (difference),
+    .lock           (lock),
+    .loss           (loss),
+    .trim_done      (trim_done),
+    .trim_fail      (trim_fail),
+    .mode           (mode),
+    .retrim_running (retrim_running),
+    .searching      (searching),
+    .count_valid    (search_count_valid || lock_count_valid),
+    .count          (search_count_valid ? search_count : lock_count),
+    .enable         (enable),
+    .force_mirror   (force_mirror),
+    .band_override  (band_override),
+    .trim_override  (trim_override),
+    .restart        (restart),
+    .band_value     (band_value),
+    .code_write     (code_write),
+    .code_written   (code_written),
+    .window_length  (window_length),
+    .window_count   (window_count)
+  );
+
+  // Decode both strings
+  therm_decode main_decode (.code(main_code), .therm(main_therm));
+  therm_decode rep_decode  (.code(rep_code),  .therm(rep_therm));
+
+  // Register every analog control so that no decode glitch reaches a switch
+  always_ff @(posedge clk or negedge rst_n_clk) begin
+    if (!rst_n_clk) begin
+      band   <= 5'd16;
+      hold   <= 1'b1;
+      cp_en  <= 1'b0;
+      main_t <= '1;
+      rep_t  <= '1;
+      mode   <= 1'b0;
+    end else begin
+      band   <= band_override ? band_value : search_band;
+      hold   <= search_hold;
+      cp_en  <= search_cp_en && !clear;
+      main_t <= main_therm;
+      rep_t  <= rep_therm;
+      mode   <= trim_mode;
+    end
+  end
+
+endmodule
