@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from driver import swing_mvppd  # noqa: E402
 from model import sim  # noqa: E402
 
 OWN_CELLS = ["cml_div2", "cml2cmos", "tspc_div4"]
@@ -16,17 +18,19 @@ KIT_CELLS = ["INVx1_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.sp"
 
 TUNING_CAPS_F = [3e-15, 10e-15, 24e-15, 50e-15]
-TUNING_STOP_S = 10e-9
+TUNING_GROUPS = ((TUNING_CAPS_F[:2], 12e9, 4e-9), (TUNING_CAPS_F[2:], 3.5e9, 10e-9))
 TUNING_PERIODS = 2
 TARGET_FAST_HZ = 3.55e9
 TARGET_SLOW_HZ = 1.2e9
 TARGET_NOMINAL_HZ = 2.0e9
-FB_PERIODS = 16
+FB_PERIODS = 4
 SETTLE_S = 6e-9
 DUTY_CYCLES = 8
 POWER_FB_PERIODS = 4
 RATIO_TOLERANCE = 0.005
-MAX_STEP_S = 2e-12
+STEPS_PER_CYCLE = 50
+STEP_CAP_S = 5e-12
+STEP_CAPS_S = {"ff": 3.5e-12}
 
 STIMULUS = """
 * stimulus ring, four pseudo-differential stages with output buffers
@@ -137,14 +141,30 @@ Vload vload 0 PWL(0 0 1n {vdd})
 """
 
 
-def tuning_deck():
+def max_step(frequency):
+    """50 steps a cycle of the fastest clock, capped at 5 ps (3.5 ps at ff).
+
+    Above the cap the kit's gate-tunnelling term can stop a run with "Timestep too small".
+    """
+    return min(STEP_CAPS_S.get(sim.corner_name(), STEP_CAP_S), 1 / (STEPS_PER_CYCLE * frequency))
+
+
+def check_steps(step, frequency, what):
+    """Refuse a run that took fewer than 50 steps a cycle of the clock it measured."""
+    steps = 1 / (step * frequency)
+    print(f"{what}: {steps:.0f} steps a cycle at {frequency * 1e-9:.3f} GHz")
+    if steps < STEPS_PER_CYCLE * (1 - 1e-9):
+        raise sim.SimulationError(f"{what} ran with {steps:.1f} steps a cycle, fewer than {STEPS_PER_CYCLE}")
+
+
+def tuning_deck(caps, step, stop):
     """One ring for each tuning capacitor. The ring's own buffers keep the divider's load off its frequency."""
     lines = []
-    for index, cap in enumerate(TUNING_CAPS_F):
+    for index, cap in enumerate(caps):
         lines += [f"Xring{index} clkp{index} clkn{index} vring 0 stimulus_ring cload={cap:.4g}",
                   f".ic v(xring{index}.a1)=0 v(xring{index}.b1)=0.7"]
     measures = []
-    for index in range(len(TUNING_CAPS_F)):
+    for index in range(len(caps)):
         measures += [f"meas tran ring_start{index} when v(clkp{index})=$&vhalf rise=1 td=1n",
                      f"meas tran ring_end{index} when v(clkp{index})=$&vhalf rise={TUNING_PERIODS + 1} td=1n"]
     return f"""* stimulus ring tuning
@@ -154,8 +174,8 @@ Vring vring 0 {{vdd}}
 {chr(10).join(lines)}
 .option method=trap
 .control
-save {" ".join(f"v(clkp{index})" for index in range(len(TUNING_CAPS_F)))} v(vring)
-tran 1p {TUNING_STOP_S:.4g}
+save {" ".join(f"v(clkp{index})" for index in range(len(caps)))} v(vring)
+tran {step:.4g} {stop:.4g} 0 {step:.4g}
 let vhalf = v(vring)[0] / 2
 {chr(10).join(measures)}
 .endc
@@ -164,13 +184,22 @@ let vhalf = v(vring)[0] / 2
 
 
 def tune(folder):
-    """Capacitor against ring period; pick the capacitor for each target by linear interpolation."""
-    text = simulate(tuning_deck(), folder, "tuning")
-    names = [f"ring_{end}{index}" for index in range(len(TUNING_CAPS_F)) for end in ("start", "end")]
-    found = sim.measures(text, names)
-    caps = TUNING_CAPS_F
-    periods = np.array([(found[f"ring_end{index}"] - found[f"ring_start{index}"]) / TUNING_PERIODS
-                        for index in range(len(caps))])
+    """Capacitor against ring period; pick the capacitor for each target by linear interpolation.
+
+    The fast and slow rings run in decks of their own, so that each takes the step and stop time it needs.
+    """
+    caps, periods = [], []
+    for number, (group, top, stop) in enumerate(TUNING_GROUPS):
+        step = max_step(top)
+        text = simulate(tuning_deck(group, step, stop), folder, f"tuning{number}")
+        names = [f"ring_{end}{index}" for index in range(len(group)) for end in ("start", "end")]
+        found = sim.measures(text, names)
+        measured = [(found[f"ring_end{index}"] - found[f"ring_start{index}"]) / TUNING_PERIODS
+                    for index in range(len(group))]
+        check_steps(step, 1 / min(measured), f"Stimulus rings of {group[0] * 1e15:.0f} fF and more")
+        caps += group
+        periods += measured
+    periods = np.array(periods)
     if np.any(np.diff(periods) <= 0):
         raise sim.SimulationError(f"the ring period does not grow with its load: {periods}")
     print("Stimulus ring: " + ", ".join(f"{cap * 1e15:.0f} fF gives {1e-9 / period:.2f} GHz"
@@ -222,10 +251,12 @@ meas tran in_end when v(clkp)=$&vhalf rise={8 * FB_PERIODS + 1} td=$&fb_start"""
 def divides(folder, name, cap, target):
     """Run the chain at one ring frequency. Returns the input frequency and whether fb is exactly an eighth of it."""
     stop = SETTLE_S + (FB_PERIODS + 2) * 8 / target * 1.1
-    text = simulate(chain_deck(folder, cap, stop, MAX_STEP_S, ratio_control()), folder, name)
+    step = max_step(target * 1.1)
+    text = simulate(chain_deck(folder, cap, stop, step, ratio_control()), folder, name)
     found = sim.measures(text, ["fb_start", "fb_end", "in_start", "in_end"])
     f_in = 8 * FB_PERIODS / (found["in_end"] - found["in_start"])
     f_fb = FB_PERIODS / (found["fb_end"] - found["fb_start"])
+    check_steps(step, f_in, "Divider input")
     error = abs(f_fb * 8 / f_in - 1)
     print(f"Input {f_in * 1e-9:.4f} GHz, fb {f_fb * 1e-6:.3f} MHz, ratio off by {error * 100:.3f} %")
     return f_in, error <= RATIO_TOLERANCE
@@ -245,30 +276,43 @@ def nominal_control():
               *(f"meas tran {name}_avg avg {name} from=$&fb_start to=$&fb_end"
                 for name in ("power_halve", "power_convert", "power_count")),
               "let lo_difference = v(lop) - v(lon)",
-              "meas tran lo_pp pp lo_difference from=$&fb_start to=$&fb_end"]
+              f"let lo_hz = {4 * POWER_FB_PERIODS} / (fb_end - fb_start)",
+              "let lo_cos = lo_difference * cos(2 * pi * lo_hz * time)",
+              "let lo_sin = lo_difference * sin(2 * pi * lo_hz * time)",
+              "meas tran lo_cos_part integ lo_cos from=$&fb_start to=$&fb_end",
+              "meas tran lo_sin_part integ lo_sin from=$&fb_start to=$&fb_end"]
     return "\n".join(lines)
 
 
 def nominal(folder, cap):
-    """Duty cycle, LO swing and divider power from the 2.0 GHz ring."""
+    """Duty cycle, LO swing at its fundamental and divider power from the 2.0 GHz ring.
+
+    The swing is taken at the fundamental over whole LO cycles, because a peak-to-peak reading moves by about 1 %
+    between a 2 ps and a 5 ps step.
+    """
     stop = SETTLE_S + (POWER_FB_PERIODS + 2) * 8 / TARGET_NOMINAL_HZ * 1.1
-    text = simulate(chain_deck(folder, cap, stop, MAX_STEP_S, nominal_control()), folder, "nominal")
+    step = max_step(TARGET_NOMINAL_HZ * 1.1)
+    text = simulate(chain_deck(folder, cap, stop, step, nominal_control()), folder, "nominal")
     names = [f"out_rise{k}" for k in range(1, DUTY_CYCLES + 2)] + [f"out_fall{k}" for k in range(1, DUTY_CYCLES + 1)]
     blocks = ("power_halve_avg", "power_convert_avg", "power_count_avg")
-    names += ["fb_start", "fb_end", "in_start", "in_end", "lo_pp", *blocks]
+    names += ["fb_start", "fb_end", "in_start", "in_end", "lo_cos_part", "lo_sin_part", *blocks]
     found = sim.measures(text, names)
     high = sum(found[f"out_fall{k}"] - found[f"out_rise{k}"] for k in range(1, DUTY_CYCLES + 1))
     duty = high / (found[f"out_rise{DUTY_CYCLES + 1}"] - found["out_rise1"])
     f_in = 8 * POWER_FB_PERIODS / (found["in_end"] - found["in_start"])
+    check_steps(step, f_in, "Divider input")
     print("Power by block: " + ", ".join(f"{block} {found[f'power_{key}_avg'] * 1e6:.1f} uW" for block, key in
                                          (("cml_div2", "halve"), ("cml2cmos", "convert"), ("tspc_div4", "count"))))
-    return f_in, duty, sum(found[name] for name in blocks), found["lo_pp"]
+    swing = swing_mvppd(found["lo_cos_part"], found["lo_sin_part"], found["fb_end"] - found["fb_start"]) / 1e3
+    return f_in, duty, sum(found[name] for name in blocks), swing
 
 
 def main():
     sys.stdout.reconfigure(line_buffering=True)
     folder = sim.work_folder("divider")
     print(f"Divider testbench at corner {sim.corner_name()} in {folder}")
+    print(f"Settling rule: figures are read from the first fb edge after {SETTLE_S * 1e9:.0f} ns, once the chain "
+          "has powered up from its 1 ns supply ramps and cml2cmos has biased itself")
 
     print("Tuning the stimulus ring")
     caps = tune(folder)
@@ -286,7 +330,7 @@ def main():
     print(f"f_in_ghz_max = {f_fast * 1e-9:.4f}")
     print(f"f_in_ghz_min = {f_slow * 1e-9:.4f}")
     print(f"duty_pct_1g = {duty * 100:.2f}")
-    print(f"lo_swing_mvppd = {swing * 1e3:.1f}")
+    print(f"lo_fundamental_mvppd = {swing * 1e3:.1f}")
     print(f"power_div_mw = {power * 1e3:.4f}")
 
 

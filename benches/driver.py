@@ -9,9 +9,21 @@ from model import sim
 
 BITS = 31
 LO_HZ = 1.0e9
+CLOCK_HZ = 2 * LO_HZ
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-DIVIDER = (sim.ROOT / "circuits" / "cml_div2.sp").exists()
+START_S, STOP_S = 4e-9, 12e-9
+STEPS_PER_CYCLE = 50
+STEP_CAP_S = 5e-12
+STEP_CAPS_S = {"ff": 3.5e-12}
+
+
+def max_step(corner):
+    """50 steps a cycle of the divider's clock, capped at 5 ps (3.5 ps at ff).
+
+    Above the cap the kit's gate-tunnelling term can stop a run with "Timestep too small".
+    """
+    return min(STEP_CAPS_S.get(corner, STEP_CAP_S), 1 / (STEPS_PER_CYCLE * CLOCK_HZ))
 
 
 def swing_mvppd(cos_integral, sin_integral, span_s):
@@ -83,24 +95,19 @@ end
 
 
 def stimulus():
-    """The LO into the predriver, from cml_div2 where it exists."""
-    if DIVIDER:
-        return """Vdiv vdd_div 0 {vdd}
+    """The LO into the predriver, from cml_div2 clocked at 2.0 GHz through 100 Ohm."""
+    return """Vdiv vdd_div 0 {vdd}
 Vclkp clkp_src 0 pulse(0 {vdd} 0 20p 20p 230p 500p)
 Vclkn clkn_src 0 pulse({vdd} 0 0 20p 20p 230p 500p)
 Rclkp clkp_src clkp 100
 Rclkn clkn_src clkn 100
 Xdivider clkp clkn inp inn vbn vdd_div 0 cml_div2"""
-    return """Vlop lop_src 0 pulse({vdd-0.25} {vdd-0.05} 0 20p 20p 480p 1n)
-Vlon lon_src 0 pulse({vdd-0.05} {vdd-0.25} 0 20p 20p 480p 1n)
-Rlop lop_src inp 100
-Rlon lon_src inn 100"""
 
 
 def driver_run(corner, code, mode):
     """One transient at the given code and mode, measured over 8 LO cycles after the divider has started."""
-    start, stop = 4e-9, 12e-9
-    cells = ["cml_driver", "driver_bias"] + (["cml_div2"] if DIVIDER else [])
+    start, stop = START_S, STOP_S
+    cells = ["cml_driver", "driver_bias", "cml_div2"]
     deck = f"""* CML driver, mode {mode}
 {sim.header(corner)}
 {sim.netlist(cells)}
@@ -112,7 +119,7 @@ Xdriver inp inn outp outn vtail vdd_drv 0 cml_driver
 Cloadp outp 0 1p
 Cloadn outn 0 1p
 Btemp temp 0 V=temper
-.tran 2p {stop} 0 2p
+.tran {max_step(corner):.4g} {stop} 0 {max_step(corner):.4g}
 .control
 save all @n.xdriver.nout_tail[ids]
 run
@@ -149,8 +156,9 @@ meas tran period_s trig vd val=0 rise=4 targ vd val=0 rise=12
 
 def main():
     corner = sim.corner_name()
-    source = "cml_div2 at 2.0 GHz" if DIVIDER else "a 1.0 GHz CML-like source"
-    print(f"Driver bench at corner {corner}, LO from {source}.")
+    print(f"Driver bench at corner {corner}, LO from cml_div2 at 2.0 GHz.")
+    print(f"Settling rule: figures are averaged over the 8 LO cycles from {START_S * 1e9:.0f} to {STOP_S * 1e9:.0f} ns, "
+          f"after the divider has started, with {1 / (max_step(corner) * CLOCK_HZ):.0f} steps a clock cycle.")
 
     # find the trim code
     print("Sweeping the replica code with irb through the replica.")

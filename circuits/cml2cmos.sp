@@ -8,28 +8,28 @@ Cinp inp gatep {50f*cscale} $ far above the gate, little loss
 Cinn inn gaten {50f*cscale} $ as Cinp
 Rfbp ampn gatep {150k*rscale} $ high-pass near 150 MHz, biases up in about 1 ns
 Rfbn ampp gaten {150k*rscale} $ as Rfbp
-Nap ampn gatep vss vss nmos_lvt l=20n nfin=2 $ gain near 6 at its trip point
-Npap ampn gatep vdd vdd pmos_lvt l=20n nfin=2 $ as Nap
-Nan ampp gaten vss vss nmos_lvt l=20n nfin=2 $ as Nap
-Npan ampp gaten vdd vdd pmos_lvt l=20n nfin=2 $ as Nap
+Nap ampn gatep vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ gain near 6 at its trip point
+Npap ampn gatep vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ as Nap
+Nan ampp gaten vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ as Nap
+Npan ampp gaten vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ as Nap
 
 * restore to the rails
-Nrp railp ampn vss vss nmos_lvt l=20n nfin=2 $ same ratio as Nap, same trip point
-Nprp railp ampn vdd vdd pmos_lvt l=20n nfin=2 $ as Nrp
-Nrn railn ampp vss vss nmos_lvt l=20n nfin=2 $ as Nrp
-Nprn railn ampp vdd vdd pmos_lvt l=20n nfin=2 $ as Nrp
+Nrp railp ampn vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ same ratio as Nap, same trip point
+Nprp railp ampn vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ as Nrp
+Nrn railn ampp vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ as Nrp
+Nprn railn ampp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ as Nrp
 
 * keep the two sides complementary
-Nxp railp railn vss vss nmos_lvt l=20n nfin=1 $ weak, only trims the crossing
-Npxp railp railn vdd vdd pmos_lvt l=20n nfin=1 $ as Nxp
-Nxn railn railp vss vss nmos_lvt l=20n nfin=1 $ as Nxp
-Npxn railn railp vdd vdd pmos_lvt l=20n nfin=1 $ as Nxp
+Nxp railp railn vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ weak, only trims the crossing
+Npxp railp railn vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ as Nxp
+Nxn railn railp vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ as Nxp
+Npxn railn railp vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ as Nxp
 
 * drive the divider from the inn side, so out is in phase with inp
-Nout out railn vss vss nmos_lvt l=20n nfin=3 $ three TSPC clock gates and wire
-Npout out railn vdd vdd pmos_lvt l=20n nfin=3 $ as Nout
-Ndum dummy railp vss vss nmos_lvt l=20n nfin=3 $ loads railp like railn
-Npdum dummy railp vdd vdd pmos_lvt l=20n nfin=3 $ as Ndum
+Nout out railn vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ three TSPC clock gates and wire
+Npout out railn vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ as Nout
+Ndum dummy railp vss vss nmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ loads railp like railn
+Npdum dummy railp vdd vdd pmos_lvt l=20n nfin=3 asej=2.754e-15 adej=2.754e-15 psej=1.49e-07 pdej=1.49e-07 $ as Ndum
 
 * wire loads
 Cw_gatep gatep vss {cwire}

@@ -4,25 +4,25 @@
 * master latch, tracks while clkp is high
 Rmp vdd mp {680*rscale} $ 0.27 V swing at 0.4 mA, within the pair's vgs
 Rmn vdd mn {680*rscale} $ as Rmp
-Nmdp mn outn mtrack vss nmos_lvt l=20n nfin=44 $ 9 uA/fin at ss keeps the source above 0.2 V
-Nmdn mp outp mtrack vss nmos_lvt l=20n nfin=44 $ as Nmdp
-Nmhp mn mp mhold vss nmos_lvt l=20n nfin=88 $ gm/ID near 15 at ss, so gm R stays over 1.5 with R at -20%
-Nmhn mp mn mhold vss nmos_lvt l=20n nfin=88 $ as Nmhp
-Nmck1 mtrack clkp mtail vss nmos_lvt l=20n nfin=64 $ switch, about 40 mV at 0.4 mA
-Nmck2 mhold clkn mtail vss nmos_lvt l=20n nfin=64 $ as Nmck1
-Nmtail mtail vbn msource vss nmos_lvt l=20n nfin=512 $ 0.4 mA copy of 50 uA
+Nmdp mn outn mtrack vss nmos_lvt l=20n nfin=44 asej=4.039e-14 adej=4.039e-14 psej=1.256e-06 pdej=1.256e-06 $ 9 uA/fin at ss keeps the source above 0.2 V
+Nmdn mp outp mtrack vss nmos_lvt l=20n nfin=44 asej=4.039e-14 adej=4.039e-14 psej=1.256e-06 pdej=1.256e-06 $ as Nmdp
+Nmhp mn mp mhold vss nmos_lvt l=20n nfin=88 asej=8.078e-14 adej=8.078e-14 psej=2.444e-06 pdej=2.444e-06 $ gm/ID near 15 at ss, so gm R stays over 1.5 with R at -20%
+Nmhn mp mn mhold vss nmos_lvt l=20n nfin=88 asej=8.078e-14 adej=8.078e-14 psej=2.444e-06 pdej=2.444e-06 $ as Nmhp
+Nmck1 mtrack clkp mtail vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ switch, about 40 mV at 0.4 mA
+Nmck2 mhold clkn mtail vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ as Nmck1
+Nmtail mtail vbn msource vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05 $ 0.4 mA copy of 50 uA
 Rmsource msource vss {250*rscale} $ 2k*64/512, 100 mV as the diode
 
 * slave latch, tracks while clkn is high
 Rsp vdd outp {680*rscale} $ as Rmp
 Rsn vdd outn {680*rscale} $ as Rmp
-Nsdp outn mp strack vss nmos_lvt l=20n nfin=44 $ as Nmdp
-Nsdn outp mn strack vss nmos_lvt l=20n nfin=44 $ as Nmdp
-Nshp outn outp shold vss nmos_lvt l=20n nfin=88 $ as Nmhp
-Nshn outp outn shold vss nmos_lvt l=20n nfin=88 $ as Nmhp
-Nsck1 strack clkn stail vss nmos_lvt l=20n nfin=64 $ as Nmck1
-Nsck2 shold clkp stail vss nmos_lvt l=20n nfin=64 $ as Nmck1
-Nstail stail vbn ssource vss nmos_lvt l=20n nfin=512 $ 0.4 mA copy of 50 uA
+Nsdp outn mp strack vss nmos_lvt l=20n nfin=44 asej=4.039e-14 adej=4.039e-14 psej=1.256e-06 pdej=1.256e-06 $ as Nmdp
+Nsdn outp mn strack vss nmos_lvt l=20n nfin=44 asej=4.039e-14 adej=4.039e-14 psej=1.256e-06 pdej=1.256e-06 $ as Nmdp
+Nshp outn outp shold vss nmos_lvt l=20n nfin=88 asej=8.078e-14 adej=8.078e-14 psej=2.444e-06 pdej=2.444e-06 $ as Nmhp
+Nshn outp outn shold vss nmos_lvt l=20n nfin=88 asej=8.078e-14 adej=8.078e-14 psej=2.444e-06 pdej=2.444e-06 $ as Nmhp
+Nsck1 strack clkn stail vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ as Nmck1
+Nsck2 shold clkp stail vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ as Nmck1
+Nstail stail vbn ssource vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05 $ 0.4 mA copy of 50 uA
 Rssource ssource vss {250*rscale} $ as Rmsource
 
 * wire loads

@@ -4,17 +4,17 @@
 * predriver
 Rpre_p vdd pre_p {300*rscale} $ 0.3 V swing at 1.0 mA
 Rpre_n vdd pre_n {300*rscale}
-Npre_a pre_n inp pre_common vss nmos_lvt l=20n nfin=256 $ vgs 0.3 V at 0.5 mA keeps the tail saturated at ss
-Npre_b pre_p inn pre_common vss nmos_lvt l=20n nfin=256
-Npre_tail pre_common vtail pre_source vss nmos_lvt l=20n nfin=1280 $ 20 x the 64-fin diode, 1.0 mA
+Npre_a pre_n inp pre_common vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06 $ vgs 0.3 V at 0.5 mA keeps the tail saturated at ss
+Npre_b pre_p inn pre_common vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
+Npre_tail pre_common vtail pre_source vss nmos_lvt l=20n nfin=1280 asej=1.175e-12 adej=1.175e-12 psej=3.463e-05 pdej=3.463e-05 $ 20 x the 64-fin diode, 1.0 mA
 Rpre_source pre_source vss {2k/20*rscale}
 
 * output stage
 Rout_p vdd outp {80*rscale} $ 0.29 V swing at ss
 Rout_n vdd outn {80*rscale}
-Nout_a outn pre_p out_common vss nmos_lvt l=20n nfin=1024 $ 3 mA at vgs 0.37 V, 60 mV tail margin at ss
-Nout_b outp pre_n out_common vss nmos_lvt l=20n nfin=1024
-Nout_tail out_common vtail out_source vss nmos_lvt l=20n nfin=3840 $ 60 x the 64-fin diode, 3.0 mA
+Nout_a outn pre_p out_common vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=2.772e-05 pdej=2.772e-05 $ 3 mA at vgs 0.37 V, 60 mV tail margin at ss
+Nout_b outp pre_n out_common vss nmos_lvt l=20n nfin=1024 asej=9.4e-13 adej=9.4e-13 psej=2.772e-05 pdej=2.772e-05
+Nout_tail out_common vtail out_source vss nmos_lvt l=20n nfin=3840 asej=3.525e-12 adej=3.525e-12 psej=0.0001037 pdej=0.0001037 $ 60 x the 64-fin diode, 3.0 mA
 Rout_source out_source vss {2k/60*rscale}
 
 * wire loads

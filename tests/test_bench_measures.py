@@ -12,6 +12,7 @@ import cplib  # noqa: E402
 import driver  # noqa: E402
 import loopdeck  # noqa: E402
 import ringlib  # noqa: E402
+import vco  # noqa: E402
 
 
 # band table coverage
@@ -44,6 +45,83 @@ def test_coverage_picks_least_overlap_in_either_order():
 def test_coverage_rejects_bad_tables(table):
     with pytest.raises((ValueError, KeyError)):
         ringlib.coverage(table, 0.34, 0.42, 0.53)
+
+
+# ring period after settling
+def ring_wave(periods, start=0.0, points=100):
+    """A sine whose successive cycles last the given periods, sampled evenly in each cycle."""
+    times, values, now = [], [], start
+    for period in periods:
+        phase = np.arange(points) / points
+        times.append(now + phase * period)
+        values.append(np.sin(2 * np.pi * phase))
+        now += period
+    return np.concatenate(times), np.concatenate(values)
+
+
+def test_ring_period_of_a_steady_wave():
+    time, wave = ring_wave([0.5e-9] * 10)
+    found = ringlib.ring_period(time, wave, 1.6e-9)
+    assert found["period"] == pytest.approx(0.5e-9, rel=1e-6)
+    assert found["periods"] == 5
+    assert found["first"] == pytest.approx(2.0e-9)
+    assert found["drift"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ring_period_ignores_the_start():
+    time, wave = ring_wave([1.0e-9] * 2 + [0.25e-9] * 8)
+    found = ringlib.ring_period(time, wave, 2.0e-9)
+    assert found["period"] == pytest.approx(0.25e-9, rel=1e-6)
+
+
+def test_ring_drift_has_the_sign_of_the_change():
+    assert ringlib.ring_period(*ring_wave([1e-9 * 1.01 ** k for k in range(8)]), 0.0)["drift"] > 0.02
+    assert ringlib.ring_period(*ring_wave([1e-9 * 0.99 ** k for k in range(8)]), 0.0)["drift"] < -0.02
+
+
+@pytest.mark.parametrize("time, wave", [
+    ring_wave([1e-9] * 2),
+    (np.linspace(0, 1e-8, 100), np.zeros(100)),
+    (np.linspace(0, 1e-8, 100), np.full(100, np.nan)),
+    (np.linspace(0, 1e-8, 100), np.zeros(99)),
+])
+def test_ring_period_rejects_short_or_garbled_records(time, wave):
+    with pytest.raises(ValueError):
+        ringlib.ring_period(time, wave, 0.0)
+
+
+def test_plan_gives_fifty_steps_and_room_for_the_periods():
+    step, settle, stop = ringlib.plan(5e9, cap=5e-12)
+    assert 1 / (step * 5e9 * ringlib.MARGIN) == pytest.approx(ringlib.STEPS_PER_CYCLE, rel=1e-3)
+    assert settle * 5e9 == pytest.approx(ringlib.SETTLE_PERIODS * ringlib.MARGIN, rel=1e-3)
+    assert settle * 5e9 > 1
+    assert (stop - settle) * 5e9 / ringlib.MARGIN == pytest.approx(ringlib.PERIODS + 1, rel=1e-3)
+    assert ringlib.plan(0.5e9, cap=5e-12)[0] == 5e-12
+    assert ringlib.plan(0.5e9)[2] == pytest.approx(10 * ringlib.plan(5e9)[2], rel=1e-3)
+    with pytest.raises(ValueError):
+        ringlib.plan(0.0)
+
+
+# band nearest the target at the preset
+def test_nearest_band_interpolates_between_voltages():
+    table = band_table([(2.10e9, 2.20e9, 2.30e9), (1.90e9, 2.02e9, 2.10e9), (1.80e9, 1.90e9, 2.00e9)])
+    # at 0.38 V band 0 runs at 2.15 GHz, band 1 at 1.96 GHz and band 2 at 1.85 GHz
+    assert vco.nearest_band(table, 0.38) == 1
+    assert vco.nearest_band(table, 0.53) == 2
+    assert vco.nearest_band(table, 0.34, target=2.12e9) == 0
+
+
+def test_nearest_band_in_either_order():
+    first = band_table([(1.95e9, 2.01e9, 2.05e9), (1.90e9, 1.98e9, 2.00e9)])
+    second = band_table([(1.95e9, 2.03e9, 2.05e9), (1.90e9, 1.99e9, 2.00e9)])
+    assert vco.nearest_band(first, 0.42) == 0
+    assert vco.nearest_band(second, 0.42) == 1
+
+
+def test_nearest_band_outside_the_table_raises():
+    table = band_table([(2.1e9, 2.2e9, 2.3e9), (2.0e9, 2.1e9, 2.2e9)])
+    with pytest.raises(ValueError):
+        vco.nearest_band(table, 0.60)
 
 
 # pump mismatch and PFD overlap
