@@ -10,6 +10,8 @@ LEAVES = ["tspc_dff", "cp", "ota5t", "loop_filter", "vctrl_preset", "ring_vco", 
           "tspc_div4", "cml_driver", "driver_bias"]
 KIT = ["INVx1_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"]
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
+PROBES = ["v(refclk)", "v(fb)", "v(vctrl)", "i(vsupply)"]
+RAMP = 1e-9
 
 
 def thermometer(code):
@@ -35,16 +37,31 @@ def cells_text(swapped=()):
     return leaves, "\n".join(own)
 
 
+def reference_currents(outputs=("iref50", "irb", "irr"), supply="vdd", ramp=None):
+    """The reference currents from PMOS sources of the chip's bias generator, each with its own drain capacitance.
+
+    The generator's own reference is a 25 uA current into its diode, outside the IP. ramp (s) starts it from zero
+    with a supply that powers up.
+    """
+    sizes = {"iref50": (32, "50 uA"), "irb": (16, "25 uA"), "irr": (16, "25 uA")}
+    lines = [f"Igenerator generator_gate 0 PWL(0 0 {ramp:.3e} 25u)" if ramp else "Igenerator generator_gate 0 25u",
+             f"Ngenerator generator_gate generator_gate {supply} {supply} pmos_lvt l=40n nfin=16 $ 25 uA diode",
+             f"Cgenerator generator_gate {supply} 1p"]
+    lines += [f"Nsource_{name} {name} generator_gate {supply} {supply} pmos_lvt l=40n nfin={sizes[name][0]} "
+              f"$ {sizes[name][1]}" for name in outputs]
+    return "\n".join(lines)
+
+
 def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop, t_max, vpreset, save,
          swapped=(), probes=None):
     """The whole IP around its core, with the logic's outputs held by ties and timed sources."""
     cells, parents = cells_text(swapped)
-    ref_high = PERIOD / 2 - EDGE
     main_bits = thermometer(trim_code)
     rep_bits = thermometer(trim_code)
     band_nodes = " ".join("vdd" if bit else "vss" for bit in band)
     main_nodes = " ".join("vdd" if bit else "vss" for bit in main_bits)
     rep_nodes = " ".join("vdd" if bit else "vss" for bit in rep_bits)
+    probes = probes or PROBES
     edge = EDGE
     lines = [
         f"* {title}",
@@ -52,28 +69,23 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         cells,
         parents,
         "",
-        "* supply and reference currents",
-        f"Vsupply vdd 0 {vdd}",
+        "* supply and reference currents, powered up from 0 V because the divider chain has no operating point at ff",
+        f"Vsupply vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
         "Vground vss 0 0",
-        "Iref50 vdd iref50 50u",
-        "Rref50 vdd iref50 1meg",
-        "Irb vdd irb 25u",
-        "Rrb vdd irb 1meg",
-        "Irr vdd irr 25u",
-        "Rrr vdd irr 1meg",
+        reference_currents(ramp=RAMP),
         "",
         "* reference clock through its source impedance",
-        f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.6e} {edge} {edge} {ref_high:.6e} {PERIOD})",
+        f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.9e} {edge} {edge} {PERIOD / 2 - edge:.9e} {PERIOD})",
         "Rref refsrc refclk 100",
         "",
         "* logic outputs: preset hold, then pump on; driver to its mirror after lock",
-        f"Vhold holdsrc 0 PWL(0 {vdd} {t_release:.6e} {vdd} {t_release + edge:.6e} 0)",
+        f"Vhold holdsrc 0 PWL(0 {vdd} {t_release:.9e} {vdd} {t_release + edge:.9e} 0)",
         "Rhold holdsrc hold 100",
-        f"Vholdb holdbsrc 0 PWL(0 0 {t_release:.6e} 0 {t_release + edge:.6e} {vdd})",
+        f"Vholdb holdbsrc 0 PWL(0 0 {t_release:.9e} 0 {t_release + edge:.9e} {vdd})",
         "Rholdb holdbsrc holdb 100",
-        f"Ven ensrc 0 PWL(0 0 {t_release:.6e} 0 {t_release + edge:.6e} {vdd})",
+        f"Ven ensrc 0 PWL(0 0 {t_release:.9e} 0 {t_release + edge:.9e} {vdd})",
         "Ren ensrc cp_en 100",
-        f"Vmode modesrc 0 PWL(0 {vdd} {t_switch:.6e} {vdd} {t_switch + edge:.6e} 0)",
+        f"Vmode modesrc 0 PWL(0 {vdd} {t_switch:.9e} {vdd} {t_switch + edge:.9e} 0)",
         "Rmode modesrc mode 100",
         "",
         "* core with tied codes",
@@ -89,12 +101,13 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         f".ic v(vctrl)={vpreset} v(xcore.xfilter.vc1)={vpreset} v(xcore.ring_p)=0 v(xcore.ring_n)={vdd}",
         f".ic v(xcore.xpfd.xref.qb)={vdd} v(xcore.xpfd.xfb.qb)={vdd}",
         ".option method=trap",
-        f".tran 1p {t_stop:.6e} 0 {t_max:.6e}",
+        f".tran 1p {t_stop:.9e} 0 {t_max:.6e}",
+        ".save " + " ".join(probes),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        f"wrdata {save} " + " ".join(probes or ["v(refclk)", "v(fb)", "v(vctrl)", "i(vsupply)"]),
+        f"wrdata {save} " + " ".join(probes),
         "rusage totiter traniter tranpoints trancuriters",
         ".endc",
         ".end",

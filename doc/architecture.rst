@@ -1,66 +1,306 @@
-Changes to the plan
+INSTRA architecture
 ===================
 
-The design follows the plan in the project's architecture document, with the changes below. Each one answers a
-case of the second review of the plan (see ``doc/design_review.rst``) or a figure measured on the schematic.
+INSTRA is a type-II charge-pump PLL on the ASAP7 low-threshold FinFETs (nmos_lvt, pmos_lvt) at 0.7 V (0.665 to
+0.735 V), from -40 to 125 C. It multiplies the chip's 250 MHz reference by 8 in a 2.0 GHz ring oscillator, divides
+by 2 in CML to the 1.0 GHz LO and drives the LO into 1 pF per side through a CML driver. The driver's 3.0 mA tail is
+biased by an IR drop across a trimmed resistor, the impedance scaling of "CMOS Low-jitter Clock Driver Design",
+section 5.4, instead of a diode-connected mirror whose flicker noise would set the close-in phase noise. The mirror
+stays as the fallback mode. The logic, ``instra_ctrl``, runs the start-up, the band search, lock detection and the
+trim, and holds the registers.
 
-Resistive bias and trim
------------------------
+Every analog block is a hand-written SPICE subcircuit in ``circuits/``. Resistors and capacitors are ideal elements
+scaled by the corner parameters ``rscale`` and ``cscale``, every local net carries ``cwire`` (0.15 fF), and every
+device carries the junction geometry of its fins. The logic is SystemVerilog in ``rtl/``.
 
-The comparator is auto-zeroed. A preamplifier with input offset storage on 50 fF capacitors is closed on itself
-while ``az`` is high, then a clocked latch decides on the rising edge of ``strobe``. The logic holds ``az`` high
-while the comparator is idle and raises ``strobe`` at least two reference cycles after ``az`` falls. ``comp`` is
-valid about 1 ns after ``strobe`` rises and holds until the next strobe. The input exchange of the plan is dropped,
-because two decisions with exchanged inputs do not cancel the offset under a stop-on-first-flip search.
+Block diagram
+-------------
 
-Exchange switches swap the two trim currents while ``xchg`` is high: irb then feeds the replica and irr the main
-resistor. The logic raises ``xchg`` for the whole trim, so the replica is trimmed with the current that feeds the
-main resistor afterwards, and the mismatch between irb and irr drops out of the tail error.
+::
 
-A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k unit steps in the string and the
-logic sets bits k to 30. The shorted units lie next to vss, where the switches have the most gate drive. The decoder
-in the logic produces this polarity. No inverter is placed on the 62 bit lines inside ``driver_bias``.
+  refclk 250M -+-> pfd --up/dn--> cp --> loop_filter --vctrl--> ring_vco --2.0G--> cml_div2 --LO 1.0G--> cml_driver --> lo_p, lo_n
+               |    ^                (vdum held by ota5t)   ^   ^ band[4:0]          |                      ^ vtail
+               |    |                vctrl_preset (hold)                             |                      |
+               |    +---- fb 250M <-- tspc_div4 <-- cml2cmos <-----------------------+          driver_bias (mirror | resistive, replica trim)
+               v
+          instra_ctrl: sequencer, band search, lock detect, trim, registers
 
-The logic also reruns the trim periodically while locked, often enough that the gate voltage needed for 3.0 mA
-drifts by well under one unit step between trims, because a code can be held over 10 C of drift within one
-temperature code.
+Blocks
+------
 
-The driver bench feeds iref50 and irb from transistor current sources with flicker noise once the noise runs are
-built. The datasheet then states the highest irb noise at 1 kHz that keeps the 6 dB of the specification, as an
-interface limit for the chip's bias generator.
+=============== ==================================================================================================
+Block           Function
+=============== ==================================================================================================
+tspc_dff        TSPC flip-flop with reset (clk d q rst), the PFD's two flops
+pfd             parent of two ``tspc_dff``, a kit NAND and a five-inverter kit delay in the reset path
+cp              current-steering charge pump, 50 uA up and down, steered between vctrl and the dummy node vdum
+ota5t           five-transistor OTA with an NMOS input pair as a unity-gain buffer that holds vdum at vctrl
+loop_filter     R in series with C1, and C2, from vctrl to vss
+vctrl_preset    transistor switches that tie vctrl to a 0.6 vdd divider while hold is high
+ring_vco        four pseudo-differential inverter stages, NMOS footers on vctrl beside an always-on footer, a 5-bit
+                binary capacitor bank on every node
+cml_div2        CML master-slave divide-by-2 with resistor loads, tails copied from vbn
+cml2cmos        AC-coupled self-biased inverters that turn the LO into a rail-to-rail clock
+tspc_div4       two TSPC divide-by-2 stages, the 250 MHz feedback clock fb
+cml_driver      CML predriver (1.0 mA, 300 Ohm loads) and output stage (3.0 mA, 80 Ohm loads), tails on vtail
+driver_bias     50 uA diode (vbn), the 1:60 mirror, the main and replica trim strings, the auto-zeroed comparator,
+                the exchange switches and the mode switch onto vtail
+instra_core     parent of every block above, the IP without its logic
+instra_ctrl     the logic (``rtl/``)
+=============== ==================================================================================================
 
-``driver_bias`` ports
-~~~~~~~~~~~~~~~~~~~~~
+Signals between the blocks
+--------------------------
 
-=================== ========= =========================================================================
-Port                Direction Function
-=================== ========= =========================================================================
-iref50, irb, irr    in        reference currents, 50 uA, 25 uA and 25 uA, flowing into the block
-main_t<30:0>        in        main string, a set bit shorts its unit step
-rep_t<30:0>         in        replica string, a set bit shorts its unit step
-mode                in        1 resistive bias, 0 mirror
-strobe, az          in        comparator clock and auto-zero phase
-xchg                in        1 exchanges irb and irr during a trim
-comp                out       1 when the replica is above the diode's gate
-vtail               out       gate of the driver tails
-vbn                 out       NMOS bias of the 50 uA diode, for the pump, the buffer and the divider
-=================== ========= =========================================================================
+================== ================================ ===============================================================
+Signal             From, to                         Meaning
+================== ================================ ===============================================================
+refclk             chip, to pfd and instra_ctrl     250 MHz reference, the logic's clock
+fb                 tspc_div4, to pfd and logic      ring frequency divided by 8
+up, upb, dn, dnb   pfd, to cp                       pump commands and their complements
+vctrl              cp and loop_filter, to ring_vco  oscillator control, 0.34 to 0.53 V in lock
+vdum               cp, held by ota5t                dummy node that takes the steered current while idle
+vbn                driver_bias, to cp, ota5t,       NMOS bias copied from the 50 uA diode
+                   cml_div2
+band<4:0>          logic, to ring_vco               oscillator band, a set bit adds capacitance (slower)
+hold, holdb        logic, to vctrl_preset           preset vctrl during the band search (holdb is not yet a
+                                                    port of the logic)
+cp_en              logic, to cp                     pump enable, low while hold is high
+main_t<30:0>       logic, to driver_bias            main string, a set bit shorts its unit step
+rep_t<30:0>        logic, to driver_bias            replica string, same polarity
+mode               logic, to driver_bias            1 resistive bias, 0 mirror
+az, strobe         logic, to driver_bias            comparator auto-zero and decision clock
+xchg               logic, to driver_bias            exchange irb and irr, start-up trim only
+comp               driver_bias, to logic            1 when the replica is above the diode's gate
+vtail              driver_bias, to cml_driver       gate of both driver tails
+iref50, irb, irr   chip bias generator              50 uA, 25 uA and 25 uA into the IP
+================== ================================ ===============================================================
 
-Oscillator bands
-----------------
+The loop
+--------
 
-The band bank was widened (7 fF unit, 46 fF fixed on each node) so that the bands reach below 1.8 GHz and above
-2.2 GHz at every corner. The 2.000 GHz point at 0.6 vdd therefore falls at band 10 at tt (band 2 at ss, band 26 at
-ff), and the band step there is about 4.5 % instead of 2 to 3 %. Kvco at 2.0 GHz is 1.68 GHz/V at tt, 1.43 at ss and
-1.79 at ff (hand runs of the ring library in ``benches/ringlib.py`` at 0.6 vdd, schematic), inside the 1.0 to
-2.0 GHz/V that the loop filter was designed for.
+The charge pump sources and sinks 50 uA. The sink is a copy of the 50 uA diode, and the source is set by a replica
+branch whose drain an amplifier holds at vctrl, so the two currents match within 5 % over 0.34 to 0.53 V at every
+corner. The OTA buffer holds the dummy node within 5 mV of vctrl over the same window, so no charge is shared when a
+pump switch steers. The loop filter is R = 7.1 kOhm, C1 = 13.4 pF and C2 = 0.37 pF, designed for a Kvco of
+1.41 GHz/V (the geometric mean of 1.0 to 2.0 GHz/V) with N = 8, a crossover near 10 MHz, the zero at a sixth of it and
+C2 = C1 / 36. Over Kvco 1.0 to 2.0 GHz/V, R and C within 20 % and Icp within 10 %, with half a reference period of
+sampling delay, the phase margin stays above 52 degrees. The loop's parameters are measured at each corner by the
+model bench, which prints the bandwidth and phase margin that follow.
 
-Logic
------
+The PFD is tristate. Its reset passes through five kit inverters, which give a reset pulse of 48.5 ps at tt and
+remove the dead zone.
 
-The band search counts the chosen band and its neighbour over 256 cycles each after the fifth decision and keeps
-the one nearer the target, so that vctrl settles inside the pump's working range of 0.34 to 0.53 V.
+The oscillator's bands are set so that 2.000 GHz at the preset of 0.6 vdd falls inside the band range at every
+corner. Each ring node carries 30 fF of fixed load and a bank of 7.5 fF units, which puts 2.000 GHz at band 4
+at ss, 11 at tt and 26 at ff, with a band step there of about 8, 5 and 3 %. The dividers are rated to 3.5 GHz, while
+band 0 runs at 4.4 GHz at tt and 6.3 GHz at ff. The band search starts at band 16, which already reads fast at ff
+(2.7 GHz), so it never tries a faster band there. At tt it tries band 8 (2.4 GHz) at most, and at ss no band reaches
+3.5 GHz. The band search picks the band, and the loop then pulls vctrl to the lock point. The preset sits near the
+middle of the pump's window, so that the lock point stays inside 0.34 to 0.53 V.
 
-The lock detector accumulates the signed count difference from the moment of lock, without dropping old windows,
-and clears lock when its magnitude reaches three. A locked loop stays within one, while a ring 0.7 % off frequency
-reaches three within about 430 cycles.
+Driver bias and trim
+--------------------
+
+The driver's tails and the diode are built alike, 60 to 1 and 20 to 1 in fins for the output stage and the
+predriver, each with a source resistor that drops about 100 mV, so that a voltage error moves the current less. In
+the fallback mode the tail gate is the diode's gate, a 1:60 mirror of iref50. In resistive mode the gate is irb
+times R_main(code), filtered by 10 pF. The trim makes that voltage equal to the diode's gate voltage.
+
+R_main is 0.7 R plus 31 equal unit steps of 0.6 R / 31 (R = 13.39 kOhm at tt), so the code spans plus or minus 30 %
+of R. A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k steps in the string and the
+decoder sets bits k to 30. The replica R_rep is R_main plus half a unit step and carries irr. The comparator
+compares the replica's top with the diode's gate. Counting the replica code up from 0, the first code at which the
+replica rises above the gate is therefore the code nearest the target, which the main string then takes.
+
+The comparator is auto-zeroed. A preamplifier with input offset storage on its coupling capacitors is closed on
+itself while ``az`` is high, and a clocked latch decides on the rising edge of ``strobe``. ``az`` is high while the
+comparator is idle, ``strobe`` rises at least two reference cycles after ``az`` falls, and ``comp`` is valid about
+1 ns after ``strobe`` and holds until the next strobe.
+
+Exchange switches swap irb and irr while ``xchg`` is high, so that the replica is trimmed with the current that
+feeds the main resistor in operation. Because a retrim while the driver runs cannot exchange the currents without
+stepping the tail, the exchange is used in the start-up trim only. The start-up trim is made with and without the
+exchange, the difference of the two codes is stored, and every later retrim adds it.
+
+Error budget of the trimmed tail, worked at ff where the sensitivity d(ln I)/d(ln R) is highest (about 3.1):
+
+=============================================== ============ =================================================
+Error source (tail error, limit 8 %)            Budget at ff How it is held
+=============================================== ============ =================================================
+quantisation, half a step                       3.0 %        half a unit step in the replica
+comparator residual offset and kT/C noise       0.3 %        auto-zero, gain and storage capacitance
+diode against tail mismatch                     3.2 %        at least 64 fins in the diode (worst of 20 samples)
+gate leakage through R_main, switch drops       1.0 %        leakage times R_main under 1 mV
+total                                           7.5 %
+=============================================== ============ =================================================
+
+The logic
+---------
+
+``instra_ctrl`` runs on refclk with an active-low asynchronous reset that is released synchronously, two cycles
+after ``rst_n`` rises. fb is a second clock domain: a free-running 8-bit Gray counter clocked by fb, reset through its own synchroniser, is sampled in
+the refclk domain through two-flop synchronisers. The logic adds the difference of successive samples into a 12-bit
+edge count, so that no window up to 256 cycles can wrap it, and differences that count at the ends of each
+counting window. Each bit of ``temp_code`` is synchronised, and a code is accepted once it has been stable for 4
+cycles. Every analog control leaves the logic from a register, so no decoding glitch reaches a switch. Yosys
+synthesises it (``read_slang``) with no latch.
+
+Start-up
+~~~~~~~~
+
+The IP starts by itself after reset, because the enable bit resets to 1. The band search and the trim run side by
+side.
+
+The band search holds vctrl at the preset (``hold`` high, ``cp_en`` low) for 32 cycles at band 16. It then decides
+the five band bits from the most significant. For each bit it waits 8 cycles after the band change and counts fb
+edges over 64 reference cycles. A count above 64 means that the ring is fast, so the bit is set (slower). A count
+below half its target means that a divider has dropped edges, so the count is read as fast and the search moves to
+slower bands. After the fifth decision the search counts the chosen band over 256 cycles, then its neighbour on
+the side that the chosen band's own count points to, and keeps the one whose count is nearer 256. Then ``hold``
+falls and ``cp_en`` rises.
+
+A ring that really runs under half its target (the slow bands at ss) would be read as dropping edges and sent to
+ever slower bands. A search that ends on a band whose own 256-cycle count is still under half therefore runs once
+more, and reads such counts as slow.
+
+The trim counts the replica code up from 0. After each code change it waits 16 cycles for the replica to settle,
+lowers ``az``, raises ``strobe`` two cycles later, reads ``comp`` in the next cycle and raises ``az`` again, 20
+cycles a code. It stops on the first code at which ``comp`` is 1. A flip at code 0, or none by code 31, is a trim
+failure, which selects the mirror (``mode`` low) and sets a status bit. The start-up trim makes one pass with
+``xchg`` high and one with it low. The code of the exchanged pass goes to the main string at once and ``mode``
+rises. The difference between the two codes is stored (register 0x8).
+
+Lock
+~~~~
+
+Lock is asserted when the fb count of each of N consecutive windows of W reference cycles is within one of W, and
+the first trim has finished. The windows run only while the pump is enabled, after the band search has released
+vctrl, and their history is cleared whenever the pump is disabled. N and W are registers (8 and 32 after reset), so
+that a transistor run can use short windows. A new window length takes effect at the next window boundary. The first trim finishes when it succeeds, when it fails into the mirror, or when a code is written by
+register. Later retrims never drop lock.
+
+Once locked, the signed count difference of every window is summed from the moment of lock, and lock clears when the
+sum reaches three in magnitude. A window off by two or more clears it at once. A locked ring stays within one count
+in all, while a ring 0.7 % off frequency reaches three within about 450 cycles. A loss of lock sets a sticky status
+bit and reruns the band search.
+
+Retrim
+~~~~~~
+
+A retrim runs without the exchange and adds the stored difference to its code. The main code changes only when two
+successive retrims agree, and then moves one step every 250 cycles (1 us), so that the LO amplitude changes smoothly.
+An accepted change of the temperature code starts two retrims back to back. A retrim also runs every 16384 cycles
+(65.5 us) while locked, so that two agreeing retrims follow a drift within 131 us, under a tenth of a unit step even
+at 10 C/ms. A retrim that fails once is ignored, and two successive failures select the mirror.
+
+Ports
+~~~~~
+
+================================================ ========= ============================================================
+Port                                             Direction Function
+================================================ ========= ============================================================
+clk                                              in        refclk, 250 MHz
+rst_n                                            in        asynchronous reset, active low
+fb                                               in        feedback clock from ``tspc_div4``
+comp                                             in        trim decision, valid about 1 ns after ``strobe`` rises
+temp_code[3:0]                                   in        chip temperature code, asynchronous
+reg_we, reg_addr[3:0], reg_wdata[7:0]            in        register write port, synchronous to clk
+reg_rdata[7:0]                                   out       register read data
+band[4:0]                                        out       oscillator band
+hold, cp_en                                      out       vctrl preset and pump enable
+main_t[30:0], rep_t[30:0]                        out       thermometer codes, bit k set for k at or above the code
+mode                                             out       1 resistive bias, 0 mirror
+az, strobe, xchg                                 out       comparator auto-zero and clock, current exchange
+lock                                             out       lock indication
+================================================ ========= ============================================================
+
+Registers
+~~~~~~~~~
+
+======= ==================== ====== ======= =====================================================================
+Address Register             Access Reset   Content
+======= ==================== ====== ======= =====================================================================
+0x0     control              rw     0x01    [0] enable, [1] force mirror, [2] band override, [3] trim override,
+                                            [4] restart (write 1, reads 0)
+0x1     band                 rw     16      write: the override band; read: the band driven now
+0x2     trim code            rw     0       write: the main code, which finishes the first trim; read: main code
+0x3     status               r, w1c 0x40    [0] lock, [1] trim done, [2] trim fail, [3] mode, [4] sticky loss of
+                                            lock (write 1 to clear), [5] retrim running, [6] search running
+0x4     temperature          r      0       accepted temperature code
+0x5     last count           r      0       last finished fb count, saturated at 255
+0x6     window length        rw     32      4 to 255 (a smaller value is written as 4)
+0x7     window count         rw     8       1 to 255 (0 is written as 1)
+0x8     exchange difference  r      0       signed code difference of the two start-up passes
+0x9-0xF                      r      0       read 0, writes are ignored
+======= ==================== ====== ======= =====================================================================
+
+Registers leave reset two cycles after ``rst_n`` rises, and a write in those cycles is lost.
+
+Start-up timing
+~~~~~~~~~~~~~~~
+
+================================================================ ============ =========
+Phase                                                            Cycles       us
+================================================================ ============ =========
+reset synchroniser and idle                                      3            0.01
+preset hold at band 16                                           32           0.13
+five decisions, 8 settling and 64 counting cycles each           352          1.41
+chosen band and neighbour, 8 settling and 256 counting each      528          2.11
+second search pass, only for a ring under half its target         888          3.55
+lock detection, 8 windows of 32 cycles                           256          1.02
+start-up trim, 20 cycles a code, two passes (in parallel)        at most 1280 5.12
+================================================================ ============ =========
+
+Budgets
+-------
+
+============================================== ===========
+Power at tt                                    mW
+============================================== ===========
+ring_vco with its bank                         2.0
+cml_div2, cml2cmos, tspc_div4                  1.1
+pfd, cp, ota5t, driver_bias                    0.3
+cml_driver with predriver (3.0 + 1.0 mA)       2.8
+logic (routed)                                 0.3
+total, limit 20                                6.5
+============================================== ===========
+
+============================================================================ =============
+Jitter at the LO, 10 kHz to 100 MHz                                          ps rms
+============================================================================ =============
+oscillator with in-loop peaking (at or below -91 dBc/Hz at 1 MHz from 2 GHz)  1.8
+filter resistor                                                              0.6
+charge pump and PFD                                                          0.3
+dividers and driver                                                          0.3
+total (root sum square), limit 5, reference taken as ideal and given apart   2.0
+============================================================================ =============
+
+==================================================================== ===========
+Lock from reset                                                      us
+==================================================================== ===========
+preset hold and five band decisions                                  1.55
+chosen band and its neighbour                                        2.11
+loop settling (about 10 MHz, phase margin above 50 degrees)          1.0
+lock detection, 8 windows of 32 cycles (overlaps the settling)       1.02
+start-up trim, two passes of at most 32 codes (in parallel)          5.12
+total with the longest trim, limit 15                                about 5.2
+total with a second search pass (slow bands at ss)                   about 8.7
+==================================================================== ===========
+
+The lock time at each corner comes from the model bench, which steps the sampled loop with ``instra_ctrl`` from
+reset.
+
+Settling rule
+-------------
+
+The loop bench reads its figures from a settled loop. The loop counts as settled once the means of fb - ref over two
+successive 32-cycle windows agree within 1 ps with no slip. The bench runs a corner to the cycle at which the sampled
+model, with the parameters measured at that corner, meets the rule, plus 64 cycles of margin. It then checks the rule
+on the transistor data and fails if the rule never held. Lock, the static phase error and the reference spur are read
+over the 32 cycles after the rule held, and the model agreement over the whole settling. The driver then moves to
+its mirror, and the fallback lock is judged over the 32 cycles after the switch.
+
+A start-up run holds the preset throughout and finds the first fb edge after 32 ns. The closed-loop run releases the
+preset 1.5 ns before that edge and places the first reference edge 300 ps from it, on the side to which the ring's
+frequency offset drives the phase. The two runs place that fb edge within 2 ps of each other at every corner.

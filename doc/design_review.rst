@@ -48,8 +48,7 @@ First review
      - serious
      - ``cml_div2`` divides to 3.5 GHz and ``cml2cmos`` and ``tspc_div4`` to 1.75 GHz at every corner. A count
        below half its target sends the search to slower bands.
-     - Divider bench at every corner (row ``divider_3g5``). The logic case with a divider that drops edges is not
-       built.
+     - Divider bench at every corner (row ``divider_3g5``). Logic bench case ``divider_drops_edges``.
    * - 6
      - The longest runs summed to about 350 CPU-minutes, three times the CI limit.
      - serious
@@ -67,7 +66,7 @@ First review
      - The first band count opened 32 ns after hold while the preset needs up to 100 ns.
      - minor
      - The first count starts 32 cycles (128 ns) after hold.
-     - None yet. The logic is not built.
+     - Logic bench case ``first_count_after_hold``.
    * - 9
      - The oscillator's jitter line left out the in-loop peaking.
      - minor
@@ -92,7 +91,7 @@ Second review
      - serious
      - The lock detector accumulates the signed count difference from the moment of lock, without dropping old
        windows, and clears lock when the magnitude reaches three.
-     - None yet. The logic is not built.
+     - Logic bench case ``lock_off_frequency`` (ring 0.7 % low and high).
    * - 2
      - In resistive mode the noise of irb reaches the tail gate amplified by the sensitivity (3.1 at ff), so the
        resistive mode can be no quieter than the fallback on the chip while a bench with silent sources shows 6 dB.
@@ -112,7 +111,7 @@ Second review
        5 mV, which is 3.8 % of tail current.
      - serious
      - The logic also reruns the trim periodically while locked.
-     - None yet. The logic and the trim bench are not built.
+     - Logic bench case ``periodic_retrim_drift``. The trim bench is not built.
    * - 5
      - Two decisions with exchanged comparator inputs do not cancel a 5 mV offset under a stop-on-first-flip search,
        and no port told the logic which order a decision used.
@@ -125,13 +124,15 @@ Second review
      - serious
      - After the fifth decision the search counts the chosen band and its neighbour over 256 cycles each and keeps
        the one nearer the target.
-     - None yet. The logic is not built, and the loop bench picks the band nearest 2.000 GHz itself.
+     - Logic bench case ``neighbour_choice``, in both orders. The transistor loop at the worst vctrl that the
+       choice leaves is not run.
 
 Review of the changes
 ---------------------
 
 The changes in ``doc/architecture.rst`` were reviewed by hand calculation against the specification and the plan,
-without simulation. None of the fixes below is applied yet. Each case stands in ``signoff/pending``.
+without simulation. Cases 2 and 5 are fixed in the logic. Cases 1, 3 and 4 stand in ``signoff/pending`` until
+their benches are built.
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +158,7 @@ without simulation. None of the fixes below is applied yet. Each case stands in 
      - serious
      - Exchange the currents only in the start-up trim, store the code difference, and move the main code only
        when two successive retrims agree.
-     - None yet. The logic and the trim bench are not built.
+     - Logic bench cases ``xchg_and_difference`` and ``retrims_disagree``. The trim bench is not built.
    * - 3
      - Row 5 rests on the noise of the bench's current sources, because irb's relative noise reaches the tail
        times 3.1 at ff while iref50's reaches it once. With equal sources the mirror's own flicker must be 15.7 dB
@@ -176,4 +177,219 @@ without simulation. None of the fixes below is applied yet. Each case stands in 
      - Lock requires a finished trim, so each periodic retrim drops lock for about 2.6 us.
      - minor
      - Gate lock on the first trim only and report retrims in the status register.
-     - None yet. The logic is not built.
+     - Logic bench cases ``periodic_retrim_drift`` and ``lock_written_code``. Status bit 5 reports a retrim.
+
+Review of the first landing
+---------------------------
+
+The whole loop locked at tt on transistors in the first landing. Its netlists, benches, lock transient and CI record
+were read, and one closed-loop deck was rerun by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The static phase error (19.8 ps) was the mean of the 32 cycles before the mode switch, where the error still
+       moved from -30 to -12 ps on the loop's slow tail (about R C1 = 95 ns). The settled value is near -8 ps.
+     - serious
+     - The loop bench states a settling rule (the means of fb - ref over two successive 32-cycle windows agree
+       within 1 ps with no slip), runs each corner to the cycle at which the model meets it plus 64 cycles, checks
+       it on the transistor data, fails if it never held, and reads its figures over the 32 cycles after it. The
+       start-up and closed-loop runs now place the first fb edge within 2 ps of each other.
+     - Loop bench at tt in CI (the rule held at cycle 150, static phase error 10.7 ps), whole runs by hand
+       at ss and ff (cycles 220 and 117). ``settled_cycle`` tests in ``tests/test_measure.py``.
+   * - 2
+     - The closed loop needed a 2 ps step. At 5 ps the deck stopped at 1.36 ns on node iref50 ("Timestep too
+       small"), and the 2 ps step cost 32 CPU-minutes at tt, which kept the whole run off ss and ff.
+     - serious
+     - The stops came from devices without junction geometry. ngspice names the first node of its list that fails
+       the convergence test, so iref50 and refclk were followers. With the geometry the loop runs at 5 ps, which
+       moves the phase error by 0.5 ps and the spur by 0.03 dB against a 2 ps run at tt. Above 5 ps the kit's
+       gate-tunnelling term in the ring's NMOS devices stops the run, and ff needs 3 ps. The reference currents now
+       come from PMOS sources with their own drain capacitance.
+     - Loop bench at tt in CI (5 ps, 42 CPU-minutes for the closed-loop run). The settled whole run is still
+       over 30 CPU-minutes at every corner (``signoff/pending``, ``loop_two_run_form``).
+   * - 3
+     - No device carried junction geometry, and the kit's cards leave the junction section empty, so the drains
+       might have had no junction capacitance and the ring's bands and Kvco would be optimistic.
+     - serious
+     - Every device of the project's own subcircuits carries junction area and perimeter from the layout rules,
+       scaled with its fins (``sizing/junction.py``), which adds 12 to 14 aF to each fin's 11 aF of drain overlap.
+       The ring was re-centred, with 30 fF of fixed load instead of 46 fF and a 7.5 fF unit instead of 7 fF.
+     - Oscillator bench at every corner (rows ``osc_low``, ``osc_high``, ``band_overlap``, figures
+       ``preset_band`` and ``kvco_preset_ghz_per_v``).
+   * - 4
+     - The architecture document listed only changes to a plan outside the project, so a clone did not say what
+       the design is.
+     - serious
+     - ``doc/architecture.rst`` now holds the whole design as built.
+     - This document set.
+   * - 5
+     - The trim lands at code 28 of 31 at ff, three codes from the end of its span before any mismatch.
+     - serious
+     - Not applied yet. The span is to be centred over the corners and crossings before the mismatch run.
+     - None yet. The trim bench is not built (``signoff/pending``, ``trim_span_ff``).
+   * - 6
+     - The tuning-curve plot joined four points per band, and the driver bench kept a branch for a missing
+       divider that never ran.
+     - minor
+     - The plot has 11 points a band from 0.30 to 0.60 V, and the branch is removed.
+     - ``scripts/plot_vco.py`` (outside CI) and the driver bench.
+
+Review of the next work
+-----------------------
+
+One fresh reviewer read the specification, the plan, the changes made while building and the next pieces of work,
+by hand and without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The benches' CPU shares summed to about 260 CPU-minutes once the flow exists (settled loop runs of 0.7 to
+       0.95 us, the model and trim benches, and faults that rerun their rows at every corner), about 130 minutes of
+       wall time on a 2-core machine.
+     - serious
+     - A ceiling of 180 CPU-minutes for the whole of CI, a share for each bench before it is built, and a table of
+       CPU time by bench and fault in the README. ``.ci/run`` prints the wall and CPU time of the whole run.
+     - The README's table of CPU time by bench and fault, from the CI run. The whole loop run at tt still takes
+       44 CPU-minutes, over the 15 that its share allowed (``signoff/pending``, ``loop_two_run_form``).
+   * - 2
+     - A retrim without the exchange trims the replica with irr while the main resistor runs on irb, so two agreeing
+       retrims move the main code to the wrong value: 3.1 % of tail at ff for 1 % of mismatch.
+     - serious
+     - The start-up trim is made with and without the exchange, the code difference is stored, and every retrim adds
+       it (``instra_ctrl``).
+     - Logic bench cases ``xchg_and_difference`` (xchg high at every start-up strobe, difference added at a
+       retrim) and ``retrims_disagree``. The trim bench with irb-to-irr mismatch is not built.
+   * - 3
+     - The planted fault "replica code reversed" changes nothing, because the units are equal. Inverted bits make
+       the trim fail at code 0 into the mirror, whose tail passes the tail row unless a failed trim counts as a
+       failed sample.
+     - serious
+     - The fault drives the replica's switches with the wrong polarity, and a sample whose trim fails or ends in the
+       mirror fails the tail row.
+     - None yet. The trim bench and its fault are not built (``signoff/pending``).
+   * - 4
+     - In the two-run form the settling run's ring and dividers are fitted to the same benches as the model, so model
+       agreement taken from it compares the model with itself, and its fallback misses the 60-times tails that load
+       vbn beside the pump and the divider.
+     - serious
+     - Model agreement comes from the transistor run's phase-step response, and the fallback from a transistor run
+       across the mode switch.
+     - None yet. The two-run form is not built. The loop rows at ss and ff come from whole transistor runs by
+       hand, in which the fallback runs across the mode switch on transistors and the model agreement comes from the
+       transistor run's phase step (``signoff/pending``, ``loop_two_run_form``).
+   * - 5
+     - Lock was gated on the first trim, but a trim code written by register or a trim that fails into the mirror
+       was not said to finish it, so lock could never rise in those cases.
+     - serious
+     - The first trim finishes when it succeeds, fails into the mirror, or a code is written by register
+       (``instra_ctrl``).
+     - Logic bench cases ``trim_fail_mirror`` (lock within 15 us after a failed trim) and ``lock_written_code``.
+
+Review of the logic as built
+----------------------------
+
+The logic added a second band-search pass for a ring under half its target, a two-pass start-up trim with a stored
+exchange difference, retrims that change the main code only when two agree, a periodic retrim and a register map. A
+fresh reviewer read only the specification and ``doc/architecture.rst``, by hand and without simulation. Where a
+finding came from wording that the document did not make clear and the logic already does the right thing, the
+document was corrected and the fix column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An 8-bit Gray counter differenced at the ends of a 256-cycle window wraps, so a count of 273 reads 17, the
+       search takes the chosen band for a divider failure and can end 13 % off frequency.
+     - blocking as written
+     - None needed. ``fb_edge_count`` extends the Gray samples into a 12-bit edge count every cycle. The document
+       now says so.
+     - Logic bench cases ``neighbour_choice`` and ``startup_tt``, ``startup_ss``, ``startup_ff``.
+   * - 2
+     - Lock windows counting during the band search could assert lock on the chosen band and lose it on the
+       neighbour, rerunning the search forever.
+     - serious as written
+     - None needed. The lock detector runs only while the pump is enabled. The document now says so.
+     - Logic bench cases ``startup_tt``, ``lock_steady``.
+   * - 3
+     - The stored exchange difference is a difference of two rounded codes, so a retrim's code can be off by up to
+       1.5 unit steps (8.8 % of tail at ff), and two agreeing retrims share the error. The sum can also leave 0 to 31.
+     - serious
+     - Not applied. The logic clamps the sum to 0 to 31. The proposed fix retrims against the running main string
+       through half-step taps, which needs a change to ``driver_bias``.
+     - None yet (``signoff/pending``, ``review4_retrim_rounding``).
+   * - 4
+     - With irb fixed, the span of R_main at R minus and plus 20 % may not reach the diode's gate voltage at the
+       crossings (ss at -40 C), so the trim fails into the mirror.
+     - serious
+     - Not applied. The trim span is to be checked at the crossings with the trim bench, and irb may be derived
+       inside the IP from a reference voltage across a resistor of the same kind.
+     - None yet (``signoff/pending``, ``review4_trim_span_crossings``, ``crossings``).
+   * - 5
+     - 80 Ohm predriver loads swing 64 mV and cannot steer the 3 mA output pair, so the swing falls below 400 mV.
+     - serious as written
+     - None needed. The predriver has 300 Ohm loads. The document now says so.
+     - Driver bench at every corner (row ``driver_swing``).
+   * - 6
+     - A first pass that ends on band 31 with a count under half tries band 32, which may wrap to band 0.
+     - serious as written
+     - None needed. A chosen band under half goes straight to the second pass, and the neighbour is never tried past
+       band 0 or 31.
+     - Logic bench case ``slow_first_band``.
+   * - 7
+     - The first accepted temperature code after reset could count as a change. A real change between the two
+       start-up passes leaves the stored difference one code wrong.
+     - serious
+     - The first code after reset is no change, and retrim requests wait until the start-up trim is done. Not
+       applied: rerunning both start-up passes when the code changes between them.
+     - Logic bench case ``temperature_change``. The case between the passes is not built
+       (``review4_temperature_between_passes``).
+   * - 8
+     - Writing the window length while locked could make one window long or short and clear lock.
+     - serious as written
+     - None needed. The length is taken at each window boundary. The document now says so.
+     - Logic bench case ``register_misuse``.
+   * - 9
+     - A code written without trim override is later replaced by the running start-up trim. With trim override and
+       force mirror set and no code written, the first trim never finishes and lock never rises.
+     - minor
+     - Not applied. A written code holds only while trim override is set, as the register table says. Force mirror
+       counting as a finished first trim is not built.
+     - None yet (``review4_override_mirror_lock``).
+   * - 10
+     - A restart reruns the exchanged pass while the tail runs on the main string, stepping the tail by the irb to
+       irr mismatch.
+     - minor
+     - None needed. A restart clears the ready flag, so the tail is on the mirror until the exchanged pass ends.
+     - Logic bench case ``control_register``.
+   * - 11
+     - The status register was marked read-only with a write-1-to-clear bit, and holdb is in the signal table but not
+       a port of the logic.
+     - minor
+     - The table now marks bit 4 write-1-to-clear. holdb is not yet a port.
+     - Logic bench case ``lock_off_frequency`` clears the sticky bit. ``logic_holdb`` in ``signoff/pending``.
+   * - 12
+     - A free-running fb counter without reset would stay unknown in Icarus.
+     - minor as written
+     - None needed. The counter is reset through its own synchroniser.
+     - Icarus reset test (row ``logic_reset``).

@@ -51,6 +51,27 @@ Ring frozen by a capacitor without its unit
    A fixed capacitor written as ``{100*cscale}`` was 100 F and held the outputs still. Every value now carries its
    unit, and the ring library rejects a run whose swing is under 0.6 vdd.
 
+Bands slower with junction capacitance
+   The kit's cards set no junction parameters and no device gave its geometry, so a drain carried only 11 aF a fin
+   of overlap. With the geometry of the layout rules each fin carries 23 to 26 aF. Band 0 at tt fell 6.4 %, and
+   2.0 GHz at 0.6 vdd moved from band 2 to band 1 at ss. The fixed load went from 46 to 30 fF and the bank unit from
+   7 to 7.5 fF, which puts 2.0 GHz at band 4 (ss), 11 (tt) and 26 (ff), with 43.8 % of least overlap at ss.
+
+Ring runs stopped with "Timestep too small" above about 5 ps
+   The cards' channel gate-tunnelling term (Igc) causes it: a copy of the cards with it off ran the same decks at
+   10 ps (tt) and 4.5 ps (ff). gmin, rshunt, tolerances, itl4 and gear integration did not help. At ff, 15 of 97
+   ring runs stopped at a step between 4.2 and 5 ps. The ring runs cap the step at 5 ps (3.5 ps at ff) and repeat a
+   failed run at half the step.
+
+Ring period drifted after start-up
+   The plates of the bank units that are off float on their switches. A plate that started charged was clamped by
+   its switch, and the period crept 1 % over 2 ns (ss, band 4). The ring runs start the inner nodes and those
+   plates at the kick's levels, and the period then holds within 0.01 % from the second period.
+
+Divider swing depended on the time step
+   The LO's peak-to-peak swing rose 1.3 % at a 5 ps step against 2 ps. It is read at the fundamental, which moves
+   0.05 %.
+
 Bank switches hid part of the bank
    With 2 fins a unit the switch resistance isolated part of each bank capacitor, so band 16 ran about 6 % fast.
    The switches have 4 fins a unit.
@@ -109,14 +130,64 @@ Operating point of the whole IP did not converge
    and starts the PFD flops cleared, after which the operating point converges by source stepping.
 
 Timestep too small in the closed loop with a 5 ps step
-   With a 5 ps maximum step the closed-loop run stopped between 1 and 30 ns with "Timestep too small", naming the
-   reference-current node or refclk. Tighter tolerances, gear integration, a shunt resistance and filtering the
-   divider's bias did not cure it, while a 2 ps maximum step ran clean. The loop and comparator benches use 2 ps,
-   which doubles the run time.
+   The netlist without junction geometry stopped at 7.32 ns with ideal reference currents, at 2.35 ns with 20 fF on
+   iref50, irb and irr, at 15.4 ns with PMOS sources and at 1.36 ns with gate tunnelling off, each time down to a
+   step of 1e-23 s. The node that ngspice named was only the first of its list to fail the convergence test. With
+   ASEJ, ADEJ, PSEJ and PDEJ on every device the loop runs clean at 5 ps, which the loop bench uses.
 
-Start-up and closed-loop runs disagree on the first fb edge
-   The loop bench places the reference edge 300 ps from the first fb edge after release, as the start-up run found
-   it. The closed-loop run, whose longer stop time changes the step sequence, put that fb edge about 150 ps
-   elsewhere, so the loop started 146 ps from lock instead of 300 ps. The ring's start from its initial condition
-   is sensitive to the step sequence. The model comparison takes the measured first error, so the figures stand.
-   Running the start-up with the closed loop's own stop time and a stop breakpoint would make the two agree.
+Timestep too small above 5 ps
+   At 10 ps the closed loop stops at 0.83 ns. With igcmod = 0 in a copy of the cards it runs 32 ns clean, and turning
+   the term off one group at a time narrows the stop to the ring's 16 NMOS inverter and latch devices. At ff the
+   start-up stopped at 24 ns with 5 ps and at 39 ns with 4 ps, so ff runs at 3 ps.
+
+Start-up and closed-loop runs disagreed on the first fb edge
+   The start-up run released the preset with the reference at another phase, so the pump moved the first fb edge
+   by about 150 ps. The start-up run now holds the preset throughout, and the closed loop releases 1.5 ns before
+   that edge. The two agree within 1.7 ps at every corner.
+
+Settling rule missed before the mode switch
+   At tt the transistor loop met the rule 16 cycles after the model, because of a slow drift of about 3 ps that the
+   model lacks, and 12 spare cycles were too few. The run now holds 32 spare cycles.
+
+No operating point for the whole loop at ff
+   Gmin and source stepping failed at ff, -40 C, because cml2cmos sits at mid-rail at DC and clocks a TSPC stage
+   there. The loop and divider-delay decks now power up from 0 V over 1 ns. After that ramp the TSPC divider toggles
+   on its own for up to 10 ns and divides by 8 only from 13 to 15 ns, so the preset is held for 32 ns and the bench
+   requires the last three fb periods of the hold to agree within 1 %.
+
+Kvco run unsettled at ss
+   Planned from the ring library's own estimate, the Kvco run at 0.409 V drifted 0.202 % against the 0.2 % check.
+   Both Kvco runs are now planned from 0.8 of the band's measured frequency, which gives a longer window.
+
+Phase margin of a loop whose zero lies above its crossover
+   The model reported 357 degrees for the filter with C1 and C2 exchanged. It now reports -3 degrees.
+
+Whole loop runs over 30 CPU-minutes (open)
+   With the settling rule the loop needs 117 to 220 cycles before its figures can be read, and the step is held to
+   5 ps (3 ps at ff), so the whole run takes 44 (tt), 56 (ss) and 55 (ff) CPU-minutes. The specification's two-run
+   form is not built. A deck with a behavioural ring and dividers still stopped at 10 ps, and removing those blocks
+   saves only about 20 % of the devices.
+
+Lock run spent half its CPU importing
+   Inside the simulator, importing the loop model pulled in the control package (with matplotlib and scipy.signal)
+   and took about 12 s of CPU against 2.2 s outside. The model now imports it inside the one function that uses it.
+
+Logic
+-----
+
+Band search ran to band 31 at ss
+   With a ring table fitted to the oscillator bench's ss figures, band 16 ran at 0.92 GHz at the preset, under half
+   of 2.0 GHz. Its first count read 29 of 64, which the dropped-edge rule takes for a divider failure, so the search
+   went to slower bands, every count read lower and the loop never locked. A search that ends on a band whose own
+   256-cycle count is still under half now runs once more and reads such counts as slow. The logic bench case
+   ``slow_first_band`` (band 16 at 0.78 GHz) locks in 7.2 us.
+
+Trim override did not stop a running trim
+   The override was read only before the start-up trim began, and the registers leave reset two cycles after it
+   does. With a replica that never flips, the running pass failed into the mirror and finished the first trim, so
+   lock did not wait for the written code. An override now drops a pass in progress, and an unfinished start-up trim
+   starts again when the override is cleared.
+
+Plant rail charged C1
+   Clipping vctrl at a rail by removing charge from the filter left the voltage across R in place, so C1 gained
+   charge and the plant stuck at 0 V. The plant now pins vctrl at the rail and lets C1 follow it through R.

@@ -4,7 +4,6 @@ import math
 from dataclasses import dataclass
 from typing import NamedTuple
 
-import control
 import numpy as np
 from scipy.optimize import brentq
 
@@ -75,6 +74,9 @@ class Settling(NamedTuple):
 
 def open_loop(params):
     """The continuous open-loop gain Icp Kvco Z(s) / (N s), with half a reference period of delay."""
+    # Import control here, because it pulls in matplotlib and costs seconds inside every simulator process
+    import control
+
     s = control.tf("s")
     impedance = (1 + s * params.r * params.c1) / (s * params.c_total * (1 + s * params.tau))
     delay = control.tf(*control.pade(params.period / 2, PADE_ORDER))
@@ -99,6 +101,9 @@ def bandwidth_and_margin(params):
     frequencies = np.geomspace(low, crossover, 400)
     response = np.array([gain(2j * math.pi * frequency) for frequency in frequencies])
     phase = np.degrees(np.unwrap(np.angle(response)))
+    # Take the low-frequency phase near -180 degrees, where a type-II loop starts; a loop whose zero sits above its
+    # crossover starts just below -180, which np.angle reports as +180
+    phase -= 360 * np.round((phase[0] + 180) / 360)
     return crossover, 180 + phase[-1]
 
 

@@ -129,3 +129,55 @@ def model_error_pct(measured, modelled, initial):
     if not math.isfinite(initial) or initial == 0:
         raise ValueError(f"the initial error must be finite and nonzero, got {initial}")
     return float(np.max(np.abs(measured - modelled)) / abs(initial) * 100)
+
+
+def settled_cycle(offsets, slips, window=32, tolerance=1e-12):
+    """The first cycle k at which the means of offsets[k-2w:k-w] and offsets[k-w:k] agree within tolerance.
+
+    Neither window may hold a slip. Returns None when the rule never holds in the record.
+    """
+    if window < 1:
+        raise ValueError("window must be at least 1")
+    _positive("tolerance", tolerance)
+    offsets = _series("offsets", offsets, 2 * window)
+    flags = np.asarray(slips)
+    if flags.ndim != 1 or flags.dtype.kind not in "biu":
+        raise ValueError("slips must be a one-dimensional array of flags")
+    _same_length(offsets, flags)
+
+    # Slide both windows along with running sums
+    sums = np.concatenate(([0.0], np.cumsum(offsets)))
+    slipped = np.concatenate(([0], np.cumsum(flags.astype(int))))
+    ends = np.arange(2 * window, offsets.size + 1)
+    earlier = (sums[ends - window] - sums[ends - 2 * window]) / window
+    later = (sums[ends] - sums[ends - window]) / window
+    clean = slipped[ends] == slipped[ends - 2 * window]
+    held = np.flatnonzero(clean & (np.abs(later - earlier) <= tolerance))
+    return int(ends[held[0]]) if held.size else None
+
+
+def edge_delay(inputs, outputs, spacing):
+    """The mean delay from each output edge back to the latest input edge before it.
+
+    Every delay must be shorter than spacing, the least time between input edges, so that the latest input edge
+    is the one that caused the output edge.
+    """
+    inputs = _time("inputs", inputs)
+    outputs = _time("outputs", outputs)
+    _positive("spacing", spacing)
+    outputs = outputs[outputs > inputs[0]]
+    if outputs.size == 0:
+        raise ValueError("no output edge follows an input edge")
+    delays = outputs - inputs[np.searchsorted(inputs, outputs) - 1]
+    if np.any(delays >= spacing):
+        raise ValueError(f"a delay of {np.max(delays):.3e} s is not shorter than {spacing:.3e} s")
+    return float(np.mean(delays))
+
+
+def nearest_band(frequencies, target):
+    """The index of the band whose frequency is nearest target; ties go to the lower index."""
+    frequencies = _series("frequencies", frequencies)
+    _positive("target", target)
+    if np.any(frequencies <= 0):
+        raise ValueError("every band needs a positive frequency")
+    return int(np.argmin(np.abs(frequencies - target)))

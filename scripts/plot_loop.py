@@ -1,9 +1,6 @@
-"""Generates doc/plots/lock_transient_tt.png from the settling.csv of a loop bench run.
+"""Lock transient plot"""
 
-Run it from the repository root as .venv/bin/python scripts/plot_loop.py RUN_FOLDER, where RUN_FOLDER holds the
-settling.csv that benches/loop.py wrote (build/signoff/.../loop or a hand run's folder).
-"""
-
+import json
 import sys
 from pathlib import Path
 
@@ -18,27 +15,40 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def main():
     if len(sys.argv) != 2:
-        sys.exit("usage: plot_loop.py RUN_FOLDER")
-    table = np.genfromtxt(Path(sys.argv[1]) / "settling.csv", delimiter=",", names=True)
-    print(f"Plotting {len(table)} reference cycles", flush=True)
+        sys.exit("usage: plot_loop.py RUN_FOLDER (a loop bench folder with settling.csv, loop.json and figures.json)")
+    folder = Path(sys.argv[1])
+    table = np.genfromtxt(folder / "settling.csv", delimiter=",", names=True)
+    setup = json.loads((folder / "loop.json").read_text())
+    figures = json.loads((folder / "figures.json").read_text())
+    corner = setup["corner"]
+    print(f"Plotting {len(table)} reference cycles of the run at {corner}", flush=True)
 
     # Draw phase error and vctrl
-    figure, (phase, control) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
+    figure, (phase, control) = plt.subplots(2, 1, figsize=(8, 5.5), dpi=100, sharex=True)
     phase.plot(table["ref_edge_ns"], table["transistors_ps"], ".", markersize=3, label="transistors (schematic)")
     phase.plot(table["ref_edge_ns"], table["model_ps"], "-", linewidth=1, label="sampled model")
-    phase.axhspan(-50, 50, color="0.9", label="lock window, +-50 ps")
-    phase.set_ylabel("fb - ref (ps)")
-    phase.legend(loc="upper right", fontsize=8)
-    phase.grid(alpha=0.3)
+    phase.axhspan(-50, 50, color="0.92", label="lock window, +-50 ps")
     control.plot(table["ref_edge_ns"], table["vctrl_v"] * 1e3, "-", linewidth=1)
+
+    # Mark the settling rule, the measured window and the mode switch
+    held = int(figures["settled_cycle"])
+    edges = table["ref_edge_ns"]
+    for axis in (phase, control):
+        axis.axvspan(edges[held], edges[held + 31], color="tab:green", alpha=0.15)
+        axis.axvline(setup["t_switch"] * 1e9, color="tab:red", linewidth=1)
+        axis.grid(alpha=0.3)
+    phase.plot([], [], color="tab:green", alpha=0.3, linewidth=6, label="32 cycles after the settling rule held")
+    phase.plot([], [], color="tab:red", linewidth=1, label="driver to its mirror")
+    phase.set_ylabel("fb - ref (ps)")
+    phase.legend(loc="lower right", fontsize=8)
     control.set_ylabel("vctrl (mV)")
     control.set_xlabel("time (ns)")
-    control.grid(alpha=0.3)
-    phase.set_title("Closed-loop settling at tt, whole transistor run")
+    phase.set_title(f"Closed-loop settling at {corner}, whole transistor run, "
+                    f"{setup['t_max'] * 1e12:.0f} ps maximum step")
     figure.tight_layout()
 
     # Save the plot
-    target = ROOT / "doc" / "plots" / "lock_transient_tt.png"
+    target = ROOT / "doc" / "plots" / f"lock_transient_{corner}.png"
     figure.savefig(target)
     print(f"Wrote {target.relative_to(ROOT)}", flush=True)
 

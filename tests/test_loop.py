@@ -38,6 +38,12 @@ def test_margin_over_plan_spread():
     assert min(margins) > 52
 
 
+@pytest.mark.parametrize("c1, c2, low, high", [(13.4e-12, 0.37e-12, 60, 70), (0.37e-12, 13.4e-12, -10, 0)])
+def test_margin_with_filter_capacitors_either_way(c1, c2, low, high):
+    _, margin = bandwidth_and_margin(LoopParams(c1=c1, c2=c2, kvco=1.676e9))
+    assert low < margin < high
+
+
 def test_z_response_starts_at_step_and_settles():
     response = z_response(LoopParams(), 400, step_s=20e-12)
     assert response[0] == 20e-12

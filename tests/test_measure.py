@@ -222,3 +222,115 @@ def test_model_error_takes_the_largest_difference(measured, modelled):
 def test_model_error_garbled_input_raises(measured, modelled, initial):
     with pytest.raises(ValueError):
         measure.model_error_pct(measured, modelled, initial)
+
+
+# Settling rule
+
+def tail(cycles, amplitude, tau, offset=-8e-12):
+    k = np.arange(cycles)
+    return offset + amplitude * np.exp(-k / tau)
+
+
+def rule_cycle(amplitude, tau, window=32, tolerance=1e-12):
+    """The first k at which the two window means of amplitude e^(-k/tau) agree within tolerance."""
+    k = np.arange(2 * window, 2000)
+    weights = np.exp(-np.arange(window) / tau).sum() / window
+    earlier = amplitude * np.exp(-(k - 2 * window) / tau) * weights
+    later = amplitude * np.exp(-(k - window) / tau) * weights
+    return int(k[np.argmax(np.abs(earlier - later) <= tolerance)])
+
+
+@pytest.mark.parametrize("amplitude", [-30e-12, 30e-12])
+def test_settled_cycle_on_an_exponential_tail(amplitude):
+    offsets = tail(400, amplitude, 24.0)
+    expected = rule_cycle(amplitude, 24.0)
+    found = measure.settled_cycle(offsets, np.zeros(400, bool))
+    assert found == expected
+    assert 64 < found < 200
+
+
+def test_settled_cycle_at_once_for_a_flat_record():
+    assert measure.settled_cycle(np.full(100, 12e-12), np.zeros(100, bool)) == 64
+
+
+def test_settled_cycle_tolerance_is_one_picosecond():
+    offsets = np.concatenate([np.full(32, 10e-12), np.full(32, 11.2e-12), np.full(32, 11.2e-12)])
+    # the earlier window mean is (10 (96 - k) + 11.2 (k - 64)) / 32, within 1 ps of 11.2 from k = 70
+    assert measure.settled_cycle(offsets, np.zeros(96, bool)) == 70
+    offsets[32:] = 10.9e-12
+    assert measure.settled_cycle(offsets, np.zeros(96, bool)) == 64
+
+
+def test_settled_cycle_never_in_a_ramp():
+    offsets = np.arange(300) * 0.1e-12
+    assert measure.settled_cycle(offsets, np.zeros(300, bool)) is None
+
+
+def test_settled_cycle_waits_for_a_slip_to_leave_both_windows():
+    slips = np.zeros(200, bool)
+    slips[20] = True
+    assert measure.settled_cycle(np.zeros(200), slips) == 85
+
+
+@pytest.mark.parametrize("offsets, slips, window", [
+    (np.zeros(63), np.zeros(63, bool), 32),
+    (np.zeros(64), np.zeros(65, bool), 32),
+    (np.append(np.zeros(63), math.nan), np.zeros(64, bool), 32),
+    (np.zeros(64), np.full(64, 0.5), 32),
+    (np.zeros(64), np.zeros(64, bool), 0),
+])
+def test_settled_cycle_garbled_input_raises(offsets, slips, window):
+    with pytest.raises(ValueError):
+        measure.settled_cycle(offsets, slips, window)
+
+
+# Edge delay
+
+def test_edge_delay_of_a_known_shift():
+    inputs = np.arange(40) * 250e-12
+    outputs = inputs[::2] + 37e-12
+    assert measure.edge_delay(inputs, outputs, 250e-12) == pytest.approx(37e-12, abs=1e-18)
+
+
+def test_edge_delay_skips_outputs_before_the_first_input():
+    inputs = 1e-9 + np.arange(10) * 500e-12
+    outputs = np.concatenate([[0.2e-9], inputs + 80e-12])
+    assert measure.edge_delay(inputs, outputs, 500e-12) == pytest.approx(80e-12, abs=1e-18)
+
+
+def test_edge_delay_refuses_a_delay_beyond_the_spacing():
+    inputs = np.arange(10) * 250e-12
+    with pytest.raises(ValueError):
+        measure.edge_delay(inputs, inputs + 260e-12, 250e-12)
+
+
+@pytest.mark.parametrize("inputs, outputs, spacing", [
+    ([], [1.0], 1.0),
+    ([0.0], [], 1.0),
+    ([1.0, 0.5], [2.0], 1.0),
+    ([0.0, 1.0], [math.nan], 1.0),
+    ([0.0, 1.0], [1.5], 0.0),
+    ([1.0, 2.0], [0.5], 1.0),
+])
+def test_edge_delay_garbled_input_raises(inputs, outputs, spacing):
+    with pytest.raises(ValueError):
+        measure.edge_delay(inputs, outputs, spacing)
+
+
+# Band choice
+
+@pytest.mark.parametrize("table, band", [
+    ([2.2e9, 2.1e9, 2.01e9, 1.95e9], 2),
+    ([2.2e9, 2.1e9, 1.995e9, 1.9e9], 2),
+    ([2.08e9, 2.03e9, 1.98e9, 1.9e9], 2),
+    ([2.015e9, 1.98e9], 0),
+])
+def test_nearest_band(table, band):
+    assert measure.nearest_band(table, 2.0e9) == band
+    assert measure.nearest_band(table[::-1], 2.0e9) == len(table) - 1 - band
+
+
+@pytest.mark.parametrize("table", [[], [2.0e9, math.nan], [2.0e9, -1.0], [[2.0e9, 1.9e9]]])
+def test_nearest_band_garbled_input_raises(table):
+    with pytest.raises(ValueError):
+        measure.nearest_band(table, 2.0e9)

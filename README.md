@@ -5,7 +5,7 @@ models at 0.7 V. A charge-pump PLL locks a 2.0 GHz four-stage ring oscillator to
 (N = 8), a CML divide-by-2 gives the 1.0 GHz LO, and a CML driver delivers it into 1 pF per side. The driver's
 3.0 mA tail is biased by an IR drop across a trimmed resistor instead of a noisy diode-connected mirror. A
 comparator trims a replica of that resistor against the mirror's reference voltage, and the mirror stays as the
-fallback mode.
+fallback mode. The logic, `instra_ctrl`, runs the start-up, the band search, lock detection and the trim.
 
 ```
 refclk 250M -+-> pfd --up/dn--> cp --> loop_filter --vctrl--> ring_vco --2.0G--> cml_div2 --LO 1.0G--> cml_driver --> lo_p, lo_n
@@ -13,78 +13,104 @@ refclk 250M -+-> pfd --up/dn--> cp --> loop_filter --vctrl--> ring_vco --2.0G-->
              |    |                vctrl_preset (hold)                             |                      |
              |    +---- fb 250M <-- tspc_div4 <-- cml2cmos <-----------------------+          driver_bias (mirror | resistive + replica trim)
              v
-        instra_ctrl (logic, not built yet): sequencer, band search, lock detect, bias trim, registers
+        instra_ctrl: sequencer, band search, lock detect, bias trim, registers
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason for each
-size beside the device. `pfd.sp` and `instra_core.sp` are parents that only instantiate leaves and kit cells.
-The benches in `benches/` are command benches that write plain ngspice decks. `model/` holds the sampled loop
-model and the measurements that the benches use. The changes to the plan are in `doc/architecture.rst`, the
-review table in `doc/design_review.rst` and the design failures in `doc/failures.rst`.
+size beside the device. `pfd.sp` and `instra_core.sp` are parents that only instantiate leaves and kit cells. The
+logic is SystemVerilog in `rtl/`, one module a file. The benches in `benches/` are command benches that write plain
+ngspice decks, and `benches/logic/` holds the logic bench's cocotb cases. `model/` holds the sampled loop model, the
+plant that the logic bench closes its loops around, and the measurements. The design as built is in
+`doc/architecture.rst`, the datasheet in `doc/datasheet.rst`, the review table in `doc/design_review.rst` and the
+design failures in `doc/failures.rst`.
 
 ## Results
 
-Every figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45 by the bench and
-corner named, in the `signoff run` of CI on commit 3eaa585. The loop bench runs the whole transistor deck at tt
-only. Open rows are listed in `signoff/pending`.
+Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time and
+area are from the model. Each figure names the bench that made it. The block and model figures come from hand runs
+of each bench at each corner on commit 0016663, and the loop figures at tt from a hand run of the loop bench on the
+same circuits. The `signoff run` of CI repeats every one of them. Open rows are listed in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 1.8 GHz | 0.950 GHz | 0.564 GHz | 1.632 GHz | `vco` bench |
-| Highest band frequency | at least 2.2 GHz | 3.829 GHz | 2.462 GHz | 5.747 GHz | `vco` bench |
-| Least band overlap | at least 30 % of a step | 117.6 % | 64.7 % | 198.9 % | `vco` bench |
-| Transistor loop locked | 1 | 1 | not run | not run | `loop` bench |
-| Locked on the fallback mirror | 1 | 1 | not run | not run | `loop` bench |
-| Static phase error | at most 25 ps | 19.8 ps | not run | not run | `loop` bench |
-| Reference spur at the LO | at most -35 dBc | -60.6 dBc | not run | not run | `loop` bench |
-| Model against transistors | at most 20 % | 4.1 % | not run | not run | `loop` bench |
-| Analog power | at most 20 mW | 5.19 mW | | | `loop` bench |
-| Driver swing at the fundamental | at least 400 mV | 555.2 mV | 624.7 mV | 462.3 mV | `driver` bench |
-| Dummy node against vctrl | at most 5 mV | 2.2 mV | 3.7 mV | 2.0 mV | `cp` bench |
-| Pump up against down | at most 5 % | 0.03 % | 0.75 % | 0.02 % | `cp` bench |
+| Lowest band frequency | at most 1.8 GHz | 0.943 GHz | 0.561 GHz | 1.616 GHz | vco, schematic |
+| Highest band frequency | at least 2.2 GHz | 4.385 GHz | 2.919 GHz | 6.314 GHz | vco, schematic |
+| Least band overlap | at least 30 % of a step | 93.7 % | 43.8 % | 171.4 % | vco, schematic |
+| Transistor loop locked | 1 | 1 | 1 (by hand) | 1 (by hand) | loop, schematic |
+| Locked on the fallback mirror | 1 | 1 | 1 (by hand) | 1 (by hand) | loop, schematic |
+| Static phase error, settled | at most 25 ps | 10.7 ps | 20.8 ps (by hand) | 8.2 ps (by hand) | loop, schematic |
+| Reference spur at the LO | at most -35 dBc | -84.5 dBc | -66.0 dBc (by hand) | -87.0 dBc (by hand) | loop, schematic |
+| Model against transistors | at most 20 % | 3.8 % | 15.2 % (by hand) | 10.3 % (by hand) | loop, schematic and model |
+| Lock from reset | at most 15 us | 4.68 us | 7.18 us | 4.68 us | model, model with the RTL |
+| Analog power | at most 20 mW | 5.11 mW | | | loop, schematic |
+| Driver swing at the fundamental | at least 400 mV | 554.1 mV | 622.7 mV | 461.7 mV | driver, schematic |
+| Dummy node against vctrl | at most 5 mV | 2.2 mV | 3.7 mV | 2.0 mV | cp, schematic |
+| Pump up against down | at most 5 % | 0.03 % | 0.75 % | 0.02 % | cp, schematic |
+| Divider chain at 3.5 GHz | divides by 8 | yes | yes | yes | divider, schematic |
+| Logic bench failures | 0 | 0 of 19 cases | | | logic, RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+| Area (reported) | | 13,650 um2 | | | model, estimate |
 
-The plots in `doc/plots` are generated: `scripts/plot_vco.py` draws the tuning curves at tt and
-`scripts/plot_loop.py` draws the lock transient from the `settling.csv` that the loop bench writes. The datasheet
-is `doc/datasheet.rst`.
+The loop at tt settled by the stated rule (the means of fb - ref over two successive 32-cycle windows agree within
+1 ps with no slip) at cycle 150, 600 ns after its first reference edge, and every loop figure is read over the 32
+cycles after that. The model gives 11.6 MHz of bandwidth and 62.9 degrees of phase margin for the parameters that
+the bench measured.
 
-Integrated jitter, driver phase noise, the trim's mismatch run, lock time, the logic and its flow are not built
-yet. Random jitter and phase noise will be estimates from `.noise` and impulse-sensitivity runs when they are.
+The loop figures at ss and ff come from whole transistor runs by hand of the same loop bench (`--whole`), which
+settled by the rule at cycle 220 (ss) and 117 (ff) and took 56 and 55 CPU-minutes. That is over the 30 minutes that
+a corner's whole run may take in CI, and the specification's two-run form that replaces it is not built, so in CI
+the loop bench runs at tt alone and the rows at ss and ff stand in `signoff/pending` with these figures. The whole
+run at tt takes 44 CPU-minutes, also over 30, and runs whole in CI until the two-run form exists.
 
-## CPU time of the loop
+The closed-loop runs take a 5 ps maximum step at tt and ss and 3 ps at ff. The reference currents come from PMOS
+sources of a bench bias generator, each with its own drain capacitance, instead of ideal sources with 1 MOhm.
 
-The loop bench at tt picks band 10 (2.011 GHz at the 0.42 V preset), measures Kvco there (1.676 GHz/V), the pump
-currents (50.13 uA each way) and the filter, then runs the whole IP on transistors. The preset is held for 24 ns,
-the reference edge is placed against the first fb edge after release, and the loop runs for 192 ns before the
-driver moves to its mirror and 132 ns after. The run starts 146 ps from lock (fb early), settles inside the
-+-50 ps window 36 ns after its first reference edge and then follows the model's settling within 4.1 % of that error
-(`doc/plots/lock_transient_tt.png`). The sampled model gives 11.5 MHz of bandwidth and 63 degrees of phase margin
-for the measured parameters. The 19.8 ps of static phase error is the mean over the 32 cycles before the mode
-switch, while the loop is still settling toward about -8 ps.
+Integrated jitter, the driver's phase noise, the trim's mismatch run and the logic's flow are not built yet. Random
+jitter and phase noise will be estimates from `.noise` and impulse-sensitivity runs when they are.
 
-The closed-loop transistor run covers 348 ns of simulated time with a maximum time step of 2 ps (175,059 time
-points, trapezoidal integration) and took 1,932 s of CPU, 32 minutes, in that CI run. It is over 30 minutes, so
-the loop rows at ss and ff will use the two-run form that the specification allows, which is not built yet. A 5 ps
-maximum step would halve the time, but the run then stops with "Timestep too small" (see `doc/failures.rst`).
+## CPU time
+
+The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
+machine may have 2 cores. `.ci/run` prints both for the whole run. The table gives the CPU time of each bench at each
+corner and of each fault, as the benches print it, from hand runs with `signoff sim` on the circuits of commit
+0016663. A fault reruns its row's bench at every corner that the row names.
+
+| Bench or fault | Share | tt | ss | ff | Runs |
+|---|---|---|---|---|---|
+| vco | 5 min a corner | 4.3 min | 6.5 min | 4.0 min | 97 ring transients a corner at 50 steps a cycle or more |
+| cp | | | | 1.4 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
+| divider | 2 min a corner | 2.3 min | 1.4 min | 2.2 min | divider chain at 1.2 and 3.5 GHz |
+| driver | 2 min a corner | 0.6 min | 0.4 min | 0.5 min | trim sweep, driver in both modes |
+| model | 5 min a corner | 2.7 min | 3.0 min | 2.7 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL |
+| loop | 15 min a corner | 43.5 min | not in CI | not in CI | the model bench's runs, then the whole transistor run |
+| logic | 3 min | 1.6 to 2.0 min | | | synthesis, reset test, 19 cases in two Icarus processes |
+| fault filter_caps_swapped | | 2.7 min | 3.0 min | 2.7 min | the model bench again, with C1 and C2 exchanged |
+| fault trim_code_unsettled | | 2.2 min | | | the logic bench again, with the unsettled trim |
+
+The whole loop run at tt is 44 CPU-minutes against a share of 15, because the loop needs about 600 ns to settle by
+the rule at a 5 ps step. The specification's two-run form, which would bring every corner under its share, is not
+built yet. The whole runs at ss and ff (56 and 55 CPU-minutes) were run by hand and are not part of CI.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the specification from the
 benches. `signoff run signoff/instra.toml` runs it whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed stands in `signoff/pending` with its reason.
+OPEN means that everything that failed stands in `signoff/pending` with its reason, and the Makefile prints that
+list before the run.
 
 ## Getting started
 
-On a fresh machine with the PDK, ngspice and signoff installed, two commands do all the set-up. The first builds the
-Python environment and runs the main job, the whole transistor loop at tt:
+On a fresh machine with the PDK, ngspice, Icarus, Yosys and signoff installed, two commands do all the set-up.
+The first builds the Python environment and runs the main job, the whole transistor loop at tt:
 
     make sim BENCH=loop CORNER=tt
 
-The second runs the tests of the measurements and the model, then the whole sign-off:
+The second runs the tests of the measurements, the model and the plant, then the whole sign-off:
 
     make check
 
-CI runs `.ci/run`, which installs the system packages it uses and calls `make check`. On this 8-core machine the whole of CI took 2,791 s (47 minutes) of wall time, most of it the loop
-bench at tt, which runs beside the other benches.
+CI runs `.ci/run`, which installs the system packages it uses, calls `make check` and prints the wall time and
+the CPU time of the whole run.
 
 The Python packages are numpy, scipy, control, matplotlib, pytest and cocotb, installed from PyPI into `.venv` by
 the Makefile.
