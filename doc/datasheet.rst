@@ -43,7 +43,7 @@ signals between them and the register map are in ``doc/architecture.rst``.
 Block figures
 -------------
 
-From ``signoff sim`` of each bench at each corner on the schematic of commit 0016663 (hand runs, not CI).
+From the ``signoff run`` of CI on commit e04b1d6, schematic.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
@@ -70,8 +70,8 @@ of 31, so only three codes of span remain there.
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``), run by hand at each corner on the schematic of commit
-0016663. Every parameter is measured by that bench at its corner, and lock time and area come from the model.
+From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit e04b1d6. Every
+parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
 Figure                          Limit            tt           ss           ff
@@ -96,8 +96,8 @@ Closed loop
 
 The whole IP on transistors from preset codes, with a 300 ps phase step at release, the driver on resistive bias at
 the trim code of its corner until lock, then moved to its mirror. Figures are read over the 32 cycles after the
-settling rule held (``doc/architecture.rst``). tt is from the loop bench in the ``signoff run`` of CI, and ss and ff
-from whole runs by hand of the same bench (``--whole``) on the schematic of commit 0016663.
+settling rule held (``doc/architecture.rst``). tt is from the loop bench in the ``signoff run`` of CI on commit e04b1d6,
+and ss and ff from whole runs by hand of the same bench (``--whole``) on the same circuits.
 
 =============================== ================ ============ ============ ============
 Figure                          Limit            tt           ss           ff

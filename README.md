@@ -27,9 +27,8 @@ design failures in `doc/failures.rst`.
 ## Results
 
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time and
-area are from the model. Each figure names the bench that made it. The block and model figures come from hand runs
-of each bench at each corner on commit 0016663, and the loop figures at tt from a hand run of the loop bench on the
-same circuits. The `signoff run` of CI repeats every one of them. Open rows are listed in `signoff/pending`.
+area are from the model. Each figure names the bench that made it. Every figure without "by hand" comes from the
+`signoff run` of CI on commit e04b1d6. Open rows are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -71,25 +70,27 @@ jitter and phase noise will be estimates from `.noise` and impulse-sensitivity r
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. The table gives the CPU time of each bench at each
-corner and of each fault, as the benches print it, from hand runs with `signoff sim` on the circuits of commit
-0016663. A fault reruns its row's bench at every corner that the row names.
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit e04b1d6 took 3,028 s
+(50 minutes) of wall time and 96 CPU-minutes on this 8-core machine. The table gives the CPU time of each bench at
+each corner and of each fault in that run, as the benches print it (simulator time, without Python). A fault reruns
+its row's bench at every corner that the row names.
 
 | Bench or fault | Share | tt | ss | ff | Runs |
 |---|---|---|---|---|---|
-| vco | 5 min a corner | 4.3 min | 6.5 min | 4.0 min | 97 ring transients a corner at 50 steps a cycle or more |
-| cp | | | | 1.4 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
-| divider | 2 min a corner | 2.3 min | 1.4 min | 2.2 min | divider chain at 1.2 and 3.5 GHz |
-| driver | 2 min a corner | 0.6 min | 0.4 min | 0.5 min | trim sweep, driver in both modes |
-| model | 5 min a corner | 2.7 min | 3.0 min | 2.7 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL |
-| loop | 15 min a corner | 43.5 min | not in CI | not in CI | the model bench's runs, then the whole transistor run |
-| logic | 3 min | 1.6 to 2.0 min | | | synthesis, reset test, 19 cases in two Icarus processes |
-| fault filter_caps_swapped | | 2.7 min | 3.0 min | 2.7 min | the model bench again, with C1 and C2 exchanged |
-| fault trim_code_unsettled | | 2.2 min | | | the logic bench again, with the unsettled trim |
+| vco | 5 min a corner | 3.7 min | 4.9 min | 3.6 min | 97 ring transients a corner at 50 steps a cycle or more |
+| cp | | 1.2 min | 1.3 min | 1.3 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
+| divider | 2 min a corner | 1.4 min | 1.3 min | 1.9 min | divider chain at 1.2 and 3.5 GHz |
+| driver | 2 min a corner | 0.4 min | 0.3 min | 0.5 min | trim sweep, driver in both modes |
+| model | 5 min a corner | 2.9 min | 3.3 min | 2.4 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL |
+| loop | 15 min a corner | 44.5 min | about 3 min | about 3 min | the model bench's runs, then the whole transistor run at tt; ss and ff stop after the parameters |
+| logic | 3 min | 1.1 min | | | synthesis, reset test, 19 cases in two Icarus processes |
+| fault filter_caps_swapped | | 3.8 min | 4.2 min | 3.6 min | the model bench again, with C1 and C2 exchanged |
+| fault trim_code_unsettled | | 1.7 min | | | the logic bench again, with the unsettled trim |
 
 The whole loop run at tt is 44 CPU-minutes against a share of 15, because the loop needs about 600 ns to settle by
-the rule at a 5 ps step. The specification's two-run form, which would bring every corner under its share, is not
-built yet. The whole runs at ss and ff (56 and 55 CPU-minutes) were run by hand and are not part of CI.
+the rule at a 5 ps step. The specification's two-run form is not built yet, and its settling run alone would not
+fit the share either: a deck with a behavioural ring and dividers still needs the 5 ps step and saves only about
+20 % of the devices. The whole runs at ss and ff (56 and 55 CPU-minutes) were run by hand and are not part of CI.
 
 ## Sign-off
 
