@@ -70,18 +70,12 @@ def band_bits(code):
 # Block parameters
 
 def kvco(band, vctrl, f_band, folder):
-    """Oscillator gain in Hz/V by a central difference of 10 mV either side of vctrl.
+    """Oscillator gain in Hz/V around vctrl, with both runs planned from 0.8 of the band's measured frequency.
 
-    Both runs are planned from 0.8 of the band's measured frequency. The ring library's own estimate gives a window
-    in which the period at ss still drifts by 0.2 % after its settling time, and a lower planning frequency lengthens
-    the window.
+    The ring library's own estimate gives a window in which the period at ss still drifts by 0.2 % after its
+    settling time, and a lower planning frequency lengthens the window.
     """
-    expected = 0.8 * f_band
-    upper = ringlib.run(band, vctrl + ringlib.KVCO_STEP, folder, expected=expected)
-    lower = ringlib.run(band, vctrl - ringlib.KVCO_STEP, folder, expected=expected)
-    if (upper["step"], upper["attempts"]) != (lower["step"], lower["attempts"]):
-        raise sim.SimulationError(f"band {band}: the two Kvco runs took different time steps")
-    return (upper["frequency"] - lower["frequency"]) / (2 * ringlib.KVCO_STEP)
+    return ringlib.kvco(band, vctrl, folder, expected=0.8 * f_band)
 
 
 def filter_values(folder):

@@ -208,12 +208,13 @@ def ring_frequency(band, vctrl, folder):
     return run(band, vctrl, folder)["frequency"]
 
 
-def kvco(band, vctrl, folder):
+def kvco(band, vctrl, folder, expected=None):
     """Oscillator gain in Hz/V by a central difference of 10 mV either side.
 
-    Both runs take the same maximum step, so that their time steps fall alike.
+    Both runs take the same maximum step, so that their time steps fall alike. expected (Hz) plans both runs; a
+    lower value gives a longer window.
     """
-    expected = estimate(band, vctrl + KVCO_STEP)
+    expected = expected or estimate(band, vctrl + KVCO_STEP)
     upper = run(band, vctrl + KVCO_STEP, folder, expected=expected)
     lower = run(band, vctrl - KVCO_STEP, folder, expected=expected)
     if upper["step"] > lower["step"]:
