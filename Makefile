@@ -7,7 +7,7 @@ BENCH ?= loop
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sim test signoff check plots clean
+.PHONY: all venv sim test signoff check plots loop-whole clean
 
 all: check
 
@@ -23,6 +23,11 @@ venv: $(VENV)/done
 # Run one bench at one corner
 sim: venv
 	signoff sim signoff/instra.toml $(BENCH) --corner $(CORNER)
+
+# The whole transistor loop at one corner, from the preset through settling and the mode switch: a hand run of 44
+# to 56 CPU-minutes, outside CI, whose figures the README records
+loop-whole: venv
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/loop.py --whole --folder build/whole_$(CORNER)
 
 # Run the measurement and model tests
 test: venv

@@ -18,6 +18,10 @@ CYCLE = 4e-9
 AZ_CYCLES = 4
 SETTLE_CYCLES = 2
 STROBE_HIGH = 2e-9
+# ngspice stops at the fourth strobe at ff with 5 and 3.5 ps steps, so ff runs at 2 ps at once
+STEPS_S = {"ff": (2e-12,)}
+DEFAULT_STEPS_S = (5e-12, 2e-12)
+SEARCH_ROUNDS = 3
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_L.cdl"
 FLOP = "DFFHQNx1_ASAP7_75t_L"
 DEVICE = "@n.xbias.npre_p[delvtrand]"
@@ -78,23 +82,27 @@ end
             raise sim.SimulationError("the replica current search lost an operating point")
         return [(float(row[2]), float(row[3])) for row in rows]
 
-    # fit the replica voltage against irb
-    (low, gate), (high, _) = operate([25e-6, 26e-6], "search")
-    slope = (high - low) / 1e-6
-    targets = {sign: 25e-6 + (gate + sign * STEP_MV * 1e-3 - low) / slope for sign in (1, -1)}
+    # fit the replica voltage against irb, refitting through the checked points while it misses
+    points = [25e-6, 26e-6]
+    for attempt in range(SEARCH_ROUNDS):
+        (low, gate), (high, _) = operate(points, f"search{attempt}")
+        slope = (high - low) / (points[1] - points[0])
+        targets = {sign: points[0] + (gate + sign * STEP_MV * 1e-3 - low) / slope for sign in (1, -1)}
 
-    # check the two currents
-    checked = operate([targets[1], targets[-1]], "check")
-    for sign, (replica, gate) in zip((1, -1), checked):
-        error = replica - gate - sign * STEP_MV * 1e-3
-        print(f"  replica {1e3 * (replica - gate):+.3f} mV from the diode's gate at irb "
-              f"{1e6 * targets[sign]:.4f} uA")
-        if abs(error) > 50e-6:
-            raise sim.SimulationError("the replica current search missed its target by more than 50 uV")
-    return targets
+        # check the two currents
+        checked = operate([targets[1], targets[-1]], f"check{attempt}")
+        errors = [replica - gate - sign * STEP_MV * 1e-3 for sign, (replica, gate) in zip((1, -1), checked)]
+        for sign, (replica, gate) in zip((1, -1), checked):
+            print(f"  replica {1e3 * (replica - gate):+.3f} mV from the diode's gate at irb "
+                  f"{1e6 * targets[sign]:.4f} uA")
+        if max(abs(error) for error in errors) <= 50e-6:
+            return targets
+        points = [targets[-1], targets[1]]
+    raise sim.SimulationError(f"the replica current search missed its target by more than 50 uV "
+                              f"after {SEARCH_ROUNDS} fits")
 
 
-def decisions(corner, currents, offset_mv, name):
+def decisions(corner, currents, offset_mv, name, step):
     """One transient with a planted offset, a decision for each step of PATTERN. Returns the comp levels."""
     period = (AZ_CYCLES + SETTLE_CYCLES + 1) * CYCLE
     irb_points, az_points, strobe_points, samples = ["0", f"{currents[PATTERN[0]]}"], [], [], []
@@ -133,7 +141,7 @@ Raz az_source az 100
 Rstrobe strobe_source strobe 100
 Vclock clock 0 0
 Xflop clock comp flop_qn vdd 0 {FLOP}
-.tran 2p {stop} 0 2p
+.tran {step} {stop} 0 {step}
 .control
 alter {DEVICE} = {offset_mv * 1e-3}
 run
@@ -151,9 +159,26 @@ print {DEVICE}
     return [(values[f"early{index}"], values[f"late{index}"]) for index in range(len(PATTERN))], values["supply"]
 
 
+def decide_with_retry(corner, currents, offset_mv):
+    """The decisions at a 5 ps step, or at 2 ps where ngspice stops the run with "Timestep too small"."""
+    steps = STEPS_S.get(corner, DEFAULT_STEPS_S)
+    for step in steps:
+        name = f"offset{offset_mv:+.0f}_{step * 1e12:.1f}ps"
+        try:
+            return decisions(corner, currents, offset_mv, name, step)
+        except sim.SimulationError:
+            log = sim.work_folder("comparator") / f"{name}.log"
+            if step == steps[-1] or "Timestep too small" not in log.read_text(errors="replace"):
+                raise
+            print(f"  ngspice stopped at a {step * 1e12:.1f} ps step; running again at {steps[-1] * 1e12:.0f} ps")
+
+
 def main():
     corner = sim.corner_name()
     print(f"Comparator bench at corner {corner}, replica code {CODE}, offset planted on {DEVICE}.")
+    print(f"Settling rule: az is high for {AZ_CYCLES} cycles of {CYCLE * 1e9:.0f} ns, strobe rises {SETTLE_CYCLES} "
+          "cycles after az falls, and comp is read 1 ns after strobe rises and again 0.2 ns before the next "
+          "auto-zero.")
 
     # set the replica just above and below the diode's gate
     print("Searching the irb that sets the replica 1 mV from the diode's gate.")
@@ -163,7 +188,7 @@ def main():
     errors = cases = 0
     for offset in OFFSETS_MV:
         print(f"Running auto-zero and strobe with {offset:+.1f} mV planted on the input pair.")
-        levels, supply = decisions(corner, currents, offset, f"offset{offset:+.0f}")
+        levels, supply = decide_with_retry(corner, currents, offset)
         for sign, (early, late) in zip(PATTERN, levels):
             expected = sign > 0
             right = all((level > supply / 2) == expected for level in (early, late))
@@ -175,7 +200,7 @@ def main():
 
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"{cases} decisions run, ngspice used {seconds:.0f} CPU seconds.")
-    print(f"comp_errors = {errors}")
+    print(f"wrong_decisions = {errors}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,12 @@ import resource
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import sim
+import drivernoise  # noqa: E402
+from loopdeck import reference_currents  # noqa: E402
+from model import sim  # noqa: E402
+from model.drivernoise import nudge_slope, pn_gain_db  # noqa: E402
 
 BITS = 31
 LO_HZ = 1.0e9
@@ -13,9 +17,11 @@ CLOCK_HZ = 2 * LO_HZ
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 START_S, STOP_S = 4e-9, 12e-9
+NUDGE_STOP_S = 9e-9
 STEPS_PER_CYCLE = 50
 STEP_CAP_S = 5e-12
 STEP_CAPS_S = {"ff": 3.5e-12}
+NUDGES = {"vtail": ("vtail", 0.3e-6), "input": ("inn", 5e-6), "pair": ("xdriver.pre_p", 10e-6)}
 
 
 def max_step(corner):
@@ -37,13 +43,14 @@ def saturation_margin_mv(vds_v, temp_c):
 
 
 def supplies_and_bias(mode, xchg):
-    """Reference currents, code bits and controls. The codes are the params main_code and rep_code."""
+    """Reference currents, code bits and controls. The codes are the params main_code and rep_code.
+
+    iref50, irb and irr come from PMOS sources of one bench bias generator in both modes, so that their flicker
+    noise reaches the noise runs alike.
+    """
     main = " ".join(f"main_t{k}" for k in range(BITS))
     replica = " ".join(f"rep_t{k}" for k in range(BITS))
-    lines = ["Vdrv vdd_drv 0 {vdd}",
-             "Iref50 vdd_drv iref50 50u", "Rref50 vdd_drv iref50 1meg",
-             "Irb vdd_drv irb 25u", "Rrb vdd_drv irb 1meg",
-             "Irr vdd_drv irr 25u", "Rrr vdd_drv irr 1meg"]
+    lines = ["Vdrv vdd_drv 0 {vdd}", reference_currents(supply="vdd_drv")]
     lines += [f"Vmain{k} main_t{k} 0 {{vdd*(main_code<={k})}}" for k in range(BITS)]
     lines += [f"Vrep{k} rep_t{k} 0 {{vdd*(rep_code<={k})}}" for k in range(BITS)]
     lines += [f"Vmode mode 0 {{vdd*{mode}}}", f"Vxchg xchg 0 {{vdd*{xchg}}}"]
@@ -104,9 +111,15 @@ Rclkn clkn_src clkn 100
 Xdivider clkp clkn inp inn vbn vdd_div 0 cml_div2"""
 
 
-def driver_run(corner, code, mode):
-    """One transient at the given code and mode, measured over 8 LO cycles after the divider has started."""
-    start, stop = START_S, STOP_S
+def driver_run(corner, code, mode, nudge=None):
+    """One transient at the given code and mode, measured over 8 LO cycles after the divider has started.
+
+    nudge is a node and a steady current into it, which the noise runs use to find slow sensitivities. A nudged
+    run stops after the five cycles from which its edges and mean voltages are read.
+    """
+    start, stop = START_S, NUDGE_STOP_S if nudge else STOP_S
+    name = f"mode{mode}_{nudge[0].split('.')[-1]}" if nudge else f"mode{mode}"
+    nudge = f"Inudge 0 {nudge[0]} dc {nudge[1]:.6e}" if nudge else ""
     cells = ["cml_driver", "driver_bias", "cml_div2"]
     deck = f"""* CML driver, mode {mode}
 {sim.header(corner)}
@@ -118,6 +131,7 @@ def driver_run(corner, code, mode):
 Xdriver inp inn outp outn vtail vdd_drv 0 cml_driver
 Cloadp outp 0 1p
 Cloadn outn 0 1p
+{nudge}
 Btemp temp 0 V=temper
 .tran {max_step(corner):.4g} {stop} 0 {max_step(corner):.4g}
 .control
@@ -135,14 +149,22 @@ meas tran vds_v avg vds from={start} to={stop}
 meas tran vds_min_v min vds from={start} to={stop}
 meas tran power_w avg supply from={start} to={stop}
 meas tran temp_c avg v(temp) from={start} to={stop}
-meas tran period_s trig vd val=0 rise=4 targ vd val=0 rise=12
+meas tran period_s trig vd val=0 rise=4 targ vd val=0 rise=8
+meas tran rise_s when vd=0 rise=8
+meas tran fall_s when vd=0 fall=8
+meas tran vtail_v avg v(vtail) from={start} to={stop}
+let input = v(inn)-v(inp)
+let pair = v(xdriver.pre_p)-v(xdriver.pre_n)
+meas tran input_v avg input from={start} to={stop}
+meas tran pair_v avg pair from={start} to={stop}
 .endc
 .end
 """
-    text = sim.run(deck, sim.work_folder("driver"), f"mode{mode}")
-    names = ["cos_part", "sin_part", "tail_a", "vds_v", "vds_min_v", "power_w", "temp_c", "period_s"]
+    text = sim.run(deck, sim.work_folder("driver"), name)
+    names = ["cos_part", "sin_part", "tail_a", "vds_v", "vds_min_v", "power_w", "temp_c", "period_s", "rise_s",
+             "fall_s", "vtail_v", "input_v", "pair_v"]
     values = sim.measures(text, names)
-    period = values["period_s"] / 8
+    period = values["period_s"] / 4
     if abs(period * LO_HZ - 1) > 0.01:
         raise sim.SimulationError(f"the LO period is {1e12 * period:.1f} ps, not 1000 ps")
     if not 0 < values["tail_a"] < 0.01:
@@ -151,7 +173,56 @@ meas tran period_s trig vd val=0 rise=4 targ vd val=0 rise=12
             "tail": 1e3 * values["tail_a"],
             "margin": saturation_margin_mv(values["vds_v"], values["temp_c"]),
             "margin_min": saturation_margin_mv(values["vds_min_v"], values["temp_c"]),
-            "power": 1e3 * values["power_w"]}
+            "power": 1e3 * values["power_w"], "rise_s": values["rise_s"], "temp_c": values["temp_c"],
+            "fall_s": values["fall_s"], "vtail": values["vtail_v"], "input": values["input_v"],
+            "pair": values["pair_v"]}
+
+
+def deck_parts(corner):
+    """The pieces of a driver deck that the noise runs share with the transients."""
+    return {"head": f"{sim.header(corner)}\n{sim.netlist(['cml_driver', 'driver_bias', 'cml_div2'])}",
+            "bias": supplies_and_bias, "stimulus": stimulus(), "max_step": max_step(corner)}
+
+
+def slow_slopes(corner, code, resistive):
+    """Mean edge shift per volt of vtail, of input offset and of offset at the output pair, from nudged runs."""
+    slopes = {}
+    for quantity, (node, current) in NUDGES.items():
+        print(f"Running the resistive transient again with {1e6 * current:.1f} uA into {node}.")
+        nudged = driver_run(corner, code, 1, nudge=(node, current))
+        slopes[quantity], shift, step = nudge_slope(resistive, nudged, quantity, 1 / LO_HZ)
+        print(f"  {quantity} moved {1e3 * step:.2f} mV, the edges {1e15 * shift:.1f} fs on average")
+    return slopes
+
+
+def report_noise(noise):
+    """Print both modes' phase noise with their largest sources, the jitter and the irb limit, all estimates."""
+    for mode, label in ((1, "resistive"), (0, "fallback")):
+        run = noise["modes"][mode]
+        print(f"  {label}: additive phase noise {run['dbc'][0]:.1f} dBc/Hz at 1 kHz (estimate), largest sources:")
+        total = run["edge_psd"][0]
+        for name, psd in sorted(run["shares"].items(), key=lambda item: -item[1])[:6]:
+            print(f"    {name:28s} {100 * psd / total:5.1f} %")
+    noise["gain_db"] = pn_gain_db(noise["modes"][0]["dbc"][0], noise["modes"][1]["dbc"][0])
+    noise["jitter_fs"] = 1e15 * sum(noise["period_variance"].values()) ** 0.5
+    slopes = noise["slopes"]
+    print(f"  Slow sensitivity of the edges' mean (nudged transients): {1e12 * slopes['vtail']:.1f} ps/V of vtail, "
+          f"{1e12 * slopes['input']:.2f} ps/V of input offset, {1e12 * slopes['pair']:.2f} ps/V of offset at the "
+          f"output pair; the tail kicks' sum, which cancels, gives {1e12 * noise['modes'][1]['vtail_kicks']:.1f} ps/V "
+          f"of vtail.")
+    print(f"  Phase-noise gain at 1 kHz, fallback less resistive: {noise['gain_db']:.2f} dB (estimate).")
+    print("  Resistive period jitter by source (estimate):")
+    for name, variance in sorted(noise["period_variance"].items(), key=lambda item: -item[1])[:6]:
+        print(f"    {name:28s} {1e15 * variance ** 0.5:7.1f} fs")
+    print(f"  Period jitter in resistive mode: {noise['jitter_fs']:.1f} fs rms (estimate).")
+    relative = noise["relative"]
+    print(f"  Relative noise at 1 kHz of the bench's sources: iref50 {relative['iref50']:.1f} dB/Hz, "
+          f"irb {relative['irb']:.1f} dB/Hz; irb gives {100 * noise['irb_share']:.1f} % of the resistive phase noise.")
+    if noise["irb_limit_db"] is None:
+        print("  No irb noise keeps 6 dB of gain: the resistive mode misses it even with a silent irb.")
+    else:
+        print(f"  6 dB of gain holds while irb's relative noise at 1 kHz is at most {noise['irb_limit_db']:+.1f} dB "
+              f"against iref50's.")
 
 
 def main():
@@ -174,10 +245,22 @@ def main():
         print(f"  {label}: tail {run['tail']:.3f} mA, swing {run['swing']:.1f} mV, "
               f"tail margin {run['margin']:.1f} mV mean and {run['margin_min']:.1f} mV least")
 
-    # report the figures
+    # estimate the additive noise
     resistive, mirror = results[1], results[0]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"Running the noise runs: {len(drivernoise.SITES)} kick sites at {drivernoise.PHASES} delays in resistive "
+          f"mode, device noise at the same phases, vtail noise in both modes.")
+    print(f"Settling rule for the noise runs: kicks start one LO cycle after {drivernoise.FIRST_SLOT_S * 1e9:.0f} ns, "
+          f"each edge shift is read against the edge before its kick, and the frozen points and the nudged edges are "
+          f"read after {START_S * 1e9:.0f} ns, when the divider has started.")
+    slopes = slow_slopes(corner, code, resistive)
+    noise = drivernoise.run(corner, code, resistive["rise_s"], resistive["temp_c"], deck_parts(corner), slopes)
+    noise_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    report_noise(noise)
+
+    # report the figures
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"ngspice used {seconds:.0f} CPU seconds in all.")
+    print(f"ngspice used {seconds:.0f} CPU seconds in all, {noise_seconds:.0f} of them in the noise runs.")
     print(f"swing_mvppd = {resistive['swing']:.1f}")
     print(f"swing_fallback_mvppd = {mirror['swing']:.1f}")
     print(f"tail_ma_resistive = {resistive['tail']:.4f}")
@@ -185,11 +268,15 @@ def main():
     print(f"trim_code = {code}")
     print(f"vds_margin_mv = {resistive['margin']:.1f}")
     print(f"power_driver_mw = {resistive['power']:.3f}")
+    print(f"pn_resistive_dbc = {noise['modes'][1]['dbc'][0]:.1f}")
+    print(f"pn_fallback_dbc = {noise['modes'][0]['dbc'][0]:.1f}")
+    print(f"pn_gain_db = {noise['gain_db']:.2f}")
+    print(f"period_jitter_fs = {noise['jitter_fs']:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, OSError) as error:
+    except (sim.SimulationError, OSError, ValueError) as error:
         print(f"Driver bench failed: {error}", file=sys.stderr)
         sys.exit(1)

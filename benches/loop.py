@@ -2,7 +2,9 @@
 
 import argparse
 import json
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -11,8 +13,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import chainlib  # noqa: E402
+import cosim  # noqa: E402
 import cplib  # noqa: E402
 import driver  # noqa: E402
+import jitterlib  # noqa: E402
 import loopdeck  # noqa: E402
 import ringlib  # noqa: E402
 from model import loop, measure, sim  # noqa: E402
@@ -32,7 +37,22 @@ MODEL_CYCLES = 1000
 # Maximum time step of the loop runs. Above these the kit's gate-tunnelling term in the ring's NMOS devices stops the
 # run with "Timestep too small"; at ff the start-up stopped at 24 ns with 5 ps and at 39 ns with 4 ps.
 MAX_STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 3e-12}
-WHOLE_RUN_CORNERS = ("tt",)
+# Every corner's whole run takes over 30 CPU-minutes (44 at tt, 56 at ss, 55 at ff), so CI runs the two-run form
+# everywhere and the whole run is a hand run (--whole, make loop-whole).
+WHOLE_RUN_CORNERS = ()
+# The settling run's maximum steps, tried in turn while a run stops with "Timestep too small": with the kit's gate
+# tunnelling term its phase detector stopped runs at 20, 10 and 7 ps at random points.
+SETTLING_STEPS = (5e-12, 3e-12, 2e-12)
+# At ff, where fb's edge is sharpest, the settling run stopped at 5 ps within 100 s of CPU every time
+SETTLING_FIRST = {"ff": 3e-12}
+# The settling run's logic holds the preset for 36 cycles after its reset, so the ring waits until just before
+RING_START = 144e-9
+FIRST_FB = 152e-9
+# The transistor runs: cycles in the resistive mode and then on the mirror, and the phase step beyond the settled
+# offset
+LOCK_CYCLES = 10
+FALLBACK_CYCLES = 8
+LOCK_STEP = 30e-12
 DIVIDER_STEP = 2e-12
 DIVIDER_SETTLE = 8e-9
 DIVIDER_STOP = 16e-9
@@ -70,12 +90,15 @@ def band_bits(code):
 # Block parameters
 
 def kvco(band, vctrl, f_band, folder):
-    """Oscillator gain in Hz/V around vctrl, with both runs planned from 0.8 of the band's measured frequency.
+    """Oscillator gain in Hz/V around vctrl and its two ring runs, both planned from 0.8 of the band's frequency.
 
     The ring library's own estimate gives a window in which the period at ss still drifts by 0.2 % after its
     settling time, and a lower planning frequency lengthens the window.
     """
-    return ringlib.kvco(band, vctrl, folder, expected=0.8 * f_band)
+    gain, runs = ringlib.kvco_runs(band, vctrl, folder, expected=0.8 * f_band)
+    points = [{"vctrl": run["vctrl"], "frequency": run["frequency"], "control_current": run["control_current"]}
+              for run in runs]
+    return gain, points
 
 
 def filter_values(folder):
@@ -114,57 +137,16 @@ def filter_values(folder):
 
 def divider_deck(band, vctrl, vdd):
     """The ring at its band and vctrl driving the divider chain, loaded as in the core."""
-    cells = sim.netlist(["ring_vco", "cml_div2", "cml2cmos", "tspc_div4", "tspc_dff", "cml_driver"])
-    if not os.environ.get("SIGNOFF_NETLIST"):
-        cells += "\n" + sim.kit_cells(["INVx1_ASAP7_75t_L"])
-    bits = " ".join("vdd" if bit else "vss" for bit in band_bits(band))
-    return "\n".join([
-        f"* Divider delay, band {band}, vctrl {vctrl:.4f} V",
-        sim.header(sim.corner_name()),
-        cells,
-        f"Vsupply vdd 0 {vdd}",
-        "Vground vss 0 0",
-        loopdeck.reference_currents(["iref50"]),
-        "",
-        "* 50 uA diode that gives vbn, as in driver_bias",
-        "Rlink iref50 vbn {100*rscale}",
-        "Ndiode vbn vbn diode_source vss nmos_lvt l=20n nfin=64",
-        "Rdiode diode_source vss {2k*rscale}",
-        "",
-        "* ring, chain and their loads, with the driver's tail on vbn as in mirror mode",
-        "* The chain powers up from 0 V, since a TSPC stage clocked by cml2cmos at mid-rail has no operating point",
-        "* that ngspice finds at ff.",
-        f"Vchain vchain 0 PWL(0 0 1n {vdd})",
-        f"Vcontrol vctrl 0 {vctrl:.6f}",
-        f"xring vctrl {bits} ring_p ring_n vdd vss ring_vco",
-        "xdiv2 ring_p ring_n lo_int_p lo_int_n vbn vchain vss cml_div2",
-        "xconvert lo_int_p lo_int_n lo_cmos vchain vss cml2cmos",
-        "xdiv4 lo_cmos fb vchain vss tspc_div4",
-        "xdriver lo_int_p lo_int_n lo_p lo_n vbn vchain vss cml_driver",
-        "Clop lo_p vss 1p",
-        "Clon lo_n vss 1p",
-        "xpfd fb vchain pfd_q vss vchain vss tspc_dff",
-        "xfbload vss vchain fb fbload_out INVx1_ASAP7_75t_L",
-        f".ic v(ring_p)=0 v(ring_n)={vdd}",
-        ".option method=trap",
-        f".tran 1p {DIVIDER_STOP:.6e} 0 {DIVIDER_STEP:.3e}",
-        ".save v(ring_p) v(ring_n) v(lo_int_p) v(lo_int_n) v(lo_cmos) v(fb)",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "run",
-        "wrdata chain.dat v(ring_p) v(ring_n) v(lo_int_p) v(lo_int_n) v(lo_cmos) v(fb)",
-        ".endc",
-        ".end",
-    ])
+    saves = [f"v({node})" for node in chainlib.NODES]
+    return chainlib.deck(band, vctrl, vdd, DIVIDER_STEP, DIVIDER_STOP, saves, "Divider delay")
 
 
 def divider_delay(band, vctrl, vdd, folder):
-    """Ring edge to fb edge through cml_div2, cml2cmos and tspc_div4 (s), stage by stage."""
+    """Ring edge to fb edge through cml_div2, cml2cmos and tspc_div4 (s), stage by stage, and fb's rise time from
+    10 to 90 % (s)."""
     folder = Path(folder)
     sim.run(divider_deck(band, vctrl, vdd), folder, "chain")
-    table = sim.read_table(folder / "chain.dat", ["ring_p", "ring_n", "lo_p", "lo_n", "cmos", "fb"],
-                           until=DIVIDER_STOP)
+    table = sim.read_table(folder / "chain.dat", chainlib.NODES, until=DIVIDER_STOP)
     late = table["time"] >= DIVIDER_SETTLE
     t = table["time"][late]
 
@@ -173,39 +155,108 @@ def divider_delay(band, vctrl, vdd, folder):
                                        measure.crossings(t, values, level, rising=False)]))
 
     ring = both(table["ring_p"][late] - table["ring_n"][late], 0.0)
-    lo = both(table["lo_p"][late] - table["lo_n"][late], 0.0)
-    cmos = both(table["cmos"][late], vdd / 2)
+    lo = both(table["lo_int_p"][late] - table["lo_int_n"][late], 0.0)
+    cmos = both(table["lo_cmos"][late], vdd / 2)
     fb = measure.crossings(t, table["fb"][late], vdd / 2)
     ring_half = float(np.median(np.diff(ring)))
     stages = {"cml_div2": measure.edge_delay(ring, lo, ring_half),
               "cml2cmos": measure.edge_delay(lo, cmos, 2 * ring_half),
               "tspc_div4": measure.edge_delay(cmos, fb, 2 * ring_half)}
-    return sum(stages.values()), stages
+    rise = measure.rise_time(t, table["fb"][late], 0.1 * vdd, 0.9 * vdd)
+    return sum(stages.values()), stages, rise
 
 
-def block_parameters(folder, vdd, vpreset, clock):
-    """Every parameter of the loop model, from short block runs at this corner."""
+def tail_gate(code, vdd, folder):
+    """The operating point of driver_bias's main_top (V) in resistive mode at a trim code, with the exchange off.
+
+    main_top carries 10 pF, about 140 ns with R_main, so a run started in lock starts it here.
+    """
+    bits = loopdeck.thermometer(code)
+    nodes = " ".join("vdd" if bit else "vss" for bit in bits)
+    deck = "\n".join([
+        f"* Resistive tail gate at code {code}",
+        sim.header(sim.corner_name()),
+        sim.netlist(["driver_bias"]),
+        "Vsupply vdd 0 {vdd}",
+        "Vground vss 0 0",
+        loopdeck.reference_currents(),
+        f"xbias iref50 irb irr {nodes} {nodes} vdd vss vdd vss comp vtail vbn vdd vss driver_bias",
+        ".control",
+        "op",
+        "print v(xbias.main_top) v(vbn)",
+        ".endc",
+        ".end",
+    ])
+    text = sim.run(deck, folder, "tail_gate")
+    found = dict(re.findall(r"^(v\(\S+\))\s*=\s*(\S+)", text, re.M))
+    if "v(xbias.main_top)" not in found:
+        raise sim.SimulationError(f"the tail gate deck printed no main_top; see {folder}/tail_gate.log")
+    value = float(found["v(xbias.main_top)"])
+    if not 0 < value < vdd:
+        raise sim.SimulationError(f"main_top at {value} V lies outside the supply")
+    return value
+
+
+def band_search(vpreset, folder):
+    """The band nearest F_TARGET at the preset by bisection, as {band: Hz} of the bands it ran.
+
+    A higher band code runs slower. The bisection keeps the fastest band known to run under the target and the
+    slowest known to run at or over it; a band off either end stands for a frequency beyond the range.
+    """
+    measured = {}
+    fast, slow = -1, BANDS
+    while slow - fast > 1:
+        band = (fast + slow) // 2
+        measured[band] = ringlib.ring_frequency(band, vpreset, folder)
+        print(f"  band {band:2d}: {measured[band] / 1e9:.4f} GHz", flush=True)
+        if measured[band] >= F_TARGET:
+            fast = band
+        else:
+            slow = band
+    candidates = [band for band in (fast, slow) if band in measured]
+    return min(candidates, key=lambda band: abs(measured[band] - F_TARGET)), measured
+
+
+def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
+    """Every parameter of the loop model, from short block runs at this corner.
+
+    Without whole_table the band comes from a bisection, which the loop bench takes; the model bench needs every
+    band for its band search from reset.
+    """
     found = {"vdd": vdd, "vpreset": vpreset}
 
-    # Tabulate every band at the preset
-    print(f"Band table at the {vpreset:.3f} V preset", flush=True)
-    table = []
-    for band in range(BANDS):
-        table.append(ringlib.ring_frequency(band, vpreset, folder / "ring"))
-        print(f"  band {band:2d}: {table[-1] / 1e9:.4f} GHz", flush=True)
-    band = measure.nearest_band(table, F_TARGET)
-    found.update(band_table=table, band=band, f_band=table[band])
+    # Tabulate every band at the preset, or search for the nearest
+    if whole_table:
+        print(f"Band table at the {vpreset:.3f} V preset", flush=True)
+        table = []
+        for band in range(BANDS):
+            table.append(ringlib.ring_frequency(band, vpreset, folder / "ring"))
+            print(f"  band {band:2d}: {table[-1] / 1e9:.4f} GHz", flush=True)
+        band = measure.nearest_band(table, F_TARGET)
+        found.update(band_table=table, band=band, f_band=table[band])
+    else:
+        print(f"Band search at the {vpreset:.3f} V preset", flush=True)
+        band, measured = band_search(vpreset, folder / "ring")
+        table = measured
+        found.update(band_searched={str(key): value for key, value in measured.items()}, band=band,
+                     f_band=measured[band])
     print(f"Band {band} is nearest {F_TARGET / 1e9:.3f} GHz: {table[band] / 1e9:.4f} GHz "
           f"({clock.lap():.0f} s of CPU)", flush=True)
 
     # Measure Kvco at the preset, then at the lock point it predicts
-    kvco_preset = kvco(band, vpreset, table[band], folder / "ring")
+    kvco_preset, points = kvco(band, vpreset, table[band], folder / "ring")
     vlock = vpreset + (F_TARGET - table[band]) / kvco_preset
-    gain = kvco(band, vlock, table[band], folder / "ring") if abs(vlock - vpreset) > ringlib.KVCO_STEP / 2 \
-        else kvco_preset
-    found.update(kvco=gain, kvco_preset=kvco_preset, vlock=vlock)
+    gain = kvco_preset
+    if abs(vlock - vpreset) > ringlib.KVCO_STEP / 2:
+        gain, more = kvco(band, vlock, table[band], folder / "ring")
+        points += more
+    capacitance = ringlib.control_capacitance(band, vlock, folder / "ring")
+    found.update(kvco=gain, kvco_preset=kvco_preset, vlock=vlock, ring_points=points, ring_cin=capacitance)
     print(f"Kvco {kvco_preset / 1e9:.3f} GHz/V at the preset; lock point near {vlock:.4f} V, Kvco there "
-          f"{gain / 1e9:.3f} GHz/V ({clock.lap():.0f} s of CPU)", flush=True)
+          f"{gain / 1e9:.3f} GHz/V; the ring draws " + ", ".join(
+              f"{point['control_current'] * 1e9:.1f} nA at {point['vctrl']:.3f} V" for point in points)
+          + f" from vctrl, whose pin has {capacitance * 1e15:.1f} fF at the ring's balanced operating point "
+          f"({clock.lap():.0f} s of CPU)", flush=True)
     if not WINDOW_V[0] <= vlock <= WINDOW_V[1]:
         print(f"Note: the lock point {vlock:.4f} V lies outside the pump's {WINDOW_V[0]} to {WINDOW_V[1]} V window",
               flush=True)
@@ -213,20 +264,22 @@ def block_parameters(folder, vdd, vpreset, clock):
     # Measure the pump, the PFD reset and the divider chain
     i_up, i_down = cplib.pump_currents(vlock, folder / "pump")
     pulses = cplib.pfd_pulses(folder / "pfd", vlock)
-    delay, stages = divider_delay(band, vlock, vdd, folder / "chain")
-    found.update(i_up=i_up, i_down=i_down, t_reset=pulses["reset_pulse"], divider_delay=delay)
+    delay, stages, rise = divider_delay(band, vlock, vdd, folder / "chain")
+    found.update(i_up=i_up, i_down=i_down, t_reset=pulses["reset_pulse"], divider_delay=delay, fb_rise=rise,
+                 chain_data=str((folder / "chain" / "chain.dat").resolve()))
     print(f"Pump up {i_up * 1e6:.2f} uA, down {i_down * 1e6:.2f} uA; PFD reset pulse "
           f"{pulses['reset_pulse'] * 1e12:.1f} ps; ring to fb {delay * 1e12:.1f} ps ("
           + ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in stages.items())
-          + f") ({clock.lap():.0f} s of CPU)", flush=True)
+          + f"), fb rises in {rise * 1e12:.1f} ps from 10 to 90 % ({clock.lap():.0f} s of CPU)", flush=True)
 
-    # Measure the filter and find the trim code
+    # Measure the filter, find the trim code and the resistive tail gate it gives
     r, c1, c2 = filter_values(folder / "filter")
     print("Trim sweep of driver_bias", flush=True)
     trim_code = driver.trim_code(sim.corner_name())
-    found.update(r=r, c1=c1, c2=c2, trim_code=trim_code)
-    print(f"Filter R {r:.1f} Ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; trim code {trim_code} "
-          f"({clock.lap():.0f} s of CPU)", flush=True)
+    main_top = tail_gate(trim_code, vdd, folder / "bias")
+    found.update(r=r, c1=c1, c2=c2, trim_code=trim_code, main_top=main_top)
+    print(f"Filter R {r:.1f} Ohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF; trim code {trim_code}, resistive "
+          f"tail gate {main_top:.4f} V ({clock.lap():.0f} s of CPU)", flush=True)
     return found
 
 
@@ -274,35 +327,38 @@ def model_figures(found, folder):
 
 # Transistor runs
 
-def startup(found, folder, t_max, clock, swapped=()):
-    """A run that holds the preset throughout, for the ring's frequency in the loop and its first fb edge."""
+def startup(found, folder, t_max, clock, swapped=(), vstart=None, name="startup"):
+    """A run with the pump off, for the ring's frequency in the loop and its first fb edge after T_HOLD.
+
+    Without vstart the preset holds vctrl; with it, vctrl and the filter start at vstart and hold stays low.
+    """
     vdd = found["vdd"]
     t_stop = T_HOLD + 2 * PERIOD
-    deck = loopdeck.deck(title="Loop start-up, preset held", vdd=vdd, band=band_bits(found["band"]),
-                         trim_code=found["trim_code"], ref_delay=REF_HELD, t_release=t_stop + PERIOD,
-                         t_switch=t_stop + PERIOD, t_stop=t_stop, t_max=t_max, vpreset=found["vpreset"],
-                         save="startup.dat", swapped=swapped)
-    sim.run(deck, folder, "startup")
-    run = sim.read_table(folder / "startup.dat", ["ref", "fb", "vctrl", "supply"], until=t_stop)
+    title = "Loop start-up, preset held" if vstart is None else f"Loop start-up, pump off, vctrl from {vstart:.4f} V"
+    timing = {"ref_delay": REF_HELD, "t_release": t_stop + PERIOD, "t_switch": t_stop + PERIOD, "t_stop": t_stop}
+    start_nodes = None if vstart is None else {"xcore.xbias.main_top": found["main_top"]}
+    run, _, _ = transient(found, timing, folder, ladder(t_max), clock, name, title, swapped=swapped, vstart=vstart,
+                          start_nodes=start_nodes)
     fb_edges = measure.crossings(run["time"], run["fb"], vdd / 2)
 
-    # Take the ring's frequency from the last three fb periods of the preset, which must agree within 1 %. After the
+    # Take the ring's frequency from the last three fb periods before T_HOLD, which must agree within 1 %. After the
     # power-up the TSPC divider toggles on its own for up to 10 ns, and the chain divides by 8 from 13 to 15 ns on.
     held = np.diff(fb_edges[fb_edges <= T_HOLD][-4:])
     if len(held) < 3 or np.ptp(held) > 0.01 * np.mean(held):
-        raise sim.SimulationError(f"fb is not steady at the end of the preset: last periods {held * 1e9} ns")
+        raise sim.SimulationError(f"fb is not steady before {T_HOLD * 1e9:.0f} ns: last periods {held * 1e9} ns")
     fb_period = float(np.mean(held))
     first = float(fb_edges[fb_edges > T_HOLD][0])
-    print(f"Start-up run: ring at {N / fb_period / 1e9:.4f} GHz in the loop; first fb edge after "
-          f"{T_HOLD * 1e9:.0f} ns at {first * 1e9:.4f} ns ({clock.lap():.0f} s of CPU)", flush=True)
+    print(f"Start-up run ({name}): ring at {N / fb_period / 1e9:.4f} GHz in the loop; first fb edge after "
+          f"{T_HOLD * 1e9:.0f} ns at {first * 1e9:.4f} ns", flush=True)
     return N / fb_period, first
 
 
-def plan(found, f_start, first_fb):
-    """Release, reference phase, the model's settling cycle and the times of the closed-loop run."""
+def plan(found, f_start, first_fb, phase=None):
+    """Release, reference phase, the model's settling cycle and the times of a run to the settling rule."""
     # Place the reference edge on the side to which the ring's frequency offset drives the phase, so that the step
     # and the pull-in do not add; a fast ring gives fb early, a negative error.
-    phase = -PHASE_START if f_start > F_TARGET else PHASE_START
+    if phase is None:
+        phase = -PHASE_START if f_start > F_TARGET else PHASE_START
     ref_edge = first_fb - phase
     t_release = first_fb - RELEASE_LEAD
     params = loop_params(found, f_start)
@@ -317,74 +373,335 @@ def plan(found, f_start, first_fb):
             "t_release": t_release, "model_held": held, "cycles": cycles, "t_switch": t_switch, "t_stop": t_stop}
 
 
-def closed_loop(found, timing, folder, t_max, clock, swapped=()):
-    deck = loopdeck.deck(title="Closed loop", vdd=found["vdd"], band=band_bits(found["band"]),
-                         trim_code=found["trim_code"], ref_delay=timing["ref_delay"], t_release=timing["t_release"],
-                         t_switch=timing["t_switch"], t_stop=timing["t_stop"], t_max=t_max,
-                         vpreset=found["vpreset"], save="loop.dat", swapped=swapped)
+def ladder(first):
+    """The maximum steps to try in turn from first down: first, then each smaller one of SETTLING_STEPS."""
+    return (first,) + tuple(step for step in SETTLING_STEPS if step < first)
+
+
+def transient(found, timing, folder, steps, clock, name, title, probes=None, **options):
+    """One loop run of the given form (loopdeck.deck's options), read back up to its stop time.
+
+    steps are maximum steps tried in turn while ngspice stops with "Timestep too small"; returns the run, its CPU
+    seconds (all attempts) and the step that ran through.
+    """
     clock.lap()
-    text = sim.run(deck, folder, "loop")
-    cpu = clock.lap()
-    points = [line.strip() for line in text.splitlines() if "timepoints" in line.lower()]
-    print(f"Closed-loop run took {cpu:.0f} s of CPU; {'; '.join(points)}", flush=True)
-    return sim.read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "supply"], until=timing["t_stop"]), cpu
+    cpu = 0.0
+    for attempt, t_max in enumerate(steps):
+        deck = loopdeck.deck(title=title, vdd=found["vdd"], band=band_bits(found["band"]),
+                             trim_code=found["trim_code"], ref_delay=timing["ref_delay"],
+                             t_release=timing["t_release"], t_switch=timing["t_switch"], t_stop=timing["t_stop"],
+                             t_max=t_max, vpreset=found["vpreset"], save=f"{name}.dat", probes=probes, **options)
+        try:
+            text = sim.run(deck, folder, name)
+            if options.get("logic"):
+                cosim.check_log(text)
+        except sim.SimulationError as error:
+            cpu += clock.lap()
+            if "Timestep too small" not in str(error) or attempt + 1 == len(steps):
+                raise
+            print(f"{title} stopped with Timestep too small at a {t_max * 1e12:.1f} ps maximum step after {cpu:.0f} s "
+                  f"of CPU; running again at {steps[attempt + 1] * 1e12:.1f} ps", flush=True)
+            continue
+        cpu += clock.lap()
+        points = [line.strip() for line in text.splitlines() if "timepoints" in line.lower()]
+        print(f"{title} at a {t_max * 1e12:.1f} ps maximum step took {cpu:.0f} s of CPU in all; "
+              f"{'; '.join(points)}", flush=True)
+        names = ["ref", "fb", "vctrl", "supply"] + [probe[2:-1] for probe in (probes or [])[4:]]
+        table = sim.read_table(folder / f"{name}.dat", names, until=timing["t_stop"])
+        return table, cpu, t_max
+    raise ValueError("no maximum step to run with")
 
 
-def analyse(run, setup, folder):
-    """The loop figures from a closed-loop run, and its settling against the model, written to settling.csv."""
-    vdd, t_switch, t_stop = setup["vdd"], setup["t_switch"], setup["t_stop"]
-
-    # Pair every ref edge from the first after release with its fb edge
+def pair_edges(run, vdd, start, stop):
+    """Every ref edge after start and before the last half period, with its fb offset and slip flag."""
     ref_edges = measure.crossings(run["time"], run["ref"], vdd / 2)
     fb_edges = measure.crossings(run["time"], run["fb"], vdd / 2)
-    ref_edges = ref_edges[(ref_edges > setup["t_release"]) & (ref_edges < t_stop - PERIOD / 2)]
+    ref_edges = ref_edges[(ref_edges > start) & (ref_edges < stop - PERIOD / 2)]
     offsets, slips = measure.phase_offsets(ref_edges, fb_edges, PERIOD)
+    return ref_edges, fb_edges, offsets, slips
+
+
+def span_figures(run, vdd, kvco_ring, first, last):
+    """Spur, power and mean vctrl between two ref edges."""
+    span = (run["time"] >= first) & (run["time"] <= last)
+    duration = run["time"][span][-1] - run["time"][span][0]
+    return {"spur_dbc": measure.spur_dbc(run["time"][span], run["vctrl"][span], 1 / PERIOD, kvco_ring / 2),
+            "power_mw": 1e3 * vdd * np.trapezoid(-run["supply"][span], run["time"][span]) / duration,
+            "vctrl_v": float(np.mean(run["vctrl"][span]))}
+
+
+def settled(run, setup, before):
+    """The settling rule over the cycles before time `before`, and the figures over the window after it."""
+    ref_edges, fb_edges, offsets, slips = pair_edges(run, setup["vdd"], setup["t_release"], setup["t_stop"])
     first_fb = fb_edges[fb_edges > setup["t_release"]][0]
     print(f"First fb edge after release at {first_fb * 1e9:.4f} ns, {(first_fb - setup['first_fb']) * 1e12:+.2f} ps "
-          f"from the start-up run; first error {offsets[0] * 1e12:.1f} ps", flush=True)
-
-    # Apply the settling rule before the mode switch
-    before = ref_edges < t_switch
-    held = measure.settled_cycle(offsets[before], slips[before], WINDOW, RULE_TOLERANCE)
-    if held is None or held + WINDOW > before.sum():
-        raise sim.SimulationError(f"the loop did not meet the settling rule {WINDOW} cycles before the mode switch "
-                                  f"({before.sum()} cycles run, the model held at cycle {setup['model_held']})")
+          f"from the plan; first error {offsets[0] * 1e12:.1f} ps", flush=True)
+    inside = ref_edges < before
+    held = measure.settled_cycle(offsets[inside], slips[inside], WINDOW, RULE_TOLERANCE)
+    if held is None or held + WINDOW > inside.sum():
+        raise sim.SimulationError(f"the loop did not meet the settling rule {WINDOW} cycles before "
+                                  f"{before * 1e9:.1f} ns ({inside.sum()} cycles run, the model held at cycle "
+                                  f"{setup['model_held']})")
     window = slice(held, held + WINDOW)
     print(f"Settling rule held at cycle {held}, {(ref_edges[held] - ref_edges[0]) * 1e9:.1f} ns after the first "
           f"reference edge (t = {ref_edges[held] * 1e9:.1f} ns); the model held at cycle {setup['model_held']}",
           flush=True)
-    after = ref_edges >= t_switch
-    figures = {
-        "locked": measure.lock_decision(offsets[window], slips[window], cycles=WINDOW),
-        "fallback_locked": measure.lock_decision(offsets[after][:WINDOW], slips[after][:WINDOW], cycles=WINDOW),
-        "phase_error_ps": measure.static_phase_error(offsets[window]) * 1e12,
-    }
-    span = (run["time"] >= ref_edges[held]) & (run["time"] <= ref_edges[held + WINDOW - 1])
-    figures["spur_dbc"] = measure.spur_dbc(run["time"][span], run["vctrl"][span], 1 / PERIOD, setup["kvco"] / 2)
-    duration = run["time"][span][-1] - run["time"][span][0]
-    figures["power_mw"] = 1e3 * vdd * np.trapezoid(-run["supply"][span], run["time"][span]) / duration
-    vctrl_lock = float(np.mean(run["vctrl"][span]))
-    print(f"vctrl at lock {vctrl_lock:.4f} V (pump window {WINDOW_V[0]} to {WINDOW_V[1]} V)", flush=True)
-    if not WINDOW_V[0] <= vctrl_lock <= WINDOW_V[1]:
+    figures = {"locked": measure.lock_decision(offsets[window], slips[window], cycles=WINDOW),
+               "phase_error_ps": measure.static_phase_error(offsets[window]) * 1e12,
+               "phase_offset_ps": float(np.mean(offsets[window])) * 1e12, "settled_cycle": held}
+    spans = span_figures(run, setup["vdd"], setup["kvco"], ref_edges[held], ref_edges[held + WINDOW - 1])
+    figures.update(spur_dbc=spans["spur_dbc"], power_mw=spans["power_mw"], vctrl_lock_v=spans["vctrl_v"])
+    print(f"vctrl at lock {spans['vctrl_v']:.4f} V (pump window {WINDOW_V[0]} to {WINDOW_V[1]} V)", flush=True)
+    if not WINDOW_V[0] <= spans["vctrl_v"] <= WINDOW_V[1]:
         print("Note: vctrl settled outside the pump's window", flush=True)
+    return figures, (ref_edges, offsets, slips)
 
-    # Compare the settling with the model, from the start-up run's phase step
+
+def compare_settling(run, setup, ref_edges, offsets, held, folder):
+    """The settling against the model from the run's own phase step, written to settling.csv; the largest error."""
     params = loop_params(setup, setup["f_start"])
     step = setup["first_fb"] - ref_edges[0]
     settling = offsets[:held + WINDOW]
     modelled = loop.settle(params, step, len(settling)).error
-    figures["model_error_pct"] = measure.model_error_pct(settling, modelled, step)
-    print(f"Phase step from the start-up run {step * 1e12:.1f} ps", flush=True)
+    print(f"Phase step at the start {step * 1e12:.1f} ps", flush=True)
     for cycle in range(0, len(settling), 8):
-        print(f"  cycle {cycle:3d}: transistors {settling[cycle] * 1e12:8.2f} ps, model {modelled[cycle] * 1e12:8.2f} ps")
-    vctrl = np.interp(ref_edges, run["time"], run["vctrl"])
+        print(f"  cycle {cycle:3d}: run {settling[cycle] * 1e12:8.2f} ps, model {modelled[cycle] * 1e12:8.2f} ps")
     model_column = np.append(modelled, np.full(len(offsets) - len(modelled), np.nan))
+    vctrl = np.interp(ref_edges, run["time"], run["vctrl"])
     table = np.column_stack([np.arange(len(offsets)), ref_edges * 1e9, offsets * 1e12, model_column * 1e12, vctrl])
     np.savetxt(folder / "settling.csv", table, delimiter=",", fmt="%.6g",
-               header="cycle,ref_edge_ns,transistors_ps,model_ps,vctrl_v", comments="")
-    figures["vctrl_lock_v"] = vctrl_lock
-    figures["settled_cycle"] = held
+               header="cycle,ref_edge_ns,run_ps,model_ps,vctrl_v", comments="")
+    return measure.model_error_pct(settling, modelled, step)
+
+
+def analyse(run, setup, folder):
+    """The loop figures of a whole transistor run: settling, lock, fallback and the model's agreement."""
+    figures, (ref_edges, offsets, slips) = settled(run, setup, setup["t_switch"])
+    after = ref_edges >= setup["t_switch"]
+    figures["fallback_locked"] = measure.lock_decision(offsets[after][:WINDOW], slips[after][:WINDOW], cycles=WINDOW)
+    figures["model_error_pct"] = compare_settling(run, setup, ref_edges, offsets, figures["settled_cycle"], folder)
     return figures
+
+
+# Two-run form: the settling run with the behavioural ring and dividers, then the transistors started in lock
+
+def ring_model(found):
+    """ring_divided's parameters, fitted to the ring runs of block_parameters at this corner."""
+    points = found["ring_points"]
+    v = np.array([point["vctrl"] for point in points]) - found["vpreset"]
+    frequency = np.array([point["frequency"] for point in points])
+    current = np.array([point["control_current"] for point in points])
+    if len(points) < 2 or np.ptp(v) <= 0 or not np.all(frequency > 0) or not np.all(np.isfinite(current)):
+        raise ValueError(f"the ring runs give no fit: {points}")
+    degree = 2 if np.unique(np.round(v, 4)).size >= 3 else 1
+    fit = np.polyfit(v, frequency, degree)[::-1]
+    leak = np.polyfit(v, current, 1)[::-1]
+    # fb = vdd/2 (1 + tanh(sharp sin(pi/4 phase))) rises from 10 to 90 % in 2 atanh(0.8) / (sharp pi/4 f)
+    rise = found["fb_rise"]
+    if not 0 < rise < 0.25 / fit[0]:
+        raise ValueError(f"fb's rise time {rise} s does not fit a quarter of a ring period")
+    sharp = 2 * math.atanh(0.8) / (math.pi / 4 * fit[0] * rise)
+    return {"f0": fit[0], "k1": fit[1], "k2": fit[2] if degree == 2 else 0.0, "v0": found["vpreset"],
+            "cin": found["ring_cin"], "ileak": leak[0], "gleak": leak[1], "t_start": RING_START, "sharp": sharp}
+
+
+def logic_lock(time, lock, vdd, start, stop):
+    """When the logic's lock output first rose (s), and 1 if it stayed high from start to stop, else 0."""
+    time = np.asarray(time, dtype=float)
+    lock = np.asarray(lock, dtype=float)
+    if time.size < 2 or time.size != lock.size or not (np.all(np.isfinite(lock)) and vdd > 0):
+        raise ValueError("the lock record is missing or garbled")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
+    rises = measure.crossings(time, lock, vdd / 2)
+    rise = float(rises[0]) if rises.size else math.inf
+    inside = (time >= start) & (time <= stop)
+    return rise, int(bool(np.all(lock[inside] > vdd / 2)))
+
+
+def settling_run(found, folder, clock):
+    """The settling run: ring and dividers behavioural, fitted to the ring runs; every other loop block on
+    transistors. Its figures: locked, phase_error_ps, spur_dbc."""
+    ring = ring_model(found)
+    f_start = ring["f0"]
+    print(f"Settling run: ring_divided with f = {f_start / 1e9:.4f} GHz + {ring['k1'] / 1e9:.3f} GHz/V dv + "
+          f"{ring['k2'] / 1e9:.3f} GHz/V2 dv2 from {ring['v0']:.3f} V (band table {found['f_band'] / 1e9:.4f} GHz), "
+          f"{ring['ileak'] * 1e9:.1f} nA + {ring['gleak'] * 1e6:.3f} uA/V dv and {ring['cin'] * 1e15:.1f} fF on "
+          f"vctrl; fb rises in {found['fb_rise'] * 1e12:.1f} ps (sharp {ring['sharp']:.1f})", flush=True)
+
+    # The ring stands at phase0 until RING_START; choose phase0 so that an fb edge falls at FIRST_FB
+    # Start fb late. instra_ctrl releases the preset and the pump on a reference edge, and the phase detector takes
+    # that edge, so its first up pulse lasts until the next fb edge: 300 ps here, a whole period for an early fb.
+    phase0 = float(-(FIRST_FB - RING_START) * f_start % N)
+    timing = plan(found, f_start, FIRST_FB, phase=PHASE_START)
+    timing["t_switch"] = timing["t_stop"]
+
+    # Let instra_ctrl release on the first reference edge, with the band and both trim codes written by register and
+    # lock windows of 4 cycles, 8 in a row
+    hold_edge = timing["ref_edge"]
+    lines = cosim.logic(folder, vdd=found["vdd"], reset_release=cosim.reset_release_for(hold_edge),
+                        band=found["band"], main_code=found["trim_code"], replica_code=found["trim_code"],
+                        window_length=4, window_count=8)
+    timing["t_release"] = hold_edge - 1e-12
+    steps = ladder(SETTLING_FIRST.get(sim.corner_name(), SETTLING_STEPS[0]))
+    run, cpu, t_max = transient(found, timing, folder, steps, clock, "settling",
+                                "Settling run (behavioural ring and dividers, instra_ctrl in Icarus)", ring=ring,
+                                phase0=phase0, logic=lines, probes=loopdeck.PROBES + ["v(lock)"])
+    setup = dict(found, **timing, f_start=f_start, first_fb=FIRST_FB, t_max=t_max, cpu_s=cpu,
+                 ring_model=ring)
+    (folder / "settling.json").write_text(json.dumps(setup, indent=1) + "\n")
+    figures, (ref_edges, offsets, _) = settled(run, setup, setup["t_stop"])
+    window = (ref_edges[figures["settled_cycle"]], ref_edges[figures["settled_cycle"] + WINDOW - 1])
+    rise, held = logic_lock(run["time"], run["lock"], found["vdd"], *window)
+    print(f"instra_ctrl: lock rose at {rise * 1e9:.1f} ns ({(rise - hold_edge) / PERIOD:.0f} cycles after hold "
+          f"fell) and {'stayed high' if held else 'was low'} over the window", flush=True)
+    figures["locked"] = int(figures["locked"] and held)
+    print(f"Settling run: locked {figures['locked']}, static phase error {figures['phase_error_ps']:.2f} ps "
+          f"(mean fb - ref {figures['phase_offset_ps']:+.2f} ps), spur {figures['spur_dbc']:.2f} dBc", flush=True)
+    error = compare_settling(run, setup, ref_edges, offsets, figures["settled_cycle"], folder)
+    print(f"The model against the settling run: {error:.2f} % (for information; the row compares the model with "
+          f"the transistor run)", flush=True)
+    return figures
+
+
+def locked_run(found, settled_figures, folder, t_max, clock):
+    """Transistors alone, started in lock from the settling run's state, twice: fb late and fb early by LOCK_STEP
+    beyond the settled offset.
+
+    Half the difference of the two runs is the loop's response to the step. The drift of a start that is not quite
+    in equilibrium (the ring's frequency at the settled vctrl, the pump's first pulses) is common to both, so it
+    cancels. The late run then moves the driver to its mirror for the fallback cycles.
+    """
+    vstart = settled_figures["vctrl_lock_v"]
+    f_start, first_fb = startup(found, folder, t_max, clock, vstart=vstart, name="startup")
+    static = settled_figures["phase_offset_ps"] * 1e-12
+    runs = []
+    for name, step, mirror in (("late", LOCK_STEP, True), ("early", -LOCK_STEP, False)):
+        ref_edge = first_fb - (static + step)
+        timing = {"ref_edge": ref_edge, "ref_delay": (ref_edge - loopdeck.EDGE / 2) % PERIOD,
+                  "t_release": first_fb - RELEASE_LEAD, "t_switch": ref_edge + (LOCK_CYCLES - 0.5) * PERIOD}
+        if mirror:
+            timing["t_stop"] = timing["t_switch"] + (FALLBACK_CYCLES + 1) * PERIOD
+        else:
+            timing["t_stop"] = ref_edge + (LOCK_CYCLES + 0.25) * PERIOD
+            timing["t_switch"] = timing["t_stop"] + PERIOD
+        print(f"Transistor run, fb {name}: vctrl from {vstart:.4f} V, ring at {f_start / 1e9:.4f} GHz, fb - ref "
+              f"{(static + step) * 1e12:+.1f} ps planned at the first edge (settled offset {static * 1e12:+.1f} ps, "
+              f"step {step * 1e12:+.0f} ps); {LOCK_CYCLES} cycles in the resistive mode"
+              + (f", then {FALLBACK_CYCLES} on the mirror" if mirror else ""), flush=True)
+        run, cpu, used = transient(found, timing, folder, ladder(t_max), clock, f"locked_{name}",
+                                   f"Transistor run, fb {name}", vstart=vstart,
+                                   start_nodes={"xcore.xbias.main_top": found["main_top"]})
+        setup = dict(found, **timing, f_start=f_start, first_fb=first_fb, vstart=vstart, static=static, t_max=used,
+                     cpu_s=cpu)
+        (folder / f"locked_{name}.json").write_text(json.dumps(setup, indent=1) + "\n")
+        runs.append((run, setup))
+    return analyse_locked(*runs[0], *runs[1])
+
+
+def free_edges(run, setup):
+    """Ref edges, offsets and slips of a transistor run, and where its first fb edge after release would fall
+    without the pump (from its last fb edge before release and the ring's frequency)."""
+    ref_edges, fb_edges, offsets, slips = pair_edges(run, setup["vdd"], setup["t_release"], setup["t_stop"])
+    before = fb_edges[fb_edges < setup["t_release"]]
+    if before.size == 0:
+        raise sim.SimulationError("the transistor run has no fb edge before the pump starts")
+    return ref_edges, offsets, slips, before[-1] + N / setup["f_start"]
+
+
+def analyse_locked(late_run, late, early_run, early):
+    """Count, correction sign, the model's agreement, fallback, spur and power of the two transistor runs."""
+    late_edges, late_offsets, late_slips, late_free = free_edges(late_run, late)
+    early_edges, early_offsets, early_slips, early_free = free_edges(early_run, early)
+    resistive = late_edges < late["t_switch"]
+    if resistive.sum() != LOCK_CYCLES or (~resistive).sum() < FALLBACK_CYCLES or early_edges.size != LOCK_CYCLES:
+        raise sim.SimulationError(f"the transistor runs hold {resistive.sum()} and {early_edges.size} cycles before "
+                                  f"the switch and {(~resistive).sum()} after it, against {LOCK_CYCLES} and "
+                                  f"{FALLBACK_CYCLES}")
+
+    # The response to the step: half the difference of the two runs
+    step = ((late_free - late_edges[0]) - (early_free - early_edges[0])) / 2
+    response = (late_offsets[:LOCK_CYCLES] - early_offsets) / 2
+    params = loop_params(late, F_TARGET)
+    modelled = loop.settle(params, step, LOCK_CYCLES, f_start_hz=F_TARGET).error
+    print(f"Step {step * 1e12:+.2f} ps, half the difference of the free-running fb edges less the reference edges; "
+          f"the two runs' free-running edges lie {(late_free - early_free) * 1e12:+.2f} ps apart (at maximum steps of "
+          f"{late['t_max'] * 1e12:.1f} and {early['t_max'] * 1e12:.1f} ps)", flush=True)
+    for cycle in range(len(late_offsets)):
+        mirror = cycle >= LOCK_CYCLES
+        line = f"  cycle {cycle:2d}: fb late {late_offsets[cycle] * 1e12:8.2f} ps"
+        if not mirror:
+            line += (f", fb early {early_offsets[cycle] * 1e12:8.2f} ps, response {response[cycle] * 1e12:7.2f} ps, "
+                     f"model {modelled[cycle] * 1e12:7.2f} ps")
+        print(line + (" (mirror)" if mirror else ""))
+
+    # One fb edge for each ref edge, and a pump correction of the right sign
+    count_right = int(not late_slips.any() and not early_slips.any())
+
+    def early_vctrl(run, edges):
+        inside = (run["time"] >= edges[0]) & (run["time"] < edges[3])
+        return float(np.mean(run["vctrl"][inside]))
+
+    moved = (early_vctrl(late_run, late_edges) - early_vctrl(early_run, early_edges)) / 2
+    sign_right = correction_right(step, moved, response[0], response[-1])
+    print(f"Count: {late_edges.size} and {early_edges.size} ref edges, "
+          f"{'one fb edge each' if count_right else 'slips'}; correction: vctrl moved {moved * 1e3:+.3f} mV over the "
+          f"first three cycles for a step of {step * 1e12:+.1f} ps, and the response went from "
+          f"{response[0] * 1e12:+.1f} to {response[-1] * 1e12:+.1f} ps ({'right' if sign_right else 'wrong'} sign)",
+          flush=True)
+    after = ~resistive
+    figures = {"count_right": count_right, "sign_right": sign_right,
+               "model_error_pct": measure.model_error_pct(response, modelled, step),
+               "fallback_locked": measure.lock_decision(late_offsets[after][:FALLBACK_CYCLES],
+                                                        late_slips[after][:FALLBACK_CYCLES], cycles=FALLBACK_CYCLES)}
+    spans = span_figures(late_run, late["vdd"], late["kvco"], late_edges[1], late["t_switch"])
+    figures.update(spur_dbc=spans["spur_dbc"], power_mw=spans["power_mw"])
+    return figures
+
+
+def correction_right(step, moved, first, last):
+    """1 when a phase step (fb late when positive) moved vctrl its way and the error shrank, else 0.
+
+    A late fb edge asks for a faster ring, so the pump raises vctrl; moved is the change of vctrl's mean (V), first
+    and last the errors from the settled offset at the first and last resistive cycle (s).
+    """
+    values = [step, moved, first, last]
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) for value in values):
+        raise ValueError(f"the correction needs four finite numbers, got {values}")
+    if step == 0 or first == 0:
+        raise ValueError("a correction needs a nonzero step")
+    return int(np.sign(moved) == np.sign(step) and np.sign(first) == np.sign(step) and abs(last) < abs(first))
+
+
+def combine(settling, locked):
+    """The loop rows from the settling run and the transistor run."""
+    for name, figures, keys in (("settling", settling, ("locked", "phase_error_ps", "spur_dbc")),
+                                ("transistor", locked, ("count_right", "sign_right", "fallback_locked", "spur_dbc",
+                                                        "model_error_pct", "power_mw"))):
+        missing = [key for key in keys if key not in figures or not math.isfinite(figures[key])]
+        if missing:
+            raise ValueError(f"the {name} run has no {', '.join(missing)}")
+    return {
+        "locked": int(settling["locked"] and locked["count_right"] and locked["sign_right"]),
+        "fallback_locked": int(locked["fallback_locked"]),
+        "phase_error_ps": settling["phase_error_ps"],
+        "spur_dbc": max(settling["spur_dbc"], locked["spur_dbc"]),
+        "model_error_pct": locked["model_error_pct"],
+        "power_mw": locked["power_mw"],
+    }
+
+
+def two_runs(found, folder, t_max, clock):
+    """The loop figures in the two-run form, each named by its run."""
+    settling = settling_run(found, folder, clock)
+    locked = locked_run(found, settling, folder, t_max, clock)
+    figures = combine(settling, locked)
+    print(f"locked: settling run {settling['locked']} (32-cycle window within 50 ps), transistor run count "
+          f"{locked['count_right']} and correction {locked['sign_right']}; fallback_locked: transistor run, "
+          f"{FALLBACK_CYCLES} cycles on the mirror; phase_error_ps: settling run; spur_dbc: the worse of the "
+          f"settling run ({settling['spur_dbc']:.2f} dBc) and the transistor run ({locked['spur_dbc']:.2f} dBc); "
+          "model_error_pct and power_mw: transistor run", flush=True)
+    return figures, settling, locked
 
 
 def report(figures):
@@ -439,7 +756,7 @@ def main():
         found = json.loads(Path(args.parameters).read_text())
         print(f"Block parameters taken from {args.parameters}", flush=True)
     else:
-        found = block_parameters(folder, vdd, vpreset, clock)
+        found = block_parameters(folder, vdd, vpreset, clock, whole_table=args.model_only)
     (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
     bandwidth, margin = loop.bandwidth_and_margin(loop_params(found))
     print(f"Model: bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg", flush=True)
@@ -447,17 +764,28 @@ def main():
     print(f"phase_margin_deg = {margin:.2f}")
     if args.model_only:
         figures = model_figures(found, folder)
+        noise = jitterlib.estimate(found, folder / "jitter")
         print(f"Model bench took {Clock.now():.0f} s of simulator CPU in all")
         print(f"lock_time_us = {figures['lock_time_us']:.4f}")
         print(f"area_um2 = {figures['area_um2']:.1f}")
+        print(f"jitter_ps = {noise['jitter_ps']:.4f}")
         return
 
-    # Refuse a corner whose whole run exceeds 30 CPU-minutes
-    if corner not in WHOLE_RUN_CORNERS and not args.whole:
-        raise sim.SimulationError(f"the whole transistor loop at {corner} takes over 30 CPU-minutes, and the two-run "
-                                  "form that replaces it there is not built")
+    print(f"Settling rule: {SETTLING_RULE}", flush=True)
+    if args.whole or corner in WHOLE_RUN_CORNERS:
+        figures = whole_run(found, folder, step, clock, args, corner)
+        if figures is None:
+            return
+    else:
+        figures, settling, locked = two_runs(found, folder, step, clock)
+        (folder / "runs.json").write_text(json.dumps({"settling": settling, "transistors": locked}, indent=1) + "\n")
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    print(f"Loop bench took {Clock.now():.0f} s of ngspice CPU in all")
+    report(figures)
 
-    # Find the first fb edge with the preset held, then run the loop to its settling rule and across the switch
+
+def whole_run(found, folder, step, clock, args, corner):
+    """Hand runs: the whole transistor loop from the preset, to its settling rule and across the mode switch."""
     swapped = [name for name in args.swap.split(",") if name]
     f_start, first_fb = startup(found, folder, step, clock, swapped)
     timing = plan(found, f_start, first_fb)
@@ -467,16 +795,12 @@ def main():
           f"({timing['phase'] * 1e12:+.0f} ps); the model meets the rule at cycle {timing['model_held']}, so the run "
           f"holds {timing['cycles']} cycles before the mode switch at {timing['t_switch'] * 1e9:.1f} ns and stops at "
           f"{timing['t_stop'] * 1e9:.1f} ns, maximum step {step * 1e12:.1f} ps", flush=True)
-    print(f"Settling rule: {SETTLING_RULE}", flush=True)
-    run, cpu = closed_loop(found, timing, folder, step, clock, swapped)
+    run, cpu, step = transient(found, timing, folder, (step,), clock, "loop", "Closed loop", swapped=swapped)
     setup = dict(found, **timing, f_start=f_start, first_fb=first_fb, t_max=step, cpu_s=cpu, corner=corner)
     (folder / "loop.json").write_text(json.dumps(setup, indent=1) + "\n")
     if args.cycles:
-        return
-    figures = analyse(run, setup, folder)
-    (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
-    print(f"Loop bench took {Clock.now():.0f} s of ngspice CPU in all")
-    report(figures)
+        return None
+    return analyse(run, setup, folder)
 
 
 if __name__ == "__main__":

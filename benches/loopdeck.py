@@ -52,10 +52,54 @@ def reference_currents(outputs=("iref50", "irb", "irr"), supply="vdd", ramp=None
     return "\n".join(lines)
 
 
+# The settling run keeps the loop's blocks of instra_core on transistors, and of driver_bias the 50 uA diode that
+# biases the pump
+LOOP_BLOCKS = ("xpfd", "xcp", "xbuffer", "xfilter", "xpreset")
+BIAS_DIODE = ("Rref", "Ndiode", "Rdiode")
+
+
+def _lines(cell, names):
+    """The element lines of a circuit file that start with the given names, in the file's order."""
+    text = (ROOT / "circuits" / f"{cell}.sp").read_text().replace("\n+", " ")
+    found = [line for line in text.splitlines() if line.split()[:1] and line.split()[0] in names]
+    if sorted(line.split()[0] for line in found) != sorted(names):
+        raise ValueError(f"{cell} no longer holds {', '.join(names)}, which the settling run takes from it")
+    return found
+
+
+def settling_core(ring):
+    """The loop of instra_core with the behavioural ring_divided in place of the ring and the dividers.
+
+    ring holds ring_divided's parameters. Of instra_core it keeps the phase detector, the pump and its amplifier,
+    the filter and the preset; of driver_bias, the reference diode that gives vbn. The driver, the trim part of
+    driver_bias and the dividers' tails hang on neither vctrl nor vbn's current in the resistive mode (the tails
+    only load vbn's gate node), and the settling run never leaves that mode.
+    """
+    values = " ".join(f"{name}={value:.9g}" for name, value in ring.items())
+    return "\n".join([".subckt loop_settling refclk fb vctrl hold holdb cp_en iref50 vdd vss",
+                      *_lines("instra_core", LOOP_BLOCKS),
+                      *_lines("driver_bias", BIAS_DIODE),
+                      f"xring vctrl fb vdd vss ring_divided {values}",
+                      ".ends"])
+
+
 def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop, t_max, vpreset, save,
-         swapped=(), probes=None):
-    """The whole IP around its core, with the logic's outputs held by ties and timed sources."""
+         swapped=(), probes=None, ring=None, phase0=0.0, vstart=None, start_nodes=None, logic=None):
+    """The whole IP around its core, with the logic's outputs held by ties and timed sources.
+
+    ring (ring_divided's parameters) makes the settling run's deck, with the behavioural ring and dividers, whose
+    phase (in ring cycles) starts at phase0.
+    vstart makes a run started in lock: vctrl and the filter start there, hold is low throughout and the pump
+    starts at t_release. start_nodes maps further nodes to their start voltages. logic holds the netlist lines of
+    instra_ctrl in the deck (from the co-simulation shell), which then drives hold, holdb and cp_en and reads a
+    tied comp.
+    """
     cells, parents = cells_text(swapped)
+    if ring:
+        parents = "\n".join([f'.include "{ROOT / "circuits" / "pfd.sp"}"',
+                              f'.include "{BEHAVIOURAL / "ring_divided.sp"}"', settling_core(ring)])
+    t_hold = -1.0 if vstart is not None else t_release
+    vstart = vpreset if vstart is None else vstart
     main_bits = thermometer(trim_code)
     rep_bits = thermometer(trim_code)
     band_nodes = " ".join("vdd" if bit else "vss" for bit in band)
@@ -72,33 +116,39 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         "* supply and reference currents, powered up from 0 V because the divider chain has no operating point at ff",
         f"Vsupply vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
         "Vground vss 0 0",
-        reference_currents(ramp=RAMP),
+        reference_currents(["iref50"] if ring else ("iref50", "irb", "irr"), ramp=RAMP),
         "",
         "* reference clock through its source impedance",
         f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.9e} {edge} {edge} {PERIOD / 2 - edge:.9e} {PERIOD})",
         "Rref refsrc refclk 100",
         "",
-        "* logic outputs: preset hold, then pump on; driver to its mirror after lock",
-        f"Vhold holdsrc 0 PWL(0 {vdd} {t_release:.9e} {vdd} {t_release + edge:.9e} 0)",
-        "Rhold holdsrc hold 100",
-        f"Vholdb holdbsrc 0 PWL(0 0 {t_release:.9e} 0 {t_release + edge:.9e} {vdd})",
-        "Rholdb holdbsrc holdb 100",
-        f"Ven ensrc 0 PWL(0 0 {t_release:.9e} 0 {t_release + edge:.9e} {vdd})",
-        "Ren ensrc cp_en 100",
-        f"Vmode modesrc 0 PWL(0 {vdd} {t_switch:.9e} {vdd} {t_switch + edge:.9e} 0)",
-        "Rmode modesrc mode 100",
+        *(["* the logic, with comp tied low under its trim override", logic, "Vcomp comp 0 0"] if logic else [
+            "* logic outputs: preset hold, then pump on; driver to its mirror after lock",
+            f"Vhold holdsrc 0 PWL(0 {vdd} {t_hold:.9e} {vdd} {t_hold + edge:.9e} 0)" if t_hold > 0
+            else "Vhold holdsrc 0 0",
+            "Rhold holdsrc hold 100",
+            f"Vholdb holdbsrc 0 PWL(0 0 {t_hold:.9e} 0 {t_hold + edge:.9e} {vdd})" if t_hold > 0
+            else f"Vholdb holdbsrc 0 PWL(0 0 {RAMP:.3e} {vdd})",
+            "Rholdb holdbsrc holdb 100",
+            f"Ven ensrc 0 PWL(0 0 {t_release:.9e} 0 {t_release + edge:.9e} {vdd})",
+            "Ren ensrc cp_en 100"]),
+        None if ring else f"Vmode modesrc 0 PWL(0 {vdd} {t_switch:.9e} {vdd} {t_switch + edge:.9e} 0)",
+        None if ring else "Rmode modesrc mode 100",
         "",
-        "* core with tied codes",
+        "* the loop with the behavioural ring and dividers" if ring else "* core with tied codes",
+        "xcore refclk fb vctrl hold holdb cp_en iref50 vdd vss loop_settling" if ring else
         "xcore refclk fb lo_p lo_n vctrl " + band_nodes + " hold holdb cp_en " + main_nodes + " " + rep_nodes
         + " mode vss vdd vss comp iref50 irb irr vdd vss instra_core",
         "",
         "* loads: logic input on fb, 1 pF on each LO pin",
         "xfbload vss vdd fb fbload_out INVx1_ASAP7_75t_L",
-        "Clop lo_p vss 1p",
-        "Clon lo_n vss 1p",
+        None if ring else "Clop lo_p vss 1p",
+        None if ring else "Clon lo_n vss 1p",
         "",
-        "* start from the preset",
-        f".ic v(vctrl)={vpreset} v(xcore.xfilter.vc1)={vpreset} v(xcore.ring_p)=0 v(xcore.ring_n)={vdd}",
+        "* start from the preset, or from the lock point",
+        f".ic v(vctrl)={vstart} v(xcore.xfilter.vc1)={vstart}"
+        + (f" v(xcore.xring.phase)={phase0:.9g}" if ring else f" v(xcore.ring_p)=0 v(xcore.ring_n)={vdd}")
+        + "".join(f" v({node})={value:.6f}" for node, value in (start_nodes or {}).items()),
         f".ic v(xcore.xpfd.xref.qb)={vdd} v(xcore.xpfd.xfb.qb)={vdd}",
         ".option method=trap",
         f".tran 1p {t_stop:.9e} 0 {t_max:.6e}",

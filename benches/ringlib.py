@@ -34,6 +34,12 @@ SETTLING_RULE = (f"frequency read over {PERIODS} whole periods from the first ri
 RING_LEVELS = (("p1", 0), ("n1", 1), ("p2", 1), ("n2", 0), ("p3", 0), ("n3", 1), ("outp", 0), ("outn", 1))
 
 
+# The ring's next stage in its benches: cml_div2 on a copy of the 50 uA diode, with 2 fF loads
+NEXT_STAGE = ("Iref vdd vbn 50u", "Rref vdd vbn 1meg", "Nref vbn vbn sref 0 nmos_lvt l=20n nfin=64",
+              "Rsref sref 0 {2k*rscale}", "Xdivider outp outn divp divn vbn vdd 0 cml_div2", "Cdivp divp 0 2f",
+              "Cdivn divn 0 2f")
+
+
 def estimate(band, vctrl, corner=None):
     """A rough ring frequency in Hz, used only to plan the time step and the stop time."""
     if not 0 <= band <= 31:
@@ -95,13 +101,7 @@ def deck(band, vctrl, step, stop, data, start="differential"):
         "Xring vctrl band0 band1 band2 band3 band4 outp outn vring 0 ring_vco",
         "",
         "* next stage, biased from a copy of the 50 uA reference diode",
-        "Iref vdd vbn 50u",
-        "Rref vdd vbn 1meg",
-        "Nref vbn vbn sref 0 nmos_lvt l=20n nfin=64",
-        "Rsref sref 0 {2k*rscale}",
-        "Xdivider outp outn divp divn vbn vdd 0 cml_div2",
-        "Cdivp divp 0 2f",
-        "Cdivn divn 0 2f",
+        *NEXT_STAGE,
         "",
         *kick,
         ".option method=trap",
@@ -111,7 +111,7 @@ def deck(band, vctrl, step, stop, data, start="differential"):
         "set wr_vecnames",
         "option numdgt=9",
         "run",
-        f"wrdata {data} v(outp) v(outn) v(vring) i(Vring)",
+        f"wrdata {data} v(outp) v(outn) v(vring) i(Vring) i(Vcontrol)",
         "rusage everything",
         ".endc",
         ".end",
@@ -141,7 +141,7 @@ def _transient(band, vctrl, folder, start, step, stop):
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
     text = sim.run(deck(band, vctrl, step, stop, data.name, start), folder, name)
-    table = sim.read_table(data, ["outp", "outn", "vring", "iring"], until=stop)
+    table = sim.read_table(data, ["outp", "outn", "vring", "iring", "icontrol"], until=stop)
     cpu = ANALYSIS_TIME.search(text)
     points = TIME_POINTS.search(text)
     if not (cpu and points):
@@ -197,8 +197,12 @@ def run(band, vctrl, folder, start="differential", expected=None, cap=None):
     # Average the supply power over the same whole periods
     inside = (table["time"] >= found["first"]) & (table["time"] <= found["last"])
     power = -np.trapezoid(table["iring"][inside] * table["vring"][inside], table["time"][inside])
-    power /= table["time"][inside][-1] - table["time"][inside][0]
-    return {"frequency": measured, "power": float(power), "swing": swing, "cpu": cpu, "step": step,
+    duration = table["time"][inside][-1] - table["time"][inside][0]
+    power /= duration
+    # The mean current that the tuning devices draw from vctrl, mostly gate tunnelling
+    control = -np.trapezoid(table["icontrol"][inside], table["time"][inside]) / duration
+    return {"frequency": measured, "power": float(power), "control_current": float(control), "swing": swing,
+            "cpu": cpu, "step": step,
             "steps_per_cycle": 1 / (step * measured), "drift": found["drift"], "periods": found["periods"],
             "attempts": attempt + 1, "points": points}
 
@@ -209,7 +213,12 @@ def ring_frequency(band, vctrl, folder):
 
 
 def kvco(band, vctrl, folder, expected=None):
-    """Oscillator gain in Hz/V by a central difference of 10 mV either side.
+    """Oscillator gain in Hz/V by a central difference of 10 mV either side."""
+    return kvco_runs(band, vctrl, folder, expected)[0]
+
+
+def kvco_runs(band, vctrl, folder, expected=None):
+    """Oscillator gain in Hz/V by a central difference of 10 mV either side, and the two runs (lower, upper).
 
     Both runs take the same maximum step, so that their time steps fall alike. expected (Hz) plans both runs; a
     lower value gives a longer window.
@@ -223,7 +232,43 @@ def kvco(band, vctrl, folder, expected=None):
         lower = run(band, vctrl - KVCO_STEP, folder, expected=expected, cap=upper["step"])
     if upper["step"] != lower["step"]:
         raise sim.SimulationError(f"band {band}: the two Kvco runs took different time steps")
-    return (upper["frequency"] - lower["frequency"]) / (2 * KVCO_STEP)
+    lower["vctrl"], upper["vctrl"] = vctrl - KVCO_STEP, vctrl + KVCO_STEP
+    return (upper["frequency"] - lower["frequency"]) / (2 * KVCO_STEP), (lower, upper)
+
+
+def control_capacitance(band, vctrl, folder):
+    """The small-signal capacitance (F) of the ring's vctrl pin at the ring's operating point.
+
+    An operating point of a ring is its balanced state, where every node sits near mid-rail, not a point of its
+    swing; the figure stands for the tuning devices' gate load and is labelled so where it is used.
+    """
+    if not 0 <= band <= 31:
+        raise ValueError(f"band {band} outside 0..31")
+    bits = [(band >> bit) & 1 for bit in range(5)]
+    lines = [
+        f"* Ring vctrl capacitance, band {band}, vctrl {vctrl:.4f} V",
+        sim.header(sim.corner_name()),
+        sim.netlist(["ring_vco", "cml_div2"]),
+        "Vsupply vdd 0 {vdd}",
+        f"Vcontrol vctrl 0 dc {vctrl:.6f} ac 1",
+        *[f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)],
+        "Xring vctrl band0 band1 band2 band3 band4 outp outn vdd 0 ring_vco",
+        *NEXT_STAGE,
+        ".control",
+        "ac lin 1 100meg 100meg",
+        "let ccontrol = -imag(i(Vcontrol))/(2*pi*100e6)",
+        "print ccontrol",
+        ".endc",
+        ".end",
+    ]
+    text = sim.run("\n".join(lines), folder, f"ring_cap_b{band:02d}")
+    found = re.search(r"^ccontrol\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise sim.SimulationError(f"the capacitance deck printed no value; see {folder}")
+    value = float(found.group(1))
+    if not 0 < value < 1e-12:
+        raise sim.SimulationError(f"the ring's vctrl capacitance {value:.3g} F is not a gate load")
+    return value
 
 
 def coverage(table, low, middle, high):

@@ -31,39 +31,39 @@ Nx_irr_main_p irr xchg_b main_top vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=
 * main resistor
 * A set bit shorts its unit, so the code is the count of clear bits, and the logic sets the bits from code to 30.
 * Unit 0 is at the top, so the shorted units lie next to vss where their switches have the most gate drive.
-Rmain_base main_top main_0 {9.373k*rscale} $ 0.7 R, R = 13.39k
+Rmain_base main_top main_0 {9.701k*rscale} $ 0.7 R, R = 13.86k, 3.5 % above the tt code-16 value to centre the span over the corners
 Cmain main_top vss {10p*cscale} $ 140 ns with R_main
-Rmain_0 main_0 main_1 {259.2*rscale} $ 0.6 R / 31
-Rmain_1 main_1 main_2 {259.2*rscale}
-Rmain_2 main_2 main_3 {259.2*rscale}
-Rmain_3 main_3 main_4 {259.2*rscale}
-Rmain_4 main_4 main_5 {259.2*rscale}
-Rmain_5 main_5 main_6 {259.2*rscale}
-Rmain_6 main_6 main_7 {259.2*rscale}
-Rmain_7 main_7 main_8 {259.2*rscale}
-Rmain_8 main_8 main_9 {259.2*rscale}
-Rmain_9 main_9 main_10 {259.2*rscale}
-Rmain_10 main_10 main_11 {259.2*rscale}
-Rmain_11 main_11 main_12 {259.2*rscale}
-Rmain_12 main_12 main_13 {259.2*rscale}
-Rmain_13 main_13 main_14 {259.2*rscale}
-Rmain_14 main_14 main_15 {259.2*rscale}
-Rmain_15 main_15 main_16 {259.2*rscale}
-Rmain_16 main_16 main_17 {259.2*rscale}
-Rmain_17 main_17 main_18 {259.2*rscale}
-Rmain_18 main_18 main_19 {259.2*rscale}
-Rmain_19 main_19 main_20 {259.2*rscale}
-Rmain_20 main_20 main_21 {259.2*rscale}
-Rmain_21 main_21 main_22 {259.2*rscale}
-Rmain_22 main_22 main_23 {259.2*rscale}
-Rmain_23 main_23 main_24 {259.2*rscale}
-Rmain_24 main_24 main_25 {259.2*rscale}
-Rmain_25 main_25 main_26 {259.2*rscale}
-Rmain_26 main_26 main_27 {259.2*rscale}
-Rmain_27 main_27 main_28 {259.2*rscale}
-Rmain_28 main_28 main_29 {259.2*rscale}
-Rmain_29 main_29 main_30 {259.2*rscale}
-Rmain_30 main_30 vss {259.2*rscale}
+Rmain_0 main_0 main_1 {268.2*rscale} $ 0.6 R / 31
+Rmain_1 main_1 main_2 {268.2*rscale}
+Rmain_2 main_2 main_3 {268.2*rscale}
+Rmain_3 main_3 main_4 {268.2*rscale}
+Rmain_4 main_4 main_5 {268.2*rscale}
+Rmain_5 main_5 main_6 {268.2*rscale}
+Rmain_6 main_6 main_7 {268.2*rscale}
+Rmain_7 main_7 main_8 {268.2*rscale}
+Rmain_8 main_8 main_9 {268.2*rscale}
+Rmain_9 main_9 main_10 {268.2*rscale}
+Rmain_10 main_10 main_11 {268.2*rscale}
+Rmain_11 main_11 main_12 {268.2*rscale}
+Rmain_12 main_12 main_13 {268.2*rscale}
+Rmain_13 main_13 main_14 {268.2*rscale}
+Rmain_14 main_14 main_15 {268.2*rscale}
+Rmain_15 main_15 main_16 {268.2*rscale}
+Rmain_16 main_16 main_17 {268.2*rscale}
+Rmain_17 main_17 main_18 {268.2*rscale}
+Rmain_18 main_18 main_19 {268.2*rscale}
+Rmain_19 main_19 main_20 {268.2*rscale}
+Rmain_20 main_20 main_21 {268.2*rscale}
+Rmain_21 main_21 main_22 {268.2*rscale}
+Rmain_22 main_22 main_23 {268.2*rscale}
+Rmain_23 main_23 main_24 {268.2*rscale}
+Rmain_24 main_24 main_25 {268.2*rscale}
+Rmain_25 main_25 main_26 {268.2*rscale}
+Rmain_26 main_26 main_27 {268.2*rscale}
+Rmain_27 main_27 main_28 {268.2*rscale}
+Rmain_28 main_28 main_29 {268.2*rscale}
+Rmain_29 main_29 main_30 {268.2*rscale}
+Rmain_30 main_30 vss {268.2*rscale}
 Nmain_sw0 main_0 main_t0 main_1 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06 $ 256 fins: about 30 Ohm at ss, a tenth of a unit
 Nmain_sw1 main_1 main_t1 main_2 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
 Nmain_sw2 main_2 main_t2 main_3 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
@@ -97,39 +97,39 @@ Nmain_sw29 main_29 main_t29 main_30 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 ad
 Nmain_sw30 main_30 main_t30 vss vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
 
 * replica resistor
-Rrep_half rep_top rep_half {129.6*rscale} $ half a unit step
-Rrep_base rep_half rep_0 {9.373k*rscale}
-Rrep_0 rep_0 rep_1 {259.2*rscale} $ 0.6 R / 31
-Rrep_1 rep_1 rep_2 {259.2*rscale}
-Rrep_2 rep_2 rep_3 {259.2*rscale}
-Rrep_3 rep_3 rep_4 {259.2*rscale}
-Rrep_4 rep_4 rep_5 {259.2*rscale}
-Rrep_5 rep_5 rep_6 {259.2*rscale}
-Rrep_6 rep_6 rep_7 {259.2*rscale}
-Rrep_7 rep_7 rep_8 {259.2*rscale}
-Rrep_8 rep_8 rep_9 {259.2*rscale}
-Rrep_9 rep_9 rep_10 {259.2*rscale}
-Rrep_10 rep_10 rep_11 {259.2*rscale}
-Rrep_11 rep_11 rep_12 {259.2*rscale}
-Rrep_12 rep_12 rep_13 {259.2*rscale}
-Rrep_13 rep_13 rep_14 {259.2*rscale}
-Rrep_14 rep_14 rep_15 {259.2*rscale}
-Rrep_15 rep_15 rep_16 {259.2*rscale}
-Rrep_16 rep_16 rep_17 {259.2*rscale}
-Rrep_17 rep_17 rep_18 {259.2*rscale}
-Rrep_18 rep_18 rep_19 {259.2*rscale}
-Rrep_19 rep_19 rep_20 {259.2*rscale}
-Rrep_20 rep_20 rep_21 {259.2*rscale}
-Rrep_21 rep_21 rep_22 {259.2*rscale}
-Rrep_22 rep_22 rep_23 {259.2*rscale}
-Rrep_23 rep_23 rep_24 {259.2*rscale}
-Rrep_24 rep_24 rep_25 {259.2*rscale}
-Rrep_25 rep_25 rep_26 {259.2*rscale}
-Rrep_26 rep_26 rep_27 {259.2*rscale}
-Rrep_27 rep_27 rep_28 {259.2*rscale}
-Rrep_28 rep_28 rep_29 {259.2*rscale}
-Rrep_29 rep_29 rep_30 {259.2*rscale}
-Rrep_30 rep_30 vss {259.2*rscale}
+Rrep_half rep_top rep_half {134.1*rscale} $ half a unit step
+Rrep_base rep_half rep_0 {9.701k*rscale}
+Rrep_0 rep_0 rep_1 {268.2*rscale} $ 0.6 R / 31
+Rrep_1 rep_1 rep_2 {268.2*rscale}
+Rrep_2 rep_2 rep_3 {268.2*rscale}
+Rrep_3 rep_3 rep_4 {268.2*rscale}
+Rrep_4 rep_4 rep_5 {268.2*rscale}
+Rrep_5 rep_5 rep_6 {268.2*rscale}
+Rrep_6 rep_6 rep_7 {268.2*rscale}
+Rrep_7 rep_7 rep_8 {268.2*rscale}
+Rrep_8 rep_8 rep_9 {268.2*rscale}
+Rrep_9 rep_9 rep_10 {268.2*rscale}
+Rrep_10 rep_10 rep_11 {268.2*rscale}
+Rrep_11 rep_11 rep_12 {268.2*rscale}
+Rrep_12 rep_12 rep_13 {268.2*rscale}
+Rrep_13 rep_13 rep_14 {268.2*rscale}
+Rrep_14 rep_14 rep_15 {268.2*rscale}
+Rrep_15 rep_15 rep_16 {268.2*rscale}
+Rrep_16 rep_16 rep_17 {268.2*rscale}
+Rrep_17 rep_17 rep_18 {268.2*rscale}
+Rrep_18 rep_18 rep_19 {268.2*rscale}
+Rrep_19 rep_19 rep_20 {268.2*rscale}
+Rrep_20 rep_20 rep_21 {268.2*rscale}
+Rrep_21 rep_21 rep_22 {268.2*rscale}
+Rrep_22 rep_22 rep_23 {268.2*rscale}
+Rrep_23 rep_23 rep_24 {268.2*rscale}
+Rrep_24 rep_24 rep_25 {268.2*rscale}
+Rrep_25 rep_25 rep_26 {268.2*rscale}
+Rrep_26 rep_26 rep_27 {268.2*rscale}
+Rrep_27 rep_27 rep_28 {268.2*rscale}
+Rrep_28 rep_28 rep_29 {268.2*rscale}
+Rrep_29 rep_29 rep_30 {268.2*rscale}
+Rrep_30 rep_30 vss {268.2*rscale}
 Nrep_sw0 rep_0 rep_t0 rep_1 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06 $ 256 fins: about 30 Ohm at ss, a tenth of a unit
 Nrep_sw1 rep_1 rep_t1 rep_2 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
 Nrep_sw2 rep_2 rep_t2 rep_3 vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
@@ -173,31 +173,40 @@ Nplate_ref_n vbn az plate_p vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e
 Nplate_ref_p vbn az_b plate_p vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nplate_rep_n rep_top az_b plate_p vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nplate_rep_p rep_top az plate_p vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Cin_p plate_p gate_p {50f*cscale}
-Cin_n vbn gate_n {50f*cscale}
+Cin_p plate_p gate_p {400f*cscale} $ 400 fF: 0.14 to 0.15 mV rms of kT/C at the input
+Cin_n vbn gate_n {400f*cscale}
 
-* preamplifier with offset storage
-* While az is high the preamplifier is closed on itself and the latch side of the output capacitors is held at vdd,
-* so the preamplifier and latch offsets are both stored. strobe must rise two reference cycles or more after az falls.
+* two-stage preamplifier with offset storage
+* While az is high each stage is closed on itself and the latch side of the output capacitors is held at vdd, so the
+* offsets of both stages and of the latch are stored. Two stages of about 6 bring the latch offset to about 0.2 mV
+* at the input. strobe must rise two reference cycles or more after az falls.
 Rpre_p vdd drain_p {40k*rscale} $ gain about 6 at 10 uA
 Rpre_n vdd drain_n {40k*rscale}
 Npre_p drain_p gate_p vss vss nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Npre_n drain_n gate_n vss vss nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
 Nzero_p gate_p az drain_p vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nzero_n gate_n az drain_n vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
-Cout_p drain_p sense_p {50f*cscale}
-Cout_n drain_n sense_n {50f*cscale}
+Cmid_p drain_n gate2_p {50f*cscale} $ crossed, so the second inversion keeps comp's sense
+Cmid_n drain_p gate2_n {50f*cscale}
+Rsecond_p vdd drain2_p {40k*rscale} $ gain about 6 at 10 uA
+Rsecond_n vdd drain2_n {40k*rscale}
+Nsecond_p drain2_p gate2_p vss vss nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nsecond_n drain2_n gate2_n vss vss nmos_lvt l=40n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
+Nzero2_p gate2_p az drain2_p vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Nzero2_n gate2_n az drain2_n vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
+Cout_p drain2_p sense_p {50f*cscale}
+Cout_n drain2_n sense_n {50f*cscale}
 Nreset_p sense_p az_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nreset_n sense_n az_b vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 
 * clocked latch
 Nlatch_tail latch_tail strobe vss vss nmos_lvt l=20n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07
-Nlatch_in_p latch_xp sense_p latch_tail vss nmos_lvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nlatch_in_n latch_xn sense_n latch_tail vss nmos_lvt l=40n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nlatch_np latch_outp latch_outn latch_xp vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nlatch_nn latch_outn latch_outp latch_xn vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nlatch_pp latch_outp latch_outn vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nlatch_pn latch_outn latch_outp vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nlatch_in_p latch_xp sense_p latch_tail vss nmos_lvt l=40n nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: 3.8 mV sigma, 0.1 mV behind the preamplifier
+Nlatch_in_n latch_xn sense_n latch_tail vss nmos_lvt l=40n nfin=32 asej=2.9376e-14 adej=2.9376e-14 psej=9.32e-07 pdej=9.32e-07
+Nlatch_np latch_outp latch_outn latch_xp vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 7.5 mV sigma a pair, at most 0.2 mV behind the preamplifier
+Nlatch_nn latch_outn latch_outp latch_xn vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlatch_pp latch_outp latch_outn vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nlatch_pn latch_outn latch_outp vdd vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
 Nlatch_rp latch_outp strobe vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nlatch_rn latch_outn strobe vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
 Nlatch_rxp latch_xp strobe vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08
@@ -299,6 +308,10 @@ Cw_gate_p gate_p vss {cwire}
 Cw_gate_n gate_n vss {cwire}
 Cw_drain_p drain_p vss {cwire}
 Cw_drain_n drain_n vss {cwire}
+Cw_gate2_p gate2_p vss {cwire}
+Cw_gate2_n gate2_n vss {cwire}
+Cw_drain2_p drain2_p vss {cwire}
+Cw_drain2_n drain2_n vss {cwire}
 Cw_sense_p sense_p vss {cwire}
 Cw_sense_n sense_n vss {cwire}
 Cw_latch_tail latch_tail vss {cwire}

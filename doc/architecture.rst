@@ -63,8 +63,7 @@ vdum               cp, held by ota5t                dummy node that takes the st
 vbn                driver_bias, to cp, ota5t,       NMOS bias copied from the 50 uA diode
                    cml_div2
 band<4:0>          logic, to ring_vco               oscillator band, a set bit adds capacitance (slower)
-hold, holdb        logic, to vctrl_preset           preset vctrl during the band search (holdb is not yet a
-                                                    port of the logic)
+hold, holdb        logic, to vctrl_preset           preset vctrl during the band search
 cp_en              logic, to cp                     pump enable, low while hold is high
 main_t<30:0>       logic, to driver_bias            main string, a set bit shorts its unit step
 rep_t<30:0>        logic, to driver_bias            replica string, same polarity
@@ -107,14 +106,17 @@ predriver, each with a source resistor that drops about 100 mV, so that a voltag
 the fallback mode the tail gate is the diode's gate, a 1:60 mirror of iref50. In resistive mode the gate is irb
 times R_main(code), filtered by 10 pF. The trim makes that voltage equal to the diode's gate voltage.
 
-R_main is 0.7 R plus 31 equal unit steps of 0.6 R / 31 (R = 13.39 kOhm at tt), so the code spans plus or minus 30 %
-of R. A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k steps in the string and the
+R_main is 0.7 R plus 31 equal unit steps of 0.6 R / 31, so the code spans plus or minus 30 % of R. R is 13.86 kOhm
+at tt, 3.5 % above the value that puts tt at code 16, so that the trim lands near code 5 at ss, 14 at tt and 27 at ff,
+about as far from either end. A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k steps in the string and the
 decoder sets bits k to 30. The replica R_rep is R_main plus half a unit step and carries irr. The comparator
 compares the replica's top with the diode's gate. Counting the replica code up from 0, the first code at which the
 replica rises above the gate is therefore the code nearest the target, which the main string then takes.
 
-The comparator is auto-zeroed. A preamplifier with input offset storage on its coupling capacitors is closed on
-itself while ``az`` is high, and a clocked latch decides on the rising edge of ``strobe``. ``az`` is high while the
+The comparator is auto-zeroed. Two preamplifier stages of gain about 6 each (33 to 37 in all at tt) store their
+offsets on 400 fF input and 50 fF coupling capacitors while ``az`` is high, and the latch side of the 50 fF output
+capacitors is held at vdd. A clocked latch with a 32-fin input pair and 8-fin cross pairs decides on the rising edge
+of ``strobe``. ``az`` is high while the
 comparator is idle, ``strobe`` rises at least two reference cycles after ``az`` falls, and ``comp`` is valid about
 1 ns after ``strobe`` and holds until the next strobe.
 
@@ -129,11 +131,60 @@ Error budget of the trimmed tail, worked at ff where the sensitivity d(ln I)/d(l
 Error source (tail error, limit 8 %)            Budget at ff How it is held
 =============================================== ============ =================================================
 quantisation, half a step                       3.0 %        half a unit step in the replica
-comparator residual offset and kT/C noise       0.3 %        auto-zero, gain and storage capacitance
+comparator residual offset and kT/C noise       0.3 %        0.25 mV rms at the input, 0.23 % at ff
 diode against tail mismatch                     3.2 %        at least 64 fins in the diode (worst of 20 samples)
 gate leakage through R_main, switch drops       1.0 %        leakage times R_main under 1 mV
 total                                           7.5 %
 =============================================== ============ =================================================
+
+The comparator's residual is about 0.2 mV of latch offset and 0.16 mV of kT/C noise at its input (0.9 % of tail a
+mV at ff). The trim bench runs 20 mismatch samples at every corner and gives a worst tail error of 4.5 % at tt,
+4.6 % at ss and 6.8 % at ff.
+
+The trim bench follows the logic's sequence in operating-point and transient steps rather than running the RTL. A
+DC sweep of codes 0 to 31 gives each code's operating point, and the code nearest the diode's gate, with any code
+within 2 mV of it, is decided in a transient with the logic's timing (az falls, strobe rises 8 ns later, comp is read
+1 ns after strobe). The kT/C noise, which ngspice's devices do not carry in a transient, enters as a seeded shift of
+the replica current for each decision. Each of the 124 devices of driver_bias and cml_driver takes a threshold shift
+of 15 mV / sqrt(nfin), from seeds 7001 to 7020. Four samples carry an irr to irb ratio of 1.01, 0.99, 1.03 and 0.99
+with the exchange during the trim, and one drifts 10 C within one temperature code and then retrims twice without it.
+A sample whose trim fails or ends in the mirror counts as 100 %.
+
+Driver noise
+------------
+
+The driver bench estimates the driver's additive phase noise at 1 kHz in both modes and its period jitter in the
+resistive mode. ngspice has no periodic noise analysis and its devices are silent in transient, so both are
+estimates from simulated sensitivities and device noise. iref50, irb and irr come from PMOS sources of one bench bias
+generator in every run of the bench, as in the loop bench, so their flicker noise reaches both modes alike.
+
+The sensitivities are found in the resistive mode at the corner's trim code. One transient carries charge kicks
+(8 ps wide, 0.3 to 1 fC) at six sites: the output and predriver tails, both common nodes, outp and pre_p. Each site is
+kicked 15, 55, 120 and 330 ps before a rising edge and before a falling edge, one kick every two LO cycles. Each edge
+shift is read against the edge before its kick, and the n side is the p side half a period later. Three more
+transients carry a steady current into vtail (0.3 uA), inn (5 uA) and pre_p (10 uA). They give the mean edge shift per
+volt of vtail, of input offset and of offset at the output pair. These replace the kick sums for the slow noise of the
+tails and pairs, whose kick responses cancel within the cycle.
+
+.noise gives each driver device's drain-current noise (flicker and white) at each kick phase, on the terminal voltages
+that the device has there. It also gives vtail's noise in each mode, with each bias device's share. A slow source
+moves the mean of the rising and falling edge by its sensitivity times its noise. The phase noise is
+L(f) = (2 pi f0)^2 S_t(f) / 2. The period jitter sums the squared period changes of the kicks, weighted by each white
+source's density at that phase, plus each slow source's edge spectrum times 4 sin^2(pi f T).
+
+=========================================== =========== =========== ===========
+Driver noise, schematic, estimate           tt          ss          ff
+=========================================== =========== =========== ===========
+resistive mode at 1 kHz, dBc/Hz             -138.8      -138.6      -146.2
+fallback mode at 1 kHz, dBc/Hz              -147.6      -145.1      -156.6
+gain, fallback less resistive, dB (min 6)   -8.76       -6.45       -10.46
+period jitter, resistive, fs (max 300)      158.7       182.9       169.7
+highest irb noise relative to iref50, dB    -13.7       -11.4       -15.6
+=========================================== =========== =========== ===========
+
+With equal sources the resistive mode is noisier, because it multiplies irb's relative noise by the tail's
+sensitivity while the mirror passes iref50's once, and the diode's own flicker is about 16 dB below the sources. The
+datasheet therefore states the irb noise that keeps 6 dB.
 
 The logic
 ---------
@@ -208,12 +259,14 @@ temp_code[3:0]                                   in        chip temperature code
 reg_we, reg_addr[3:0], reg_wdata[7:0]            in        register write port, synchronous to clk
 reg_rdata[7:0]                                   out       register read data
 band[4:0]                                        out       oscillator band
-hold, cp_en                                      out       vctrl preset and pump enable
+hold, holdb, cp_en                               out       vctrl preset and its complement, pump enable
 main_t[30:0], rep_t[30:0]                        out       thermometer codes, bit k set for k at or above the code
 mode                                             out       1 resistive bias, 0 mirror
 az, strobe, xchg                                 out       comparator auto-zero and clock, current exchange
 lock                                             out       lock indication
 ================================================ ========= ============================================================
+
+holdb comes from its own flop and resets to 0.
 
 Registers
 ~~~~~~~~~
@@ -291,16 +344,107 @@ total with a second search pass (slow bands at ss)                   about 8.7
 The lock time at each corner comes from the model bench, which steps the sampled loop with ``instra_ctrl`` from
 reset.
 
+Jitter estimate
+---------------
+
+The model bench estimates the LO's integrated jitter from 10 kHz to 100 MHz at each corner, with the reference taken
+as ideal. ngspice has no periodic noise analysis and its devices are silent in a transient, so the figure is an
+estimate from simulated sensitivities and device noise. Every source is carried to the LO as excess time, which the
+divide-by-2 keeps, and is integrated as in "CMOS Low-jitter Clock Driver Design", section 2.2.
+
+The ring's impulse sensitivity comes from one transient of the ring at the lock vctrl with its divider load, at 200
+steps a cycle. The transient puts 30 charges of 3 fC into the inner node p2, 3 cycles apart and each 1/30 of a cycle
+later in phase. One least-squares fit of every output crossing, with a common period and one step per kick, gives the
+delay per charge at each phase. Crossings within 1.25 cycles after a kick are left out while the swing recovers, and
+the ring must hold its period within 0.2 % over the cycles before the first kick. The devices on p2 are analysed by
+.noise at 24 frozen points of the unkicked cycle, with their terminals held at the transient's voltages and the
+pull-down stack's foot left free. Each of three groups (main pull-up, latch pull-up, pull-down stack) is fitted as
+white plus 1/f noise at each point and taken as one source whose size follows the cycle. The white part drifts the
+phase by the cycle's mean of sensitivity squared times density. The 1/f part drifts it by the square of the cycle's
+mean of sensitivity times the root of its 1/f coefficient, which gives the 1/f3 region. All eight nodes are taken as
+p2, which errs high for outp and outn because the divider loads them.
+
+The pump's output noise comes from .noise at the lock vctrl with up and dn both on. In lock they are both on for the
+PFD's reset pulse, and outside it the pump steers into vdum. The white part is weighted by the on-time share
+t_reset/T_ref (1.0 to 1.8 %) and the 1/f part by its square. The noise is referred to the PFD input by T_ref/Icp, the
+charge-pump referral of "Recent Advances in Low Jitter CMOS Clock Generation Stimulated by FoM Definitions". The
+filter resistor's 4kTR enters the pump node as a current through C1 and is referred alike.
+
+Each divider and driver stage's edge jitter is the root of 2kT/C over its slope ("CMOS Low-jitter Clock Driver
+Design", section 3.2), read from a transient of the ring, chain and driver at the lock vctrl. A CML stage's C is its
+tail over the differential slope, and a CMOS node is taken as 1 fF, so both err high. The LO's divider counts its
+master latch alike, the driver its predriver, and the fb path carries the divider, three cml2cmos inverters, two TSPC
+stages and the PFD's two flops.
+
+The PFD samples once a reference period, so the open-loop gain L is the continuous gain G = Icp Kvco Z/(N s) summed
+over its aliases at multiples of 250 MHz. The ring's noise reaches the LO through (1 + L - G)/(1 + L), a filter
+current through G (1 + L - G)/(1 + L), and an fb edge through G/(1 + L). The divider's and the driver's own LO edges
+reach it directly.
+
+======================================= ====== ====== ====== ======
+Integrated LO jitter, model estimate     Budget tt     ss     ff
+======================================= ====== ====== ====== ======
+ring with in-loop peaking, ps            1.8    0.493  0.707  0.359
+filter resistor, ps                      0.6    0.517  0.538  0.463
+charge pump, ps                          0.3    0.229  0.264  0.192
+dividers and driver, ps                  0.3    0.070  0.101  0.053
+total, limit 5, ps                       2.0    0.754  0.933  0.619
+free ring L(1 MHz) from 2 GHz, dBc/Hz    -91    -98.0  -95.9  -100.7
+simulator CPU, minutes                          2.0    1.9    2.1
+======================================= ====== ====== ====== ======
+
+The in-loop peaking of the ring's noise is 1.1 dB near 36 MHz at tt. The filter resistor is the largest source at tt
+and ff. A reference with 100 fs of white edge jitter would add about 40 fs in root sum square.
+
 Settling rule
 -------------
 
 The loop bench reads its figures from a settled loop. The loop counts as settled once the means of fb - ref over two
 successive 32-cycle windows agree within 1 ps with no slip. The bench runs a corner to the cycle at which the sampled
 model, with the parameters measured at that corner, meets the rule, plus 64 cycles of margin. It then checks the rule
-on the transistor data and fails if the rule never held. Lock, the static phase error and the reference spur are read
-over the 32 cycles after the rule held, and the model agreement over the whole settling. The driver then moves to
-its mirror, and the fallback lock is judged over the 32 cycles after the switch.
+on the simulated data and fails if the rule never held. Lock, the static phase error and the reference spur are read
+over the 32 cycles after the rule held.
 
-A start-up run holds the preset throughout and finds the first fb edge after 32 ns. The closed-loop run releases the
-preset 1.5 ns before that edge and places the first reference edge 300 ps from it, on the side to which the ring's
-frequency offset drives the phase. The two runs place that fb edge within 2 ps of each other at every corner.
+The whole transistor loop needs 117 to 220 cycles to meet the rule, at a 5 ps step (3 ps at ff), and takes 44 to 56
+CPU-minutes a corner, over the 30 minutes that the specification allows a corner's run. The loop bench therefore runs
+two runs at every corner, and each figure names its run:
+
+* The settling run. The ring and the dividers are one behavioural block, ``ring_divided`` (in ``benches/behavioural``),
+  which keeps the ring's phase in cycles and gives fb alone, so no 2 GHz waveform is drawn. Its frequency is a
+  quadratic in vctrl through four ring runs of the bench's own at the corner (10 mV either side of the preset and of
+  the predicted lock point), its load on vctrl is the ring's measured mean current and pin capacitance, and fb's edge
+  is the one that the bench's divider-chain run measures (10 to 90 %). The phase detector, the pump with its
+  amplifier, the filter, the preset and driver_bias's reference diode that gives vbn are transistors, taken line by
+  line from ``instra_core`` and ``driver_bias``. The driver, the trim part of driver_bias and the dividers' tails
+  hang on neither vctrl nor vbn's current in the resistive mode, and the settling run never leaves that mode.
+  ``instra_ctrl`` runs in the deck through ngspice's d_cosim with Icarus (``benches/cosim.py``), with the band and
+  the main trim code written by register (the deck's shell holds the replica string at the same code, and comp is
+  tied low) and lock windows of 4 cycles, 8 in a row. It holds the preset for 36 cycles
+  after its reset and then releases hold and enables the pump on a reference edge, 300 ps before an fb edge. The
+  run goes on to the rule and gives ``locked`` (with the logic's lock output high over the window and the transistor
+  runs), ``phase_error_ps`` and one of the two spurs.
+* The transistor runs: the whole IP on transistors, started in lock. A start-up run with the pump off, vctrl and the
+  filter starting at the settling run's mean vctrl and driver_bias's 10 pF tail-gate node at its operating point,
+  measures the ring's frequency and finds the first fb edge after 32 ns. Two runs then start the pump 1.5 ns before
+  that edge, with the reference placed so that fb starts 30 ps late in one and 30 ps early in the other, beyond the
+  settled offset. Each runs 10 reference cycles in the resistive mode, and the late one 8 more after the driver
+  moves to its mirror. Half the difference of the two runs is the loop's response to a 30 ps step. The drift of a
+  start that is not quite in equilibrium (with the pump off, vctrl moves by up to 2 mV in 32 ns, and the ring's
+  frequency moves with it) is common to both runs and cancels. Both runs must show one fb edge for each reference
+  edge, and the response a correction of the right sign (vctrl moves the step's way over the first three cycles,
+  and the response shrinks by the tenth). They give ``fallback_locked`` (every fb edge of the late run within 50 ps
+  over the 8 mirror cycles), ``model_error_pct`` (the model from the same step, with the ring on frequency,
+  against the response over the 10 resistive cycles, as a share of the step), and ``power_mw`` and the other spur
+  from the late run, from its second reference edge to the mode switch.
+
+``locked`` is 1 when the settling run is locked over its window with the logic's lock output high, and the
+transistor runs show the count and the sign. ``spur_dbc`` is the worse of the settling run and the late transistor
+run. The transistor runs drive hold (low), holdb (high), cp_en and mode from timed sources through 100 Ohm, because
+the logic always holds the preset for 36 cycles after its reset and cannot start in lock.
+
+The whole run (``make loop-whole CORNER=...``) stays as a hand run. It releases the preset 1.5 ns before the first fb
+edge of a start-up run that holds the preset, places the first reference edge 300 ps from it, compares the model over
+the whole settling and judges the fallback over the 32 cycles after the mode switch.
+
+A run that ngspice stops with "Timestep too small" runs again at the next smaller maximum step of 5, 3 and 2 ps; the
+kit's gate-tunnelling term in the phase detector's devices stops runs at random points at larger steps.

@@ -23,14 +23,14 @@ First review
      - blocking
      - The replica string carries half a unit step more than the main string, so the first flip marks the nearest
        code (``driver_bias``).
-     - None yet. The trim bench (row ``tail_trim``) is not built.
+     - Trim bench at every corner (row ``tail_trim``): worst of 20 samples 4.5, 4.6 and 6.8 % at tt, ss and ff.
    * - 2
      - The sensitivity d(ln I)/d(ln R) reaches about 3.1 at ff, so the tail error sums to 8.2 to 8.9 % even with
        fix 1.
      - serious
      - The budget is worked at ff. The comparator offset is removed by auto-zero (see case 5 of the second review),
        not by exchanging the inputs.
-     - None yet. The trim bench at ff is not built.
+     - Trim bench at ff: worst sample 6.79 %.
    * - 3
      - At ss the driver stack needs 0.68 V with a 3.0 mA tail and 0.36 V of swing, a margin of -52 mV.
      - serious
@@ -71,7 +71,9 @@ First review
      - The oscillator's jitter line left out the in-loop peaking.
      - minor
      - The budget carries 1.8 ps for the oscillator and 2.0 ps in all.
-     - None yet. The model bench (row ``jitter``) is not built.
+     - Model bench (row ``jitter``): the ring's noise is carried through the sampled loop, which peaks it by 1.1 dB
+       near 36 MHz at tt. The ring's share is 0.49, 0.71 and 0.36 ps at tt, ss and ff against its 1.8 ps line
+       (hand runs of the jitter estimate).
 
 Second review
 -------------
@@ -98,26 +100,28 @@ Second review
      - serious
      - The driver bench feeds iref50 and irb from transistor current sources with flicker noise, and the datasheet
        states the highest irb noise at 1 kHz that keeps the 6 dB.
-     - None yet. The driver's noise runs are not built.
+     - Driver bench at every corner (row ``driver_pn_gain``): PMOS sources with flicker noise feed both modes, and
+       the bench prints the highest irb noise that keeps 6 dB (11.4 to 15.6 dB below iref50's). The row misses
+       (``signoff/pending``, ``driver_pn_gain``).
    * - 3
      - The trim matches irr times R_rep to the diode, but the tail uses irb. A 1 % mismatch between the two becomes
        3.1 % of tail current at ff.
      - serious
      - Exchange switches in ``driver_bias`` (port ``xchg``) feed irb into the replica during a trim, so the replica
        is trimmed with the current that later feeds the main resistor.
-     - None yet. The trim bench with irb-to-irr mismatch is not built.
+     - Trim bench samples 1 to 4, with irr to irb ratios of 1.01, 0.99, 1.03 and 0.99 and the exchange.
    * - 4
      - A temperature drift of 10 C within one temperature code moves the gate voltage needed for 3.0 mA by about
        5 mV, which is 3.8 % of tail current.
      - serious
      - The logic also reruns the trim periodically while locked.
-     - Logic bench case ``periodic_retrim_drift``. The trim bench is not built.
+     - Logic bench case ``periodic_retrim_drift``, and trim bench sample 4 (10 C of drift, two retrims).
    * - 5
      - Two decisions with exchanged comparator inputs do not cancel a 5 mV offset under a stop-on-first-flip search,
        and no port told the logic which order a decision used.
      - serious
      - The comparator in ``driver_bias`` is auto-zeroed before each decision (port ``az``).
-     - Comparator bench where built (``benches/comparator.py``); the trim bench is not built.
+     - Comparator bench (row ``comparator_decisions``) and the trim bench.
    * - 6
      - A binary band search can end one band step high, so the loop settles near 0.31 V, below the pump's
        working range.
@@ -150,7 +154,8 @@ their benches are built.
      - serious
      - Budget the preamplifier gain and the kT/C noise, use two gain stages or output offset storage, raise the
        capacitors to about 400 fF, and hold both plates on the diode's gate during az.
-     - None yet. The trim bench is not built, and ngspice devices are silent in transient.
+     - Applied: two stages and 400 fF. The trim bench carries mismatch on every comparator device and seeded kT/C
+       draws; the residual figure (0.25 mV rms) is an estimate by hand.
    * - 2
      - A retrim while locked with irb and irr exchanged steps the tail by the sensitivity times their mismatch
        (9 % at ff for 3 %), and a target within the comparator noise of a code boundary toggles the code at every
@@ -158,7 +163,7 @@ their benches are built.
      - serious
      - Exchange the currents only in the start-up trim, store the code difference, and move the main code only
        when two successive retrims agree.
-     - Logic bench cases ``xchg_and_difference`` and ``retrims_disagree``. The trim bench is not built.
+     - Logic bench cases ``xchg_and_difference`` and ``retrims_disagree``, and trim bench sample 4.
    * - 3
      - Row 5 rests on the noise of the bench's current sources, because irb's relative noise reaches the tail
        times 3.1 at ff while iref50's reaches it once. With equal sources the mirror's own flicker must be 15.7 dB
@@ -166,7 +171,9 @@ their benches are built.
      - serious
      - Use identical source models in both modes, show the 15.7 dB in the noise budget, and state the irb limit
        relative to iref50's.
-     - None yet. The driver's noise runs are not built.
+     - Driver bench at every corner: identical source models in both modes. The diode's flicker is about 16 dB
+       below the sources, not 15.7 dB above, so the row misses (``signoff/pending``, ``driver_pn_gain``,
+       ``review3_source_noise_models``).
    * - 4
      - At ss the band step near 2.0 GHz is about 7.5 %, so after the neighbour comparison vctrl can end near
        0.342 V, at the pump's lower limit.
@@ -233,8 +240,8 @@ were read, and one closed-loop deck was rerun by hand.
    * - 5
      - The trim lands at code 28 of 31 at ff, three codes from the end of its span before any mismatch.
      - serious
-     - Not applied yet. The span is to be centred over the corners and crossings before the mismatch run.
-     - None yet. The trim bench is not built (``signoff/pending``, ``trim_span_ff``).
+     - R is raised by 3.5 %, so the trim lands near code 5, 14 and 27 at ss, tt and ff.
+     - Trim bench at every corner. The crossings are not run (``review4_trim_span_crossings``).
    * - 6
      - The tuning-curve plot joined four points per band, and the driver bench kept a branch for a missing
        divider that never ran.
@@ -273,7 +280,7 @@ by hand and without simulation.
      - The start-up trim is made with and without the exchange, the code difference is stored, and every retrim adds
        it (``instra_ctrl``).
      - Logic bench cases ``xchg_and_difference`` (xchg high at every start-up strobe, difference added at a
-       retrim) and ``retrims_disagree``. The trim bench with irb-to-irr mismatch is not built.
+       retrim) and ``retrims_disagree``, and trim bench samples 1 to 4 with irb-to-irr mismatch.
    * - 3
      - The planted fault "replica code reversed" changes nothing, because the units are equal. Inverted bits make
        the trim fail at code 0 into the mirror, whose tail passes the tail row unless a failed trim counts as a
@@ -281,7 +288,7 @@ by hand and without simulation.
      - serious
      - The fault drives the replica's switches with the wrong polarity, and a sample whose trim fails or ends in the
        mirror fails the tail row.
-     - None yet. The trim bench and its fault are not built (``signoff/pending``).
+     - Fault ``replica_switch_polarity`` (tail_trim reads 100 % at every corner); a failed trim counts 100 %.
    * - 4
      - In the two-run form the settling run's ring and dividers are fitted to the same benches as the model, so model
        agreement taken from it compares the model with itself, and its fallback misses the 60-times tails that load
@@ -289,9 +296,9 @@ by hand and without simulation.
      - serious
      - Model agreement comes from the transistor run's phase-step response, and the fallback from a transistor run
        across the mode switch.
-     - None yet. The two-run form is not built. The loop rows at ss and ff come from whole transistor runs by
-       hand, in which the fallback runs across the mode switch on transistors and the model agreement comes from the
-       transistor run's phase step (``signoff/pending``, ``loop_two_run_form``).
+     - Loop bench at every corner (rows ``model_agreement``, ``lock_fallback``): the model agreement comes from half
+       the difference of two transistor runs started in lock with fb 30 ps late and 30 ps early, and the fallback
+       from the late run's 8 cycles on the mirror, on transistors.
    * - 5
      - Lock was gated on the first trim, but a trim code written by register or a trim that fails into the mirror
        was not said to finish it, so lock could never rise in those cases.
@@ -337,7 +344,8 @@ document was corrected and the fix column says so.
      - serious
      - Not applied. The logic clamps the sum to 0 to 31. The proposed fix retrims against the running main string
        through half-step taps, which needs a change to ``driver_bias``.
-     - None yet (``signoff/pending``, ``review4_retrim_rounding``).
+     - Trim bench sample 4 shows it at tt (code 14 to 13, -4.53 % where the unchanged code gives -0.14 %). Still
+       open (``signoff/pending``, ``review4_retrim_rounding``).
    * - 4
      - With irb fixed, the span of R_main at R minus and plus 20 % may not reach the diode's gate voltage at the
        crossings (ss at -40 C), so the trim fails into the mirror.
@@ -386,10 +394,111 @@ document was corrected and the fix column says so.
      - The status register was marked read-only with a write-1-to-clear bit, and holdb is in the signal table but not
        a port of the logic.
      - minor
-     - The table now marks bit 4 write-1-to-clear. holdb is not yet a port.
-     - Logic bench case ``lock_off_frequency`` clears the sticky bit. ``logic_holdb`` in ``signoff/pending``.
+     - The table now marks bit 4 write-1-to-clear. holdb is a registered port that resets to 0.
+     - Logic bench case ``lock_off_frequency`` clears the sticky bit. The harness checks holdb against hold in every
+       cycle of every case.
    * - 12
      - A free-running fb counter without reset would stay unknown in Icarus.
      - minor as written
      - None needed. The counter is reset through its own synchroniser.
      - Icarus reset test (row ``logic_reset``).
+
+Review of the two-run form and the noise estimates
+--------------------------------------------------
+
+The closed loop moved to the specification's two runs at every corner, ``instra_ctrl`` entered the settling run,
+the logic gained holdb, and the driver and the loop gained noise estimates. A fresh reviewer read only the
+specification and ``doc/architecture.rst``, by hand and without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With equal source models the resistive mode is 6.5 to 10.5 dB noisier at 1 kHz than the mirror, because the
+       tail passes irb's relative noise times d(ln I)/d(ln V) of 2.5 to 3.1. Stating the irb noise that keeps 6 dB
+       does not meet the row.
+     - blocking
+     - Not applied. The row stands unmet with its best figure (-6.45 dB at ss). A resistor-defined irb made inside
+       the IP, with less relative flicker than iref50, is the fix to try. The datasheet gives the irb limit as a
+       measured result, not as the row.
+     - Driver bench at every corner (row ``driver_pn_gain``, ``signoff/pending``).
+   * - 2
+     - With the pump off, vctrl moves by up to 2 mV in 32 ns. As a load in lock that would be about 0.86 uA and
+       69 ps of offset.
+     - serious
+     - None applied. The settled transistor loop shows no such offset (10.7, 20.8 and 8.2 ps in the whole runs by
+       hand), so the drift belongs to the pump-off start and not to lock. Its cause is not yet broken down.
+     - Loop bench (row ``phase_error``). The breakdown is open (``review5_pump_off_drift``).
+   * - 3
+     - Over 10 cycles the model error moves by only 5 to 9 % of the step for a 20 % gain error or C1 doubled, so
+       the 20 % line catches only gross errors, and the integral path is not checked.
+     - serious
+     - Not applied. The settling run's response against the model is printed for information. Fitting the
+       proportional gain from the transistor runs and the slow pole from the settling run is proposed.
+     - ``signoff/pending``, ``review5_model_discrimination``.
+   * - 4
+     - The half-difference needs the runs to match before the pump starts. A retry at a smaller step or a 60 ps
+       shift of the reference edges changes the time grid, and a 0.02 % period difference over 32 ns is 6.4 ps.
+     - serious
+     - Each run's step comes from its own free-running fb edge before the pump starts, and the bench prints how far
+       apart the two runs' free-running edges lie and their maximum steps. Rerunning all runs at one step after a
+       retry is not built.
+     - Loop bench log. ``signoff/pending``, ``review5_step_identity``.
+   * - 5
+     - The buffer amplifier's NMOS input pair may not follow vctrl down to 0.34 V at ss cold, so vdum can be off by
+       up to 0.1 V there.
+     - serious
+     - None needed at the signed-off corners: the pump bench holds vdum within 2.2, 3.7 and 2.0 mV of vctrl over
+       0.34 to 0.53 V at tt, ss and ff. The crossings are not run.
+     - Pump bench (row ``vdum_tracking``). Crossings (``signoff/pending``, ``crossings``).
+   * - 6
+     - The trim span and its quantisation may not reach the target at ss cold, and half a step at ratio 0.75 is
+       4.0 % of tail at ff.
+     - serious
+     - The span is centred over the corners in ``driver_bias``. The crossings are not run.
+     - Trim bench at every corner where built (row ``tail_trim``). Crossings (``signoff/pending``,
+       ``review4_trim_span_crossings``).
+   * - 7
+     - holdb was not said to be driven in the transistor runs, which could leave the preset half on.
+     - serious as written
+     - None needed. The transistor runs hold hold low and holdb high through 100 Ohm. The document now says so.
+     - Loop bench decks.
+   * - 8
+     - fallback_locked cannot fail through the driver, because the loop does not depend on it, and the mirror
+       never starts from the preset on transistors.
+     - serious
+     - Not applied. The mode switch's effect on vbn is what the fallback cycles see. A check of the mirror's tail
+       current and the vbn step at the switch is proposed.
+     - ``signoff/pending``, ``review5_fallback_checks``.
+   * - 9
+     - A retrim's code can be off by about one step after a temperature change, and the diode's drift of 1 to
+       1.5 mV/K makes the tracking claim optimistic.
+     - serious
+     - Not applied (``review4_retrim_rounding``).
+     - ``signoff/pending``.
+   * - 10
+     - The jitter estimate's kick fit accepts 0.2 % period drift, and its free-ring phase noise at ff is at the
+       thermal bound, so the ring's share may be low. Even 10 dB worse gives about 2.3 ps at ss.
+     - minor
+     - Not applied. Paired kicks with an unkicked run on the same grid are proposed.
+     - Model bench (row ``jitter``). ``signoff/pending``, ``review5_jitter_method``.
+   * - 11
+     - The spur from the late run includes the 30 ps correction, and the analog power leaves out the logic.
+     - minor
+     - None needed. The spur is taken as the worse of the settling run and the late run, which errs high. The
+       logic's power is row ``power_logic``.
+     - Loop bench (rows ``ref_spur``, ``power_analog``).
+   * - 12
+     - The register map has no replica code, comp could be unknown in the settling run, and with 4-cycle windows
+       the lock output accepts counts of 3 to 5.
+     - minor as written
+     - The shell holds the replica string at the main code and comp is tied low; the document now says so.
+       ``locked`` needs the settling rule's window within 50 ps as well as the lock output.
+     - Loop bench (rows ``lock_tt``, ``lock_corners``).
+

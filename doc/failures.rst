@@ -80,6 +80,17 @@ Unknown model type when two runs shared a folder
    Two ngspice runs that wrote one start-up file in the same folder gave "Unknown model type bsimcmg_va". Every run
    has a folder of its own.
 
+Kick sensitivity skewed by an unsettled ring
+   At tt the first 4 fC kick read -0.20 ps/fC where its neighbours in phase read -0.05 and -0.08, because the ring
+   started from its outputs alone and its inner nodes and bank plates still settled at cycle 8. The jitter run now
+   starts every node and off plate as the ring's own runs do, kicks from cycle 10, and requires the periods before
+   the first kick to agree within 0.2 %.
+
+Frozen-point noise runs slow at ff
+   Each of the 72 frozen noise runs needed source stepping at ff (67 s in all instead of 2 s), because the pull-up
+   groups left a foot node with only its wire capacitor. The foot and its cwire now stay only with the pull-down stack,
+   with a nodeset from the transient, and a noise run with a singular matrix or failed stepping is refused.
+
 Dividers
 --------
 
@@ -94,6 +105,11 @@ No operating point for the divider chain at ff, -40 C
 Tuning deck stopped at ss
    The slowest stimulus ring had not finished its periods before the run ended, and a failed measure voids the run.
    The tuning deck measures two periods in a 10 ns run, with capacitors chosen so that every ring finishes.
+
+Negative node capacitance at the chain's operating point
+   An AC probe at the operating point gave -41 fF at cml_div2's output and -0.9 fF at cml2cmos's, because the
+   latches sit at their metastable balance and the self-biased inverter has gain. The edge estimate now takes a CML
+   node as its tail over the measured differential slope and a CMOS node as 1 fF.
 
 Driver and its bias
 -------------------
@@ -121,6 +137,43 @@ Bit inverters doubled the device count of the bias block
    The first cut inverted each of the 62 thermometer bits inside ``driver_bias``, which made it 238 transistors and
    most of the closed-loop run time. The polarity was changed so that a set bit shorts its unit and drives its
    switch directly (114 transistors).
+
+A comparator offset moved a trim code
+   With one preamplifier stage of gain 6 and an 8-fin latch pair, the latch offset reached the input at about
+   1.25 mV sigma. Sample 8 at tt had its replica 0.5 mV above the gate at code 15, but the comparator read 0, so the
+   trim took code 16 (+6.28 %). The comparator now has a second auto-zeroed stage (gain about 36 in all), a 32-fin
+   latch input pair, 8-fin cross pairs and 400 fF input capacitors.
+
+Timestep too small at the strobe edge
+   Decision transients stopped at steps of 10 and 20 ps, and the comparator bench stopped at ff with 5 and 3.5 ps.
+   The trim bench decides at 5 ps and reruns at 2 ps. The comparator bench runs ff at 2 ps.
+
+A drift run at the wrong temperature
+   ``.options temp`` did not override the header's ``.temp``, and the bench's check caught that the sweep ran at
+   25 C. The bench now writes ``.temp`` and checks the temperature of every sweep.
+
+A slow fault run
+   With inverted replica switches each DC sweep took about 20 s instead of 0.8 s. The bench now checks code 0 of
+   every sample first and stops on a failed trim.
+
+The comparator bench's current search missed at ss
+   Extrapolating from 25 to 26 uA to 19.9 uA missed the 1 mV target by 78 uV. The search now refits through the
+   checked points, at most 3 times.
+
+Resistive bias noisier than the mirror (open)
+   With iref50 and irb from PMOS sources of one bias generator, the resistive mode's additive phase noise at 1 kHz is
+   8.8 dB (tt), 6.5 dB (ss) and 10.5 dB (ff) above the fallback's. The resistive mode carries irb's relative noise to
+   the tail multiplied by the tail's sensitivity, and the 64-fin diode's own flicker is 2.3 to 2.8 % of the
+   fallback's noise. Not fixed. A quieter irb inside the IP is needed, and the datasheet states the limit.
+
+Tail kick sums cancel
+   The tail's kick response changes sign within 100 ps of the edge, so eight delays gave -1250 ps/V of vtail at ff
+   against -29 ps/V from a steady nudge, and 2.5 and 10 fC tail kicks disagreed tenfold. Slow sensitivities now come
+   from nudged transients, and the kicks (at most 1 fC) serve the period jitter.
+
+Divider starts in either phase
+   A nudged run's LO came out inverted, so its rising edge fell on the base's falling edge. The nudge slope pairs
+   opposite edges when that happens.
 
 Closed loop
 -----------
@@ -162,15 +215,45 @@ Kvco run unsettled at ss
 Phase margin of a loop whose zero lies above its crossover
    The model reported 357 degrees for the filter with C1 and C2 exchanged. It now reports -3 degrees.
 
-Whole loop runs over 30 CPU-minutes (open)
+Whole loop runs over 30 CPU-minutes
    With the settling rule the loop needs 117 to 220 cycles before its figures can be read, and the step is held to
-   5 ps (3 ps at ff), so the whole run takes 44 (tt), 56 (ss) and 55 (ff) CPU-minutes. The specification's two-run
-   form is not built. A deck with a behavioural ring and dividers still stopped at 10 ps, and removing those blocks
-   saves only about 20 % of the devices.
+   5 ps (3 ps at ff), so the whole run takes 44 (tt), 56 (ss) and 55 (ff) CPU-minutes. A deck that only swapped the
+   ring and dividers for behavioural ones still drew 2 GHz waveforms and kept the driver, driver_bias's trim strings
+   and the dividers' devices, and saved about 20 %. The loop bench now runs the specification's two runs at every
+   corner: a settling run whose behavioural ring_divided keeps the ring's phase in cycles and gives fb alone, with
+   only the loop's blocks on transistors (about 3 ms of CPU a time point against about 11 ms), and ten reference
+   cycles on transistors alone started in lock. The whole run stays a hand run (``make loop-whole``).
+
+Settling run stopped at a 20 ps step
+   The settling run stopped with "Timestep too small" on generator_gate or iref50 at a 20 ps maximum step, right
+   after a phase detector reset. In scratch copies of the deck, the kit's gate-tunnelling term (igcmod) was turned
+   off for one group of devices at a time: the run went through when the phase detector's devices (tspc_dff and the
+   kit gates) lost it and stopped whenever they kept it, whatever the reference diodes or the pump did; gear
+   integration stopped alike. The kit's models are not changed. The settling run takes a 10 ps step, which also
+   stops when fb's edge is as sharp as the divider's (25 ps from 10 to 90 %); ring_divided gives fb a 70 ps edge
+   instead, and the transistor run, with the real edge, shows what the sharper edge changes.
 
 Lock run spent half its CPU importing
    Inside the simulator, importing the loop model pulled in the control package (with matplotlib and scipy.signal)
    and took about 12 s of CPU against 2.2 s outside. The model now imports it inside the one function that uses it.
+
+Transistor run lost 1 ns at the mode switch
+   The first transistor run started in lock left driver_bias's 10 pF tail-gate node to charge from 0 V with R_main
+   (140 ns). The analog power read 2.4 mW instead of about 5, and at the switch to the mirror the 60-times tails
+   pulled vbn so hard that fb moved by 1.0 ns. The start-up and transistor runs now start that node at its operating
+   point at the trim code, from a separate operating-point deck.
+
+Model against a single run started near lock
+   One transistor run with a 30 ps step gave 31 to 50 % of model error at ss, because a start that is not quite in
+   equilibrium drifts: with the pump off, vctrl fell by 2 mV in 32 ns at tt, and the error settled toward 0 ps
+   instead of the settling run's -20.7 ps. Two runs with fb 30 ps late and 30 ps early now share that drift, and half
+   their difference is the step response (5.1 % at tt, 1.8 % at ss).
+
+Whole-period pump pulse when instra_ctrl released the pump
+   With the logic in the settling run, hold fell on the reference edge before an fb edge that came 300 ps early. The
+   phase detector took that reference edge, so the pump's first up pulse lasted 3.7 ns and vctrl rose from 0.42 to
+   0.64 V. The settling run now starts fb 300 ps late, so the first pulse is the intended one. The detector still
+   runs while the pump is off (``signoff/pending``, ``pfd_release_pulse``).
 
 Logic
 -----
@@ -191,3 +274,13 @@ Trim override did not stop a running trim
 Plant rail charged C1
    Clipping vctrl at a rail by removing charge from the filter left the voltage across R in place, so C1 gained
    charge and the plant stuck at 0 V. The plant now pins vctrl at the rail and lets C1 follow it through R.
+
+Co-simulation port wider than 32 bits stopped ngspice
+   The shell first had one 75-bit output vector. ivlng passes one 32-bit word for each port, so a 40-bit port drove
+   every output low and a 33-bit port hung ngspice. The outputs are now three vectors of 13, 31 and 31 bits, in an
+   order that Icarus keeps.
+
+Trim override left xchg high for a cycle
+   The start-up trim starts on the first edge after reset, the same edge that takes the first register write. A trim
+   override written at once still leaves xchg high for one cycle during the preset hold. The shell writes the
+   control register first.

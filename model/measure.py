@@ -174,6 +174,26 @@ def edge_delay(inputs, outputs, spacing):
     return float(np.mean(delays))
 
 
+def rise_time(t, v, low, high):
+    """The median time of the rising edges from level low to level high (s).
+
+    Each crossing of low upward is paired with the first crossing of high after it, which must come before the next
+    crossing of low.
+    """
+    if not low < high:
+        raise ValueError(f"the low level {low} must lie below the high level {high}")
+    starts = crossings(t, v, low)
+    ends = crossings(t, v, high)
+    times = []
+    for k, start in enumerate(starts):
+        after = ends[ends > start]
+        if after.size and (k + 1 == starts.size or after[0] < starts[k + 1]):
+            times.append(after[0] - start)
+    if not times:
+        raise ValueError(f"no rising edge from {low} to {high}")
+    return float(np.median(times))
+
+
 def nearest_band(frequencies, target):
     """The index of the band whose frequency is nearest target; ties go to the lower index."""
     frequencies = _series("frequencies", frequencies)

@@ -13,6 +13,7 @@ module instra_ctrl (
   output logic [7:0]  reg_rdata,
   output logic [4:0]  band,
   output logic        hold,
+  output logic        holdb,
   output logic        cp_en,
   output logic [30:0] main_t,
   output logic [30:0] rep_t,
@@ -171,6 +172,7 @@ module instra_ctrl (
     if (!rst_n_clk) begin
       band   <= 5'd16;
       hold   <= 1'b1;
+      holdb  <= 1'b0;
       cp_en  <= 1'b0;
       main_t <= '1;
       rep_t  <= '1;
@@ -178,6 +180,7 @@ module instra_ctrl (
     end else begin
       band   <= band_override ? band_value : search_band;
       hold   <= search_hold;
+      holdb  <= !search_hold;
       cp_en  <= search_cp_en && !clear;
       main_t <= main_therm;
       rep_t  <= rep_therm;

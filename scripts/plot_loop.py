@@ -25,7 +25,7 @@ def main():
 
     # Draw phase error and vctrl
     figure, (phase, control) = plt.subplots(2, 1, figsize=(8, 5.5), dpi=100, sharex=True)
-    phase.plot(table["ref_edge_ns"], table["transistors_ps"], ".", markersize=3, label="transistors (schematic)")
+    phase.plot(table["ref_edge_ns"], table["run_ps"], ".", markersize=3, label="transistors (schematic)")
     phase.plot(table["ref_edge_ns"], table["model_ps"], "-", linewidth=1, label="sampled model")
     phase.axhspan(-50, 50, color="0.92", label="lock window, +-50 ps")
     control.plot(table["ref_edge_ns"], table["vctrl_v"] * 1e3, "-", linewidth=1)

@@ -334,3 +334,33 @@ def test_nearest_band(table, band):
 def test_nearest_band_garbled_input_raises(table):
     with pytest.raises(ValueError):
         measure.nearest_band(table, 2.0e9)
+
+
+# Rise time
+
+def test_rise_time_of_a_linear_edge():
+    t = np.linspace(0, 1e-9, 10001)
+    v = np.clip((t - 0.2e-9) / 50e-12, 0, 1) - np.clip((t - 0.6e-9) / 10e-12, 0, 1)
+    # 10 to 90 % of a 50 ps ramp; the falling 10 ps edge does not count
+    assert measure.rise_time(t, v, 0.1, 0.9) == pytest.approx(40e-12, rel=1e-3)
+
+
+def test_rise_time_takes_the_median_edge():
+    t = np.linspace(0, 3e-9, 30001)
+    v = np.zeros_like(t)
+    for start, width in ((0.2e-9, 20e-12), (1.2e-9, 50e-12), (2.2e-9, 80e-12)):
+        v += np.clip((t - start) / width, 0, 1) - np.clip((t - start - 0.5e-9) / 10e-12, 0, 1)
+    assert measure.rise_time(t, v, 0.1, 0.9) == pytest.approx(40e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(0.9, 0.1), (0.5, 0.5)])
+def test_rise_time_levels_swapped_fail(low, high):
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, np.clip((t - 0.2e-9) / 50e-12, 0, 1), low, high)
+
+
+def test_rise_time_without_an_edge_fails():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        measure.rise_time(t, np.full_like(t, 0.5), 0.1, 0.9)

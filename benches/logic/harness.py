@@ -39,8 +39,9 @@ class LoopHarness:
     """Closes the loop: clk at 4 ns, fb from the plant and comp from the replica, one reference cycle at a time.
 
     Each cycle the outputs are read after the rising clock edge, the plant and the replica are stepped, and the fb
-    edges of that period and a new comp (1 ns after the edge) are scheduled. An output that is unknown or a string
-    that is not a thermometer is kept in errors, and the plant then runs on the last good value.
+    edges of that period and a new comp (1 ns after the edge) are scheduled. An output that is unknown, a string
+    that is not a thermometer or a holdb that is not the complement of hold is kept in errors, and the plant then
+    runs on the last good value.
     """
 
     def __init__(self, dut, plant, replica, log=None):
@@ -53,8 +54,8 @@ class LoopHarness:
         self.release_cycle = None
         self.history = []
         self.errors = []
-        self._last = {"band": 16, "hold": 1, "cp_en": 0, "main_t": (1 << 31) - 1, "rep_t": (1 << 31) - 1, "az": 1,
-                      "strobe": 0, "xchg": 0, "lock": 0, "mode": 0}
+        self._last = {"band": 16, "hold": 1, "holdb": 0, "cp_en": 0, "main_t": (1 << 31) - 1, "rep_t": (1 << 31) - 1,
+                      "az": 1, "strobe": 0, "xchg": 0, "lock": 0, "mode": 0}
         self._codes = {"main_t": 0, "rep_t": 0}
         self._comp = 0
         self._tick = Event()
@@ -123,6 +124,8 @@ class LoopHarness:
 
     def _cycle(self):
         band, hold, cp_en = self._read("band"), self._read("hold"), self._read("cp_en")
+        if self._read("holdb") == hold:
+            self._error(f"holdb equals hold ({hold})")
         az, strobe, xchg = self._read("az"), self._read("strobe"), self._read("xchg")
         lock, mode = self._read("lock"), self._read("mode")
         main_code, rep_code = self._code("main_t"), self._code("rep_t")

@@ -17,6 +17,7 @@ module reset_test;
   logic [7:0]  reg_rdata;
   logic [4:0]  band;
   logic        hold;
+  logic        holdb;
   logic        cp_en;
   logic [30:0] main_t;
   logic [30:0] rep_t;
@@ -25,7 +26,7 @@ module reset_test;
   logic        az;
   logic        xchg;
   logic        lock;
-  logic [81:0] outputs;
+  logic [82:0] outputs;
 
   int seed = SEED;
   int unknown = 0;
@@ -35,7 +36,7 @@ module reset_test;
 
   instra_ctrl dut (.*);
 
-  assign outputs = {reg_rdata, band, hold, cp_en, main_t, rep_t, mode, strobe, az, xchg, lock};
+  assign outputs = {reg_rdata, band, hold, holdb, cp_en, main_t, rep_t, mode, strobe, az, xchg, lock};
 
   always #2 clk = !clk;
 

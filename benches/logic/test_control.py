@@ -7,7 +7,7 @@ import test_support as support
 
 RESET_VALUES = {support.CONTROL: 0x01, support.BAND: 16, support.TRIM: 0, support.WINDOW_LENGTH: 32,
                 support.WINDOW_COUNT: 8, support.DIFFERENCE: 0}
-IDLE_OUTPUTS = dict(hold=1, cp_en=0, lock=0, az=1, strobe=0, xchg=0, mode=0, band=16)
+IDLE_OUTPUTS = dict(hold=1, holdb=0, cp_en=0, lock=0, az=1, strobe=0, xchg=0, mode=0, band=16)
 
 
 def output_values(dut):

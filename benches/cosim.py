@@ -1,0 +1,365 @@
+"""instra_ctrl in the decks"""
+
+import argparse
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import sim  # noqa: E402
+from model.plant import thermometer_code  # noqa: E402
+
+SHELL = ROOT / "benches" / "cosim" / "instra_shell.sv"
+TOP = "instra_shell"
+BITS = 31
+PERIOD = 4e-9
+EDGE = 20e-12
+SOURCE_OHMS = 100.0
+BRIDGE_DELAY = 1e-12
+
+# Node order of the shell's ports, most significant bit first as d_cosim maps them
+INPUTS = ("refclk", "fb", "comp", "rst_n")
+CONTROLS = ("band4", "band3", "band2", "band1", "band0", "hold", "holdb", "cp_en", "mode", "strobe", "az", "xchg",
+            "lock")
+OUTPUTS = (CONTROLS + tuple(f"main_t{bit}" for bit in reversed(range(BITS)))
+           + tuple(f"rep_t{bit}" for bit in reversed(range(BITS))))
+
+# The logic's pins of instra_core, in the core's port order
+CORE_PINS = " ".join([f"band{bit}" for bit in range(5)] + ["hold", "holdb", "cp_en"]
+                     + [f"main_t{bit}" for bit in range(BITS)] + [f"rep_t{bit}" for bit in range(BITS)]
+                     + ["mode", "strobe", "az", "xchg"])
+
+# Refclk edges from reset release to the edge that drops hold: two in the synchroniser, one idle, the band
+# search's preset hold and the output register. Force mirror is written on edge mirror_cycle + 3 and mode falls
+# one edge later.
+SYNC_CYCLES = 2
+HOLD_CYCLES = 32
+HOLD_RELEASE_CYCLES = SYNC_CYCLES + 1 + HOLD_CYCLES + 1
+MODE_FALL_CYCLES = SYNC_CYCLES + 2
+CLOCK_TO_OUTPUT_LIMIT = 100e-12
+
+# Keep ngspice's trtol of 7 in a deck with the logic, which an XSPICE device would otherwise lower to 1 for the
+# whole deck. Put this line in the deck's control section before run.
+KEEP_TRTOL = "set xtrtol=7"
+
+# Self-check settings
+CHECK_BAND = 11
+CHECK_MAIN = 16
+CHECK_REPLICA = 16
+CHECK_WINDOW = (4, 8)
+CHECK_MIRROR = 80
+CHECK_RESET = 9e-9
+CHECK_REF_DELAY = 2e-9
+CHECK_FB_DELAY = 3e-9
+CHECK_STEP = 10e-12
+CHECK_STOP = 420e-9
+WAVES = ("refclk", "hold", "holdb", "cp_en", "lock", "mode", "az", "strobe", "xchg")
+
+
+class CosimError(RuntimeError):
+    pass
+
+
+# Compile
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not any(path.stem == "instra_ctrl" for path in files):
+        raise CosimError("no instra_ctrl.sv in rtl")
+    if not SHELL.exists():
+        raise CosimError(f"no shell {SHELL}")
+    return [SHELL] + files
+
+
+def compile_shell(folder):
+    """Compile the shell and the RTL for ivlng into the run folder. Returns the path of the vvp file."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    output = folder / f"{TOP}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(output)] + [str(path) for path in sources()],
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if done.returncode != 0 or not output.exists():
+        raise CosimError(f"iverilog failed on the shell: {done.stdout.strip()[:400]}")
+    return output
+
+
+# Deck lines
+
+def plusargs(band=None, main_code=None, replica_code=None, window_length=4, window_count=8, mirror_cycle=None):
+    """The shell's plusargs. None leaves the band search, the trim or the mode to the logic (written as -1)."""
+    for name, value, low, high in (("band", band, 0, 31), ("main_code", main_code, 0, BITS),
+                                   ("replica_code", replica_code, 0, BITS)):
+        if value is not None and not (isinstance(value, (int, np.integer)) and low <= value <= high):
+            raise ValueError(f"{name} {value!r} outside {low}..{high}")
+    if replica_code is not None and main_code is None:
+        raise ValueError("a replica code needs the trim override, so give the main code too")
+    if not 4 <= window_length <= 255 or not 1 <= window_count <= 255:
+        raise ValueError(f"window {window_length} x {window_count} outside 4..255 x 1..255")
+    if mirror_cycle is not None and mirror_cycle < 10:
+        raise ValueError(f"mirror cycle {mirror_cycle} falls inside the shell's register writes and reads")
+    values = {"band": band, "main_code": main_code, "replica_code": replica_code, "window_length": window_length,
+              "window_count": window_count, "mirror_cycle": mirror_cycle}
+    return [f"+{name}={-1 if value is None else int(value)}" for name, value in values.items()]
+
+
+def logic_lines(vvp, *, vdd, reset_release, band=None, main_code=None, replica_code=None, window_length=4,
+                window_count=8, mirror_cycle=None, refclk="refclk", fb="fb", comp="comp", prefix="logic"):
+    """The netlist lines that run the compiled shell inside a deck.
+
+    Each output of the logic drives the deck node of the same name (the core's pins and lock) from a dac_bridge at
+    0 V and vdd with 20 ps edges through 100 Ohm. refclk, fb and comp are read at vdd / 2, and rst_n rises at
+    reset_release (s). Hold falls on refclk edge HOLD_RELEASE_CYCLES after the release, and with mirror_cycle
+    mode falls on edge mirror_cycle + MODE_FALL_CYCLES.
+    """
+    if not vdd > 0 or not reset_release > 0:
+        raise ValueError(f"vdd {vdd} and reset release {reset_release} must be positive")
+    arguments = " ".join(f'"{item}"' for item in [str(vvp)] + plusargs(band, main_code, replica_code, window_length,
+                                                                       window_count, mirror_cycle))
+    reset = f"{prefix}_rst_n"
+    digital_in = " ".join(f"{prefix}_d_{name}" for name in INPUTS)
+    digital_out = " ".join(f"{prefix}_d_{name}" for name in OUTPUTS)
+    driven = " ".join(f"{prefix}_{name}" for name in OUTPUTS)
+    threshold = vdd / 2
+    lines = [
+        f"* instra_ctrl in Icarus, reset released at {reset_release * 1e9:.3f} ns",
+        f"V{prefix}_reset {reset} 0 PWL(0 0 {reset_release:.9e} 0 {reset_release + EDGE:.9e} {vdd})",
+        "",
+        "* one threshold at vdd / 2, because an unknown between two would clock the logic twice on an edge",
+        f"a{prefix}_in [{refclk} {fb} {comp} {reset}] [{digital_in}] {prefix}_adc",
+        f".model {prefix}_adc adc_bridge in_low={threshold:.6g} in_high={threshold:.6g} "
+        f"rise_delay={BRIDGE_DELAY:.3e} fall_delay={BRIDGE_DELAY:.3e}",
+        f"a{prefix} [{digital_in}] [{digital_out}] {prefix}_shell",
+        f".model {prefix}_shell d_cosim simulation=\"ivlng\" sim_args=[{arguments}] delay={BRIDGE_DELAY:.3e}",
+        f"a{prefix}_out [{digital_out}] [{driven}] {prefix}_dac",
+        f".model {prefix}_dac dac_bridge out_low=0 out_high={vdd:.6g} out_undef={threshold:.6g} "
+        f"t_rise={EDGE:.3e} t_fall={EDGE:.3e}",
+        "",
+        "* source impedance of the logic's drivers",
+    ]
+    lines += [f"R{prefix}_{name} {prefix}_{name} {name} {SOURCE_OHMS:g}" for name in OUTPUTS]
+    return "\n".join(lines)
+
+
+def reset_release_for(hold_edge, period=PERIOD):
+    """The reset release that makes hold fall on the refclk edge at hold_edge, half a period before a counted edge."""
+    if not hold_edge > (HOLD_RELEASE_CYCLES - 0.5) * period:
+        raise ValueError(f"hold cannot fall at {hold_edge:.4g} s, before {HOLD_RELEASE_CYCLES} cycles have passed")
+    return hold_edge - (HOLD_RELEASE_CYCLES - 0.5) * period
+
+
+def mirror_cycle_for(reset_release, switch_edge, period=PERIOD):
+    """The mirror_cycle that makes mode fall on the refclk edge at switch_edge, with reset released as above."""
+    edges = round((switch_edge - reset_release) / period + 0.5)
+    if abs((switch_edge - reset_release) / period + 0.5 - edges) > 0.01:
+        raise ValueError(f"{switch_edge:.6g} s is not a refclk edge for a reset released at {reset_release:.6g} s")
+    cycle = edges - MODE_FALL_CYCLES
+    plusargs(mirror_cycle=cycle)
+    return cycle
+
+
+def logic(folder, **settings):
+    """Compile the shell into the run folder and return the lines for its deck (settings as for logic_lines)."""
+    return logic_lines(compile_shell(folder), **settings)
+
+
+def check_log(text):
+    """Raise on a failure that the shell or d_cosim reports in an ngspice log."""
+    bad = re.search(r"(?m)^.*(instra_shell error.*|d_cosim failed.*|Icarus shim failed.*|"
+                    r"no entry function.*|time reversal.*|mismatched XSPICE/co-simulator.*)$", text)
+    if bad:
+        raise CosimError(f"the co-simulation failed: {bad.group(1).strip()}")
+    if not re.search(r"(?m)^instra_shell: registers written and read back", text):
+        raise CosimError("the shell never read its registers back")
+
+
+# Measurements
+
+def crossings(time, values, level, rising):
+    """Times at which values cross level in one direction, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise CosimError("a waveform needs matching time and value arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))) or np.any(np.diff(time) <= 0):
+        raise CosimError("a waveform holds a value that is not a number or a time that does not increase")
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1]] if rising else index[~above[index + 1]]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_crossing(time, values, level, rising, after=0.0):
+    found = crossings(time, values, level, rising)
+    found = found[found > after]
+    if not len(found):
+        direction = "rises" if rising else "falls"
+        raise CosimError(f"no point at which the waveform {direction} through {level:.3g} after {after:.4g} s")
+    return float(found[0])
+
+
+def read_bits(values, vdd):
+    """Logic levels of node voltages, most significant first. A voltage between 10 and 90 % of vdd raises."""
+    values = np.asarray(values, dtype=float)
+    if not len(values) or not np.all(np.isfinite(values)):
+        raise CosimError("no node voltages to read")
+    middle = (values > 0.1 * vdd) & (values < 0.9 * vdd)
+    if np.any(middle):
+        raise CosimError(f"node voltages {values[middle]} lie between the logic levels")
+    return [int(value > vdd / 2) for value in values]
+
+
+def word(bits):
+    """The integer of bits listed from the most significant."""
+    number = 0
+    for bit in bits:
+        number = (number << 1) | bit
+    return number
+
+
+def edges_between(edges, start, end):
+    """The number of edges in (start, end]."""
+    edges = np.asarray(edges, dtype=float)
+    return int(np.count_nonzero((edges > start) & (edges <= end)))
+
+
+# Self-check
+
+def check_deck(lines, vdd, save):
+    period = f"{PERIOD:.9e}"
+    high = f"{PERIOD / 2 - EDGE:.9e}"
+    ending = CHECK_STOP - PERIOD / 4
+    reads = [f"meas tran read_{name} find v({name}) at={ending:.9e}" for name in OUTPUTS if name != "lock"]
+    return "\n".join([
+        "* instra_ctrl co-simulation self-check",
+        "",
+        "* reference and feedback at exactly 250 MHz, comp low",
+        f"Vref refsrc 0 PULSE(0 {vdd} {CHECK_REF_DELAY:.9e} {EDGE:.3e} {EDGE:.3e} {high} {period})",
+        f"Rref refsrc refclk {SOURCE_OHMS:g}",
+        f"Vfb fbsrc 0 PULSE(0 {vdd} {CHECK_FB_DELAY:.9e} {EDGE:.3e} {EDGE:.3e} {high} {period})",
+        f"Rfb fbsrc fb {SOURCE_OHMS:g}",
+        "Vcomp comp 0 0",
+        "",
+        lines,
+        "",
+        ".option method=trap",
+        f".tran 1p {CHECK_STOP:.9e} 0 {CHECK_STEP:.3e}",
+        ".control",
+        KEEP_TRTOL,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        f"wrdata {save} " + " ".join(f"v({name})" for name in WAVES),
+        *reads,
+        ".endc",
+        ".end",
+    ])
+
+
+def self_check(folder=None, corner="tt"):
+    """Run the shell alone at 250 MHz with the check's band and codes, and check its outputs. Returns the figures."""
+    started = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder = Path(folder) if folder else sim.work_folder("cosim")
+    vdd = float(sim.corner_table(corner)["vdd"])
+    window_length, window_count = CHECK_WINDOW
+    print(f"cosim self-check in {folder} at {corner}, vdd {vdd} V", flush=True)
+
+    # Compile the shell, then run the deck
+    lines = logic(folder, vdd=vdd, reset_release=CHECK_RESET, band=CHECK_BAND, main_code=CHECK_MAIN,
+                  replica_code=CHECK_REPLICA, window_length=window_length, window_count=window_count,
+                  mirror_cycle=CHECK_MIRROR)
+    save = folder / "waves.txt"
+    if save.exists():
+        save.unlink()
+    text = sim.run(check_deck(lines, vdd, save.name), folder, name="cosim_check")
+    check_log(text)
+    found = sim.measures(text, [f"read_{name}" for name in OUTPUTS if name != "lock"])
+    waves = sim.read_table(save, [f"v({name})" for name in WAVES], until=CHECK_STOP)
+    t = waves["time"]
+    level = vdd / 2
+    print("rule: times are vdd / 2 crossings after reset release, the codes are read 1 ns before the end", flush=True)
+
+    # Read the release of the preset hold and lock
+    hold_release = first_crossing(t, waves["v(hold)"], level, rising=False, after=CHECK_RESET)
+    holdb_rise = first_crossing(t, waves["v(holdb)"], level, rising=True, after=CHECK_RESET)
+    cp_en_rise = first_crossing(t, waves["v(cp_en)"], level, rising=True, after=CHECK_RESET)
+    lock_rise = first_crossing(t, waves["v(lock)"], level, rising=True, after=CHECK_RESET)
+    mode_rise = first_crossing(t, waves["v(mode)"], level, rising=True, after=CHECK_RESET)
+    mode_fall = first_crossing(t, waves["v(mode)"], level, rising=False, after=mode_rise)
+    clock = crossings(t, waves["v(refclk)"], level, rising=True)
+    hold_cycles = edges_between(clock, CHECK_RESET, hold_release)
+    lock_cycles = edges_between(clock, hold_release, lock_rise)
+    mode_cycles = edges_between(clock, CHECK_RESET, mode_fall)
+    clock_to_hold = hold_release - clock[clock < hold_release][-1]
+
+    # Read the codes at the end
+    bits = {name: read_bits([found[f"read_{name}"]], vdd)[0] for name in OUTPUTS if name != "lock"}
+    band = word(bits[f"band{bit}"] for bit in reversed(range(5)))
+    main = thermometer_code(word(bits[f"main_t{bit}"] for bit in reversed(range(BITS))))
+    replica = thermometer_code(word(bits[f"rep_t{bit}"] for bit in reversed(range(BITS))))
+    xchg_high = t[waves["v(xchg)"] > level]
+
+    figures = {"hold_release_ns": hold_release * 1e9, "holdb_rise_ns": holdb_rise * 1e9,
+               "cp_en_ns": cp_en_rise * 1e9, "lock_ns": lock_rise * 1e9, "hold_cycles": hold_cycles,
+               "lock_cycles": lock_cycles, "mode_fall_ns": mode_fall * 1e9, "mode_cycles": mode_cycles,
+               "clock_to_hold_ps": clock_to_hold * 1e12, "band": band,
+               "main_code": main, "replica_code": replica,
+               "xchg_ns": (xchg_high[-1] - xchg_high[0]) * 1e9 if len(xchg_high) else 0.0}
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+    # Judge against the logic's own cycle counts and the settings
+    failures = []
+    if hold_cycles != HOLD_RELEASE_CYCLES:
+        failures.append(f"hold fell {hold_cycles} cycles after reset release, expected {HOLD_RELEASE_CYCLES}")
+    if not 0 < clock_to_hold < CLOCK_TO_OUTPUT_LIMIT:
+        failures.append(f"hold fell {clock_to_hold * 1e12:.1f} ps after its clock edge")
+    if abs(holdb_rise - hold_release) > EDGE or abs(cp_en_rise - hold_release) > EDGE:
+        failures.append("holdb and cp_en did not switch with hold")
+    if lock_cycles != window_length * window_count:
+        failures.append(f"lock rose {lock_cycles} cycles after hold fell, expected {window_length * window_count}")
+    if (band, main, replica) != (CHECK_BAND, CHECK_MAIN, CHECK_REPLICA):
+        failures.append(f"band {band}, codes {main} and {replica}, set {CHECK_BAND}, {CHECK_MAIN} and "
+                        f"{CHECK_REPLICA}")
+    if mode_cycles != CHECK_MIRROR + MODE_FALL_CYCLES or mode_rise > hold_release:
+        failures.append(f"mode rose at {mode_rise * 1e9:.3f} ns and fell {mode_cycles} cycles after reset release, "
+                        f"expected before hold fell and {CHECK_MIRROR + MODE_FALL_CYCLES}")
+    if bits["mode"] or not bits["az"] or bits["strobe"] or bits["xchg"]:
+        failures.append("mode, az, strobe and xchg are not 0, 1, 0 and 0 under the trim override and force mirror")
+    if figures["xchg_ns"] > PERIOD * 1e9 * 1.01:
+        failures.append(f"xchg stayed high for {figures['xchg_ns']:.2f} ns, longer than a cycle")
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = children.ru_utime + children.ru_stime - before.ru_utime - before.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {time.monotonic() - started:.1f}")
+    for failure in failures:
+        print(f"  failed: {failure}", flush=True)
+    print(f"failures = {len(failures)}", flush=True)
+    figures["failures"] = failures
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run instra_ctrl alone in ngspice through d_cosim")
+    parser.add_argument("--corner", default=sim.corner_name())
+    arguments = parser.parse_args()
+    figures = self_check(corner=arguments.corner)
+    sys.exit(1 if figures["failures"] else 0)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CosimError, sim.SimulationError, subprocess.SubprocessError, OSError, ValueError) as error:
+        print(f"cosim self-check could not run: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,266 @@
+"""Loop bench checks of the two-run form: ring fit, correction sign, the transistor run's figures, combination"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+
+PERIOD = 4e-9
+VDD = 0.7
+
+
+# Ring fit
+
+def points(voltages, frequency, current):
+    return [{"vctrl": v, "frequency": frequency(v), "control_current": current(v)} for v in voltages]
+
+
+def test_ring_model_recovers_a_quadratic_and_a_leak():
+    def frequency(v):
+        return 2.0e9 + 1.4e9 * (v - 0.42) - 0.9e9 * (v - 0.42) ** 2
+
+    def current(v):
+        return 100e-9 + 1e-6 * (v - 0.42)
+
+    found = {"ring_points": points([0.41, 0.43, 0.44, 0.46], frequency, current), "vpreset": 0.42,
+             "ring_cin": 18e-15, "fb_rise": 25e-12}
+    ring = loop.ring_model(found)
+    assert ring["f0"] == pytest.approx(2.0e9, rel=1e-9)
+    assert ring["k1"] == pytest.approx(1.4e9, rel=1e-6)
+    assert ring["k2"] == pytest.approx(-0.9e9, rel=1e-4)
+    assert ring["ileak"] == pytest.approx(100e-9, rel=1e-6)
+    assert ring["gleak"] == pytest.approx(1e-6, rel=1e-6)
+    assert ring["v0"] == 0.42 and ring["cin"] == 18e-15
+    # fb = vdd/2 (1 + tanh(sharp sin(pi/4 phase))) crosses 10 and 90 % where sharp sin = -+atanh(0.8)
+    theta = math.asin(math.atanh(0.8) / ring["sharp"])
+    assert 2 * theta / (math.pi / 4 * 2.0e9) == pytest.approx(25e-12, rel=0.01)
+
+
+@pytest.mark.parametrize("rise", [0.0, -25e-12, 200e-12, math.nan])
+def test_ring_model_garbled_rise_fails(rise):
+    found = {"ring_points": points([0.41, 0.43], lambda v: 2e9, lambda v: 0.0), "vpreset": 0.42, "ring_cin": 18e-15,
+             "fb_rise": rise}
+    with pytest.raises(ValueError):
+        loop.ring_model(found)
+
+
+def test_ring_model_two_points_is_linear():
+    found = {"ring_points": points([0.41, 0.43], lambda v: 2e9 + 1.2e9 * (v - 0.42), lambda v: 50e-9),
+             "vpreset": 0.42, "ring_cin": 18e-15, "fb_rise": 25e-12}
+    ring = loop.ring_model(found)
+    assert ring["k1"] == pytest.approx(1.2e9, rel=1e-6)
+    assert ring["k2"] == 0.0
+    assert ring["f0"] == pytest.approx(2e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [
+    points([0.41], lambda v: 2e9, lambda v: 0.0),
+    points([0.41, 0.41], lambda v: 2e9, lambda v: 0.0),
+    points([0.41, 0.43], lambda v: 2e9, lambda v: math.nan),
+    points([0.41, 0.43], lambda v: -2e9, lambda v: 0.0),
+])
+def test_ring_model_garbled_points_fail(bad):
+    with pytest.raises(ValueError):
+        loop.ring_model({"ring_points": bad, "vpreset": 0.42, "ring_cin": 18e-15, "fb_rise": 25e-12})
+
+
+def test_ring_model_missing_capacitance_fails():
+    with pytest.raises(KeyError):
+        loop.ring_model({"ring_points": points([0.41, 0.43], lambda v: 2e9, lambda v: 0.0), "vpreset": 0.42,
+                         "fb_rise": 25e-12})
+
+
+# Correction sign
+
+@pytest.mark.parametrize("step, moved, first, last, right", [
+    (30e-12, 1e-3, 30e-12, 20e-12, 1),     # late fb, vctrl up, error shrinks
+    (-30e-12, -1e-3, -30e-12, -20e-12, 1),  # early fb, vctrl down
+    (30e-12, -1e-3, 30e-12, 20e-12, 0),    # vctrl the wrong way
+    (-30e-12, 1e-3, -30e-12, -20e-12, 0),
+    (30e-12, 1e-3, 30e-12, 40e-12, 0),     # error grows
+    (30e-12, 1e-3, 30e-12, -31e-12, 0),    # overshoots past the first error
+    (30e-12, 1e-3, -30e-12, -20e-12, 0),   # first error against the step
+])
+def test_correction_right(step, moved, first, last, right):
+    assert loop.correction_right(step, moved, first, last) == right
+
+
+@pytest.mark.parametrize("values", [(0.0, 1e-3, 1e-12, 0.0), (30e-12, math.nan, 30e-12, 0.0),
+                                    (30e-12, 1e-3, 0.0, 0.0), (30e-12, "1e-3", 30e-12, 0.0)])
+def test_correction_garbled_fails(values):
+    with pytest.raises(ValueError):
+        loop.correction_right(*values)
+
+
+# Combination of the two runs
+
+SETTLING = {"locked": 1, "phase_error_ps": 12.0, "spur_dbc": -60.0}
+LOCKED = {"count_right": 1, "sign_right": 1, "fallback_locked": 1, "spur_dbc": -70.0, "model_error_pct": 8.0,
+          "power_mw": 5.0}
+
+
+@pytest.mark.parametrize("first, second", [(-60.0, -70.0), (-70.0, -60.0)])
+def test_combine_takes_the_worse_spur_in_either_order(first, second):
+    figures = loop.combine(dict(SETTLING, spur_dbc=first), dict(LOCKED, spur_dbc=second))
+    assert figures["spur_dbc"] == -60.0
+
+
+@pytest.mark.parametrize("run, key", [("settling", "locked"), ("locked", "count_right"), ("locked", "sign_right")])
+def test_combine_locked_needs_all_three(run, key):
+    settling, locked = dict(SETTLING), dict(LOCKED)
+    (settling if run == "settling" else locked)[key] = 0
+    assert loop.combine(settling, locked)["locked"] == 0
+    assert loop.combine(SETTLING, LOCKED)["locked"] == 1
+
+
+def test_combine_names_each_figure_by_its_run():
+    figures = loop.combine(SETTLING, LOCKED)
+    assert figures["phase_error_ps"] == 12.0 and figures["model_error_pct"] == 8.0 and figures["power_mw"] == 5.0
+
+
+@pytest.mark.parametrize("run, key", [("settling", "phase_error_ps"), ("locked", "model_error_pct")])
+def test_combine_missing_or_garbled_fails(run, key):
+    for broken in ({k: v for k, v in (SETTLING if run == "settling" else LOCKED).items() if k != key},
+                   dict(SETTLING if run == "settling" else LOCKED, **{key: math.nan})):
+        with pytest.raises(ValueError):
+            loop.combine(broken, LOCKED) if run == "settling" else loop.combine(SETTLING, broken)
+
+
+# The transistor runs' analysis on drawn records
+
+def clock_wave(time, rising, period):
+    """A 0 to VDD square wave with 10 ps linear edges, rising at the given times and falling half a period later."""
+    wave = np.zeros_like(time)
+    for edge in rising:
+        wave += VDD * (np.clip((time - edge) / 10e-12 + 0.5, 0, 1) - np.clip((time - edge - period / 2) / 10e-12
+                                                                               + 0.5, 0, 1))
+    return wave
+
+
+def record(offsets, vctrl_slope, drop=None):
+    """ref edges at 20 ns + k T, fb edges offset by offsets[k]; vctrl ramps by vctrl_slope (V/s) from 0.45 V.
+
+    The free-running ring's last fb edge before the pump starts lies one period before the first.
+    """
+    time = np.arange(0, 20e-9 + (len(offsets) + 1) * PERIOD, 1e-12)
+    ref_edges = 20e-9 + PERIOD * np.arange(len(offsets))
+    fb_edges = ref_edges + np.asarray(offsets)
+    if drop is not None:
+        fb_edges = np.delete(fb_edges, drop)
+    fb_edges = np.concatenate([[ref_edges[0] + offsets[0] - PERIOD], fb_edges])
+    vctrl = 0.45 + vctrl_slope * np.clip(time - 20e-9, 0, None) + 1e-4 * np.sin(2 * np.pi * time / PERIOD)
+    return {"time": time, "ref": clock_wave(time, ref_edges, PERIOD), "fb": clock_wave(time, fb_edges, PERIOD),
+            "vctrl": vctrl, "supply": np.full_like(time, -5e-3)}
+
+
+def setup(mirror):
+    found = {"vdd": VDD, "i_up": 50e-6, "i_down": 50e-6, "kvco": 1.4e9, "r": 7.1e3, "c1": 13.4e-12,
+             "c2": 0.37e-12, "vpreset": 0.42, "f_band": 2e9, "t_reset": 50e-12}
+    ref_edge = 20e-9
+    timing = {"t_release": 18.5e-9, "t_switch": ref_edge + (loop.LOCK_CYCLES - 0.5) * PERIOD}
+    if mirror:
+        timing["t_stop"] = timing["t_switch"] + (loop.FALLBACK_CYCLES + 1) * PERIOD
+    else:
+        timing["t_stop"] = ref_edge + (loop.LOCK_CYCLES + 0.25) * PERIOD
+        timing["t_switch"] = timing["t_stop"] + PERIOD
+    return dict(found, **timing, f_start=2e9, vstart=0.45, t_max=5e-12)
+
+
+def offsets(step, static=-10e-12, drift=0.0, decay=0.8, mirror=0.0, fallback=True):
+    """A settled offset, a decaying step and a drift common to both runs; mirror shifts the cycles after the
+    switch, which only the late run has."""
+    values = [static + drift * k + step * decay ** k for k in range(loop.LOCK_CYCLES)]
+    if fallback:
+        values += [static + mirror + drift * k
+                   for k in range(loop.LOCK_CYCLES, loop.LOCK_CYCLES + loop.FALLBACK_CYCLES)]
+    return values
+
+
+def pair(late_offsets=None, early_offsets=None, late_slope=2e3, early_slope=-2e3, drop=None):
+    late_offsets = offsets(30e-12) if late_offsets is None else late_offsets
+    early_offsets = offsets(-30e-12, fallback=False) if early_offsets is None else early_offsets
+    return (record(late_offsets, late_slope, drop), setup(True), record(early_offsets, early_slope), setup(False))
+
+
+def test_transistor_runs_right_count_sign_and_fallback():
+    figures = loop.analyse_locked(*pair())
+    assert figures["count_right"] == 1
+    assert figures["sign_right"] == 1
+    assert figures["fallback_locked"] == 1
+    assert figures["power_mw"] == pytest.approx(5e-3 * VDD * 1e3, rel=1e-6)
+
+
+def test_transistor_runs_cancel_a_common_drift():
+    # A drift of 3 ps a cycle in both runs leaves the response and its model error as without it
+    still = loop.analyse_locked(*pair())["model_error_pct"]
+    drifting = loop.analyse_locked(*pair(offsets(30e-12, drift=3e-12), offsets(-30e-12, drift=3e-12, fallback=False)))
+    assert drifting["model_error_pct"] == pytest.approx(still, abs=0.5)
+
+
+def test_transistor_runs_response_against_the_model():
+    # The model starts where the response starts; a response that did not decay at all parts from it by most of
+    # the step, and one of the opposite sign would start 200 % away
+    decaying = loop.analyse_locked(*pair())["model_error_pct"]
+    stuck = loop.analyse_locked(*pair(offsets(30e-12, decay=1.0), offsets(-30e-12, decay=1.0, fallback=False)))
+    stuck = stuck["model_error_pct"]
+    assert decaying < 50 < stuck < 150
+
+
+def test_transistor_runs_dropped_fb_edge_counts_wrong():
+    assert loop.analyse_locked(*pair(drop=4))["count_right"] == 0
+
+
+def test_transistor_runs_vctrl_the_wrong_way():
+    assert loop.analyse_locked(*pair(late_slope=-2e3, early_slope=2e3))["sign_right"] == 0
+
+
+def test_transistor_runs_fallback_out_of_window():
+    assert loop.analyse_locked(*pair(offsets(30e-12, mirror=-60e-12)))["fallback_locked"] == 0
+
+
+def test_transistor_run_without_an_edge_before_release_fails():
+    late_run, late, early_run, early = pair()
+    late_run["fb"] = np.where(late_run["time"] < 19e-9, 0.0, late_run["fb"])
+    with pytest.raises(loop.sim.SimulationError):
+        loop.analyse_locked(late_run, late, early_run, early)
+
+
+def test_transistor_run_too_short_fails():
+    late_run, late, early_run, early = pair(offsets(30e-12)[:loop.LOCK_CYCLES + 3])
+    with pytest.raises(loop.sim.SimulationError):
+        loop.analyse_locked(late_run, late, early_run, early)
+
+
+# Band search
+
+def table_of(step, top=4.6e9):
+    return [top / (1 + step * band) for band in range(loop.BANDS)]
+
+
+@pytest.mark.parametrize("table", [table_of(0.10), table_of(0.125, 3.2e9), table_of(0.08, 6.7e9),
+                                   table_of(0.10, 1.9e9), table_of(0.10, 80e9)])
+def test_band_search_finds_the_table_nearest(monkeypatch, table):
+    runs = []
+
+    def frequency(band, vctrl, folder):
+        runs.append(band)
+        return table[band]
+
+    monkeypatch.setattr(loop.ringlib, "ring_frequency", frequency)
+    band, measured = loop.band_search(0.42, "unused")
+    assert band == loop.measure.nearest_band(table, loop.F_TARGET)
+    assert measured[band] == table[band]
+    assert len(runs) <= 6
+
+
+@pytest.mark.parametrize("above, below, nearest", [(2.05e9, 1.99e9, 1), (2.01e9, 1.95e9, 0)])
+def test_band_search_takes_the_nearer_neighbour(monkeypatch, above, below, nearest):
+    table = [3e9] * 16 + [above, below] + [1e9] * 14
+    monkeypatch.setattr(loop.ringlib, "ring_frequency", lambda band, vctrl, folder: table[band])
+    assert loop.band_search(0.42, "unused")[0] == 16 + nearest
