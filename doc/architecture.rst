@@ -172,6 +172,8 @@ moves the mean of the rising and falling edge by its sensitivity times its noise
 L(f) = (2 pi f0)^2 S_t(f) / 2. The period jitter sums the squared period changes of the kicks, weighted by each white
 source's density at that phase, plus each slow source's edge spectrum times 4 sin^2(pi f T).
 
+From the driver bench in CI on commit 806534b, schematic.
+
 =========================================== =========== =========== ===========
 Driver noise, schematic, estimate           tt          ss          ff
 =========================================== =========== =========== ===========
@@ -380,6 +382,9 @@ The PFD samples once a reference period, so the open-loop gain L is the continuo
 over its aliases at multiples of 250 MHz. The ring's noise reaches the LO through (1 + L - G)/(1 + L), a filter
 current through G (1 + L - G)/(1 + L), and an fb edge through G/(1 + L). The divider's and the driver's own LO edges
 reach it directly.
+
+The source figures below are from hand runs of the model bench. CI on commit 806534b gave totals of 0.754, 0.934 and
+0.619 ps at tt, ss and ff.
 
 ======================================= ====== ====== ====== ======
 Integrated LO jitter, model estimate     Budget tt     ss     ff

@@ -43,7 +43,7 @@ signals between them and the register map are in ``doc/architecture.rst``.
 Block figures
 -------------
 
-From the ``signoff run`` of CI on commit e04b1d6, schematic.
+From the ``signoff run`` of CI on commit 806534b, schematic.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
@@ -58,19 +58,23 @@ Pump up against down            <= 5 %           0.03 %       0.75 %       0.02 
 Dummy node against vctrl        <= 5 mV          2.2 mV       3.7 mV       2.0 mV       cp
 PFD reset pulse                 40 to 60 ps      51.5 ps      70.4 ps      39.0 ps      cp
 Divider chain at 3.5 GHz        divides by 8     yes          yes          yes          divider
-Driver swing, fundamental       >= 400 mVppd     554.1 mV     622.7 mV     461.7 mV     driver
-Trim code found                 0 to 31          16           6            28           driver
-Driver tail margin at ss                                      66.5 mV                   driver
+Driver swing, fundamental       >= 400 mVppd     559.8 mV     613.5 mV     465.4 mV     driver
+Driver tail, resistive, mirror  3.0 mA           3.07, 3.04   2.95, 3.00   3.06, 3.09   driver
+Trim code found                 0 to 31          15           5            26           driver
+Driver tail margin                               170.4 mV     71.1 mV      259.2 mV     driver
+Tail error after trim, worst    <= 8 %           4.5 %        4.6 %        6.8 %        trim
+Comparator wrong decisions      0 of 8           0            0            0            comparator
 =============================== ================ ============ ============ ============ ===============
 
 The PFD reset pulse misses the plan's 40 to 60 ps at ss and ff, because the kit cells in its delay change by about
-1.8 times between the two. It is a design target, not a limit of the specification. The trim code at ff lands at 28
-of 31, so only three codes of span remain there.
+1.8 times between the two. It is a design target, not a limit of the specification. The tail error after trim is the
+worst of 20 mismatch samples at each corner (threshold shifts of 15 mV over the square root of the fin count on every
+device of driver_bias and cml_driver), including irb-to-irr mismatch and a drift with two retrims.
 
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit e04b1d6. Every
+From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 806534b. Every
 parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
@@ -83,7 +87,8 @@ Ring edge to fb edge                             66.1 ps      90.5 ps      50.0 
 Loop bandwidth (model)                           11.63 MHz    10.80 MHz    10.24 MHz
 Phase margin (model)                             62.9 deg     62.1 deg     62.3 deg
 Lock from reset (model)         <= 15 us         4.68 us      7.18 us      4.68 us
-Area (estimate)                 reported         13,650 um2
+Integrated LO jitter (estimate) <= 5 ps          0.75 ps      0.93 ps      0.62 ps
+Area (estimate)                 reported         14,068 um2
 =============================== ================ ============ ============ ============
 
 Lock from reset runs the RTL of ``instra_ctrl`` in Icarus around the sampled loop, from reset release to the rising
@@ -94,30 +99,56 @@ The area is an estimate from the fins and capacitors of the schematic, not from 
 Closed loop
 -----------
 
-The whole IP on transistors from preset codes, with a 300 ps phase step at release, the driver on resistive bias at
-the trim code of its corner until lock, then moved to its mirror. Figures are read over the 32 cycles after the
-settling rule held (``doc/architecture.rst``). tt is from the loop bench in the ``signoff run`` of CI on commit e04b1d6,
-and ss and ff from whole runs by hand of the same bench (``--whole``) on the same circuits.
+From the loop bench in the ``signoff run`` of CI on commit 806534b, in the specification's two runs at every corner
+(``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
+own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
+with a 300 ps phase step and is read over the 32 cycles after the settling rule held. The transistor runs are the
+whole IP on transistors, started in lock with fb 30 ps late and early, and the late one moves the driver to its
+mirror after 10 cycles.
+
+=============================== ================ ============ ============ ============ =====================
+Figure                          Limit            tt           ss           ff           Run
+=============================== ================ ============ ============ ============ =====================
+Locked, resistive bias          1                1            1            1            both
+Locked, fallback mirror         1                1            1            1            transistor
+Static phase error, settled     <= 25 ps         9.3 ps       20.7 ps      6.1 ps       settling
+Reference spur at the LO        <= -35 dBc       -57.4 dBc    -65.5 dBc    -51.7 dBc    worse of both
+Model against transistors       <= 20 %          5.1 %        1.8 %        7.1 %        transistor
+vctrl at lock                   0.34 to 0.53 V   0.410 V      0.452 V      0.442 V      settling
+Settling rule held at cycle                      170          231          113          settling
+Analog power, locked            <= 20 mW         4.86 mW      4.11 mW      5.86 mW      transistor
+=============================== ================ ============ ============ ============ =====================
+
+The analog power includes the three reference currents. The logic's power is not yet known. The static phase error
+at ss is 20.7 ps against 25 ps, the least margin of the loop rows. The spur of the transistor run includes the
+correction of its 30 ps step, so it errs high; the settling runs give -85.5, -66.0 and -88.8 dBc.
+
+The whole transistor run from the preset, before the trim's resistor and comparator changed, gave static phase
+errors of 10.7, 20.8 and 8.2 ps and model errors of 3.8, 15.2 and 10.3 % (tt in CI on commit e04b1d6, ss and ff by
+hand).
+
+Driver noise
+------------
+
+From the driver bench in the same CI run. All are estimates from simulated sensitivities and device noise
+(``doc/architecture.rst``, Driver noise), with iref50, irb and irr from PMOS sources of one bias generator. Phase
+noise is the driver's additive noise in dBc/Hz.
 
 =============================== ================ ============ ============ ============
 Figure                          Limit            tt           ss           ff
 =============================== ================ ============ ============ ============
-Locked, resistive bias          1                1            1            1
-Locked, fallback mirror         1                1            1            1
-Static phase error, settled     <= 25 ps         10.7 ps      20.8 ps      8.2 ps
-Reference spur at the LO        <= -35 dBc       -84.5 dBc    -66.0 dBc    -87.0 dBc
-Model against transistors       <= 20 %          3.8 %        15.2 %       10.3 %
-vctrl at lock                   0.34 to 0.53 V   0.410 V      0.453 V      0.442 V
-Settling rule held at cycle                      150          220          117
-Analog power, locked            <= 20 mW         5.11 mW      4.27 mW      6.41 mW
+Phase noise 1 kHz, resistive                     -138.8 dBc   -138.6 dBc   -146.2 dBc
+Phase noise 1 kHz, mirror                        -147.6 dBc   -145.1 dBc   -156.6 dBc
+Gain, fallback less resistive   >= 6 dB          -8.76 dB     -6.45 dB     -10.46 dB
+Period jitter, resistive        <= 300 fs        158.7 fs     182.9 fs     169.7 fs
 =============================== ================ ============ ============ ============
 
-The analog power includes the three reference currents. The logic's power is not yet known. The static phase error
-at ss is 20.8 ps against 25 ps, the least margin of the loop rows.
+The gain misses its limit at every corner. The resistive mode's additive phase noise at 1 kHz is at least 6 dB below
+the fallback mode's only while the relative current noise of irb at 1 kHz is at least 15.6 dB below that of iref50
+(11.4 dB at ss, 13.7 dB at tt, 15.6 dB at ff, driver-bench estimate). With irb as noisy as iref50, the resistive
+mode is 6.5 to 10.5 dB noisier than the fallback.
 
 Not yet characterised
 ---------------------
 
-Integrated jitter, the driver's additive phase noise and period jitter, the tail error over the mismatch run and the
-logic's routed power and timing are not characterised yet. Random jitter and phase noise will be estimates from
-``.noise`` and impulse-sensitivity runs, labelled as such.
+The logic's routed power and timing are not characterised yet, because its OpenROAD flow is not built.

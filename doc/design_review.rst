@@ -220,8 +220,8 @@ were read, and one closed-loop deck was rerun by hand.
        moves the phase error by 0.5 ps and the spur by 0.03 dB against a 2 ps run at tt. Above 5 ps the kit's
        gate-tunnelling term in the ring's NMOS devices stops the run, and ff needs 3 ps. The reference currents now
        come from PMOS sources with their own drain capacitance.
-     - Loop bench at tt in CI (5 ps, 42 CPU-minutes for the closed-loop run). The settled whole run is still
-       over 30 CPU-minutes at every corner (``signoff/pending``, ``loop_two_run_form``).
+     - Loop bench at every corner in CI, in the two-run form (5 ps, 3 ps at ff, with reruns at 3 and 2 ps where a
+       run stops). The settled whole run stays a hand run (``make loop-whole``), over 30 CPU-minutes at every corner.
    * - 3
      - No device carried junction geometry, and the kit's cards leave the junction section empty, so the drains
        might have had no junction capacitance and the ring's bands and Kvco would be optimistic.
@@ -271,8 +271,8 @@ by hand and without simulation.
      - serious
      - A ceiling of 180 CPU-minutes for the whole of CI, a share for each bench before it is built, and a table of
        CPU time by bench and fault in the README. ``.ci/run`` prints the wall and CPU time of the whole run.
-     - The README's table of CPU time by bench and fault, from the CI run. The whole loop run at tt still takes
-       44 CPU-minutes, over the 15 that its share allowed (``signoff/pending``, ``loop_two_run_form``).
+     - The README's table of CPU time by bench and fault, from CI on commit 806534b: 161 CPU-minutes and 45 minutes
+       of wall time in all. The loop bench at ff takes 31.6 CPU-minutes against its share of 30.
    * - 2
      - A retrim without the exchange trims the replica with irr while the main resistor runs on irb, so two agreeing
        retrims move the main code to the wrong value: 3.1 % of tail at ff for 1 % of mismatch.

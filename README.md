@@ -26,71 +26,84 @@ design failures in `doc/failures.rst`.
 
 ## Results
 
-Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time and
-area are from the model. Each figure names the bench that made it. Every figure without "by hand" comes from the
-`signoff run` of CI on commit e04b1d6. Open rows are listed in `signoff/pending`.
+Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
+area and jitter are from the model, and the jitter and the driver's noise are estimates from simulated sensitivities
+and device noise. Each figure names the bench that made it. Every figure comes from the `signoff run` of CI on
+commit 806534b. Open rows are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
 | Lowest band frequency | at most 1.8 GHz | 0.943 GHz | 0.561 GHz | 1.616 GHz | vco, schematic |
 | Highest band frequency | at least 2.2 GHz | 4.385 GHz | 2.919 GHz | 6.314 GHz | vco, schematic |
 | Least band overlap | at least 30 % of a step | 93.7 % | 43.8 % | 171.4 % | vco, schematic |
-| Transistor loop locked | 1 | 1 | 1 (by hand) | 1 (by hand) | loop, schematic |
-| Locked on the fallback mirror | 1 | 1 | 1 (by hand) | 1 (by hand) | loop, schematic |
-| Static phase error, settled | at most 25 ps | 10.7 ps | 20.8 ps (by hand) | 8.2 ps (by hand) | loop, schematic |
-| Reference spur at the LO | at most -35 dBc | -84.5 dBc | -66.0 dBc (by hand) | -87.0 dBc (by hand) | loop, schematic |
-| Model against transistors | at most 20 % | 3.8 % | 15.2 % (by hand) | 10.3 % (by hand) | loop, schematic and model |
+| Loop locked | 1 | 1 | 1 | 1 | loop, settling and transistor runs, schematic |
+| Locked on the fallback mirror | 1 | 1 | 1 | 1 | loop, transistor runs, schematic |
+| Static phase error, settled | at most 25 ps | 9.3 ps | 20.7 ps | 6.1 ps | loop, settling run, schematic |
+| Reference spur at the LO | at most -35 dBc | -57.4 dBc | -65.5 dBc | -51.7 dBc | loop, worse of both runs, schematic |
+| Model against transistors | at most 20 % | 5.1 % | 1.8 % | 7.1 % | loop, transistor runs and model |
+| Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 0.75 ps | 0.93 ps | 0.62 ps | model, estimate |
+| Driver phase-noise gain at 1 kHz | at least 6 dB | -8.76 dB | -6.45 dB | -10.46 dB | driver, schematic, estimate (unmet) |
+| Driver period jitter (stretch) | at most 300 fs | 158.7 fs | 182.9 fs | 169.7 fs | driver, schematic, estimate |
+| Driver swing at the fundamental | at least 400 mV | 559.8 mV | 613.5 mV | 465.4 mV | driver, schematic |
+| Tail error after trim, worst of 20 samples | at most 8 % | 4.5 % | 4.6 % | 6.8 % | trim, schematic |
 | Lock from reset | at most 15 us | 4.68 us | 7.18 us | 4.68 us | model, model with the RTL |
-| Analog power | at most 20 mW | 5.11 mW | | | loop, schematic |
-| Driver swing at the fundamental | at least 400 mV | 554.1 mV | 622.7 mV | 461.7 mV | driver, schematic |
+| Analog power | at most 20 mW | 4.86 mW | | | loop, transistor run, schematic |
+| Comparator wrong decisions | 0 | 0 | 0 | 0 | comparator, schematic |
 | Dummy node against vctrl | at most 5 mV | 2.2 mV | 3.7 mV | 2.0 mV | cp, schematic |
 | Pump up against down | at most 5 % | 0.03 % | 0.75 % | 0.02 % | cp, schematic |
 | Divider chain at 3.5 GHz | divides by 8 | yes | yes | yes | divider, schematic |
 | Logic bench failures | 0 | 0 of 19 cases | | | logic, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Area (reported) | | 13,650 um2 | | | model, estimate |
+| Area (reported) | | 14,068 um2 | | | model, estimate |
 
-The loop at tt settled by the stated rule (the means of fb - ref over two successive 32-cycle windows agree within
-1 ps with no slip) at cycle 150, 600 ns after its first reference edge, and every loop figure is read over the 32
-cycles after that. The model gives 11.6 MHz of bandwidth and 62.9 degrees of phase margin for the parameters that
-the bench measured.
+The loop rows come from the specification's two runs at every corner, because the whole transistor loop takes 44 to
+56 CPU-minutes a corner (over the 30 allowed). The settling run has a behavioural ring and dividers, fitted to the
+bench's own ring and divider runs at the corner, with the phase detector, pump, filter, preset and bias diode on
+transistors and `instra_ctrl` running in Icarus through d_cosim. It settled by the stated rule (the means of
+fb - ref over two successive 32-cycle windows agree within 1 ps with no slip) at cycle 170 (tt), 231 (ss) and 113 (ff),
+and gives the static phase error and one spur. Two runs on transistors alone, started in lock with fb 30 ps late and
+30 ps early, give the count, the correction's sign, the model agreement (half their difference against the model),
+the fallback (8 cycles on the mirror) and the analog power. Lock needs both runs, and the spur is the worse of the
+two. `doc/architecture.rst` (Settling rule) gives the whole method.
 
-The loop figures at ss and ff come from whole transistor runs by hand of the same loop bench (`--whole`), which
-settled by the rule at cycle 220 (ss) and 117 (ff) and took 56 and 55 CPU-minutes. That is over the 30 minutes that
-a corner's whole run may take in CI, and the specification's two-run form that replaces it is not built, so in CI
-the loop bench runs at tt alone and the rows at ss and ff stand in `signoff/pending` with these figures. The whole
-run at tt takes 44 CPU-minutes, also over 30, and runs whole in CI until the two-run form exists.
+The whole transistor run (now `make loop-whole CORNER=...`, 44 to 56 CPU-minutes a corner), on the design before
+the trim's resistor moved by 3.5 % and the comparator gained its second stage, gave locked 1 and fallback 1 at every
+corner, static phase errors of 10.7, 20.8 and 8.2 ps, spurs of -84.5, -66.0 and -87.0 dBc and model errors of 3.8,
+15.2 and 10.3 % at tt, ss and ff (tt in CI on commit e04b1d6, ss and ff by hand).
 
-The closed-loop runs take a 5 ps maximum step at tt and ss and 3 ps at ff. The reference currents come from PMOS
-sources of a bench bias generator, each with its own drain capacitance, instead of ideal sources with 1 MOhm.
-
-Integrated jitter, the driver's phase noise, the trim's mismatch run and the logic's flow are not built yet. Random
-jitter and phase noise will be estimates from `.noise` and impulse-sensitivity runs when they are.
+The driver's phase-noise gain misses its row at every corner. With iref50 and irb from PMOS sources of one bias
+generator, the resistive mode passes irb's relative noise to the tail multiplied by the tail's sensitivity (2.5 to
+3.1), while the mirror passes iref50's once, so the resistive mode is the noisier. It wins 6 dB only while irb's
+relative noise at 1 kHz is at least 11.4 to 15.6 dB below iref50's. The logic's OpenROAD flow is not built.
 
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit e04b1d6 took 3,028 s
-(50 minutes) of wall time and 96 CPU-minutes on this 8-core machine. The table gives the CPU time of each bench at
-each corner and of each fault in that run, as the benches print it (simulator time, without Python). A fault reruns
-its row's bench at every corner that the row names.
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 806534b took
+2,678 s (45 minutes) of wall time and 161 CPU-minutes on this 8-core machine. The table gives the CPU time of each bench at
+each corner and of each fault in that run, as the benches print it (simulator time, without Python). The cp bench's
+figure is the sum of its decks' analysis times. The divider and comparator benches print no CPU time, so their
+figures come from earlier runs of the same benches (the divider from CI on commit e04b1d6, the comparator from
+`signoff sim` by hand). A fault reruns its row's bench at every corner that the row names.
 
 | Bench or fault | Share | tt | ss | ff | Runs |
 |---|---|---|---|---|---|
-| vco | 5 min a corner | 3.7 min | 4.9 min | 3.6 min | 97 ring transients a corner at 50 steps a cycle or more |
-| cp | | 1.2 min | 1.3 min | 1.3 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
+| vco | 5 min a corner | 3.9 min | 5.4 min | 3.8 min | 97 ring transients a corner at 50 steps a cycle or more |
+| cp | | 1.3 min | 1.4 min | 1.4 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
 | divider | 2 min a corner | 1.4 min | 1.3 min | 1.9 min | divider chain at 1.2 and 3.5 GHz |
-| driver | 2 min a corner | 0.4 min | 0.3 min | 0.5 min | trim sweep, driver in both modes |
-| model | 5 min a corner | 2.9 min | 3.3 min | 2.4 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL |
-| loop | 15 min a corner | 44.5 min | about 3 min | about 3 min | the model bench's runs, then the whole transistor run at tt; ss and ff stop after the parameters |
-| logic | 3 min | 1.1 min | | | synthesis, reset test, 19 cases in two Icarus processes |
-| fault filter_caps_swapped | | 3.8 min | 4.2 min | 3.6 min | the model bench again, with C1 and C2 exchanged |
+| driver | 3 min a corner | 2.3 min | 2.0 min | 2.7 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
+| model | 5 min a corner | 4.2 min | 4.6 min | 4.2 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
+| loop | 30 min a corner | 22.3 min | 25.2 min | 31.6 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs |
+| trim | 5 min a corner | 2.8 min | 2.5 min | 2.6 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
+| comparator | | 2.3 min | 2.5 min | 6.6 min | 8 decisions with planted offsets (5 ps, 2 ps at ff) |
+| logic | 3 min | 1.3 min | | | synthesis, reset test, 19 cases in two Icarus processes |
+| fault filter_caps_swapped | | 5.0 min | 5.1 min | 4.6 min | the model bench again, with C1 and C2 exchanged |
+| fault replica_switch_polarity | | 0.2 min | 0.2 min | 0.2 min | the trim bench again, which stops at code 0 |
 | fault trim_code_unsettled | | 1.7 min | | | the logic bench again, with the unsettled trim |
 
-The whole loop run at tt is 44 CPU-minutes against a share of 15, because the loop needs about 600 ns to settle by
-the rule at a 5 ps step. The specification's two-run form is not built yet, and its settling run alone would not
-fit the share either: a deck with a behavioural ring and dividers still needs the 5 ps step and saves only about
-20 % of the devices. The whole runs at ss and ff (56 and 55 CPU-minutes) were run by hand and are not part of CI.
+The loop at ff runs 31.6 CPU-minutes against the 30 that a corner's run may take, because the phase detector's
+devices stop runs at 5 ps there, so its settling and transistor runs take a 3 ps step. The settling run alone takes
+11 to 16 CPU-minutes a corner and the three transistor runs 10 to 15.
 
 ## Sign-off
 
@@ -102,7 +115,8 @@ list before the run.
 ## Getting started
 
 On a fresh machine with the PDK, ngspice, Icarus, Yosys and signoff installed, two commands do all the set-up.
-The first builds the Python environment and runs the main job, the whole transistor loop at tt:
+The first builds the Python environment and runs the main job, the loop bench at tt (its settling run and its
+transistor runs):
 
     make sim BENCH=loop CORNER=tt
 
