@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loopdeck  # noqa: E402
+import ringlib  # noqa: E402
 from model import sim  # noqa: E402
 
 # The nodes that the loop bench's divider-delay run writes, in order
@@ -20,7 +21,7 @@ def deck(band, vctrl, vdd, step, stop, saves, title):
     cells = sim.netlist(["ring_vco", "cml_div2", "cml2cmos", "tspc_div4", "tspc_dff", "cml_driver"])
     if not os.environ.get("SIGNOFF_NETLIST"):
         cells += "\n" + sim.kit_cells(["INVx1_ASAP7_75t_L"])
-    bits = " ".join("vdd" if (band >> bit) & 1 else "vss" for bit in range(5))
+    bits = " ".join("vdd" if bit else "vss" for bit in ringlib.band_bits(band))
     probes = " ".join(saves)
     return "\n".join([
         f"* {title}, band {band}, vctrl {vctrl:.4f} V",

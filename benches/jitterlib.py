@@ -49,20 +49,10 @@ SETTLING_RULE = (f"ring kicked from cycle {SETTLE_CYCLES} once its last {SETTLE_
                  f"cycle {FIT_START} on are fitted, less those within {GUARD_CYCLES} cycles after a kick")
 
 
-def band_bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
-
-
 def check_analysis(text, name):
     """Raise unless every analysis of the run reached its end."""
     if not ANALYSIS_TIME.search(text):
         raise sim.SimulationError(f"no analysis time in the log of {name}")
-
-
-def children_cpu():
-    """CPU seconds of the simulator runs that this process has started."""
-    times = os.times()
-    return times.children_user + times.children_system
 
 
 def corner_temperature():
@@ -91,7 +81,7 @@ def kick_source(times, charge, node):
 def isf_deck(found, times, charge, stop, data):
     """The ring at the lock vctrl with its divider load, kicked on one node at the given times."""
     step = 1 / (STEPS_PER_CYCLE * F_RING)
-    bits = band_bits(found["band"])
+    bits = ringlib.band_bits(found["band"])
     node = f"xring.{KICKED['out']}"
     saves = ["v(outp)", "v(outn)"] + [f"v(xring.{KICKED[key]})" for key in ("out", "input", "latch", "foot")]
     return "\n".join([
@@ -401,11 +391,11 @@ def estimate(found, folder):
     temperature = corner_temperature()
     frequencies = np.geomspace(1e3, 3e8, 551)
     cpu = {}
-    start = children_cpu()
+    start = sim.children_cpu()
 
     def lap():
         nonlocal start
-        now = children_cpu()
+        now = sim.children_cpu()
         spent, start = now - start, now
         return spent
 

@@ -69,8 +69,7 @@ class Clock:
 
     @staticmethod
     def now():
-        times = os.times()
-        return times.children_user + times.children_system
+        return sim.children_cpu()
 
     def lap(self):
         now = self.now()
@@ -81,10 +80,6 @@ class Clock:
 def corner_vdd():
     value = os.environ.get("SIGNOFF_VDD")
     return float(value) if value else sim.corner_table(sim.corner_name())["vdd"]
-
-
-def band_bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
 
 
 # Block parameters
@@ -378,16 +373,17 @@ def ladder(first):
     return (first,) + tuple(step for step in SETTLING_STEPS if step < first)
 
 
-def transient(found, timing, folder, steps, clock, name, title, probes=None, **options):
+def transient(found, timing, folder, steps, clock, name, title, extra=(), **options):
     """One loop run of the given form (loopdeck.deck's options), read back up to its stop time.
 
     steps are maximum steps tried in turn while ngspice stops with "Timestep too small"; returns the run, its CPU
-    seconds (all attempts) and the step that ran through.
+    seconds (all attempts) and the step that ran through. extra names further nodes to record.
     """
+    probes = loopdeck.PROBES + [f"v({node})" for node in extra]
     clock.lap()
     cpu = 0.0
     for attempt, t_max in enumerate(steps):
-        deck = loopdeck.deck(title=title, vdd=found["vdd"], band=band_bits(found["band"]),
+        deck = loopdeck.deck(title=title, vdd=found["vdd"], band=ringlib.band_bits(found["band"]),
                              trim_code=found["trim_code"], ref_delay=timing["ref_delay"],
                              t_release=timing["t_release"], t_switch=timing["t_switch"], t_stop=timing["t_stop"],
                              t_max=t_max, vpreset=found["vpreset"], save=f"{name}.dat", probes=probes, **options)
@@ -406,8 +402,8 @@ def transient(found, timing, folder, steps, clock, name, title, probes=None, **o
         points = [line.strip() for line in text.splitlines() if "timepoints" in line.lower()]
         print(f"{title} at a {t_max * 1e12:.1f} ps maximum step took {cpu:.0f} s of CPU in all; "
               f"{'; '.join(points)}", flush=True)
-        names = ["ref", "fb", "vctrl", "supply"] + [probe[2:-1] for probe in (probes or [])[4:]]
-        table = sim.read_table(folder / f"{name}.dat", names, until=timing["t_stop"])
+        table = sim.read_table(folder / f"{name}.dat", ["ref", "fb", "vctrl", "supply", *extra],
+                               until=timing["t_stop"])
         return table, cpu, t_max
     raise ValueError("no maximum step to run with")
 
@@ -546,7 +542,7 @@ def settling_run(found, folder, clock):
     steps = ladder(SETTLING_FIRST.get(sim.corner_name(), SETTLING_STEPS[0]))
     run, cpu, t_max = transient(found, timing, folder, steps, clock, "settling",
                                 "Settling run (behavioural ring and dividers, instra_ctrl in Icarus)", ring=ring,
-                                phase0=phase0, logic=lines, probes=loopdeck.PROBES + ["v(lock)"])
+                                phase0=phase0, logic=lines, extra=["lock"])
     setup = dict(found, **timing, f_start=f_start, first_fb=FIRST_FB, t_max=t_max, cpu_s=cpu,
                  ring_model=ring)
     (folder / "settling.json").write_text(json.dumps(setup, indent=1) + "\n")

@@ -40,6 +40,13 @@ NEXT_STAGE = ("Iref vdd vbn 50u", "Rref vdd vbn 1meg", "Nref vbn vbn sref 0 nmos
               "Cdivn divn 0 2f")
 
 
+def band_bits(band):
+    """The five band bits, least significant first; a set bit adds its capacitor (slower)."""
+    if not 0 <= band <= 31:
+        raise ValueError(f"band {band} outside 0..31")
+    return [(band >> bit) & 1 for bit in range(5)]
+
+
 def estimate(band, vctrl, corner=None):
     """A rough ring frequency in Hz, used only to plan the time step and the stop time."""
     if not 0 <= band <= 31:
@@ -74,7 +81,7 @@ def deck(band, vctrl, step, stop, data, start="differential"):
     """
     if not 0 <= band <= 31:
         raise ValueError(f"band {band} outside 0..31")
-    bits = [(band >> bit) & 1 for bit in range(5)]
+    bits = band_bits(band)
     kick = {"differential": [".ic v(outp)=0 v(outn)={vdd}"],
             "common": [".ic v(outp)=0 v(outn)={0.05*vdd}"]}[start]
 
@@ -244,7 +251,7 @@ def control_capacitance(band, vctrl, folder):
     """
     if not 0 <= band <= 31:
         raise ValueError(f"band {band} outside 0..31")
-    bits = [(band >> bit) & 1 for bit in range(5)]
+    bits = band_bits(band)
     lines = [
         f"* Ring vctrl capacitance, band {band}, vctrl {vctrl:.4f} V",
         sim.header(sim.corner_name()),

@@ -106,12 +106,12 @@ predriver, each with a source resistor that drops about 100 mV, so that a voltag
 the fallback mode the tail gate is the diode's gate, a 1:60 mirror of iref50. In resistive mode the gate is irb
 times R_main(code), filtered by 10 pF. The trim makes that voltage equal to the diode's gate voltage.
 
-R_main is 0.7 R plus 31 equal unit steps of 0.6 R / 31, so the code spans plus or minus 30 % of R. R is 13.86 kOhm
-at tt, 3.5 % above the value that puts tt at code 16, so that the trim lands near code 5 at ss, 14 at tt and 27 at ff,
-about as far from either end. A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k steps in the string and the
-decoder sets bits k to 30. The replica R_rep is R_main plus half a unit step and carries irr. The comparator
-compares the replica's top with the diode's gate. Counting the replica code up from 0, the first code at which the
-replica rises above the gate is therefore the code nearest the target, which the main string then takes.
+R_main is 0.7 R plus 31 equal unit steps of 0.6 R / 31, so the code spans plus or minus 30 % of R. R is 13.86 kOhm at
+tt, 3.5 % above the value that puts tt at code 16, so that the trim lands near code 5 at ss, 14 at tt and 27 at ff,
+about as far from either end. A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k steps
+in the string and the decoder sets bits k to 30. The replica R_rep is R_main plus half a unit step and carries irr.
+The comparator compares the replica's top with the diode's gate. Counting the replica code up from 0, the first code
+at which the replica rises above the gate is therefore the code nearest the target, which the main string then takes.
 
 The comparator is auto-zeroed. Two preamplifier stages of gain about 6 each (33 to 37 in all at tt) store their
 offsets on 400 fF input and 50 fF coupling capacitors while ``az`` is high, and the latch side of the 50 fF output
@@ -138,8 +138,8 @@ total                                           7.5 %
 =============================================== ============ =================================================
 
 The comparator's residual is about 0.2 mV of latch offset and 0.16 mV of kT/C noise at its input (0.9 % of tail a
-mV at ff). The trim bench runs 20 mismatch samples at every corner and gives a worst tail error of 4.5 % at tt,
-4.6 % at ss and 6.8 % at ff.
+mV at ff). The trim bench runs 20 mismatch samples at every corner, and in CI on commit 806534b (schematic) it gave
+a worst tail error of 4.5 % at tt, 4.6 % at ss and 6.8 % at ff.
 
 The trim bench follows the logic's sequence in operating-point and transient steps rather than running the RTL. A
 DC sweep of codes 0 to 31 gives each code's operating point, and the code nearest the diode's gate, with any code
@@ -191,13 +191,13 @@ datasheet therefore states the irb noise that keeps 6 dB.
 The logic
 ---------
 
-``instra_ctrl`` runs on refclk with an active-low asynchronous reset that is released synchronously, two cycles
-after ``rst_n`` rises. fb is a second clock domain: a free-running 8-bit Gray counter clocked by fb, reset through its own synchroniser, is sampled in
-the refclk domain through two-flop synchronisers. The logic adds the difference of successive samples into a 12-bit
-edge count, so that no window up to 256 cycles can wrap it, and differences that count at the ends of each
-counting window. Each bit of ``temp_code`` is synchronised, and a code is accepted once it has been stable for 4
-cycles. Every analog control leaves the logic from a register, so no decoding glitch reaches a switch. Yosys
-synthesises it (``read_slang``) with no latch.
+``instra_ctrl`` runs on refclk with an active-low asynchronous reset that is released synchronously, two cycles after
+``rst_n`` rises. fb is a second clock domain: a free-running 8-bit Gray counter clocked by fb, reset through its own
+synchroniser, is sampled in the refclk domain through two-flop synchronisers. The logic adds the difference of
+successive samples into a 12-bit edge count, so that no window up to 256 cycles can wrap it, and differences that
+count at the ends of each counting window. Each bit of ``temp_code`` is synchronised, and a code is accepted once it
+has been stable for 4 cycles. Every analog control leaves the logic from a register, so no decoding glitch reaches a
+switch. Yosys synthesises it (``read_slang``) with no latch.
 
 Start-up
 ~~~~~~~~
@@ -227,11 +227,12 @@ rises. The difference between the two codes is stored (register 0x8).
 Lock
 ~~~~
 
-Lock is asserted when the fb count of each of N consecutive windows of W reference cycles is within one of W, and
-the first trim has finished. The windows run only while the pump is enabled, after the band search has released
-vctrl, and their history is cleared whenever the pump is disabled. N and W are registers (8 and 32 after reset), so
-that a transistor run can use short windows. A new window length takes effect at the next window boundary. The first trim finishes when it succeeds, when it fails into the mirror, or when a code is written by
-register. Later retrims never drop lock.
+Lock is asserted when the fb count of each of N consecutive windows of W reference cycles is within one of W, and the
+first trim has finished. The windows run only while the pump is enabled, after the band search has released vctrl, and
+their history is cleared whenever the pump is disabled. N and W are registers (8 and 32 after reset), so that a
+transistor run can use short windows. A new window length takes effect at the next window boundary. The first trim
+finishes when it succeeds, when it fails into the mirror, or when a code is written by register. Later retrims never
+drop lock.
 
 Once locked, the signed count difference of every window is summed from the moment of lock, and lock clears when the
 sum reaches three in magnitude. A window off by two or more clears it at once. A locked ring stays within one count
@@ -411,8 +412,9 @@ on the simulated data and fails if the rule never held. Lock, the static phase e
 over the 32 cycles after the rule held.
 
 The whole transistor loop needs 117 to 220 cycles to meet the rule, at a 5 ps step (3 ps at ff), and takes 44 to 56
-CPU-minutes a corner, over the 30 minutes that the specification allows a corner's run. The loop bench therefore runs
-two runs at every corner, and each figure names its run:
+CPU-minutes a corner (schematic, the loop bench's whole run in CI on commit e04b1d6 at tt and by hand at ss and ff),
+over the 30 minutes that the specification allows a corner's run. The loop bench therefore runs two runs at every
+corner, and each figure names its run:
 
 * The settling run. The ring and the dividers are one behavioural block, ``ring_divided`` (in ``benches/behavioural``),
   which keeps the ring's phase in cycles and gives fb alone, so no 2 GHz waveform is drawn. Its frequency is a
@@ -432,15 +434,15 @@ two runs at every corner, and each figure names its run:
   filter starting at the settling run's mean vctrl and driver_bias's 10 pF tail-gate node at its operating point,
   measures the ring's frequency and finds the first fb edge after 32 ns. Two runs then start the pump 1.5 ns before
   that edge, with the reference placed so that fb starts 30 ps late in one and 30 ps early in the other, beyond the
-  settled offset. Each runs 10 reference cycles in the resistive mode, and the late one 8 more after the driver
-  moves to its mirror. Half the difference of the two runs is the loop's response to a 30 ps step. The drift of a
-  start that is not quite in equilibrium (with the pump off, vctrl moves by up to 2 mV in 32 ns, and the ring's
-  frequency moves with it) is common to both runs and cancels. Both runs must show one fb edge for each reference
-  edge, and the response a correction of the right sign (vctrl moves the step's way over the first three cycles,
-  and the response shrinks by the tenth). They give ``fallback_locked`` (every fb edge of the late run within 50 ps
-  over the 8 mirror cycles), ``model_error_pct`` (the model from the same step, with the ring on frequency,
-  against the response over the 10 resistive cycles, as a share of the step), and ``power_mw`` and the other spur
-  from the late run, from its second reference edge to the mode switch.
+  settled offset. Each runs 10 reference cycles in the resistive mode, and the late one 8 more after the driver moves
+  to its mirror. Half the difference of the two runs is the loop's response to a 30 ps step. The drift of a start that
+  is not quite in equilibrium is common to both runs and cancels. In start-up runs by hand (schematic, tt), vctrl
+  moved by up to 2 mV in 32 ns with the pump off, and the ring's frequency with it. Both runs must show one fb edge
+  for each reference edge, and the response a correction of the right sign (vctrl moves the step's way over the first
+  three cycles, and the response shrinks by the tenth). They give ``fallback_locked`` (every fb edge of the late run
+  within 50 ps over the 8 mirror cycles), ``model_error_pct`` (the model from the same step, with the ring on
+  frequency, against the response over the 10 resistive cycles, as a share of the step), and ``power_mw`` and the
+  other spur from the late run, from its second reference edge to the mode switch.
 
 ``locked`` is 1 when the settling run is locked over its window with the logic's lock output high, and the
 transistor runs show the count and the sign. ``spur_dbc`` is the worse of the settling run and the late transistor

@@ -229,9 +229,10 @@ Settling run stopped at a 20 ps step
    after a phase detector reset. In scratch copies of the deck, the kit's gate-tunnelling term (igcmod) was turned
    off for one group of devices at a time: the run went through when the phase detector's devices (tspc_dff and the
    kit gates) lost it and stopped whenever they kept it, whatever the reference diodes or the pump did; gear
-   integration stopped alike. The kit's models are not changed. The settling run takes a 10 ps step, which also
-   stops when fb's edge is as sharp as the divider's (25 ps from 10 to 90 %); ring_divided gives fb a 70 ps edge
-   instead, and the transistor run, with the real edge, shows what the sharper edge changes.
+   integration stopped alike. The kit's models are not changed. A 10 ps step ran through at ss only with fb's edge
+   slowed to 70 ps, and that edge moved the static phase error from 20.8 to 24.4 ps. ring_divided now takes fb's
+   edge from the bench's divider-chain run (12 to 23 ps), and the settling run takes 5 ps (3 ps at ff), rerunning at
+   the next smaller step when a run stops.
 
 Lock run spent half its CPU importing
    Inside the simulator, importing the loop model pulled in the control package (with matplotlib and scipy.signal)

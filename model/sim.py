@@ -72,6 +72,12 @@ def kit_cells(names, library="asap7sc7p5t_28_L.sp"):
     return "\n".join("\n".join(blocks[name]) for name in kept)
 
 
+def children_cpu():
+    """CPU seconds of the simulator runs that this process has started and waited for."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def corner_name():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
