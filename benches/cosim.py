@@ -119,6 +119,9 @@ def logic_lines(vvp, *, vdd, reset_release, band=None, main_code=None, replica_c
     reset_release (s). Hold falls on refclk edge HOLD_RELEASE_CYCLES after the release, and with mirror_cycle
     mode falls on edge mirror_cycle + MODE_FALL_CYCLES.
     """
+    # ngspice lower-cases the deck's strings, sim_args too, so a path with capitals would name another file
+    if str(vvp) != str(vvp).lower():
+        raise ValueError(f"{vvp} has capitals, which ngspice would lower-case; give the name in the run folder")
     if not vdd > 0 or not reset_release > 0:
         raise ValueError(f"vdd {vdd} and reset release {reset_release} must be positive")
     arguments = " ".join(f'"{item}"' for item in [str(vvp)] + plusargs(band, main_code, replica_code, window_length,
@@ -166,8 +169,11 @@ def mirror_cycle_for(reset_release, switch_edge, period=PERIOD):
 
 
 def logic(folder, **settings):
-    """Compile the shell into the run folder and return the lines for its deck (settings as for logic_lines)."""
-    return logic_lines(compile_shell(folder), **settings)
+    """Compile the shell into the run folder and return the lines for its deck (settings as for logic_lines).
+
+    The deck names the compiled shell by its file name alone, so it must run in that folder, as sim.run does.
+    """
+    return logic_lines(Path(compile_shell(folder).name), **settings)
 
 
 def check_log(text):

@@ -285,3 +285,9 @@ Trim override left xchg high for a cycle
    The start-up trim starts on the first edge after reset, the same edge that takes the first register write. A trim
    override written at once still leaves xchg high for one cycle during the preset hold. The shell writes the
    control register first.
+
+Logic missing from the settling run in a clone under a mixed-case folder
+   CI in a clone under a folder made by mktemp stopped every loop run with "Unable to open input file": ngspice
+   lower-cases the deck's strings, sim_args too, so the absolute path of the compiled shell named a folder that did
+   not exist. The deck now names the shell by its file name in the run folder, where ngspice runs, and a path with
+   capitals is refused.

@@ -222,3 +222,17 @@ def test_self_check(tmp_path):
     assert figures["mode_cycles"] == cosim.CHECK_MIRROR + cosim.MODE_FALL_CYCLES
     assert (figures["band"], figures["main_code"], figures["replica_code"]) == (11, 16, 16)
     assert figures["lock_ns"] > figures["hold_release_ns"] > cosim.CHECK_RESET * 1e9
+
+
+def test_logic_lines_refuse_a_path_that_ngspice_would_lower_case():
+    with pytest.raises(ValueError):
+        cosim.logic_lines(Path("/tmp/tmp.3rXGQCViuy/instra_shell.vvp"), vdd=VDD, reset_release=9e-9)
+
+
+def test_logic_names_the_shell_in_its_run_folder(tmp_path):
+    folder = tmp_path / "Run_Folder"
+    text = cosim.logic(folder, vdd=VDD, reset_release=9e-9)
+    assert '"instra_shell.vvp"' in text
+    assert (folder / "instra_shell.vvp").exists()
+    assert str(folder) not in text
+
