@@ -29,7 +29,8 @@ design failures in `doc/failures.rst`.
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
 area and jitter are from the model, and the jitter and the driver's noise are estimates from simulated sensitivities
 and device noise. Each figure names the bench that made it. Every figure comes from the `signoff run` of CI on
-commit 806534b. Open rows are listed in `signoff/pending`.
+commit 806534b, and CI on commit a1aaa90 gave the same loop and model figures. Open rows are listed in
+`signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -80,7 +81,8 @@ relative noise at 1 kHz is at least 11.4 to 15.6 dB below iref50's. The logic's 
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
 machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 806534b took
-2,678 s (45 minutes) of wall time and 161 CPU-minutes on this 8-core machine. The table gives the CPU time of each bench at
+2,678 s (45 minutes) of wall time and 161 CPU-minutes on this 8-core machine, and on commit a1aaa90 2,838 s
+(47 minutes) and 172 CPU-minutes, within 8 CPU-minutes of the ceiling. The table gives the CPU time of each bench at
 each corner and of each fault in that run, as the benches print it (simulator time, without Python). The cp bench's
 figure is the sum of its decks' analysis times. The divider and comparator benches print no CPU time, so their
 figures come from earlier runs of the same benches (the divider from CI on commit e04b1d6, the comparator from
