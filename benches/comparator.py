@@ -6,11 +6,13 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import sim
 
 BITS = 31
-CODE = 16
+CODES = range(BITS + 1)
 STEP_MV = 1.0
 OFFSETS_MV = (5.0, -5.0)
 PATTERN = (1, -1, -1, 1)
@@ -40,47 +42,60 @@ def flop_netlist(folder):
     return path
 
 
-def bias_block(current):
-    """Supplies, references and the bias block at code CODE, with irb through the replica as in a trim."""
+def bias_block(current, code="code"):
+    """Supplies, references and the bias block at the given code, with irb through the replica as in a trim."""
     main = " ".join(f"main_t{k}" for k in range(BITS))
     replica = " ".join(f"rep_t{k}" for k in range(BITS))
     lines = ["Vdd vdd 0 {vdd}",
              "Iref50 vdd iref50 50u", "Rref50 vdd iref50 1meg",
              f"Irb vdd irb {current}", "Rrb vdd irb 1meg",
              "Irr vdd irr 25u", "Rrr vdd irr 1meg"]
-    lines += [f"Vmain{k} main_t{k} 0 {{vdd*({CODE}<={k})}}" for k in range(BITS)]
-    lines += [f"Vrep{k} rep_t{k} 0 {{vdd*({CODE}<={k})}}" for k in range(BITS)]
+    lines += [f"Vmain{k} main_t{k} 0 {{vdd*({code}<={k})}}" for k in range(BITS)]
+    lines += [f"Vrep{k} rep_t{k} 0 {{vdd*({code}<={k})}}" for k in range(BITS)]
     lines += ["Vmode mode 0 {vdd}", "Vxchg xchg 0 {vdd}"]
     lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd 0 driver_bias")
     return "\n".join(lines)
 
 
-def replica_currents(corner):
-    """The irb that puts the replica STEP_MV above and below the diode's gate, by a secant over two .op runs."""
-    def operate(currents, name):
-        points = " ".join(f"{1e6 * current:.6f}" for current in currents)
-        deck = f"""* replica current search
+def operating_points(corner, name, parameter, values, irb_ua=25, code=16):
+    """The replica's top and the diode's gate at each value of the deck parameter irb_ua or code, by .op."""
+    deck = f"""* replica operating points
 {sim.header(corner)}
 {sim.netlist(["driver_bias"])}
-.param irb_ua=25
+.param irb_ua={irb_ua} code={code}
 {bias_block("{irb_ua*1u}")}
 Vaz az 0 {{vdd}}
 Vstrobe strobe 0 0
 .control
-foreach current {points}
-  alterparam irb_ua=$current
+foreach value {" ".join(f"{value:.6f}" for value in values)}
+  alterparam {parameter}=$value
   reset
   op
-  echo "replica_point $current" $&v(xbias.rep_top) $&v(vbn)
+  echo "replica_point $value" $&v(xbias.rep_top) $&v(vbn)
 end
 .endc
 .end
 """
-        text = sim.run(deck, sim.work_folder("comparator"), name)
-        rows = [line.split() for line in text.splitlines() if line.startswith("replica_point")]
-        if len(rows) != len(currents):
-            raise sim.SimulationError("the replica current search lost an operating point")
-        return [(float(row[2]), float(row[3])) for row in rows]
+    text = sim.run(deck, sim.work_folder("comparator"), name)
+    rows = [line.split() for line in text.splitlines() if line.startswith("replica_point")]
+    if len(rows) != len(values):
+        raise sim.SimulationError(f"the {name} sweep lost an operating point")
+    return [(float(row[2]), float(row[3])) for row in rows]
+
+
+def trim_code(corner):
+    """The replica code whose voltage lies nearest the diode's gate at 25 uA, where the trim would stop."""
+    points = operating_points(corner, "codes", "code", list(CODES))
+    distances = [abs(replica - gate) for replica, gate in points]
+    code = int(np.argmin(distances))
+    print(f"Replica code {code}: {1e3 * distances[code]:.2f} mV from the diode's gate at 25 uA")
+    return code
+
+
+def replica_currents(corner, code):
+    """The irb that puts the replica STEP_MV above and below the diode's gate, by a secant over two .op runs."""
+    def operate(currents, name):
+        return operating_points(corner, name, "irb_ua", [1e6 * current for current in currents], code=code)
 
     # fit the replica voltage against irb, refitting through the checked points while it misses
     points = [25e-6, 26e-6]
@@ -102,7 +117,7 @@ end
                               f"after {SEARCH_ROUNDS} fits")
 
 
-def decisions(corner, currents, offset_mv, name, step):
+def decisions(corner, currents, offset_mv, name, step, code):
     """One transient with a planted offset, a decision for each step of PATTERN. Returns the comp levels."""
     period = (AZ_CYCLES + SETTLE_CYCLES + 1) * CYCLE
     irb_points, az_points, strobe_points, samples = ["0", f"{currents[PATTERN[0]]}"], [], [], []
@@ -134,7 +149,7 @@ def decisions(corner, currents, offset_mv, name, step):
 {sim.netlist(["driver_bias"])}
 .include "{flop_netlist(sim.work_folder("comparator"))}"
 .option method=trap
-{bias_block(f"pwl({irb_wave})")}
+{bias_block(f"pwl({irb_wave})", code)}
 Vaz az_source 0 pwl({" ".join(az_points)})
 Vstrobe strobe_source 0 pwl({" ".join(strobe_points)})
 Raz az_source az 100
@@ -159,13 +174,13 @@ print {DEVICE}
     return [(values[f"early{index}"], values[f"late{index}"]) for index in range(len(PATTERN))], values["supply"]
 
 
-def decide_with_retry(corner, currents, offset_mv):
+def decide_with_retry(corner, currents, offset_mv, code):
     """The decisions at a 5 ps step, or at 2 ps where ngspice stops the run with "Timestep too small"."""
     steps = STEPS_S.get(corner, DEFAULT_STEPS_S)
     for step in steps:
         name = f"offset{offset_mv:+.0f}_{step * 1e12:.1f}ps"
         try:
-            return decisions(corner, currents, offset_mv, name, step)
+            return decisions(corner, currents, offset_mv, name, step, code)
         except sim.SimulationError:
             log = sim.work_folder("comparator") / f"{name}.log"
             if step == steps[-1] or "Timestep too small" not in log.read_text(errors="replace"):
@@ -175,20 +190,21 @@ def decide_with_retry(corner, currents, offset_mv):
 
 def main():
     corner = sim.corner_name()
-    print(f"Comparator bench at corner {corner}, replica code {CODE}, offset planted on {DEVICE}.")
+    print(f"Comparator bench at corner {corner}, offset planted on {DEVICE}.")
     print(f"Settling rule: az is high for {AZ_CYCLES} cycles of {CYCLE * 1e9:.0f} ns, strobe rises {SETTLE_CYCLES} "
           "cycles after az falls, and comp is read 1 ns after strobe rises and again 0.2 ns before the next "
           "auto-zero.")
 
-    # set the replica just above and below the diode's gate
-    print("Searching the irb that sets the replica 1 mV from the diode's gate.")
-    currents = replica_currents(corner)
+    # take the code where the trim would stop, then set the replica just above and below the diode's gate
+    code = trim_code(corner)
+    print(f"Searching the irb that sets the replica 1 mV from the diode's gate at code {code}.")
+    currents = replica_currents(corner, code)
 
     # run the decisions with each planted offset
     errors = cases = 0
     for offset in OFFSETS_MV:
         print(f"Running auto-zero and strobe with {offset:+.1f} mV planted on the input pair.")
-        levels, supply = decide_with_retry(corner, currents, offset)
+        levels, supply = decide_with_retry(corner, currents, offset, code)
         for sign, (early, late) in zip(PATTERN, levels):
             expected = sign > 0
             right = all((level > supply / 2) == expected for level in (early, late))

@@ -37,13 +37,14 @@ CORE_PINS = " ".join([f"band{bit}" for bit in range(5)] + ["hold", "holdb", "cp_
                      + [f"main_t{bit}" for bit in range(BITS)] + [f"rep_t{bit}" for bit in range(BITS)]
                      + ["mode", "strobe", "az", "xchg"])
 
-# Refclk edges from reset release to the edge that drops hold: two in the synchroniser, one idle, the band
-# search's preset hold and the output register. Force mirror is written on edge mirror_cycle + 3 and mode falls
-# one edge later.
-SYNC_CYCLES = 2
-HOLD_CYCLES = 32
-HOLD_RELEASE_CYCLES = SYNC_CYCLES + 1 + HOLD_CYCLES + 1
-MODE_FALL_CYCLES = SYNC_CYCLES + 2
+# The logic's analog controls change on the falling refclk edge. Counting the rising edges after a reset release
+# as E1, E2 and so on: hold falls after E35 (two in the synchroniser, one idle, the band search's preset hold); a
+# force mirror written on E(mirror_cycle + 3) drops mode after that edge; an enable written on E(release_cycle + 3)
+# raises cp_en after E(release_cycle + 4).
+HOLD_FALL_EDGES = 35
+MODE_FALL_EDGES = 3
+RELEASE_EDGES = 4
+WRITES = 5
 CLOCK_TO_OUTPUT_LIMIT = 100e-12
 
 # Keep ngspice's trtol of 7 in a deck with the logic, which an XSPICE device would otherwise lower to 1 for the
@@ -56,6 +57,7 @@ CHECK_MAIN = 16
 CHECK_REPLICA = 16
 CHECK_WINDOW = (4, 8)
 CHECK_MIRROR = 80
+CHECK_RELEASE = 8
 CHECK_RESET = 9e-9
 CHECK_REF_DELAY = 2e-9
 CHECK_FB_DELAY = 3e-9
@@ -93,8 +95,12 @@ def compile_shell(folder):
 
 # Deck lines
 
-def plusargs(band=None, main_code=None, replica_code=None, window_length=4, window_count=8, mirror_cycle=None):
-    """The shell's plusargs. None leaves the band search, the trim or the mode to the logic (written as -1)."""
+def plusargs(band=None, main_code=None, replica_code=None, window_length=4, window_count=8, mirror_cycle=None,
+             release_cycle=None):
+    """The shell's plusargs. None leaves the band search, the trim or the mode to the logic (written as -1).
+
+    release_cycle starts the loop disabled with resume set and enables it at that cycle, which needs the band.
+    """
     for name, value, low, high in (("band", band, 0, 31), ("main_code", main_code, 0, BITS),
                                    ("replica_code", replica_code, 0, BITS)):
         if value is not None and not (isinstance(value, (int, np.integer)) and low <= value <= high):
@@ -103,21 +109,25 @@ def plusargs(band=None, main_code=None, replica_code=None, window_length=4, wind
         raise ValueError("a replica code needs the trim override, so give the main code too")
     if not 4 <= window_length <= 255 or not 1 <= window_count <= 255:
         raise ValueError(f"window {window_length} x {window_count} outside 4..255 x 1..255")
-    if mirror_cycle is not None and mirror_cycle < 10:
+    if release_cycle is not None and (release_cycle < WRITES or band is None):
+        raise ValueError(f"release cycle {release_cycle} needs the band and must follow the {WRITES} writes")
+    reads_done = 2 * WRITES if release_cycle is None else release_cycle + WRITES + 1
+    if mirror_cycle is not None and mirror_cycle < reads_done:
         raise ValueError(f"mirror cycle {mirror_cycle} falls inside the shell's register writes and reads")
     values = {"band": band, "main_code": main_code, "replica_code": replica_code, "window_length": window_length,
-              "window_count": window_count, "mirror_cycle": mirror_cycle}
+              "window_count": window_count, "mirror_cycle": mirror_cycle, "release_cycle": release_cycle}
     return [f"+{name}={-1 if value is None else int(value)}" for name, value in values.items()]
 
 
 def logic_lines(vvp, *, vdd, reset_release, band=None, main_code=None, replica_code=None, window_length=4,
-                window_count=8, mirror_cycle=None, refclk="refclk", fb="fb", comp="comp", prefix="logic"):
+                window_count=8, mirror_cycle=None, release_cycle=None, refclk="refclk", fb="fb", comp="comp",
+                prefix="logic"):
     """The netlist lines that run the compiled shell inside a deck.
 
     Each output of the logic drives the deck node of the same name (the core's pins and lock) from a dac_bridge at
     0 V and vdd with 20 ps edges through 100 Ohm. refclk, fb and comp are read at vdd / 2, and rst_n rises at
-    reset_release (s). Hold falls on refclk edge HOLD_RELEASE_CYCLES after the release, and with mirror_cycle
-    mode falls on edge mirror_cycle + MODE_FALL_CYCLES.
+    reset_release (s), which should fall mid-cycle. The edge counts of HOLD_FALL_EDGES, MODE_FALL_EDGES and
+    RELEASE_EDGES give when the controls move.
     """
     # ngspice lower-cases the deck's strings, sim_args too, so a path with capitals would name another file
     if str(vvp) != str(vvp).lower():
@@ -125,7 +135,7 @@ def logic_lines(vvp, *, vdd, reset_release, band=None, main_code=None, replica_c
     if not vdd > 0 or not reset_release > 0:
         raise ValueError(f"vdd {vdd} and reset release {reset_release} must be positive")
     arguments = " ".join(f'"{item}"' for item in [str(vvp)] + plusargs(band, main_code, replica_code, window_length,
-                                                                       window_count, mirror_cycle))
+                                                                       window_count, mirror_cycle, release_cycle))
     reset = f"{prefix}_rst_n"
     digital_in = " ".join(f"{prefix}_d_{name}" for name in INPUTS)
     digital_out = " ".join(f"{prefix}_d_{name}" for name in OUTPUTS)
@@ -151,20 +161,44 @@ def logic_lines(vvp, *, vdd, reset_release, band=None, main_code=None, replica_c
     return "\n".join(lines)
 
 
-def reset_release_for(hold_edge, period=PERIOD):
-    """The reset release that makes hold fall on the refclk edge at hold_edge, half a period before a counted edge."""
-    if not hold_edge > (HOLD_RELEASE_CYCLES - 0.5) * period:
-        raise ValueError(f"hold cannot fall at {hold_edge:.4g} s, before {HOLD_RELEASE_CYCLES} cycles have passed")
-    return hold_edge - (HOLD_RELEASE_CYCLES - 0.5) * period
+def reset_release_for(release, period=PERIOD, release_cycle=None):
+    """The reset release that releases the pump at the falling refclk edge at release, for a uniform refclk.
+
+    Without release_cycle hold falls there after the preset; with it, the enable with resume at that cycle raises
+    cp_en there.
+    """
+    edges = HOLD_FALL_EDGES if release_cycle is None else release_cycle + RELEASE_EDGES
+    if release_cycle is not None and release_cycle < WRITES:
+        raise ValueError(f"release cycle {release_cycle} falls inside the shell's writes")
+    if not release > edges * period:
+        raise ValueError(f"the pump cannot start at {release:.4g} s, before {edges} cycles have passed")
+    return release - edges * period
 
 
-def mirror_cycle_for(reset_release, switch_edge, period=PERIOD):
-    """The mirror_cycle that makes mode fall on the refclk edge at switch_edge, with reset released as above."""
-    edges = round((switch_edge - reset_release) / period + 0.5)
-    if abs((switch_edge - reset_release) / period + 0.5 - edges) > 0.01:
-        raise ValueError(f"{switch_edge:.6g} s is not a refclk edge for a reset released at {reset_release:.6g} s")
-    cycle = edges - MODE_FALL_CYCLES
+def edge_number(edges, reset_release, edge):
+    """n of the rising refclk edge En at time edge, counting the edges after reset_release (s) from E1."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not edges.size or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("the refclk edges must be a rising list of times")
+    after = edges[edges > reset_release]
+    match = np.flatnonzero(np.abs(after - edge) < 1e-12)
+    if not match.size:
+        raise ValueError(f"{edge:.6g} s is not a refclk edge after the reset release at {reset_release:.6g} s")
+    return int(match[0]) + 1
+
+
+def mirror_cycle_for(edges, reset_release, edge):
+    """The mirror_cycle that drops mode at the falling edge after the rising refclk edge at edge."""
+    cycle = edge_number(edges, reset_release, edge) - MODE_FALL_EDGES
     plusargs(mirror_cycle=cycle)
+    return cycle
+
+
+def release_cycle_for(edges, reset_release, edge):
+    """The release_cycle that raises cp_en at the falling edge after the rising refclk edge at edge."""
+    cycle = edge_number(edges, reset_release, edge) - RELEASE_EDGES
+    if cycle < WRITES:
+        raise ValueError(f"the release after the edge at {edge:.6g} s would fall inside the shell's writes")
     return cycle
 
 
@@ -176,13 +210,18 @@ def logic(folder, **settings):
     return logic_lines(Path(compile_shell(folder).name), **settings)
 
 
-def check_log(text):
-    """Raise on a failure that the shell or d_cosim reports in an ngspice log."""
+def check_log(text, read_back=True):
+    """Raise on a failure that the shell or d_cosim reports in an ngspice log.
+
+    A run that stops before a late release never reads its registers back, so it passes read_back=False.
+    """
     bad = re.search(r"(?m)^.*(instra_shell error.*|d_cosim failed.*|Icarus shim failed.*|"
                     r"no entry function.*|time reversal.*|mismatched XSPICE/co-simulator.*)$", text)
     if bad:
         raise CosimError(f"the co-simulation failed: {bad.group(1).strip()}")
-    if not re.search(r"(?m)^instra_shell: registers written and read back", text):
+    if not re.search(r"(?m)^instra_shell: band -?\d+, main code", text):
+        raise CosimError("the shell never reported its settings")
+    if read_back and not re.search(r"(?m)^instra_shell: registers written and read back", text):
         raise CosimError("the shell never read its registers back")
 
 
@@ -270,19 +309,26 @@ def check_deck(lines, vdd, save):
     ])
 
 
-def self_check(folder=None, corner="tt"):
-    """Run the shell alone at 250 MHz with the check's band and codes, and check its outputs. Returns the figures."""
+def self_check(folder=None, corner="tt", release_cycle=None):
+    """Run the shell alone at 250 MHz with the check's band and codes, and check its outputs. Returns the figures.
+
+    Without release_cycle the logic starts from reset through its preset; with it, the loop starts disabled and is
+    enabled with resume at that cycle, so hold must never rise.
+    """
     started = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     folder = Path(folder) if folder else sim.work_folder("cosim")
     vdd = float(sim.corner_table(corner)["vdd"])
     window_length, window_count = CHECK_WINDOW
-    print(f"cosim self-check in {folder} at {corner}, vdd {vdd} V", flush=True)
+    mirror_cycle = CHECK_MIRROR if release_cycle is None else release_cycle + 2 * WRITES + 8
+    print(f"cosim self-check in {folder} at {corner}, vdd {vdd} V, "
+          + ("start through the preset" if release_cycle is None else f"release at cycle {release_cycle}"),
+          flush=True)
 
     # Compile the shell, then run the deck
     lines = logic(folder, vdd=vdd, reset_release=CHECK_RESET, band=CHECK_BAND, main_code=CHECK_MAIN,
                   replica_code=CHECK_REPLICA, window_length=window_length, window_count=window_count,
-                  mirror_cycle=CHECK_MIRROR)
+                  mirror_cycle=mirror_cycle, release_cycle=release_cycle)
     save = folder / "waves.txt"
     if save.exists():
         save.unlink()
@@ -294,18 +340,24 @@ def self_check(folder=None, corner="tt"):
     level = vdd / 2
     print("rule: times are vdd / 2 crossings after reset release, the codes are read 1 ns before the end", flush=True)
 
-    # Read the release of the preset hold and lock
-    hold_release = first_crossing(t, waves["v(hold)"], level, rising=False, after=CHECK_RESET)
-    holdb_rise = first_crossing(t, waves["v(holdb)"], level, rising=True, after=CHECK_RESET)
+    # Read the preset, the pump's release and lock
+    after = t > CHECK_RESET
+    hold_rises = crossings(t[after], waves["v(hold)"][after], level, rising=True)
     cp_en_rise = first_crossing(t, waves["v(cp_en)"], level, rising=True, after=CHECK_RESET)
+    if release_cycle is None:
+        hold_release = first_crossing(t, waves["v(hold)"], level, rising=False, after=CHECK_RESET)
+        holdb_rise = first_crossing(t, waves["v(holdb)"], level, rising=True, after=CHECK_RESET)
+    else:
+        hold_release = holdb_rise = cp_en_rise
     lock_rise = first_crossing(t, waves["v(lock)"], level, rising=True, after=CHECK_RESET)
     mode_rise = first_crossing(t, waves["v(mode)"], level, rising=True, after=CHECK_RESET)
     mode_fall = first_crossing(t, waves["v(mode)"], level, rising=False, after=mode_rise)
     clock = crossings(t, waves["v(refclk)"], level, rising=True)
-    hold_cycles = edges_between(clock, CHECK_RESET, hold_release)
-    lock_cycles = edges_between(clock, hold_release, lock_rise)
+    clock_falls = crossings(t, waves["v(refclk)"], level, rising=False)
+    release_edges = edges_between(clock, CHECK_RESET, cp_en_rise)
+    lock_cycles = edges_between(clock, cp_en_rise, lock_rise)
     mode_cycles = edges_between(clock, CHECK_RESET, mode_fall)
-    clock_to_hold = hold_release - clock[clock < hold_release][-1]
+    clock_to_release = cp_en_rise - clock_falls[clock_falls < cp_en_rise][-1]
 
     # Read the codes at the end
     bits = {name: read_bits([found[f"read_{name}"]], vdd)[0] for name in OUTPUTS if name != "lock"}
@@ -314,10 +366,10 @@ def self_check(folder=None, corner="tt"):
     replica = thermometer_code(word(bits[f"rep_t{bit}"] for bit in reversed(range(BITS))))
     xchg_high = t[waves["v(xchg)"] > level]
 
-    figures = {"hold_release_ns": hold_release * 1e9, "holdb_rise_ns": holdb_rise * 1e9,
-               "cp_en_ns": cp_en_rise * 1e9, "lock_ns": lock_rise * 1e9, "hold_cycles": hold_cycles,
+    figures = {"hold_rises": len(hold_rises), "hold_release_ns": hold_release * 1e9, "holdb_rise_ns": holdb_rise * 1e9,
+               "cp_en_ns": cp_en_rise * 1e9, "lock_ns": lock_rise * 1e9, "release_edges": release_edges,
                "lock_cycles": lock_cycles, "mode_fall_ns": mode_fall * 1e9, "mode_cycles": mode_cycles,
-               "clock_to_hold_ps": clock_to_hold * 1e12, "band": band,
+               "clock_to_release_ps": clock_to_release * 1e12, "band": band,
                "main_code": main, "replica_code": replica,
                "xchg_ns": (xchg_high[-1] - xchg_high[0]) * 1e9 if len(xchg_high) else 0.0}
     for name, value in figures.items():
@@ -325,20 +377,27 @@ def self_check(folder=None, corner="tt"):
 
     # Judge against the logic's own cycle counts and the settings
     failures = []
-    if hold_cycles != HOLD_RELEASE_CYCLES:
-        failures.append(f"hold fell {hold_cycles} cycles after reset release, expected {HOLD_RELEASE_CYCLES}")
-    if not 0 < clock_to_hold < CLOCK_TO_OUTPUT_LIMIT:
-        failures.append(f"hold fell {clock_to_hold * 1e12:.1f} ps after its clock edge")
+    expected_release = HOLD_FALL_EDGES if release_cycle is None else release_cycle + RELEASE_EDGES
+    if release_cycle is None and len(hold_rises) != 1:
+        failures.append(f"hold rose {len(hold_rises)} times after reset release, expected once for the preset")
+    if release_cycle is not None and (len(hold_rises) or np.any(waves["v(hold)"][after] > level)):
+        failures.append("hold rose although the loop was enabled with resume")
+    if release_edges != expected_release:
+        failures.append(f"cp_en rose after {release_edges} refclk edges from reset release, expected "
+                        f"{expected_release}")
+    if not 0 < clock_to_release < CLOCK_TO_OUTPUT_LIMIT:
+        failures.append(f"cp_en rose {clock_to_release * 1e12:.1f} ps after the falling refclk edge")
     if abs(holdb_rise - hold_release) > EDGE or abs(cp_en_rise - hold_release) > EDGE:
         failures.append("holdb and cp_en did not switch with hold")
-    if lock_cycles != window_length * window_count:
-        failures.append(f"lock rose {lock_cycles} cycles after hold fell, expected {window_length * window_count}")
+    # The lock detector starts on the rising edge after the release, and lock rises with the last window's edge
+    if lock_cycles != window_length * window_count + 1:
+        failures.append(f"lock rose {lock_cycles} cycles after cp_en, expected {window_length * window_count + 1}")
     if (band, main, replica) != (CHECK_BAND, CHECK_MAIN, CHECK_REPLICA):
         failures.append(f"band {band}, codes {main} and {replica}, set {CHECK_BAND}, {CHECK_MAIN} and "
                         f"{CHECK_REPLICA}")
-    if mode_cycles != CHECK_MIRROR + MODE_FALL_CYCLES or mode_rise > hold_release:
+    if mode_cycles != mirror_cycle + MODE_FALL_EDGES or mode_rise > cp_en_rise:
         failures.append(f"mode rose at {mode_rise * 1e9:.3f} ns and fell {mode_cycles} cycles after reset release, "
-                        f"expected before hold fell and {CHECK_MIRROR + MODE_FALL_CYCLES}")
+                        f"expected before cp_en rose and {mirror_cycle + MODE_FALL_EDGES}")
     if bits["mode"] or not bits["az"] or bits["strobe"] or bits["xchg"]:
         failures.append("mode, az, strobe and xchg are not 0, 1, 0 and 0 under the trim override and force mirror")
     if figures["xchg_ns"] > PERIOD * 1e9 * 1.01:
@@ -359,8 +418,11 @@ def main():
     parser = argparse.ArgumentParser(description="Run instra_ctrl alone in ngspice through d_cosim")
     parser.add_argument("--corner", default=sim.corner_name())
     arguments = parser.parse_args()
-    figures = self_check(corner=arguments.corner)
-    sys.exit(1 if figures["failures"] else 0)
+    failed = 0
+    for release_cycle in (None, CHECK_RELEASE):
+        figures = self_check(corner=arguments.corner, release_cycle=release_cycle)
+        failed += len(figures["failures"])
+    sys.exit(1 if failed else 0)
 
 
 if __name__ == "__main__":

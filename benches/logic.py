@@ -19,7 +19,7 @@ WORKERS = 2
 
 # Case modules in two groups of about equal run time, one group to a worker
 GROUPS = (
-    ("test_startup", "test_lock", "test_control"),
+    ("test_startup", "test_lock", "test_control", "test_timing"),
     ("test_trim",),
 )
 

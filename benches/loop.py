@@ -45,9 +45,11 @@ WHOLE_RUN_CORNERS = ()
 SETTLING_STEPS = (5e-12, 3e-12, 2e-12)
 # At ff, where fb's edge is sharpest, the settling run stopped at 5 ps within 100 s of CPU every time
 SETTLING_FIRST = {"ff": 3e-12}
-# The settling run's logic holds the preset for 36 cycles after its reset, so the ring waits until just before
-RING_START = 144e-9
-FIRST_FB = 152e-9
+# The settling run's logic starts disabled and is enabled with resume after its register writes, nine cycles after
+# its reset, so the ring waits until just before
+RING_START = 36e-9
+FIRST_FB = 44e-9
+SETTLING_RELEASE_CYCLE = 5
 # The transistor runs: cycles in the resistive mode and then on the mirror, and the phase step beyond the settled
 # offset
 LOCK_CYCLES = 10
@@ -57,6 +59,16 @@ DIVIDER_STEP = 2e-12
 DIVIDER_SETTLE = 8e-9
 DIVIDER_STOP = 16e-9
 WINDOW_V = (0.34, 0.53)
+# The transistor runs with the logic. Its reset is released before the first reference edge at REF_HELD, and the
+# shell writes CONTROL (loop disabled, resume set), BAND, TRIM and the lock windows on E3 to E7, which end by 27 ns.
+# The reference keeps the start-up run's phase through those writes, so that the band and the driver move at the
+# same times in every run, and takes the run's own phase from WRITES_END. The release write then needs the first
+# counted edge at 35.5 ns or later, so the pre-roll runs to LOGIC_PRE_ROLL.
+LOGIC_RESET = 0.5e-9
+WRITES_END = 27.5e-9
+LOGIC_PRE_ROLL = 35.7e-9
+LOCK_WINDOW = (4, 2)
+TAIL_GATE = "xcore.xbias.main_top"
 SETTLING_RULE = (f"settled once the means of fb - ref over two successive {WINDOW}-cycle windows agree within "
                  f"{RULE_TOLERANCE * 1e12:.0f} ps with no slip; figures are read over the {WINDOW} cycles after that")
 
@@ -322,29 +334,72 @@ def model_figures(found, folder):
 
 # Transistor runs
 
-def startup(found, folder, t_max, clock, swapped=(), vstart=None, name="startup"):
-    """A run with the pump off, for the ring's frequency in the loop and its first fb edge after T_HOLD.
+def uniform_edges(stop):
+    """The start-up run's reference edges, from REF_HELD on, before stop."""
+    first = REF_HELD + loopdeck.EDGE / 2
+    return [first + cycle * PERIOD for cycle in range(int((stop - first) / PERIOD) + 1)
+            if first + cycle * PERIOD < stop]
 
-    Without vstart the preset holds vctrl; with it, vctrl and the filter start at vstart and hold stays low.
+
+def run_edges(ref_edge, stop):
+    """A transistor run's reference edges: the start-up run's through the shell's writes, then on ref_edge's phase."""
+    kept = [edge for edge in uniform_edges(stop) if edge < WRITES_END - PERIOD / 2]
+    first = math.ceil((WRITES_END - ref_edge) / PERIOD)
+    return kept + [ref_edge + cycle * PERIOD for cycle in range(first, int((stop - ref_edge) / PERIOD) + 1)
+                   if ref_edge + cycle * PERIOD < stop]
+
+
+def run_logic(found, folder, release_cycle, mirror_cycle=None):
+    """instra_ctrl's lines for a transistor run: band and both trim codes by register, the loop enabled with resume
+    at release_cycle, lock windows of LOCK_WINDOW, force mirror at mirror_cycle."""
+    return cosim.logic(folder, vdd=found["vdd"], reset_release=LOGIC_RESET, band=found["band"],
+                       main_code=found["trim_code"], replica_code=found["trim_code"], window_length=LOCK_WINDOW[0],
+                       window_count=LOCK_WINDOW[1], release_cycle=release_cycle, mirror_cycle=mirror_cycle)
+
+
+def preset_off(run, vdd, name):
+    """Fail a run whose logic is enabled with resume, in which hold rose after the first nanosecond."""
+    after = run["time"] > 1e-9
+    if not np.any(after) or not np.all(np.isfinite(run["hold"][after])):
+        raise sim.SimulationError(f"the {name} run has no hold record")
+    highest = float(np.max(run["hold"][after]))
+    if highest > vdd / 2:
+        raise sim.SimulationError(f"hold rose to {highest:.3f} V in the {name} run, which starts in lock")
+    print(f"hold peaked at {highest:.3f} V in the {name} run, under vdd / 2", flush=True)
+
+
+def startup(found, folder, t_max, clock, swapped=(), vstart=None, name="startup"):
+    """A run with the pump off, for the ring's frequency in the loop and its first fb edge after the pre-roll.
+
+    Without vstart the preset holds vctrl from timed sources. With it, vctrl and the filter start at vstart, and
+    instra_ctrl runs from reset with the loop disabled throughout, as it does before the release in the transistor
+    runs.
     """
     vdd = found["vdd"]
-    t_stop = T_HOLD + 2 * PERIOD
+    pre_roll = T_HOLD if vstart is None else LOGIC_PRE_ROLL
+    t_stop = pre_roll + 1.1 * PERIOD
     title = "Loop start-up, preset held" if vstart is None else f"Loop start-up, pump off, vctrl from {vstart:.4f} V"
     timing = {"ref_delay": REF_HELD, "t_release": t_stop + PERIOD, "t_switch": t_stop + PERIOD, "t_stop": t_stop}
-    start_nodes = None if vstart is None else {"xcore.xbias.main_top": found["main_top"]}
+    options = {}
+    if vstart is not None:
+        options = {"start_nodes": {"xcore.xbias.main_top": found["main_top"]}, "ref_edges": uniform_edges(t_stop),
+                   "logic": run_logic(found, folder, release_cycle=255), "read_back": False, "extra": ("hold",)}
     run, _, _ = transient(found, timing, folder, ladder(t_max), clock, name, title, swapped=swapped, vstart=vstart,
-                          start_nodes=start_nodes)
+                          **options)
+    if vstart is not None:
+        preset_off(run, vdd, name)
     fb_edges = measure.crossings(run["time"], run["fb"], vdd / 2)
 
-    # Take the ring's frequency from the last three fb periods before T_HOLD, which must agree within 1 %. After the
-    # power-up the TSPC divider toggles on its own for up to 10 ns, and the chain divides by 8 from 13 to 15 ns on.
-    held = np.diff(fb_edges[fb_edges <= T_HOLD][-4:])
+    # Take the ring's frequency from the last three fb periods before the pre-roll's end, which must agree within
+    # 1 %. After the power-up the TSPC divider toggles on its own for up to 10 ns, and the chain divides by 8 from 13
+    # to 15 ns on; with the logic the band moves at 15 ns.
+    held = np.diff(fb_edges[fb_edges <= pre_roll][-4:])
     if len(held) < 3 or np.ptp(held) > 0.01 * np.mean(held):
-        raise sim.SimulationError(f"fb is not steady before {T_HOLD * 1e9:.0f} ns: last periods {held * 1e9} ns")
+        raise sim.SimulationError(f"fb is not steady before {pre_roll * 1e9:.1f} ns: last periods {held * 1e9} ns")
     fb_period = float(np.mean(held))
-    first = float(fb_edges[fb_edges > T_HOLD][0])
+    first = float(fb_edges[fb_edges > pre_roll][0])
     print(f"Start-up run ({name}): ring at {N / fb_period / 1e9:.4f} GHz in the loop; first fb edge after "
-          f"{T_HOLD * 1e9:.0f} ns at {first * 1e9:.4f} ns", flush=True)
+          f"{pre_roll * 1e9:.1f} ns at {first * 1e9:.4f} ns", flush=True)
     return N / fb_period, first
 
 
@@ -373,11 +428,12 @@ def ladder(first):
     return (first,) + tuple(step for step in SETTLING_STEPS if step < first)
 
 
-def transient(found, timing, folder, steps, clock, name, title, extra=(), **options):
+def transient(found, timing, folder, steps, clock, name, title, extra=(), read_back=True, **options):
     """One loop run of the given form (loopdeck.deck's options), read back up to its stop time.
 
     steps are maximum steps tried in turn while ngspice stops with "Timestep too small"; returns the run, its CPU
-    seconds (all attempts) and the step that ran through. extra names further nodes to record.
+    seconds (all attempts) and the step that ran through. extra names further nodes to record. read_back=False
+    accepts a run with the logic that stops before the shell reads its registers back.
     """
     probes = loopdeck.PROBES + [f"v({node})" for node in extra]
     clock.lap()
@@ -390,7 +446,7 @@ def transient(found, timing, folder, steps, clock, name, title, extra=(), **opti
         try:
             text = sim.run(deck, folder, name)
             if options.get("logic"):
-                cosim.check_log(text)
+                cosim.check_log(text, read_back=read_back)
         except sim.SimulationError as error:
             cpu += clock.lap()
             if "Timestep too small" not in str(error) or attempt + 1 == len(steps):
@@ -525,32 +581,36 @@ def settling_run(found, folder, clock):
           f"{ring['ileak'] * 1e9:.1f} nA + {ring['gleak'] * 1e6:.3f} uA/V dv and {ring['cin'] * 1e15:.1f} fF on "
           f"vctrl; fb rises in {found['fb_rise'] * 1e12:.1f} ps (sharp {ring['sharp']:.1f})", flush=True)
 
-    # The ring stands at phase0 until RING_START; choose phase0 so that an fb edge falls at FIRST_FB
-    # Start fb late. instra_ctrl releases the preset and the pump on a reference edge, and the phase detector takes
-    # that edge, so its first up pulse lasts until the next fb edge: 300 ps here, a whole period for an early fb.
+    # The ring stands at phase0 until RING_START; choose phase0 so that an fb edge falls at FIRST_FB. The fb edge a
+    # period earlier resets the phase detector, which has held its up output since the reference started.
+    # Start fb late at every corner. With fb early the fast tt ring's offset adds to the step, and the run left the
+    # pure phase step's model by 485 % at tt where a late fb stays within 3.4 %.
     phase0 = float(-(FIRST_FB - RING_START) * f_start % N)
     timing = plan(found, f_start, FIRST_FB, phase=PHASE_START)
     timing["t_switch"] = timing["t_stop"]
 
-    # Let instra_ctrl release on the first reference edge, with the band and both trim codes written by register and
-    # lock windows of 4 cycles, 8 in a row
-    hold_edge = timing["ref_edge"]
-    lines = cosim.logic(folder, vdd=found["vdd"], reset_release=cosim.reset_release_for(hold_edge),
-                        band=found["band"], main_code=found["trim_code"], replica_code=found["trim_code"],
-                        window_length=4, window_count=8)
-    timing["t_release"] = hold_edge - 1e-12
+    # Let instra_ctrl start the pump at the falling edge before the first counted reference edge, enabled with resume
+    # after the band and both trim codes are written by register, with lock windows of 4 cycles, 8 in a row. vctrl and
+    # the filter start at the preset.
+    release = timing["ref_edge"] - PERIOD / 2
+    reset = cosim.reset_release_for(release, release_cycle=SETTLING_RELEASE_CYCLE)
+    lines = cosim.logic(folder, vdd=found["vdd"], reset_release=reset, band=found["band"],
+                        main_code=found["trim_code"], replica_code=found["trim_code"], window_length=4,
+                        window_count=8, release_cycle=SETTLING_RELEASE_CYCLE)
+    timing["t_release"] = release
     steps = ladder(SETTLING_FIRST.get(sim.corner_name(), SETTLING_STEPS[0]))
     run, cpu, t_max = transient(found, timing, folder, steps, clock, "settling",
                                 "Settling run (behavioural ring and dividers, instra_ctrl in Icarus)", ring=ring,
-                                phase0=phase0, logic=lines, extra=["lock"])
+                                phase0=phase0, logic=lines, extra=["lock", "hold"])
+    preset_off(run, found["vdd"], "settling")
     setup = dict(found, **timing, f_start=f_start, first_fb=FIRST_FB, t_max=t_max, cpu_s=cpu,
                  ring_model=ring)
     (folder / "settling.json").write_text(json.dumps(setup, indent=1) + "\n")
     figures, (ref_edges, offsets, _) = settled(run, setup, setup["t_stop"])
     window = (ref_edges[figures["settled_cycle"]], ref_edges[figures["settled_cycle"] + WINDOW - 1])
     rise, held = logic_lock(run["time"], run["lock"], found["vdd"], *window)
-    print(f"instra_ctrl: lock rose at {rise * 1e9:.1f} ns ({(rise - hold_edge) / PERIOD:.0f} cycles after hold "
-          f"fell) and {'stayed high' if held else 'was low'} over the window", flush=True)
+    print(f"instra_ctrl: lock rose at {rise * 1e9:.1f} ns ({(rise - release) / PERIOD:.1f} cycles after cp_en "
+          f"rose) and {'stayed high' if held else 'was low'} over the window", flush=True)
     figures["locked"] = int(figures["locked"] and held)
     print(f"Settling run: locked {figures['locked']}, static phase error {figures['phase_error_ps']:.2f} ps "
           f"(mean fb - ref {figures['phase_offset_ps']:+.2f} ps), spur {figures['spur_dbc']:.2f} dBc", flush=True)
@@ -564,9 +624,11 @@ def locked_run(found, settled_figures, folder, t_max, clock):
     """Transistors alone, started in lock from the settling run's state, twice: fb late and fb early by LOCK_STEP
     beyond the settled offset.
 
-    Half the difference of the two runs is the loop's response to the step. The drift of a start that is not quite
-    in equilibrium (the ring's frequency at the settled vctrl, the pump's first pulses) is common to both, so it
-    cancels. The late run then moves the driver to its mirror for the fallback cycles.
+    instra_ctrl runs in both from reset with the loop disabled, then enables it with resume half a period before the
+    first counted reference edge, and raises lock on short windows. Half the difference of the two runs is the loop's
+    response to the step. The drift of a start that is not quite in equilibrium (the ring's frequency at the settled
+    vctrl, the pump's first pulses) is common to both, so it cancels. The late run then moves the driver to its
+    mirror for the fallback cycles.
     """
     vstart = settled_figures["vctrl_lock_v"]
     f_start, first_fb = startup(found, folder, t_max, clock, vstart=vstart, name="startup")
@@ -575,21 +637,41 @@ def locked_run(found, settled_figures, folder, t_max, clock):
     for name, step, mirror in (("late", LOCK_STEP, True), ("early", -LOCK_STEP, False)):
         ref_edge = first_fb - (static + step)
         timing = {"ref_edge": ref_edge, "ref_delay": (ref_edge - loopdeck.EDGE / 2) % PERIOD,
-                  "t_release": first_fb - RELEASE_LEAD, "t_switch": ref_edge + (LOCK_CYCLES - 0.5) * PERIOD}
+                  "t_release": ref_edge - PERIOD / 2, "t_switch": ref_edge + (LOCK_CYCLES - 0.5) * PERIOD}
         if mirror:
-            timing["t_stop"] = timing["t_switch"] + (FALLBACK_CYCLES + 1) * PERIOD
+            timing["t_stop"] = timing["t_switch"] + (FALLBACK_CYCLES + 0.25) * PERIOD
         else:
             timing["t_stop"] = ref_edge + (LOCK_CYCLES + 0.25) * PERIOD
             timing["t_switch"] = timing["t_stop"] + PERIOD
+
+        # Enable the loop after the edge before the first counted one, and drop the mode after the last resistive one
+        edges = run_edges(ref_edge, timing["t_stop"])
+        release_cycle = cosim.release_cycle_for(edges, LOGIC_RESET, ref_edge - PERIOD)
+        mirror_cycle = (cosim.mirror_cycle_for(edges, LOGIC_RESET, ref_edge + (LOCK_CYCLES - 1) * PERIOD)
+                        if mirror else None)
+        timing.update(release_cycle=release_cycle, mirror_cycle=mirror_cycle)
         print(f"Transistor run, fb {name}: vctrl from {vstart:.4f} V, ring at {f_start / 1e9:.4f} GHz, fb - ref "
               f"{(static + step) * 1e12:+.1f} ps planned at the first edge (settled offset {static * 1e12:+.1f} ps, "
-              f"step {step * 1e12:+.0f} ps); {LOCK_CYCLES} cycles in the resistive mode"
-              + (f", then {FALLBACK_CYCLES} on the mirror" if mirror else ""), flush=True)
+              f"step {step * 1e12:+.0f} ps); instra_ctrl enables the loop at cycle {release_cycle}, "
+              f"{LOCK_CYCLES} cycles in the resistive mode"
+              + (f", then force mirror at cycle {mirror_cycle} and {FALLBACK_CYCLES} on the mirror" if mirror else ""),
+              flush=True)
+        lines = run_logic(found, folder, release_cycle, mirror_cycle)
         run, cpu, used = transient(found, timing, folder, ladder(t_max), clock, f"locked_{name}",
-                                   f"Transistor run, fb {name}", vstart=vstart,
+                                   f"Transistor run, fb {name}", extra=("lock", "hold", TAIL_GATE), vstart=vstart,
+                                   logic=lines, ref_edges=edges,
                                    start_nodes={"xcore.xbias.main_top": found["main_top"]})
+        preset_off(run, found["vdd"], name)
+
+        # Lock must rise on the edge that ends the windows and stay high to the end
+        lock_start = ref_edge + (LOCK_WINDOW[0] * LOCK_WINDOW[1] + 0.5) * PERIOD
+        rise, held = logic_lock(run["time"], run["lock"], found["vdd"], lock_start, timing["t_stop"] - PERIOD / 4)
+        print(f"instra_ctrl in the {name} run: lock rose at {rise * 1e9:.2f} ns, "
+              f"{(rise - ref_edge) / PERIOD:.2f} cycles after the first counted edge, and "
+              f"{'stayed high' if held else 'was low'} from cycle {LOCK_WINDOW[0] * LOCK_WINDOW[1] + 0.5:.1f} to the "
+              "end", flush=True)
         setup = dict(found, **timing, f_start=f_start, first_fb=first_fb, vstart=vstart, static=static, t_max=used,
-                     cpu_s=cpu)
+                     cpu_s=cpu, lock_rise=rise, lock_held=held)
         (folder / f"locked_{name}.json").write_text(json.dumps(setup, indent=1) + "\n")
         runs.append((run, setup))
     return analyse_locked(*runs[0], *runs[1])
@@ -647,11 +729,20 @@ def analyse_locked(late_run, late, early_run, early):
           flush=True)
     after = ~resistive
     figures = {"count_right": count_right, "sign_right": sign_right,
+               "logic_lock": int(late["lock_held"] and early["lock_held"]),
                "model_error_pct": measure.model_error_pct(response, modelled, step),
                "fallback_locked": measure.lock_decision(late_offsets[after][:FALLBACK_CYCLES],
                                                         late_slips[after][:FALLBACK_CYCLES], cycles=FALLBACK_CYCLES)}
     spans = span_figures(late_run, late["vdd"], late["kvco"], late_edges[1], late["t_switch"])
     figures.update(spur_dbc=spans["spur_dbc"], power_mw=spans["power_mw"])
+
+    # The tail gate's node settles in about 140 ns from where the logic's reset code left it, so report how far it
+    # stands from its operating point over the power window
+    if TAIL_GATE in late_run:
+        span = (late_run["time"] >= late_edges[1]) & (late_run["time"] <= late["t_switch"])
+        away = 100 * (late_run[TAIL_GATE][span] / late["main_top"] - 1)
+        print(f"Tail gate over the power window: {away[0]:+.2f} to {away[-1]:+.2f} % from its operating point "
+              f"{late['main_top']:.4f} V at the trim code", flush=True)
     return figures
 
 
@@ -672,13 +763,13 @@ def correction_right(step, moved, first, last):
 def combine(settling, locked):
     """The loop rows from the settling run and the transistor run."""
     for name, figures, keys in (("settling", settling, ("locked", "phase_error_ps", "spur_dbc")),
-                                ("transistor", locked, ("count_right", "sign_right", "fallback_locked", "spur_dbc",
-                                                        "model_error_pct", "power_mw"))):
+                                ("transistor", locked, ("count_right", "sign_right", "logic_lock", "fallback_locked",
+                                                        "spur_dbc", "model_error_pct", "power_mw"))):
         missing = [key for key in keys if key not in figures or not math.isfinite(figures[key])]
         if missing:
             raise ValueError(f"the {name} run has no {', '.join(missing)}")
     return {
-        "locked": int(settling["locked"] and locked["count_right"] and locked["sign_right"]),
+        "locked": int(settling["locked"] and locked["count_right"] and locked["sign_right"] and locked["logic_lock"]),
         "fallback_locked": int(locked["fallback_locked"]),
         "phase_error_ps": settling["phase_error_ps"],
         "spur_dbc": max(settling["spur_dbc"], locked["spur_dbc"]),

@@ -1,5 +1,6 @@
 """Closed-loop deck"""
 
+import cosim
 from model import sim
 
 ROOT = sim.ROOT
@@ -83,16 +84,31 @@ def settling_core(ring):
                       ".ends"])
 
 
+def reference_source(vdd, edges, period=PERIOD, edge=EDGE):
+    """A PWL reference whose rising crossings fall at the given times, each high for half a period."""
+    edges = [float(time) for time in edges]
+    if not edges or edges[0] < edge or any(later - earlier < period / 2 + 2 * edge
+                                           for earlier, later in zip(edges, edges[1:])):
+        raise ValueError("reference edges must start after one edge time and leave a low phase between them")
+    points = []
+    for rise in edges:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + period / 2 - edge / 2, vdd),
+                   (rise + period / 2 + edge / 2, 0.0)]
+    return "Vref refsrc 0 PWL(0 0 " + " ".join(f"{time:.12e} {value:g}" for time, value in points) + ")"
+
+
 def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop, t_max, vpreset, save,
-         swapped=(), probes=None, ring=None, phase0=0.0, vstart=None, start_nodes=None, logic=None):
+         swapped=(), probes=None, ring=None, phase0=0.0, vstart=None, start_nodes=None, logic=None, ref_edges=None):
     """The whole IP around its core, with the logic's outputs held by ties and timed sources.
 
     ring (ring_divided's parameters) makes the settling run's deck, with the behavioural ring and dividers, whose
     phase (in ring cycles) starts at phase0.
     vstart makes a run started in lock: vctrl and the filter start there, hold is low throughout and the pump
     starts at t_release. start_nodes maps further nodes to their start voltages. logic holds the netlist lines of
-    instra_ctrl in the deck (from the co-simulation shell), which then drives hold, holdb and cp_en and reads a
-    tied comp.
+    instra_ctrl in the deck (from the co-simulation shell). In the settling run it drives hold, holdb and cp_en and
+    reads a tied comp; in a transistor run it drives every control pin of the core and reads its comp, and the band,
+    codes and times given here go unused. ref_edges lists the reference's rising edges in place of ref_delay's
+    uniform clock.
     """
     cells, parents = cells_text(swapped)
     if ring:
@@ -119,10 +135,12 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         reference_currents(["iref50"] if ring else ("iref50", "irb", "irr"), ramp=RAMP),
         "",
         "* reference clock through its source impedance",
+        reference_source(vdd, ref_edges) if ref_edges is not None else
         f"Vref refsrc 0 PULSE(0 {vdd} {ref_delay:.9e} {edge} {edge} {PERIOD / 2 - edge:.9e} {PERIOD})",
         "Rref refsrc refclk 100",
         "",
-        *(["* the logic, with comp tied low under its trim override", logic, "Vcomp comp 0 0"] if logic else [
+        *(["* the logic, with comp tied low under its trim override", logic, "Vcomp comp 0 0"] if logic and ring
+          else ["* the logic", logic] if logic else [
             "* logic outputs: preset hold, then pump on; driver to its mirror after lock",
             f"Vhold holdsrc 0 PWL(0 {vdd} {t_hold:.9e} {vdd} {t_hold + edge:.9e} 0)" if t_hold > 0
             else "Vhold holdsrc 0 0",
@@ -132,11 +150,13 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
             "Rholdb holdbsrc holdb 100",
             f"Ven ensrc 0 PWL(0 0 {t_release:.9e} 0 {t_release + edge:.9e} {vdd})",
             "Ren ensrc cp_en 100"]),
-        None if ring else f"Vmode modesrc 0 PWL(0 {vdd} {t_switch:.9e} {vdd} {t_switch + edge:.9e} 0)",
-        None if ring else "Rmode modesrc mode 100",
+        None if ring or logic else f"Vmode modesrc 0 PWL(0 {vdd} {t_switch:.9e} {vdd} {t_switch + edge:.9e} 0)",
+        None if ring or logic else "Rmode modesrc mode 100",
         "",
-        "* the loop with the behavioural ring and dividers" if ring else "* core with tied codes",
+        "* the loop with the behavioural ring and dividers" if ring else "* core driven by the logic" if logic
+        else "* core with tied codes",
         "xcore refclk fb vctrl hold holdb cp_en iref50 vdd vss loop_settling" if ring else
+        "xcore refclk fb lo_p lo_n vctrl " + cosim.CORE_PINS + " comp iref50 irb irr vdd vss instra_core" if logic else
         "xcore refclk fb lo_p lo_n vctrl " + band_nodes + " hold holdb cp_en " + main_nodes + " " + rep_nodes
         + " mode vss vdd vss comp iref50 irb irr vdd vss instra_core",
         "",
@@ -154,6 +174,7 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         f".tran 1p {t_stop:.9e} 0 {t_max:.6e}",
         ".save " + " ".join(probes),
         ".control",
+        cosim.KEEP_TRTOL if logic else None,
         "set wr_singlescale",
         "set wr_vecnames",
         "run",

@@ -9,6 +9,26 @@ Rref iref50 vbn {100*rscale} $ link from the reference input
 Ndiode vbn vbn diode_source vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ 64 fins for matching to the tails
 Rdiode diode_source vss {2k*rscale} $ 100 mV degeneration
 
+* quiet irb and irr from a source-gate voltage over a resistor
+* Each loop of a reference device and its output device holds the reference's Vsg across the set resistor, so the
+* output is that Vsg over the resistor. The generator's current only biases the reference device, so its noise
+* reaches the output scaled down by I/gm over Vsg and again by the degenerated copy. No start-up is needed, because
+* the copy pulls the bias node low until the reference device conducts.
+* irr gets a twin of irb's reference, so that both drift alike with temperature and a retrim without the exchange
+* keeps the stored difference.
+Nirb_in irb irb vss vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ plain diode: small I/gm, so the degenerated copy attenuates
+Nirb_copy irb_bias irb irb_copy_source vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06 $ about 14 uA, a third of irb's relative noise
+Rirb_copy irb_copy_source vss {4k*rscale}
+Rirb_set vdd irb_set {8.6k*rscale} $ 18 to 38 uA over the corners, centres the trim codes
+Nirb_ref irb_bias irb_set vdd vdd pmos_lvt l=40n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ Vsg 0.18 to 0.26 V at I/gm of 27 to 48 mV
+Nirb_out irb_quiet irb_bias irb_set vdd pmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06 $ 256 fins: 0.11 to 0.13 V across it over the corners
+Nirr_in irr irr vss vss nmos_lvt l=20n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06 $ twin of the irb side
+Nirr_copy irr_bias irr irr_copy_source vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
+Rirr_copy irr_copy_source vss {4k*rscale}
+Rirr_set vdd irr_set {8.6k*rscale}
+Nirr_ref irr_bias irr_set vdd vdd pmos_lvt l=40n nfin=64 asej=5.875e-14 adej=5.875e-14 psej=1.796e-06 pdej=1.796e-06
+Nirr_out irr_quiet irr_bias irr_set vdd pmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
+
 * control inverters
 Nmode_invp mode_b mode vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
 Nmode_invn mode_b mode vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
@@ -19,14 +39,14 @@ Naz_invn az_b az vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 pse
 
 * exchange switches
 * xchg is raised during a trim, so the replica is trimmed with irb, the current that later feeds the main resistor.
-Nx_irb_main_n irb xchg_b main_top vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07 $ 8 fins: 25 mV drop at 25 uA
-Nx_irb_main_p irb xchg main_top vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nx_irr_rep_n irr xchg_b rep_top vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nx_irr_rep_p irr xchg rep_top vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nx_irb_rep_n irb xchg rep_top vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nx_irb_rep_p irb xchg_b rep_top vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nx_irr_main_n irr xchg main_top vss nmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
-Nx_irr_main_p irr xchg_b main_top vdd pmos_lvt l=20n nfin=8 asej=7.344e-15 adej=7.344e-15 psej=2.84e-07 pdej=2.84e-07
+Nx_irb_main_n irb_quiet xchg_b main_top vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins: under 10 mV drop, headroom for the output devices
+Nx_irb_main_p irb_quiet xchg main_top vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+Nx_irr_rep_n irr_quiet xchg_b rep_top vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+Nx_irr_rep_p irr_quiet xchg rep_top vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+Nx_irb_rep_n irb_quiet xchg rep_top vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+Nx_irb_rep_p irb_quiet xchg_b rep_top vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+Nx_irr_main_n irr_quiet xchg main_top vss nmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+Nx_irr_main_p irr_quiet xchg_b main_top vdd pmos_lvt l=20n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 
 * main resistor
 * A set bit shorts its unit, so the code is the count of clear bits, and the logic sets the bits from code to 30.
@@ -231,7 +251,15 @@ Nhold_comp_b_nb comp_b comp vss vss nmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.1
 * wire loads
 Cw_iref50 iref50 vss {cwire}
 Cw_irb irb vss {cwire}
+Cw_irb_bias irb_bias vss {cwire}
+Cw_irb_copy_source irb_copy_source vss {cwire}
+Cw_irb_set irb_set vss {cwire}
+Cw_irb_quiet irb_quiet vss {cwire}
 Cw_irr irr vss {cwire}
+Cw_irr_bias irr_bias vss {cwire}
+Cw_irr_copy_source irr_copy_source vss {cwire}
+Cw_irr_set irr_set vss {cwire}
+Cw_irr_quiet irr_quiet vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_diode_source diode_source vss {cwire}
 Cw_mode_b mode_b vss {cwire}

@@ -69,10 +69,11 @@ main_t<30:0>       logic, to driver_bias            main string, a set bit short
 rep_t<30:0>        logic, to driver_bias            replica string, same polarity
 mode               logic, to driver_bias            1 resistive bias, 0 mirror
 az, strobe         logic, to driver_bias            comparator auto-zero and decision clock
-xchg               logic, to driver_bias            exchange irb and irr, start-up trim only
+xchg               logic, to driver_bias            exchange the two currents, start-up trim only
 comp               driver_bias, to logic            1 when the replica is above the diode's gate
 vtail              driver_bias, to cml_driver       gate of both driver tails
-iref50, irb, irr   chip bias generator              50 uA, 25 uA and 25 uA into the IP
+iref50, irb, irr   chip bias generator              50 uA, 25 uA and 25 uA into the IP (irb and irr bias
+                                                    driver_bias's own references)
 ================== ================================ ===============================================================
 
 The loop
@@ -103,13 +104,28 @@ Driver bias and trim
 
 The driver's tails and the diode are built alike, 60 to 1 and 20 to 1 in fins for the output stage and the
 predriver, each with a source resistor that drops about 100 mV, so that a voltage error moves the current less. In
-the fallback mode the tail gate is the diode's gate, a 1:60 mirror of iref50. In resistive mode the gate is irb
-times R_main(code), filtered by 10 pF. The trim makes that voltage equal to the diode's gate voltage.
+the fallback mode the tail gate is the diode's gate, a 1:60 mirror of iref50. In resistive mode the gate is the
+main current times R_main(code), filtered by 10 pF on the string's top (about 140 ns with R_main). The trim makes
+that voltage equal to the diode's gate voltage. The main code resets to 16, mid-span, so that the string's top sits
+near its trimmed value when the first trim moves the driver to the resistive mode.
+
+The main and replica currents are made inside driver_bias, because the resistive mode multiplies the relative noise
+of the current through R_main by the tail's sensitivity d(ln I)/d(ln V), 2.4 to 3.1 here, while the mirror passes
+iref50's once. A current taken straight from irb, with the same source noise as iref50, left the resistive mode 6.5
+to 10.5 dB noisier than the mirror. Each of the two references is a two-transistor loop that holds the source-gate
+voltage of a 64-fin PMOS (l = 40 nm) across 8.6 kOhm, so its output is that Vsg over the resistor, 18 to 38 uA over
+the corners. irb (or irr) only biases the reference device, through a plain 64-fin NMOS diode and a degenerated
+256-fin copy of about 14 uA, so the input's relative noise reaches the output scaled by I/gm over Vsg (27 to 48 mV
+over 0.18 to 0.26 V) and again by about a third in the copy. The reference device's own flicker and the set
+resistor then set the noise. No start-up circuit is needed, because the copy pulls the bias node low until the
+reference device conducts. irr has a twin of irb's reference, so that the two currents drift alike with temperature
+and a retrim without the exchange keeps the stored difference.
 
 R_main is 0.7 R plus 31 equal unit steps of 0.6 R / 31, so the code spans plus or minus 30 % of R. R is 13.86 kOhm at
-tt, 3.5 % above the value that puts tt at code 16, so that the trim lands near code 5 at ss, 14 at tt and 27 at ff,
-about as far from either end. A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k steps
-in the string and the decoder sets bits k to 30. The replica R_rep is R_main plus half a unit step and carries irr.
+tt. The set resistor of the references places the trim near code 11 at tt, 25 at ss and 4 at ff (the trim bench's 20
+samples land on 10 to 12, 23 to 27 and 3 to 4). A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code
+of k leaves k steps in the string and the decoder sets bits k to 30. The replica R_rep is R_main plus half a unit step
+and carries the replica current.
 The comparator compares the replica's top with the diode's gate. Counting the replica code up from 0, the first code
 at which the replica rises above the gate is therefore the code nearest the target, which the main string then takes.
 
@@ -120,7 +136,8 @@ of ``strobe``. ``az`` is high while the
 comparator is idle, ``strobe`` rises at least two reference cycles after ``az`` falls, and ``comp`` is valid about
 1 ns after ``strobe`` and holds until the next strobe.
 
-Exchange switches swap irb and irr while ``xchg`` is high, so that the replica is trimmed with the current that
+Exchange switches (32 fins, under 10 mV of drop) swap the two currents while ``xchg`` is high, so that the replica is
+trimmed with the current that
 feeds the main resistor in operation. Because a retrim while the driver runs cannot exchange the currents without
 stepping the tail, the exchange is used in the start-up trim only. The start-up trim is made with and without the
 exchange, the difference of the two codes is stored, and every later retrim adds it.
@@ -145,7 +162,7 @@ The trim bench follows the logic's sequence in operating-point and transient ste
 DC sweep of codes 0 to 31 gives each code's operating point, and the code nearest the diode's gate, with any code
 within 2 mV of it, is decided in a transient with the logic's timing (az falls, strobe rises 8 ns later, comp is read
 1 ns after strobe). The kT/C noise, which ngspice's devices do not carry in a transient, enters as a seeded shift of
-the replica current for each decision. Each of the 124 devices of driver_bias and cml_driver takes a threshold shift
+the replica current for each decision. Every device of driver_bias and cml_driver takes a threshold shift
 of 15 mV / sqrt(nfin), from seeds 7001 to 7020. Four samples carry an irr to irb ratio of 1.01, 0.99, 1.03 and 0.99
 with the exchange during the trim, and one drifts 10 C within one temperature code and then retrims twice without it.
 A sample whose trim fails or ends in the mirror counts as 100 %.
@@ -156,7 +173,8 @@ Driver noise
 The driver bench estimates the driver's additive phase noise at 1 kHz in both modes and its period jitter in the
 resistive mode. ngspice has no periodic noise analysis and its devices are silent in transient, so both are
 estimates from simulated sensitivities and device noise. iref50, irb and irr come from PMOS sources of one bench bias
-generator in every run of the bench, as in the loop bench, so their flicker noise reaches both modes alike.
+generator in every run of the bench, as in the loop bench, so the generator's flicker noise reaches both modes, and
+the resistive mode also carries the noise of driver_bias's own references.
 
 The sensitivities are found in the resistive mode at the corner's trim code. One transient carries charge kicks
 (8 ps wide, 0.3 to 1 fC) at six sites: the output and predriver tails, both common nodes, outp and pre_p. Each site is
@@ -172,21 +190,20 @@ moves the mean of the rising and falling edge by its sensitivity times its noise
 L(f) = (2 pi f0)^2 S_t(f) / 2. The period jitter sums the squared period changes of the kicks, weighted by each white
 source's density at that phase, plus each slow source's edge spectrum times 4 sin^2(pi f T).
 
-From the driver bench in CI on commit 806534b, schematic.
+From the driver bench by hand on the schematic, at the trim code of each corner (11, 25 and 4).
 
 =========================================== =========== =========== ===========
 Driver noise, schematic, estimate           tt          ss          ff
 =========================================== =========== =========== ===========
-resistive mode at 1 kHz, dBc/Hz             -138.8      -138.6      -146.2
-fallback mode at 1 kHz, dBc/Hz              -147.6      -145.1      -156.6
-gain, fallback less resistive, dB (min 6)   -8.76       -6.45       -10.46
-period jitter, resistive, fs (max 300)      158.7       182.9       169.7
-highest irb noise relative to iref50, dB    -13.7       -11.4       -15.6
+resistive mode at 1 kHz, dBc/Hz             -158.2      -152.7      -167.3
+fallback mode at 1 kHz, dBc/Hz              -147.8      -145.2      -156.3
+gain, fallback less resistive, dB (min 6)   10.35       7.43        11.02
+period jitter, resistive, fs (max 300)      159.1       181.1       167.8
 =========================================== =========== =========== ===========
 
-With equal sources the resistive mode is noisier, because it multiplies irb's relative noise by the tail's
-sensitivity while the mirror passes iref50's once, and the diode's own flicker is about 16 dB below the sources. The
-datasheet therefore states the irb noise that keeps 6 dB.
+The gain is least at ss, where the reference device's I/gm is 48 mV against a Vsg of only 0.18 V. There its own
+flicker gives 38 % of the resistive mode's noise, the generator and the irb source together 31 % and the set resistor
+10 %. The fallback's noise is 64 % the generator's and 33 % iref50's source.
 
 The logic
 ---------
@@ -196,14 +213,21 @@ The logic
 synchroniser, is sampled in the refclk domain through two-flop synchronisers. The logic adds the difference of
 successive samples into a 12-bit edge count, so that no window up to 256 cycles can wrap it, and differences that
 count at the ends of each counting window. Each bit of ``temp_code`` is synchronised, and a code is accepted once it
-has been stable for 4 cycles. Every analog control leaves the logic from a register, so no decoding glitch reaches a
-switch. Yosys synthesises it (``read_slang``) with no latch.
+has been stable for 4 cycles. band, hold, holdb, cp_en, main_t, rep_t and mode leave the logic from registers clocked
+on the falling edge of clk, so no decoding glitch reaches a switch, and none switches while the phase detector
+compares on the rising reference edge. The pump's release, the mode change and the retrim's code steps therefore
+land half a period from a comparison. lock, strobe, az, xchg and the read data change on the rising edge. Yosys
+synthesises it (``read_slang``) with no latch.
 
 Start-up
 ~~~~~~~~
 
 The IP starts by itself after reset, because the enable bit resets to 1. The band search and the trim run side by
-side.
+side. The preset is off in reset and while the loop is disabled, because its divider draws up to 0.7 mA. The
+search leaves its idle state on the third rising edge after reset release (E3), and ``hold`` rises at the falling
+edge after it, 3.5 cycles after the release. The output register gates ``hold`` with the loop's enable, so a disable
+written on E3 keeps ``hold`` low. The first count starts 31.5 cycles after ``hold`` rises. With band override set,
+the search skips its decisions and releases the preset after the same 32 cycles.
 
 The band search holds vctrl at the preset (``hold`` high, ``cp_en`` low) for 32 cycles at band 16. It then decides
 the five band bits from the most significant. For each bit it waits 8 cycles after the band change and counts fb
@@ -232,7 +256,17 @@ first trim has finished. The windows run only while the pump is enabled, after t
 their history is cleared whenever the pump is disabled. N and W are registers (8 and 32 after reset), so that a
 transistor run can use short windows. A new window length takes effect at the next window boundary. The first trim
 finishes when it succeeds, when it fails into the mirror, or when a code is written by register. Later retrims never
-drop lock.
+drop lock. A disable or restart clears the first trim's result unless the trim is overridden, so a written code
+survives a disable under trim override.
+
+With band override and resume set, an enable or a restart starts the pump at once in the override band, without the
+preset and the search, and keeps vctrl as it stands. This serves a relock from a stored band after a short disable.
+The skip is decided when the search leaves its idle state, so the enable must be written after the loop was
+disabled, because the search leaves idle on E3 after reset. A loss of lock still reruns the preset, and with band
+override the loop returns to the override band after it. The trim is not rerun by resume: under trim override the
+written code holds, and otherwise a disable has cleared the first trim, so the driver is back on its mirror and the
+start-up trim runs again. The lock detector starts its windows when the pump is enabled, with the length and count
+that stand then, and lock rises on the rising edge that ends the last window.
 
 Once locked, the signed count difference of every window is summed from the moment of lock, and lock clears when the
 sum reaches three in magnitude. A window off by two or more clears it at once. A locked ring stays within one count
@@ -269,7 +303,7 @@ az, strobe, xchg                                 out       comparator auto-zero 
 lock                                             out       lock indication
 ================================================ ========= ============================================================
 
-holdb comes from its own flop and resets to 0.
+hold and holdb come from their own flops and reset to 0 and 1.
 
 Registers
 ~~~~~~~~~
@@ -278,9 +312,10 @@ Registers
 Address Register             Access Reset   Content
 ======= ==================== ====== ======= =====================================================================
 0x0     control              rw     0x01    [0] enable, [1] force mirror, [2] band override, [3] trim override,
-                                            [4] restart (write 1, reads 0)
+                                            [4] restart (write 1, reads 0), [5] resume (with band override, an
+                                            enable or a restart starts the pump without the preset and the search)
 0x1     band                 rw     16      write: the override band; read: the band driven now
-0x2     trim code            rw     0       write: the main code, which finishes the first trim; read: main code
+0x2     trim code            rw     16      write: the main code, which finishes the first trim; read: main code
 0x3     status               r, w1c 0x40    [0] lock, [1] trim done, [2] trim fail, [3] mode, [4] sticky loss of
                                             lock (write 1 to clear), [5] retrim running, [6] search running
 0x4     temperature          r      0       accepted temperature code
@@ -299,8 +334,8 @@ Start-up timing
 ================================================================ ============ =========
 Phase                                                            Cycles       us
 ================================================================ ============ =========
-reset synchroniser and idle                                      3            0.01
-preset hold at band 16                                           32           0.13
+reset synchroniser, idle and the output register's half cycle   3.5          0.01
+preset hold at band 16                                           31.5         0.13
 five decisions, 8 settling and 64 counting cycles each           352          1.41
 chosen band and neighbour, 8 settling and 256 counting each      528          2.11
 second search pass, only for a ring under half its target         888          3.55
@@ -426,28 +461,40 @@ corner, and each figure names its run:
   hang on neither vctrl nor vbn's current in the resistive mode, and the settling run never leaves that mode.
   ``instra_ctrl`` runs in the deck through ngspice's d_cosim with Icarus (``benches/cosim.py``), with the band and
   the main trim code written by register (the deck's shell holds the replica string at the same code, and comp is
-  tied low) and lock windows of 4 cycles, 8 in a row. It holds the preset for 36 cycles
-  after its reset and then releases hold and enables the pump on a reference edge, 300 ps before an fb edge. The
-  run goes on to the rule and gives ``locked`` (with the logic's lock output high over the window and the transistor
-  runs), ``phase_error_ps`` and one of the two spurs.
-* The transistor runs: the whole IP on transistors, started in lock. A start-up run with the pump off, vctrl and the
-  filter starting at the settling run's mean vctrl and driver_bias's 10 pF tail-gate node at its operating point,
-  measures the ring's frequency and finds the first fb edge after 32 ns. Two runs then start the pump 1.5 ns before
-  that edge, with the reference placed so that fb starts 30 ps late in one and 30 ps early in the other, beyond the
-  settled offset. Each runs 10 reference cycles in the resistive mode, and the late one 8 more after the driver moves
-  to its mirror. Half the difference of the two runs is the loop's response to a 30 ps step. The drift of a start that
-  is not quite in equilibrium is common to both runs and cancels. In start-up runs by hand (schematic, tt), vctrl
-  moved by up to 2 mV in 32 ns with the pump off, and the ring's frequency with it. Both runs must show one fb edge
-  for each reference edge, and the response a correction of the right sign (vctrl moves the step's way over the first
-  three cycles, and the response shrinks by the tenth). They give ``fallback_locked`` (every fb edge of the late run
-  within 50 ps over the 8 mirror cycles), ``model_error_pct`` (the model from the same step, with the ring on
-  frequency, against the response over the 10 resistive cycles, as a share of the step), and ``power_mw`` and the
-  other spur from the late run, from its second reference edge to the mode switch.
+  tied low) and lock windows of 4 cycles, 8 in a row. vctrl and the filter start at the preset. The logic starts
+  with the loop disabled, and after its register writes the shell enables it with resume, so ``instra_ctrl`` raises
+  cp_en on the falling reference edge half a period before the first counted edge, at which fb is 300 ps late. hold
+  never rises, which the bench checks. The fb edge a period earlier resets the phase detector, so the pump's first
+  pulse is that step alone. The run goes on to the rule and gives ``locked`` (with the logic's lock output high over
+  the window and the transistor runs), ``phase_error_ps`` and one of the two spurs.
+* The transistor runs: the whole IP on transistors with ``instra_ctrl`` in Icarus, started in lock. The logic
+  starts from reset, and its shell writes CONTROL first with the loop disabled, resume and both overrides set (0x2C),
+  then the band, the main trim code and lock windows of 4 cycles, 2 in a row, on the third to seventh reference edges
+  (up to 25 ns). With the loop disabled, hold and cp_en stay low, and the driver takes the resistive mode once the
+  code is written. A start-up
+  run with the logic kept disabled, vctrl and the filter starting at the settling run's mean vctrl and driver_bias's
+  10 pF tail-gate node at its operating point, measures the ring's frequency and finds the first fb edge after 35.7
+  ns. Two runs then keep the start-up run's reference through the writes, so that the band and the driver move at the
+  same times in all three runs, and from 27.5 ns take the reference placed so that fb starts 30 ps late in one and 30
+  ps early in the other, beyond the settled offset. Where the run's phase lies, the reference has one short cycle
+  (2.5 to 6.5 ns) between the two phases, while the pump is off. The shell enables the loop (CONTROL 0x2D) two edges
+  before the first counted edge, so ``instra_ctrl`` raises cp_en at the falling edge half a period before it, and
+  raises lock on the eighth counted edge. Each run holds 10 reference cycles in the resistive mode, and in the late
+  one the shell then sets force mirror (0x2F), so the logic moves the driver to its mirror for 8 more. Half the difference of the two runs
+  is the loop's response to a 30 ps step. The drift of a start that is not quite in equilibrium is common to both
+  runs and cancels. In start-up runs by hand (schematic, tt), vctrl moved by up to 2 mV in 32 ns with the pump off,
+  and the ring's frequency with it. Both runs must show one fb edge for each reference edge, the response a
+  correction of the right sign (vctrl moves the step's way over the first three cycles, and the response shrinks by
+  the tenth), and the logic's lock output high from the eighth counted edge to the end. They give
+  ``fallback_locked`` (every fb edge of the late run within 50 ps over the 8 mirror cycles), ``model_error_pct`` (the
+  model from the same step, with the ring on frequency, against the response over the 10 resistive cycles, as a
+  share of the step), and ``power_mw`` and the other spur from the late run, from its second counted reference edge
+  to the mode switch. The tail gate's node starts at its operating point but sits at the reset code for the 15 to
+  19 ns before the code is written, so the bench prints how far it stands from that point over the power window.
 
 ``locked`` is 1 when the settling run is locked over its window with the logic's lock output high, and the
-transistor runs show the count and the sign. ``spur_dbc`` is the worse of the settling run and the late transistor
-run. The transistor runs drive hold (low), holdb (high), cp_en and mode from timed sources through 100 Ohm, because
-the logic always holds the preset for 36 cycles after its reset and cannot start in lock.
+transistor runs show the count, the sign and the logic's lock output. ``spur_dbc`` is the worse of the settling run
+and the late transistor run.
 
 The whole run (``make loop-whole CORNER=...``) stays as a hand run. It releases the preset 1.5 ns before the first fb
 edge of a start-up run that holds the preset, places the first reference edge 300 ps from it, compares the model over

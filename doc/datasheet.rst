@@ -130,23 +130,23 @@ hand).
 Driver noise
 ------------
 
-From the driver bench in the same CI run. All are estimates from simulated sensitivities and device noise
-(``doc/architecture.rst``, Driver noise), with iref50, irb and irr from PMOS sources of one bias generator. Phase
-noise is the driver's additive noise in dBc/Hz.
+From the driver bench (``signoff sim`` by hand at ss, and the bench script by hand at tt and ff, on the design of
+this commit). All are estimates from simulated sensitivities and device noise (``doc/architecture.rst``, Driver
+noise), with iref50, irb and irr from PMOS sources of one bias generator. Phase noise is the driver's additive noise
+in dBc/Hz.
 
 =============================== ================ ============ ============ ============
 Figure                          Limit            tt           ss           ff
 =============================== ================ ============ ============ ============
-Phase noise 1 kHz, resistive                     -138.8 dBc   -138.6 dBc   -146.2 dBc
-Phase noise 1 kHz, mirror                        -147.6 dBc   -145.1 dBc   -156.6 dBc
-Gain, fallback less resistive   >= 6 dB          -8.76 dB     -6.45 dB     -10.46 dB
-Period jitter, resistive        <= 300 fs        158.7 fs     182.9 fs     169.7 fs
+Phase noise 1 kHz, resistive                     -158.2 dBc   -152.7 dBc   -167.3 dBc
+Phase noise 1 kHz, mirror                        -147.8 dBc   -145.2 dBc   -156.3 dBc
+Gain, fallback less resistive   >= 6 dB          10.35 dB     7.43 dB      11.02 dB
+Period jitter, resistive        <= 300 fs        159.1 fs     181.1 fs     167.8 fs
 =============================== ================ ============ ============ ============
 
-The gain misses its limit at every corner. The resistive mode's additive phase noise at 1 kHz is at least 6 dB below
-the fallback mode's only while the relative current noise of irb at 1 kHz is at least 15.6 dB below that of iref50
-(11.4 dB at ss, 13.7 dB at tt, 15.6 dB at ff, driver-bench estimate). With irb as noisy as iref50, the resistive
-mode is 6.5 to 10.5 dB noisier than the fallback.
+irb and irr only bias driver_bias's own current references, so their noise reaches the tail much weakened. The gain
+keeps 6 dB while irb's relative current noise at 1 kHz is at most 4.9 dB above iref50's (ss; 9.7 dB at tt and 11.4 dB
+at ff, driver-bench estimate). This is the interface limit on the chip's bias generator.
 
 Not yet characterised
 ---------------------

@@ -424,10 +424,10 @@ specification and ``doc/architecture.rst``, by hand and without simulation.
        tail passes irb's relative noise times d(ln I)/d(ln V) of 2.5 to 3.1. Stating the irb noise that keeps 6 dB
        does not meet the row.
      - blocking
-     - Not applied. The row stands unmet with its best figure (-6.45 dB at ss). A resistor-defined irb made inside
-       the IP, with less relative flicker than iref50, is the fix to try. The datasheet gives the irb limit as a
-       measured result, not as the row.
-     - Driver bench at every corner (row ``driver_pn_gain``, ``signoff/pending``).
+     - The main and replica currents are made inside driver_bias, each as the Vsg of a PMOS over 8.6 kOhm held by a
+       two-transistor loop that irb or irr only biases. The gain is 10.35, 7.43 and 11.02 dB (driver bench by hand,
+       schematic). A degenerated irb source on the generator's gate, tried first, gave 4.05, 6.34 and 2.96 dB.
+     - Driver bench at every corner (row ``driver_pn_gain``).
    * - 2
      - With the pump off, vctrl moves by up to 2 mV in 32 ns. As a load in lock that would be about 0.86 uA and
        69 ps of offset.
@@ -467,8 +467,9 @@ specification and ``doc/architecture.rst``, by hand and without simulation.
    * - 7
      - holdb was not said to be driven in the transistor runs, which could leave the preset half on.
      - serious as written
-     - None needed. The transistor runs hold hold low and holdb high through 100 Ohm. The document now says so.
-     - Loop bench decks.
+     - None needed then, because the transistor runs held hold low and holdb high through 100 Ohm. ``instra_ctrl``
+       now drives both in those runs, and keeps the preset off while the loop is disabled.
+     - Loop bench decks, and the co-simulation self-check with resume (hold never rises).
    * - 8
      - fallback_locked cannot fail through the driver, because the loop does not depend on it, and the mirror
        never starts from the preset on transistors.
@@ -501,4 +502,91 @@ specification and ``doc/architecture.rst``, by hand and without simulation.
      - The shell holds the replica string at the main code and comp is tied low; the document now says so.
        ``locked`` needs the settling rule's window within 50 ps as well as the lock output.
      - Loop bench (rows ``lock_tt``, ``lock_corners``).
+
+Review of the logic in the transistor runs and the bias references
+------------------------------------------------------------------
+
+``instra_ctrl`` moved its analog controls to the falling edge, keeps the preset off in reset and while disabled,
+gained a resume bit and keeps a written trim code across a disable, and its main code resets to 16. The transistor
+runs now hold the logic, and driver_bias makes its main and replica currents from two references of its own. A fresh
+reviewer read only the specification and ``doc/architecture.rst``, by hand and without simulation. Where a finding
+came from wording that the document did not make clear, the document was corrected and the fix column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the preset off in reset, nothing starts the settling run's vctrl and C1 at the preset, and 31.5 cycles
+       of preset reach only 56 to 72 % of it from 0 V, so the run gets a frequency step.
+     - blocking as written
+     - None needed in the bench: the settling deck starts vctrl and C1 at the preset by ``.ic``, and the logic
+       there now starts the pump with resume, without a preset hold. The document now says so. In the product an enable with band
+       override and without resume presets from wherever vctrl stands; a longer preset there is not built.
+     - Loop bench, settling run at every corner. ``signoff/pending``, ``review6_override_preset``.
+   * - 2
+     - The search leaves idle on the edge that takes the first write, so hold rises for a cycle in every transistor
+       run and vctrl moves by up to 9 mV.
+     - serious as written
+     - None needed: the output register gates hold with the enable, so the disable written on that edge keeps hold
+       low. The document now says so, and the transistor runs fail if hold rises.
+     - Loop bench (transistor and start-up runs check hold), co-simulation self-check with resume.
+   * - 3
+     - The references' output device has under 4 kT/q of Vsd at ss with 0.665 V, and none at slow and cold, so the
+       current collapses and the trim falls to the mirror.
+     - serious
+     - Not applied. The crossings are not run.
+     - ``signoff/pending``, ``review6_reference_headroom``.
+   * - 4
+     - The budget's 3.0 % quantisation is taken at code 16; at the ff code of 4 it is 3.86 %, and the budget sums
+       to 8.4 %.
+     - serious
+     - Not applied. The trim bench's worst of 20 samples at ff is 4.03 % (by hand); the linear budget is not
+       reworked.
+     - Trim bench (row ``tail_trim``). ``signoff/pending``, ``review6_trim_budget``.
+   * - 5
+     - The drift between retrims is 0.13 to 0.20 of a unit step, not under a tenth, about 1.0 % of tail at ff.
+     - serious
+     - Not applied (the retrim period stays 16384 cycles).
+     - ``signoff/pending``, ``review6_trim_budget``.
+   * - 6
+     - A retrim without the exchange carries three rounding errors and the references' threshold mismatch drifts
+       the stored difference with temperature.
+     - serious
+     - Not applied (``review4_retrim_rounding``).
+     - ``signoff/pending``.
+   * - 7
+     - Windows written while disabled take effect at the next window boundary, which read literally puts lock at the
+       36th counted edge.
+     - serious as written
+     - None needed: the lock detector starts its windows at the pump's enable with the length and count that stand
+       then. The document now says so.
+     - Loop bench transistor runs (lock on the eighth counted edge), logic case ``resume_from_stored_band``.
+   * - 8
+     - A restart reruns the start-up trim with the exchange while the driver is resistive.
+     - serious as written
+     - None needed: a disable or restart without trim override clears the first trim, so the driver returns to its
+       mirror before the trim reruns. The document now says so.
+     - Logic case ``trim_kept_across_disable`` (mode falls after a disable without the override).
+   * - 9
+     - The switch of the reference's phase at 27.5 ns adds one short cycle in about half the runs.
+     - minor
+     - None needed: the pump is off, and the detector meets paired edges for a cycle or more before the release. The
+       document now says so.
+     - Loop bench transistor runs.
+   * - 10
+     - The transistor runs' CPU time is not budgeted.
+     - minor
+     - The README gives each corner's loop CPU time from CI.
+     - README, CPU time.
+   * - 11
+     - Resume has no exit when lock never comes, for example with a stale override band.
+     - minor
+     - Not applied.
+     - ``signoff/pending``, ``review6_resume_exit``.
 

@@ -160,11 +160,29 @@ The comparator bench's current search missed at ss
    Extrapolating from 25 to 26 uA to 19.9 uA missed the 1 mV target by 78 uV. The search now refits through the
    checked points, at most 3 times.
 
-Resistive bias noisier than the mirror (open)
-   With iref50 and irb from PMOS sources of one bias generator, the resistive mode's additive phase noise at 1 kHz is
-   8.8 dB (tt), 6.5 dB (ss) and 10.5 dB (ff) above the fallback's. The resistive mode carries irb's relative noise to
-   the tail multiplied by the tail's sensitivity, and the 64-fin diode's own flicker is 2.3 to 2.8 % of the
-   fallback's noise. Not fixed. A quieter irb inside the IP is needed, and the datasheet states the limit.
+Resistive bias noisier than the mirror
+   With iref50 and irb from PMOS sources of one bias generator, the resistive mode's additive phase noise at 1 kHz
+   was 8.8 dB (tt), 6.5 dB (ss) and 10.5 dB (ff) above the fallback's. The resistive mode carries irb's relative
+   noise to the tail multiplied by the tail's sensitivity (2.4 to 3.1), while the mirror passes iref50's once, and
+   the 64-fin diode's own flicker is only 2.3 to 2.8 % of the fallback's noise. A 1024-fin PMOS source on the
+   generator's gate with 6.9 kOhm of degeneration gave 4.05, 6.34 and 2.96 dB of gain. The generator's gate noise
+   still made 90 to 94 % of the resistive noise, because the headroom above vtail holds I/gm plus the source drop
+   to about 0.2 V, and its resistor-defined current put the trim at code 1 at ss and 28 at ff. The main and replica
+   currents are now made inside driver_bias, each as the Vsg of a 64-fin PMOS over 8.6 kOhm held by a
+   two-transistor loop, and the generator's current only biases that PMOS through a degenerated copy. The gain is
+   10.35, 7.43 and 11.02 dB (driver bench by hand, schematic).
+
+Retrim moved the tail the wrong way with a quiet irb alone
+   With the main current made inside the IP and irr still from the generator, the two currents drift apart with
+   temperature, so a retrim without the exchange no longer keeps the stored difference. The drifted sample at tt went
+   from code 11 to 10 and gave -5.90 % where the unchanged code gave -1.30 %. The replica current has a twin of the
+   main current's reference, and the worst sample at tt is 4.01 %.
+
+Comparator bench search out of reach
+   Through the internal reference, irb moves the replica about 0.8 mV a uA instead of about 14, so at its fixed code
+   16 the comparator bench could not bring the replica from 35 mV above the gate to 1 mV and stopped after three fits.
+   The bench now takes the code whose replica lies nearest the gate at 25 uA (11 at tt), as the trim would, and
+   needs 21 to 23 uA there.
 
 Tail kick sums cancel
    The tail's kick response changes sign within 100 ps of the edge, so eight delays gave -1250 ps/V of vtail at ff
@@ -253,8 +271,33 @@ Model against a single run started near lock
 Whole-period pump pulse when instra_ctrl released the pump
    With the logic in the settling run, hold fell on the reference edge before an fb edge that came 300 ps early. The
    phase detector took that reference edge, so the pump's first up pulse lasted 3.7 ns and vctrl rose from 0.42 to
-   0.64 V. The settling run now starts fb 300 ps late, so the first pulse is the intended one. The detector still
-   runs while the pump is off (``signoff/pending``, ``pfd_release_pulse``).
+   0.64 V. The settling run then started fb 300 ps late, so that the first pulse was the intended one. instra_ctrl
+   now releases hold and cp_en on the falling reference edge, half a period before the first counted edge, and an
+   fb edge a period earlier has reset the detector by then. The detector still runs while the pump is off
+   (``signoff/pending``, ``pfd_release_pulse``).
+
+No place for the logic in a run started in lock
+   The transistor runs drove hold, cp_en and mode from timed sources, because instra_ctrl held the preset in reset
+   and for 32 cycles after it, had no state with both the preset and the pump off, and switched its outputs just
+   after the rising reference edge, inside the phase detector's pulse. The logic now registers its analog controls
+   on the falling edge, keeps the preset off in reset and while disabled, and has a resume bit that enables the pump
+   in the override band without the preset. The transistor runs start it disabled, keep the start-up run's
+   reference through its register writes and enable it with resume half a period before the first counted edge.
+
+Power read low with the logic at its reset code
+   In the first transistor runs with the logic, the main string sat at its reset code 0 for the 19 ns before the
+   trim code was written, and the tail gate's 10 pF node, which settles in about 140 ns, fell by about 19 mV. The
+   analog power at tt read 4.55 mW against 4.86 mW with the code tied (old bias, by hand). The main code now resets
+   to 16, mid-span, which gave 4.74 mW and also keeps the tail current from stepping by up to 30 % when the first
+   trim moves the driver to the resistive mode. The trim codes of the new bias references (11, 25 and 4) lie further
+   from 16, so the bench prints how far the node stands from its operating point, and the offset stays open
+   (``signoff/pending``, ``transistor_run_tail_gate``).
+
+Settling run with fb early left the model
+   With the release moved to the falling edge, the settling run at tt was tried with fb 300 ps early, the side of the
+   fast ring's own drift. The offset then adds to the step, so the run took the step through -456 ps and its
+   settling left the pure phase step's model by 485 % (3.4 % with fb late), though it still met the rule at cycle
+   200. The settling run keeps fb 300 ps late at every corner.
 
 Logic
 -----
@@ -265,6 +308,12 @@ Band search ran to band 31 at ss
    went to slower bands, every count read lower and the loop never locked. A search that ends on a band whose own
    256-cycle count is still under half now runs once more and reads such counts as slow. The logic bench case
    ``slow_first_band`` (band 16 at 0.78 GHz) locks in 7.2 us.
+
+Lock never rose after a disable under trim override
+   A disable or restart cleared the trim's ready flag and its first-trim result even with the trim overridden, and
+   an overridden trim never reruns. After a trim that failed into the mirror, with override and force mirror set, a
+   disable and an enable left the status at 0x00 for 300 cycles in Icarus. A clear now keeps the code, trim done and
+   trim fail while the trim is overridden, and lock rose 44 cycles after the enable.
 
 Trim override did not stop a running trim
    The override was read only before the start-up trim began, and the registers leave reset two cycles after it

@@ -7,6 +7,7 @@ module band_search (
   input  logic        clear,
   input  logic        rerun,
   input  logic        override,
+  input  logic        resume,
   input  logic [11:0] edges,
   output logic [4:0]  band,
   output logic        hold,
@@ -70,7 +71,7 @@ module band_search (
       chosen_error <= NO_ERROR;
       slow_ring    <= 1'b0;
       start        <= '0;
-      hold         <= 1'b1;
+      hold         <= 1'b0;
       cp_en        <= 1'b0;
       count_valid  <= 1'b0;
       count        <= '0;
@@ -78,11 +79,6 @@ module band_search (
       count_valid <= 1'b0;
 
       if (clear || rerun || state == IDLE) begin
-        // Preset vctrl at the first trial band
-        if (clear)
-          state <= IDLE;
-        else
-          state <= HOLD;
         phase        <= DECIDE;
         timer        <= 9'(HOLD_CYCLES - 1);
         bit_index    <= 3'd4;
@@ -90,8 +86,23 @@ module band_search (
         chosen       <= FIRST_TRIAL;
         chosen_error <= NO_ERROR;
         slow_ring    <= 1'b0;
-        hold         <= 1'b1;
-        cp_en        <= 1'b0;
+
+        if (clear) begin
+          // Keep the preset off while cleared, because its divider draws up to 0.7 mA from vdd
+          state <= IDLE;
+          hold  <= 1'b0;
+          cp_en <= 1'b0;
+        end else if (state == IDLE && !rerun && override && resume) begin
+          // Relock in the override band from vctrl as it stands, without the preset and the search
+          state <= RUN;
+          hold  <= 1'b0;
+          cp_en <= 1'b1;
+        end else begin
+          // Preset vctrl at the first trial band
+          state <= HOLD;
+          hold  <= 1'b1;
+          cp_en <= 1'b0;
+        end
       end else begin
         case (state)
           HOLD, SETTLE: begin

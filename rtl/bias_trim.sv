@@ -24,8 +24,8 @@ module bias_trim (
   output logic signed [5:0] difference
 );
 
-  // The timer runs 17 cycles from a code change, because rep_t takes the code a cycle later through its output
-  // register. The replica then has 16 cycles before az falls.
+  // The timer runs 17 cycles from a code change, and rep_t takes the code on the falling edge that follows it
+  // through the output register, so the replica has 16.5 cycles before az falls.
   localparam int SETTLE_CYCLES   = 16;
   localparam int AUTOZERO_CYCLES = 2;
   localparam int STEP_CYCLES     = 250;
@@ -92,8 +92,10 @@ module bias_trim (
       trim_fail      <= 1'b0;
       pending        <= '0;
       period         <= '0;
-      main_code      <= '0;
-      target         <= '0;
+      // Start the main string at mid-span, so that the tail gate's 10 pF node, which settles in about 140 ns, sits
+      // near its trimmed value when the first trim moves the driver to the resistive mode
+      main_code      <= 5'd16;
+      target         <= 5'd16;
       slew           <= '0;
     end else begin
       // Move the main code one step per microsecond
@@ -246,11 +248,16 @@ module bias_trim (
         xchg           <= 1'b0;
         rep_code       <= '0;
         previous_valid <= 1'b0;
-        code_ready     <= 1'b0;
-        trim_done      <= 1'b0;
-        trim_fail      <= 1'b0;
         pending        <= '0;
         period         <= '0;
+
+        // Keep the code and the first trim's result while the trim is overridden, because the trim register still
+        // holds the code
+        if (!override) begin
+          code_ready <= 1'b0;
+          trim_done  <= 1'b0;
+          trim_fail  <= 1'b0;
+        end
       end
     end
   end

@@ -26,6 +26,7 @@ module ctrl_regs (
   output logic              band_override,
   output logic              trim_override,
   output logic              restart,
+  output logic              resume,
   output logic [4:0]        band_value,
   output logic              code_write,
   output logic [4:0]        code_written,
@@ -59,6 +60,7 @@ module ctrl_regs (
       band_override <= 1'b0;
       trim_override <= 1'b0;
       restart       <= 1'b0;
+      resume        <= 1'b0;
       band_value    <= 5'd16;
       code_write    <= 1'b0;
       code_written  <= '0;
@@ -81,6 +83,7 @@ module ctrl_regs (
             band_override <= reg_wdata[2];
             trim_override <= reg_wdata[3];
             restart       <= reg_wdata[4];
+            resume        <= reg_wdata[5];
           end
           BAND:          band_value <= reg_wdata[4:0];
           TRIM: begin
@@ -101,7 +104,7 @@ module ctrl_regs (
 
   always_comb begin
     case (reg_addr)
-      CONTROL:       reg_rdata = {4'd0, trim_override, band_override, force_mirror, enable};
+      CONTROL:       reg_rdata = {2'd0, resume, 1'b0, trim_override, band_override, force_mirror, enable};
       BAND:          reg_rdata = {3'd0, band};
       TRIM:          reg_rdata = {3'd0, main_code};
       STATUS:        reg_rdata = {1'b0, searching, retrim_running, lost, mode, trim_fail, trim_done, lock};

@@ -33,6 +33,7 @@ module instra_ctrl (
   logic              band_override;
   logic              trim_override;
   logic              restart;
+  logic              resume;
   logic              clear;
   logic [4:0]        band_value;
   logic [4:0]        search_band;
@@ -85,6 +86,7 @@ module instra_ctrl (
     .clear         (clear),
     .rerun         (loss),
     .override      (band_override),
+    .resume        (resume),
     .edges         (edges),
     .band          (search_band),
     .hold          (search_hold),
@@ -156,6 +158,7 @@ module instra_ctrl (
     .band_override  (band_override),
     .trim_override  (trim_override),
     .restart        (restart),
+    .resume         (resume),
     .band_value     (band_value),
     .code_write     (code_write),
     .code_written   (code_written),
@@ -167,20 +170,23 @@ module instra_ctrl (
   therm_decode main_decode (.code(main_code), .therm(main_therm));
   therm_decode rep_decode  (.code(rep_code),  .therm(rep_therm));
 
-  // Register every analog control so that no decode glitch reaches a switch
-  always_ff @(posedge clk or negedge rst_n_clk) begin
+  // Register every analog control on the falling edge. No decode glitch then reaches a switch, and the pump's
+  // release, a mode change or a code step lands half a period away from the phase detector's rising ref edge.
+  // hold is gated by clear as cp_en is, because a disable written on the first edge after reset meets the
+  // search's step from IDLE to HOLD on that same edge.
+  always_ff @(negedge clk or negedge rst_n_clk) begin
     if (!rst_n_clk) begin
       band   <= 5'd16;
-      hold   <= 1'b1;
-      holdb  <= 1'b0;
+      hold   <= 1'b0;
+      holdb  <= 1'b1;
       cp_en  <= 1'b0;
       main_t <= '1;
       rep_t  <= '1;
       mode   <= 1'b0;
     end else begin
       band   <= band_override ? band_value : search_band;
-      hold   <= search_hold;
-      holdb  <= !search_hold;
+      hold   <= search_hold && !clear;
+      holdb  <= !(search_hold && !clear);
       cp_en  <= search_cp_en && !clear;
       main_t <= main_therm;
       rep_t  <= rep_therm;

@@ -82,16 +82,17 @@ def test_read_bits_between_levels_raises(values):
 
 def test_plusargs_none_is_minus_one():
     assert cosim.plusargs() == ["+band=-1", "+main_code=-1", "+replica_code=-1", "+window_length=4",
-                                "+window_count=8", "+mirror_cycle=-1"]
+                                "+window_count=8", "+mirror_cycle=-1", "+release_cycle=-1"]
     given = cosim.plusargs(band=11, main_code=16, replica_code=17, window_length=32, window_count=2,
-                           mirror_cycle=300)
+                           mirror_cycle=300, release_cycle=6)
     assert given == ["+band=11", "+main_code=16", "+replica_code=17", "+window_length=32", "+window_count=2",
-                     "+mirror_cycle=300"]
+                     "+mirror_cycle=300", "+release_cycle=6"]
 
 
 @pytest.mark.parametrize("settings", [
     dict(band=32), dict(band=-1), dict(band=1.5), dict(main_code=32), dict(replica_code=4),
     dict(window_length=3), dict(window_length=256), dict(window_count=0), dict(mirror_cycle=9),
+    dict(band=11, release_cycle=4), dict(release_cycle=6), dict(band=11, release_cycle=6, mirror_cycle=11),
 ])
 def test_plusargs_out_of_range_raises(settings):
     with pytest.raises(ValueError):
@@ -100,26 +101,55 @@ def test_plusargs_out_of_range_raises(settings):
 
 # Edge placement
 
-def test_reset_release_for_a_hold_edge():
-    assert cosim.reset_release_for(150.01e-9) == pytest.approx(8.01e-9)
-    assert cosim.reset_release_for(150.01e-9, period=2e-9) == pytest.approx(79.01e-9)
+def test_reset_release_for_a_hold_fall():
+    # Hold falls 35 periods after a mid-cycle reset release
+    assert cosim.reset_release_for(150.01e-9) == pytest.approx(10.01e-9)
+    assert cosim.reset_release_for(150.01e-9, period=2e-9) == pytest.approx(80.01e-9)
 
 
-def test_reset_release_too_early_raises():
+def test_reset_release_for_a_resume():
+    # cp_en rises release_cycle + 4 periods after a mid-cycle reset release
+    assert cosim.reset_release_for(41.7e-9, release_cycle=5) == pytest.approx(5.7e-9)
+    assert cosim.reset_release_for(45.7e-9, release_cycle=6) == pytest.approx(5.7e-9)
+
+
+@pytest.mark.parametrize("release, cycle", [(100e-9, None), (30e-9, 5), (60e-9, 4)])
+def test_reset_release_too_early_raises(release, cycle):
     with pytest.raises(ValueError):
-        cosim.reset_release_for(100e-9)
+        cosim.reset_release_for(release, release_cycle=cycle)
 
 
-def test_mirror_cycle_for_a_switch_edge():
-    # Edge 84 after a reset released at 8.01 ns lies at 342.01 ns, and mode falls one edge after the write
-    assert cosim.mirror_cycle_for(8.01e-9, 342.01e-9) == 80
-    assert cosim.mirror_cycle_for(8.01e-9, 346.01e-9) == 81
+EDGES = [1.01e-9 + 4e-9 * cycle for cycle in range(7)] + [29.5e-9 + 4e-9 * cycle for cycle in range(40)]
 
 
-@pytest.mark.parametrize("switch_edge", [344.01e-9, 18.01e-9])
-def test_mirror_cycle_off_edge_or_too_early_raises(switch_edge):
+def test_edge_number_counts_after_the_reset():
+    assert cosim.edge_number(EDGES, 0.5e-9, 1.01e-9) == 1
+    assert cosim.edge_number(EDGES, 0.5e-9, 29.5e-9) == 8
+    assert cosim.edge_number(EDGES, 2e-9, 29.5e-9) == 7
+
+
+@pytest.mark.parametrize("edges, edge", [(EDGES, 30e-9), (EDGES, 0.9e-9), (EDGES[::-1], 29.5e-9), ([], 1e-9),
+                                         (EDGES + [float("nan")], 29.5e-9)])
+def test_edge_number_off_edge_or_garbled_raises(edges, edge):
     with pytest.raises(ValueError):
-        cosim.mirror_cycle_for(8.01e-9, switch_edge)
+        cosim.edge_number(edges, 0.5e-9, edge)
+
+
+def test_release_and_mirror_cycles_for_edges():
+    # The enable is written four edges before the one that cp_en follows, force mirror three before mode's
+    assert cosim.release_cycle_for(EDGES, 0.5e-9, 33.5e-9) == 5
+    assert cosim.release_cycle_for(EDGES, 0.5e-9, 37.5e-9) == 6
+    assert cosim.mirror_cycle_for(EDGES, 0.5e-9, 69.5e-9) == 15
+
+
+def test_release_inside_the_writes_raises():
+    with pytest.raises(ValueError):
+        cosim.release_cycle_for(EDGES, 0.5e-9, 29.5e-9)
+
+
+def test_mirror_inside_the_reads_raises():
+    with pytest.raises(ValueError):
+        cosim.mirror_cycle_for(EDGES, 0.5e-9, 37.5e-9)
 
 
 # Deck lines
@@ -185,11 +215,21 @@ def test_outputs_follow_the_shell_ports():
 
 # Logs
 
-GOOD_LOG = "instra_shell: band 11\ninstra_shell: registers written and read back by 54000 ps\nNo. of Data Rows : 9\n"
+SETTINGS = ("instra_shell: band 11, main code 16, replica code 16, window 4 x 2, mirror cycle -1, "
+            "release cycle 255\n")
+GOOD_LOG = SETTINGS + "instra_shell: registers written and read back by 54000 ps\nNo. of Data Rows : 9\n"
 
 
 def test_check_log_passes_a_good_run():
     cosim.check_log(GOOD_LOG)
+
+
+def test_check_log_without_reads_passes_only_when_asked():
+    cosim.check_log(SETTINGS, read_back=False)
+    with pytest.raises(cosim.CosimError):
+        cosim.check_log(SETTINGS)
+    with pytest.raises(cosim.CosimError):
+        cosim.check_log("No. of Data Rows : 9\n", read_back=False)
 
 
 @pytest.mark.parametrize("text", [
@@ -212,16 +252,26 @@ def test_compile_reports_iverilog_errors(tmp_path, monkeypatch):
         cosim.compile_shell(tmp_path / "run")
 
 
-# Self-check in ngspice, about 6 CPU-seconds
+# Self-check in ngspice, about 6 CPU-seconds each
 
 def test_self_check(tmp_path):
     figures = cosim.self_check(tmp_path)
     assert figures["failures"] == []
-    assert figures["hold_cycles"] == cosim.HOLD_RELEASE_CYCLES
-    assert figures["lock_cycles"] == 32
-    assert figures["mode_cycles"] == cosim.CHECK_MIRROR + cosim.MODE_FALL_CYCLES
+    assert figures["hold_rises"] == 1
+    assert figures["release_edges"] == cosim.HOLD_FALL_EDGES
+    assert figures["lock_cycles"] == 33
+    assert figures["mode_cycles"] == cosim.CHECK_MIRROR + cosim.MODE_FALL_EDGES
     assert (figures["band"], figures["main_code"], figures["replica_code"]) == (11, 16, 16)
     assert figures["lock_ns"] > figures["hold_release_ns"] > cosim.CHECK_RESET * 1e9
+
+
+def test_self_check_released_with_resume(tmp_path):
+    figures = cosim.self_check(tmp_path, release_cycle=cosim.CHECK_RELEASE)
+    assert figures["failures"] == []
+    assert figures["hold_rises"] == 0
+    assert figures["release_edges"] == cosim.CHECK_RELEASE + cosim.RELEASE_EDGES
+    assert figures["lock_cycles"] == 33
+    assert (figures["band"], figures["main_code"], figures["replica_code"]) == (11, 16, 16)
 
 
 def test_logic_lines_refuse_a_path_that_ngspice_would_lower_case():

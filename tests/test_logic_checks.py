@@ -147,3 +147,44 @@ def test_window_counts():
     assert support.window_counts(rows, 0, 4) == [4, 4]
     assert support.window_counts(rows, 1, 4) == [4, 4]
     assert support.window_counts(rows, 2, 3) == [3, 3]
+
+
+def test_search_end_needs_hold_high_first():
+    rows = history([dict(hold=0), dict(hold=0), dict(hold=1), dict(hold=1), dict(hold=0), dict(hold=1), dict(hold=0)])
+    assert support.search_end(rows, 0) == 4
+    assert support.search_end(rows, 5) == 6
+    assert support.search_end(rows[:4], 0) is None
+    assert support.search_end(history([dict(hold=0)] * 5), 0) is None
+
+
+# Edge timing
+
+RISING = [2000.0, 6000.0, 10000.0]
+
+
+def test_edge_place_on_and_between_edges():
+    assert support.edge_place(2000.0, RISING) == (1, 0.0)
+    assert support.edge_place(8000.0, RISING) == (2, 2000.0)
+    assert support.edge_place(10000.0, RISING) == (3, 0.0)
+    assert support.edge_place(15000.0, RISING) == (3, 5000.0)
+
+
+def test_edge_name_tells_the_edges_apart():
+    assert support.edge_name(6000.0, RISING) == "on E2"
+    assert support.edge_name(8000.0, RISING) == "fall after E2"
+    assert support.edge_name(4000.0, RISING) == "fall after E1"
+    assert support.edge_name(5999.0, RISING) == "E1 + 3999 ps"
+
+
+@pytest.mark.parametrize("time_ps, rising", [
+    (1000.0, RISING),
+    (3000.0, []),
+    (3000.0, [6000.0, 2000.0]),
+    (3000.0, [2000.0, 2000.0]),
+    (float("nan"), RISING),
+    (3000.0, [2000.0, float("nan")]),
+    (3000.0, [[2000.0, 6000.0]]),
+])
+def test_edge_place_bad_input_raises(time_ps, rising):
+    with pytest.raises(ValueError):
+        support.edge_place(time_ps, rising)

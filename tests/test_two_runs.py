@@ -101,8 +101,8 @@ def test_correction_garbled_fails(values):
 # Combination of the two runs
 
 SETTLING = {"locked": 1, "phase_error_ps": 12.0, "spur_dbc": -60.0}
-LOCKED = {"count_right": 1, "sign_right": 1, "fallback_locked": 1, "spur_dbc": -70.0, "model_error_pct": 8.0,
-          "power_mw": 5.0}
+LOCKED = {"count_right": 1, "sign_right": 1, "logic_lock": 1, "fallback_locked": 1, "spur_dbc": -70.0,
+          "model_error_pct": 8.0, "power_mw": 5.0}
 
 
 @pytest.mark.parametrize("first, second", [(-60.0, -70.0), (-70.0, -60.0)])
@@ -111,8 +111,9 @@ def test_combine_takes_the_worse_spur_in_either_order(first, second):
     assert figures["spur_dbc"] == -60.0
 
 
-@pytest.mark.parametrize("run, key", [("settling", "locked"), ("locked", "count_right"), ("locked", "sign_right")])
-def test_combine_locked_needs_all_three(run, key):
+@pytest.mark.parametrize("run, key", [("settling", "locked"), ("locked", "count_right"), ("locked", "sign_right"),
+                                      ("locked", "logic_lock")])
+def test_combine_locked_needs_all_four(run, key):
     settling, locked = dict(SETTLING), dict(LOCKED)
     (settling if run == "settling" else locked)[key] = 0
     assert loop.combine(settling, locked)["locked"] == 0
@@ -165,11 +166,11 @@ def setup(mirror):
     ref_edge = 20e-9
     timing = {"t_release": 18.5e-9, "t_switch": ref_edge + (loop.LOCK_CYCLES - 0.5) * PERIOD}
     if mirror:
-        timing["t_stop"] = timing["t_switch"] + (loop.FALLBACK_CYCLES + 1) * PERIOD
+        timing["t_stop"] = timing["t_switch"] + (loop.FALLBACK_CYCLES + 0.25) * PERIOD
     else:
         timing["t_stop"] = ref_edge + (loop.LOCK_CYCLES + 0.25) * PERIOD
         timing["t_switch"] = timing["t_stop"] + PERIOD
-    return dict(found, **timing, f_start=2e9, vstart=0.45, t_max=5e-12)
+    return dict(found, **timing, f_start=2e9, vstart=0.45, t_max=5e-12, lock_held=1)
 
 
 def offsets(step, static=-10e-12, drift=0.0, decay=0.8, mirror=0.0, fallback=True):
@@ -264,3 +265,69 @@ def test_band_search_takes_the_nearer_neighbour(monkeypatch, above, below, neare
     table = [3e9] * 16 + [above, below] + [1e9] * 14
     monkeypatch.setattr(loop.ringlib, "ring_frequency", lambda band, vctrl, folder: table[band])
     assert loop.band_search(0.42, "unused")[0] == 16 + nearest
+
+
+def test_logic_lock_missing_in_either_run_fails_the_lock():
+    for late_held, early_held in ((0, 1), (1, 0)):
+        late_run, late, early_run, early = pair()
+        late, early = dict(late, lock_held=late_held), dict(early, lock_held=early_held)
+        assert loop.analyse_locked(late_run, late, early_run, early)["logic_lock"] == 0
+    assert loop.analyse_locked(*pair())["logic_lock"] == 1
+
+
+def test_logic_lock_record_missing_fails():
+    late_run, late, early_run, early = pair()
+    del late["lock_held"]
+    with pytest.raises(KeyError):
+        loop.analyse_locked(late_run, late, early_run, early)
+
+
+# The transistor runs' reference
+
+def test_uniform_edges_start_at_the_held_reference():
+    edges = loop.uniform_edges(20e-9)
+    assert edges[0] == pytest.approx(loop.REF_HELD + 10e-12)
+    assert np.allclose(np.diff(edges), PERIOD)
+    assert edges[-1] < 20e-9 <= edges[-1] + PERIOD
+
+
+def test_run_edges_keep_the_writes_then_take_the_run_phase():
+    ref_edge = 37.3e-9
+    edges = loop.run_edges(ref_edge, 80e-9)
+    kept = [edge for edge in edges if edge < loop.WRITES_END]
+    assert kept == loop.uniform_edges(loop.WRITES_END - PERIOD / 2)
+    later = np.array([edge for edge in edges if edge >= loop.WRITES_END])
+    assert later[0] == pytest.approx(29.3e-9)
+    assert np.allclose(np.diff(later), PERIOD) and np.any(np.abs(later - ref_edge) < 1e-15)
+    assert later[-1] < 80e-9
+
+
+@pytest.mark.parametrize("ref_edge", [35.6e-9, 37.0e-9, 39.6e-9])
+def test_run_edges_leave_room_for_the_release(ref_edge):
+    # The enable is written on the edge two before the first counted one, which must follow the five writes
+    edges = loop.run_edges(ref_edge, 80e-9)
+    assert loop.cosim.release_cycle_for(edges, loop.LOGIC_RESET, ref_edge - PERIOD) >= loop.cosim.WRITES
+
+
+def test_reference_source_crosses_at_each_edge():
+    import loopdeck
+    line = loopdeck.reference_source(VDD, [1.01e-9, 5.01e-9])
+    values = [float(item) for item in line[line.index("(") + 1:line.rindex(")")].split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    rises = loop.measure.crossings(time, level, VDD / 2)
+    assert np.allclose(rises, [1.01e-9, 5.01e-9])
+    with pytest.raises(ValueError):
+        loopdeck.reference_source(VDD, [1.01e-9, 2.5e-9])
+    with pytest.raises(ValueError):
+        loopdeck.reference_source(VDD, [])
+
+
+def test_preset_off_passes_a_low_hold_and_fails_a_pulse():
+    time = np.linspace(0, 40e-9, 4001)
+    low = np.where(time < 0.5e-9, VDD, 0.0)
+    loop.preset_off({"time": time, "hold": low}, VDD, "check")
+    pulse = np.where((time > 13e-9) & (time < 17e-9), VDD, 0.0)
+    with pytest.raises(loop.sim.SimulationError):
+        loop.preset_off({"time": time, "hold": pulse}, VDD, "check")
+    with pytest.raises(loop.sim.SimulationError):
+        loop.preset_off({"time": time, "hold": np.full_like(time, np.nan)}, VDD, "check")

@@ -39,9 +39,10 @@ class LoopHarness:
     """Closes the loop: clk at 4 ns, fb from the plant and comp from the replica, one reference cycle at a time.
 
     Each cycle the outputs are read after the rising clock edge, the plant and the replica are stepped, and the fb
-    edges of that period and a new comp (1 ns after the edge) are scheduled. An output that is unknown, a string
-    that is not a thermometer or a holdb that is not the complement of hold is kept in errors, and the plant then
-    runs on the last good value.
+    edges of that period and a new comp (1 ns after the edge) are scheduled. The analog controls change on the
+    falling edge before it, and the plant takes them from the rising edge on, where its phase detector next acts.
+    An output that is unknown, a string that is not a thermometer or a holdb that is not the complement of hold is
+    kept in errors, and the plant then runs on the last good value.
     """
 
     def __init__(self, dut, plant, replica, log=None):
@@ -54,7 +55,7 @@ class LoopHarness:
         self.release_cycle = None
         self.history = []
         self.errors = []
-        self._last = {"band": 16, "hold": 1, "holdb": 0, "cp_en": 0, "main_t": (1 << 31) - 1, "rep_t": (1 << 31) - 1,
+        self._last = {"band": 16, "hold": 0, "holdb": 1, "cp_en": 0, "main_t": (1 << 31) - 1, "rep_t": (1 << 31) - 1,
                       "az": 1, "strobe": 0, "xchg": 0, "lock": 0, "mode": 0}
         self._codes = {"main_t": 0, "rep_t": 0}
         self._comp = 0

@@ -5,9 +5,9 @@ from cocotb.triggers import FallingEdge, ReadOnly, Timer
 
 import test_support as support
 
-RESET_VALUES = {support.CONTROL: 0x01, support.BAND: 16, support.TRIM: 0, support.WINDOW_LENGTH: 32,
+RESET_VALUES = {support.CONTROL: 0x01, support.BAND: 16, support.TRIM: 16, support.WINDOW_LENGTH: 32,
                 support.WINDOW_COUNT: 8, support.DIFFERENCE: 0}
-IDLE_OUTPUTS = dict(hold=1, holdb=0, cp_en=0, lock=0, az=1, strobe=0, xchg=0, mode=0, band=16)
+IDLE_OUTPUTS = dict(hold=0, holdb=1, cp_en=0, lock=0, az=1, strobe=0, xchg=0, mode=0, band=16)
 
 
 def output_values(dut):
@@ -171,9 +171,9 @@ async def control_register(dut):
     await support.write(dut, support.CONTROL, 0b00000)
     disabled = len(harness.history)
     await wait_cycles(harness, 200)
-    idle = harness.history[disabled + 3:]
-    case.check(all(r.hold and not r.cp_en and r.az and not r.strobe and not r.lock for r in idle),
-               "with enable low the logic did not stay idle (hold high, pump off, az high, no strobe, no lock)")
+    idle = harness.history[disabled:]
+    case.check(all(not r.hold and not r.cp_en and r.az and not r.strobe and not r.lock for r in idle),
+               "with enable low the logic did not stay idle (preset and pump off, az high, no strobe, no lock)")
     await support.write(dut, support.CONTROL, 0b00001)
     enabled = len(harness.history)
     relocked = await harness.run_until(lambda state: state.history[-1].lock == 1, support.LOCK_LIMIT_CYCLES)

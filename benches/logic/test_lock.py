@@ -1,19 +1,11 @@
 """Lock detector cases"""
 
 import cocotb
-import numpy as np
 
 import test_support as support
-from model.plant import RingTable
+from test_support import LOSS_LIMIT, OFF_SHARE, flat_ring
 
 STEADY_CYCLES = 4096
-OFF_SHARE = 0.007
-LOSS_LIMIT = 640
-
-
-def flat_ring(preset, share):
-    """Every band at share off 2.0 GHz whatever vctrl is, so that the loop can't pull the ring back."""
-    return RingTable.from_preset(preset, np.full(32, support.TARGET_HZ * (1 + share)), 1.0)
 
 
 @cocotb.test()
@@ -78,7 +70,8 @@ async def lock_off_frequency(dut):
 
 @cocotb.test()
 async def trim_fail_mirror(dut):
-    """A trim that can't succeed, by no flip up to code 31 and by a flip at code 0, must select the mirror"""
+    """A trim that can't succeed, by no flip up to code 31 and by a flip at code 0, must select the mirror, and a
+    disable under the trim override must keep that result"""
     case = support.Case(dut, "trim_fail_mirror")
     for name, fields in (("no flip by code 31", dict(can_flip=False)),
                          ("flip at code 0", dict(target_straight=0, target_exchanged=0))):
@@ -95,6 +88,21 @@ async def trim_fail_mirror(dut):
         expected = support.TRIM_DONE | support.TRIM_FAIL | (support.LOCK if cycles is not None else 0)
         case.check(status & ~support.SEARCHING == expected, f"{name}: status {status:#04x}, expected {expected:#04x}")
         case.check(harness.history[-1].mode == 0, f"{name}: mode is not the mirror after a failed trim")
+
+        # Disable with the trim overridden and the mirror forced, then enable, and lock must rise again
+        if cycles is not None and name.startswith("no"):
+            await support.write(dut, support.CONTROL, 0b01010)
+            kept = await support.read(dut, support.STATUS)
+            await harness.run_until(lambda state: False, 16)
+            enabled = len(harness.history)
+            await support.write(dut, support.CONTROL, 0b01011)
+            relocked = await harness.run_until(lambda state: state.history[-1].lock == 1, support.LOCK_LIMIT_CYCLES)
+            case.note(f"{name}: status {kept:#04x} while disabled under the override, lock again "
+                      f"{len(harness.history) - enabled} cycles after enable")
+            case.check(kept & ~support.SEARCHING == support.TRIM_DONE | support.TRIM_FAIL,
+                       f"{name}: status {kept:#04x} while disabled under the override, expected trim done and fail")
+            case.check(relocked, f"{name}: no lock within 15 us of enable under the override")
+            case.check(harness.history[-1].mode == 0, f"{name}: mode left the mirror under the forced mirror")
         case.harness(harness)
         await support.finish(harness)
     case.finish()

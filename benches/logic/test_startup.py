@@ -122,7 +122,9 @@ async def first_count_after_hold(dut):
     case.check(first_change >= 32 + 64, f"the first count ended {first_change} cycles after release, "
                                         "before 32 cycles of hold and 64 of count")
     case.check(abs(count - expected) <= 1, f"first count {count}, {expected:.2f} at the preset")
-    case.check(all(record.hold and not record.cp_en for record in harness.history[release:]),
+    case.check(all(not record.hold and not record.cp_en for record in harness.history[release:release + 3]),
+               "hold rose or the pump was enabled before the search left IDLE on the third edge after release")
+    case.check(all(record.hold and not record.cp_en for record in harness.history[release + 3:]),
                "hold fell or the pump was enabled during the search")
     case.harness(harness)
     await support.finish(harness)
@@ -153,7 +155,7 @@ async def neighbour_choice(dut):
         plant = support.make_plant("tt", ring=ring)
         harness = await support.start(dut, plant, support.make_replica("tt"))
         release = harness.release_cycle
-        done = await harness.run_until(lambda state: not state.history[-1].hold, 1200)
+        done = await harness.run_until(lambda state: state.history[-2].hold and not state.history[-1].hold, 1200)
         tried = [band for _, _, band in support.changes(harness.history, "band", release)]
         band = harness.history[-1].band
         case.note(f"band 10 at {chosen_ratio:.3f} and 11 at {next_ratio:.3f} of 2.0 GHz: bands tried {tried}, "

@@ -3,10 +3,13 @@
 import os
 from pathlib import Path
 
+import cocotb
 import numpy as np
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.types import LogicArray
 
-from harness import LoopHarness
+from harness import PERIOD_PS, LoopHarness
 from model.plant import Plant, Replica, RingTable
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -17,6 +20,10 @@ LOCK_LIMIT_CYCLES = round(15e-6 * FREF)
 RESET_CYCLES = 4
 SETTLE_CYCLES = 16
 VCTRL_WINDOW = (0.34, 0.53)
+
+# Outputs by the clock edge that registers them
+FALLING_OUTPUTS = ("band", "hold", "holdb", "cp_en", "main_t", "rep_t", "mode")
+RISING_OUTPUTS = ("lock", "strobe", "az", "xchg")
 
 # Register map
 CONTROL, BAND, TRIM, STATUS, TEMPERATURE, LAST_COUNT, WINDOW_LENGTH, WINDOW_COUNT, DIFFERENCE = range(9)
@@ -62,6 +69,16 @@ def make_replica(corner="tt", seed=1, **overrides):
     fields = dict(target_straight=straight, target_exchanged=exchanged, seed=seed, **COMPARATOR)
     fields.update(overrides)
     return Replica(**fields)
+
+
+# Ring held off frequency, and how long lock may take to clear
+OFF_SHARE = 0.007
+LOSS_LIMIT = 640
+
+
+def flat_ring(preset, share):
+    """Every band at share off 2.0 GHz whatever vctrl is, so that the loop can't pull the ring back."""
+    return RingTable.from_preset(preset, np.full(32, TARGET_HZ * (1 + share)), 1.0)
 
 
 # Checks on recorded cycles
@@ -206,14 +223,17 @@ async def finish(harness):
 
 
 async def write(dut, address, value):
-    """One register write, set up on a falling edge and taken on the next rising edge."""
+    """One register write, set up on a falling edge and taken on the next rising edge. Returns the time of that
+    edge in ps."""
     await FallingEdge(dut.clk)
     dut.reg_addr.value = address
     dut.reg_wdata.value = value
     dut.reg_we.value = 1
     await RisingEdge(dut.clk)
+    taken = get_sim_time("ps")
     await FallingEdge(dut.clk)
     dut.reg_we.value = 0
+    return taken
 
 
 async def read(dut, address):
@@ -234,8 +254,88 @@ async def run_to_lock(harness, limit=LOCK_LIMIT_CYCLES):
 
 
 def search_end(history, start):
-    """The first cycle from start at which hold has fallen, or None."""
+    """The first cycle from start at which hold falls after it has been high, or None."""
+    held = False
     for record in history[start:]:
-        if not record.hold:
+        if record.hold:
+            held = True
+        elif held:
             return record.cycle
     return None
+
+
+# Edge timing
+
+def edge_place(time_ps, rising_ps):
+    """Where a time lies among rising clock edges: (k, offset_ps) for E_k, the last edge at or before it, counted
+    from 1. Raises when the time lies before the first edge or the edges are not increasing."""
+    edges = np.asarray(rising_ps, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("the rising edges must be a non-empty increasing series")
+    if not np.isfinite(time_ps) or time_ps < edges[0]:
+        raise ValueError(f"time {time_ps} ps lies before the first rising edge")
+    k = int(np.searchsorted(edges, time_ps, side="right"))
+    return k, float(time_ps - edges[k - 1])
+
+
+def edge_name(time_ps, rising_ps, period_ps=PERIOD_PS):
+    """A time as "on E_k", "fall after E_k" or "E_k + offset"."""
+    k, offset = edge_place(time_ps, rising_ps)
+    if offset == 0:
+        return f"on E{k}"
+    if offset == period_ps / 2:
+        return f"fall after E{k}"
+    return f"E{k} + {offset:g} ps"
+
+
+class Timeline:
+    """Rising clk edges and every change of the watched outputs, with simulation times in ps, from start() on.
+    Start it at reset release to count edges as E1, E2 and so on."""
+
+    def __init__(self, dut, names):
+        self.dut = dut
+        self.names = tuple(names)
+        self.rising = []
+        self.changes = {name: [] for name in self.names}
+        self._tasks = []
+
+    def start(self):
+        self._tasks = [cocotb.start_soon(self._clock())]
+        self._tasks += [cocotb.start_soon(self._watch(name)) for name in self.names]
+
+    def stop(self):
+        for task in self._tasks:
+            task.cancel()
+        self._tasks = []
+
+    async def _clock(self):
+        while True:
+            await RisingEdge(self.dut.clk)
+            self.rising.append(get_sim_time("ps"))
+
+    async def _watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await signal.value_change
+            value = signal.value
+            if not value.is_resolvable:
+                number = None
+            elif isinstance(value, LogicArray):
+                number = value.to_unsigned()
+            else:
+                number = int(value)
+            self.changes[name].append((get_sim_time("ps"), number))
+
+    def places(self, name):
+        """(k, offset_ps, value) for each change of an output."""
+        return [edge_place(time, self.rising) + (value,) for time, value in self.changes[name]]
+
+    def name(self, time_ps):
+        return edge_name(time_ps, self.rising)
+
+    def edge(self, time_ps):
+        """The index k of a rising edge at exactly time_ps."""
+        k, offset = edge_place(time_ps, self.rising)
+        if offset != 0:
+            raise ValueError(f"{time_ps} ps is not a rising edge")
+        return k

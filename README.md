@@ -61,21 +61,22 @@ The loop rows come from the specification's two runs at every corner, because th
 56 CPU-minutes a corner (over the 30 allowed). The settling run has a behavioural ring and dividers, fitted to the
 bench's own ring and divider runs at the corner, with the phase detector, pump, filter, preset and bias diode on
 transistors and `instra_ctrl` running in Icarus through d_cosim. It settled by the stated rule (the means of
-fb - ref over two successive 32-cycle windows agree within 1 ps with no slip) at cycle 170 (tt), 231 (ss) and 113 (ff),
-and gives the static phase error and one spur. Two runs on transistors alone, started in lock with fb 30 ps late and
-30 ps early, give the count, the correction's sign, the model agreement (half their difference against the model),
-the fallback (8 cycles on the mirror) and the analog power. Lock needs both runs, and the spur is the worse of the
-two. `doc/architecture.rst` (Settling rule) gives the whole method.
+fb - ref over two successive 32-cycle windows agree within 1 ps with no slip) and gives the static phase error and
+one spur. Two runs of the whole IP on transistors, with `instra_ctrl` in Icarus, start in lock with fb 30 ps late
+and 30 ps early. The logic writes its band, trim code and short lock windows, enables the loop with its resume bit,
+raises lock on the eighth cycle and, in the late run, moves the driver to its mirror. They give the count, the
+correction's sign, the model agreement (half their difference against the model), the fallback (8 cycles on the
+mirror) and the analog power. Lock needs the settling run, both transistor runs and the logic's lock output in all
+three, and the spur is the worse of the two runs. `doc/architecture.rst` (Settling rule) gives the whole method.
 
 The whole transistor run (now `make loop-whole CORNER=...`, 44 to 56 CPU-minutes a corner), on the design before
 the trim's resistor moved by 3.5 % and the comparator gained its second stage, gave locked 1 and fallback 1 at every
 corner, static phase errors of 10.7, 20.8 and 8.2 ps, spurs of -84.5, -66.0 and -87.0 dBc and model errors of 3.8,
 15.2 and 10.3 % at tt, ss and ff (tt in CI on commit e04b1d6, ss and ff by hand).
 
-The driver's phase-noise gain misses its row at every corner. With iref50 and irb from PMOS sources of one bias
-generator, the resistive mode passes irb's relative noise to the tail multiplied by the tail's sensitivity (2.5 to
-3.1), while the mirror passes iref50's once, so the resistive mode is the noisier. It wins 6 dB only while irb's
-relative noise at 1 kHz is at least 11.4 to 15.6 dB below iref50's. The logic's OpenROAD flow is not built.
+The driver's resistive bias is quieter than its fallback mirror by 7.4 dB or more at 1 kHz (driver bench,
+estimate), because driver_bias makes the current through its trimmed resistor from a reference of its own, which irb
+only biases. The logic's OpenROAD flow is not built.
 
 ## CPU time
 
