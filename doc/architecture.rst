@@ -155,8 +155,8 @@ total                                           7.5 %
 =============================================== ============ =================================================
 
 The comparator's residual is about 0.2 mV of latch offset and 0.16 mV of kT/C noise at its input (0.9 % of tail a
-mV at ff). The trim bench runs 20 mismatch samples at every corner, and in CI on commit 806534b (schematic) it gave
-a worst tail error of 4.5 % at tt, 4.6 % at ss and 6.8 % at ff.
+mV at ff). The trim bench runs 20 mismatch samples at every corner, and in CI on commit 4b4cbfa (schematic) it gave
+a worst tail error of 4.0 % at tt, 4.4 % at ss and 4.0 % at ff.
 
 The trim bench follows the logic's sequence in operating-point and transient steps rather than running the RTL. A
 DC sweep of codes 0 to 31 gives each code's operating point, and the code nearest the diode's gate, with any code
@@ -190,7 +190,7 @@ moves the mean of the rising and falling edge by its sensitivity times its noise
 L(f) = (2 pi f0)^2 S_t(f) / 2. The period jitter sums the squared period changes of the kicks, weighted by each white
 source's density at that phase, plus each slow source's edge spectrum times 4 sin^2(pi f T).
 
-From the driver bench by hand on the schematic, at the trim code of each corner (11, 25 and 4).
+From the driver bench in CI on commit 4b4cbfa, schematic, at the trim code of each corner (11, 25 and 4).
 
 =========================================== =========== =========== ===========
 Driver noise, schematic, estimate           tt          ss          ff
@@ -419,7 +419,7 @@ over its aliases at multiples of 250 MHz. The ring's noise reaches the LO throug
 current through G (1 + L - G)/(1 + L), and an fb edge through G/(1 + L). The divider's and the driver's own LO edges
 reach it directly.
 
-The source figures below are from hand runs of the model bench. CI on commit 806534b gave totals of 0.754, 0.934 and
+The source figures below are from hand runs of the model bench. CI on commit 4b4cbfa gave totals of 0.754, 0.934 and
 0.619 ps at tt, ss and ff.
 
 ======================================= ====== ====== ====== ======

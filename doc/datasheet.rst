@@ -43,7 +43,7 @@ signals between them and the register map are in ``doc/architecture.rst``.
 Block figures
 -------------
 
-From the ``signoff run`` of CI on commit 806534b, schematic.
+From the ``signoff run`` of CI on commit 4b4cbfa, schematic.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
@@ -58,11 +58,11 @@ Pump up against down            <= 5 %           0.03 %       0.75 %       0.02 
 Dummy node against vctrl        <= 5 mV          2.2 mV       3.7 mV       2.0 mV       cp
 PFD reset pulse                 40 to 60 ps      51.5 ps      70.4 ps      39.0 ps      cp
 Divider chain at 3.5 GHz        divides by 8     yes          yes          yes          divider
-Driver swing, fundamental       >= 400 mVppd     559.8 mV     613.5 mV     465.4 mV     driver
-Driver tail, resistive, mirror  3.0 mA           3.07, 3.04   2.95, 3.00   3.06, 3.09   driver
-Trim code found                 0 to 31          15           5            26           driver
-Driver tail margin                               170.4 mV     71.1 mV      259.2 mV     driver
-Tail error after trim, worst    <= 8 %           4.5 %        4.6 %        6.8 %        trim
+Driver swing, fundamental       >= 400 mVppd     551.4 mV     622.6 mV     477.0 mV     driver
+Driver tail, resistive, mirror  3.0 mA           3.02, 3.04   3.00, 3.00   3.14, 3.09   driver
+Trim code found                 0 to 31          11           25           4            driver
+Driver tail margin                               173.6 mV     66.6 mV      255.7 mV     driver
+Tail error after trim, worst    <= 8 %           4.0 %        4.4 %        4.0 %        trim
 Comparator wrong decisions      0 of 8           0            0            0            comparator
 =============================== ================ ============ ============ ============ ===============
 
@@ -74,7 +74,7 @@ device of driver_bias and cml_driver), including irb-to-irr mismatch and a drift
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 806534b. Every
+From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 4b4cbfa. Every
 parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
@@ -88,7 +88,7 @@ Loop bandwidth (model)                           11.63 MHz    10.80 MHz    10.24
 Phase margin (model)                             62.9 deg     62.1 deg     62.3 deg
 Lock from reset (model)         <= 15 us         4.68 us      7.18 us      4.68 us
 Integrated LO jitter (estimate) <= 5 ps          0.75 ps      0.93 ps      0.62 ps
-Area (estimate)                 reported         14,068 um2
+Area (estimate)                 reported         14,082 um2
 =============================== ================ ============ ============ ============
 
 Lock from reset runs the RTL of ``instra_ctrl`` in Icarus around the sampled loop, from reset release to the rising
@@ -99,12 +99,13 @@ The area is an estimate from the fins and capacitors of the schematic, not from 
 Closed loop
 -----------
 
-From the loop bench in the ``signoff run`` of CI on commit 806534b, in the specification's two runs at every corner
+From the loop bench in the ``signoff run`` of CI on commit 4b4cbfa, in the specification's two runs at every corner
 (``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
 own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
 with a 300 ps phase step and is read over the 32 cycles after the settling rule held. The transistor runs are the
-whole IP on transistors, started in lock with fb 30 ps late and early, and the late one moves the driver to its
-mirror after 10 cycles.
+whole IP on transistors with ``instra_ctrl`` in the deck, started in lock with fb 30 ps late and early. The logic
+enables the loop, raises lock on the eighth cycle and, in the late run, moves the driver to its mirror after 10
+cycles.
 
 =============================== ================ ============ ============ ============ =====================
 Figure                          Limit            tt           ss           ff           Run
@@ -112,14 +113,17 @@ Figure                          Limit            tt           ss           ff   
 Locked, resistive bias          1                1            1            1            both
 Locked, fallback mirror         1                1            1            1            transistor
 Static phase error, settled     <= 25 ps         9.3 ps       20.7 ps      6.1 ps       settling
-Reference spur at the LO        <= -35 dBc       -57.4 dBc    -65.5 dBc    -51.7 dBc    worse of both
-Model against transistors       <= 20 %          5.1 %        1.8 %        7.1 %        transistor
+Reference spur at the LO        <= -35 dBc       -59.9 dBc    -66.0 dBc    -53.3 dBc    worse of both
+Model against transistors       <= 20 %          4.5 %        1.8 %        7.5 %        transistor
 vctrl at lock                   0.34 to 0.53 V   0.410 V      0.452 V      0.442 V      settling
-Settling rule held at cycle                      170          231          113          settling
-Analog power, locked            <= 20 mW         4.86 mW      4.11 mW      5.86 mW      transistor
+Settling rule held at cycle                      170          230          67           settling
+Analog power, locked            <= 20 mW         5.09 mW      4.22 mW      6.57 mW      transistor
 =============================== ================ ============ ============ ============ =====================
 
-The analog power includes the three reference currents. The logic's power is not yet known. The static phase error
+The analog power includes the three reference currents. The logic's power is not yet known. In the transistor runs
+the driver's tail gate stands 2.3 to 3.0 % (tt), 3.8 to 4.4 % (ss) and 0.8 to 1.2 % (ff) below its operating point
+over the power window, because the logic holds its reset code before the trim code is written, so the driver's share
+of the power reads low. The static phase error
 at ss is 20.7 ps against 25 ps, the least margin of the loop rows. The spur of the transistor run includes the
 correction of its 30 ps step, so it errs high; the settling runs give -85.5, -66.0 and -88.8 dBc.
 
@@ -130,8 +134,7 @@ hand).
 Driver noise
 ------------
 
-From the driver bench (``signoff sim`` by hand at ss, and the bench script by hand at tt and ff, on the design of
-this commit). All are estimates from simulated sensitivities and device noise (``doc/architecture.rst``, Driver
+From the driver bench in the ``signoff run`` of CI on commit 4b4cbfa. All are estimates from simulated sensitivities and device noise (``doc/architecture.rst``, Driver
 noise), with iref50, irb and irr from PMOS sources of one bias generator. Phase noise is the driver's additive noise
 in dBc/Hz.
 

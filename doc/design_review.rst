@@ -271,8 +271,8 @@ by hand and without simulation.
      - serious
      - A ceiling of 180 CPU-minutes for the whole of CI, a share for each bench before it is built, and a table of
        CPU time by bench and fault in the README. ``.ci/run`` prints the wall and CPU time of the whole run.
-     - The README's table of CPU time by bench and fault, from CI on commit 806534b: 161 CPU-minutes and 45 minutes
-       of wall time in all. The loop bench at ff takes 31.6 CPU-minutes against its share of 30.
+     - The README's table of CPU time by bench and fault, from CI on commit 4b4cbfa: 162 CPU-minutes and 41 minutes
+       of wall time in all. The loop bench at ff takes 30.0 CPU-minutes against its share of 30.
    * - 2
      - A retrim without the exchange trims the replica with irr while the main resistor runs on irb, so two agreeing
        retrims move the main code to the wrong value: 3.1 % of tail at ff for 1 % of mismatch.

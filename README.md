@@ -29,8 +29,7 @@ design failures in `doc/failures.rst`.
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
 area and jitter are from the model, and the jitter and the driver's noise are estimates from simulated sensitivities
 and device noise. Each figure names the bench that made it. Every figure comes from the `signoff run` of CI on
-commit 806534b, and CI on commit a1aaa90 gave the same loop and model figures. Open rows are listed in
-`signoff/pending`.
+commit 4b4cbfa. Open rows are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -40,22 +39,22 @@ commit 806534b, and CI on commit a1aaa90 gave the same loop and model figures. O
 | Loop locked | 1 | 1 | 1 | 1 | loop, settling and transistor runs, schematic |
 | Locked on the fallback mirror | 1 | 1 | 1 | 1 | loop, transistor runs, schematic |
 | Static phase error, settled | at most 25 ps | 9.3 ps | 20.7 ps | 6.1 ps | loop, settling run, schematic |
-| Reference spur at the LO | at most -35 dBc | -57.4 dBc | -65.5 dBc | -51.7 dBc | loop, worse of both runs, schematic |
-| Model against transistors | at most 20 % | 5.1 % | 1.8 % | 7.1 % | loop, transistor runs and model |
+| Reference spur at the LO | at most -35 dBc | -59.9 dBc | -66.0 dBc | -53.3 dBc | loop, worse of both runs, schematic |
+| Model against transistors | at most 20 % | 4.5 % | 1.8 % | 7.5 % | loop, transistor runs and model |
 | Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 0.75 ps | 0.93 ps | 0.62 ps | model, estimate |
-| Driver phase-noise gain at 1 kHz | at least 6 dB | -8.76 dB | -6.45 dB | -10.46 dB | driver, schematic, estimate (unmet) |
-| Driver period jitter (stretch) | at most 300 fs | 158.7 fs | 182.9 fs | 169.7 fs | driver, schematic, estimate |
-| Driver swing at the fundamental | at least 400 mV | 559.8 mV | 613.5 mV | 465.4 mV | driver, schematic |
-| Tail error after trim, worst of 20 samples | at most 8 % | 4.5 % | 4.6 % | 6.8 % | trim, schematic |
+| Driver phase-noise gain at 1 kHz | at least 6 dB | 10.35 dB | 7.43 dB | 11.02 dB | driver, schematic, estimate |
+| Driver period jitter (stretch) | at most 300 fs | 159.1 fs | 181.1 fs | 167.8 fs | driver, schematic, estimate |
+| Driver swing at the fundamental | at least 400 mV | 551.4 mV | 622.6 mV | 477.0 mV | driver, schematic |
+| Tail error after trim, worst of 20 samples | at most 8 % | 4.0 % | 4.4 % | 4.0 % | trim, schematic |
 | Lock from reset | at most 15 us | 4.68 us | 7.18 us | 4.68 us | model, model with the RTL |
-| Analog power | at most 20 mW | 4.86 mW | | | loop, transistor run, schematic |
+| Analog power | at most 20 mW | 5.09 mW | | | loop, transistor run, schematic |
 | Comparator wrong decisions | 0 | 0 | 0 | 0 | comparator, schematic |
 | Dummy node against vctrl | at most 5 mV | 2.2 mV | 3.7 mV | 2.0 mV | cp, schematic |
 | Pump up against down | at most 5 % | 0.03 % | 0.75 % | 0.02 % | cp, schematic |
 | Divider chain at 3.5 GHz | divides by 8 | yes | yes | yes | divider, schematic |
-| Logic bench failures | 0 | 0 of 19 cases | | | logic, RTL in Icarus |
+| Logic bench failures | 0 | 0 of 24 cases | | | logic, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Area (reported) | | 14,068 um2 | | | model, estimate |
+| Area (reported) | | 14,082 um2 | | | model, estimate |
 
 The loop rows come from the specification's two runs at every corner, because the whole transistor loop takes 44 to
 56 CPU-minutes a corner (over the 30 allowed). The settling run has a behavioural ring and dividers, fitted to the
@@ -81,32 +80,30 @@ only biases. The logic's OpenROAD flow is not built.
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 806534b took
-2,678 s (45 minutes) of wall time and 161 CPU-minutes on this 8-core machine, and on commit a1aaa90 2,838 s
-(47 minutes) and 172 CPU-minutes, within 8 CPU-minutes of the ceiling. The table gives the CPU time of each bench at
-each corner and of each fault in that run, as the benches print it (simulator time, without Python). The cp bench's
-figure is the sum of its decks' analysis times. The divider and comparator benches print no CPU time, so their
-figures come from earlier runs of the same benches (the divider from CI on commit e04b1d6, the comparator from
-`signoff sim` by hand). A fault reruns its row's bench at every corner that the row names.
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 4b4cbfa took 2,487 s
+(41 minutes) of wall time and 162 CPU-minutes on this 8-core machine. Two earlier runs of one commit differed by 11
+CPU-minutes (161 and 172 on commits 806534b and a1aaa90), so that is the spread to expect. The table gives the CPU
+time of each bench at each corner and of each fault in the run on 4b4cbfa, as the benches print it (simulator time,
+without Python). The cp bench's figure is the sum of its decks' analysis times, and the divider's the sum of its
+decks' times. A fault reruns its row's bench at every corner that the row names.
 
 | Bench or fault | Share | tt | ss | ff | Runs |
 |---|---|---|---|---|---|
-| vco | 5 min a corner | 3.9 min | 5.4 min | 3.8 min | 97 ring transients a corner at 50 steps a cycle or more |
-| cp | | 1.3 min | 1.4 min | 1.4 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
-| divider | 2 min a corner | 1.4 min | 1.3 min | 1.9 min | divider chain at 1.2 and 3.5 GHz |
-| driver | 3 min a corner | 2.3 min | 2.0 min | 2.7 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
-| model | 5 min a corner | 4.2 min | 4.6 min | 4.2 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
-| loop | 30 min a corner | 22.3 min | 25.2 min | 31.6 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs |
-| trim | 5 min a corner | 2.8 min | 2.5 min | 2.6 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
-| comparator | | 2.3 min | 2.5 min | 6.6 min | 8 decisions with planted offsets (5 ps, 2 ps at ff) |
-| logic | 3 min | 1.3 min | | | synthesis, reset test, 19 cases in two Icarus processes |
-| fault filter_caps_swapped | | 5.0 min | 5.1 min | 4.6 min | the model bench again, with C1 and C2 exchanged |
-| fault replica_switch_polarity | | 0.2 min | 0.2 min | 0.2 min | the trim bench again, which stops at code 0 |
-| fault trim_code_unsettled | | 1.7 min | | | the logic bench again, with the unsettled trim |
+| vco | 5 min a corner | 4.0 min | 5.4 min | 4.0 min | 97 ring transients a corner at 50 steps a cycle or more |
+| cp | | 1.6 min | 1.5 min | 1.6 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
+| divider | 2 min a corner | 1.7 min | 1.9 min | 2.6 min | divider chain at 1.2 and 3.5 GHz |
+| driver | 3 min a corner | 2.6 min | 2.2 min | 3.2 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
+| model | 5 min a corner | 4.7 min | 5.0 min | 4.7 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
+| loop | 30 min a corner | 22.2 min | 23.0 min | 30.0 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs with the logic |
+| trim | 5 min a corner | 3.3 min | 3.1 min | 3.5 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
+| comparator | | 2.7 min | 2.4 min | 6.2 min | code sweep, 8 decisions with planted offsets (5 ps, 2 ps at ff) |
+| logic | 3 min | 1.5 min | | | synthesis, reset test, 24 cases in two Icarus processes |
+| fault filter_caps_swapped | | 3.8 min | 4.3 min | 4.1 min | the model bench again, with C1 and C2 exchanged |
+| fault replica_switch_polarity | | 0.3 min | 0.1 min | 0.4 min | the trim bench again, which stops at code 0 |
+| fault trim_code_unsettled | | 1.4 min | | | the logic bench again, with the unsettled trim |
 
-The loop at ff runs 31.6 CPU-minutes against the 30 that a corner's run may take, because the phase detector's
-devices stop runs at 5 ps there, so its settling and transistor runs take a 3 ps step. The settling run alone takes
-11 to 16 CPU-minutes a corner and the three transistor runs 10 to 15.
+The loop bench's settling run takes 7.6, 10.6 and 10.6 CPU-minutes at tt, ss and ff, and its three transistor runs
+11.9, 9.9 and 16.7. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there.
 
 ## Sign-off
 
