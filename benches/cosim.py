@@ -161,20 +161,6 @@ def logic_lines(vvp, *, vdd, reset_release, band=None, main_code=None, replica_c
     return "\n".join(lines)
 
 
-def reset_release_for(release, period=PERIOD, release_cycle=None):
-    """The reset release that releases the pump at the falling refclk edge at release, for a uniform refclk.
-
-    Without release_cycle hold falls there after the preset; with it, the enable with resume at that cycle raises
-    cp_en there.
-    """
-    edges = HOLD_FALL_EDGES if release_cycle is None else release_cycle + RELEASE_EDGES
-    if release_cycle is not None and release_cycle < WRITES:
-        raise ValueError(f"release cycle {release_cycle} falls inside the shell's writes")
-    if not release > edges * period:
-        raise ValueError(f"the pump cannot start at {release:.4g} s, before {edges} cycles have passed")
-    return release - edges * period
-
-
 def edge_number(edges, reset_release, edge):
     """n of the rising refclk edge En at time edge, counting the edges after reset_release (s) from E1."""
     edges = np.asarray(edges, dtype=float)

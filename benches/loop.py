@@ -45,11 +45,10 @@ WHOLE_RUN_CORNERS = ()
 SETTLING_STEPS = (5e-12, 3e-12, 2e-12)
 # At ff, where fb's edge is sharpest, the settling run stopped at 5 ps within 100 s of CPU every time
 SETTLING_FIRST = {"ff": 3e-12}
-# The settling run's logic starts disabled and is enabled with resume after its register writes, nine cycles after
-# its reset, so the ring waits until just before
+# The settling run's logic starts disabled and is enabled with resume after its register writes, about ten cycles
+# after its reset, so the ring waits until just before
 RING_START = 36e-9
 FIRST_FB = 44e-9
-SETTLING_RELEASE_CYCLE = 5
 # The transistor runs: cycles in the resistive mode and then on the mirror, and the phase step beyond the settled
 # offset
 LOCK_CYCLES = 10
@@ -334,11 +333,15 @@ def model_figures(found, folder):
 
 # Transistor runs
 
-def uniform_edges(stop):
-    """The start-up run's reference edges, from REF_HELD on, before stop."""
-    first = REF_HELD + loopdeck.EDGE / 2
+def uniform_edges(stop, first=REF_HELD + loopdeck.EDGE / 2):
+    """A uniform reference's rising edges from first on, before stop; by default the start-up run's."""
     return [first + cycle * PERIOD for cycle in range(int((stop - first) / PERIOD) + 1)
             if first + cycle * PERIOD < stop]
+
+
+def mid_cycle_reset(first):
+    """A reset release half a period from the first reference edge, no earlier than LOGIC_RESET."""
+    return first - PERIOD / 2 if first - PERIOD / 2 >= LOGIC_RESET else first + PERIOD / 2
 
 
 def run_edges(ref_edge, stop):
@@ -592,12 +595,15 @@ def settling_run(found, folder, clock):
     # Let instra_ctrl start the pump at the falling edge before the first counted reference edge, enabled with resume
     # after the band and both trim codes are written by register, with lock windows of 4 cycles, 8 in a row. vctrl and
     # the filter start at the preset.
-    release = timing["ref_edge"] - PERIOD / 2
-    reset = cosim.reset_release_for(release, release_cycle=SETTLING_RELEASE_CYCLE)
+    first = timing["ref_delay"] + loopdeck.EDGE / 2
+    reset = mid_cycle_reset(first)
+    release_cycle = cosim.release_cycle_for(uniform_edges(timing["ref_edge"], first), reset,
+                                            timing["ref_edge"] - PERIOD)
     lines = cosim.logic(folder, vdd=found["vdd"], reset_release=reset, band=found["band"],
                         main_code=found["trim_code"], replica_code=found["trim_code"], window_length=4,
-                        window_count=8, release_cycle=SETTLING_RELEASE_CYCLE)
-    timing["t_release"] = release
+                        window_count=8, release_cycle=release_cycle)
+    release = timing["ref_edge"] - PERIOD / 2
+    timing.update(t_release=release, release_cycle=release_cycle)
     steps = ladder(SETTLING_FIRST.get(sim.corner_name(), SETTLING_STEPS[0]))
     run, cpu, t_max = transient(found, timing, folder, steps, clock, "settling",
                                 "Settling run (behavioural ring and dividers, instra_ctrl in Icarus)", ring=ring,

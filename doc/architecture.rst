@@ -109,25 +109,25 @@ main current times R_main(code), filtered by 10 pF on the string's top (about 14
 that voltage equal to the diode's gate voltage. The main code resets to 16, mid-span, so that the string's top sits
 near its trimmed value when the first trim moves the driver to the resistive mode.
 
-The main and replica currents are made inside driver_bias, because the resistive mode multiplies the relative noise
-of the current through R_main by the tail's sensitivity d(ln I)/d(ln V), 2.4 to 3.1 here, while the mirror passes
-iref50's once. A current taken straight from irb, with the same source noise as iref50, left the resistive mode 6.5
-to 10.5 dB noisier than the mirror. Each of the two references is a two-transistor loop that holds the source-gate
+The main and replica currents are made inside driver_bias, because the resistive mode multiplies the relative noise of
+the current through R_main by the tail's sensitivity d(ln I)/d(ln V), 2.4 to 3.1 here, while the mirror passes
+iref50's once. A current taken straight from irb, with the same source noise as iref50, left the resistive mode 6.5 to
+10.5 dB noisier than the mirror. Each of the two references is a two-transistor loop that holds the source-gate
 voltage of a 64-fin PMOS (l = 40 nm) across 8.6 kOhm, so its output is that Vsg over the resistor, 18 to 38 uA over
-the corners. irb (or irr) only biases the reference device, through a plain 64-fin NMOS diode and a degenerated
-256-fin copy of about 14 uA, so the input's relative noise reaches the output scaled by I/gm over Vsg (27 to 48 mV
-over 0.18 to 0.26 V) and again by about a third in the copy. The reference device's own flicker and the set
-resistor then set the noise. No start-up circuit is needed, because the copy pulls the bias node low until the
-reference device conducts. irr has a twin of irb's reference, so that the two currents drift alike with temperature
-and a retrim without the exchange keeps the stored difference.
+the corners (operating points by hand, schematic). irb (or irr) only biases the reference device, through a plain
+64-fin NMOS diode and a degenerated 256-fin copy of about 14 uA, so the input's relative noise reaches the output
+scaled by I/gm over Vsg (27 to 48 mV over 0.18 to 0.26 V) and again by about a third in the copy. The reference
+device's own flicker and the set resistor then set the noise. No start-up circuit is needed, because the copy pulls
+the bias node low until the reference device conducts. irr has a twin of irb's reference, so that the two currents
+drift alike with temperature and a retrim without the exchange keeps the stored difference.
 
 R_main is 0.7 R plus 31 equal unit steps of 0.6 R / 31, so the code spans plus or minus 30 % of R. R is 13.86 kOhm at
-tt. The set resistor of the references places the trim near code 11 at tt, 25 at ss and 4 at ff (the trim bench's 20
-samples land on 10 to 12, 23 to 27 and 3 to 4). A set bit of ``main_t`` or ``rep_t`` shorts its unit step, so a code
-of k leaves k steps in the string and the decoder sets bits k to 30. The replica R_rep is R_main plus half a unit step
-and carries the replica current.
-The comparator compares the replica's top with the diode's gate. Counting the replica code up from 0, the first code
-at which the replica rises above the gate is therefore the code nearest the target, which the main string then takes.
+tt. The set resistor of the references places the trim at code 11 at tt, 25 at ss and 4 at ff (driver bench in CI on
+commit 4b4cbfa, schematic), and the trim bench's 20 samples by hand land on 10 to 12, 23 to 27 and 3 to 4. A set bit
+of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k steps in the string and the decoder sets bits
+k to 30. The replica R_rep is R_main plus half a unit step and carries the replica current. The comparator compares
+the replica's top with the diode's gate. Counting the replica code up from 0, the first code at which the replica
+rises above the gate is therefore the code nearest the target, which the main string then takes.
 
 The comparator is auto-zeroed. Two preamplifier stages of gain about 6 each (33 to 37 in all at tt) store their
 offsets on 400 fF input and 50 fF coupling capacitors while ``az`` is high, and the latch side of the 50 fF output
@@ -467,30 +467,29 @@ corner, and each figure names its run:
   never rises, which the bench checks. The fb edge a period earlier resets the phase detector, so the pump's first
   pulse is that step alone. The run goes on to the rule and gives ``locked`` (with the logic's lock output high over
   the window and the transistor runs), ``phase_error_ps`` and one of the two spurs.
-* The transistor runs: the whole IP on transistors with ``instra_ctrl`` in Icarus, started in lock. The logic
-  starts from reset, and its shell writes CONTROL first with the loop disabled, resume and both overrides set (0x2C),
-  then the band, the main trim code and lock windows of 4 cycles, 2 in a row, on the third to seventh reference edges
-  (up to 25 ns). With the loop disabled, hold and cp_en stay low, and the driver takes the resistive mode once the
-  code is written. A start-up
-  run with the logic kept disabled, vctrl and the filter starting at the settling run's mean vctrl and driver_bias's
-  10 pF tail-gate node at its operating point, measures the ring's frequency and finds the first fb edge after 35.7
-  ns. Two runs then keep the start-up run's reference through the writes, so that the band and the driver move at the
-  same times in all three runs, and from 27.5 ns take the reference placed so that fb starts 30 ps late in one and 30
-  ps early in the other, beyond the settled offset. Where the run's phase lies, the reference has one short cycle
-  (2.5 to 6.5 ns) between the two phases, while the pump is off. The shell enables the loop (CONTROL 0x2D) two edges
-  before the first counted edge, so ``instra_ctrl`` raises cp_en at the falling edge half a period before it, and
-  raises lock on the eighth counted edge. Each run holds 10 reference cycles in the resistive mode, and in the late
-  one the shell then sets force mirror (0x2F), so the logic moves the driver to its mirror for 8 more. Half the difference of the two runs
-  is the loop's response to a 30 ps step. The drift of a start that is not quite in equilibrium is common to both
-  runs and cancels. In start-up runs by hand (schematic, tt), vctrl moved by up to 2 mV in 32 ns with the pump off,
-  and the ring's frequency with it. Both runs must show one fb edge for each reference edge, the response a
-  correction of the right sign (vctrl moves the step's way over the first three cycles, and the response shrinks by
-  the tenth), and the logic's lock output high from the eighth counted edge to the end. They give
+* The transistor runs: the whole IP on transistors with ``instra_ctrl`` in Icarus, started in lock. The logic starts
+  from reset, and its shell writes CONTROL first with the loop disabled, resume and both overrides set (0x2C), then
+  the band, the main trim code and lock windows of 4 cycles, 2 in a row, on the third to seventh reference edges (up
+  to 25 ns). With the loop disabled, hold and cp_en stay low, and the driver takes the resistive mode once the code is
+  written. A start-up run with the logic kept disabled, vctrl and the filter starting at the settling run's mean vctrl
+  and driver_bias's 10 pF tail-gate node at its operating point, measures the ring's frequency and finds the first fb
+  edge after 35.7 ns. Two runs then keep the start-up run's reference through the writes, so that the band and the
+  driver move at the same times in all three runs, and from 27.5 ns take the reference placed so that fb starts 30 ps
+  late in one and 30 ps early in the other, beyond the settled offset. Where the run's phase lies, the reference has
+  one short cycle (2.5 to 6.5 ns) between the two phases, while the pump is off. The shell enables the loop (CONTROL
+  0x2D) two edges before the first counted edge, so ``instra_ctrl`` raises cp_en at the falling edge half a period
+  before it, and raises lock on the eighth counted edge. Each run holds 10 reference cycles in the resistive mode, and
+  in the late one the shell then sets force mirror (0x2F), so the logic moves the driver to its mirror for 8 more.
+  Half the difference of the two runs is the loop's response to a 30 ps step. The drift of a start that is not quite
+  in equilibrium is common to both runs and cancels. In start-up runs by hand (schematic, tt), vctrl moved by up to 2
+  mV in 32 ns with the pump off, and the ring's frequency with it. Both runs must show one fb edge for each reference
+  edge, the response a correction of the right sign (vctrl moves the step's way over the first three cycles, and the
+  response shrinks by the tenth), and the logic's lock output high from the eighth counted edge to the end. They give
   ``fallback_locked`` (every fb edge of the late run within 50 ps over the 8 mirror cycles), ``model_error_pct`` (the
-  model from the same step, with the ring on frequency, against the response over the 10 resistive cycles, as a
-  share of the step), and ``power_mw`` and the other spur from the late run, from its second counted reference edge
-  to the mode switch. The tail gate's node starts at its operating point but sits at the reset code for the 15 to
-  19 ns before the code is written, so the bench prints how far it stands from that point over the power window.
+  model from the same step, with the ring on frequency, against the response over the 10 resistive cycles, as a share
+  of the step), and ``power_mw`` and the other spur from the late run, from its second counted reference edge to the
+  mode switch. The tail gate's node starts at its operating point but sits at the reset code for the 15 to 19 ns
+  before the code is written, so the bench prints how far it stands from that point over the power window.
 
 ``locked`` is 1 when the settling run is locked over its window with the logic's lock output high, and the
 transistor runs show the count, the sign and the logic's lock output. ``spur_dbc`` is the worse of the settling run

@@ -134,9 +134,9 @@ hand).
 Driver noise
 ------------
 
-From the driver bench in the ``signoff run`` of CI on commit 4b4cbfa. All are estimates from simulated sensitivities and device noise (``doc/architecture.rst``, Driver
-noise), with iref50, irb and irr from PMOS sources of one bias generator. Phase noise is the driver's additive noise
-in dBc/Hz.
+From the driver bench in the ``signoff run`` of CI on commit 4b4cbfa, schematic. All are estimates from simulated
+sensitivities and device noise (``doc/architecture.rst``, Driver noise), with iref50, irb and irr from PMOS sources of
+one bias generator. Phase noise is the driver's additive noise in dBc/Hz.
 
 =============================== ================ ============ ============ ============
 Figure                          Limit            tt           ss           ff

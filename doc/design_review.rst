@@ -344,8 +344,8 @@ document was corrected and the fix column says so.
      - serious
      - Not applied. The logic clamps the sum to 0 to 31. The proposed fix retrims against the running main string
        through half-step taps, which needs a change to ``driver_bias``.
-     - Trim bench sample 4 shows it at tt (code 14 to 13, -4.53 % where the unchanged code gives -0.14 %). Still
-       open (``signoff/pending``, ``review4_retrim_rounding``).
+     - Trim bench sample 4 in CI on commit 4b4cbfa shows it at tt (code 11 to 12, +3.46 % where the unchanged code
+       gives -1.17 %). Still open (``signoff/pending``, ``review4_retrim_rounding``).
    * - 4
      - With irb fixed, the span of R_main at R minus and plus 20 % may not reach the diode's gate voltage at the
        crossings (ss at -40 C), so the trim fails into the mirror.
@@ -425,8 +425,9 @@ specification and ``doc/architecture.rst``, by hand and without simulation.
        does not meet the row.
      - blocking
      - The main and replica currents are made inside driver_bias, each as the Vsg of a PMOS over 8.6 kOhm held by a
-       two-transistor loop that irb or irr only biases. The gain is 10.35, 7.43 and 11.02 dB (driver bench by hand,
-       schematic). A degenerated irb source on the generator's gate, tried first, gave 4.05, 6.34 and 2.96 dB.
+       two-transistor loop that irb or irr only biases. The gain is 10.35, 7.43 and 11.02 dB (driver bench in CI on
+       commit 4b4cbfa, schematic). A degenerated irb source on the generator's gate, tried first, gave 4.05, 6.34 and
+       2.96 dB (by hand, schematic).
      - Driver bench at every corner (row ``driver_pn_gain``).
    * - 2
      - With the pump off, vctrl moves by up to 2 mV in 32 ns. As a load in lock that would be about 0.86 uA and
@@ -525,9 +526,9 @@ came from wording that the document did not make clear, the document was correct
      - With the preset off in reset, nothing starts the settling run's vctrl and C1 at the preset, and 31.5 cycles
        of preset reach only 56 to 72 % of it from 0 V, so the run gets a frequency step.
      - blocking as written
-     - None needed in the bench: the settling deck starts vctrl and C1 at the preset by ``.ic``, and the logic
-       there now starts the pump with resume, without a preset hold. The document now says so. In the product an enable with band
-       override and without resume presets from wherever vctrl stands; a longer preset there is not built.
+     - None needed in the bench: the settling deck starts vctrl and C1 at the preset by ``.ic``, and the logic there
+       now starts the pump with resume, without a preset hold. The document now says so. In the product an enable with
+       band override and without resume presets from wherever vctrl stands; a longer preset there is not built.
      - Loop bench, settling run at every corner. ``signoff/pending``, ``review6_override_preset``.
    * - 2
      - The search leaves idle on the edge that takes the first write, so hold rises for a cycle in every transistor

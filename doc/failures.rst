@@ -170,7 +170,7 @@ Resistive bias noisier than the mirror
    to about 0.2 V, and its resistor-defined current put the trim at code 1 at ss and 28 at ff. The main and replica
    currents are now made inside driver_bias, each as the Vsg of a 64-fin PMOS over 8.6 kOhm held by a
    two-transistor loop, and the generator's current only biases that PMOS through a degenerated copy. The gain is
-   10.35, 7.43 and 11.02 dB (driver bench by hand, schematic).
+   10.35, 7.43 and 11.02 dB (driver bench in CI on commit 4b4cbfa, schematic).
 
 Retrim moved the tail the wrong way with a quiet irb alone
    With the main current made inside the IP and irr still from the generator, the two currents drift apart with
@@ -292,6 +292,11 @@ Power read low with the logic at its reset code
    trim moves the driver to the resistive mode. The trim codes of the new bias references (11, 25 and 4) lie further
    from 16, so the bench prints how far the node stands from its operating point, and the offset stays open
    (``signoff/pending``, ``transistor_run_tail_gate``).
+
+Lock window past the end of the record
+   The first transistor run with the logic stopped in its analysis, because the window over which lock must stay
+   high ended at the run's stop time, which the record reaches only within rounding. The window now ends a quarter
+   period before the stop.
 
 Settling run with fb early left the model
    With the release moved to the falling edge, the settling run at tt was tried with fb 300 ps early, the side of the

@@ -101,24 +101,6 @@ def test_plusargs_out_of_range_raises(settings):
 
 # Edge placement
 
-def test_reset_release_for_a_hold_fall():
-    # Hold falls 35 periods after a mid-cycle reset release
-    assert cosim.reset_release_for(150.01e-9) == pytest.approx(10.01e-9)
-    assert cosim.reset_release_for(150.01e-9, period=2e-9) == pytest.approx(80.01e-9)
-
-
-def test_reset_release_for_a_resume():
-    # cp_en rises release_cycle + 4 periods after a mid-cycle reset release
-    assert cosim.reset_release_for(41.7e-9, release_cycle=5) == pytest.approx(5.7e-9)
-    assert cosim.reset_release_for(45.7e-9, release_cycle=6) == pytest.approx(5.7e-9)
-
-
-@pytest.mark.parametrize("release, cycle", [(100e-9, None), (30e-9, 5), (60e-9, 4)])
-def test_reset_release_too_early_raises(release, cycle):
-    with pytest.raises(ValueError):
-        cosim.reset_release_for(release, release_cycle=cycle)
-
-
 EDGES = [1.01e-9 + 4e-9 * cycle for cycle in range(7)] + [29.5e-9 + 4e-9 * cycle for cycle in range(40)]
 
 

@@ -331,3 +331,19 @@ def test_preset_off_passes_a_low_hold_and_fails_a_pulse():
         loop.preset_off({"time": time, "hold": pulse}, VDD, "check")
     with pytest.raises(loop.sim.SimulationError):
         loop.preset_off({"time": time, "hold": np.full_like(time, np.nan)}, VDD, "check")
+
+
+def test_uniform_edges_from_a_given_first_edge():
+    assert loop.uniform_edges(14e-9, first=3.7e-9) == pytest.approx([3.7e-9, 7.7e-9, 11.7e-9])
+
+
+@pytest.mark.parametrize("first, reset", [(3.7e-9, 1.7e-9), (2.6e-9, 0.6e-9), (1.0e-9, 3.0e-9), (0.01e-9, 2.01e-9)])
+def test_mid_cycle_reset_keeps_half_a_period_from_the_edges(first, reset):
+    assert loop.mid_cycle_reset(first) == pytest.approx(reset)
+
+
+def test_settling_release_cycle_from_its_edges():
+    # A first counted edge at 43.7 ns with the reset at 1.7 ns: the edge before it is E10, so the enable goes on E9
+    first = 3.7e-9
+    edges = loop.uniform_edges(43.7e-9, first)
+    assert loop.cosim.release_cycle_for(edges, loop.mid_cycle_reset(first), 43.7e-9 - PERIOD) == 6

@@ -73,9 +73,9 @@ the trim's resistor moved by 3.5 % and the comparator gained its second stage, g
 corner, static phase errors of 10.7, 20.8 and 8.2 ps, spurs of -84.5, -66.0 and -87.0 dBc and model errors of 3.8,
 15.2 and 10.3 % at tt, ss and ff (tt in CI on commit e04b1d6, ss and ff by hand).
 
-The driver's resistive bias is quieter than its fallback mirror by 7.4 dB or more at 1 kHz (driver bench,
-estimate), because driver_bias makes the current through its trimmed resistor from a reference of its own, which irb
-only biases. The logic's OpenROAD flow is not built.
+The driver's resistive bias is quieter than its fallback mirror by 7.4 dB or more at 1 kHz (driver bench in CI on
+commit 4b4cbfa, schematic, estimate), because driver_bias makes the current through its trimmed resistor from a
+reference of its own, which irb only biases. The logic's OpenROAD flow is not built.
 
 ## CPU time
 
