@@ -123,7 +123,7 @@ drift alike with temperature and a retrim without the exchange keeps the stored 
 
 R_main is 0.7 R plus 31 equal unit steps of 0.6 R / 31, so the code spans plus or minus 30 % of R. R is 13.86 kOhm at
 tt. The set resistor of the references places the trim at code 11 at tt, 25 at ss and 4 at ff (driver bench in CI on
-commit 4b4cbfa, schematic), and the trim bench's 20 samples by hand land on 10 to 12, 23 to 27 and 3 to 4. A set bit
+commit 1899fe6, schematic), and the trim bench's 20 samples by hand land on 10 to 12, 23 to 27 and 3 to 4. A set bit
 of ``main_t`` or ``rep_t`` shorts its unit step, so a code of k leaves k steps in the string and the decoder sets bits
 k to 30. The replica R_rep is R_main plus half a unit step and carries the replica current. The comparator compares
 the replica's top with the diode's gate. Counting the replica code up from 0, the first code at which the replica
@@ -155,7 +155,7 @@ total                                           7.5 %
 =============================================== ============ =================================================
 
 The comparator's residual is about 0.2 mV of latch offset and 0.16 mV of kT/C noise at its input (0.9 % of tail a
-mV at ff). The trim bench runs 20 mismatch samples at every corner, and in CI on commit 4b4cbfa (schematic) it gave
+mV at ff). The trim bench runs 20 mismatch samples at every corner, and in CI on commit 1899fe6 (schematic) it gave
 a worst tail error of 4.0 % at tt, 4.4 % at ss and 4.0 % at ff.
 
 The trim bench follows the logic's sequence in operating-point and transient steps rather than running the RTL. A
@@ -190,7 +190,7 @@ moves the mean of the rising and falling edge by its sensitivity times its noise
 L(f) = (2 pi f0)^2 S_t(f) / 2. The period jitter sums the squared period changes of the kicks, weighted by each white
 source's density at that phase, plus each slow source's edge spectrum times 4 sin^2(pi f T).
 
-From the driver bench in CI on commit 4b4cbfa, schematic, at the trim code of each corner (11, 25 and 4).
+From the driver bench in CI on commit 1899fe6, schematic, at the trim code of each corner (11, 25 and 4).
 
 =========================================== =========== =========== ===========
 Driver noise, schematic, estimate           tt          ss          ff
@@ -419,7 +419,7 @@ over its aliases at multiples of 250 MHz. The ring's noise reaches the LO throug
 current through G (1 + L - G)/(1 + L), and an fb edge through G/(1 + L). The divider's and the driver's own LO edges
 reach it directly.
 
-The source figures below are from hand runs of the model bench. CI on commit 4b4cbfa gave totals of 0.754, 0.934 and
+The source figures below are from hand runs of the model bench. CI on commit 1899fe6 gave totals of 0.754, 0.934 and
 0.619 ps at tt, ss and ff.
 
 ======================================= ====== ====== ====== ======

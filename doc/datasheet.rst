@@ -43,7 +43,7 @@ signals between them and the register map are in ``doc/architecture.rst``.
 Block figures
 -------------
 
-From the ``signoff run`` of CI on commit 4b4cbfa, schematic.
+From the ``signoff run`` of CI on commit 1899fe6, schematic.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
@@ -74,7 +74,7 @@ device of driver_bias and cml_driver), including irb-to-irr mismatch and a drift
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 4b4cbfa. Every
+From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 1899fe6. Every
 parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
@@ -99,7 +99,7 @@ The area is an estimate from the fins and capacitors of the schematic, not from 
 Closed loop
 -----------
 
-From the loop bench in the ``signoff run`` of CI on commit 4b4cbfa, in the specification's two runs at every corner
+From the loop bench in the ``signoff run`` of CI on commit 1899fe6, in the specification's two runs at every corner
 (``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
 own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
 with a 300 ps phase step and is read over the 32 cycles after the settling rule held. The transistor runs are the
@@ -134,7 +134,7 @@ hand).
 Driver noise
 ------------
 
-From the driver bench in the ``signoff run`` of CI on commit 4b4cbfa, schematic. All are estimates from simulated
+From the driver bench in the ``signoff run`` of CI on commit 1899fe6, schematic. All are estimates from simulated
 sensitivities and device noise (``doc/architecture.rst``, Driver noise), with iref50, irb and irr from PMOS sources of
 one bias generator. Phase noise is the driver's additive noise in dBc/Hz.
 

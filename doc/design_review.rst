@@ -271,8 +271,8 @@ by hand and without simulation.
      - serious
      - A ceiling of 180 CPU-minutes for the whole of CI, a share for each bench before it is built, and a table of
        CPU time by bench and fault in the README. ``.ci/run`` prints the wall and CPU time of the whole run.
-     - The README's table of CPU time by bench and fault, from CI on commit 4b4cbfa: 162 CPU-minutes and 41 minutes
-       of wall time in all. The loop bench at ff takes 30.0 CPU-minutes against its share of 30.
+     - The README's table of CPU time by bench and fault, from CI on commit 1899fe6: 140 CPU-minutes and 35 minutes
+       of wall time in all (162 and 41 on commit 4b4cbfa). The loop bench at ff takes 25.4 CPU-minutes of its 30.
    * - 2
      - A retrim without the exchange trims the replica with irr while the main resistor runs on irb, so two agreeing
        retrims move the main code to the wrong value: 3.1 % of tail at ff for 1 % of mismatch.
@@ -344,7 +344,7 @@ document was corrected and the fix column says so.
      - serious
      - Not applied. The logic clamps the sum to 0 to 31. The proposed fix retrims against the running main string
        through half-step taps, which needs a change to ``driver_bias``.
-     - Trim bench sample 4 in CI on commit 4b4cbfa shows it at tt (code 11 to 12, +3.46 % where the unchanged code
+     - Trim bench sample 4 in CI on commit 1899fe6 shows it at tt (code 11 to 12, +3.46 % where the unchanged code
        gives -1.17 %). Still open (``signoff/pending``, ``review4_retrim_rounding``).
    * - 4
      - With irb fixed, the span of R_main at R minus and plus 20 % may not reach the diode's gate voltage at the
@@ -426,7 +426,7 @@ specification and ``doc/architecture.rst``, by hand and without simulation.
      - blocking
      - The main and replica currents are made inside driver_bias, each as the Vsg of a PMOS over 8.6 kOhm held by a
        two-transistor loop that irb or irr only biases. The gain is 10.35, 7.43 and 11.02 dB (driver bench in CI on
-       commit 4b4cbfa, schematic). A degenerated irb source on the generator's gate, tried first, gave 4.05, 6.34 and
+       commit 1899fe6, schematic). A degenerated irb source on the generator's gate, tried first, gave 4.05, 6.34 and
        2.96 dB (by hand, schematic).
      - Driver bench at every corner (row ``driver_pn_gain``).
    * - 2

@@ -170,7 +170,7 @@ Resistive bias noisier than the mirror
    to about 0.2 V, and its resistor-defined current put the trim at code 1 at ss and 28 at ff. The main and replica
    currents are now made inside driver_bias, each as the Vsg of a 64-fin PMOS over 8.6 kOhm held by a
    two-transistor loop, and the generator's current only biases that PMOS through a degenerated copy. The gain is
-   10.35, 7.43 and 11.02 dB (driver bench in CI on commit 4b4cbfa, schematic).
+   10.35, 7.43 and 11.02 dB (driver bench in CI on commit 1899fe6, schematic).
 
 Retrim moved the tail the wrong way with a quiet irb alone
    With the main current made inside the IP and irr still from the generator, the two currents drift apart with

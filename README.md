@@ -29,7 +29,7 @@ design failures in `doc/failures.rst`.
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
 area and jitter are from the model, and the jitter and the driver's noise are estimates from simulated sensitivities
 and device noise. Each figure names the bench that made it. Every figure comes from the `signoff run` of CI on
-commit 4b4cbfa. Open rows are listed in `signoff/pending`.
+commit 1899fe6. Open rows are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -74,36 +74,37 @@ corner, static phase errors of 10.7, 20.8 and 8.2 ps, spurs of -84.5, -66.0 and 
 15.2 and 10.3 % at tt, ss and ff (tt in CI on commit e04b1d6, ss and ff by hand).
 
 The driver's resistive bias is quieter than its fallback mirror by 7.4 dB or more at 1 kHz (driver bench in CI on
-commit 4b4cbfa, schematic, estimate), because driver_bias makes the current through its trimmed resistor from a
+commit 1899fe6, schematic, estimate), because driver_bias makes the current through its trimmed resistor from a
 reference of its own, which irb only biases. The logic's OpenROAD flow is not built.
 
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 4b4cbfa took 2,487 s
-(41 minutes) of wall time and 162 CPU-minutes on this 8-core machine. Two earlier runs of one commit differed by 11
-CPU-minutes (161 and 172 on commits 806534b and a1aaa90), so that is the spread to expect. The table gives the CPU
-time of each bench at each corner and of each fault in the run on 4b4cbfa, as the benches print it (simulator time,
-without Python). The cp bench's figure is the sum of its decks' analysis times, and the divider's the sum of its
-decks' times. A fault reruns its row's bench at every corner that the row names.
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 1899fe6 took 2,122 s
+(35 minutes) of wall time and 140 CPU-minutes on this 8-core machine. On commit 4b4cbfa, whose benches gave the same
+figures, it took 2,487 s and 162 CPU-minutes, so CPU time moves by about 20 minutes between runs of one commit, with
+the machine's other load. The table gives the CPU time of each bench at each corner and of each fault in the run on
+1899fe6, as the benches print it (simulator time, without Python). The cp bench's figure is the sum of its decks'
+analysis times, and the divider's the sum of its decks' times. A fault reruns its row's bench at every corner that
+the row names.
 
 | Bench or fault | Share | tt | ss | ff | Runs |
 |---|---|---|---|---|---|
-| vco | 5 min a corner | 4.0 min | 5.4 min | 4.0 min | 97 ring transients a corner at 50 steps a cycle or more |
-| cp | | 1.6 min | 1.5 min | 1.6 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
-| divider | 2 min a corner | 1.7 min | 1.9 min | 2.6 min | divider chain at 1.2 and 3.5 GHz |
-| driver | 3 min a corner | 2.6 min | 2.2 min | 3.2 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
-| model | 5 min a corner | 4.7 min | 5.0 min | 4.7 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
-| loop | 30 min a corner | 22.2 min | 23.0 min | 30.0 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs with the logic |
-| trim | 5 min a corner | 3.3 min | 3.1 min | 3.5 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
-| comparator | | 2.7 min | 2.4 min | 6.2 min | code sweep, 8 decisions with planted offsets (5 ps, 2 ps at ff) |
-| logic | 3 min | 1.5 min | | | synthesis, reset test, 24 cases in two Icarus processes |
-| fault filter_caps_swapped | | 3.8 min | 4.3 min | 4.1 min | the model bench again, with C1 and C2 exchanged |
+| vco | 5 min a corner | 2.9 min | 4.0 min | 2.8 min | 97 ring transients a corner at 50 steps a cycle or more |
+| cp | | 1.8 min | 1.7 min | 1.5 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
+| divider | 2 min a corner | 1.6 min | 1.5 min | 2.1 min | divider chain at 1.2 and 3.5 GHz |
+| driver | 3 min a corner | 2.2 min | 2.3 min | 3.6 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
+| model | 5 min a corner | 4.1 min | 4.3 min | 4.3 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
+| loop | 30 min a corner | 19.7 min | 19.8 min | 25.4 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs with the logic |
+| trim | 5 min a corner | 3.2 min | 3.0 min | 3.5 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
+| comparator | | 2.2 min | 2.1 min | 4.9 min | code sweep, 8 decisions with planted offsets (5 ps, 2 ps at ff) |
+| logic | 3 min | 1.6 min | | | synthesis, reset test, 24 cases in two Icarus processes |
+| fault filter_caps_swapped | | 3.4 min | 3.5 min | 3.3 min | the model bench again, with C1 and C2 exchanged |
 | fault replica_switch_polarity | | 0.3 min | 0.1 min | 0.4 min | the trim bench again, which stops at code 0 |
 | fault trim_code_unsettled | | 1.4 min | | | the logic bench again, with the unsettled trim |
 
-The loop bench's settling run takes 7.6, 10.6 and 10.6 CPU-minutes at tt, ss and ff, and its three transistor runs
-11.9, 9.9 and 16.7. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there.
+The loop bench's settling run takes 7.6, 9.3 and 9.3 CPU-minutes at tt, ss and ff, and its three transistor runs
+10.2, 8.8 and 14.2. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there.
 
 ## Sign-off
 
