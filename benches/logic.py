@@ -1,5 +1,6 @@
 """Logic bench"""
 
+import json
 import os
 import re
 import resource
@@ -20,8 +21,18 @@ WORKERS = 2
 # Case modules in two groups of about equal run time, one group to a worker
 GROUPS = (
     ("test_startup", "test_lock", "test_control", "test_timing"),
-    ("test_trim",),
+    ("test_trim", "test_failure"),
 )
+
+
+# Figures of the failure cases, by the case that measures each
+FAILURE_FIGURES = {
+    "search_fail_cycles": "fb_stuck_from_reset",
+    "search_retry_cycles": "fb_stuck_from_reset",
+    "fb_loss_cycles": "fb_dies_while_locked",
+    "reference_drop_fb_edges": "reference_stopped",
+    "resume_timeout_cycles": "resume_cannot_lock",
+}
 
 
 class BenchError(RuntimeError):
@@ -176,6 +187,8 @@ def run_cases(folder):
     runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, build_args=["-g2012"],
                  timescale=("1ns", "1ps"), always=True)
     expected = {module: case_names(module) for group in GROUPS for module in group}
+    for stale in folder.glob("group*/failure_figures.json"):
+        stale.unlink()
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(run_group, group, build, folder / f"group{index}") for index, group in enumerate(GROUPS)]
         runs = [future.result() for future in futures]
@@ -185,6 +198,20 @@ def run_cases(folder):
             raise BenchError(f"the simulation of {', '.join(group)} exited with {code}")
         outcome.update(read_results(path, [name for module in group for name in expected[module]]))
     return outcome
+
+
+def failure_figures(folder, outcome):
+    """The failure cases' measured figures. A figure whose case passed must be there."""
+    found = {}
+    for path in sorted(folder.glob("group*/failure_figures.json")):
+        try:
+            found.update(json.loads(path.read_text()))
+        except ValueError as error:
+            raise BenchError(f"{path} is garbled: {error}") from error
+    for name, case in FAILURE_FIGURES.items():
+        if outcome.get(case) and name not in found:
+            raise BenchError(f"case {case} passed but left no {name}")
+    return {name: found[name] for name in FAILURE_FIGURES if name in found}
 
 
 def main():
@@ -209,6 +236,8 @@ def main():
         print(f"synthesis_cells = {stat['cells']}")
         print(f"synthesis_flops = {stat['flops']}")
         print(f"synthesis_latches = {stat['latches']}")
+    for name, value in failure_figures(folder, outcome).items():
+        print(f"{name} = {value}")
     print(f"cases = {len(outcome)}")
     print(f"failures = {len(failed) + synthesis_failures}")
     print(f"unknown_outputs = {unknown}")

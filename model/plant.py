@@ -206,8 +206,9 @@ class Plant:
         """Ref edges swallowed by the PFD less fb edges swallowed."""
         return self.ref_swallowed - self.fb_swallowed
 
-    def step(self, band, hold, cp_en):
-        """Advance one reference period from ref edge self.cycles; the fb edges in it, seconds after that edge."""
+    def step(self, band, hold, cp_en, reference=True):
+        """Advance one reference period from ref edge self.cycles; the fb edges in it, seconds after that edge.
+        With reference false the reference edge is missing, as while refclk is stopped."""
         self.ring.frequency(band, self.vctrl)
         self.band = int(band)
         self.hold = _level("hold", hold)
@@ -215,7 +216,8 @@ class Plant:
         start = self.cycles * self.period
         end = start + self.period
         self.time = start
-        self._ref_edge()
+        if _level("reference", reference):
+            self._ref_edge()
 
         edges = []
         while True:

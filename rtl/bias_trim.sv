@@ -8,6 +8,7 @@ module bias_trim (
   input  logic              comp,
   input  logic              locked,
   input  logic              temperature_change,
+  input  logic              abort,
   input  logic              override,
   input  logic              force_mirror,
   input  logic              code_write,
@@ -28,6 +29,10 @@ module bias_trim (
   // through the output register, so the replica has 16.5 cycles before az falls.
   localparam int SETTLE_CYCLES   = 16;
   localparam int AUTOZERO_CYCLES = 2;
+
+  // Read comp three cycles after strobe rises rather than one. A stopped refclk reaches abort through a two-flop
+  // synchroniser, so a decision strobed on the first edge after the return is still discarded.
+  localparam int READ_CYCLES     = 3;
   localparam int STEP_CYCLES     = 250;
 
   // Retrim every 65.5 us while locked. Two agreeing retrims then follow a drift within 131 us, over which even a
@@ -60,7 +65,7 @@ module bias_trim (
   assign retrim_target = (shifted < 0) ? 5'd0 : (shifted > 7'sd31) ? 5'd31 : shifted[4:0];
 
   assign period_tick  = period == 14'(RETRIM_PERIOD - 1);
-  assign start_retrim = state == IDLE && requested != 0 && trim_done && !trim_fail && !override;
+  assign start_retrim = state == IDLE && requested != 0 && trim_done && !trim_fail && !override && !abort;
 
   always_comb begin
     requested = pending;
@@ -142,15 +147,21 @@ module bias_trim (
             timer <= timer - 5'd1;
           end else begin
             strobe <= 1'b1;
+            timer  <= 5'(READ_CYCLES - 1);
             state  <= STROBE;
           end
         end
 
-        // Read comp in the cycle after strobe and stop on the first code where it is 1
+        // Read comp three cycles after strobe and stop on the first code where it is 1
         STROBE: begin
           strobe <= 1'b0;
-          az     <= 1'b1;
-          if ((comp && rep_code == 5'd0) || (!comp && rep_code == 5'd31)) begin
+          if (timer == 0)
+            az <= 1'b1;
+          if (timer != 0) begin
+            timer <= timer - 5'd1;
+          end else if (abort) begin
+            // Discard the decision, whose stored offset may have drooped while refclk was stopped
+          end else if ((comp && rep_code == 5'd0) || (!comp && rep_code == 5'd31)) begin
             // Fail on a flip at code 0 or none by code 31
             state <= IDLE;
             xchg  <= 1'b0;
@@ -228,6 +239,24 @@ module bias_trim (
         xchg   <= 1'b0;
       end
 
+      // Drop a pass that a stopped reference interrupted, because the comparator's stored offset drooped
+      // meanwhile. A start-up trim starts again, and a retrim runs again as a fresh pair. abort stays high from
+      // the second reference edge after the return until the watchdog has seen the reference run again.
+      if (abort && state != IDLE) begin
+        if (trim_done) begin
+          state          <= IDLE;
+          pending        <= 2'd2;
+          previous_valid <= 1'b0;
+        end else begin
+          state <= START;
+          if (!override)
+            code_ready <= 1'b0;
+        end
+        az     <= 1'b1;
+        strobe <= 1'b0;
+        xchg   <= 1'b0;
+      end
+
       // Start a fresh pair of retrims on a new temperature code
       if (temperature_change)
         previous_valid <= 1'b0;
@@ -239,6 +268,10 @@ module bias_trim (
         code_ready <= 1'b1;
         trim_done  <= 1'b1;
       end
+
+      // Finish the first trim when the trim is overridden and the mirror forced, because no code is needed then
+      if (override && force_mirror)
+        trim_done <= 1'b1;
 
       if (clear) begin
         state          <= START;

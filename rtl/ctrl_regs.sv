@@ -14,6 +14,8 @@ module ctrl_regs (
   input  logic signed [5:0] difference,
   input  logic              lock,
   input  logic              loss,
+  input  logic              reference_lost,
+  input  logic              search_failed,
   input  logic              trim_done,
   input  logic              trim_fail,
   input  logic              mode,
@@ -43,11 +45,13 @@ module ctrl_regs (
   localparam logic [3:0] WINDOW_LENGTH = 4'h6;
   localparam logic [3:0] WINDOW_COUNT  = 4'h7;
   localparam logic [3:0] DIFFERENCE    = 4'h8;
+  localparam logic [3:0] ACTIVITY      = 4'h9;
 
   // Clamp the window to four cycles, because agreement within one count says little over a shorter window
   localparam logic [7:0] SHORTEST_WINDOW = 8'd4;
 
   logic       lost;
+  logic       reference_stopped;
   logic [7:0] last_count;
   logic [7:0] difference_byte;
 
@@ -55,19 +59,20 @@ module ctrl_regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      enable        <= 1'b1;
-      force_mirror  <= 1'b0;
-      band_override <= 1'b0;
-      trim_override <= 1'b0;
-      restart       <= 1'b0;
-      resume        <= 1'b0;
-      band_value    <= 5'd16;
-      code_write    <= 1'b0;
-      code_written  <= '0;
-      window_length <= 8'd32;
-      window_count  <= 8'd8;
-      lost          <= 1'b0;
-      last_count    <= '0;
+      enable            <= 1'b1;
+      force_mirror      <= 1'b0;
+      band_override     <= 1'b0;
+      trim_override     <= 1'b0;
+      restart           <= 1'b0;
+      resume            <= 1'b0;
+      band_value        <= 5'd16;
+      code_write        <= 1'b0;
+      code_written      <= '0;
+      window_length     <= 8'd32;
+      window_count      <= 8'd8;
+      lost              <= 1'b0;
+      reference_stopped <= 1'b0;
+      last_count        <= '0;
     end else begin
       restart    <= 1'b0;
       code_write <= 1'b0;
@@ -90,7 +95,12 @@ module ctrl_regs (
             code_write   <= 1'b1;
             code_written <= reg_wdata[4:0];
           end
-          STATUS:        if (reg_wdata[4]) lost <= 1'b0;
+          STATUS: begin
+            if (reg_wdata[4])
+              lost <= 1'b0;
+            if (reg_wdata[5])
+              reference_stopped <= 1'b0;
+          end
           WINDOW_LENGTH: window_length <= (reg_wdata < SHORTEST_WINDOW) ? SHORTEST_WINDOW : reg_wdata;
           WINDOW_COUNT:  window_count <= (reg_wdata == 8'd0) ? 8'd1 : reg_wdata;
           default: ;
@@ -99,6 +109,8 @@ module ctrl_regs (
 
       if (loss)
         lost <= 1'b1;
+      if (reference_lost)
+        reference_stopped <= 1'b1;
     end
   end
 
@@ -107,12 +119,13 @@ module ctrl_regs (
       CONTROL:       reg_rdata = {2'd0, resume, 1'b0, trim_override, band_override, force_mirror, enable};
       BAND:          reg_rdata = {3'd0, band};
       TRIM:          reg_rdata = {3'd0, main_code};
-      STATUS:        reg_rdata = {1'b0, searching, retrim_running, lost, mode, trim_fail, trim_done, lock};
+      STATUS:        reg_rdata = {search_failed, searching, reference_stopped, lost, mode, trim_fail, trim_done, lock};
       TEMPERATURE:   reg_rdata = {4'd0, temperature};
       LAST_COUNT:    reg_rdata = last_count;
       WINDOW_LENGTH: reg_rdata = window_length;
       WINDOW_COUNT:  reg_rdata = window_count;
       DIFFERENCE:    reg_rdata = difference_byte;
+      ACTIVITY:      reg_rdata = {7'd0, retrim_running};
       default:       reg_rdata = 8'd0;
     endcase
   end

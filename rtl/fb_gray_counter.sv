@@ -1,7 +1,9 @@
 // Feedback Gray counter
 `timescale 1ns/1ps
 
-module fb_gray_counter (
+module fb_gray_counter #(
+  parameter int DIVIDE = 1
+) (
   input  logic       fb,
   input  logic       rst_n,
   output logic [7:0] gray
@@ -9,17 +11,25 @@ module fb_gray_counter (
 
   logic [7:0] count;
   logic [7:0] next;
+  logic [1:0] prescale;
+  logic       advance;
 
-  assign next = count + 8'd1;
+  assign next    = count + 8'd1;
+  assign advance = prescale == 2'(DIVIDE - 1);
 
-  // Register the Gray code itself so that the clk domain samples no decode glitch
+  // Register the Gray code itself so that the clk domain samples no decode glitch. With DIVIDE = 2 the code moves
+  // on every second fb edge, so a 437 MHz fb moves it at most once between two 250 MHz samples.
   always_ff @(posedge fb or negedge rst_n) begin
     if (!rst_n) begin
-      count <= '0;
-      gray  <= '0;
+      prescale <= '0;
+      count    <= '0;
+      gray     <= '0;
     end else begin
-      count <= next;
-      gray  <= next ^ (next >> 1);
+      prescale <= advance ? 2'd0 : prescale + 2'd1;
+      if (advance) begin
+        count <= next;
+        gray  <= next ^ (next >> 1);
+      end
     end
   end
 

@@ -27,7 +27,9 @@ module instra_ctrl (
   logic              rst_n_clk;
   logic              rst_n_fb;
   logic [7:0]        gray;
+  logic [7:0]        gray_half;
   logic [11:0]       edges;
+  logic [11:0]       edges_half;
   logic              enable;
   logic              force_mirror;
   logic              band_override;
@@ -38,6 +40,7 @@ module instra_ctrl (
   logic [4:0]        band_value;
   logic [4:0]        search_band;
   logic              searching;
+  logic              search_failed;
   logic              search_hold;
   logic              search_cp_en;
   logic              search_count_valid;
@@ -45,6 +48,12 @@ module instra_ctrl (
   logic              lock_count_valid;
   logic [11:0]       lock_count;
   logic              loss;
+  logic              lock_timeout;
+  logic              locked;
+  logic              reference_missing;
+  logic              reference_lost;
+  logic              reference_stopped;
+  logic              rerun;
   logic              code_write;
   logic [4:0]        code_written;
   logic [7:0]        window_length;
@@ -63,12 +72,28 @@ module instra_ctrl (
 
   // Reset each clock domain
   reset_sync clk_reset (.clk(clk), .rst_n(rst_n), .rst_n_sync(rst_n_clk));
-  reset_sync fb_reset  (.clk(fb),  .rst_n(rst_n), .rst_n_sync(rst_n_fb));
+  // Release the fb domain only after the refclk domain, so that a fb running before refclk starts is not taken
+  // for a stopped reference
+  reset_sync fb_reset  (.clk(fb),  .rst_n(rst_n_clk), .rst_n_sync(rst_n_fb));
 
-  // Count feedback edges
-  fb_gray_counter fb_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray));
+  // Count feedback edges for the lock detector, and every second one for the band search, whose trial bands can
+  // run fb faster than clk
+  fb_gray_counter #(.DIVIDE(1)) fb_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray));
+  fb_gray_counter #(.DIVIDE(2)) fb_half_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray_half));
 
   fb_edge_count edge_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray), .edges(edges));
+  fb_edge_count edge_half_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray_half), .edges(edges_half));
+
+  // Watch refclk from the fb domain
+  ref_watchdog watchdog (
+    .clk       (clk),
+    .rst_n_clk (rst_n_clk),
+    .fb        (fb),
+    .rst_n_fb  (rst_n_fb),
+    .missing   (reference_missing),
+    .stopped   (reference_stopped),
+    .lost      (reference_lost)
+  );
 
   temp_filter temperature_filter (
     .clk       (clk),
@@ -79,19 +104,24 @@ module instra_ctrl (
   );
 
   assign clear = !enable || restart;
+  assign rerun = loss || reference_lost;
 
   band_search search (
     .clk           (clk),
     .rst_n         (rst_n_clk),
     .clear         (clear),
-    .rerun         (loss),
+    .rerun         (rerun),
+    .timeout       (lock_timeout),
+    .locked        (locked),
     .override      (band_override),
+    .override_band (band_value),
     .resume        (resume),
-    .edges         (edges),
+    .edges         (edges_half),
     .band          (search_band),
     .hold          (search_hold),
     .cp_en         (search_cp_en),
     .searching     (searching),
+    .failed        (search_failed),
     .count_valid   (search_count_valid),
     .count         (search_count)
   );
@@ -101,11 +131,13 @@ module instra_ctrl (
     .rst_n         (rst_n_clk),
     .active        (search_cp_en && !clear),
     .trim_ready    (trim_done),
+    .abort         (reference_lost),
     .edges         (edges),
     .window_length (window_length),
     .window_count  (window_count),
-    .lock          (lock),
+    .lock          (locked),
     .loss          (loss),
+    .timeout       (lock_timeout),
     .count_valid   (lock_count_valid),
     .count         (lock_count)
   );
@@ -115,8 +147,9 @@ module instra_ctrl (
     .rst_n              (rst_n_clk),
     .clear              (clear),
     .comp               (comp),
-    .locked             (lock),
+    .locked             (locked),
     .temperature_change (temperature_change),
+    .abort              (reference_stopped),
     .override           (trim_override),
     .force_mirror       (force_mirror),
     .code_write         (code_write),
@@ -146,6 +179,8 @@ module instra_ctrl (
     .difference     (difference),
     .lock           (lock),
     .loss           (loss),
+    .reference_lost (reference_lost),
+    .search_failed  (search_failed),
     .trim_done      (trim_done),
     .trim_fail      (trim_fail),
     .mode           (mode),
@@ -166,6 +201,9 @@ module instra_ctrl (
     .window_count   (window_count)
   );
 
+  // Drop lock as soon as the fb domain misses refclk, because every other detector stops with refclk
+  assign lock = locked && !reference_missing;
+
   // Decode both strings
   therm_decode main_decode (.code(main_code), .therm(main_therm));
   therm_decode rep_decode  (.code(rep_code),  .therm(rep_therm));
@@ -184,7 +222,7 @@ module instra_ctrl (
       rep_t  <= '1;
       mode   <= 1'b0;
     end else begin
-      band   <= band_override ? band_value : search_band;
+      band   <= search_band;
       hold   <= search_hold && !clear;
       holdb  <= !(search_hold && !clear);
       cp_en  <= search_cp_en && !clear;

@@ -113,3 +113,35 @@ def test_every_case_module_declares_cases():
     for group in logic.GROUPS:
         for module in group:
             assert logic.case_names(module)
+
+
+# Failure case figures
+
+def write_figures(folder, group, figures):
+    (folder / group).mkdir(parents=True, exist_ok=True)
+    (folder / group / "failure_figures.json").write_text(figures)
+
+
+def test_failure_figures_from_both_groups(tmp_path):
+    write_figures(tmp_path, "group0", '{"search_fail_cycles": 1274, "search_retry_cycles": 4097}')
+    write_figures(tmp_path, "group1", '{"reference_drop_fb_edges": 31}')
+    outcome = {"fb_stuck_from_reset": True, "reference_stopped": True}
+    assert logic.failure_figures(tmp_path, outcome) == {"search_fail_cycles": 1274, "search_retry_cycles": 4097,
+                                                        "reference_drop_fb_edges": 31}
+
+
+def test_failure_figure_missing_from_a_passed_case_fails(tmp_path):
+    write_figures(tmp_path, "group1", '{"search_fail_cycles": 1274}')
+    with pytest.raises(logic.BenchError):
+        logic.failure_figures(tmp_path, {"fb_stuck_from_reset": True})
+
+
+def test_failure_figure_of_a_failed_case_may_be_missing(tmp_path):
+    write_figures(tmp_path, "group1", '{"search_fail_cycles": 1274}')
+    assert logic.failure_figures(tmp_path, {"fb_stuck_from_reset": False}) == {"search_fail_cycles": 1274}
+
+
+def test_garbled_failure_figures_fail(tmp_path):
+    write_figures(tmp_path, "group1", '{"search_fail_cycles": ')
+    with pytest.raises(logic.BenchError):
+        logic.failure_figures(tmp_path, {})

@@ -156,6 +156,33 @@ def test_early_fb_lowers_vctrl():
     assert plant.vctrl - 0.42 < -1e-3
 
 
+def test_missing_reference_pumps_down():
+    # With refclk stopped only fb reaches the phase detector, so the pump runs down from the first fb edge on
+    plant = Plant(flat_ring(2e9), **LOOP, phase_start=-0.1e-9 * 2e9 / 8)
+    edges = len(plant.step(10, 0, 1, reference=False))
+    first = plant.vctrl
+    for _ in range(9):
+        edges += len(plant.step(10, 0, 1, reference=False))
+    assert first < 0.42 - 1e-3
+    assert plant.vctrl < first - 8 * 1e-3
+    assert plant.ref_swallowed == 0 and plant.fb_swallowed == edges - 1 >= 5
+
+
+def test_missing_reference_keeps_time():
+    plant = Plant(flat_ring(2e9), **LOOP)
+    before = [plant.step(10, 0, 0) for _ in range(3)]
+    plant.step(10, 0, 0, reference=False)
+    after = plant.step(10, 0, 0)
+    assert after == pytest.approx(before[1], abs=1e-18)
+
+
+@pytest.mark.parametrize("reference", [2, None, "yes"])
+def test_garbled_reference_raises(reference):
+    plant = Plant(flat_ring(2e9), **LOOP)
+    with pytest.raises(ValueError):
+        plant.step(10, 0, 1, reference=reference)
+
+
 def test_hold_presets_vctrl_first_order():
     plant = Plant(flat_ring(2e9), **LOOP, vctrl_start=0.0)
     plant.step(10, 1, 1)

@@ -5,6 +5,7 @@ from typing import NamedTuple
 
 import cocotb
 from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 
@@ -33,6 +34,7 @@ class Record(NamedTuple):
     strobe: int
     xchg: int
     comp: int
+    reference: int = 1
 
 
 class LoopHarness:
@@ -55,6 +57,9 @@ class LoopHarness:
         self.release_cycle = None
         self.history = []
         self.errors = []
+        self.fb_stuck = None
+        self.fb_rises_ps = []
+        self.read_data = []
         self._last = {"band": 16, "hold": 0, "holdb": 1, "cp_en": 0, "main_t": (1 << 31) - 1, "rep_t": (1 << 31) - 1,
                       "az": 1, "strobe": 0, "xchg": 0, "lock": 0, "mode": 0}
         self._codes = {"main_t": 0, "rep_t": 0}
@@ -130,6 +135,8 @@ class LoopHarness:
         az, strobe, xchg = self._read("az"), self._read("strobe"), self._read("xchg")
         lock, mode = self._read("lock"), self._read("mode")
         main_code, rep_code = self._code("main_t"), self._code("rep_t")
+        data = self.dut.reg_rdata.value
+        self.read_data.append(data.to_unsigned() if data.is_resolvable else None)
 
         # Step the plant and the replica over this period
         edges = self.plant.step(band, hold, cp_en)
@@ -143,14 +150,7 @@ class LoopHarness:
         self.cycles += 1
 
         # Schedule fb high for half its period, and comp when it changes
-        half = self.plant.n / (2 * self.plant.ring_hz)
-        events = []
-        for index, edge in enumerate(edges):
-            rise = max(1, round(edge * 1e12))
-            fall = round((edge + half) * 1e12)
-            if index + 1 < len(edges):
-                fall = min(fall, round(edges[index + 1] * 1e12) - 1)
-            events += [(rise, self.dut.fb, 1), (max(fall, rise + 1), self.dut.fb, 0)]
+        events = self._fb_events(edges)
         if comp != self._comp:
             events.append((COMP_DELAY_PS, self.dut.comp, comp))
             self._comp = comp
@@ -158,10 +158,87 @@ class LoopHarness:
             cocotb.start_soon(self._drive(sorted(events, key=lambda event: event[0])))
         self._tick.set()
 
+    def _fb_events(self, edges):
+        """fb rising at each edge (s after this reference edge) and falling half a ring period later. A stuck fb
+        sends none."""
+        if self.fb_stuck is not None:
+            return []
+        half = self.plant.n / (2 * self.plant.ring_hz)
+        now = get_sim_time("ps")
+        events = []
+        for index, edge in enumerate(edges):
+            rise = max(1, round(edge * 1e12))
+            fall = round((edge + half) * 1e12)
+            if index + 1 < len(edges):
+                fall = min(fall, round(edges[index + 1] * 1e12) - 1)
+            events += [(rise, self.dut.fb, 1), (max(fall, rise + 1), self.dut.fb, 0)]
+            self.fb_rises_ps.append(now + rise)
+        return events
+
     async def _drive(self, events):
         now = 0
         for time_ps, signal, value in events:
             if time_ps > now:
                 await Timer(time_ps - now, unit="ps")
                 now = time_ps
+            if signal is self.dut.fb and self.fb_stuck is not None:
+                value = self.fb_stuck
             signal.value = value
+
+    def stick_fb(self, level):
+        """Hold fb at a level from now on, as a dead divider would, or let it run again with None."""
+        if level not in (None, 0, 1):
+            raise ValueError(f"fb can stick at 0 or 1, not {level!r}")
+        self.fb_stuck = level
+        if level is not None:
+            cocotb.start_soon(self._hold_fb(level))
+
+    async def _hold_fb(self, level):
+        # Write outside the read-only phase that a case may be in
+        await Timer(1, unit="ps")
+        self.dut.fb.value = level
+
+    async def stop_reference(self, periods=None, fb_edges=None, limit=100000):
+        """Stop clk at its next falling edge while the plant runs on without reference edges, then start it
+        again in its old phase.
+
+        The outage ends after periods reference periods, or once fb_edges fb edges have been sent from the last
+        rising clk edge before it to the first one after it. The logic's analog outputs hold their last values
+        meanwhile. Returns (rising edge before the outage in ps, periods, fb edges sent over that span).
+        """
+        if (periods is None) == (fb_edges is None):
+            raise ValueError("give the outage's length in periods or in fb edges")
+        await FallingEdge(self.dut.clk)
+        last_rise = get_sim_time("ps") - PERIOD_PS // 2
+        self._clock.stop()
+        self.dut.clk.value = 0
+        sent = sum(1 for rise in self.fb_rises_ps if rise >= last_rise)
+        missing = 0
+        while (periods is not None and missing < periods) or (fb_edges is not None and sent < fb_edges):
+            if missing >= limit:
+                raise RuntimeError(f"the outage ran {limit} periods without its end")
+
+            # Step the plant over one period with no reference edge
+            await Timer(PERIOD_PS // 2, unit="ps")
+            last = self._last
+            edges = self.plant.step(last["band"], last["hold"], last["cp_en"], reference=False)
+            events = self._fb_events(edges)
+            sent += len(edges) if self.fb_stuck is None else 0
+            if events:
+                cocotb.start_soon(self._drive(sorted(events, key=lambda event: event[0])))
+            self.history.append(Record(self.cycles, last["band"], last["hold"], last["cp_en"], self.plant.vctrl,
+                                       self.plant.ring_hz, self.plant.phase_error_s, len(edges), self._lock_now(),
+                                       last["mode"], self._codes["main_t"], self._codes["rep_t"], last["az"],
+                                       last["strobe"], last["xchg"], self._comp, 0))
+            self.cycles += 1
+            missing += 1
+            await Timer(PERIOD_PS // 2, unit="ps")
+
+        # Restart clk so that it rises half a period from now, where its edge would have been
+        self._clock = Clock(self.dut.clk, PERIOD_PS, unit="ps")
+        self._clock.start(start_high=False)
+        return last_rise, missing, sent
+
+    def _lock_now(self):
+        value = self.dut.lock.value
+        return int(value) if value.is_resolvable else -1

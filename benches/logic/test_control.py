@@ -76,8 +76,9 @@ async def register_misuse(dut):
     for address, expected in RESET_VALUES.items():
         case.check(values[address] == expected, f"register {address} reads {values[address]:#04x} after reset, "
                                                 f"expected {expected:#04x}")
-    case.check(all(values[address] == 0 for address in range(9, 16)),
-               f"undefined addresses read {[values[address] for address in range(9, 16)]}")
+    case.check(values[support.ACTIVITY] == 0, f"activity reads {values[support.ACTIVITY]:#04x} after reset")
+    case.check(all(values[address] == 0 for address in range(10, 16)),
+               f"undefined addresses read {[values[address] for address in range(10, 16)]}")
 
     # Writes during the search
     await harness.run_until(lambda state: len(state.history) > state.release_cycle + 150, 200)
@@ -98,7 +99,8 @@ async def register_misuse(dut):
     await support.write(dut, support.WINDOW_COUNT, 8)
 
     after = {address: await support.read(dut, address) for address in range(16)}
-    case.check(all(after[address] == 0 for address in range(9, 16)), "an undefined address kept a written value")
+    case.check(all(after[address] == 0 for address in range(10, 16)), "an undefined address kept a written value")
+    case.check(after[support.ACTIVITY] == 0, "the read-only activity register took a write")
     case.check(after[support.TEMPERATURE] == 5 and after[support.DIFFERENCE] != 0xa5,
                "a read-only register took a write")
     case.check(after[support.CONTROL] == 0x01, f"control {after[support.CONTROL]:#04x} after the writes")

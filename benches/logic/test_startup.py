@@ -115,13 +115,14 @@ async def first_count_after_hold(dut):
     await harness.run_until(lambda state: state.history[-1].band != 16, 200)
     first_change = harness.history[-1].cycle - release
     count = await support.read(dut, support.LAST_COUNT)
-    expected = support.expected_count(plant.ring, 16, plant.vpreset, 64)
+    expected = support.expected_count(plant.ring, 16, plant.vpreset, 128)
     start = harness.history[release + 32]
     case.note(f"first band change {first_change} cycles after release; count {count}, "
               f"{expected:.2f} expected at the preset; vctrl {start.vctrl:.4f} V 32 cycles after release")
-    case.check(first_change >= 32 + 64, f"the first count ended {first_change} cycles after release, "
-                                        "before 32 cycles of hold and 64 of count")
-    case.check(abs(count - expected) <= 1, f"first count {count}, {expected:.2f} at the preset")
+    case.check(first_change >= 32 + 128, f"the first count ended {first_change} cycles after release, "
+                                         "before 32 cycles of hold and 128 of count")
+    case.check(abs(count - expected) <= 2, f"first count {count}, {expected:.2f} at the preset (the search's counts "
+                                           "are whole pairs of fb edges)")
     case.check(all(not record.hold and not record.cp_en for record in harness.history[release:release + 3]),
                "hold rose or the pump was enabled before the search left IDLE on the third edge after release")
     case.check(all(record.hold and not record.cp_en for record in harness.history[release + 3:]),
@@ -155,12 +156,12 @@ async def neighbour_choice(dut):
         plant = support.make_plant("tt", ring=ring)
         harness = await support.start(dut, plant, support.make_replica("tt"))
         release = harness.release_cycle
-        done = await harness.run_until(lambda state: state.history[-2].hold and not state.history[-1].hold, 1200)
+        done = await harness.run_until(lambda state: state.history[-2].hold and not state.history[-1].hold, 1500)
         tried = [band for _, _, band in support.changes(harness.history, "band", release)]
         band = harness.history[-1].band
         case.note(f"band 10 at {chosen_ratio:.3f} and 11 at {next_ratio:.3f} of 2.0 GHz: bands tried {tried}, "
                   f"kept {band}")
-        if case.check(done, "the search did not end within 1200 cycles"):
+        if case.check(done, "the search did not end within 1500 cycles"):
             case.check(band == nearer, f"kept band {band}, band {nearer} is nearer 2.0 GHz")
             case.check({10, 11} <= set(tried[-2:]) | {band}, f"the last counts were not of bands 10 and 11 ({tried})")
             cycles = await support.run_to_lock(harness)

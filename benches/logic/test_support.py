@@ -26,8 +26,9 @@ FALLING_OUTPUTS = ("band", "hold", "holdb", "cp_en", "main_t", "rep_t", "mode")
 RISING_OUTPUTS = ("lock", "strobe", "az", "xchg")
 
 # Register map
-CONTROL, BAND, TRIM, STATUS, TEMPERATURE, LAST_COUNT, WINDOW_LENGTH, WINDOW_COUNT, DIFFERENCE = range(9)
-LOCK, TRIM_DONE, TRIM_FAIL, MODE, LOST, RETRIM, SEARCHING = (1 << bit for bit in range(7))
+CONTROL, BAND, TRIM, STATUS, TEMPERATURE, LAST_COUNT, WINDOW_LENGTH, WINDOW_COUNT, DIFFERENCE, ACTIVITY = range(10)
+LOCK, TRIM_DONE, TRIM_FAIL, MODE, LOST, REFERENCE_LOST, SEARCHING, SEARCH_FAILED = (1 << bit for bit in range(8))
+RETRIM = 1
 
 # The loop at each corner. tt is the loop bench's measurement; ss and ff scale R and C with the corner's
 # passives and take the PFD reset pulse measured there. The logic sees only whole fb edges, so these set how

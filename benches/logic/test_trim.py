@@ -50,7 +50,8 @@ async def xchg_and_difference(dut):
             case.check(not any(straight["xchg"]) and straight["codes"][-1] == 15,
                        "the second start-up pass was not made with xchg low up to code 15")
             moved = [cycle for cycle, _, new in support.changes(harness.history, "main_code") if new == 17]
-            case.check(moved and moved[0] - exchanged["last_cycle"] <= 3,
+            # comp is read three cycles after the strobe, and the code leaves on the falling edge after that
+            case.check(moved and moved[0] - exchanged["last_cycle"] <= 5,
                        "the first start-up code did not reach the main string at once")
         difference = await support.read(dut, support.DIFFERENCE)
         case.check(difference == 2, f"stored difference {difference}, expected 2")
