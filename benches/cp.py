@@ -41,11 +41,25 @@ def main():
     if pulses["peak_zero"] < 0.9 * vdd:
         print("  the in-phase pulses do not reach 90% of vdd: the PFD has a dead zone", flush=True)
 
+    # hold the detector with en low, then release it on a falling reference edge
+    enable = cplib.enable_pulses(folder, design)
+    first_net = enable["first_up"] - enable["first_dn"]
+    print(f"  en low over {cplib.HELD_CYCLES} reference cycles: up and dn peak at {enable['held_peak'] * 1e3:.1f} mV",
+          flush=True)
+    print(f"  first pulse after en rises, fb late by {cplib.FB_LATE_S * 1e12:.0f} ps: up high for "
+          f"{enable['first_up'] * 1e12:.1f} ps ({(enable['first_up'] - pulses['up_late']) * 1e12:+.1f} ps from the "
+          f"fourth cycle with en high), dn for {enable['first_dn'] * 1e12:.1f} ps, up less dn {first_net * 1e12:.1f} ps",
+          flush=True)
+    if enable["held_peak"] > 0.1 * vdd:
+        print("  up or dn rose while en was low: the PFD is not held in reset", flush=True)
+
     print(f"vdum_error_mv = {max(offsets) * 1e3:.3f}")
     print(f"icp_up_ua = {i_up * 1e6:.3f}")
     print(f"icp_dn_ua = {i_dn * 1e6:.3f}")
     print(f"icp_mismatch_pct = {cplib.mismatch_pct(currents):.3f}")
     print(f"reset_pulse_ps = {pulses['reset_pulse'] * 1e12:.2f}")
+    print(f"held_peak_mv = {enable['held_peak'] * 1e3:.2f}")
+    print(f"first_pulse_ps = {first_net * 1e12:.2f}")
 
 
 def checks():

@@ -17,6 +17,7 @@ PERIOD_S = 4e-9
 FB_LATE_S = 100e-12
 WINDOW_V = (0.34, 0.53)
 HOLD_FARADS = 10e-9
+HELD_CYCLES = 2
 
 
 def supply():
@@ -124,10 +125,28 @@ def mismatch_pct(points):
     return worst
 
 
+def pfd_with_pump(suffix, late, vctrl, cleared=True):
+    """One PFD loading its own pump, with ref from 1 ns and fb late by late (s). cleared starts both flops reset."""
+    vdd = "{vdd}"
+    half = PERIOD_S / 2 - EDGE_S
+    start = 1e-9
+    start_nodes = f" v(xpfd{suffix}.xref.qb)={vdd} v(xpfd{suffix}.xfb.qb)={vdd}" if cleared else ""
+    return [
+        f"Vref{suffix} ref{suffix}_source 0 pulse(0 {vdd} {start:.4g} {EDGE_S} {EDGE_S} {half:.4g} {PERIOD_S})",
+        f"Rref{suffix} ref{suffix}_source ref{suffix} {SOURCE_OHMS}",
+        f"Vfb{suffix} fb{suffix}_source 0 pulse(0 {vdd} {start + late:.4g} {EDGE_S} {EDGE_S} {half:.4g} {PERIOD_S})",
+        f"Rfb{suffix} fb{suffix}_source fb{suffix} {SOURCE_OHMS}",
+        f"Xpfd{suffix} ref{suffix} fb{suffix} en up{suffix} upb{suffix} dn{suffix} dnb{suffix} vdd 0 pfd",
+        f"Xcp{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} vctrl{suffix} vdum{suffix} vbn en vdd 0 cp",
+        f"Xota{suffix} vctrl{suffix} vdum{suffix} vdum{suffix} vbn vdd 0 ota5t",
+        f"Xfilter{suffix} vctrl{suffix} vdd 0 loop_filter",
+        f".ic v(vctrl{suffix})={vctrl}" + start_nodes,
+    ]
+
+
 def pfd_deck(folder, vctrl):
     """Two PFDs, each loading its own pump: fb late by 100 ps, and fb in phase with ref."""
     vdd = "{vdd}"
-    half = PERIOD_S / 2 - EDGE_S
     # start both flops cleared, since their dynamic nodes leave the operating point undefined
     lines = [
         "* PFD reset pulse and dead zone",
@@ -136,20 +155,9 @@ def pfd_deck(folder, vctrl):
         cells(folder),
         bias(),
         f"Ven en 0 {vdd}",
+        *pfd_with_pump("", FB_LATE_S, vctrl),
+        *pfd_with_pump("0", 0.0, vctrl),
     ]
-    for suffix, late in (("", FB_LATE_S), ("0", 0.0)):
-        start = 1e-9
-        lines += [
-            f"Vref{suffix} ref{suffix}_source 0 pulse(0 {vdd} {start:.4g} {EDGE_S} {EDGE_S} {half:.4g} {PERIOD_S})",
-            f"Rref{suffix} ref{suffix}_source ref{suffix} {SOURCE_OHMS}",
-            f"Vfb{suffix} fb{suffix}_source 0 pulse(0 {vdd} {start + late:.4g} {EDGE_S} {EDGE_S} {half:.4g} {PERIOD_S})",
-            f"Rfb{suffix} fb{suffix}_source fb{suffix} {SOURCE_OHMS}",
-            f"Xpfd{suffix} ref{suffix} fb{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} vdd 0 pfd",
-            f"Xcp{suffix} up{suffix} upb{suffix} dn{suffix} dnb{suffix} vctrl{suffix} vdum{suffix} vbn en vdd 0 cp",
-            f"Xota{suffix} vctrl{suffix} vdum{suffix} vdum{suffix} vbn vdd 0 ota5t",
-            f"Xfilter{suffix} vctrl{suffix} vdd 0 loop_filter",
-            f".ic v(vctrl{suffix})={vctrl} v(xpfd{suffix}.xref.qb)={{vdd}} v(xpfd{suffix}.xfb.qb)={{vdd}}",
-        ]
 
     # measure the fourth reference cycle, after the flops have left their power-up state
     after = 1e-9 + 3 * PERIOD_S - 0.1e-9
@@ -160,6 +168,37 @@ def pfd_deck(folder, vctrl):
             f".meas tran {signal}_peak max v({signal}) from={after:.4g} to={after + PERIOD_S / 2:.4g}",
         ]
     lines += [f".tran 1p {after + PERIOD_S:.4g} 0 1p", ".end"]
+    return "\n".join(lines)
+
+
+def enable_deck(folder, vctrl):
+    """One PFD and its pump with fb late by 100 ps, en low over HELD_CYCLES reference cycles and then rising on a
+    falling reference edge, as the logic raises cp_en."""
+    vdd = "{vdd}"
+    start = 1e-9
+    release = start + (HELD_CYCLES - 0.5) * PERIOD_S
+    first = start + HELD_CYCLES * PERIOD_S - 0.1e-9
+    # start from the operating point, which en holds reset
+    lines = [
+        "* PFD held by its enable",
+        sim.header(sim.corner_name()),
+        ".option method=trap",
+        cells(folder),
+        bias(),
+        f"Ven en_source 0 pwl(0 0 {release:.4g} 0 {release + EDGE_S:.4g} {vdd})",
+        f"Ren en_source en {SOURCE_OHMS}",
+        *pfd_with_pump("", FB_LATE_S, vctrl, cleared=False),
+        f".meas tran up_held max v(up) from=0 to={release:.4g}",
+        f".meas tran dn_held max v(dn) from=0 to={release:.4g}",
+    ]
+
+    # measure the first pulse after the release
+    for signal in ("up", "dn"):
+        lines += [
+            f".meas tran {signal}_rise when v({signal})='vdd/2' rise=1 td={release:.4g}",
+            f".meas tran {signal}_fall when v({signal})='vdd/2' fall=1 td={release:.4g}",
+        ]
+    lines += [f".tran 1p {first + PERIOD_S / 4:.4g} 0 1p", ".end"]
     return "\n".join(lines)
 
 
@@ -182,6 +221,21 @@ def pfd_pulses(folder, vctrl):
         "up_zero": values["up0_fall"] - values["up0_rise"],
         "dn_zero": values["dn0_fall"] - values["dn0_rise"],
         "peak_zero": min(values["up0_peak"], values["dn0_peak"]),
+    }
+
+
+def enable_pulses(folder, vctrl):
+    """The highest up or dn (V) while en is low, and the first up and dn widths after en rises (s)."""
+    folder = Path(folder)
+    text = sim.run(enable_deck(folder, vctrl), folder, "enable")
+    names = ["up_held", "dn_held"] + [f"{signal}_{edge}" for signal in ("up", "dn") for edge in ("rise", "fall")]
+    values = sim.measures(text, names)
+    if values["up_fall"] < values["up_rise"] or values["dn_fall"] < values["dn_rise"]:
+        raise ValueError("the first pulse after en rises falls before it rises")
+    return {
+        "held_peak": max(values["up_held"], values["dn_held"]),
+        "first_up": values["up_fall"] - values["up_rise"],
+        "first_dn": values["dn_fall"] - values["dn_rise"],
     }
 
 

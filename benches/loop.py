@@ -584,8 +584,8 @@ def settling_run(found, folder, clock):
           f"{ring['ileak'] * 1e9:.1f} nA + {ring['gleak'] * 1e6:.3f} uA/V dv and {ring['cin'] * 1e15:.1f} fF on "
           f"vctrl; fb rises in {found['fb_rise'] * 1e12:.1f} ps (sharp {ring['sharp']:.1f})", flush=True)
 
-    # The ring stands at phase0 until RING_START; choose phase0 so that an fb edge falls at FIRST_FB. The fb edge a
-    # period earlier resets the phase detector, which has held its up output since the reference started.
+    # The ring stands at phase0 until RING_START; choose phase0 so that an fb edge falls at FIRST_FB. The phase
+    # detector stays reset until cp_en rises, so its first pulse is the phase step alone.
     # Start fb late at every corner. With fb early the fast tt ring's offset adds to the step, and the run left the
     # pure phase step's model by 485 % at tt where a late fb stays within 3.4 %.
     phase0 = float(-(FIRST_FB - RING_START) * f_start % N)

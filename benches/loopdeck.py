@@ -169,7 +169,6 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         f".ic v(vctrl)={vstart} v(xcore.xfilter.vc1)={vstart}"
         + (f" v(xcore.xring.phase)={phase0:.9g}" if ring else f" v(xcore.ring_p)=0 v(xcore.ring_n)={vdd}")
         + "".join(f" v({node})={value:.6f}" for node, value in (start_nodes or {}).items()),
-        f".ic v(xcore.xpfd.xref.qb)={vdd} v(xcore.xpfd.xfb.qb)={vdd}",
         ".option method=trap",
         f".tran 1p {t_stop:.9e} 0 {t_max:.6e}",
         ".save " + " ".join(probes),

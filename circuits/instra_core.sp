@@ -8,7 +8,7 @@
 + rep_t30 mode strobe az xchg comp iref50 irb irr vdd vss
 
 * phase detector and pump
-xpfd refclk fb up upb dn dnb vdd vss pfd
+xpfd refclk fb cp_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb vctrl vdum vbn cp_en vdd vss cp
 xbuffer vctrl vdum vdum vbn vdd vss ota5t
 xfilter vctrl vdd vss loop_filter

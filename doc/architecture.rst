@@ -32,7 +32,7 @@ Blocks
 Block           Function
 =============== ==================================================================================================
 tspc_dff        TSPC flip-flop with reset (clk d q rst), the PFD's two flops
-pfd             parent of two ``tspc_dff``, a kit NAND and a five-inverter kit delay in the reset path
+pfd             parent of two ``tspc_dff`` and a kit reset path, held in reset while cp_en is low
 cp              current-steering charge pump, 50 uA up and down, steered between vctrl and the dummy node vdum
 ota5t           five-transistor OTA with an NMOS input pair as a unity-gain buffer that holds vdum at vctrl
 loop_filter     R in series with C1, and C2, from vctrl to vss
@@ -64,7 +64,7 @@ vbn                driver_bias, to cp, ota5t,       NMOS bias copied from the 50
                    cml_div2
 band<4:0>          logic, to ring_vco               oscillator band, a set bit adds capacitance (slower)
 hold, holdb        logic, to vctrl_preset           preset vctrl during the band search
-cp_en              logic, to cp                     pump enable, low while hold is high
+cp_en              logic, to cp and pfd             pump and phase detector enable, low while hold is high
 main_t<30:0>       logic, to driver_bias            main string, a set bit shorts its unit step
 rep_t<30:0>        logic, to driver_bias            replica string, same polarity
 mode               logic, to driver_bias            1 resistive bias, 0 mirror
@@ -88,8 +88,10 @@ C2 = C1 / 36. Over Kvco 1.0 to 2.0 GHz/V, R and C within 20 % and Icp within 10 
 sampling delay, the phase margin stays above 52 degrees. The loop's parameters are measured at each corner by the
 model bench, which prints the bandwidth and phase margin that follow.
 
-The PFD is tristate. Its reset passes through five kit inverters, which give a reset pulse of 48.5 ps at tt and
-remove the dead zone.
+The PFD is tristate. Its reset passes through a kit NAND of up and dn, a second kit NAND with cp_en and four kit
+inverters, which give a reset pulse of 53.4 ps at tt and remove the dead zone. While cp_en is low both flops stay in
+reset, so the first comparison after the pump's release starts clean. cp_en drives the second NAND's lower device,
+which holds that NAND's inner node at vss.
 
 The oscillator's bands are set so that 2.000 GHz at the preset of 0.6 vdd falls inside the band range at every
 corner. Each ring node carries 30 fF of fixed load and a bank of 7.5 fF units, which puts 2.000 GHz at band 4
@@ -209,15 +211,20 @@ The logic
 ---------
 
 ``instra_ctrl`` runs on refclk with an active-low asynchronous reset that is released synchronously, two cycles after
-``rst_n`` rises. fb is a second clock domain: a free-running 8-bit Gray counter clocked by fb, reset through its own
-synchroniser, is sampled in the refclk domain through two-flop synchronisers. The logic adds the difference of
-successive samples into a 12-bit edge count, so that no window up to 256 cycles can wrap it, and differences that
-count at the ends of each counting window. Each bit of ``temp_code`` is synchronised, and a code is accepted once it
-has been stable for 4 cycles. band, hold, holdb, cp_en, main_t, rep_t and mode leave the logic from registers clocked
-on the falling edge of clk, so no decoding glitch reaches a switch, and none switches while the phase detector
-compares on the rising reference edge. The pump's release, the mode change and the retrim's code steps therefore
-land half a period from a comparison. lock, strobe, az, xchg and the read data change on the rising edge. Yosys
-synthesises it (``read_slang``) with no latch.
+``rst_n`` rises. fb is a second clock domain with a reset synchroniser of its own. Two free-running 8-bit Gray
+counters run on fb. One advances on every fb edge and serves the lock detector. The other advances on every second fb
+edge and serves the band search, because a fast trial band runs fb at up to 437 MHz (a 3.5 GHz ring), where a code
+that moved on every edge could move twice between two 250 MHz samples. Each counter is sampled in the refclk domain
+through two-flop synchronisers. The logic adds the difference of successive samples into a 12-bit edge count, so
+that no window up to 256 cycles can wrap it, and differences that count at the ends of each counting window. Each
+bit of ``temp_code`` is synchronised, and a code is accepted once it has been stable for 4 cycles. band, hold, holdb,
+cp_en, main_t, rep_t and mode leave the logic from registers clocked on the falling edge of clk, so no decoding
+glitch reaches a switch, and none switches while the phase detector compares on the rising reference edge. The pump's
+release, the mode change and the retrim's code steps therefore land half a period from a comparison. lock, strobe,
+az, xchg and the read data change on the rising edge. Yosys synthesises it (``read_slang``) with no latch.
+
+The phase detector is held in reset while cp_en is low, so its flops start clean on the first edge after the pump's
+release.
 
 Start-up
 ~~~~~~~~
@@ -230,23 +237,39 @@ written on E3 keeps ``hold`` low. The first count starts 31.5 cycles after ``hol
 the search skips its decisions and releases the preset after the same 32 cycles.
 
 The band search holds vctrl at the preset (``hold`` high, ``cp_en`` low) for 32 cycles at band 16. It then decides
-the five band bits from the most significant. For each bit it waits 8 cycles after the band change and counts fb
-edges over 64 reference cycles. A count above 64 means that the ring is fast, so the bit is set (slower). A count
-below half its target means that a divider has dropped edges, so the count is read as fast and the search moves to
-slower bands. After the fifth decision the search counts the chosen band over 256 cycles, then its neighbour on
-the side that the chosen band's own count points to, and keeps the one whose count is nearer 256. Then ``hold``
-falls and ``cp_en`` rises.
+the five band bits from the most significant. For each bit it waits 8 cycles after the band change and counts every
+second fb edge over 128 reference cycles, so the target is 64. A count above 64 means that the ring is fast, so the
+bit is set (slower). A count below half its target means that a divider has dropped edges, so the count is read as
+fast and the search moves to slower bands. After the fifth decision the search counts the chosen band over 256
+cycles (target 128), then its neighbour on the side that the chosen band's own count points to, and keeps the one
+whose count is nearer the target. Then ``hold`` falls and ``cp_en`` rises. The last count register shows the
+search's counts doubled, in fb edges.
 
 A ring that really runs under half its target (the slow bands at ss) would be read as dropping edges and sent to
 ever slower bands. A search that ends on a band whose own 256-cycle count is still under half therefore runs once
 more, and reads such counts as slow.
 
 The trim counts the replica code up from 0. After each code change it waits 16 cycles for the replica to settle,
-lowers ``az``, raises ``strobe`` two cycles later, reads ``comp`` in the next cycle and raises ``az`` again, 20
-cycles a code. It stops on the first code at which ``comp`` is 1. A flip at code 0, or none by code 31, is a trim
-failure, which selects the mirror (``mode`` low) and sets a status bit. The start-up trim makes one pass with
+lowers ``az``, raises ``strobe`` two cycles later, reads ``comp`` three cycles after that and raises ``az`` again,
+22 cycles a code. The late read lets a stopped reference (Reference watchdog) discard a decision strobed on the first
+edge after the reference returns. The trim stops on the first code at which ``comp`` is 1. A flip at code 0, or none
+by code 31, is a trim failure, which selects the mirror (``mode`` low) and sets a status bit. The start-up trim makes one pass with
 ``xchg`` high and one with it low. The code of the exchanged pass goes to the main string at once and ``mode``
-rises. The difference between the two codes is stored (register 0x8).
+rises. The difference between the two codes is stored (register 0x8). With the trim overridden and the mirror
+forced, no code is needed, so the first trim counts as finished at once. ``mode`` still needs a code from a trim or a
+register write, so clearing force mirror then leaves the driver on its mirror.
+
+Search failure
+~~~~~~~~~~~~~~
+
+The search fails when the second pass still ends on a band whose 256-cycle count is under half its target, or when
+it ends on band 0 with the ring slow, or on band 31 with the ring fast, more than an eighth of the target away. That
+is over one band step and beyond the pump's vctrl window. A dead fb fails this way, because it counts nothing, and so
+does a ring that can't reach 2.0 GHz in any band. On failure the preset stays on with the pump off, the search-failed
+status bit is set, and the search runs again after 4096 cycles (16.4 us) or at the next enable or restart. The bit
+clears when a later search ends on a band, or on a disable. While it waits, the band stays at 16, which keeps the
+ring within the dividers' rating. A failed search with fb dead takes 1914 cycles from reset release (two passes,
+logic case ``fb_stuck_from_reset``).
 
 Lock
 ~~~~
@@ -254,24 +277,57 @@ Lock
 Lock is asserted when the fb count of each of N consecutive windows of W reference cycles is within one of W, and the
 first trim has finished. The windows run only while the pump is enabled, after the band search has released vctrl, and
 their history is cleared whenever the pump is disabled. N and W are registers (8 and 32 after reset), so that a
-transistor run can use short windows. A new window length takes effect at the next window boundary. The first trim
-finishes when it succeeds, when it fails into the mirror, or when a code is written by register. Later retrims never
-drop lock. A disable or restart clears the first trim's result unless the trim is overridden, so a written code
-survives a disable under trim override.
+transistor run can use short windows. A window length written while the windows run takes effect at the next window
+boundary, and the windows start at the pump's release with the length and count that stand then. The first trim
+finishes when it succeeds, when it fails into the mirror, when a code is written by register, or at once under trim
+override with the mirror forced. Later retrims never drop lock. A disable or restart clears the first trim's result
+unless the trim is overridden, so a written code survives a disable under trim override.
+
+If the windows have not agreed N times in a row within N + 16 windows of the pump's release (768 cycles, 3.1 us,
+with the windows that stand after reset), the band is given up. The loop then returns to the preset and the search,
+as after a loss of lock. A second timeout without lock in between fails the search (Search failure), so a band that
+counts right but can't lock ends in the failed state rather than in an endless round. Once the windows have agreed,
+lock waits for the first trim, and a window off by two or more meanwhile restarts the timeout where it stood.
 
 With band override and resume set, an enable or a restart starts the pump at once in the override band, without the
 preset and the search, and keeps vctrl as it stands. This serves a relock from a stored band after a short disable.
 The skip is decided when the search leaves its idle state, so the enable must be written after the loop was
-disabled, because the search leaves idle on E3 after reset. A loss of lock still reruns the preset, and with band
-override the loop returns to the override band after it. The trim is not rerun by resume: under trim override the
-written code holds, and otherwise a disable has cleared the first trim, so the driver is back on its mirror and the
-start-up trim runs again. The lock detector starts its windows when the pump is enabled, with the length and count
-that stand then, and lock rises on the rising edge that ends the last window.
+disabled, because the search leaves idle on E3 after reset. Writing the enable bit while it is already 1 is no new
+enable. If such a resume times out, the override band is dropped until the next enable or restart and the full search
+runs. A loss of lock after a resume, or a timeout or a loss of lock without resume, reruns the preset and returns to
+the override band after it. The trim is not rerun by resume: under trim override the written
+code holds, and otherwise a disable has cleared the first trim, so the driver is back on its mirror and the start-up
+trim runs again. The lock detector starts its windows when the pump is enabled, with the length and count that stand
+then, and lock rises on the rising edge that ends the last window.
 
 Once locked, the signed count difference of every window is summed from the moment of lock, and lock clears when the
 sum reaches three in magnitude. A window off by two or more clears it at once. A locked ring stays within one count
 in all, while a ring 0.7 % off frequency reaches three within about 450 cycles. A loss of lock sets a sticky status
-bit and reruns the band search.
+bit and reruns the band search. A fb that stops while locked clears lock at the end of that window, or of the next
+one when it stops in a window's last two cycles, and the search that follows fails as above.
+
+Reference watchdog
+~~~~~~~~~~~~~~~~~~
+
+Every detector above is clocked by refclk, so none of them acts while refclk is stopped. A watchdog in the fb domain
+does. A toggle in the refclk domain changes every 8 reference cycles, and the fb domain counts its own cycles since
+the toggle last changed, through a two-flop synchroniser. After 30 fb cycles without a change, which with the
+synchroniser is at most 32 fb cycles after the last reference edge, it raises ``missing``, and the lock output is the
+lock register gated by ``missing``. The toggle changes every 14 cycles of a 437 MHz fb, so a running reference never
+trips it, and a count well under one 256-edge modulus of the Gray counters means that no outage can alias into a
+clean window. Because the count starts at the toggle's last change, which can lie 8 reference cycles before the
+stop, a stop of 24 fb cycles may already trip it at a fb of 250 MHz. The status register's lock bit is the gated
+output.
+
+``missing`` is synchronised back into the refclk domain. When refclk returns, its rising edge there clears the lock
+register, sets the sticky reference-lost bit (and the loss-of-lock bit if the loop was locked) and reruns the search,
+so lock comes back only through the search and the window rule. While the synchronised ``missing`` is high, a trim
+pass in progress is dropped and no decision is taken, because the comparator held its auto-zeroed offset through the
+outage. A start-up trim then starts again from code 0 with the exchange, with the driver back on its mirror, and a
+retrim runs again as a fresh pair. ``missing`` clears after the fb domain has seen two
+changes of the toggle, at least 8 reference cycles after the return, long after the refclk domain has sampled it.
+With fb stopped as well, nothing runs to detect the stop. The fb domain leaves reset only after the refclk domain,
+so a fb that runs before refclk starts is not taken for a stopped reference.
 
 Retrim
 ~~~~~~
@@ -296,52 +352,17 @@ temp_code[3:0]                                   in        chip temperature code
 reg_we, reg_addr[3:0], reg_wdata[7:0]            in        register write port, synchronous to clk
 reg_rdata[7:0]                                   out       register read data
 band[4:0]                                        out       oscillator band
-hold, holdb, cp_en                               out       vctrl preset and its complement, pump enable
+hold, holdb, cp_en                               out       vctrl preset and its complement, pump and phase detector
+                                                           enable
 main_t[30:0], rep_t[30:0]                        out       thermometer codes, bit k set for k at or above the code
 mode                                             out       1 resistive bias, 0 mirror
 az, strobe, xchg                                 out       comparator auto-zero and clock, current exchange
-lock                                             out       lock indication
+lock                                             out       lock indication, cleared within 32 fb cycles of a stopped
+                                                           refclk
 ================================================ ========= ============================================================
 
-hold and holdb come from their own flops and reset to 0 and 1.
-
-Registers
-~~~~~~~~~
-
-======= ==================== ====== ======= =====================================================================
-Address Register             Access Reset   Content
-======= ==================== ====== ======= =====================================================================
-0x0     control              rw     0x01    [0] enable, [1] force mirror, [2] band override, [3] trim override,
-                                            [4] restart (write 1, reads 0), [5] resume (with band override, an
-                                            enable or a restart starts the pump without the preset and the search)
-0x1     band                 rw     16      write: the override band; read: the band driven now
-0x2     trim code            rw     16      write: the main code, which finishes the first trim; read: main code
-0x3     status               r, w1c 0x40    [0] lock, [1] trim done, [2] trim fail, [3] mode, [4] sticky loss of
-                                            lock (write 1 to clear), [5] retrim running, [6] search running
-0x4     temperature          r      0       accepted temperature code
-0x5     last count           r      0       last finished fb count, saturated at 255
-0x6     window length        rw     32      4 to 255 (a smaller value is written as 4)
-0x7     window count         rw     8       1 to 255 (0 is written as 1)
-0x8     exchange difference  r      0       signed code difference of the two start-up passes
-0x9-0xF                      r      0       read 0, writes are ignored
-======= ==================== ====== ======= =====================================================================
-
-Registers leave reset two cycles after ``rst_n`` rises, and a write in those cycles is lost.
-
-Start-up timing
-~~~~~~~~~~~~~~~
-
-================================================================ ============ =========
-Phase                                                            Cycles       us
-================================================================ ============ =========
-reset synchroniser, idle and the output register's half cycle   3.5          0.01
-preset hold at band 16                                           31.5         0.13
-five decisions, 8 settling and 64 counting cycles each           352          1.41
-chosen band and neighbour, 8 settling and 256 counting each      528          2.11
-second search pass, only for a ring under half its target         888          3.55
-lock detection, 8 windows of 32 cycles                           256          1.02
-start-up trim, 20 cycles a code, two passes (in parallel)        at most 1280 5.12
-================================================================ ============ =========
+hold and holdb come from their own flops and reset to 0 and 1. The register map and the start-up timing are in the
+datasheet (Registers, Start-up and recovery).
 
 Budgets
 -------
@@ -370,13 +391,13 @@ total (root sum square), limit 5, reference taken as ideal and given apart   2.0
 ==================================================================== ===========
 Lock from reset                                                      us
 ==================================================================== ===========
-preset hold and five band decisions                                  1.55
+preset hold and five band decisions                                  2.83
 chosen band and its neighbour                                        2.11
 loop settling (about 10 MHz, phase margin above 50 degrees)          1.0
 lock detection, 8 windows of 32 cycles (overlaps the settling)       1.02
-start-up trim, two passes of at most 32 codes (in parallel)          5.12
-total with the longest trim, limit 15                                about 5.2
-total with a second search pass (slow bands at ss)                   about 8.7
+start-up trim, two passes of at most 32 codes (in parallel)          5.63
+total with the longest trim, limit 15                                about 6.0
+total with a second search pass (slow bands at ss)                   about 9.7
 ==================================================================== ===========
 
 The lock time at each corner comes from the model bench, which steps the sampled loop with ``instra_ctrl`` from
@@ -422,9 +443,9 @@ reach it directly.
 The source figures below are from hand runs of the model bench. CI on commit 1899fe6 gave totals of 0.754, 0.934 and
 0.619 ps at tt, ss and ff.
 
-======================================= ====== ====== ====== ======
+======================================== ====== ====== ====== ======
 Integrated LO jitter, model estimate     Budget tt     ss     ff
-======================================= ====== ====== ====== ======
+======================================== ====== ====== ====== ======
 ring with in-loop peaking, ps            1.8    0.493  0.707  0.359
 filter resistor, ps                      0.6    0.517  0.538  0.463
 charge pump, ps                          0.3    0.229  0.264  0.192
@@ -432,7 +453,7 @@ dividers and driver, ps                  0.3    0.070  0.101  0.053
 total, limit 5, ps                       2.0    0.754  0.933  0.619
 free ring L(1 MHz) from 2 GHz, dBc/Hz    -91    -98.0  -95.9  -100.7
 simulator CPU, minutes                          2.0    1.9    2.1
-======================================= ====== ====== ====== ======
+======================================== ====== ====== ====== ======
 
 The in-loop peaking of the ring's noise is 1.1 dB near 36 MHz at tt. The filter resistor is the largest source at tt
 and ff. A reference with 100 fs of white edge jitter would add about 40 fs in root sum square.
@@ -464,7 +485,7 @@ corner, and each figure names its run:
   tied low) and lock windows of 4 cycles, 8 in a row. vctrl and the filter start at the preset. The logic starts
   with the loop disabled, and after its register writes the shell enables it with resume, so ``instra_ctrl`` raises
   cp_en on the falling reference edge half a period before the first counted edge, at which fb is 300 ps late. hold
-  never rises, which the bench checks. The fb edge a period earlier resets the phase detector, so the pump's first
+  never rises, which the bench checks. The phase detector is held in reset until cp_en rises, so the pump's first
   pulse is that step alone. The run goes on to the rule and gives ``locked`` (with the logic's lock output high over
   the window and the transistor runs), ``phase_error_ps`` and one of the two spurs.
 * The transistor runs: the whole IP on transistors with ``instra_ctrl`` in Icarus, started in lock. The logic starts

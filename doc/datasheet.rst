@@ -37,8 +37,90 @@ the two ends. Over tt, ss and ff, with the drain at 0 and at vdd, each further f
 Ports
 -----
 
-``circuits/instra_core.sp`` is the IP without its logic, and ``rtl/instra_ctrl.sv`` is the logic. Their ports, the
-signals between them and the register map are in ``doc/architecture.rst``.
+``circuits/instra_core.sp`` is the IP without its logic, and ``rtl/instra_ctrl.sv`` is the logic. Their ports and
+the signals between them are in ``doc/architecture.rst``.
+
+Registers
+---------
+
+The registers are written through reg_we, reg_addr and reg_wdata on a rising refclk edge and read combinationally on
+reg_rdata. They leave reset two cycles after ``rst_n`` rises, and a write in those cycles is lost.
+
+======= ==================== ====== ======= =====================================================================
+Address Register             Access Reset   Content
+======= ==================== ====== ======= =====================================================================
+0x0     control              rw     0x01    [0] enable, [1] force mirror, [2] band override, [3] trim override,
+                                            [4] restart (write 1, reads 0), [5] resume (with band override, an
+                                            enable or a restart starts the pump without the preset and the search;
+                                            an enable is a write of 1 after a disable)
+0x1     band                 rw     16      write: the override band; read: the band driven now
+0x2     trim code            rw     16      write: the main code, which finishes the first trim; read: main code
+0x3     status               r, w1c 0x40    [0] lock, [1] trim done, [2] trim fail, [3] mode, [4] loss of lock
+                                            (sticky, write 1 to clear), [5] reference lost (sticky, write 1 to
+                                            clear), [6] search running, [7] search failed. [0] is the lock output,
+                                            which a stopped refclk clears
+0x4     temperature          r      0       accepted temperature code
+0x5     last count           r      0       last finished fb count, saturated at 255 (search counts are even)
+0x6     window length        rw     32      4 to 255 (a smaller value is written as 4)
+0x7     window count         rw     8       1 to 255 (0 is written as 1)
+0x8     exchange difference  r      0       signed code difference of the two start-up passes
+0x9     activity             r      0       [0] retrim running
+0xA-0xF                      r      0       read 0, writes are ignored
+======= ==================== ====== ======= =====================================================================
+
+Search failed (status bit 7) is set while the band search has failed and not yet found a band again. Reference lost
+(bit 5) is set when refclk returns after a stop of 32 fb cycles or more (24 may already count, depending on the phase
+of the watchdog's toggle), and loss of lock (bit 4) is set with it if the loop was locked.
+
+Start-up and recovery
+---------------------
+
+After reset the IP starts by itself, since the enable bit resets to 1. The search and the trim run side by side, and
+lock rises once the lock windows agree and the first trim has finished.
+
+============================================================= ============ ============
+Phase                                                         Cycles       us
+============================================================= ============ ============
+reset synchroniser, idle and the output register's half cycle 3.5          0.01
+preset hold at band 16                                        31.5         0.13
+five decisions, 8 settling and 128 counting cycles each       672          2.69
+chosen band and neighbour, 8 settling and 256 counting each   528          2.11
+second search pass, only for a ring under half its target     944 to 1208  3.78 to 4.83
+lock detection, 8 windows of 32 cycles                        256          1.02
+start-up trim, 22 cycles a code, two passes (in parallel)     at most 1408 5.63
+============================================================= ============ ============
+
+The logic recovers from these failures by itself, and each leaves a status bit for software.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 52 26
+
+   * - Failure
+     - What the logic does
+     - Status
+   * - No band reaches 2.0 GHz, or fb dead at start-up
+     - The search ends with the preset on and the pump off, and runs again every 4096 cycles (16.4 us) and at
+       the next enable or restart.
+     - search failed, with search running 0 while it waits
+   * - fb stops while locked
+     - Lock falls at the end of the window (at most 35 cycles), then the search runs and fails as above.
+     - loss of lock, then search failed
+   * - refclk stops
+     - Lock falls within 32 fb cycles of the last reference edge. When refclk returns, the search runs again, a
+       trim pass in progress starts again, and lock returns only by the window rule.
+     - reference lost, loss of lock
+   * - No lock after the pump's release
+     - After N + 16 windows (768 cycles with the windows of reset) the band is given up and the preset and
+       search run again. After a resume, the override band is dropped until the next enable. A second timeout
+       fails the search as above.
+     - search running, then search failed after a second timeout
+   * - Trim fails
+     - The driver stays on its mirror.
+     - trim fail
+
+With band override set and no resume, a band that never locks is preset and tried again after the first timeout,
+and the second fails the search as above.
 
 Block figures
 -------------

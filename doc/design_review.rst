@@ -591,3 +591,136 @@ came from wording that the document did not make clear, the document was correct
      - Not applied.
      - ``signoff/pending``, ``review6_resume_exit``.
 
+
+Review of the logic's failure paths
+-----------------------------------
+
+A review of the logic as it stood drove ``instra_ctrl`` through the logic bench's cocotb harness and its tt plant
+with a dead feedback clock and a stopped reference. The fixes below add a search-failure state, a lock timeout, a
+reference watchdog in the fb domain and a divided count for the band search, finish the first trim under trim override
+with the mirror forced, and hold the phase detector in reset while the pump is off. Each is covered by a logic bench
+case named below, in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - fb stuck high from reset: every count reads slow, the first pass ends on band 31 and the second on band 0,
+       and the search enters RUN with the pump on. vctrl rails at 0.70 V, the ring runs at 4.9 GHz, over the
+       dividers' 3.5 GHz rating, and no status bit tells software that the search failed.
+     - blocking
+     - A second pass that still counts under half its target, or an end band more than an eighth off its target,
+       is a failed search. The preset stays on with the pump off, status bit 7 is set, and the search runs again
+       after 4096 cycles and at the next enable or restart.
+     - Logic cases ``fb_stuck_from_reset`` (high and low, retry and enable) and ``fb_dies_while_locked``.
+   * - 2
+     - refclk stopped for 1 us while locked: lock stays high through the gap while the ring falls to 1.35 GHz,
+       because every detector runs on refclk. An outage that lets a whole modulus of the counter's fb edges through
+       would read as a clean window.
+     - serious
+     - A watchdog in the fb domain drops the lock output within 32 fb cycles of the last reference edge. When refclk
+       returns, status bit 5 is set and the search reruns, so lock returns only by the window rule.
+     - Logic cases ``reference_stopped`` (1 us) and ``reference_stopped_modulus`` (257 fb edges over the outage's
+       span, one modulus more than its one period).
+   * - 3
+     - fb faster than refclk on fast trial bands (up to 437 MHz) can move the sampled Gray count two steps between
+       samples.
+     - serious
+     - The band search counts every second fb edge through a Gray counter of its own, and its targets are halved.
+     - Logic case ``fast_trial_band`` (band 16 at 3.5 GHz, every sample of the search's code within one step).
+   * - 4
+     - A resume in a band that cannot lock never reruns the search, because loss of lock needs lock first.
+     - serious
+     - A band whose windows have not agreed within N + 16 windows of the pump's release is given up. After a resume
+       the override band is dropped until the next enable and the full search runs.
+     - Logic case ``resume_cannot_lock`` (band 31 at tt).
+   * - 5
+     - Trim override with force mirror and no code written never finishes the first trim, so lock never rises.
+     - serious
+     - The first trim counts as finished under trim override with the mirror forced.
+     - Logic case ``override_mirror_lock``.
+   * - 6
+     - The phase detector runs while the pump is off, so the first pulse after the release can last half a period.
+     - minor
+     - ``pfd`` holds its flops in reset while cp_en is low.
+     - cp bench (phase detector pulses) and loop bench at tt, ss and ff.
+
+Checked and right at the same review: a force-mirror register write during a search, and a temperature code that
+dithers between two codes on every cycle for 10 us.
+
+Fresh review of the failure paths
+---------------------------------
+
+After the changes above, a fresh reviewer read only the specification, ``doc/architecture.rst`` and the datasheet's
+register and start-up sections, by hand and without simulation, and worked cases through the new logic. Wording
+that the reviewer could misread was corrected in both documents (the timeout counted from the pump's release, the
+watchdog's 24 to 32 fb cycles, the lock bit as the gated output, an enable as a write after a disable, the failed
+search's 1914 cycles and the lock budget with a second pass).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss the preset sits 59 mV above the pump window's low end and 131 mV below its top. Two neighbouring bands
+       4.7 and 5.1 counts of 128 from the target tie within the halved count's resolution, and the faster one locks
+       near 0.33 to 0.34 V.
+     - serious
+     - Not applied. The decisions now count over 128 cycles, which restores their resolution, but the neighbour
+       comparison keeps 128 counts over 256 cycles. The preset's place in the window is an open item from an
+       earlier review.
+     - ``signoff/pending``, ``review3_ss_preset_window``.
+   * - 2
+     - refclk stopping after ``az`` falls leaves the comparator's stored offset floating for the outage, and the
+       decision that follows is used, so a wrong code or stored difference stays until a disable.
+     - serious
+     - While the synchronised stop is high, a trim pass is dropped (a start-up trim restarts from code 0, a retrim
+       reruns as a pair) and no decision is taken. comp is read three cycles after the strobe, so a decision
+       strobed on the first edge after the return is discarded too.
+     - Logic case ``reference_stopped_in_trim`` (strobe one and two cycles away).
+   * - 3
+     - A timeout does not remember the band, so a band that counts right but can't lock is chosen again forever,
+       with no status.
+     - minor
+     - A second timeout without lock in between fails the search.
+     - Logic case ``override_band_cannot_lock``.
+   * - 4
+     - Between the windows' agreement and the first trim's end nothing watches the loop, so a fb that dies there
+       goes unseen.
+     - minor
+     - A window off by two or more before lock clears the agreement, and the timeout runs on from where it stood.
+     - Logic case ``fb_dies_before_trim``.
+   * - 5
+     - The last count register saturates at 255 on the 256-cycle counts, doubled.
+     - minor
+     - Not applied. The register saturated on those counts before the change as well.
+     - None.
+   * - 6
+     - The second pass drives bands up to 0, where the ring runs over the dividers' rating, and a failed search
+       would stay on band 0.
+     - minor
+     - A failed search waits at band 16. The second pass still visits the fast bands for its decisions.
+     - Logic case ``fb_stuck_from_reset`` (band 16 while it waits).
+   * - 7
+     - Trim override with the mirror forced and no code, then force mirror cleared, would leave the driver
+       resistive at code 16.
+     - minor as written
+     - None needed: ``mode`` needs a code from a trim or a register write, so the driver stays on its mirror. The
+       document now says so.
+     - Logic case ``override_mirror_lock`` (force mirror cleared after lock).
+   * - 8
+     - A fb running before refclk starts leaves the fb domain's reset and sets reference lost at start-up.
+     - minor
+     - The fb domain's reset is released from the refclk domain's.
+     - Reset order in ``instra_ctrl``, no case.

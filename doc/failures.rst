@@ -33,9 +33,9 @@ PFD operating point did not converge
    with an initial condition on their inner node qb.
 
 PFD reset pulse outside 40 to 60 ps at the corners (open)
-   The pulse is 48.5 ps at tt, 65.9 ps at ss and 36.9 ps at ff. Kit gate delay changes by a factor of 1.79 from ss
-   to ff, while the target allows 1.5, so no length of kit-cell delay chain meets it. Five inverters centre it at
-   tt. A delay starved from vbn would track the pump instead. The pulse is a target of the plan, not a limit of the
+   The pulse was 48.5 ps at tt, 65.9 ps at ss and 36.9 ps at ff with five inverters, and is 53.4, 73.0 and 40.4 ps
+   since the first inverter became a NAND with cp_en. Kit gate delay changes by a factor of 1.79 from ss to ff,
+   while the target allows 1.5, so no length of kit-cell delay chain meets it. A delay starved from vbn would track the pump instead. The pulse is a target of the plan, not a limit of the
    specification, and the pump rows are met with it at every corner.
 
 Ring oscillator
@@ -196,9 +196,17 @@ Divider starts in either phase
 Closed loop
 -----------
 
+Loop runs stopped with Timestep too small after the PFD's enable
+   The first enabled detector put cp_en on the upper device of the reset NAND and rstb on the lower, so the NAND's
+   inner node charged and discharged on every reset. The settling run and both transistor runs at tt stopped at a
+   5 ps step during a reset, and two runs at ff at 3 ps; only ss went through. With the inputs swapped, cp_en holds
+   the inner node at vss, a 400 ns copy of the tt settling deck ran through at 5 ps, and the loop bench at tt, ss and
+   ff ran at its first step.
+
 Operating point of the whole IP did not converge
    The auto-zero capacitors and the TSPC dynamic nodes leave nodes without a DC path. The loop deck holds az high
-   and starts the PFD flops cleared, after which the operating point converges by source stepping.
+   and started the PFD flops cleared, after which the operating point converges by source stepping. cp_en, low from
+   the start, now holds the PFD flops in reset instead.
 
 Timestep too small in the closed loop with a 5 ps step
    The netlist without junction geometry stopped at 7.32 ns with ideal reference currents, at 2.35 ns with 20 fF on
@@ -273,8 +281,8 @@ Whole-period pump pulse when instra_ctrl released the pump
    phase detector took that reference edge, so the pump's first up pulse lasted 3.7 ns and vctrl rose from 0.42 to
    0.64 V. The settling run then started fb 300 ps late, so that the first pulse was the intended one. instra_ctrl
    now releases hold and cp_en on the falling reference edge, half a period before the first counted edge, and an
-   fb edge a period earlier has reset the detector by then. The detector still runs while the pump is off
-   (``signoff/pending``, ``pfd_release_pulse``).
+   fb edge a period earlier has reset the detector by then. The detector is now also held in reset while cp_en is
+   low, so a release that follows the band search at any fb phase starts clean.
 
 No place for the logic in a run started in lock
    The transistor runs drove hold, cp_en and mode from timed sources, because instra_ctrl held the preset in reset
@@ -345,3 +353,15 @@ Logic missing from the settling run in a clone under a mixed-case folder
    lower-cases the deck's strings, sim_args too, so the absolute path of the compiled shell named a folder that did
    not exist. The deck now names the shell by its file name in the run folder, where ngspice runs, and a path with
    capitals is refused.
+
+Halved search count moved the neighbour comparison
+   Counting every second fb edge over the 64-cycle decisions left a resolution of 3.1 %. In the logic bench case
+   ``neighbour_choice`` a band 1.7 % fast counted exactly its target, read as not fast, and the search compared bands
+   9 and 10 instead of 10 and 11. The decisions now count over 128 cycles, which restores the resolution of 64 whole
+   fb edges and adds 1.28 us to each search pass.
+
+Trim decision taken after a stopped reference
+   The first version dropped a trim pass on the reference-lost pulse, which reaches the trim on the third refclk edge
+   after the return. A decision strobed on the first edge and read on the second was still used, with a comparator
+   that had held its auto-zeroed offset through the outage. The trim now drops its pass while the synchronised stop
+   is high and reads comp three cycles after the strobe (logic case ``reference_stopped_in_trim``).

@@ -137,7 +137,8 @@ class Plant:
     where the phase reaches the next whole number above it. While hold is high the pump is off and both filter
     capacitors relax toward vpreset with preset_tau (20 ns settles a step to 1 % in 92 ns). Above
     divider_limit_hz the dividers pass only divider_kept_share of their edges. A rail holds
-    vctrl at 0 or vdd while C1 follows it through R, because the pump has no compliance left there.
+    vctrl at 0 or vdd while C1 follows it through R, because the pump has no compliance left there. The phase detector
+    is held in reset while cp_en is low.
     """
 
     def __init__(self, ring, *, icp_up, icp_down, r, c1, c2, t_reset, divider_delay, vpreset, n=8, fref=250e6,
@@ -185,8 +186,10 @@ class Plant:
         self.kept_credit = 0.0
         self.dropped = 0
 
-        # Tristate PFD
+        # Tristate PFD, held in reset while cp_en is low
         self.up = self.down = False
+        self.enabled = False
+        self.last_fb = -math.inf
         self.reset_end = math.inf
         self.t_up = self.t_down = math.nan
         self.ref_swallowed = 0
@@ -216,6 +219,7 @@ class Plant:
         start = self.cycles * self.period
         end = start + self.period
         self.time = start
+        self._enable(start)
         if _level("reference", reference):
             self._ref_edge()
 
@@ -315,7 +319,20 @@ class Plant:
             self.kept_credit -= 1
         self.pending.append(self.time + self.divider_delay)
 
+    def _enable(self, start):
+        """Hold the detector in reset while cp_en is low. The logic raises cp_en on the falling edge half a period
+        before this period's reference edge, so an fb edge since then already counts."""
+        if not self.cp_en:
+            self.up = self.down = False
+            self.reset_end = math.inf
+        elif not self.enabled and self.last_fb >= start - self.period / 2:
+            self.down = True
+            self.t_down = self.last_fb
+        self.enabled = self.cp_en
+
     def _ref_edge(self):
+        if not self.enabled:
+            return
         if self.reset_end < math.inf or self.up:
             self.ref_swallowed += 1
         elif self.down:
@@ -327,6 +344,9 @@ class Plant:
             self.t_up = self.time
 
     def _fb_edge(self):
+        self.last_fb = self.time
+        if not self.enabled:
+            return
         if self.reset_end < math.inf or self.down:
             self.fb_swallowed += 1
         elif self.up:

@@ -156,6 +156,28 @@ def test_early_fb_lowers_vctrl():
     assert plant.vctrl - 0.42 < -1e-3
 
 
+@pytest.mark.parametrize("phase_start, error", [(0.25, -1e-9), (0.75, 1e-9)])
+def test_detector_starts_at_the_release(phase_start, error):
+    # fb edges 1 ns or 3 ns before each reference edge; the detector is released half a period before ref edge 2
+    plant = Plant(flat_ring(2e9), **LOOP, phase_start=phase_start)
+    plant.step(10, 0, 0)
+    plant.step(10, 0, 0)
+    assert math.isnan(plant.phase_error_s) and not plant.up and not plant.down
+    plant.step(10, 0, 1)
+
+    # An up pulse speeds the ring before its late edge arrives
+    assert plant.phase_error_s == pytest.approx(error, abs=0.06e-9)
+    assert plant.ref_swallowed == 0 and plant.fb_swallowed == 0
+
+
+def test_detector_ignores_edges_while_the_pump_is_off():
+    plant = Plant(flat_ring(2.3e9), **LOOP)
+    for _ in range(20):
+        plant.step(10, 0, 0)
+    assert math.isnan(plant.phase_error_s)
+    assert plant.ref_swallowed == 0 and plant.fb_swallowed == 0 and plant.vctrl == pytest.approx(0.42, abs=1e-15)
+
+
 def test_missing_reference_pumps_down():
     # With refclk stopped only fb reaches the phase detector, so the pump runs down from the first fb edge on
     plant = Plant(flat_ring(2e9), **LOOP, phase_start=-0.1e-9 * 2e9 / 8)
