@@ -7,7 +7,7 @@ BENCH ?= loop
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all venv sim test signoff check plots loop-whole clean
+.PHONY: all venv sim test signoff check plots loop-whole flow clean
 
 all: check
 
@@ -28,6 +28,10 @@ sim: venv
 # to 56 CPU-minutes, outside CI, whose figures the README records
 loop-whole: venv
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/loop.py --whole --folder build/whole_$(CORNER)
+
+# The logic's OpenROAD flow, as its bench runs it, into build/flow: about 17 CPU-minutes on one core
+flow: venv
+	$(PY) benches/flow.py
 
 # Run the measurement and model tests
 test: venv

@@ -326,6 +326,9 @@ pass in progress is dropped and no decision is taken, because the comparator hel
 outage. A start-up trim then starts again from code 0 with the exchange, with the driver back on its mirror, and a
 retrim runs again as a fresh pair. ``missing`` clears after the fb domain has seen two
 changes of the toggle, at least 8 reference cycles after the return, long after the refclk domain has sampled it.
+``missing`` reaches the lock output and status bit 0 without a synchroniser, but it rises only while refclk is
+stopped and falls only after the lock register has been cleared, so the gated lock never changes between two
+running refclk edges. The SDC bounds that path to one fb period.
 With fb stopped as well, nothing runs to detect the stop. The fb domain leaves reset only after the refclk domain,
 so a fb that runs before refclk starts is not taken for a stopped reference.
 
@@ -337,6 +340,19 @@ successive retrims agree, and then moves one step every 250 cycles (1 us), so th
 An accepted change of the temperature code starts two retrims back to back. A retrim also runs every 16384 cycles
 (65.5 us) while locked, so that two agreeing retrims follow a drift within 131 us, under a tenth of a unit step even
 at 10 C/ms. A retrim that fails once is ignored, and two successive failures select the mirror.
+
+Implementation
+~~~~~~~~~~~~~~
+
+The flow bench takes the logic through the kit's stock OpenROAD flow on ASAP7 (``flow/config.mk``), synthesised at
+the slow corner and repaired at the slow and fast corners, on one thread. Its SDC (``flow/constraint.sdc``) sets
+clk at 250 MHz and fb at 437 MHz, the fastest that the dividers pass, with a 5 % derate. The two clocks are
+asynchronous, and every signal between them enters a two-flop synchroniser. The SDC finds the synchronisers' first
+stages and the reset synchronisers by their register names and bounds each path into them to one fb period, data
+path only, with no hold check. No clock groups are declared, so a crossing that misses a synchroniser stays timed
+and shows as a failure. The bench times the routed database one corner at a time and takes the power at the
+typical corner with a stated activity. It stops after synthesis when the netlist misses setup by more than a whole
+clk period with ideal clocks.
 
 Ports
 ~~~~~
@@ -374,7 +390,7 @@ ring_vco with its bank                         2.0
 cml_div2, cml2cmos, tspc_div4                  1.1
 pfd, cp, ota5t, driver_bias                    0.3
 cml_driver with predriver (3.0 + 1.0 mA)       2.8
-logic (routed)                                 0.3
+logic (routed, flow bench)                     0.45
 total, limit 20                                6.5
 ============================================== ===========
 

@@ -233,7 +233,23 @@ irb and irr only bias driver_bias's own current references, so their noise reach
 keeps 6 dB while irb's relative current noise at 1 kHz is at most 4.9 dB above iref50's (ss; 9.7 dB at tt and 11.4 dB
 at ff, driver-bench estimate). This is the interface limit on the chip's bias generator.
 
-Not yet characterised
----------------------
+Logic implementation
+--------------------
 
-The logic's routed power and timing are not characterised yet, because its OpenROAD flow is not built.
+From the flow bench (``benches/flow.py``), which takes ``instra_ctrl`` through the kit's stock OpenROAD flow on ASAP7
+from the RTL. It is timed on the routed database one corner at a time with the project's SDC, 250 MHz on clk and fb
+at its fastest, 437 MHz, with a 5 % derate.
+
+=============================== ================ =============== ========================================
+Figure                          Limit            Value           Conditions
+=============================== ================ =============== ========================================
+Worst setup slack               >= 0 ns          0.623 ns        slow corner, routed
+Worst hold slack                >= 0 ns          0.018 ns        fast corner, routed
+Violations after routing        0                0
+Logic power                     <= 20 mW         0.448 mW        typical corner, both clocks at 250 MHz,
+                                                                 data inputs toggling on 0.1 of the cycles
+Cells, area                                      3527, 444 um2   without taps and fillers
+=============================== ================ =============== ========================================
+
+The figures are from a run of the flow bench by hand on the logic as it stands. With the analog power of 5.09 mW at
+tt, INSTRA takes about 5.5 mW against the specification's 20 mW.

@@ -365,3 +365,25 @@ Trim decision taken after a stopped reference
    after the return. A decision strobed on the first edge and read on the second was still used, with a comparator
    that had held its auto-zeroed offset through the outage. The trim now drops its pass while the synchronised stop
    is high and reads comp three cycles after the strobe (logic case ``reference_stopped_in_trim``).
+
+Logic flow
+----------
+
+Synchroniser bound reached the flops' reset pins
+   ``all_registers -data_pins`` also returns the reset and set pins of the kit's flops, so the first SDC bounded the
+   synchronisers' reset pins with the data and their recovery checks failed. The SDC now leaves out every pin that
+   ``all_registers -async_pins`` returns.
+
+Reset of the fb domain timed as a recovery path
+   Releasing the fb domain's reset synchroniser from the refclk domain's made a clk-to-fb crossing into reset pins,
+   timed as recovery at -261 ps after clock tree synthesis and -365 ps routed. The SDC bounds the reset
+   synchronisers' reset pins to one fb period, data path only, as it does the first stages.
+
+Repair iterations not bounded by the documented variable
+   ``MAX_REPAIR_TIMING_ITER`` is documented but no flow script on this machine reads it. ``TNS_END_PERCENT`` and
+   ``SKIP_LAST_GASP`` bound setup repair, so that a wrong clock can't make the flow run away.
+
+Synthesis gate stopped a clean netlist
+   The flow bench first stopped after synthesis on a miss of a quarter of the clk period. Before buffering, the
+   reset's fanout misses setup by 1.2 ns of the 4 ns period at the slow corner, so the clean flow stopped too. The
+   bench now stops only on a miss of a whole period.

@@ -75,7 +75,8 @@ corner, static phase errors of 10.7, 20.8 and 8.2 ps, spurs of -84.5, -66.0 and 
 
 The driver's resistive bias is quieter than its fallback mirror by 7.4 dB or more at 1 kHz (driver bench in CI on
 commit 1899fe6, schematic, estimate), because driver_bias makes the current through its trimmed resistor from a
-reference of its own, which irb only biases. The logic's OpenROAD flow is not built.
+reference of its own, which irb only biases. The flow bench takes the logic through the kit's stock OpenROAD flow,
+routed with no violation, and times it at the slow and fast corners with a 5 % derate.
 
 ## CPU time
 
@@ -99,9 +100,11 @@ the row names.
 | trim | 5 min a corner | 3.2 min | 3.0 min | 3.5 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
 | comparator | | 2.2 min | 2.1 min | 4.9 min | code sweep, 8 decisions with planted offsets (5 ps, 2 ps at ff) |
 | logic | 3 min | 1.6 min | | | synthesis, reset test, 24 cases in two Icarus processes |
+| flow | 20 min | 17.2 min (by hand) | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
 | fault filter_caps_swapped | | 3.4 min | 3.5 min | 3.3 min | the model bench again, with C1 and C2 exchanged |
 | fault replica_switch_polarity | | 0.3 min | 0.1 min | 0.4 min | the trim bench again, which stops at code 0 |
 | fault trim_code_unsettled | | 1.4 min | | | the logic bench again, with the unsettled trim |
+| fault flow_period_ns | | 0.4 min (by hand) | | | the flow bench again, which stops after synthesis on the 4 ps clock |
 
 The loop bench's settling run takes 7.6, 9.3 and 9.3 CPU-minutes at tt, ss and ff, and its three transistor runs
 10.2, 8.8 and 14.2. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there.
@@ -115,7 +118,8 @@ list before the run.
 
 ## Getting started
 
-On a fresh machine with the PDK, ngspice, Icarus, Yosys and signoff installed, two commands do all the set-up.
+On a fresh machine with the PDK, ngspice, Icarus, Yosys, OpenROAD with the flow scripts named by `FLOW_HOME`,
+KLayout and signoff installed, two commands do all the set-up.
 The first builds the Python environment and runs the main job, the loop bench at tt (its settling run and its
 transistor runs):
 
