@@ -125,7 +125,7 @@ and the second fails the search as above.
 Block figures
 -------------
 
-From the ``signoff run`` of CI on commit 1899fe6, schematic.
+From the ``signoff run`` of CI on commit 3914721, schematic.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
@@ -138,7 +138,7 @@ Kvco there                                       1.702 GHz/V  1.444 GHz/V  1.793
 Pump current at 0.6 vdd         50 uA            50.13 uA     49.53 uA     50.63 uA     cp
 Pump up against down            <= 5 %           0.03 %       0.75 %       0.02 %       cp
 Dummy node against vctrl        <= 5 mV          2.2 mV       3.7 mV       2.0 mV       cp
-PFD reset pulse                 40 to 60 ps      51.5 ps      70.4 ps      39.0 ps      cp
+PFD reset pulse                 40 to 60 ps      53.4 ps      73.1 ps      40.4 ps      cp
 Divider chain at 3.5 GHz        divides by 8     yes          yes          yes          divider
 Driver swing, fundamental       >= 400 mVppd     551.4 mV     622.6 mV     477.0 mV     driver
 Driver tail, resistive, mirror  3.0 mA           3.02, 3.04   3.00, 3.00   3.14, 3.09   driver
@@ -148,15 +148,15 @@ Tail error after trim, worst    <= 8 %           4.0 %        4.4 %        4.0 %
 Comparator wrong decisions      0 of 8           0            0            0            comparator
 =============================== ================ ============ ============ ============ ===============
 
-The PFD reset pulse misses the plan's 40 to 60 ps at ss and ff, because the kit cells in its delay change by about
-1.8 times between the two. It is a design target, not a limit of the specification. The tail error after trim is the
+The PFD reset pulse misses the plan's 40 to 60 ps at ss, because the kit cells in its delay change by about 1.8
+times between ss and ff. It is a design target, not a limit of the specification. The tail error after trim is the
 worst of 20 mismatch samples at each corner (threshold shifts of 15 mV over the square root of the fin count on every
 device of driver_bias and cml_driver), including irb-to-irr mismatch and a drift with two retrims.
 
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 1899fe6. Every
+From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 3914721. Every
 parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
@@ -168,20 +168,20 @@ Pump up, down                                    50.09 uA     49.72 uA     50.63
 Ring edge to fb edge                             66.1 ps      90.5 ps      50.0 ps
 Loop bandwidth (model)                           11.63 MHz    10.80 MHz    10.24 MHz
 Phase margin (model)                             62.9 deg     62.1 deg     62.3 deg
-Lock from reset (model)         <= 15 us         4.68 us      7.18 us      4.68 us
+Lock from reset (model)         <= 15 us         5.96 us      9.74 us      5.96 us
 Integrated LO jitter (estimate) <= 5 ps          0.75 ps      0.93 ps      0.62 ps
 Area (estimate)                 reported         14,082 um2
 =============================== ================ ============ ============ ============
 
 Lock from reset runs the RTL of ``instra_ctrl`` in Icarus around the sampled loop, from reset release to the rising
 edge of lock, and counts only if lock then stays high and the loop's phase error stays within 50 ps for 512 cycles.
-At ss the band search needs its second pass, because band 16 runs under half of 2.0 GHz there, which adds 2.5 us.
+At ss the band search needs its second pass, because band 16 runs under half of 2.0 GHz there, which adds 3.8 us.
 The area is an estimate from the fins and capacitors of the schematic, not from a layout (``model/area.py``).
 
 Closed loop
 -----------
 
-From the loop bench in the ``signoff run`` of CI on commit 1899fe6, in the specification's two runs at every corner
+From the loop bench in the ``signoff run`` of CI on commit 3914721, in the specification's two runs at every corner
 (``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
 own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
 with a 300 ps phase step and is read over the 32 cycles after the settling rule held. The transistor runs are the
@@ -194,20 +194,20 @@ Figure                          Limit            tt           ss           ff   
 =============================== ================ ============ ============ ============ =====================
 Locked, resistive bias          1                1            1            1            both
 Locked, fallback mirror         1                1            1            1            transistor
-Static phase error, settled     <= 25 ps         9.3 ps       20.7 ps      6.1 ps       settling
-Reference spur at the LO        <= -35 dBc       -59.9 dBc    -66.0 dBc    -53.3 dBc    worse of both
-Model against transistors       <= 20 %          4.5 %        1.8 %        7.5 %        transistor
+Static phase error, settled     <= 25 ps         9.0 ps       20.8 ps      7.2 ps       settling
+Reference spur at the LO        <= -35 dBc       -60.1 dBc    -66.0 dBc    -53.5 dBc    worse of both
+Model against transistors       <= 20 %          5.3 %        1.9 %        7.1 %        transistor
 vctrl at lock                   0.34 to 0.53 V   0.410 V      0.452 V      0.442 V      settling
-Settling rule held at cycle                      170          230          67           settling
+Settling rule held at cycle                      163          232          67           settling
 Analog power, locked            <= 20 mW         5.09 mW      4.22 mW      6.57 mW      transistor
 =============================== ================ ============ ============ ============ =====================
 
-The analog power includes the three reference currents. The logic's power is not yet known. In the transistor runs
-the driver's tail gate stands 2.3 to 3.0 % (tt), 3.8 to 4.4 % (ss) and 0.8 to 1.2 % (ff) below its operating point
-over the power window, because the logic holds its reset code before the trim code is written, so the driver's share
-of the power reads low. The static phase error
-at ss is 20.7 ps against 25 ps, the least margin of the loop rows. The spur of the transistor run includes the
-correction of its 30 ps step, so it errs high; the settling runs give -85.5, -66.0 and -88.8 dBc.
+The analog power includes the three reference currents. The logic's routed power is in Logic implementation. In the
+transistor runs the driver's tail gate stands 2.3 to 3.0 % (tt), 3.8 to 4.4 % (ss) and 0.8 to 1.2 % (ff) below its
+operating point over the power window, because the logic holds its reset code before the trim code is written, so
+the driver's share of the power reads low. The static phase error at ss is 20.8 ps against 25 ps, the least margin
+of the loop rows. The spur of the transistor run includes the correction of its 30 ps step, so it errs high; the
+settling runs give -85.6, -66.0 and -87.6 dBc.
 
 The whole transistor run from the preset, before the trim's resistor and comparator changed, gave static phase
 errors of 10.7, 20.8 and 8.2 ps and model errors of 3.8, 15.2 and 10.3 % (tt in CI on commit e04b1d6, ss and ff by
@@ -216,7 +216,7 @@ hand).
 Driver noise
 ------------
 
-From the driver bench in the ``signoff run`` of CI on commit 1899fe6, schematic. All are estimates from simulated
+From the driver bench in the ``signoff run`` of CI on commit 3914721, schematic. All are estimates from simulated
 sensitivities and device noise (``doc/architecture.rst``, Driver noise), with iref50, irb and irr from PMOS sources of
 one bias generator. Phase noise is the driver's additive noise in dBc/Hz.
 
@@ -251,5 +251,5 @@ Logic power                     <= 20 mW         0.448 mW        typical corner,
 Cells, area                                      3527, 444 um2   without taps and fillers
 =============================== ================ =============== ========================================
 
-The figures are from a run of the flow bench by hand on the logic as it stands. With the analog power of 5.09 mW at
-tt, INSTRA takes about 5.5 mW against the specification's 20 mW.
+The figures are from the ``signoff run`` of CI on commit 3914721. With the analog power of 5.09 mW at tt, INSTRA
+takes 5.54 mW against the specification's 20 mW.

@@ -29,7 +29,7 @@ design failures in `doc/failures.rst`.
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
 area and jitter are from the model, and the jitter and the driver's noise are estimates from simulated sensitivities
 and device noise. Each figure names the bench that made it. Every figure comes from the `signoff run` of CI on
-commit 1899fe6. Open rows are listed in `signoff/pending`.
+commit 3914721, which ended in SIGNOFF PASS. Open items are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -38,22 +38,27 @@ commit 1899fe6. Open rows are listed in `signoff/pending`.
 | Least band overlap | at least 30 % of a step | 93.7 % | 43.8 % | 171.4 % | vco, schematic |
 | Loop locked | 1 | 1 | 1 | 1 | loop, settling and transistor runs, schematic |
 | Locked on the fallback mirror | 1 | 1 | 1 | 1 | loop, transistor runs, schematic |
-| Static phase error, settled | at most 25 ps | 9.3 ps | 20.7 ps | 6.1 ps | loop, settling run, schematic |
-| Reference spur at the LO | at most -35 dBc | -59.9 dBc | -66.0 dBc | -53.3 dBc | loop, worse of both runs, schematic |
-| Model against transistors | at most 20 % | 4.5 % | 1.8 % | 7.5 % | loop, transistor runs and model |
+| Static phase error, settled | at most 25 ps | 9.0 ps | 20.8 ps | 7.2 ps | loop, settling run, schematic |
+| Reference spur at the LO | at most -35 dBc | -60.1 dBc | -66.0 dBc | -53.5 dBc | loop, worse of both runs, schematic |
+| Model against transistors | at most 20 % | 5.3 % | 1.9 % | 7.1 % | loop, transistor runs and model |
 | Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 0.75 ps | 0.93 ps | 0.62 ps | model, estimate |
 | Driver phase-noise gain at 1 kHz | at least 6 dB | 10.35 dB | 7.43 dB | 11.02 dB | driver, schematic, estimate |
 | Driver period jitter (stretch) | at most 300 fs | 159.1 fs | 181.1 fs | 167.8 fs | driver, schematic, estimate |
 | Driver swing at the fundamental | at least 400 mV | 551.4 mV | 622.6 mV | 477.0 mV | driver, schematic |
 | Tail error after trim, worst of 20 samples | at most 8 % | 4.0 % | 4.4 % | 4.0 % | trim, schematic |
-| Lock from reset | at most 15 us | 4.68 us | 7.18 us | 4.68 us | model, model with the RTL |
+| Lock from reset | at most 15 us | 5.96 us | 9.74 us | 5.96 us | model, model with the RTL |
 | Analog power | at most 20 mW | 5.09 mW | | | loop, transistor run, schematic |
+| Logic power, routed | at most 20 mW | 0.45 mW | | | flow, routed netlist at the typical Liberty |
+| Total power (goal) | at most 20 mW | 5.54 mW | | | sum of the two rows above |
 | Comparator wrong decisions | 0 | 0 | 0 | 0 | comparator, schematic |
 | Dummy node against vctrl | at most 5 mV | 2.2 mV | 3.7 mV | 2.0 mV | cp, schematic |
 | Pump up against down | at most 5 % | 0.03 % | 0.75 % | 0.02 % | cp, schematic |
 | Divider chain at 3.5 GHz | divides by 8 | yes | yes | yes | divider, schematic |
-| Logic bench failures | 0 | 0 of 24 cases | | | logic, RTL in Icarus |
+| Logic bench failures | 0 | 0 of 34 cases | | | logic, RTL in Icarus |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.623 ns | | | flow, routed |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.018 ns | | | flow, routed |
+| Violations after routing | 0 | 0 | | | flow, routed |
 | Area (reported) | | 14,082 um2 | | | model, estimate |
 
 The loop rows come from the specification's two runs at every corner, because the whole transistor loop takes 44 to
@@ -73,48 +78,57 @@ the trim's resistor moved by 3.5 % and the comparator gained its second stage, g
 corner, static phase errors of 10.7, 20.8 and 8.2 ps, spurs of -84.5, -66.0 and -87.0 dBc and model errors of 3.8,
 15.2 and 10.3 % at tt, ss and ff (tt in CI on commit e04b1d6, ss and ff by hand).
 
+The logic bench drives `instra_ctrl` through its failure paths around the plant. In the same CI run, with fb stuck
+high or low from reset, the search failed into the preset with the pump off and set the search-failed bit 1914
+cycles after reset release, and ran again 4096 cycles later. refclk stopped while locked cleared lock 31 fb edges
+after its last edge, for a 1 us outage and for one that let exactly one counter modulus of extra fb edges through.
+A resume in a band that can't lock timed out after 771 cycles and locked after the full search.
+
 The driver's resistive bias is quieter than its fallback mirror by 7.4 dB or more at 1 kHz (driver bench in CI on
-commit 1899fe6, schematic, estimate), because driver_bias makes the current through its trimmed resistor from a
+commit 3914721, schematic, estimate), because driver_bias makes the current through its trimmed resistor from a
 reference of its own, which irb only biases. The flow bench takes the logic through the kit's stock OpenROAD flow,
 routed with no violation, and times it at the slow and fast corners with a 5 % derate.
 
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 1899fe6 took 2,122 s
-(35 minutes) of wall time and 140 CPU-minutes on this 8-core machine. On commit 4b4cbfa, whose benches gave the same
-figures, it took 2,487 s and 162 CPU-minutes, so CPU time moves by about 20 minutes between runs of one commit, with
-the machine's other load. The table gives the CPU time of each bench at each corner and of each fault in the run on
-1899fe6, as the benches print it (simulator time, without Python). The cp bench's figure is the sum of its decks'
-analysis times, and the divider's the sum of its decks' times. A fault reruns its row's bench at every corner that
-the row names.
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 3914721 took 2,036 s
+(34 minutes) of wall time and 153 CPU-minutes on this 8-core machine. On commit 58ec287, whose benches gave the same
+figures (only the logic power row was not read, for its unit), it took 2,027 s and 141 CPU-minutes, so CPU time
+moves by over 10 minutes between runs of one commit, with the machine's other load. The table gives the CPU time of
+each bench at each corner and of each fault in the run on 3914721, as the benches print it (simulator time, without
+Python). The cp bench's figure is the sum of its decks' analysis times, and the divider's the sum of its decks'
+times. A fault reruns its row's bench at every corner that the row names.
 
 | Bench or fault | Share | tt | ss | ff | Runs |
 |---|---|---|---|---|---|
-| vco | 5 min a corner | 2.9 min | 4.0 min | 2.8 min | 97 ring transients a corner at 50 steps a cycle or more |
-| cp | | 1.8 min | 1.7 min | 1.5 min | pump at five vctrl points and 0.6 vdd, PFD pulses |
-| divider | 2 min a corner | 1.6 min | 1.5 min | 2.1 min | divider chain at 1.2 and 3.5 GHz |
-| driver | 3 min a corner | 2.2 min | 2.3 min | 3.6 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
-| model | 5 min a corner | 4.1 min | 4.3 min | 4.3 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
-| loop | 30 min a corner | 19.7 min | 19.8 min | 25.4 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs with the logic |
-| trim | 5 min a corner | 3.2 min | 3.0 min | 3.5 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
-| comparator | | 2.2 min | 2.1 min | 4.9 min | code sweep, 8 decisions with planted offsets (5 ps, 2 ps at ff) |
-| logic | 3 min | 1.6 min | | | synthesis, reset test, 24 cases in two Icarus processes |
-| flow | 20 min | 17.2 min (by hand) | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
-| fault filter_caps_swapped | | 3.4 min | 3.5 min | 3.3 min | the model bench again, with C1 and C2 exchanged |
+| vco | 5 min a corner | 3.4 min | 5.0 min | 3.3 min | 97 ring transients a corner at 50 steps a cycle or more |
+| cp | | 1.3 min | 1.3 min | 1.3 min | pump at five vctrl points and 0.6 vdd, PFD pulses, PFD held by its enable |
+| divider | 2 min a corner | 1.2 min | 1.1 min | 1.6 min | divider chain at 1.2 and 3.5 GHz |
+| driver | 3 min a corner | 2.7 min | 2.6 min | 2.7 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
+| model | 5 min a corner | 4.8 min | 5.2 min | 4.6 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
+| loop | 30 min a corner | 17.7 min | 18.0 min | 23.9 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs with the logic |
+| trim | 5 min a corner | 2.8 min | 2.4 min | 2.7 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
+| comparator | | 2.0 min | 1.9 min | 5.0 min | code sweep, 8 decisions with planted offsets (5 ps, 2 ps at ff) |
+| logic | 3 min | 1.7 min | | | synthesis, reset test, 34 cases in two Icarus processes |
+| flow | 20 min | 16.6 min | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
+| fault filter_caps_swapped | | 3.9 min | 4.1 min | 3.2 min | the model bench again, with C1 and C2 exchanged |
 | fault replica_switch_polarity | | 0.3 min | 0.1 min | 0.4 min | the trim bench again, which stops at code 0 |
-| fault trim_code_unsettled | | 1.4 min | | | the logic bench again, with the unsettled trim |
-| fault flow_period_ns | | 0.4 min (by hand) | | | the flow bench again, which stops after synthesis on the 4 ps clock |
+| fault trim_code_unsettled | | 2.1 min | | | the logic bench again, with the unsettled trim |
+| fault flow_period_ns | | 0.5 min | | | the flow bench again, which stops after synthesis on the 4 ps clock |
 
-The loop bench's settling run takes 7.6, 9.3 and 9.3 CPU-minutes at tt, ss and ff, and its three transistor runs
-10.2, 8.8 and 14.2. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there.
+The loop bench's settling run takes 6.3, 8.4 and 8.6 CPU-minutes at tt, ss and ff, and its three transistor runs
+9.1, 7.4 and 13.0. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there. The
+flow bench spends about two thirds of its time in detailed routing.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the specification from the
 benches. `signoff run signoff/instra.toml` runs it whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason, and the Makefile prints that
-list before the run.
+list before the run. CI on commit 3914721 ended in SIGNOFF PASS: every row of the specification was met and every
+fault caught. `signoff/pending` still lists the project's own open items (the crossings, the doubled wire loads and
+cases from the reviews), which signoff does not judge.
 
 ## Getting started
 
