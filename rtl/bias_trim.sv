@@ -228,8 +228,10 @@ module bias_trim (
         end
       endcase
 
-      // Drop a pass in progress when the trim is overridden. An unfinished start-up trim starts again afterwards.
-      if (override && state != IDLE) begin
+      // Drop a pass in progress when the trim is overridden, or when a stopped reference interrupted it, because
+      // the comparator's stored offset drooped meanwhile. An unfinished start-up trim starts again afterwards. abort
+      // stays high from the second reference edge after the return until the watchdog has seen the reference run.
+      if ((override || abort) && state != IDLE) begin
         if (trim_done)
           state <= IDLE;
         else
@@ -237,24 +239,16 @@ module bias_trim (
         az     <= 1'b1;
         strobe <= 1'b0;
         xchg   <= 1'b0;
-      end
 
-      // Drop a pass that a stopped reference interrupted, because the comparator's stored offset drooped
-      // meanwhile. A start-up trim starts again, and a retrim runs again as a fresh pair. abort stays high from
-      // the second reference edge after the return until the watchdog has seen the reference run again.
-      if (abort && state != IDLE) begin
-        if (trim_done) begin
-          state          <= IDLE;
-          pending        <= 2'd2;
-          previous_valid <= 1'b0;
-        end else begin
-          state <= START;
-          if (!override)
+        // Rerun an interrupted retrim as a fresh pair, and put the driver back on its mirror for a start-up trim
+        if (abort && !override) begin
+          if (trim_done) begin
+            pending        <= 2'd2;
+            previous_valid <= 1'b0;
+          end else begin
             code_ready <= 1'b0;
+          end
         end
-        az     <= 1'b1;
-        strobe <= 1'b0;
-        xchg   <= 1'b0;
       end
 
       // Start a fresh pair of retrims on a new temperature code

@@ -51,7 +51,7 @@ module ctrl_regs (
   localparam logic [7:0] SHORTEST_WINDOW = 8'd4;
 
   logic       lost;
-  logic       reference_stopped;
+  logic       lost_reference;
   logic [7:0] last_count;
   logic [7:0] difference_byte;
 
@@ -71,7 +71,7 @@ module ctrl_regs (
       window_length     <= 8'd32;
       window_count      <= 8'd8;
       lost              <= 1'b0;
-      reference_stopped <= 1'b0;
+      lost_reference    <= 1'b0;
       last_count        <= '0;
     end else begin
       restart    <= 1'b0;
@@ -99,7 +99,7 @@ module ctrl_regs (
             if (reg_wdata[4])
               lost <= 1'b0;
             if (reg_wdata[5])
-              reference_stopped <= 1'b0;
+              lost_reference <= 1'b0;
           end
           WINDOW_LENGTH: window_length <= (reg_wdata < SHORTEST_WINDOW) ? SHORTEST_WINDOW : reg_wdata;
           WINDOW_COUNT:  window_count <= (reg_wdata == 8'd0) ? 8'd1 : reg_wdata;
@@ -110,7 +110,7 @@ module ctrl_regs (
       if (loss)
         lost <= 1'b1;
       if (reference_lost)
-        reference_stopped <= 1'b1;
+        lost_reference <= 1'b1;
     end
   end
 
@@ -119,7 +119,7 @@ module ctrl_regs (
       CONTROL:       reg_rdata = {2'd0, resume, 1'b0, trim_override, band_override, force_mirror, enable};
       BAND:          reg_rdata = {3'd0, band};
       TRIM:          reg_rdata = {3'd0, main_code};
-      STATUS:        reg_rdata = {search_failed, searching, reference_stopped, lost, mode, trim_fail, trim_done, lock};
+      STATUS:        reg_rdata = {search_failed, searching, lost_reference, lost, mode, trim_fail, trim_done, lock};
       TEMPERATURE:   reg_rdata = {4'd0, temperature};
       LAST_COUNT:    reg_rdata = last_count;
       WINDOW_LENGTH: reg_rdata = window_length;

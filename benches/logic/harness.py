@@ -154,9 +154,12 @@ class LoopHarness:
         if comp != self._comp:
             events.append((COMP_DELAY_PS, self.dut.comp, comp))
             self._comp = comp
+        self._schedule(events)
+        self._tick.set()
+
+    def _schedule(self, events):
         if events:
             cocotb.start_soon(self._drive(sorted(events, key=lambda event: event[0])))
-        self._tick.set()
 
     def _fb_events(self, edges):
         """fb rising at each edge (s after this reference edge) and falling half a ring period later. A stuck fb
@@ -223,9 +226,8 @@ class LoopHarness:
             last = self._last
             edges = self.plant.step(last["band"], last["hold"], last["cp_en"], reference=False)
             events = self._fb_events(edges)
-            sent += len(edges) if self.fb_stuck is None else 0
-            if events:
-                cocotb.start_soon(self._drive(sorted(events, key=lambda event: event[0])))
+            sent += len(events) // 2
+            self._schedule(events)
             self.history.append(Record(self.cycles, last["band"], last["hold"], last["cp_en"], self.plant.vctrl,
                                        self.plant.ring_hz, self.plant.phase_error_s, len(edges), self._lock_now(),
                                        last["mode"], self._codes["main_t"], self._codes["rep_t"], last["az"],
