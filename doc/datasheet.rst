@@ -237,8 +237,8 @@ Logic implementation
 --------------------
 
 From the flow bench (``benches/flow.py``), which takes ``instra_ctrl`` through the kit's stock OpenROAD flow on ASAP7
-from the RTL. It is timed on the routed database one corner at a time with the project's SDC, 250 MHz on clk and fb
-at its fastest, 437 MHz, with a 5 % derate.
+from the RTL. It is timed on the routed layout, with the wires' parasitics extracted, one corner at a time with the
+project's SDC, 250 MHz on clk and fb at its fastest, 437 MHz, with a 5 % derate.
 
 =============================== ================ =============== ========================================
 Figure                          Limit            Value           Conditions

@@ -387,3 +387,8 @@ Synthesis gate stopped a clean netlist
    The flow bench first stopped after synthesis on a miss of a quarter of the clk period. Before buffering, the
    reset's fanout misses setup by 1.2 ns of the 4 ns period at the slow corner, so the clean flow stopped too. The
    bench now stops only on a miss of a whole period.
+
+Logic power read as a wrong unit
+   The first CI run with the flow failed power_logic: sign-off takes a figure far under its limit for one printed
+   without its unit prefix, and read the 0.45 mW against 20 mW so, which also left the total power goal without a
+   figure. The flow bench's power is now taken as printed (``as_printed``).

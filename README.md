@@ -48,17 +48,17 @@ commit 3914721, which ended in SIGNOFF PASS. Open items are listed in `signoff/p
 | Tail error after trim, worst of 20 samples | at most 8 % | 4.0 % | 4.4 % | 4.0 % | trim, schematic |
 | Lock from reset | at most 15 us | 5.96 us | 9.74 us | 5.96 us | model, model with the RTL |
 | Analog power | at most 20 mW | 5.09 mW | | | loop, transistor run, schematic |
-| Logic power, routed | at most 20 mW | 0.45 mW | | | flow, routed netlist at the typical Liberty |
+| Logic power, routed | at most 20 mW | 0.45 mW | | | flow, routed layout with extracted wires, typical Liberty |
 | Total power (goal) | at most 20 mW | 5.54 mW | | | sum of the two rows above |
 | Comparator wrong decisions | 0 | 0 | 0 | 0 | comparator, schematic |
 | Dummy node against vctrl | at most 5 mV | 2.2 mV | 3.7 mV | 2.0 mV | cp, schematic |
 | Pump up against down | at most 5 % | 0.03 % | 0.75 % | 0.02 % | cp, schematic |
 | Divider chain at 3.5 GHz | divides by 8 | yes | yes | yes | divider, schematic |
-| Logic bench failures | 0 | 0 of 34 cases | | | logic, RTL in Icarus |
+| Logic bench failures | 0 | 0 of 34 cases | | | logic, RTL in Icarus around the plant model |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.623 ns | | | flow, routed |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.018 ns | | | flow, routed |
-| Violations after routing | 0 | 0 | | | flow, routed |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.623 ns | | | flow, routed layout with extracted wires |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.018 ns | | | flow, routed layout with extracted wires |
+| Violations after routing | 0 | 0 | | | flow, routed layout |
 | Area (reported) | | 14,082 um2 | | | model, estimate |
 
 The loop rows come from the specification's two runs at every corner, because the whole transistor loop takes 44 to
@@ -78,7 +78,8 @@ the trim's resistor moved by 3.5 % and the comparator gained its second stage, g
 corner, static phase errors of 10.7, 20.8 and 8.2 ps, spurs of -84.5, -66.0 and -87.0 dBc and model errors of 3.8,
 15.2 and 10.3 % at tt, ss and ff (tt in CI on commit e04b1d6, ss and ff by hand).
 
-The logic bench drives `instra_ctrl` through its failure paths around the plant. In the same CI run, with fb stuck
+The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model. In the
+same CI run, with fb stuck
 high or low from reset, the search failed into the preset with the pump off and set the search-failed bit 1914
 cycles after reset release, and ran again 4096 cycles later. refclk stopped while locked cleared lock 31 fb edges
 after its last edge, for a 1 us outage and for one that let exactly one counter modulus of extra fb edges through.
