@@ -89,7 +89,7 @@ sampling delay, the phase margin stays above 52 degrees. The loop's parameters a
 model bench, which prints the bandwidth and phase margin that follow.
 
 The PFD is tristate. Its reset passes through a kit NAND of up and dn, a second kit NAND with cp_en and four kit
-inverters, which give a reset pulse of 53.4 ps at tt (cp bench in CI on commit 3914721, schematic) and remove the
+inverters, which give a reset pulse of 53.4 ps at tt (cp bench in CI on commit 4bd2835, schematic) and remove the
 dead zone. While cp_en is low both flops stay in
 reset, so the first comparison after the pump's release starts clean. cp_en drives the second NAND's lower device,
 which holds that NAND's inner node at vss.
@@ -270,7 +270,7 @@ does a ring that can't reach 2.0 GHz in any band. On failure the preset stays on
 status bit is set, and the search runs again after 4096 cycles (16.4 us) or at the next enable or restart. The bit
 clears when a later search ends on a band, or on a disable. While it waits, the band stays at 16, which keeps the
 ring within the dividers' rating. A failed search with fb dead takes 1914 cycles from reset release (two passes,
-logic case ``fb_stuck_from_reset`` in CI on commit 3914721, RTL around the plant model).
+logic case ``fb_stuck_from_reset`` in CI on commit 4bd2835, RTL around the plant model).
 
 Lock
 ~~~~
@@ -391,7 +391,7 @@ ring_vco with its bank                         2.0
 cml_div2, cml2cmos, tspc_div4                  1.1
 pfd, cp, ota5t, driver_bias                    0.3
 cml_driver with predriver (3.0 + 1.0 mA)       2.8
-logic (routed, flow bench)                     0.45
+logic (routed, flow bench)                     0.40
 total, limit 20                                6.5
 ============================================== ===========
 

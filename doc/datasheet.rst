@@ -125,7 +125,7 @@ and the second fails the search as above.
 Block figures
 -------------
 
-From the ``signoff run`` of CI on commit 3914721, schematic.
+From the ``signoff run`` of CI on commit 4bd2835, schematic.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
@@ -156,7 +156,7 @@ device of driver_bias and cml_driver), including irb-to-irr mismatch and a drift
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 3914721. Every
+From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 4bd2835. Every
 parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
@@ -181,7 +181,7 @@ The area is an estimate from the fins and capacitors of the schematic, not from 
 Closed loop
 -----------
 
-From the loop bench in the ``signoff run`` of CI on commit 3914721, in the specification's two runs at every corner
+From the loop bench in the ``signoff run`` of CI on commit 4bd2835, in the specification's two runs at every corner
 (``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
 own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
 with a 300 ps phase step and is read over the 32 cycles after the settling rule held. The transistor runs are the
@@ -209,14 +209,15 @@ the driver's share of the power reads low. The static phase error at ss is 20.8 
 of the loop rows. The spur of the transistor run includes the correction of its 30 ps step, so it errs high; the
 settling runs give -85.6, -66.0 and -87.6 dBc.
 
-The whole transistor run from the preset, before the trim's resistor and comparator changed, gave static phase
-errors of 10.7, 20.8 and 8.2 ps and model errors of 3.8, 15.2 and 10.3 % (tt in CI on commit e04b1d6, ss and ff by
-hand).
+The whole transistor run from the preset at tt (by hand on commit cf6c67d, schematic) gave a static phase error of
+10.1 ps, a spur of -84.6 dBc and a model error of 3.6 % (``doc/plots/lock_transient_tt.png``). Before the trim's
+resistor and comparator changed, it gave 20.8 and 8.2 ps and model errors of 15.2 and 10.3 % at ss and ff (by hand);
+those corners have not been run since.
 
 Driver noise
 ------------
 
-From the driver bench in the ``signoff run`` of CI on commit 3914721, schematic. All are estimates from simulated
+From the driver bench in the ``signoff run`` of CI on commit 4bd2835, schematic. All are estimates from simulated
 sensitivities and device noise (``doc/architecture.rst``, Driver noise), with iref50, irb and irr from PMOS sources of
 one bias generator. Phase noise is the driver's additive noise in dBc/Hz.
 
@@ -243,13 +244,13 @@ project's SDC, 250 MHz on clk and fb at its fastest, 437 MHz, with a 5 % derate.
 =============================== ================ =============== ========================================
 Figure                          Limit            Value           Conditions
 =============================== ================ =============== ========================================
-Worst setup slack               >= 0 ns          0.623 ns        slow corner, routed
-Worst hold slack                >= 0 ns          0.018 ns        fast corner, routed
+Worst setup slack               >= 0 ns          0.633 ns        slow corner, routed
+Worst hold slack                >= 0 ns          0.019 ns        fast corner, routed
 Violations after routing        0                0
-Logic power                     <= 20 mW         0.448 mW        typical corner, both clocks at 250 MHz,
+Logic power                     <= 20 mW         0.404 mW        typical corner, both clocks at 250 MHz,
                                                                  data inputs toggling on 0.1 of the cycles
-Cells, area                                      3527, 444 um2   without taps and fillers
+Cells, area                                      3509, 440 um2   without taps and fillers
 =============================== ================ =============== ========================================
 
-The figures are from the ``signoff run`` of CI on commit 3914721. With the analog power of 5.09 mW at tt, INSTRA
-takes 5.54 mW against the specification's 20 mW.
+The figures are from the ``signoff run`` of CI on commit 4bd2835. With the analog power of 5.09 mW at tt, INSTRA
+takes 5.50 mW against the specification's 20 mW.

@@ -34,7 +34,7 @@ PFD operating point did not converge
 
 PFD reset pulse outside 40 to 60 ps at the corners (open)
    The pulse was 48.5 ps at tt, 65.9 ps at ss and 36.9 ps at ff with five inverters, and is 53.4, 73.1 and 40.4 ps
-   (cp bench in CI on commit 3914721) since the first inverter became a NAND with cp_en. Kit gate delay changes by a factor of 1.79 from ss to ff,
+   (cp bench in CI on commit 4bd2835) since the first inverter became a NAND with cp_en. Kit gate delay changes by a factor of 1.79 from ss to ff,
    while the target allows 1.5, so no length of kit-cell delay chain meets it. A delay starved from vbn would track the pump instead. The pulse is a target of the plan, not a limit of the
    specification, and the pump rows are met with it at every corner.
 

@@ -29,7 +29,7 @@ design failures in `doc/failures.rst`.
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
 area and jitter are from the model, and the jitter and the driver's noise are estimates from simulated sensitivities
 and device noise. Each figure names the bench that made it. Every figure comes from the `signoff run` of CI on
-commit 3914721, which ended in SIGNOFF PASS. Open items are listed in `signoff/pending`.
+commit 4bd2835, which ended in SIGNOFF PASS. Open items are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
@@ -48,16 +48,16 @@ commit 3914721, which ended in SIGNOFF PASS. Open items are listed in `signoff/p
 | Tail error after trim, worst of 20 samples | at most 8 % | 4.0 % | 4.4 % | 4.0 % | trim, schematic |
 | Lock from reset | at most 15 us | 5.96 us | 9.74 us | 5.96 us | model, model with the RTL |
 | Analog power | at most 20 mW | 5.09 mW | | | loop, transistor run, schematic |
-| Logic power, routed | at most 20 mW | 0.45 mW | | | flow, routed layout with extracted wires, typical Liberty |
-| Total power (goal) | at most 20 mW | 5.54 mW | | | sum of the two rows above |
+| Logic power, routed | at most 20 mW | 0.40 mW | | | flow, routed layout with extracted wires, typical Liberty |
+| Total power (goal) | at most 20 mW | 5.50 mW | | | sum of the two rows above |
 | Comparator wrong decisions | 0 | 0 | 0 | 0 | comparator, schematic |
 | Dummy node against vctrl | at most 5 mV | 2.2 mV | 3.7 mV | 2.0 mV | cp, schematic |
 | Pump up against down | at most 5 % | 0.03 % | 0.75 % | 0.02 % | cp, schematic |
 | Divider chain at 3.5 GHz | divides by 8 | yes | yes | yes | divider, schematic |
 | Logic bench failures | 0 | 0 of 34 cases | | | logic, RTL in Icarus around the plant model |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.623 ns | | | flow, routed layout with extracted wires |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.018 ns | | | flow, routed layout with extracted wires |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.633 ns | | | flow, routed layout with extracted wires |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.019 ns | | | flow, routed layout with extracted wires |
 | Violations after routing | 0 | 0 | | | flow, routed layout |
 | Area (reported) | | 14,082 um2 | | | model, estimate |
 
@@ -73,10 +73,12 @@ correction's sign, the model agreement (half their difference against the model)
 mirror) and the analog power. Lock needs the settling run, both transistor runs and the logic's lock output in all
 three, and the spur is the worse of the two runs. `doc/architecture.rst` (Settling rule) gives the whole method.
 
-The whole transistor run (now `make loop-whole CORNER=...`, 44 to 56 CPU-minutes a corner), on the design before
-the trim's resistor moved by 3.5 % and the comparator gained its second stage, gave locked 1 and fallback 1 at every
-corner, static phase errors of 10.7, 20.8 and 8.2 ps, spurs of -84.5, -66.0 and -87.0 dBc and model errors of 3.8,
-15.2 and 10.3 % at tt, ss and ff (tt in CI on commit e04b1d6, ss and ff by hand).
+The whole transistor run (`make loop-whole CORNER=...`, 44 to 56 CPU-minutes a corner) at tt, by hand on commit
+cf6c67d (schematic, with the phase detector held by cp_en), gave locked 1 and fallback 1, a static phase error of
+10.1 ps, a spur of -84.6 dBc, a model error of 3.6 % and 5.23 mW, with the settling rule held at cycle 149, in 33
+CPU-minutes of ngspice. `doc/plots/lock_transient_tt.png` shows it. On the design before the trim's resistor moved
+by 3.5 % and the comparator gained its second stage, it gave static phase errors of 20.8 and 8.2 ps, spurs of -66.0
+and -87.0 dBc and model errors of 15.2 and 10.3 % at ss and ff (by hand); ss and ff have not been run since.
 
 The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model. In the
 same CI run, with fb stuck
@@ -86,40 +88,41 @@ after its last edge, for a 1 us outage and for one that let exactly one counter 
 A resume in a band that can't lock timed out after 771 cycles and locked after the full search.
 
 The driver's resistive bias is quieter than its fallback mirror by 7.4 dB or more at 1 kHz (driver bench in CI on
-commit 3914721, schematic, estimate), because driver_bias makes the current through its trimmed resistor from a
+commit 4bd2835, schematic, estimate), because driver_bias makes the current through its trimmed resistor from a
 reference of its own, which irb only biases. The flow bench takes the logic through the kit's stock OpenROAD flow,
 routed with no violation, and times it at the slow and fast corners with a 5 % derate.
 
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 3914721 took 2,036 s
-(34 minutes) of wall time and 153 CPU-minutes on this 8-core machine. On commit 58ec287, whose benches gave the same
-figures (only the logic power row was not read, for its unit), it took 2,027 s and 141 CPU-minutes, so CPU time
-moves by over 10 minutes between runs of one commit, with the machine's other load. The table gives the CPU time of
-each bench at each corner and of each fault in the run on 3914721, as the benches print it (simulator time, without
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 4bd2835 took 1,886 s
+(31 minutes) of wall time and 127 CPU-minutes on this 8-core machine. On commit 3914721, whose analog and logic bench
+figures were the same (the flow's differ by 2 % in setup slack and 10 % in power, from a merged block of the trim
+logic), it took 2,036 s and 153 CPU-minutes, and on 58ec287 2,027 s and 141 CPU-minutes, so CPU time moves by over
+20 minutes between runs with the machine's other load. The table gives the CPU time of
+each bench at each corner and of each fault in the run on 4bd2835, as the benches print it (simulator time, without
 Python). The cp bench's figure is the sum of its decks' analysis times, and the divider's the sum of its decks'
 times. A fault reruns its row's bench at every corner that the row names.
 
 | Bench or fault | Share | tt | ss | ff | Runs |
 |---|---|---|---|---|---|
-| vco | 5 min a corner | 3.4 min | 5.0 min | 3.3 min | 97 ring transients a corner at 50 steps a cycle or more |
-| cp | | 1.3 min | 1.3 min | 1.3 min | pump at five vctrl points and 0.6 vdd, PFD pulses, PFD held by its enable |
-| divider | 2 min a corner | 1.2 min | 1.1 min | 1.6 min | divider chain at 1.2 and 3.5 GHz |
-| driver | 3 min a corner | 2.7 min | 2.6 min | 2.7 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
-| model | 5 min a corner | 4.8 min | 5.2 min | 4.6 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
-| loop | 30 min a corner | 17.7 min | 18.0 min | 23.9 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs with the logic |
-| trim | 5 min a corner | 2.8 min | 2.4 min | 2.7 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
-| comparator | | 2.0 min | 1.9 min | 5.0 min | code sweep, 8 decisions with planted offsets (5 ps, 2 ps at ff) |
-| logic | 3 min | 1.7 min | | | synthesis, reset test, 34 cases in two Icarus processes |
-| flow | 20 min | 16.6 min | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
-| fault filter_caps_swapped | | 3.9 min | 4.1 min | 3.2 min | the model bench again, with C1 and C2 exchanged |
-| fault replica_switch_polarity | | 0.3 min | 0.1 min | 0.4 min | the trim bench again, which stops at code 0 |
-| fault trim_code_unsettled | | 2.1 min | | | the logic bench again, with the unsettled trim |
+| vco | 5 min a corner | 2.3 min | 3.2 min | 2.3 min | 97 ring transients a corner at 50 steps a cycle or more |
+| cp | | 1.4 min | 1.4 min | 1.4 min | pump at five vctrl points and 0.6 vdd, PFD pulses, PFD held by its enable |
+| divider | 2 min a corner | 1.2 min | 1.2 min | 1.6 min | divider chain at 1.2 and 3.5 GHz |
+| driver | 3 min a corner | 1.6 min | 1.5 min | 2.1 min | trim sweep, driver in both modes, 32 charge kicks, three nudged runs, .noise at eight phases and of vtail in both modes |
+| model | 5 min a corner | 3.0 min | 3.2 min | 2.9 min | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
+| loop | 30 min a corner | 14.3 min | 15.1 min | 20.3 min | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; a start-up run and two transistor runs with the logic |
+| trim | 5 min a corner | 1.9 min | 1.8 min | 2.1 min | 20 mismatch samples, code-0 check, sweeps and about 25 decision transients |
+| comparator | | 1.6 min | 1.5 min | 3.8 min | code sweep, 8 decisions with planted offsets (5 ps, 2 ps at ff) |
+| logic | 3 min | 1.6 min | | | synthesis, reset test, 34 cases in two Icarus processes |
+| flow | 20 min | 15.7 min | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
+| fault filter_caps_swapped | | 4.1 min | 4.6 min | 3.5 min | the model bench again, with C1 and C2 exchanged |
+| fault replica_switch_polarity | | 0.4 min | 0.1 min | 0.4 min | the trim bench again, which stops at code 0 |
+| fault trim_code_unsettled | | 2.4 min | | | the logic bench again, with the unsettled trim |
 | fault flow_period_ns | | 0.5 min | | | the flow bench again, which stops after synthesis on the 4 ps clock |
 
-The loop bench's settling run takes 6.3, 8.4 and 8.6 CPU-minutes at tt, ss and ff, and its three transistor runs
-9.1, 7.4 and 13.0. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there. The
+The loop bench's settling run takes 4.9, 6.7 and 6.8 CPU-minutes at tt, ss and ff, and its three transistor runs
+7.8, 7.0 and 12.0. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there. The
 flow bench spends about two thirds of its time in detailed routing.
 
 ## Sign-off
@@ -127,7 +130,7 @@ flow bench spends about two thirds of its time in detailed routing.
 The project needs the `signoff` command of this machine, which judges every row of the specification from the
 benches. `signoff run signoff/instra.toml` runs it whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason, and the Makefile prints that
-list before the run. CI on commit 3914721 ended in SIGNOFF PASS: every row of the specification was met and every
+list before the run. CI on commit 4bd2835 ended in SIGNOFF PASS: every row of the specification was met and every
 fault caught. `signoff/pending` still lists the project's own open items (the crossings, the doubled wire loads and
 cases from the reviews), which signoff does not judge.
 
