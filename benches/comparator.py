@@ -10,8 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import sim  # noqa: E402
 
-BITS = 31
-LAST_CODE = BITS
+TAPS = 32
+LAST_CODE = TAPS - 1
 # codes to start the search from, in turn while ngspice finds no operating point at one (at tt, -40 C and 0.665 V it
 # has found none at code 16 but one at 12)
 START_CODES = (16, 12, 20)
@@ -85,15 +85,15 @@ def flop_netlist(folder):
 
 def bias_block(conditions, title, iref, code):
     """Header, supplies, references and the bias block, its codes driven from the source vcode as the trim does."""
-    main = " ".join(f"main_t{k}" for k in range(BITS))
-    replica = " ".join(f"rep_t{k}" for k in range(BITS))
+    main = " ".join(f"main_s{k}" for k in range(TAPS))
+    replica = " ".join(f"rep_s{k}" for k in range(TAPS))
     lines = [f"* {title}", sim.header(sim.corner_name()), sim.netlist(["driver_bias"]),
              "Vdd vdd 0 {vdd}",
              f"Iref50 vdd iref50 {iref}",
              f"Irb vdd irb {START_A}", f"Irr vdd irr {START_A}",
              f"Vcode code 0 {code}"]
-    lines += [f"Bmain{k} main_t{k} 0 V={{vdd}}*(v(code)<{k}+0.5)" for k in range(BITS)]
-    lines += [f"Brep{k} rep_t{k} 0 V={{vdd}}*(v(code)<{k}+0.5)" for k in range(BITS)]
+    lines += [f"Bmain{k} main_s{k} 0 V={{vdd}}*(abs(v(code)-{k})<0.5)" for k in range(TAPS)]
+    lines += [f"Brep{k} rep_s{k} 0 V={{vdd}}*(abs(v(code)-{k})<0.5)" for k in range(TAPS)]
     lines += ["Vmode mode 0 {vdd}", "Vxchg xchg 0 {vdd}"]
     lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd 0 driver_bias")
 

@@ -16,11 +16,12 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import sim  # noqa: E402
-from model.plant import thermometer_code  # noqa: E402
+from model.plant import select_code  # noqa: E402
 
 SHELL = ROOT / "benches" / "cosim" / "instra_shell.sv"
 TOP = "instra_shell"
-BITS = 31
+TAPS = 32
+LAST_CODE = TAPS - 1
 PERIOD = 4e-9
 EDGE = 20e-12
 SOURCE_OHMS = 100.0
@@ -30,12 +31,12 @@ BRIDGE_DELAY = 1e-12
 INPUTS = ("refclk", "fb", "comp", "rst_n")
 CONTROLS = ("band4", "band3", "band2", "band1", "band0", "hold", "holdb", "cp_en", "mode", "strobe", "az", "xchg",
             "lock")
-OUTPUTS = (CONTROLS + tuple(f"main_t{bit}" for bit in reversed(range(BITS)))
-           + tuple(f"rep_t{bit}" for bit in reversed(range(BITS))))
+OUTPUTS = (CONTROLS + tuple(f"main_s{bit}" for bit in reversed(range(TAPS)))
+           + tuple(f"rep_s{bit}" for bit in reversed(range(TAPS))))
 
 # The logic's pins of instra_core, in the core's port order
 CORE_PINS = " ".join([f"band{bit}" for bit in range(5)] + ["hold", "holdb", "cp_en"]
-                     + [f"main_t{bit}" for bit in range(BITS)] + [f"rep_t{bit}" for bit in range(BITS)]
+                     + [f"main_s{bit}" for bit in range(TAPS)] + [f"rep_s{bit}" for bit in range(TAPS)]
                      + ["mode", "strobe", "az", "xchg"])
 
 # The logic's analog controls change on the falling refclk edge. Counting the rising edges after a reset release
@@ -102,8 +103,8 @@ def plusargs(band=None, main_code=None, replica_code=None, window_length=4, wind
 
     release_cycle starts the loop disabled with resume set and enables it at that cycle, which needs the band.
     """
-    for name, value, low, high in (("band", band, 0, 31), ("main_code", main_code, 0, BITS),
-                                   ("replica_code", replica_code, 0, BITS)):
+    for name, value, low, high in (("band", band, 0, 31), ("main_code", main_code, 0, LAST_CODE),
+                                   ("replica_code", replica_code, 0, LAST_CODE)):
         if value is not None and not (isinstance(value, (int, np.integer)) and low <= value <= high):
             raise ValueError(f"{name} {value!r} outside {low}..{high}")
     if replica_code is not None and main_code is None:
@@ -349,8 +350,8 @@ def self_check(folder=None, release_cycle=None):
     # Read the codes at the end
     bits = {name: read_bits([found[f"read_{name}"]], vdd)[0] for name in OUTPUTS if name != "lock"}
     band = word(bits[f"band{bit}"] for bit in reversed(range(5)))
-    main = thermometer_code(word(bits[f"main_t{bit}"] for bit in reversed(range(BITS))))
-    replica = thermometer_code(word(bits[f"rep_t{bit}"] for bit in reversed(range(BITS))))
+    main = select_code(word(bits[f"main_s{bit}"] for bit in reversed(range(TAPS))))
+    replica = select_code(word(bits[f"rep_s{bit}"] for bit in reversed(range(TAPS))))
     xchg_high = t[waves["v(xchg)"] > level]
 
     figures = {"hold_rises": len(hold_rises), "hold_release_ns": hold_release * 1e9, "holdb_rise_ns": holdb_rise * 1e9,

@@ -12,7 +12,8 @@ from loopdeck import reference_currents  # noqa: E402
 from model import sim  # noqa: E402
 from model.drivernoise import nudge_slope, pn_gain_db  # noqa: E402
 
-BITS = 31
+TAPS = 32
+LAST_CODE = TAPS - 1
 LO_HZ = 1.0e9
 CLOCK_HZ = 2 * LO_HZ
 BOLTZMANN = 1.380649e-23
@@ -70,8 +71,8 @@ def supplies_and_bias(mode, xchg, generator=1.0):
     iref50, irb and irr come from PMOS sources of one bench bias generator in both modes, so that their flicker
     noise reaches the noise runs alike. generator scales the generator's own current, which sets iref50.
     """
-    main = " ".join(f"main_t{k}" for k in range(BITS))
-    replica = " ".join(f"rep_t{k}" for k in range(BITS))
+    main = " ".join(f"main_s{k}" for k in range(TAPS))
+    replica = " ".join(f"rep_s{k}" for k in range(TAPS))
     currents = reference_currents(supply="vdd_drv").replace(
         f"Igenerator generator_gate 0 {GENERATOR_UA:g}u", f"Igenerator generator_gate 0 {GENERATOR_UA * generator:.6g}u")
     if "Igenerator" in currents and f"{GENERATOR_UA * generator:.6g}u" not in currents:
@@ -79,8 +80,8 @@ def supplies_and_bias(mode, xchg, generator=1.0):
     # 10 GOhm from every node to ground, under 0.1 nA, lets the operating point converge at ss, -40 C and 0.665 V,
     # where every homotopy of ngspice failed on the bench generator's gate
     lines = [".option rshunt=1e10", "Vdrv vdd_drv 0 {vdd}", currents]
-    lines += [f"Vmain{k} main_t{k} 0 {{vdd*(main_code<={k})}}" for k in range(BITS)]
-    lines += [f"Vrep{k} rep_t{k} 0 {{vdd*(rep_code<={k})}}" for k in range(BITS)]
+    lines += [f"Vmain{k} main_s{k} 0 {{vdd*(main_code=={k})}}" for k in range(TAPS)]
+    lines += [f"Vrep{k} rep_s{k} 0 {{vdd*(rep_code=={k})}}" for k in range(TAPS)]
     lines += [f"Vmode mode 0 {{vdd*{mode}}}", f"Vxchg xchg 0 {{vdd*{xchg}}}"]
 
     # Hold the comparator in auto-zero. Its coupling capacitors leave floating nodes otherwise, and the
@@ -124,9 +125,9 @@ def trim_code(corner):
 
     if above(0):
         raise sim.SimulationError("the replica is above the diode's gate at code 0, so the trim fails")
-    if not above(BITS):
+    if not above(LAST_CODE):
         raise sim.SimulationError("the replica never rises above the diode's gate, so the trim fails")
-    low, high = 0, BITS
+    low, high = 0, LAST_CODE
     while high - low > 1:
         middle = (low + high) // 2
         low, high = (low, middle) if above(middle) else (middle, high)
@@ -146,7 +147,7 @@ def comparison_code(corner, trim):
     # step towards 3.0 mA while the tail moves that way
     code = trim
     step = 1 if tail(trim) < TAIL_MA else -1
-    while 0 <= code + step <= BITS and abs(tail(code + step) - TAIL_MA) < abs(tail(code) - TAIL_MA):
+    while 0 <= code + step <= LAST_CODE and abs(tail(code + step) - TAIL_MA) < abs(tail(code) - TAIL_MA):
         code += step
     return code, tails[code]
 

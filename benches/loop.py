@@ -201,7 +201,7 @@ def bias_point(code, vdd, folder):
     Returns the voltages of BIAS_NODES in both loops (V, by node name in driver_bias), main_top, vtail and the output
     tail's current (A) with the driver's inputs steered to one side.
     """
-    bits = loopdeck.thermometer(code)
+    bits = loopdeck.select(code)
     codes = " ".join("vdd" if bit else "vss" for bit in bits)
     nodes = [f"{loop}_{node}" for loop in BIAS_LOOPS for node in BIAS_NODES]
     current = "@r.xdriver.rout_source[i]"

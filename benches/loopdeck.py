@@ -6,7 +6,7 @@ from model import sim
 ROOT = sim.ROOT
 PERIOD = 4e-9
 EDGE = 20e-12
-BITS = 31
+TAPS = 32
 LEAVES = ["tspc_dff", "cp", "ota5t", "loop_filter", "vctrl_preset", "ring_vco", "cml_div2", "cml2cmos",
           "tspc_div4", "cml_driver", "driver_bias"]
 KIT = ["INVx1_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"]
@@ -15,11 +15,11 @@ PROBES = ["v(refclk)", "v(fb)", "v(vctrl)", "i(vsupply)"]
 RAMP = 1e-9
 
 
-def thermometer(code):
-    """Bit k is set for k >= code: a set bit shorts its unit, so code units stay in the string."""
-    if not 0 <= code <= BITS:
-        raise ValueError(f"trim code {code} outside 0..{BITS}")
-    return [int(bit >= code) for bit in range(BITS)]
+def select(code):
+    """The tap select word of a trim code, least significant bit first: bit code alone is set."""
+    if not 0 <= code < TAPS:
+        raise ValueError(f"trim code {code} outside 0..{TAPS - 1}")
+    return [int(bit == code) for bit in range(TAPS)]
 
 
 def cells_text(swapped=()):
@@ -147,8 +147,8 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
                               f'.include "{BEHAVIOURAL / "ring_divided.sp"}"', settling_core(ring)])
     t_hold = -1.0 if vstart is not None else t_release
     vstart = vpreset if vstart is None else vstart
-    main_bits = thermometer(trim_code)
-    rep_bits = thermometer(trim_code)
+    main_bits = select(trim_code)
+    rep_bits = select(trim_code)
     band_nodes = " ".join("vdd" if bit else "vss" for bit in band)
     main_nodes = " ".join("vdd" if bit else "vss" for bit in main_bits)
     rep_nodes = " ".join("vdd" if bit else "vss" for bit in rep_bits)

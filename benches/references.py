@@ -10,10 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loopdeck import reference_currents, thermometer  # noqa: E402
+from loopdeck import reference_currents, select  # noqa: E402
 from model import sim  # noqa: E402
 
-BITS = 31
+TAPS = 32
 
 # Near code 24 the output device runs out of headroom at ss, -40 C, 0.665 V, where the trim lands near code 16, and
 # the operating point there came out at 0 V. The hot conditions that trim into the twenties keep their headroom.
@@ -134,15 +134,15 @@ def bias_lines(code, ramp=False, cell="driver_bias", ports=()):
             return f"{name} dc {volts:.6g} pwl(0 0 {RAMP_S:.3e} {volts:.6g})"
         return f"{name} dc {volts:.6g}"
 
-    bits = thermometer(code)
+    bits = select(code)
     lines = [level("Vsupply vdd 0", vdd), reference_currents(ramp=RAMP_S if ramp else None)]
-    lines += [level(f"V{loop}{k} {loop}_t{k} 0", vdd * bits[k]) for loop in LOOPS for k in range(BITS)]
+    lines += [level(f"V{loop}{k} {loop}_s{k} 0", vdd * bits[k]) for loop in LOOPS for k in range(TAPS)]
     lines += [level("Vmode mode 0", vdd), "Vxchg xchg 0 0"]
 
     # Hold the comparator in auto-zero. Its coupling capacitors leave floating nodes otherwise.
     lines += [level("Vaz az 0", vdd), "Vstrobe strobe 0 0"]
-    main = " ".join(f"main_t{k}" for k in range(BITS))
-    replica = " ".join(f"rep_t{k}" for k in range(BITS))
+    main = " ".join(f"main_s{k}" for k in range(TAPS))
+    replica = " ".join(f"rep_s{k}" for k in range(TAPS))
     lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd 0 "
                  + " ".join([*ports, cell]))
     lines += [level("Vinp inp 0", vdd - INPUT_HIGH_V), level("Vinn inn 0", vdd - INPUT_LOW_V),
@@ -152,8 +152,8 @@ def bias_lines(code, ramp=False, cell="driver_bias", ports=()):
 
 def code_lines(code):
     vdd = sim.conditions()["vdd"]
-    bits = thermometer(code)
-    return [f"alter V{loop}{k} dc = {vdd * bits[k]:.6g}" for loop in LOOPS for k in range(BITS)]
+    bits = select(code)
+    return [f"alter V{loop}{k} dc = {vdd * bits[k]:.6g}" for loop in LOOPS for k in range(TAPS)]
 
 
 def settle_time(time, values, final, band):

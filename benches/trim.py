@@ -95,9 +95,10 @@ def alter_lines(shifts):
 def deck_head(run, title, temp_c, transient=False, nodeset=None, code_steps=None, comparator_held=False):
     """Supplies, reference currents, code and control drivers, the bias block and the driver it biases.
 
-    The code bits are ideal drivers of the thermometer code. Between two integer codes, which only the nominal code
-    steps pass through, the bit that changes moves linearly. follow = 1 sets the main code to the replica's.
-    code_steps gives the replica code as a PWL; comparator_held holds az high and strobe low.
+    The select bits are ideal drivers of the tap select word. Between two integer codes, which only the nominal
+    code steps pass through, each bit is a smooth window around its own code: set within half a code of it and clear
+    from one code away, so that the next tap closes before the last one opens. follow = 1 sets the main code to the replica's. code_steps gives
+    the replica code as a PWL; comparator_held holds az high and strobe low.
     """
     lines = [f"* trim bench, {title}", header(run["corner"], run["conditions"]), f".temp {temp_c:g}",
              sim.netlist(["cml_driver", "driver_bias"])]
@@ -112,15 +113,15 @@ def deck_head(run, title, temp_c, transient=False, nodeset=None, code_steps=None
               "Bmain_sel main_sel 0 V=v(main_code)+v(follow)*v(rep_code)"]
 
     # logic outputs as ideal drivers from the bench
-    lines += [f"Brep{k} rep_t{k} 0 V={{vdd}}*min(max({k + 1}-v(rep_code),0),1)" for k in range(trimlib.BITS)]
-    lines += [f"Bmain{k} main_t{k} 0 V={{vdd}}*min(max({k + 1}-v(main_sel),0),1)" for k in range(trimlib.BITS)]
+    lines += [f"Brep{k} rep_s{k} 0 V={{vdd}}*min(max(2-2*abs(v(rep_code)-{k}),0),1)" for k in range(trimlib.TAPS)]
+    lines += [f"Bmain{k} main_s{k} 0 V={{vdd}}*min(max(2-2*abs(v(main_sel)-{k}),0),1)" for k in range(trimlib.TAPS)]
     lines += ["Bxchg xchg 0 V={vdd}*v(xchg_select)", "Bmode mode 0 V={vdd}*v(mode_select)"]
     az = f"pwl(0 {{vdd}} {AZ_FALL_S} {{vdd}} {AZ_FALL_S + EDGE_S} 0)" if not comparator_held else "{vdd}"
     strobe = f"pwl(0 0 {STROBE_S} 0 {STROBE_S + EDGE_S} {{vdd}})" if not comparator_held else "0"
     lines += [f"Vaz az_source 0 {az}", "Raz az_source az 100",
               f"Vstrobe strobe_source 0 {strobe}", "Rstrobe strobe_source strobe 100"]
-    main = " ".join(f"main_t{k}" for k in range(trimlib.BITS))
-    replica = " ".join(f"rep_t{k}" for k in range(trimlib.BITS))
+    main = " ".join(f"main_s{k}" for k in range(trimlib.TAPS))
+    replica = " ".join(f"rep_s{k}" for k in range(trimlib.TAPS))
     lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd_drv 0 driver_bias")
 
     # driver held with one side on

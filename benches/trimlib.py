@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-BITS = 31
-LAST_CODE = 31
+TAPS = 32
+LAST_CODE = TAPS - 1
 SIGMA_ONE_FIN_V = 15e-3
 BOLTZMANN = 1.380649e-23
 FAIL_PCT = 100.0

@@ -1,7 +1,7 @@
 * Driver tail bias with trimmed resistor
 .subckt driver_bias iref50 irb irr
-+ main_t0 main_t1 main_t2 main_t3 main_t4 main_t5 main_t6 main_t7 main_t8 main_t9 main_t10 main_t11 main_t12 main_t13 main_t14 main_t15 main_t16 main_t17 main_t18 main_t19 main_t20 main_t21 main_t22 main_t23 main_t24 main_t25 main_t26 main_t27 main_t28 main_t29 main_t30
-+ rep_t0 rep_t1 rep_t2 rep_t3 rep_t4 rep_t5 rep_t6 rep_t7 rep_t8 rep_t9 rep_t10 rep_t11 rep_t12 rep_t13 rep_t14 rep_t15 rep_t16 rep_t17 rep_t18 rep_t19 rep_t20 rep_t21 rep_t22 rep_t23 rep_t24 rep_t25 rep_t26 rep_t27 rep_t28 rep_t29 rep_t30
++ main_s0 main_s1 main_s2 main_s3 main_s4 main_s5 main_s6 main_s7 main_s8 main_s9 main_s10 main_s11 main_s12 main_s13 main_s14 main_s15 main_s16 main_s17 main_s18 main_s19 main_s20 main_s21 main_s22 main_s23 main_s24 main_s25 main_s26 main_s27 main_s28 main_s29 main_s30 main_s31
++ rep_s0 rep_s1 rep_s2 rep_s3 rep_s4 rep_s5 rep_s6 rep_s7 rep_s8 rep_s9 rep_s10 rep_s11 rep_s12 rep_s13 rep_s14 rep_s15 rep_s16 rep_s17 rep_s18 rep_s19 rep_s20 rep_s21 rep_s22 rep_s23 rep_s24 rep_s25 rep_s26 rep_s27 rep_s28 rep_s29 rep_s30 rep_s31
 + mode strobe az xchg comp vtail vbn vdd vss
 
 * 50 uA reference diode
@@ -85,132 +85,38 @@ Rmain_unit28 main_tap28 main_tap29 {5.767*rscale}
 Rmain_unit29 main_tap29 main_tap30 {5.653*rscale}
 Rmain_unit30 main_tap30 main_tap31 {5.541*rscale}
 Rmain_foot main_tap31 vss {274.7*rscale}
-Nmain_inv0_p main_t0_b main_t0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv0_n main_t0_b main_t0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv1_p main_t1_b main_t1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv1_n main_t1_b main_t1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv2_p main_t2_b main_t2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv2_n main_t2_b main_t2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv3_p main_t3_b main_t3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv3_n main_t3_b main_t3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv4_p main_t4_b main_t4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv4_n main_t4_b main_t4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv5_p main_t5_b main_t5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv5_n main_t5_b main_t5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv6_p main_t6_b main_t6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv6_n main_t6_b main_t6 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv7_p main_t7_b main_t7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv7_n main_t7_b main_t7 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv8_p main_t8_b main_t8 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv8_n main_t8_b main_t8 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv9_p main_t9_b main_t9 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv9_n main_t9_b main_t9 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv10_p main_t10_b main_t10 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv10_n main_t10_b main_t10 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv11_p main_t11_b main_t11 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv11_n main_t11_b main_t11 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv12_p main_t12_b main_t12 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv12_n main_t12_b main_t12 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv13_p main_t13_b main_t13 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv13_n main_t13_b main_t13 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv14_p main_t14_b main_t14 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv14_n main_t14_b main_t14 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv15_p main_t15_b main_t15 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv15_n main_t15_b main_t15 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv16_p main_t16_b main_t16 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv16_n main_t16_b main_t16 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv17_p main_t17_b main_t17 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv17_n main_t17_b main_t17 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv18_p main_t18_b main_t18 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv18_n main_t18_b main_t18 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv19_p main_t19_b main_t19 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv19_n main_t19_b main_t19 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv20_p main_t20_b main_t20 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv20_n main_t20_b main_t20 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv21_p main_t21_b main_t21 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv21_n main_t21_b main_t21 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv22_p main_t22_b main_t22 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv22_n main_t22_b main_t22 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv23_p main_t23_b main_t23 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv23_n main_t23_b main_t23 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv24_p main_t24_b main_t24 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv24_n main_t24_b main_t24 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv25_p main_t25_b main_t25 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv25_n main_t25_b main_t25 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv26_p main_t26_b main_t26 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv26_n main_t26_b main_t26 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv27_p main_t27_b main_t27 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv27_n main_t27_b main_t27 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv28_p main_t28_b main_t28 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv28_n main_t28_b main_t28 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv29_p main_t29_b main_t29 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv29_n main_t29_b main_t29 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv30_p main_t30_b main_t30 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_inv30_n main_t30_b main_t30 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_tap_set0 main_tap0 main_t0 main_tap0_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05 $ 512 fins each: under 60 Ohm for the pair, so its noise stays under 1 nV/rtHz
-Nmain_tap_clear0 main_tap0_mid vdd main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set1 main_tap1 main_t1 main_tap1_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear1 main_tap1_mid main_t0_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set2 main_tap2 main_t2 main_tap2_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear2 main_tap2_mid main_t1_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set3 main_tap3 main_t3 main_tap3_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear3 main_tap3_mid main_t2_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set4 main_tap4 main_t4 main_tap4_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear4 main_tap4_mid main_t3_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set5 main_tap5 main_t5 main_tap5_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear5 main_tap5_mid main_t4_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set6 main_tap6 main_t6 main_tap6_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear6 main_tap6_mid main_t5_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set7 main_tap7 main_t7 main_tap7_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear7 main_tap7_mid main_t6_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set8 main_tap8 main_t8 main_tap8_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear8 main_tap8_mid main_t7_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set9 main_tap9 main_t9 main_tap9_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear9 main_tap9_mid main_t8_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set10 main_tap10 main_t10 main_tap10_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear10 main_tap10_mid main_t9_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set11 main_tap11 main_t11 main_tap11_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear11 main_tap11_mid main_t10_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set12 main_tap12 main_t12 main_tap12_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear12 main_tap12_mid main_t11_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set13 main_tap13 main_t13 main_tap13_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear13 main_tap13_mid main_t12_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set14 main_tap14 main_t14 main_tap14_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear14 main_tap14_mid main_t13_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set15 main_tap15 main_t15 main_tap15_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear15 main_tap15_mid main_t14_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set16 main_tap16 main_t16 main_tap16_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear16 main_tap16_mid main_t15_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set17 main_tap17 main_t17 main_tap17_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear17 main_tap17_mid main_t16_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set18 main_tap18 main_t18 main_tap18_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear18 main_tap18_mid main_t17_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set19 main_tap19 main_t19 main_tap19_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear19 main_tap19_mid main_t18_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set20 main_tap20 main_t20 main_tap20_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear20 main_tap20_mid main_t19_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set21 main_tap21 main_t21 main_tap21_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear21 main_tap21_mid main_t20_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set22 main_tap22 main_t22 main_tap22_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear22 main_tap22_mid main_t21_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set23 main_tap23 main_t23 main_tap23_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear23 main_tap23_mid main_t22_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set24 main_tap24 main_t24 main_tap24_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear24 main_tap24_mid main_t23_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set25 main_tap25 main_t25 main_tap25_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear25 main_tap25_mid main_t24_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set26 main_tap26 main_t26 main_tap26_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear26 main_tap26_mid main_t25_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set27 main_tap27 main_t27 main_tap27_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear27 main_tap27_mid main_t26_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set28 main_tap28 main_t28 main_tap28_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear28 main_tap28_mid main_t27_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set29 main_tap29 main_t29 main_tap29_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear29 main_tap29_mid main_t28_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set30 main_tap30 main_t30 main_tap30_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear30 main_tap30_mid main_t29_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_set31 main_tap31 vdd main_tap31_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nmain_tap_clear31 main_tap31_mid main_t30_b main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch0 main_tap0 main_s0 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05 $ 512 fins: 13 to 26 Ohm at the corners, so its noise stays under 0.7 nV/rtHz and its pole with the pair's 0.6 pF gate lies above 1 GHz
+Nmain_switch1 main_tap1 main_s1 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch2 main_tap2 main_s2 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch3 main_tap3 main_s3 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch4 main_tap4 main_s4 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch5 main_tap5 main_s5 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch6 main_tap6 main_s6 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch7 main_tap7 main_s7 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch8 main_tap8 main_s8 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch9 main_tap9 main_s9 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch10 main_tap10 main_s10 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch11 main_tap11 main_s11 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch12 main_tap12 main_s12 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch13 main_tap13 main_s13 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch14 main_tap14 main_s14 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch15 main_tap15 main_s15 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch16 main_tap16 main_s16 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch17 main_tap17 main_s17 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch18 main_tap18 main_s18 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch19 main_tap19 main_s19 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch20 main_tap20 main_s20 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch21 main_tap21 main_s21 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch22 main_tap22 main_s22 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch23 main_tap23 main_s23 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch24 main_tap24 main_s24 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch25 main_tap25 main_s25 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch26 main_tap26 main_s26 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch27 main_tap27 main_s27 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch28 main_tap28 main_s28 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch29 main_tap29 main_s29 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch30 main_tap30 main_s30 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nmain_switch31 main_tap31 main_s31 main_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
 Cw_main_tap0 main_tap0 vss {cwire}
 Cw_main_tap1 main_tap1 vss {cwire}
 Cw_main_tap2 main_tap2 vss {cwire}
@@ -243,69 +149,6 @@ Cw_main_tap28 main_tap28 vss {cwire}
 Cw_main_tap29 main_tap29 vss {cwire}
 Cw_main_tap30 main_tap30 vss {cwire}
 Cw_main_tap31 main_tap31 vss {cwire}
-Cw_main_tap0_mid main_tap0_mid vss {cwire}
-Cw_main_tap1_mid main_tap1_mid vss {cwire}
-Cw_main_tap2_mid main_tap2_mid vss {cwire}
-Cw_main_tap3_mid main_tap3_mid vss {cwire}
-Cw_main_tap4_mid main_tap4_mid vss {cwire}
-Cw_main_tap5_mid main_tap5_mid vss {cwire}
-Cw_main_tap6_mid main_tap6_mid vss {cwire}
-Cw_main_tap7_mid main_tap7_mid vss {cwire}
-Cw_main_tap8_mid main_tap8_mid vss {cwire}
-Cw_main_tap9_mid main_tap9_mid vss {cwire}
-Cw_main_tap10_mid main_tap10_mid vss {cwire}
-Cw_main_tap11_mid main_tap11_mid vss {cwire}
-Cw_main_tap12_mid main_tap12_mid vss {cwire}
-Cw_main_tap13_mid main_tap13_mid vss {cwire}
-Cw_main_tap14_mid main_tap14_mid vss {cwire}
-Cw_main_tap15_mid main_tap15_mid vss {cwire}
-Cw_main_tap16_mid main_tap16_mid vss {cwire}
-Cw_main_tap17_mid main_tap17_mid vss {cwire}
-Cw_main_tap18_mid main_tap18_mid vss {cwire}
-Cw_main_tap19_mid main_tap19_mid vss {cwire}
-Cw_main_tap20_mid main_tap20_mid vss {cwire}
-Cw_main_tap21_mid main_tap21_mid vss {cwire}
-Cw_main_tap22_mid main_tap22_mid vss {cwire}
-Cw_main_tap23_mid main_tap23_mid vss {cwire}
-Cw_main_tap24_mid main_tap24_mid vss {cwire}
-Cw_main_tap25_mid main_tap25_mid vss {cwire}
-Cw_main_tap26_mid main_tap26_mid vss {cwire}
-Cw_main_tap27_mid main_tap27_mid vss {cwire}
-Cw_main_tap28_mid main_tap28_mid vss {cwire}
-Cw_main_tap29_mid main_tap29_mid vss {cwire}
-Cw_main_tap30_mid main_tap30_mid vss {cwire}
-Cw_main_tap31_mid main_tap31_mid vss {cwire}
-Cw_main_t0_b main_t0_b vss {cwire}
-Cw_main_t1_b main_t1_b vss {cwire}
-Cw_main_t2_b main_t2_b vss {cwire}
-Cw_main_t3_b main_t3_b vss {cwire}
-Cw_main_t4_b main_t4_b vss {cwire}
-Cw_main_t5_b main_t5_b vss {cwire}
-Cw_main_t6_b main_t6_b vss {cwire}
-Cw_main_t7_b main_t7_b vss {cwire}
-Cw_main_t8_b main_t8_b vss {cwire}
-Cw_main_t9_b main_t9_b vss {cwire}
-Cw_main_t10_b main_t10_b vss {cwire}
-Cw_main_t11_b main_t11_b vss {cwire}
-Cw_main_t12_b main_t12_b vss {cwire}
-Cw_main_t13_b main_t13_b vss {cwire}
-Cw_main_t14_b main_t14_b vss {cwire}
-Cw_main_t15_b main_t15_b vss {cwire}
-Cw_main_t16_b main_t16_b vss {cwire}
-Cw_main_t17_b main_t17_b vss {cwire}
-Cw_main_t18_b main_t18_b vss {cwire}
-Cw_main_t19_b main_t19_b vss {cwire}
-Cw_main_t20_b main_t20_b vss {cwire}
-Cw_main_t21_b main_t21_b vss {cwire}
-Cw_main_t22_b main_t22_b vss {cwire}
-Cw_main_t23_b main_t23_b vss {cwire}
-Cw_main_t24_b main_t24_b vss {cwire}
-Cw_main_t25_b main_t25_b vss {cwire}
-Cw_main_t26_b main_t26_b vss {cwire}
-Cw_main_t27_b main_t27_b vss {cwire}
-Cw_main_t28_b main_t28_b vss {cwire}
-Cw_main_t29_b main_t29_b vss {cwire}
-Cw_main_t30_b main_t30_b vss {cwire}
 Rrep_head rep_top rep_tap0 {44.86*rscale}
 Rrep_unit0 rep_tap0 rep_tap1 {9.987*rscale}
 Rrep_unit1 rep_tap1 rep_tap2 {9.79*rscale}
@@ -339,132 +182,38 @@ Rrep_unit28 rep_tap28 rep_tap29 {5.71*rscale}
 Rrep_unit29 rep_tap29 rep_tap30 {5.597*rscale}
 Rrep_unit30 rep_tap30 rep_tap31 {5.486*rscale}
 Rrep_foot rep_tap31 vss {272*rscale}
-Nrep_inv0_p rep_t0_b rep_t0 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv0_n rep_t0_b rep_t0 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv1_p rep_t1_b rep_t1 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv1_n rep_t1_b rep_t1 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv2_p rep_t2_b rep_t2 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv2_n rep_t2_b rep_t2 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv3_p rep_t3_b rep_t3 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv3_n rep_t3_b rep_t3 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv4_p rep_t4_b rep_t4 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv4_n rep_t4_b rep_t4 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv5_p rep_t5_b rep_t5 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv5_n rep_t5_b rep_t5 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv6_p rep_t6_b rep_t6 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv6_n rep_t6_b rep_t6 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv7_p rep_t7_b rep_t7 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv7_n rep_t7_b rep_t7 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv8_p rep_t8_b rep_t8 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv8_n rep_t8_b rep_t8 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv9_p rep_t9_b rep_t9 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv9_n rep_t9_b rep_t9 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv10_p rep_t10_b rep_t10 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv10_n rep_t10_b rep_t10 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv11_p rep_t11_b rep_t11 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv11_n rep_t11_b rep_t11 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv12_p rep_t12_b rep_t12 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv12_n rep_t12_b rep_t12 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv13_p rep_t13_b rep_t13 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv13_n rep_t13_b rep_t13 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv14_p rep_t14_b rep_t14 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv14_n rep_t14_b rep_t14 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv15_p rep_t15_b rep_t15 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv15_n rep_t15_b rep_t15 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv16_p rep_t16_b rep_t16 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv16_n rep_t16_b rep_t16 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv17_p rep_t17_b rep_t17 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv17_n rep_t17_b rep_t17 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv18_p rep_t18_b rep_t18 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv18_n rep_t18_b rep_t18 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv19_p rep_t19_b rep_t19 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv19_n rep_t19_b rep_t19 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv20_p rep_t20_b rep_t20 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv20_n rep_t20_b rep_t20 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv21_p rep_t21_b rep_t21 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv21_n rep_t21_b rep_t21 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv22_p rep_t22_b rep_t22 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv22_n rep_t22_b rep_t22 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv23_p rep_t23_b rep_t23 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv23_n rep_t23_b rep_t23 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv24_p rep_t24_b rep_t24 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv24_n rep_t24_b rep_t24 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv25_p rep_t25_b rep_t25 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv25_n rep_t25_b rep_t25 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv26_p rep_t26_b rep_t26 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv26_n rep_t26_b rep_t26 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv27_p rep_t27_b rep_t27 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv27_n rep_t27_b rep_t27 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv28_p rep_t28_b rep_t28 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv28_n rep_t28_b rep_t28 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv29_p rep_t29_b rep_t29 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv29_n rep_t29_b rep_t29 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv30_p rep_t30_b rep_t30 vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_inv30_n rep_t30_b rep_t30 vss vss nmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_tap_set0 rep_tap0 rep_t0 rep_tap0_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05 $ 512 fins each: under 60 Ohm for the pair, so its noise stays under 1 nV/rtHz
-Nrep_tap_clear0 rep_tap0_mid vdd rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set1 rep_tap1 rep_t1 rep_tap1_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear1 rep_tap1_mid rep_t0_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set2 rep_tap2 rep_t2 rep_tap2_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear2 rep_tap2_mid rep_t1_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set3 rep_tap3 rep_t3 rep_tap3_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear3 rep_tap3_mid rep_t2_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set4 rep_tap4 rep_t4 rep_tap4_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear4 rep_tap4_mid rep_t3_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set5 rep_tap5 rep_t5 rep_tap5_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear5 rep_tap5_mid rep_t4_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set6 rep_tap6 rep_t6 rep_tap6_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear6 rep_tap6_mid rep_t5_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set7 rep_tap7 rep_t7 rep_tap7_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear7 rep_tap7_mid rep_t6_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set8 rep_tap8 rep_t8 rep_tap8_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear8 rep_tap8_mid rep_t7_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set9 rep_tap9 rep_t9 rep_tap9_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear9 rep_tap9_mid rep_t8_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set10 rep_tap10 rep_t10 rep_tap10_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear10 rep_tap10_mid rep_t9_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set11 rep_tap11 rep_t11 rep_tap11_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear11 rep_tap11_mid rep_t10_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set12 rep_tap12 rep_t12 rep_tap12_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear12 rep_tap12_mid rep_t11_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set13 rep_tap13 rep_t13 rep_tap13_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear13 rep_tap13_mid rep_t12_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set14 rep_tap14 rep_t14 rep_tap14_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear14 rep_tap14_mid rep_t13_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set15 rep_tap15 rep_t15 rep_tap15_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear15 rep_tap15_mid rep_t14_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set16 rep_tap16 rep_t16 rep_tap16_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear16 rep_tap16_mid rep_t15_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set17 rep_tap17 rep_t17 rep_tap17_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear17 rep_tap17_mid rep_t16_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set18 rep_tap18 rep_t18 rep_tap18_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear18 rep_tap18_mid rep_t17_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set19 rep_tap19 rep_t19 rep_tap19_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear19 rep_tap19_mid rep_t18_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set20 rep_tap20 rep_t20 rep_tap20_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear20 rep_tap20_mid rep_t19_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set21 rep_tap21 rep_t21 rep_tap21_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear21 rep_tap21_mid rep_t20_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set22 rep_tap22 rep_t22 rep_tap22_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear22 rep_tap22_mid rep_t21_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set23 rep_tap23 rep_t23 rep_tap23_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear23 rep_tap23_mid rep_t22_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set24 rep_tap24 rep_t24 rep_tap24_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear24 rep_tap24_mid rep_t23_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set25 rep_tap25 rep_t25 rep_tap25_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear25 rep_tap25_mid rep_t24_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set26 rep_tap26 rep_t26 rep_tap26_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear26 rep_tap26_mid rep_t25_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set27 rep_tap27 rep_t27 rep_tap27_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear27 rep_tap27_mid rep_t26_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set28 rep_tap28 rep_t28 rep_tap28_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear28 rep_tap28_mid rep_t27_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set29 rep_tap29 rep_t29 rep_tap29_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear29 rep_tap29_mid rep_t28_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set30 rep_tap30 rep_t30 rep_tap30_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear30 rep_tap30_mid rep_t29_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_set31 rep_tap31 vdd rep_tap31_mid vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Nrep_tap_clear31 rep_tap31_mid rep_t30_b rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch0 rep_tap0 rep_s0 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05 $ 512 fins: 13 to 26 Ohm at the corners, so its noise stays under 0.7 nV/rtHz and its pole with the pair's 0.6 pF gate lies above 1 GHz
+Nrep_switch1 rep_tap1 rep_s1 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch2 rep_tap2 rep_s2 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch3 rep_tap3 rep_s3 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch4 rep_tap4 rep_s4 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch5 rep_tap5 rep_s5 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch6 rep_tap6 rep_s6 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch7 rep_tap7 rep_s7 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch8 rep_tap8 rep_s8 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch9 rep_tap9 rep_s9 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch10 rep_tap10 rep_s10 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch11 rep_tap11 rep_s11 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch12 rep_tap12 rep_s12 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch13 rep_tap13 rep_s13 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch14 rep_tap14 rep_s14 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch15 rep_tap15 rep_s15 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch16 rep_tap16 rep_s16 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch17 rep_tap17 rep_s17 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch18 rep_tap18 rep_s18 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch19 rep_tap19 rep_s19 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch20 rep_tap20 rep_s20 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch21 rep_tap21 rep_s21 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch22 rep_tap22 rep_s22 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch23 rep_tap23 rep_s23 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch24 rep_tap24 rep_s24 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch25 rep_tap25 rep_s25 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch26 rep_tap26 rep_s26 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch27 rep_tap27 rep_s27 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch28 rep_tap28 rep_s28 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch29 rep_tap29 rep_s29 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch30 rep_tap30 rep_s30 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
+Nrep_switch31 rep_tap31 rep_s31 rep_sense vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
 Cw_rep_tap0 rep_tap0 vss {cwire}
 Cw_rep_tap1 rep_tap1 vss {cwire}
 Cw_rep_tap2 rep_tap2 vss {cwire}
@@ -497,69 +246,6 @@ Cw_rep_tap28 rep_tap28 vss {cwire}
 Cw_rep_tap29 rep_tap29 vss {cwire}
 Cw_rep_tap30 rep_tap30 vss {cwire}
 Cw_rep_tap31 rep_tap31 vss {cwire}
-Cw_rep_tap0_mid rep_tap0_mid vss {cwire}
-Cw_rep_tap1_mid rep_tap1_mid vss {cwire}
-Cw_rep_tap2_mid rep_tap2_mid vss {cwire}
-Cw_rep_tap3_mid rep_tap3_mid vss {cwire}
-Cw_rep_tap4_mid rep_tap4_mid vss {cwire}
-Cw_rep_tap5_mid rep_tap5_mid vss {cwire}
-Cw_rep_tap6_mid rep_tap6_mid vss {cwire}
-Cw_rep_tap7_mid rep_tap7_mid vss {cwire}
-Cw_rep_tap8_mid rep_tap8_mid vss {cwire}
-Cw_rep_tap9_mid rep_tap9_mid vss {cwire}
-Cw_rep_tap10_mid rep_tap10_mid vss {cwire}
-Cw_rep_tap11_mid rep_tap11_mid vss {cwire}
-Cw_rep_tap12_mid rep_tap12_mid vss {cwire}
-Cw_rep_tap13_mid rep_tap13_mid vss {cwire}
-Cw_rep_tap14_mid rep_tap14_mid vss {cwire}
-Cw_rep_tap15_mid rep_tap15_mid vss {cwire}
-Cw_rep_tap16_mid rep_tap16_mid vss {cwire}
-Cw_rep_tap17_mid rep_tap17_mid vss {cwire}
-Cw_rep_tap18_mid rep_tap18_mid vss {cwire}
-Cw_rep_tap19_mid rep_tap19_mid vss {cwire}
-Cw_rep_tap20_mid rep_tap20_mid vss {cwire}
-Cw_rep_tap21_mid rep_tap21_mid vss {cwire}
-Cw_rep_tap22_mid rep_tap22_mid vss {cwire}
-Cw_rep_tap23_mid rep_tap23_mid vss {cwire}
-Cw_rep_tap24_mid rep_tap24_mid vss {cwire}
-Cw_rep_tap25_mid rep_tap25_mid vss {cwire}
-Cw_rep_tap26_mid rep_tap26_mid vss {cwire}
-Cw_rep_tap27_mid rep_tap27_mid vss {cwire}
-Cw_rep_tap28_mid rep_tap28_mid vss {cwire}
-Cw_rep_tap29_mid rep_tap29_mid vss {cwire}
-Cw_rep_tap30_mid rep_tap30_mid vss {cwire}
-Cw_rep_tap31_mid rep_tap31_mid vss {cwire}
-Cw_rep_t0_b rep_t0_b vss {cwire}
-Cw_rep_t1_b rep_t1_b vss {cwire}
-Cw_rep_t2_b rep_t2_b vss {cwire}
-Cw_rep_t3_b rep_t3_b vss {cwire}
-Cw_rep_t4_b rep_t4_b vss {cwire}
-Cw_rep_t5_b rep_t5_b vss {cwire}
-Cw_rep_t6_b rep_t6_b vss {cwire}
-Cw_rep_t7_b rep_t7_b vss {cwire}
-Cw_rep_t8_b rep_t8_b vss {cwire}
-Cw_rep_t9_b rep_t9_b vss {cwire}
-Cw_rep_t10_b rep_t10_b vss {cwire}
-Cw_rep_t11_b rep_t11_b vss {cwire}
-Cw_rep_t12_b rep_t12_b vss {cwire}
-Cw_rep_t13_b rep_t13_b vss {cwire}
-Cw_rep_t14_b rep_t14_b vss {cwire}
-Cw_rep_t15_b rep_t15_b vss {cwire}
-Cw_rep_t16_b rep_t16_b vss {cwire}
-Cw_rep_t17_b rep_t17_b vss {cwire}
-Cw_rep_t18_b rep_t18_b vss {cwire}
-Cw_rep_t19_b rep_t19_b vss {cwire}
-Cw_rep_t20_b rep_t20_b vss {cwire}
-Cw_rep_t21_b rep_t21_b vss {cwire}
-Cw_rep_t22_b rep_t22_b vss {cwire}
-Cw_rep_t23_b rep_t23_b vss {cwire}
-Cw_rep_t24_b rep_t24_b vss {cwire}
-Cw_rep_t25_b rep_t25_b vss {cwire}
-Cw_rep_t26_b rep_t26_b vss {cwire}
-Cw_rep_t27_b rep_t27_b vss {cwire}
-Cw_rep_t28_b rep_t28_b vss {cwire}
-Cw_rep_t29_b rep_t29_b vss {cwire}
-Cw_rep_t30_b rep_t30_b vss {cwire}
 * end of tap strings
 
 * mode switch onto vtail

@@ -46,17 +46,15 @@ def _level(name, value):
     raise ValueError(f"{name} must be 0 or 1, got {value!r}")
 
 
-def thermometer_code(bits, width=TOP_CODE):
-    """The code of a string whose bit k is set for k >= code. Anything else raises."""
+def select_code(bits, width=TOP_CODE + 1):
+    """The code of a tap select word, whose bit code alone is set. Anything else raises."""
     if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)):
-        raise ValueError(f"a thermometer must be an integer, got {bits!r}")
-    full = (1 << width) - 1
-    if not 0 <= bits <= full:
+        raise ValueError(f"a select word must be an integer, got {bits!r}")
+    if not 0 <= bits < 1 << width:
         raise ValueError(f"{bits:#x} is wider than {width} bits")
-    code = width if bits == 0 else (int(bits) & -int(bits)).bit_length() - 1
-    if bits != full & ~((1 << code) - 1):
-        raise ValueError(f"{int(bits):0{width}b} is not a thermometer")
-    return code
+    if bits == 0 or bits & (bits - 1):
+        raise ValueError(f"{int(bits):0{width}b} selects {bin(int(bits)).count('1')} taps, not one")
+    return int(bits).bit_length() - 1
 
 
 class RingTable:

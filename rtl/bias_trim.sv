@@ -25,7 +25,7 @@ module bias_trim (
   output logic signed [5:0] difference
 );
 
-  // The timer runs 17 cycles from a code change, and rep_t takes the code on the falling edge that follows it
+  // The timer runs 17 cycles from a code change, and rep_s takes the code on the falling edge that follows it
   // through the output register, so the replica has 16.5 cycles before az falls.
   localparam int SETTLE_CYCLES   = 16;
   localparam int AUTOZERO_CYCLES = 2;

@@ -15,8 +15,8 @@ module instra_ctrl (
   output logic        hold,
   output logic        holdb,
   output logic        cp_en,
-  output logic [30:0] main_t,
-  output logic [30:0] rep_t,
+  output logic [31:0] main_s,
+  output logic [31:0] rep_s,
   output logic        mode,
   output logic        strobe,
   output logic        az,
@@ -64,6 +64,8 @@ module instra_ctrl (
   logic [4:0]        rep_code;
   logic [30:0]       main_therm;
   logic [30:0]       rep_therm;
+  logic [31:0]       main_select;
+  logic [31:0]       rep_select;
   logic              trim_mode;
   logic              trim_done;
   logic              trim_fail;
@@ -208,6 +210,11 @@ module instra_ctrl (
   therm_decode main_decode (.code(main_code), .therm(main_therm));
   therm_decode rep_decode  (.code(rep_code),  .therm(rep_therm));
 
+  // Select the tap at each thermometer's edge, where bit k is set and bit k - 1 is clear. Above bit 30 the word
+  // reads as set and below bit 0 as clear, so exactly one tap is selected at every code.
+  assign main_select = {1'b1, main_therm} & ~{main_therm, 1'b0};
+  assign rep_select  = {1'b1, rep_therm}  & ~{rep_therm, 1'b0};
+
   // Register every analog control on the falling edge. No decode glitch then reaches a switch, and the pump's
   // release, a mode change or a code step lands half a period away from the phase detector's rising ref edge.
   // hold is gated by clear as cp_en is, because a disable written on the first edge after reset meets the
@@ -218,16 +225,16 @@ module instra_ctrl (
       hold   <= 1'b0;
       holdb  <= 1'b1;
       cp_en  <= 1'b0;
-      main_t <= '1;
-      rep_t  <= '1;
+      main_s <= 32'd1;
+      rep_s  <= 32'd1;
       mode   <= 1'b0;
     end else begin
       band   <= search_band;
       hold   <= search_hold && !clear;
       holdb  <= !(search_hold && !clear);
       cp_en  <= search_cp_en && !clear;
-      main_t <= main_therm;
-      rep_t  <= rep_therm;
+      main_s <= main_select;
+      rep_s  <= rep_select;
       mode   <= trim_mode;
     end
   end

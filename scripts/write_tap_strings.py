@@ -1,7 +1,7 @@
 """Tap strings of driver_bias
 
 Writes the main and replica strings of circuits/driver_bias.sp, between the lines "* tap strings" and
-"* end of tap strings", with their tap decoders and wire loads. Run it after changing a value below.
+"* end of tap strings", with their tap switches and wire loads. Run it after changing a value below.
 """
 
 import sys
@@ -13,8 +13,8 @@ from junction import geometry  # noqa: E402
 
 CELL = ROOT / "circuits" / "driver_bias.sp"
 BEGIN, END = "* tap strings", "* end of tap strings"
-BITS = 31
-TAPS = BITS + 1
+TAPS = 32
+BITS = TAPS - 1
 
 # whole string and the top's ratio to the tap at mid-span
 TOTAL_OHM = 550.0
@@ -22,7 +22,8 @@ RATIO_CENTRE = 1.54
 SPAN = 0.30
 
 SWITCH_FINS = 512
-GATE_FINS = 2
+SWITCH_REASON = ("13 to 26 Ohm at the corners, so its noise stays under 0.7 nV/rtHz and its pole with the "
+                 "pair's 0.6 pF gate lies above 1 GHz")
 
 
 def ratio(code):
@@ -40,7 +41,7 @@ def below(code):
 
 
 def string(name, offset):
-    """One string, with the switches that pass the tap of the thermometer code to the sense line."""
+    """One string, with the switch that passes each tap to the sense line while its select bit is set."""
     top, sense = f"{name}_top", f"{name}_sense"
     taps = [below(code + offset) for code in range(TAPS)]
     lines = [f"R{name}_head {top} {name}_tap0 {{{TOTAL_OHM - taps[0]:.4g}*rscale}}"]
@@ -48,27 +49,14 @@ def string(name, offset):
         lines.append(f"R{name}_unit{code} {name}_tap{code} {name}_tap{code + 1} {{{taps[code] - taps[code + 1]:.4g}*rscale}}")
     lines.append(f"R{name}_foot {name}_tap{BITS} vss {{{taps[BITS]:.4g}*rscale}}")
 
-    # invert each bit
-    size = f"l=20n nfin={GATE_FINS} {geometry(GATE_FINS)}"
-    for code in range(BITS):
-        bit = f"{name}_t{code}"
-        lines += [f"N{name}_inv{code}_p {name}_t{code}_b {bit} vdd vdd pmos_lvt {size}",
-                  f"N{name}_inv{code}_n {name}_t{code}_b {bit} vss vss nmos_lvt {size}"]
-
-    # pass the tap whose bit is set while the bit below is clear, through two switches in series
+    # pass the selected tap to the sense line
+    size = f"l=20n nfin={SWITCH_FINS} {geometry(SWITCH_FINS)}"
     for code in range(TAPS):
-        set_bit = f"{name}_t{code}" if code < BITS else "vdd"
-        clear_below = f"{name}_t{code - 1}_b" if code > 0 else "vdd"
-        comment = f" $ {SWITCH_FINS} fins each: under 60 Ohm for the pair, so its noise stays under 1 nV/rtHz" if code == 0 else ""
-        lines += [f"N{name}_tap_set{code} {name}_tap{code} {set_bit} {name}_tap{code}_mid vss nmos_lvt l=20n "
-                  f"nfin={SWITCH_FINS} {geometry(SWITCH_FINS)}{comment}",
-                  f"N{name}_tap_clear{code} {name}_tap{code}_mid {clear_below} {sense} vss nmos_lvt l=20n "
-                  f"nfin={SWITCH_FINS} {geometry(SWITCH_FINS)}"]
+        comment = f" $ {SWITCH_FINS} fins: {SWITCH_REASON}" if code == 0 else ""
+        lines.append(f"N{name}_switch{code} {name}_tap{code} {name}_s{code} {sense} vss nmos_lvt {size}{comment}")
 
     # wire loads
-    nodes = [f"{name}_tap{code}" for code in range(TAPS)] + [f"{name}_tap{code}_mid" for code in range(TAPS)]
-    nodes += [f"{name}_t{code}_b" for code in range(BITS)]
-    lines += [f"Cw_{node} {node} vss {{cwire}}" for node in nodes]
+    lines += [f"Cw_{name}_tap{code} {name}_tap{code} vss {{cwire}}" for code in range(TAPS)]
     return lines
 
 

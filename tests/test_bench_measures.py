@@ -161,14 +161,14 @@ def test_saturation_margin_at_hot_corner():
     assert driver.saturation_margin_mv(0.1, -40) == pytest.approx(100 - 4 * 8.617333e-5 * 233.15 * 1e3, abs=0.01)
 
 
-# thermometer code of the trim strings
-def test_thermometer_sets_the_shorted_units():
-    assert loopdeck.thermometer(0) == [1] * 31
-    assert loopdeck.thermometer(31) == [0] * 31
-    bits = loopdeck.thermometer(16)
-    assert bits[:16] == [0] * 16 and bits[16:] == [1] * 15
-    assert sum(1 - bit for bit in loopdeck.thermometer(9)) == 9
+# tap select words of the trim strings
+def test_select_sets_one_tap():
+    assert loopdeck.select(0) == [1] + [0] * 31
+    assert loopdeck.select(31) == [0] * 31 + [1]
+    bits = loopdeck.select(16)
+    assert len(bits) == 32 and sum(bits) == 1 and bits[16] == 1
+    assert loopdeck.select(9).index(1) == 9
     for code in (-1, 32):
         with pytest.raises(ValueError):
-            loopdeck.thermometer(code)
+            loopdeck.select(code)
 

@@ -146,10 +146,10 @@ def test_lines_map_every_output_to_its_node():
     text = cosim.logic_lines(Path("/run/instra_shell.vvp"), vdd=VDD, reset_release=9e-9, band=11, main_code=16)
     inputs, outputs = instance(text, "alogic")
     assert inputs == [f"logic_d_{name}" for name in ("refclk", "fb", "comp", "rst_n")]
-    assert len(outputs) == 13 + 62
+    assert len(outputs) == 13 + 64
     assert outputs[:8] == [f"logic_d_{name}" for name in ("band4", "band3", "band2", "band1", "band0", "hold",
                                                           "holdb", "cp_en")]
-    assert outputs[13] == "logic_d_main_t30" and outputs[43] == "logic_d_main_t0" and outputs[-1] == "logic_d_rep_t0"
+    assert outputs[13] == "logic_d_main_s31" and outputs[44] == "logic_d_main_s0" and outputs[-1] == "logic_d_rep_s0"
     digital, driven = instance(text, "alogic_out")
     assert digital == outputs
     resistors = {line.split()[2]: line.split() for line in text.splitlines() if line.startswith("Rlogic_")}
@@ -187,7 +187,7 @@ def test_core_pins_follow_instra_core():
 def test_outputs_follow_the_shell_ports():
     text = cosim.SHELL.read_text()
     ports = re.findall(r"(?m)^\s*output\s+logic\s+\[(\d+):0\]\s+(\w+)", text)
-    assert [(name, int(high) + 1) for high, name in ports] == [("outputs", 13), ("main_t", 31), ("rep_t", 31)]
+    assert [(name, int(high) + 1) for high, name in ports] == [("outputs", 13), ("main_s", 32), ("rep_s", 32)]
     packed = re.search(r"assign outputs = \{([^}]*)\}", text).group(1).replace(" ", "").split(",")
     names = [f"band{bit}" for bit in reversed(range(5))] + packed[1:]
     assert tuple(names) == cosim.CONTROLS

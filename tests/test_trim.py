@@ -262,7 +262,7 @@ def test_kept_nodes_and_state_nodeset():
     def row(code):
         return {"xbias.rep_top": 0.2 + 0.01 * code, "xbias.rep_tap3": 0.1 * code, "xbias.main_top": 0.3 + 0.01 * code,
                 "xbias.mode_b": 0.0, "xbias.nsw#t": 1.0, "xdriver.out_common": 0.1 + 0.001 * code,
-                "vtail": 0.3 + 0.01 * code, "vbn": 0.35, "outp": 0.6, "temp": 25.0, "rep_t3": 0.7}
+                "vtail": 0.3 + 0.01 * code, "vbn": 0.35, "outp": 0.6, "temp": 25.0, "rep_s3": 0.7}
 
     rows = {code: row(code) for code in range(32)}
     assert set(trim.kept_nodes(rows[0])) == {"xbias.rep_top", "xbias.rep_tap3", "xbias.main_top", "xbias.mode_b",

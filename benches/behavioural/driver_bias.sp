@@ -1,10 +1,10 @@
 * Behavioural driver bias
-.subckt driver_bias iref50 irb irr main_t0 main_t1 main_t2 main_t3 main_t4 main_t5 main_t6 main_t7 main_t8 main_t9
-+ main_t10 main_t11 main_t12 main_t13 main_t14 main_t15 main_t16 main_t17 main_t18 main_t19 main_t20 main_t21 main_t22
-+ main_t23 main_t24 main_t25 main_t26 main_t27 main_t28 main_t29 main_t30 rep_t0 rep_t1 rep_t2 rep_t3 rep_t4 rep_t5
-+ rep_t6 rep_t7 rep_t8 rep_t9 rep_t10 rep_t11 rep_t12 rep_t13 rep_t14 rep_t15 rep_t16 rep_t17 rep_t18 rep_t19 rep_t20
-+ rep_t21 rep_t22 rep_t23 rep_t24 rep_t25 rep_t26 rep_t27 rep_t28 rep_t29 rep_t30 mode strobe az xchg comp vtail vbn
-+ vdd vss
+.subckt driver_bias iref50 irb irr main_s0 main_s1 main_s2 main_s3 main_s4 main_s5 main_s6 main_s7 main_s8 main_s9
++ main_s10 main_s11 main_s12 main_s13 main_s14 main_s15 main_s16 main_s17 main_s18 main_s19 main_s20 main_s21 main_s22
++ main_s23 main_s24 main_s25 main_s26 main_s27 main_s28 main_s29 main_s30 main_s31 rep_s0 rep_s1 rep_s2 rep_s3 rep_s4
++ rep_s5 rep_s6 rep_s7 rep_s8 rep_s9 rep_s10 rep_s11 rep_s12 rep_s13 rep_s14 rep_s15 rep_s16 rep_s17 rep_s18 rep_s19
++ rep_s20 rep_s21 rep_s22 rep_s23 rep_s24 rep_s25 rep_s26 rep_s27 rep_s28 rep_s29 rep_s30 rep_s31 mode strobe az xchg
++ comp vtail vbn vdd vss
 Rref iref50 vss 7k
 Rrb irb vss 14k
 Rrr irr vss 14k

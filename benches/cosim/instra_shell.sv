@@ -13,8 +13,8 @@ module instra_shell #(
   // ivlng passes at most 32 bits a port, and a wider port stops ngspice, so the outputs take three vectors
   input  logic [3:0]  inputs,
   output logic [12:0] outputs,
-  output logic [30:0] main_t,
-  output logic [30:0] rep_t
+  output logic [31:0] main_s,
+  output logic [31:0] rep_s
 );
 
   localparam int WRITES = 5;
@@ -33,8 +33,8 @@ module instra_shell #(
   logic        az;
   logic        xchg;
   logic        lock;
-  logic [30:0] logic_rep_t;
-  logic [30:0] replica_t;
+  logic [31:0] logic_rep_s;
+  logic [31:0] replica_s;
   logic        reg_we;
   logic [3:0]  reg_addr;
   logic [7:0]  reg_wdata;
@@ -165,8 +165,8 @@ module instra_shell #(
     .hold      (hold),
     .holdb     (holdb),
     .cp_en     (cp_en),
-    .main_t    (main_t),
-    .rep_t     (logic_rep_t),
+    .main_s    (main_s),
+    .rep_s     (logic_rep_s),
     .mode      (mode),
     .strobe    (strobe),
     .az        (az),
@@ -178,11 +178,11 @@ module instra_shell #(
   // code, and the logic leaves its own at 0 while the trim is overridden.
   always_ff @(posedge refclk or negedge ready) begin
     if (!ready)
-      replica_t <= '1;
+      replica_s <= 32'd1;
     else if (step == 4'(WRITES))
-      replica_t <= '1 << replica_code;
+      replica_s <= 32'd1 << replica_code;
   end
 
-  assign rep_t = (replica_code >= 0) ? replica_t : logic_rep_t;
+  assign rep_s = (replica_code >= 0) ? replica_s : logic_rep_s;
 
 endmodule

@@ -9,7 +9,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 
-from model.plant import thermometer_code
+from model.plant import select_code
 
 PERIOD_PS = 4000
 COMP_DELAY_PS = 1000
@@ -43,8 +43,8 @@ class LoopHarness:
     Each cycle the outputs are read after the rising clock edge, the plant and the replica are stepped, and the fb
     edges of that period and a new comp (1 ns after the edge) are scheduled. The analog controls change on the
     falling edge before it, and the plant takes them from the rising edge on, where its phase detector next acts.
-    An output that is unknown, a string that is not a thermometer or a holdb that is not the complement of hold is
-    kept in errors, and the plant then runs on the last good value.
+    An output that is unknown, a select word that sets other than one bit or a holdb that is not the complement of
+    hold is kept in errors, and the plant then runs on the last good value.
     """
 
     def __init__(self, dut, plant, replica, log=None):
@@ -60,9 +60,9 @@ class LoopHarness:
         self.fb_stuck = None
         self.fb_rises_ps = []
         self.read_data = []
-        self._last = {"band": 16, "hold": 0, "holdb": 1, "cp_en": 0, "main_t": (1 << 31) - 1, "rep_t": (1 << 31) - 1,
+        self._last = {"band": 16, "hold": 0, "holdb": 1, "cp_en": 0, "main_s": 1, "rep_s": 1,
                       "az": 1, "strobe": 0, "xchg": 0, "lock": 0, "mode": 0}
-        self._codes = {"main_t": 0, "rep_t": 0}
+        self._codes = {"main_s": 0, "rep_s": 0}
         self._comp = 0
         self._tick = Event()
         self._clock = None
@@ -117,7 +117,7 @@ class LoopHarness:
 
     def _code(self, name):
         try:
-            self._codes[name] = thermometer_code(self._read(name))
+            self._codes[name] = select_code(self._read(name))
         except ValueError as error:
             self._error(f"{name}: {error}")
         return self._codes[name]
@@ -134,7 +134,7 @@ class LoopHarness:
             self._error(f"holdb equals hold ({hold})")
         az, strobe, xchg = self._read("az"), self._read("strobe"), self._read("xchg")
         lock, mode = self._read("lock"), self._read("mode")
-        main_code, rep_code = self._code("main_t"), self._code("rep_t")
+        main_code, rep_code = self._code("main_s"), self._code("rep_s")
         data = self.dut.reg_rdata.value
         self.read_data.append(data.to_unsigned() if data.is_resolvable else None)
 
@@ -230,7 +230,7 @@ class LoopHarness:
             self._schedule(events)
             self.history.append(Record(self.cycles, last["band"], last["hold"], last["cp_en"], self.plant.vctrl,
                                        self.plant.ring_hz, self.plant.phase_error_s, len(edges), self._lock_now(),
-                                       last["mode"], self._codes["main_t"], self._codes["rep_t"], last["az"],
+                                       last["mode"], self._codes["main_s"], self._codes["rep_s"], last["az"],
                                        last["strobe"], last["xchg"], self._comp, 0))
             self.cycles += 1
             missing += 1

@@ -19,14 +19,14 @@ module reset_test;
   logic        hold;
   logic        holdb;
   logic        cp_en;
-  logic [30:0] main_t;
-  logic [30:0] rep_t;
+  logic [31:0] main_s;
+  logic [31:0] rep_s;
   logic        mode;
   logic        strobe;
   logic        az;
   logic        xchg;
   logic        lock;
-  logic [82:0] outputs;
+  logic [84:0] outputs;
 
   int seed = SEED;
   int unknown = 0;
@@ -36,7 +36,7 @@ module reset_test;
 
   instra_ctrl dut (.*);
 
-  assign outputs = {reg_rdata, band, hold, holdb, cp_en, main_t, rep_t, mode, strobe, az, xchg, lock};
+  assign outputs = {reg_rdata, band, hold, holdb, cp_en, main_s, rep_s, mode, strobe, az, xchg, lock};
 
   always #2 clk = !clk;
 

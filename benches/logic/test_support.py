@@ -22,7 +22,7 @@ SETTLE_CYCLES = 16
 VCTRL_WINDOW = (0.34, 0.53)
 
 # Outputs by the clock edge that registers them
-FALLING_OUTPUTS = ("band", "hold", "holdb", "cp_en", "main_t", "rep_t", "mode")
+FALLING_OUTPUTS = ("band", "hold", "holdb", "cp_en", "main_s", "rep_s", "mode")
 RISING_OUTPUTS = ("lock", "strobe", "az", "xchg")
 
 # Register map
