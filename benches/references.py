@@ -21,6 +21,11 @@ CODES = (0, 16, 20)
 LOOPS = ("main", "rep")
 WORKERS = 2
 
+# Start every operating point from .nodeset at the ramp's last sample of every node. At ff and at ss, -40 C, 0.665 V
+# ngspice's gmin and source stepping fail from a cold start, and its transient op then ends either on NaN or with
+# the supply at its PWL start of 0 V, which reads as the zero-current state although it is no solution of the deck.
+# With a few loop nodes set, Newton's method still failed there, so every node is set.
+
 # supply ramp
 RAMP_S = 1e-9
 RAMP_STOP_S = 1e-6
@@ -212,8 +217,55 @@ def loop_figures(frequency, gain):
             "margin_deg": min(margin for _, margin, _ in crossings), "gain_margin_db": gain_margin}
 
 
+def nodeset_lines(start):
+    """.nodeset lines that start an operating point at the given node voltages."""
+    return "\n".join(f".nodeset v({node})={volts:.9g}" for node, volts in start.items())
+
+
+def operating_point(corner, text, code, start):
+    """main_top and rep_top at the operating point of the held supply and generator, started from start."""
+    name = f"op{code}"
+    deck = f"""* bias references at their operating point, code {code}
+{sim.header(corner)}
+{cells(text)}
+.option {TRANSIENT_OPTIONS}
+{bias_lines(code)}
+{nodeset_lines(start)}
+.control
+op
+let final_main = v(xbias.main_top)
+let final_rep = v(xbias.rep_top)
+print final_main final_rep
+.endc
+.end
+"""
+    log = sim.run(deck, sim.work_folder("references"), name)
+    return sim.measures(log, ["final_main", "final_rep"])
+
+
+def last_sample(path, until):
+    """Every node voltage of a wrdata file of all vectors at its last time point, which must reach until."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise sim.SimulationError(f"no data in {path}")
+    with path.open("rb") as handle:
+        heading = handle.readline().decode().split()
+        handle.seek(max(0, path.stat().st_size - 200 * len(heading)))
+        rows = handle.read().decode(errors="replace").strip().split("\n")
+    try:
+        values = [float(word) for word in rows[-1].split()]
+    except ValueError:
+        raise sim.SimulationError(f"the last line of {path} is not numbers") from None
+    if len(values) != len(heading) or not np.all(np.isfinite(values)):
+        raise sim.SimulationError(f"the last line of {path} has {len(values)} values for {len(heading)} columns, "
+                                  "or one that is not a number")
+    if values[0] < until * (1 - 1e-6):
+        raise sim.SimulationError(f"{path} ends at {values[0]:.4g} s, before {until:.4g} s")
+    return {name: value for name, value in zip(heading[1:], values[1:]) if "#" not in name}
+
+
 def ramp_run(corner, text, code):
-    """main_top and rep_top from a 0 V supply, and the operating point of the same deck."""
+    """main_top and rep_top from a 0 V supply, the operating point started from the ramp's end, and that start."""
     name = f"ramp{code}"
     probes = "v(xbias.main_top) v(xbias.rep_top)"
     deck = f"""* bias references from a supply ramp, code {code}
@@ -226,38 +278,34 @@ def ramp_run(corner, text, code):
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save {probes}
 run
 wrdata {name}.txt {probes}
-alter igenerator dc = {GENERATOR_A:.6g}
-op
-let final_main = v(xbias.main_top)
-let final_rep = v(xbias.rep_top)
-print final_main final_rep
+wrdata {name}_nodes.txt all
 .endc
 .end
 """
     folder = sim.work_folder("references")
-    log = run_transient(deck, folder, name, RAMP_MAX_STEP_S)
-    final = sim.measures(log, ["final_main", "final_rep"])
+    run_transient(deck, folder, name, RAMP_MAX_STEP_S)
     table = sim.read_table(folder / f"{name}.txt", list(LOOPS), until=RAMP_STOP_S)
-    result = {"code": code}
+    start = last_sample(folder / f"{name}_nodes.txt", RAMP_STOP_S)
+    final = operating_point(corner, text, code, start)
+    result = {"code": code, "start_point": start}
     for loop in LOOPS:
         target = final[f"final_{loop}"]
-        start = settle_time(table["time"], table[loop], target, START_BAND)
+        settled = settle_time(table["time"], table[loop], target, START_BAND)
         last = window(table, loop, RAMP_STOP_S - WINDOW_S, RAMP_STOP_S)
-        result[loop] = {"final": target, "start": start, "ripple": 1e6 * np.ptp(last) / target,
+        result[loop] = {"final": target, "start": settled, "ripple": 1e6 * np.ptp(last) / target,
                         "offset": 1e6 * (np.mean(last) / target - 1)}
-        if start is None or start > RAMP_STOP_S - WINDOW_S:
+        if settled is None or settled > RAMP_STOP_S - WINDOW_S:
             result[loop]["error"] = (f"{loop}_top at code {code} is not within {100 * START_BAND:g} % of its "
                                      f"operating point of {1e3 * target:.2f} mV by "
                                      f"{1e9 * (RAMP_STOP_S - WINDOW_S):.0f} ns")
     return result
 
 
-def step_run(corner, text, code):
+def step_run(corner, text, code, start):
     """The generator's own current stepped up with the loops running, from the operating point, and the operating
-    point at the stepped current."""
+    point at the stepped current, both started from start."""
     name = f"step{code}"
     extra = STEP_SHARE * GENERATOR_A
     nodes = list(LOOPS) + ["vbn"]
@@ -267,6 +315,7 @@ def step_run(corner, text, code):
 {cells(text)}
 .option method=trap {TRANSIENT_OPTIONS}
 {bias_lines(code)}
+{nodeset_lines(start)}
 Istep generator_gate 0 pwl(0 0 {STEP_AT_S:.4e} 0 {STEP_AT_S + STEP_EDGE_S:.4e} {extra:.6g})
 .tran {STEP_MAX_STEP_S:.3e} {STEP_STOP_S:.4e} 0 {STEP_MAX_STEP_S:.3e}
 .control
@@ -309,27 +358,25 @@ print stepped_main stepped_rep stepped_vbn
     return result
 
 
-def ac_run(corner, text):
-    """Each loop's gain, broken at its amplifier's gate, at every code, with the driver's tails on main_top."""
-    name = "loops"
+def ac_run(corner, text, code, start):
+    """Each loop's gain at one code, broken at its amplifier's gate, with the driver's tails on main_top, from an
+    operating point started from start."""
+    name = f"loops{code}"
     gains = " ".join(f"real(gain_{loop}) imag(gain_{loop})" for loop in LOOPS)
-    steps = []
-    for code in CODES:
-        steps += code_lines(code)
-        steps.append(f"ac {SWEEP}")
-        steps += [f"let gain_{loop} = -v(xbias.{loop}_drain)/v(xbias.{loop}_break)" for loop in LOOPS]
-        steps.append(f"wrdata {name}{code}.txt {gains}")
+    steps = code_lines(code) + [f"ac {SWEEP}"]
+    steps += [f"let gain_{loop} = -v(xbias.{loop}_drain)/v(xbias.{loop}_break)" for loop in LOOPS]
+    steps.append(f"wrdata {name}.txt {gains}")
     newline = "\n"
 
-    # Inject both loops in one sweep. Injecting one at a time moved T by under 1e-8 at tt, and every sweep costs a
-    # cold operating point.
-    deck = f"""* bias reference loops broken at the amplifier gates
+    # Inject both loops in one sweep. Injecting one at a time moved T by under 1e-8 at tt.
+    deck = f"""* bias reference loops broken at the amplifier gates, code {code}
 {sim.header(corner)}
 {cells(text)}
 {open_copy(text)}
 .option method=trap rshunt=1e10
 {bias_lines(CODES[0], cell="driver_bias_open", ports=[f"{loop}_inject" for loop in LOOPS])}
 {newline.join(f"V{loop}_inject {loop}_inject 0 dc 0 ac 1" for loop in LOOPS)}
+{nodeset_lines(start)}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -340,17 +387,28 @@ set wr_vecnames
     folder = sim.work_folder("references")
     sim.run(deck, folder, name)
     results = []
-    for code in CODES:
-        columns = [f"{part}_{loop}" for loop in LOOPS for part in ("real", "imag")]
-        table = sim.read_table(folder / f"{name}{code}.txt", columns)
-        for loop in LOOPS:
-            gain = table[f"real_{loop}"] + 1j * table[f"imag_{loop}"]
-            try:
-                results.append({"code": code, "loop": loop, **loop_figures(table["time"], gain)})
-            except ValueError as error:
-                results.append({"code": code, "loop": loop, "dc_db": 20 * np.log10(np.abs(gain[0])),
-                                "error": f"the {loop} loop at code {code}: {error}"})
+    columns = [f"{part}_{loop}" for loop in LOOPS for part in ("real", "imag")]
+    table = sim.read_table(folder / f"{name}.txt", columns)
+    for loop in LOOPS:
+        gain = table[f"real_{loop}"] + 1j * table[f"imag_{loop}"]
+        try:
+            results.append({"code": code, "loop": loop, **loop_figures(table["time"], gain)})
+        except ValueError as error:
+            results.append({"code": code, "loop": loop, "dc_db": 20 * np.log10(np.abs(gain[0])),
+                            "error": f"the {loop} loop at code {code}: {error}"})
     return results
+
+
+def code_run(corner, text, code):
+    """The ramp at one code, then the generator step and the broken loops from the ramp's end."""
+    found = {"ramp": ramp_run(corner, text, code)}
+    start = found["ramp"]["start_point"]
+    for kind, run in (("step", step_run), ("broken loops", ac_run)):
+        try:
+            found[kind] = run(corner, text, code, start)
+        except sim.SimulationError as error:
+            found[kind] = error
+    return found
 
 
 def report_ramp(run):
@@ -391,38 +449,47 @@ def main():
           f"{conditions['temp']:g} C), resistive mode with the driver's tails on main_top.")
     print(f"Settling rule for the ramp: vdd and the bias generator rise from 0 V over {1e9 * RAMP_S:g} ns with "
           f"every code and control held. The start time is the first time after which main_top and rep_top stay "
-          f"within {100 * START_BAND:g} % of the same deck's operating point up to {1e9 * RAMP_STOP_S:.0f} ns, and "
+          f"within {100 * START_BAND:g} % of the operating point at the held supply and generator up to {1e9 * RAMP_STOP_S:.0f} ns, and "
           f"it must fall before the last {1e9 * WINDOW_S:.0f} ns, over which the peak-to-peak is read.")
     print(f"Settling rule for the step: from the operating point, the generator's own {1e6 * GENERATOR_A:g} uA "
           f"rises {100 * STEP_SHARE:g} % in {1e9 * STEP_EDGE_S:g} ns at {1e9 * STEP_AT_S:g} ns. The settling time "
           f"runs from the edge until both tops stay within {1e6 * STEP_BAND:g} ppm of the operating point at the "
           f"stepped current, and must end before the last {1e9 * WINDOW_S:.0f} ns to {1e9 * STEP_STOP_S:.0f} ns. "
           f"The change is the mean over those {1e9 * WINDOW_S:.0f} ns against the mean before the edge.")
+    print(f"Operating points: every one (the ramp's reference, the step's start and stepped point, and the broken "
+          f"loops') starts from .nodeset at the ramp's last sample of every node, because ngspice's "
+          f"own homotopy can end at a state that is no solution of the deck. Each is then solved to ngspice's "
+          f"tolerances, and the ramp's settling rule checks that the ramp's end lies within {100 * START_BAND:g} % "
+          f"of it.")
     print(f"Loop gain T = -v(sensing node)/v(amplifier gate), with a {BREAK_H:g} H break and a {INJECT_F:g} F "
           f"injection at the gate of Nmain_amp and Nrep_amp, swept {SWEEP}.")
     text = netlist_path().read_text(errors="replace")
 
-    # run the decks, two at a time
-    jobs = [("broken loops", None, ac_run)] + [(kind, code, run) for code in CODES
-                                                for kind, run in (("ramp", ramp_run), ("step", step_run))]
-    print(f"Running {len(jobs)} decks, {WORKERS} at a time: the broken loops, and a supply ramp and a generator step "
-          f"at each of the codes {', '.join(map(str, CODES))}.")
+    # run the codes, two at a time
+    print(f"Running the codes {', '.join(map(str, CODES))}, {WORKERS} at a time: at each a supply ramp, then the "
+          f"operating point, a generator step and the broken loops, each started from the ramp's end.")
     with ThreadPoolExecutor(WORKERS) as pool:
-        futures = [pool.submit(run, corner, text, *([] if code is None else [code])) for _, code, run in jobs]
+        futures = [pool.submit(code_run, corner, text, code) for code in CODES]
         results, failures = {}, []
-        for (kind, code, _), future in zip(jobs, futures):
-            label = kind if code is None else f"{kind} at code {code}"
+        for code, future in zip(CODES, futures):
             try:
-                results[kind, code] = future.result()
-                print(f"Finished the {label}.")
+                found = future.result()
             except sim.SimulationError as error:
-                failures.append(f"the {label} failed: {error}")
-                print(f"The {label} failed.")
+                found = {"ramp": error}
+            for kind in ("ramp", "step", "broken loops"):
+                if kind not in found:
+                    failures.append(f"the {kind} at code {code} was not run, because its ramp failed")
+                elif isinstance(found[kind], sim.SimulationError):
+                    failures.append(f"the {kind} at code {code} failed: {found[kind]}")
+                    print(f"The {kind} at code {code} failed.")
+                else:
+                    results[kind, code] = found[kind]
+                    print(f"Finished the {kind} at code {code}.")
 
     # report each analysis
     ramps = [results[key] for key in results if key[0] == "ramp"]
     steps = [results[key] for key in results if key[0] == "step"]
-    loops = results.get(("broken loops", None), [])
+    loops = [entry for key in results if key[0] == "broken loops" for entry in results[key]]
     print("Supply ramp:")
     for run in ramps:
         report_ramp(run)
