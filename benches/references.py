@@ -21,11 +21,6 @@ CODES = (0, 16, 20)
 LOOPS = ("main", "rep")
 WORKERS = 2
 
-# Start every operating point from .nodeset at the ramp's last sample of every node. At ff and at ss, -40 C, 0.665 V
-# ngspice's gmin and source stepping fail from a cold start, and its transient op then ends either on NaN or with
-# the supply at its PWL start of 0 V, which reads as the zero-current state although it is no solution of the deck.
-# With a few loop nodes set, Newton's method still failed there, so every node is set.
-
 # supply ramp
 RAMP_S = 1e-9
 RAMP_STOP_S = 1e-6
@@ -287,6 +282,11 @@ wrdata {name}_nodes.txt all
     folder = sim.work_folder("references")
     run_transient(deck, folder, name, RAMP_MAX_STEP_S)
     table = sim.read_table(folder / f"{name}.txt", list(LOOPS), until=RAMP_STOP_S)
+
+    # Start the operating point from the ramp's last sample of every node. From a cold start at ff and at ss, -40 C,
+    # 0.665 V, ngspice's gmin and source stepping fail, and its transient op ends on NaN or with the supply at its
+    # PWL start of 0 V, which reads as the zero-current state but is no solution of the deck. With only the loop
+    # nodes set, Newton's method still failed there.
     start = last_sample(folder / f"{name}_nodes.txt", RAMP_STOP_S)
     final = operating_point(corner, text, code, start)
     result = {"code": code, "start_point": start}

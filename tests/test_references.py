@@ -78,6 +78,45 @@ def test_settle_time_is_none_while_outside_at_the_end():
     assert references.settle_time(np.arange(4.0), values, 1.0, 0.01) is None
 
 
+def write_nodes(path, rows):
+    """A wrdata file of all vectors, as the ramp writes it, with one branch current among the nodes."""
+    lines = [" time xbias.main_top vsupply#branch vbn"]
+    lines += ["  ".join(f"{value:.10e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_last_sample_takes_every_node_at_the_end(tmp_path):
+    path = tmp_path / "nodes.txt"
+    write_nodes(path, [(0.0, 0.0, -1e-3, 0.0), (5e-7, 0.2, -2e-3, 0.3), (1e-6, 0.406, -3e-3, 0.35)])
+    found = references.last_sample(path, 1e-6)
+    print(f"last sample {found}")
+    assert found == {"xbias.main_top": 0.406, "vbn": 0.35}
+
+
+def test_last_sample_refuses_a_short_missing_or_garbled_run(tmp_path):
+    path = tmp_path / "nodes.txt"
+    write_nodes(path, [(0.0, 0.0, 0.0, 0.0), (5e-7, 0.2, -2e-3, 0.3)])
+    with pytest.raises(sim.SimulationError, match="before"):
+        references.last_sample(path, 1e-6)
+    with pytest.raises(sim.SimulationError, match="no data"):
+        references.last_sample(tmp_path / "absent.txt", 1e-6)
+    path.write_text(" time xbias.main_top vbn\n 1e-6 0.4 nan\n")
+    with pytest.raises(sim.SimulationError, match="not a number"):
+        references.last_sample(path, 1e-6)
+    path.write_text(" time xbias.main_top vbn\n 1e-6 0.4\n")
+    with pytest.raises(sim.SimulationError, match="2 values for 3 columns"):
+        references.last_sample(path, 1e-6)
+    path.write_text(" time xbias.main_top vbn\n 1e-6 0.4 volts\n")
+    with pytest.raises(sim.SimulationError, match="not numbers"):
+        references.last_sample(path, 1e-6)
+
+
+def test_nodeset_lines_set_each_node():
+    text = references.nodeset_lines({"xbias.main_top": 0.406, "vbn": 0.35})
+    print(text)
+    assert text.split("\n") == [".nodeset v(xbias.main_top)=0.406", ".nodeset v(vbn)=0.35"]
+
+
 def test_loop_figures_match_a_two_pole_loop():
     frequency = np.logspace(2, 10, 161)
     low_gain, first, second = 1000.0, 20e3, 30e6
