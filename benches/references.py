@@ -288,6 +288,10 @@ wrdata {name}_nodes.txt all
     # PWL start of 0 V, which reads as the zero-current state but is no solution of the deck. With only the loop
     # nodes set, Newton's method still failed there.
     start = last_sample(folder / f"{name}_nodes.txt", RAMP_STOP_S)
+
+    # keep the last sample alone, since every node over the whole ramp takes 10 MB
+    (folder / f"{name}_end.txt").write_text("\n".join(f"{node} {volts:.9g}" for node, volts in start.items()) + "\n")
+    (folder / f"{name}_nodes.txt").unlink()
     final = operating_point(corner, text, code, start)
     result = {"code": code, "start_point": start}
     for loop in LOOPS:
