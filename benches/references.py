@@ -212,6 +212,12 @@ def loop_figures(frequency, gain):
             "margin_deg": min(margin for _, margin, _ in crossings), "gain_margin_db": gain_margin}
 
 
+def least_gain_margin(loops):
+    """The broken loop with the least gain margin, or None where every phase stays above -180 degrees."""
+    found = [entry for entry in loops if entry["gain_margin_db"] is not None]
+    return min(found, key=lambda entry: entry["gain_margin_db"]) if found else None
+
+
 def nodeset_lines(start):
     """.nodeset lines that start an operating point at the given node voltages."""
     return "\n".join(f".nodeset v({node})={volts:.9g}" for node, volts in start.items())
@@ -525,6 +531,12 @@ def main():
           f"as much as the worse top.")
     print(f"The least phase margin is the {worst['loop']} loop's at code {worst['code']}, "
           f"{worst['margin_deg']:.1f} degrees at {1e-6 * worst['unity_hz']:.2f} MHz.")
+    least = least_gain_margin(loops)
+    if least is None:
+        print("The phase of every loop stays above -180 degrees to 10 GHz, so no loop has a gain margin to read.")
+    else:
+        print(f"The least gain margin is the {least['loop']} loop's at code {least['code']}, "
+              f"{least['gain_margin_db']:.1f} dB.")
     print(f"ngspice used {sim.children_cpu():.1f} CPU seconds in all.")
     print(f"start_ns = {start_ns:.1f}")
     print(f"start_ripple_ppm = {ripple:.3f}")
@@ -533,6 +545,8 @@ def main():
     print(f"step_settle_ns = {settle_ns:.1f}")
     print(f"vbn_step_pct = {vbn_pct:.3f}")
     print(f"phase_margin_deg = {worst['margin_deg']:.1f}")
+    if least is not None:
+        print(f"gain_margin_db = {least['gain_margin_db']:.1f}")
     print(f"unity_mhz = {1e-6 * unity:.3f}")
     print(f"loop_gain_db = {dc_db:.1f}")
 

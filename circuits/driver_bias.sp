@@ -22,7 +22,9 @@ Rmain_bias vdd main_bias_source {150*rscale}
 Nmain_bias main_drain main_gate main_bias_source vdd pmos_lvt l=80n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=5.536e-05 pdej=5.536e-05 $ half of main_out, so the sensing pair takes half the string current
 Nmain_sense_top main_drain main_sense main_sense_mid vss nmos_lvt l=80n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0001107 pdej=0.0001107 $ 160 nm in two: 0.08 uA a fin puts its gate near 0.7 of vbn at every corner
 Nmain_sense_bottom main_sense_mid main_sense vss vss nmos_lvt l=80n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0001107 pdej=0.0001107
-Cmain_drain main_drain vss {100p*cscale} $ dominant pole: over 50 degrees of phase margin at every corner
+Cmain_drain main_zero vss {100p*cscale} $ dominant pole
+Rmain_zero main_drain main_zero {20*rscale} $ zero at 80 MHz, near the crossover at -40 C: over 70 degrees and 15 dB of margin
+Cw_main_zero main_zero vss {cwire}
 Nmain_amp main_gate main_drain vss vss nmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Nmain_diode main_gate main_gate vdd vdd pmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 $ 50 uA
 Nmain_start_in irb irb vss vss nmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
@@ -33,7 +35,9 @@ Rrep_bias vdd rep_bias_source {150*rscale}
 Nrep_bias rep_drain rep_gate rep_bias_source vdd pmos_lvt l=80n nfin=2048 asej=1.88e-12 adej=1.88e-12 psej=5.536e-05 pdej=5.536e-05 $ half of rep_out, so the sensing pair takes half the string current
 Nrep_sense_top rep_drain rep_sense rep_sense_mid vss nmos_lvt l=80n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0001107 pdej=0.0001107 $ 160 nm in two: 0.08 uA a fin puts its gate near 0.7 of vbn at every corner
 Nrep_sense_bottom rep_sense_mid rep_sense vss vss nmos_lvt l=80n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0001107 pdej=0.0001107
-Crep_drain rep_drain vss {100p*cscale} $ dominant pole: over 50 degrees of phase margin at every corner
+Crep_drain rep_zero vss {100p*cscale} $ dominant pole
+Rrep_zero rep_drain rep_zero {20*rscale} $ zero at 80 MHz, near the crossover at -40 C: over 70 degrees and 15 dB of margin
+Cw_rep_zero rep_zero vss {cwire}
 Nrep_amp rep_gate rep_drain vss vss nmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Nrep_diode rep_gate rep_gate vdd vdd pmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 $ 50 uA
 Nrep_start_in irr irr vss vss nmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07

@@ -146,6 +146,15 @@ def test_loop_figures_read_the_gain_margin_of_a_three_pole_loop():
     assert figures["margin_deg"] < 0
 
 
+def test_least_gain_margin_skips_loops_without_one():
+    loops = [{"loop": "main", "code": 0, "gain_margin_db": 15.7}, {"loop": "rep", "code": 16, "gain_margin_db": None},
+             {"loop": "rep", "code": 20, "gain_margin_db": 12.4}]
+    least = references.least_gain_margin(loops)
+    print(f"least gain margin {least}")
+    assert least["code"] == 20 and least["gain_margin_db"] == 12.4
+    assert references.least_gain_margin([loops[1]]) is None
+
+
 def test_loop_figures_refuse_a_loop_without_gain_or_with_positive_feedback():
     frequency = np.logspace(2, 10, 161)
     with pytest.raises(ValueError, match="under 1"):
