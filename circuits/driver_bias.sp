@@ -14,8 +14,9 @@ Rdiode diode_source vss {2k*rscale} $ 100 mV degeneration
 * which takes half the string current. The string's top is then that voltage times the ratio of the whole string
 * to the part below the tap, and the code moves the tap. Flicker of the pair reaches the tail gate multiplied by
 * that ratio (1.3 to 1.8), and the string's thermal noise scales with its 550 Ohm. irb and irr only start the
-* loops, through the start devices, whose current the loop gain removes from the string. xchg switches nothing
-* here, because the two loops match within a tenth of a code.
+* loops. Each start device is switched off by a watch device once its loop's output carries current, so the start
+* no longer takes a share of the amplifier's current at the hot corners, and the generator's current no
+* longer reaches the string. xchg switches nothing here, because the two loops match within a tenth of a code.
 Rmain_out vdd main_out_source {75*rscale} $ 50 mV at 0.64 mA: the code's top reaches 24 at ss, -40 C, 0.665 V
 Nmain_out main_top main_gate main_out_source vdd pmos_lvt l=80n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0001107 pdej=0.0001107 $ 0.16 uA a fin, so it saturates at 4kT/q
 Rmain_bias vdd main_bias_source {150*rscale}
@@ -28,7 +29,12 @@ Cw_main_zero main_zero vss {cwire}
 Nmain_amp main_gate main_drain vss vss nmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Nmain_diode main_gate main_gate vdd vdd pmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 $ 50 uA
 Nmain_start_in irb irb vss vss nmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-Nmain_start main_gate irb vss vss nmos_lvt l=80n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ about 3 uA out of main_gate starts the loop
+Nmain_start main_start_drain irb vss vss nmos_lvt l=80n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ about 6 uA out of main_gate while the loop is off
+Nmain_start_switch main_start_drain main_running main_gate vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nmain_watch main_running main_gate vdd vdd pmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ 16 fins with no source resistor: main_running stays 80 mV or less under vdd at code 0, ss, 125 C; 8 fins left the start on there
+Nmain_watch_load main_running irb vss vss nmos_lvt l=80n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1.6 uA from the start diode holds the start on until the loop runs
+Cw_main_start_drain main_start_drain vss {cwire}
+Cw_main_running main_running vss {cwire}
 Rrep_out vdd rep_out_source {75*rscale} $ 50 mV at 0.64 mA: the code's top reaches 24 at ss, -40 C, 0.665 V
 Nrep_out rep_top rep_gate rep_out_source vdd pmos_lvt l=80n nfin=4096 asej=3.76e-12 adej=3.76e-12 psej=0.0001107 pdej=0.0001107 $ 0.16 uA a fin, so it saturates at 4kT/q
 Rrep_bias vdd rep_bias_source {150*rscale}
@@ -41,7 +47,12 @@ Cw_rep_zero rep_zero vss {cwire}
 Nrep_amp rep_gate rep_drain vss vss nmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Nrep_diode rep_gate rep_gate vdd vdd pmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 $ 50 uA
 Nrep_start_in irr irr vss vss nmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-Nrep_start rep_gate irr vss vss nmos_lvt l=80n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ about 3 uA out of rep_gate starts the loop
+Nrep_start rep_start_drain irr vss vss nmos_lvt l=80n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ about 6 uA out of rep_gate while the loop is off
+Nrep_start_switch rep_start_drain rep_running rep_gate vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nrep_watch rep_running rep_gate vdd vdd pmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ 16 fins with no source resistor: rep_running stays 80 mV or less under vdd at code 0, ss, 125 C; 8 fins left the start on there
+Nrep_watch_load rep_running irr vss vss nmos_lvt l=80n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1.6 uA from the start diode holds the start on until the loop runs
+Cw_rep_start_drain rep_start_drain vss {cwire}
+Cw_rep_running rep_running vss {cwire}
 
 * control inverters
 Nmode_invp mode_b mode vdd vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
