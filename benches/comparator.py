@@ -115,8 +115,8 @@ def operating_points(conditions, name, sweeps):
     folder = sim.work_folder("comparator")
     taps = " ".join(f"v(xbias.rep_tap{k})" for k in range(LAST_CODE + 1))
 
-    # Tighten reltol, because the default lets the replica land 0.3 mV apart in two sweeps at one code, against the
-    # 50 uV that the iref50 search needs
+    # Tighten reltol, because the default allows 0.3 mV at the replica's 0.3 V and let two sweeps at one code land
+    # 0.1 mV apart, against the 50 uV that the iref50 search needs
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9", "option reltol=1e-5"]
     for index, (code, currents) in enumerate(sweeps):
         control += [f"alter vcode dc = {code}", sweep_command(currents),
