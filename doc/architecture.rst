@@ -65,8 +65,8 @@ vbn                driver_bias, to cp, ota5t,       NMOS bias copied from the 50
 band<4:0>          logic, to ring_vco               oscillator band, a set bit adds capacitance (slower)
 hold, holdb        logic, to vctrl_preset           preset vctrl during the band search
 cp_en              logic, to cp and pfd             pump and phase detector enable, low while hold is high
-main_t<30:0>       logic, to driver_bias            main string's code, bit k set for k at or above the code
-rep_t<30:0>        logic, to driver_bias            replica string's code, same polarity
+main_s<31:0>       logic, to driver_bias            main string's tap select, bit k alone set at code k
+rep_s<31:0>        logic, to driver_bias            replica string's tap select, same form
 mode               logic, to driver_bias            1 resistive bias, 0 mirror
 az, strobe         logic, to driver_bias            comparator auto-zero and decision clock
 xchg               logic, to driver_bias            high in the start-up trim's first pass, switches nothing
@@ -124,17 +124,32 @@ two 4096-fin, l = 80 nm NMOS devices in series holds a tap of the string at its 
 voltage times the ratio of the whole string to the part under the tap. A PMOS copy at half the output's size gives
 the pair half the string current, which puts the pair in weak inversion at 0.055 to 0.11 uA a fin and its gate at 0.11 to
 0.28 V over the corners, about 0.7 of vbn. The pair's drain drives a 32-fin NMOS into a 32-fin PMOS diode, which
-gates the output and the copy. 100 pF on the pair's drain is the dominant pole. Because the pair's bias follows the
-string current, the loop holds itself. With x the pair's I/gm over its gate voltage (0.15 to 0.45 over the corners),
-the copy's and the output's own noise pass by x / (1 - x) and the pair's own noise by the ratio over (1 - x), and
-the loop's gain is (1 - x) of what it would be with a fixed bias. The source resistors keep the first small. irb and irr each take a 16-fin diode whose 2-fin copy
-draws about 3 uA from the loop's PMOS diode. That current starts the loop from a supply ramp and enters ahead of the
-loop's gain, so neither the generator's current nor its noise sets the string.
+gates the output and the copy. 100 pF on the pair's drain, in series with 20 Ohm, is the dominant pole. Because the
+pair's bias follows the string current, the loop holds itself. With x the pair's I/gm over its gate voltage (0.15 to
+0.45 over the corners), the copy's and the output's own noise pass by x / (1 - x) and the pair's own noise by the
+ratio over (1 - x), and the loop's gain is (1 - x) of what it would be with a fixed bias. The source resistors keep
+the first small.
+
+At -40 C the pair's gm in weak inversion puts the unity gain of a plain 100 pF at 75 to 89 MHz, close to the pole of
+the string's top with its 2 pF and the driver's tail gates, where the margin at ff was 41 degrees. The 20 Ohm puts a
+zero at 80 MHz at tt, which gives 70 to 82 degrees of phase margin and at least 15 dB of gain margin at every corner
+and crossing. A larger resistor pushes the crossover into the higher poles and loses gain margin (40 Ohm left 10 dB
+at ff).
+
+irb and irr each take a 16-fin diode whose 4-fin copy draws 6.4 to 6.6 uA from the loop's PMOS diode and starts the
+loop from a supply ramp. A 2-fin PMOS switch in series with that copy is gated by a watch node, which a 16-fin PMOS on
+the loop's gate drives against a 1-fin copy of the start diode (1.6 uA). Once the loop's output carries current, the
+watch node rises to within 0.1 V of vdd and the start is switched off. If the loop stops, the 1.6 uA pulls the node
+low and the start returns. The loop has no zero-current state: with the supply up, a sweep of the pair's drain from
+0 V to its operating value finds one operating point at every condition. Neither the generator's current nor its
+noise reaches the string, and a 10 % step of the generator moves the tops by at most 0.6 ppm.
 
 The code moves the tap. The ratio steps from 0.7 to 1.3 times 1.54 in 31 equal steps, and the replica's taps sit
-half a step higher. A code of k passes tap k to the pair's gate through two 512-fin NMOS switches in series, gated
-by bit k and by the inverse of bit k - 1, so exactly one tap reaches the gate and no switch carries the string
-current. The tap strings and their switches are written by ``scripts/write_tap_strings.py``. The comparator compares
+half a step higher. Each of a string's 32 taps reaches the pair's gate through one 512-fin NMOS switch, gated by its
+own bit of the string's select word, and the logic sets exactly one bit of each word. No switch carries current, so
+the switch is sized for its noise and its pole alone. Its 13 to 26 Ohm gives under 0.7 nV/rtHz, and with the pair's
+0.5 to 0.6 pF of gate it adds a pole above 1 GHz. Leakage through the off switches moves the string's top by under
+0.15 mV at any code. The tap strings and their switches are written by ``scripts/write_tap_strings.py``. The comparator compares
 the replica's top with the diode's gate. Counting the replica code up from 0, the first code at which the replica
 rises above the gate is therefore the code nearest the target, which the main string then takes.
 
@@ -143,10 +158,12 @@ sigma), so the exchange of the earlier design is gone. ``xchg`` is still a port 
 The logic still runs the start-up trim with and without it, and the two passes find the same code within a
 decision, so the stored difference is 0 or 1 and a retrim adds it as before.
 
-At ss, -40 C and 0.665 V the output device keeps 4kT/q of Vsd up to code 24, against the trim's code of about 13
-there. The hot conditions that trim into the twenties keep their headroom. The references bench checks the loops at
-codes 0, 16 and 20 at every corner and crossing, from a supply ramp, for a 10 % step of the generator's current
-and for phase margin by an AC loop break.
+At ss, -40 C and 0.665 V the output device keeps 4kT/q of Vsd up to code 26, against the trim's code of 15 there,
+and at ss, 125 C the loops keep 66 degrees and 250 mV of Vsd at code 25, two above the trim's code. The references
+bench checks the loops at codes 0, 16 and 20 at every corner and crossing, from a supply ramp, for a 10 % step of the
+generator's current, and for phase and gain margin by an AC loop break. Each of its operating points starts from the
+ramp's last sample of every node, because ngspice finds no operating point from a cold start at ff and at ss, -40 C,
+0.665 V.
 
 The comparator is auto-zeroed. Two preamplifier stages of gain about 6 each (33 to 37 in all at tt) store their
 offsets on 400 fF input and 50 fF coupling capacitors while ``az`` is high, and the latch side of the 50 fF output
@@ -247,8 +264,10 @@ edge and serves the band search, because a fast trial band runs fb at up to 437 
 that moved on every edge could move twice between two 250 MHz samples. Each counter is sampled in the refclk domain
 through two-flop synchronisers. The logic adds the difference of successive samples into a 12-bit edge count, so
 that no window up to 256 cycles can wrap it, and differences that count at the ends of each counting window. Each
-bit of ``temp_code`` is synchronised, and a code is accepted once it has been stable for 4 cycles. band, hold, holdb,
-cp_en, main_t, rep_t and mode leave the logic from registers clocked on the falling edge of clk, so no decoding
+bit of ``temp_code`` is synchronised, and a code is accepted once it has been stable for 4 cycles. Each trim code
+is decoded to its 31-bit thermometer word (``therm_decode``, bit k set for k at or above the code), and the tap select
+word is taken at the word's edge: select bit k is set where thermometer bit k is set and bit k - 1 is clear, with bit
+31 read as set and bit -1 as clear. band, hold, holdb, cp_en, main_s, rep_s and mode leave the logic from registers clocked on the falling edge of clk, so no decoding
 glitch reaches a switch, and none switches while the phase detector compares on the rising reference edge. The pump's
 release, the mode change and the retrim's code steps therefore land half a period from a comparison. lock, strobe,
 az, xchg and the read data change on the rising edge. Yosys synthesises it (``read_slang``) with no latch.
@@ -400,7 +419,8 @@ reg_rdata[7:0]                                   out       register read data
 band[4:0]                                        out       oscillator band
 hold, holdb, cp_en                               out       vctrl preset and its complement, pump and phase detector
                                                            enable
-main_t[30:0], rep_t[30:0]                        out       thermometer codes, bit k set for k at or above the code
+main_s[31:0], rep_s[31:0]                        out       tap select words, bit k alone set at code k, bit 0 after
+                                                           reset
 mode                                             out       1 resistive bias, 0 mirror
 az, strobe, xchg                                 out       comparator auto-zero and clock, current exchange
 lock                                             out       lock indication, cleared within 32 fb cycles of a stopped

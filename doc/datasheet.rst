@@ -41,6 +41,17 @@ Ports
 ``circuits/instra_core.sp`` is the IP without its logic, and ``rtl/instra_ctrl.sv`` is the logic. Their ports and
 the signals between them are in ``doc/architecture.rst``.
 
+The trim codes reach the bias block as one tap select word for each string. Both words change on the falling edge of
+refclk, and exactly one bit of each is set at all times. Reset selects code 0 in both, and the main word takes code
+16, mid-span, on the first falling edge after reset.
+
+============== ========= ========== ==============================================
+Port           Direction Reset      Function
+============== ========= ========== ==============================================
+main_s[31:0]   out       0x00000001 main string's tap, bit k alone set at code k
+rep_s[31:0]    out       0x00000001 replica string's tap, same form
+============== ========= ========== ==============================================
+
 Registers
 ---------
 
@@ -247,8 +258,35 @@ neither the shared diode nor irb's and irr's own sources reach it measurably: th
 phase noise is 0.0004 % at tt, and they may rise 44 dB above the bench generator's level (-116.8 dB/Hz relative at
 1 kHz) before the gain with iref50 silent falls under 6 dB (driver bench by hand at tt). Noise on iref50, shared or its own, only makes the
 fallback noisier, so the generator may add any amount of it. Row 5 is therefore set by the IP's own devices, and the
-chip's generator needs no noise limit for it. The references bench starts the loops from the bench generator's
-25 uA, ramped with the supply; a smaller start current has not been run.
+chip's generator needs no noise limit for it. irb and irr only start the bias loops, and each start is switched off
+once its loop carries current.
+
+Bias references
+---------------
+
+From the references bench with ``signoff sim`` on commit 6c27114 (schematic), at codes 0, 16 and 20 with the driver's
+tails on the main string's top, worst of both loops. The start is read after a 1 ns supply ramp, the step is a 10 %
+step of the generator's 25 uA, and the margins come from an AC loop break at each amplifier's gate.
+
+=============================== =========== ========== ========== ========== ========== ==========
+Figure                          Limit       tt         ss         ff         ss, -40 C, ff, 125 C,
+                                                                             0.665 V    0.665 V
+=============================== =========== ========== ========== ========== ========== ==========
+Start                           <= 800 ns   242.2 ns   360.9 ns   205.5 ns   436.8 ns   160.6 ns
+Ripple, settled                 <= 10 ppm   0.071      0.071      0.081      0.008      0.126
+Generator step, settled         <= 1000 ppm 0.003      0.574      0.001      0.003      0.098
+Step settling to 100 ppm        <= 200 ns   0 ns       0 ns       0 ns       0 ns       0 ns
+Step peak                                   8 ppm      78 ppm     3 ppm      4 ppm      34 ppm
+vbn step (fallback)                         3.60 %     4.17 %     3.02 %     3.32 %     4.14 %
+Least phase margin              >= 45 deg   76.6       81.6       70.2       81.2       74.7
+Unity gain there                            40.3 MHz   12.3 MHz   95.0 MHz   51.1 MHz   22.3 MHz
+Least gain margin                           17.7 dB    21.5 dB    15.4 dB    15.9 dB    22.1 dB
+Least loop gain at 100 Hz       >= 30 dB    51.3 dB    43.4 dB    54.7 dB    54.3 dB    40.8 dB
+=============================== =========== ========== ========== ========== ========== ==========
+
+A settling time of 0 ns means that the tops never left 100 ppm of their stepped operating point. After a 1 us supply
+ramp both loops start, with the tops within 1 % by 1.25 us at ss, -40 C, 0.665 V and by 0.95 us at ff (by hand,
+schematic).
 
 Logic implementation
 --------------------

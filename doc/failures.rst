@@ -251,9 +251,12 @@ Vanishing time steps on the bench generator's gate
    step.
 
 Operating point at 0 V at slow and cold
-   At ss, -40 C and 0.665 V a cold operating point of driver_bias at codes 16 and 20 came out at the zero-current
-   solution, while the supply-ramp transients ended with both loops running. The references rows at that crossing
-   stand in ``signoff/pending``.
+   At ff and at ss, -40 C, 0.665 V, ngspice's operating point of driver_bias at codes 16 and 20 came out at 0 V or
+   NaN, while the supply-ramp transients ended with both loops running. It was no solution of the circuit. Gmin and
+   source stepping failed, and the transient operating point then stopped with the supply at its PWL start of 0 V and
+   the generator's 25 uA unbalanced. With the supply up, the start devices carry 3.1 to 3.4 uA, and a sweep of the
+   sensing node from 0 V to its operating value finds one operating point at every condition. The references bench
+   now starts every operating point from the ramp's last sample of every node.
 
 Gain with a silent generator bounded by the driver
    With the generator silent, the fallback's noise is the diode's flicker and the driver's own noise, and the
