@@ -219,8 +219,27 @@ Exchange switches inside two loops
 
 Bias loop oscillated
    With 2 pF on the sensing pair's drain, the main string's top swung from 0.17 to 0.52 V after a supply ramp, and an
-   AC loop break gave 14 degrees of phase margin at 150 MHz. 100 pF there gives 52 to 75 degrees at 7 to 19 MHz over
-   the corners and crossings (references bench).
+   AC loop break gave 14 degrees of phase margin at 150 MHz. 100 pF there gave 52 to 75 degrees at tt, ss and the hot
+   crossing, but under 45 degrees cold (next note).
+
+Bias loop margin at cold
+   With a plain 100 pF dominant pole, the references bench gave 41.2 degrees at ff (code 16, 87 MHz) and 49.0 degrees
+   at ss, -40 C, 0.665 V. At -40 C the sensing pair's gm in weak inversion raises the unity gain to 75 to 89 MHz, where
+   the string's top and the amplifier's gate add their phase. 20 Ohm in series with each 100 pF puts a zero at 80 MHz,
+   which gives 70.2 to 81.6 degrees and at least 15.4 dB of gain margin over the corners and crossings (references
+   bench with ``signoff sim`` on commit 6c27114). 40 Ohm gave 75 degrees but only 10 dB of gain margin at ff.
+
+Start current in the hot loops
+   The start current flowed always and, hot, took 37 to 46 % of the amplifier's current at code 0. It held the loop
+   gain to 35.6 dB and let a 10 % generator step move the tops by 417 ppm at ss. A watch device now switches the start
+   off once the loop runs, which gives 40.8 dB and 0.6 ppm (same runs).
+
+Thermometer decode inside the bias block
+   Each string selected its tap with two series switches, gated by one thermometer bit and the inverse of the next,
+   and held 31 bit inverters, so the tap selection was 252 of driver_bias's 314 devices and every deck that holds the
+   block paid for them. The logic now registers a one-hot select word at each thermometer word's edge, and one switch
+   a tap remains (126 devices). The loop bench at tt fell from 20.4 to 15.2 CPU-minutes and the driver bench from 6.1
+   to 2.2 (``signoff sim`` by hand on commits 9540852 and ee0eb83).
 
 A wire load on a node that no device used
    Renaming the loop's nodes left two wire capacitors on names that nothing else used, which made every operating
