@@ -28,8 +28,13 @@ TAIL_TOLERANCE = 0.04
 MODES_TOLERANCE = 0.01
 GENERATOR_UA = 25.0
 LEAST_SWING_MVPPD = 400.0
-# The string holds vtail within an ohm or two, so vtail takes a series voltage; the others take a current
-NUDGES = {"vtail": ("vtail", 3e-3), "input": ("inn", 5e-6), "pair": ("xdriver.pre_p", 10e-6)}
+# Each nudge is a voltage in series with a gate, where the gate-referred noise it stands for sits. A current into inn
+# also moves the divider's latch, and one into pre_p also moves Npre_b's drain, and at ss they read the input's
+# slope 25 % low and the output pair's 5 times high. Each tail's own noise moves that tail alone, and the two tails
+# pull the edges in opposite directions, so each takes a nudge of its own.
+NUDGES = {"vtail": ("vtail", 3e-3), "input": ("inn", 4e-3), "pair": ("Nout_a", 3e-3),
+          "pre_tail": ("Npre_tail", 3e-3), "out_tail": ("Nout_tail", 3e-3)}
+NUDGED_GATES = {"Nout_a": "pre_p", "Npre_tail": "vtail", "Nout_tail": "vtail"}
 
 
 def max_step(corner=None):
@@ -175,21 +180,41 @@ Rclkn clkn_src clkn 100
 Xdivider clkp clkn inp inn vbn vdd_div 0 cml_div2"""
 
 
+def nudged_driver(device, volts):
+    """cml_driver as cml_driver_nudged, with a voltage in series with one device's gate."""
+    lines = drivernoise.subcircuit_lines("cml_driver")
+    found = [index for index, line in enumerate(lines) if re.match(rf"(?i){device}\s", line)]
+    if len(found) != 1 or lines[found[0]].split()[2].lower() != NUDGED_GATES[device]:
+        raise sim.SimulationError(f"cml_driver holds no single {device} with its gate on {NUDGED_GATES[device]}, so "
+                                  f"it can't be nudged")
+    words = lines[found[0]].split()
+    lines[found[0]] = " ".join(words[:2] + ["gate_nudged"] + words[3:])
+    lines[0] = re.sub(r"(?i)^\.subckt\s+cml_driver\b", ".subckt cml_driver_nudged", lines[0])
+    lines.insert(-1, f"Vnudge gate_nudged {NUDGED_GATES[device]} dc {volts:.6e}")
+    return "\n".join(lines)
+
+
 def driver_run(corner, code, mode, nudge=None, generator=1.0):
     """One transient at the given code and mode, measured over 8 LO cycles after the divider has started.
 
-    nudge is a node and a steady current into it, or vtail and a voltage in series with the driver's tail gate,
-    which the noise runs use to find slow sensitivities. A nudged run stops after the five cycles from which its
-    edges and mean voltages are read.
+    nudge is a port of the driver (vtail or inn) or a device of it (Nout_a, Npre_tail or Nout_tail) and a voltage in
+    series with it, which the noise runs use to find slow sensitivities. A nudged run stops after the five cycles
+    from which its edges and mean voltages are read.
     """
     start, stop = START_S, NUDGE_STOP_S if nudge else STOP_S
-    name = f"mode{mode}_{nudge[0].split('.')[-1]}" if nudge else f"mode{mode}"
-    gate = "vtail"
-    if nudge and nudge[0] == "vtail":
-        gate = "vtail_driver"
-        nudge = f"Vnudge {gate} vtail dc {nudge[1]:.6e}"
-    else:
-        nudge = f"Inudge 0 {nudge[0]} dc {nudge[1]:.6e}" if nudge else ""
+    name = f"mode{mode}_{nudge[0].lower()}" if nudge else f"mode{mode}"
+    ports = {"vtail": "vtail", "inn": "inn"}
+    driver, extra = "cml_driver", ""
+    if nudge and nudge[0] in ports:
+        ports[nudge[0]] = f"{nudge[0]}_driver"
+        extra = f"Vnudge {ports[nudge[0]]} {nudge[0]} dc {nudge[1]:.6e}"
+    gate = ports["vtail"]
+    gates = {"Nout_a": "xdriver.pre_p", "Npre_tail": gate, "Nout_tail": gate}
+    if nudge and nudge[0] in NUDGED_GATES:
+        driver, extra = "cml_driver_nudged", nudged_driver(*nudge)
+        gates[nudge[0]] = "xdriver.gate_nudged"
+    elif nudge and nudge[0] not in ports:
+        raise sim.SimulationError(f"no nudge is set up for {nudge[0]}")
     cells = ["cml_driver", "driver_bias", "cml_div2"]
 
     def deck(step):
@@ -200,10 +225,10 @@ def driver_run(corner, code, mode, nudge=None, generator=1.0):
 .param main_code={code} rep_code={code}
 {supplies_and_bias(mode=mode, xchg=0, generator=generator)}
 {stimulus()}
-Xdriver inp inn outp outn {gate} vdd_drv 0 cml_driver
+{extra}
+Xdriver inp {ports['inn']} outp outn {gate} vdd_drv 0 {driver}
 Cloadp outp 0 1p
 Cloadn outn 0 1p
-{nudge}
 Btemp temp 0 V=temper
 .tran {step:.4g} {stop} 0 {step:.4g}
 .control
@@ -225,16 +250,18 @@ meas tran period_s trig vd val=0 rise=4 targ vd val=0 rise=8
 meas tran rise_s when vd=0 rise=8
 meas tran fall_s when vd=0 fall=8
 meas tran vtail_v avg v({gate}) from={start} to={stop}
-let input = v(inn)-v(inp)
-let pair = v(xdriver.pre_p)-v(xdriver.pre_n)
+let input = v({ports['inn']})-v(inp)
+let pair = v({gates['Nout_a']})-v(xdriver.pre_n)
 meas tran input_v avg input from={start} to={stop}
 meas tran pair_v avg pair from={start} to={stop}
+meas tran pre_tail_v avg v({gates['Npre_tail']}) from={start} to={stop}
+meas tran out_tail_v avg v({gates['Nout_tail']}) from={start} to={stop}
 .endc
 .end
 """
     text = run_with_steps(deck, sim.work_folder("driver"), name)
     names = ["cos_part", "sin_part", "tail_a", "vds_v", "vds_min_v", "power_w", "temp_c", "period_s", "rise_s",
-             "fall_s", "vtail_v", "input_v", "pair_v"]
+             "fall_s", "vtail_v", "input_v", "pair_v", "pre_tail_v", "out_tail_v"]
     values = sim.measures(text, names)
     period = values["period_s"] / 4
     if abs(period * LO_HZ - 1) > 0.01:
@@ -247,7 +274,7 @@ meas tran pair_v avg pair from={start} to={stop}
             "margin_min": saturation_margin_mv(values["vds_min_v"], values["temp_c"]),
             "power": 1e3 * values["power_w"], "rise_s": values["rise_s"], "temp_c": values["temp_c"],
             "fall_s": values["fall_s"], "vtail": values["vtail_v"], "input": values["input_v"],
-            "pair": values["pair_v"]}
+            "pair": values["pair_v"], "pre_tail": values["pre_tail_v"], "out_tail": values["out_tail_v"]}
 
 
 def deck_parts(corner, generator=1.0):
@@ -260,12 +287,12 @@ def deck_parts(corner, generator=1.0):
 
 
 def slow_slopes(corner, code, resistive):
-    """Mean edge shift per volt of vtail, of input offset and of offset at the output pair, from nudged runs."""
+    """Mean edge shift per volt of vtail, of input offset, of offset at the output pair and of each tail's gate alone,
+    from nudged runs."""
     slopes = {}
-    for quantity, (node, current) in NUDGES.items():
-        amount = f"{1e3 * current:.1f} mV in series with" if node == "vtail" else f"{1e6 * current:.1f} uA into"
-        print(f"Running the resistive transient again with {amount} {node}.")
-        nudged = driver_run(corner, code, 1, nudge=(node, current))
+    for quantity, (node, volts) in NUDGES.items():
+        print(f"Running the resistive transient again with {1e3 * volts:.1f} mV in series with {node}.")
+        nudged = driver_run(corner, code, 1, nudge=(node, volts))
         slopes[quantity], shift, step = nudge_slope(resistive, nudged, quantity, 1 / LO_HZ)
         print(f"  {quantity} moved {1e3 * step:.2f} mV, the edges {1e15 * shift:.1f} fs on average")
     return slopes
@@ -289,8 +316,9 @@ def report_noise(noise):
     slopes = noise["slopes"]
     print(f"  Slow sensitivity of the edges' mean (nudged transients): {1e12 * slopes['vtail']:.1f} ps/V of vtail, "
           f"{1e12 * slopes['input']:.2f} ps/V of input offset, {1e12 * slopes['pair']:.2f} ps/V of offset at the "
-          f"output pair; the tail kicks' sum, which cancels, gives {1e12 * noise['modes'][1]['vtail_kicks']:.1f} ps/V "
-          f"of vtail.")
+          f"output pair, {1e12 * slopes['pre_tail']:.1f} and {1e12 * slopes['out_tail']:.1f} ps/V of the predriver's "
+          f"and the output's tail gate alone; the tail kicks' sum, which cancels, gives "
+          f"{1e12 * noise['modes'][1]['vtail_kicks']:.1f} ps/V of vtail.")
     print(f"  Phase-noise gain at 1 kHz, the least of the cases: {noise['gain_db']:.2f} dB (estimate).")
     print("  Resistive period jitter by source (estimate):")
     for name, variance in sorted(noise["period_variance"].items(), key=lambda item: -item[1])[:6]:

@@ -61,9 +61,10 @@ DEVICES = {
 }
 FROZEN_NODES = sorted({node for terminals in DEVICES.values() for node in terminals})
 
-# Resistors of the driver whose thermal noise is counted, with the site or tail that carries it, before rscale
-LOADS = {"Rout_p": ("outp", 80), "Rpre_p": ("pre_p", 300)}
-DEGENERATION = {"Rout_source": ("Nout_tail", 2000 / 60), "Rpre_source": ("Npre_tail", 2000 / 20)}
+# Resistors of the driver whose thermal noise is counted, with the site or tail that carries it
+LOADS = {"Rout_p": "outp", "Rpre_p": "pre_p"}
+DEGENERATION = {"Rout_source": "Nout_tail", "Rpre_source": "Npre_tail"}
+RESISTOR_VALUE = re.compile(r"\{(\d+(?:\.\d+)?)(k?)(?:/(\d+(?:\.\d+)?))?\*rscale\}")
 
 
 def rscale(corner):
@@ -172,7 +173,7 @@ def frozen_points(times, columns):
     return {node: np.interp(instants, t, columns[node]) for node in FROZEN_NODES}
 
 
-def _subcircuit_lines(cell):
+def subcircuit_lines(cell):
     """Element lines of one subcircuit, from the netlist signoff gives or the project's own file."""
     given = os.environ.get("SIGNOFF_NETLIST")
     path = given if given else sim.ROOT / "circuits" / f"{cell}.sp"
@@ -183,10 +184,27 @@ def _subcircuit_lines(cell):
     return match.group(0).splitlines()
 
 
+def resistor_ohms(names):
+    """Each named resistor of the driver in Ohm before rscale, from values written as {300*rscale} or
+    {2k/60*rscale}."""
+    values = {}
+    for line in subcircuit_lines("cml_driver"):
+        words = line.split("$")[0].split()
+        if words and words[0] in names:
+            found = RESISTOR_VALUE.fullmatch(words[3]) if len(words) > 3 else None
+            if not found:
+                raise sim.SimulationError(f"{words[0]} of cml_driver has a value this bench can't read")
+            values[words[0]] = float(found[1]) * (1e3 if found[2] else 1) / float(found[3] or 1)
+    missing = sorted(set(names) - set(values))
+    if missing:
+        raise sim.SimulationError(f"cml_driver no longer holds {', '.join(missing)}")
+    return values
+
+
 def device_copies():
     """Copies of the driver's devices on probe nodes, with the sizes and junctions of the netlist."""
     lines = {}
-    for line in _subcircuit_lines("cml_driver"):
+    for line in subcircuit_lines("cml_driver"):
         words = line.split("$")[0].split()
         if words and words[0] in DEVICES:
             lines[words[0]] = words
@@ -378,31 +396,34 @@ def estimate(kicks, gm, low, high, bias, temp_c, slopes, scale=1.0):
     A slow source moves an edge by the sum over the cycle of its kick response times its noise current at that
     phase (fully correlated over one cycle, so the sum is coherent). The LO's phase follows the mean of the rising
     and the falling edge. Where the kick sums cancel, eight delays cannot resolve them, so those sources take a
-    slow sensitivity from a steady nudge (slopes, the mean edge shift per volt). Every slow source at a tail (vtail,
-    the tails' own noise referred to their gates, the source resistors) takes the vtail slope, which counts a
-    tail's own noise as if it moved both tails and so overstates it. The pairs' noise, referred to the gate while
-    the device conducts, takes the slope of an offset at that pair, because its rising and falling shifts cancel.
+    slow sensitivity from a steady nudge (slopes, the mean edge shift per volt). vtail's noise takes the slope of
+    both tails' gates together, and each tail's own noise and its source resistor, referred to its gate, take the
+    slope of that tail's gate alone. The pairs' noise, referred to the gate while the device conducts, takes the
+    slope of an offset at that pair, because its rising and falling shifts cancel.
     """
     vtail_slope = slopes["vtail"]
+    tail_slopes = {"Npre_tail": slopes["pre_tail"], "Nout_tail": slopes["out_tail"]}
+    tail_slopes.update({name: tail_slopes[tail] for name, tail in DEGENERATION.items()})
+    ohms = resistor_ohms(list(DEGENERATION) + [name[:-1] + side for name in LOADS for side in ("p", "n")])
     widths = {edge: drivernoise.cell_widths(-kicks[edge]["outp"][1], PERIOD) for edge in ("rise", "fall")}
     frequency = PLOT_HZ
     responses = source_responses(kicks)
     flicker, white = {}, {}
     for name in DEVICES:
         flicker[name], white[name] = drivernoise.split_flicker(low[name], high[name], OFFSET_HZ)
-    for name, (site, resistance) in LOADS.items():
+    for name in LOADS:
         for side in ("p", "n"):
-            white[name[:-1] + side] = np.full(PHASES, thermal_current(resistance * scale, temp_c))
+            white[name[:-1] + side] = np.full(PHASES, thermal_current(ohms[name[:-1] + side] * scale, temp_c))
             flicker[name[:-1] + side] = np.zeros(PHASES)
-    for name, (tail, resistance) in DEGENERATION.items():
-        white[name] = gm[tail] ** 2 * 4 * BOLTZMANN * (temp_c + 273.15) * resistance * scale
+    for name, tail in DEGENERATION.items():
+        white[name] = gm[tail] ** 2 * 4 * BOLTZMANN * (temp_c + 273.15) * ohms[name] * scale
         flicker[name] = np.zeros(PHASES)
         responses[name] = responses[tail]
 
     # Refer the tails' slow noise to their gates
     gate = {}
-    for name, (tail, resistance) in DEGENERATION.items():
-        gate[name] = np.full(frequency.size, 4 * BOLTZMANN * (temp_c + 273.15) * resistance * scale)
+    for name, tail in DEGENERATION.items():
+        gate[name] = np.full(frequency.size, 4 * BOLTZMANN * (temp_c + 273.15) * ohms[name] * scale)
         gate[tail] = np.mean((flicker[tail][:, None] / frequency[None, :] + white[tail][:, None])
                              / gm[tail][:, None] ** 2, axis=0)
     offset = {}
@@ -415,7 +436,7 @@ def estimate(kicks, gm, low, high, bias, temp_c, slopes, scale=1.0):
     edge_psd, period_variance = {}, {}
     for name, (rise, fall) in responses.items():
         if name in gate:
-            edge_psd[name] = vtail_slope ** 2 * gate[name]
+            edge_psd[name] = tail_slopes[name] ** 2 * gate[name]
         elif name in offset:
             edge_psd[name] = offset[name]
         else:
@@ -428,7 +449,7 @@ def estimate(kicks, gm, low, high, bias, temp_c, slopes, scale=1.0):
         if corner > OFFSET_HZ:
             band = np.logspace(math.log10(OFFSET_HZ), math.log10(min(corner, LO_HZ / 2)), 200)
             if name in gate:
-                slow = vtail_slope ** 2 * np.mean(flicker[name] / gm[name] ** 2) / band
+                slow = tail_slopes[name] ** 2 * np.mean(flicker[name] / gm[name] ** 2) / band
             else:
                 slow = drivernoise.weighted_sum(rise, np.sqrt(flicker[name]), widths["rise"]) ** 2 / band
             variance += drivernoise.period_variance_slow(band, slow, PERIOD)

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import cplib  # noqa: E402
 import driver  # noqa: E402
+import drivernoise  # noqa: E402
 import loopdeck  # noqa: E402
 import ringlib  # noqa: E402
 import vco  # noqa: E402
@@ -172,3 +173,40 @@ def test_thermometer_sets_the_shorted_units():
         with pytest.raises(ValueError):
             loopdeck.thermometer(code)
 
+
+
+# driver resistors read from the netlist
+DRIVER_NETLIST = """.subckt cml_driver inp inn outp outn vtail vdd vss
+Rpre_p vdd pre_p {250*rscale} $ swing
+Rpre_n vdd pre_n {300*rscale}
+Rpre_source pre_source vss {2k/20*rscale}
+Rout_source out_source vss {2.5k/60*rscale}
+.ends
+"""
+
+
+def test_resistor_ohms_known_values(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(DRIVER_NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    values = drivernoise.resistor_ohms(["Rpre_p", "Rpre_n", "Rpre_source", "Rout_source"])
+    assert values["Rpre_p"] == pytest.approx(250.0)
+    assert values["Rpre_n"] == pytest.approx(300.0)
+    assert values["Rpre_source"] == pytest.approx(100.0)
+    assert values["Rout_source"] == pytest.approx(2500 / 60)
+
+
+def test_resistor_ohms_rejects_a_value_it_cannot_read(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(DRIVER_NETLIST.replace("{250*rscale}", "250"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    with pytest.raises(drivernoise.sim.SimulationError):
+        drivernoise.resistor_ohms(["Rpre_p"])
+
+
+def test_resistor_ohms_rejects_a_missing_resistor(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(DRIVER_NETLIST)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    with pytest.raises(drivernoise.sim.SimulationError):
+        drivernoise.resistor_ohms(["Rout_p"])
