@@ -2,8 +2,8 @@
 .subckt cml_driver inp inn outp outn vtail vdd vss
 
 * predriver
-Rpre_p vdd pre_p {200*rscale} $ 0.24 V at ss keeps the output tail saturated while its pair crosses
-Rpre_n vdd pre_n {200*rscale}
+Rpre_p vdd pre_p {300*rscale} $ 0.3 V swing at 1.0 mA
+Rpre_n vdd pre_n {300*rscale}
 Npre_a pre_n inp pre_common vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06 $ vgs 0.3 V at 0.5 mA keeps the tail saturated at ss
 Npre_b pre_p inn pre_common vss nmos_lvt l=20n nfin=256 asej=2.35e-13 adej=2.35e-13 psej=6.98e-06 pdej=6.98e-06
 Npre_tail pre_common vtail pre_source vss nmos_lvt l=20n nfin=1280 asej=1.175e-12 adej=1.175e-12 psej=3.463e-05 pdej=3.463e-05 $ 20 x the 64-fin diode, 1.0 mA
