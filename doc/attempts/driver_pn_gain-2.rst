@@ -21,15 +21,15 @@ Predriver tail's own noise      3 mV at vtail        3 mV at Npre_tail's gate al
 Output tail's own noise         3 mV at vtail        3 mV at Nout_tail's gate alone   -28.2      32.6
 =============================== ==================== ================================ ========== ==========
 
-A current into inn also moves the latch of the divider that drives inn, and a current into pre_p also moves
-Npre_b's drain. The two tails move the edges in opposite directions, so vtail's slope is the small difference of
-two larger ones, and a tail's own noise, which moves that tail alone, was undercounted by 7.1 dB (predriver) and
-1.3 dB (output) at ss. The driver's load and source resistors are now read from the netlist instead of being typed
-into the bench. The slopes in the last two columns are from the bench's nudged transients on the design of attempt 1 at ss,
+A current into inn also moves the latch of the divider that drives inn, and a current into pre_p also moves Npre_b's
+drain. The two tails move the edges in opposite directions, so vtail's slope is the small difference of two larger
+ones, and a tail's own noise, which moves that tail alone, was undercounted by 7.1 dB (predriver) and 1.3 dB
+(output) at ss. The driver's load and source resistors are now read from the netlist instead of being typed into the
+bench. The slopes in the last two columns are from the bench's nudged transients on the design of attempt 1 at ss,
 before (run on commit 9540852) and after the correction (run f0_ss, the corrected bench of commit 2986c4a on that
-design). vtail's own slope, which carries the generator's and the fallback diode's noise, is unchanged. On the design
-of attempt 1 the corrected bench gives a gain of 2.90 dB at ss and 4.33 dB at tt with the generator silent, against
-4.22 and 6.88 dB from the bench before the correction (runs f0_ss and f0_tt).
+design). vtail's own slope, which carries the generator's and the fallback diode's noise, is unchanged. On the
+design of attempt 1 the corrected bench gives a gain of 2.90 dB at ss and 4.33 dB at tt with the generator silent,
+against 4.22 and 6.88 dB from the bench before the correction (runs f0_ss and f0_tt).
 
 What was built
 --------------
@@ -38,10 +38,10 @@ Npre_a and Npre_b went from 256 to 512 fins at l = 20 nm. At ss the pair then ru
 gate-referred flicker at 1 kHz is 4 dB lower than at 256 fins (``sizing/noise.py``). Every other size, the tails'
 ratios to the 64-fin diode (1:20 and 1:60, l = 20 nm) and the fallback mirror are as before.
 
-The larger pair doubles the gate load on cml_div2's outputs. A copy of the divider bench with the real driver (1 pF a
-side, tails on vbn) in place of its 24-fin stand-in was run by hand: at ss and at ff the chain still divides by 8 at 3.54
-and at 1.20 GHz, and the LO at the divider's output is 733.1 mV at the fundamental with a 48.4 % duty cycle at ss
-(741.9 mV and 49.3 % with the stand-in) and 545.6 mV with 49.6 % at ff (544.5 mV and 49.7 %).
+The larger pair doubles the gate load on cml_div2's outputs. A copy of the divider bench with the real driver (1 pF
+a side, tails on vbn) in place of its 24-fin stand-in was run by hand: at ss and at ff the chain still divides by 8
+at 3.54 and at 1.20 GHz, and the LO at the divider's output is 733.1 mV at the fundamental with a 48.4 % duty cycle
+at ss (741.9 mV and 49.3 % with the stand-in) and 545.6 mV with 49.6 % at ff (544.5 mV and 49.7 %).
 
 Result
 ------
