@@ -221,11 +221,15 @@ vtail's noise is listed at six offsets from 1 kHz to 100 MHz and a silent source
 The sensitivities are found in the resistive mode at the compared code. One transient carries charge kicks
 (8 ps wide, 0.3 to 1 fC) at six sites: the output and predriver tails, both common nodes, outp and pre_p. Each site is
 kicked 15, 55, 120 and 330 ps before a rising edge and before a falling edge, one kick every two LO cycles. Each edge
-shift is read against the edge before its kick, and the n side is the p side half a period later. Three more
-transients carry a steady current into vtail (100 uA, because the string holds vtail at about 30 Ohm), inn (5 uA)
-and pre_p (10 uA). They give the mean edge shift per
-volt of vtail, of input offset and of offset at the output pair. These replace the kick sums for the slow noise of the
-tails and pairs, whose kick responses cancel within the cycle.
+shift is read against the edge before its kick, and the n side is the p side half a period later. Five more
+transients each carry a steady voltage in series with a gate, where the gate-referred noise that it stands for sits:
+3 mV at vtail (both tails), 4 mV at inn (Npre_b), 3 mV at Nout_a's gate and 3 mV at each tail's gate alone. They give
+the mean edge shift per volt of each, and replace the kick sums for the slow noise of the tails and pairs, whose kick
+responses cancel within the cycle. vtail's noise takes the slope of both tails together. Each tail's own noise and
+its source resistor take the slope of that tail alone, because the two tails move the edges in opposite directions
+(at ss -63.6 ps/V for the predriver's tail and 32.6 ps/V for the output's, -28.2 ps/V together). A current into inn
+or pre_p is not used, because it would also move the divider's latch or Npre_b's drain. The load and source
+resistors are read from the netlist.
 
 .noise gives each driver device's drain-current noise (flicker and white) at each kick phase, on the terminal voltages
 that the device has there. It also gives vtail's noise in each mode, with each bias device's share. A slow source
@@ -233,26 +237,30 @@ moves the mean of the rising and falling edge by its sensitivity times its noise
 L(f) = (2 pi f0)^2 S_t(f) / 2. The period jitter sums the squared period changes of the kicks, weighted by each white
 source's density at that phase, plus each slow source's edge spectrum times 4 sin^2(pi f T).
 
-From the driver bench, schematic, both modes at the same tail current near 3.0 mA: tt and ss in CI on commit 27a6d8a,
-ff by hand on commit 99bb9f6. The datasheet adds the crossings.
+From the driver bench by hand with ``signoff sim`` on commit 2986c4a, schematic, both modes at the same tail current
+near 3.0 mA. The datasheet adds the crossings.
 
 =========================================== =========== =========== ===========
 Driver noise, schematic, estimate           tt          ss          ff
 =========================================== =========== =========== ===========
-resistive mode at 1 kHz, dBc/Hz             -175.2      -169.1      -178.5
-fallback, generator at its level, dBc/Hz    -153.6      -151.5      -157.8
-fallback, generator silent, dBc/Hz          -168.3      -164.9      -172.4
-gain, least case, dB (min 6)                6.88        4.22        6.19
+resistive mode at 1 kHz, dBc/Hz             -171.7      -166.7      -176.5
+fallback, generator at its level, dBc/Hz    -153.5      -151.4      -157.8
+fallback, generator silent, dBc/Hz          -167.3      -163.8      -171.8
+gain, least case, dB (min 6)                4.33        2.90        4.70
 period jitter, resistive, fs (max 300)      178.7       179.6       142.0
 =========================================== =========== =========== ===========
 
-The string and its loop give 4.3 nV/rtHz at vtail at 1 kHz at tt by hand (the sensing pair 2.5, the string's foot and head
-1.5 and 0.8, the mode switch 1.2 and 0.9, the copy 1.1), about 15 dB under the fallback diode's 25.6 nV/rtHz, so the
-resistive mode's noise at 1 kHz is the driver's own: the predriver tail's flicker and the white noise of the
-predriver's and output's load resistors and pairs. With the generator silent the fallback is the diode plus that same
-noise, so the gain is bounded by 10 log(1 + diode / driver) whatever the bias. That bound is 7.1 dB at tt and falls
-to about 4.4 dB at ss and at both crossings, where the row is missed (``doc/attempts/driver_pn_gain-1.rst``). Above 10 MHz
-the resistive mode's noise rises where the loops' gain runs out (``doc/plots/driver_phase_noise.png``).
+The string and its loop give 4.3 nV/rtHz at vtail at 1 kHz at tt by hand (the sensing pair 2.5, the string's foot and
+head 1.5 and 0.8, the mode switch 1.2 and 0.9, the copy 1.1), about 15 dB under the fallback diode's 25.6 nV/rtHz, so
+the resistive mode's noise at 1 kHz is the driver's own: the predriver tail's flicker, the input pair's flicker and
+the load resistors' white noise. With the generator silent the fallback is the diode plus that same noise. The diode
+reaches the LO only through vtail's slope, which is the difference of the two tails' opposite slopes, while the
+predriver tail's own flicker takes that tail's own slope, two to three times larger. The gain is therefore 2.9 to 4.7
+dB at every condition, and the row is missed after three recorded attempts (``doc/attempts/driver_pn_gain-1.rst`` to
+``driver_pn_gain-3.rst``). A larger input pair moved the noise onto the predriver's tail, and lower predriver loads
+met the row at ss, -40 C, 0.665 V (7.95 dB) but lost it elsewhere to the loads' white noise. The driver keeps the
+sizes of the first attempt, whose least gain over the conditions is the highest. Above 10 MHz the resistive mode's
+noise rises where the loops' gain runs out (``doc/plots/driver_phase_noise.png``).
 
 The logic
 ---------

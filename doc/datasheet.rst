@@ -233,25 +233,27 @@ Driver noise
 
 All figures are estimates from simulated sensitivities and device noise (``doc/architecture.rst``, Driver noise),
 with iref50, irb and irr from PMOS sources of one bench bias generator and both modes at the same tail current near
-3.0 mA. Phase noise is the driver's additive noise at 1 kHz in dBc/Hz. tt, ss and the two crossings are from the
-driver bench in CI on commit 27a6d8a; ff is from the same bench by hand on commit 99bb9f6, whose driver bench retries
-a transient that stops on a vanishing step (schematic).
+3.0 mA. Phase noise is the driver's additive noise at 1 kHz in dBc/Hz. Every column is from the driver bench by hand
+with ``signoff sim`` on commit 2986c4a, whose nudges sit in series with the gates and nudge each tail alone, on the
+driver of the present design (schematic).
 
 =================================== ============ ============ ============ ============ ============
 Figure                              tt           ss           ff           ss, -40 C,   ff, 125 C,
                                                                            0.665 V      0.665 V
 =================================== ============ ============ ============ ============ ============
-Resistive, every case               -175.2       -169.1       -178.5       -167.1       -174.1
-Fallback, generator at its level    -153.6       -151.5       -157.8       -147.6       -158.6
-Fallback, generator silent          -168.3       -164.9       -172.4       -163.0       -170.0
-Gain, least case (limit 6 dB)       6.88         4.22         6.19         4.12         4.11
-Gain, generator at its level        21.61        17.62        20.72        19.58        15.50
+Resistive, every case               -171.7       -166.7       -176.5       -168.0       -172.8
+Fallback, generator at its level    -153.5       -151.4       -157.8       -147.6       -158.6
+Fallback, generator silent          -167.3       -163.8       -171.8       -163.3       -169.5
+Gain, least case (limit 6 dB)       4.33         2.90         4.70         4.64         3.36
+Gain, generator at its level        18.11        15.30        18.65        20.39        14.24
+Swing at the fundamental, mVppd     528.2        614.3        447.2        622.6        441.0
 Period jitter, resistive, fs        178.7        179.6        142.0        152.3        175.3
 =================================== ============ ============ ============ ============ ============
 
-The least case is always the silent generator. The gain misses 6 dB at ss and at both crossings, where the
-driver's own noise at 1 kHz (its load resistors' white noise and the predriver tail's flicker) lies within 2.4 dB of
-the fallback diode's flicker, which bounds the gain whatever the bias (``doc/attempts/driver_pn_gain-1.rst``).
+The least case is always the silent generator. The gain misses 6 dB at every condition, because the fallback diode
+reaches the LO only through the difference of the two tails' opposite slopes, while the predriver tail's own flicker
+takes its full slope. Three attempts are recorded (``doc/attempts/driver_pn_gain-1.rst`` to ``driver_pn_gain-3.rst``),
+and the row is printed as unmet with its best figure, 2.90 dB at ss on the present design.
 
 Interface limit on the bias generator. The resistive mode takes no current from the generator for its string, so
 neither the shared diode nor irb's and irr's own sources reach it measurably: their share of the resistive mode's

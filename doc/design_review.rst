@@ -754,18 +754,19 @@ the same rows in CI.
      - 550 Ohm strings at 0.45 to 0.9 mA, each with a loop that needs no current from the chip. The string and
        loop add about 4 to 5 nV/rtHz at vtail, 15 dB under the diode, and irb's and irr's own sources give
        0.0004 % of the resistive noise. The driver bench gives the gain in four cases of the generator and takes the
-       least. Met at tt and ff. Missed at ss (4.22 dB) and at both crossings (4.12 and 4.11 dB), where the driver's
-       own noise at 1 kHz bounds the gain whatever the bias (``doc/attempts/driver_pn_gain-1.rst``).
+       least, with its slow nudges in series with the gates and each tail nudged alone. The row is missed at every
+       condition (2.90 to 4.70 dB), because the diode reaches the LO only through the difference of the two tails'
+       opposite slopes. Three attempts are recorded (``doc/attempts/driver_pn_gain-1.rst`` to ``-3.rst``).
      - Driver bench, rows ``driver_pn_gain``, ``driver_pn_gain_cold`` and ``driver_pn_gain_hot``. The misses stand
-       in ``signoff/pending``.
+       in ``signoff/pending`` with their best figures.
    * - 2
      - At ss, -40 C and 0.665 V the references ran out of headroom, the trim sweep compressed and an operating point
        failed. At tt and -40 C the copy ran in triode.
      - serious
      - The loop's output sees only its own Vsd and a 75 Ohm source resistor above the string's top, and keeps 4kT/q
        up to code 24 at ss, -40 C and 0.665 V, where the trim lands near 13.
-     - References bench at every corner and both crossings (codes 0, 16 and 20), rows ``reference_*``. Driver and
-       trim benches at the cold crossing.
+     - References bench at every corner and both crossings (codes 0, 16 and 20), rows ``reference_*``, met at all
+       five conditions on commit 6c27114 by hand. Driver and trim benches at the cold crossing.
    * - 3
      - The reference current fell 33 % from -40 to 125 C and the irb-to-irr mismatch grew hot, so a difference
        stored cold was stale hot. The trim bench drifted only 10 C.
@@ -839,8 +840,10 @@ redesigned bias. The table gives each finding with what was done.
    * - 6
      - The trim's span and the loops' headroom above code 24 are not shown where the hot corners trim near 25.
      - serious
-     - Not applied.
-     - ``signoff/pending``, ``review7_high_codes``.
+     - Checked by hand on commits 31a85c8 and 6c27114: at ss, 125 C the loops keep 84 degrees, 20.6 dB of gain
+       margin and 250 mV of Vsd at code 25, two above the trim's code, and at ss, -40 C, 0.665 V the output keeps
+       4kT/q of Vsd up to code 26 against a trim at 15.
+     - References bench with the loops' AC break at those codes, by hand; not a CI row.
    * - 7
      - The first trim writes its code and raises mode together, so the tail steps while the driver moves onto it.
      - minor

@@ -279,10 +279,20 @@ Operating point at 0 V at slow and cold
 
 Gain with a silent generator bounded by the driver
    With the generator silent, the fallback's noise is the diode's flicker and the driver's own noise, and the
-   resistive mode's is the driver's own noise alone, because the string adds under 5 nV/rtHz. The driver's own noise
-   at 1 kHz is mostly the white noise of its load resistors and the predriver tail's flicker, so the gain can't pass
-   10 log(1 + diode / driver), whatever the bias. That is 7.1 dB at tt and about 4.4 dB at ss and at the crossings
-   (driver bench, schematic), where the row is missed. A quieter driver is the next attempt.
+   resistive mode's is the driver's own noise alone, because the string adds under 5 nV/rtHz. The diode reaches the
+   LO only through vtail's slope, the difference of the two tails' opposite slopes, while the predriver tail's own
+   flicker takes that tail's full slope, two to three times larger. A larger input pair and lower predriver loads
+   each moved the noise onto another device (attempts 2 and 3), so the row stays missed at 2.90 to 4.70 dB on the
+   present design (driver bench by hand on commit 2986c4a, schematic).
+
+Driver bench's slow sensitivities
+   The bench nudged the input pair and the output pair with a steady current into inn and pre_p, and took both tails'
+   own noise through vtail's slope. A current into inn also moves the divider's latch and one into pre_p moves
+   Npre_b's drain, so at ss the input's slope read 25 % low and the output pair's five times high, and the two tails'
+   opposite slopes undercounted the predriver tail's own noise by 7.1 dB. Each nudge is now a voltage in series with
+   the gate where the noise sits, each tail is nudged alone, and the resistors are read from the netlist. Hand decks
+   gave the same slopes within 3 %. On the design of the first attempt the corrected bench gives 2.90 dB at ss and
+   4.33 dB at tt, against 4.22 and 6.88 dB before.
 
 Closed loop
 -----------
@@ -487,11 +497,18 @@ Logic power read as a wrong unit
 Attempts at rows
 ----------------
 
-Each attempt at a row that is still missed has its own record in ``doc/attempts/``.
+Each attempt at a row that is still missed has its own record in ``doc/attempts/``. Every best figure is the
+silent generator's gain, the least of the generator's cases, from the driver bench with its corrected nudges.
 
 =================================== =========================================================== ====================
 Record                              Attempt                                                     Best figure
 =================================== =========================================================== ====================
-``driver_pn_gain-1.rst``            550 Ohm strings, each held by a current loop of its own     4.22 dB at ss, with
-                                                                                                the generator silent
+``driver_pn_gain-1.rst``            550 Ohm strings, each held by a current loop of its own     2.90 dB at ss on the
+                                                                                                corrected bench, the
+                                                                                                least (4.22 dB
+                                                                                                before)
+``driver_pn_gain-2.rst``            predriver input pair at 512 fins                            0.92 dB at ff, the
+                                                                                                least
+``driver_pn_gain-3.rst``            predriver loads at 200 Ohm, so the output tail stays        1.48 dB at ff, 125 C,
+                                    saturated                                                   0.665 V, the least
 =================================== =========================================================== ====================

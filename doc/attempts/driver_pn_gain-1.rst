@@ -43,3 +43,11 @@ mostly the white noise of its predriver and output load resistors and the predri
 the crossings the diode's share is only about 2 dB above it, which leaves about 4.1 to 4.2 dB. The bias can't close the
 gap, so the next attempt lowers the driver's own noise at 1 kHz (the predriver's current and loads, and the tails'
 flicker) without making the fallback noisier.
+
+Figures on the corrected bench
+------------------------------
+
+The driver bench later moved its slow nudges into series with the gates and nudged each tail alone
+(``doc/attempts/driver_pn_gain-2.rst``, Bench corrections). On the sizes of this attempt it gives 4.33 dB at tt,
+2.90 at ss, 4.70 at ff, 4.64 at ss, -40 C, 0.665 V and 3.36 at ff, 125 C, 0.665 V with the generator silent (by hand
+with ``signoff sim`` on commit 2986c4a, schematic, estimates), which is the design kept.
