@@ -131,7 +131,14 @@ times. A fault reruns its row's bench at every corner that the row names.
 | fault trim_code_unsettled | | 2.4 min | | | the logic bench again, with the unsettled trim |
 | fault flow_period_ns | | 0.5 min | | | the flow bench again, which stops after synthesis on the 4 ps clock |
 
-The impedance-scaled bias made every deck that holds driver_bias slower, because its tap switches and their bit inverters add about 250 devices. In CI on commit 27a6d8a the driver bench took 6.9 and 6.3 CPU-minutes at tt and ss (it stopped at ff on a vanishing time step, which the bench now retries at 0.7 and 0.5 of its step), the trim bench 2.3 to 3.6, the comparator 1.3 to 1.8 and the loop bench 21.4 and 21.7 at tt and ss, and by hand the references bench took about 1 a run. Before the run the whole of CI was estimated at 190 to 200 CPU-minutes, over the 180 allowed, and that run had passed 50 minutes of wall time before its faults began, while other simulations shared the machine. The table's figures for the driver, trim, comparator and loop rows are from before the bias changed. Bringing CI back under both limits is open: the tap selection's inverters could move into the logic as a one-hot code, which would remove about 190 of the 250 devices.
+The impedance-scaled bias made every deck that holds driver_bias slower, and CI on commit 27a6d8a took 196
+CPU-minutes, over the 180 allowed. The tap selection's decoders and bit inverters were 252 of driver_bias's 314
+devices, and the logic now registers a one-hot tap select word in their place (126 devices). By hand with `signoff
+sim` at tt on commits 9540852 and ee0eb83, the loop bench fell from 20.4 to 15.2 CPU-minutes, the driver bench from
+6.1 to 2.2, the trim bench from 3.0 to 1.0, the comparator from 1.0 to 0.3 and the references bench from 1.6 to 0.3.
+The driver bench's corrected nudges add two short transients. Before the run on the present design, the whole of CI
+was estimated at about 140 CPU-minutes: the loop bench about 51 over three corners, the model bench and its fault
+about 21, the flow about 20 and the driver bench about 14 at the three corners and the two crossings.
 
 The loop bench's settling run takes 4.9, 6.7 and 6.8 CPU-minutes at tt, ss and ff, and its three transistor runs
 7.8, 7.0 and 12.0. At ff both run at a 3 ps step, because the phase detector's devices stop runs at 5 ps there. The
