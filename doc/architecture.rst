@@ -144,7 +144,7 @@ low and the start returns. The loop has no zero-current state: with the supply u
 0 V to its operating value finds one operating point at every condition. Neither the generator's current nor its
 noise reaches the string, and a 10 % step of the generator moves the tops by at most 0.6 ppm.
 
-The code moves the tap. The ratio steps from 0.7 to 1.3 times 1.54 in 31 equal steps, and the replica's taps sit
+The code moves the tap. The ratio steps from 0.7 to 1.3 times 1.54 in 31 equal relative steps of 2.0 %, and the replica's taps sit
 half a step higher. Each of a string's 32 taps reaches the pair's gate through one 512-fin NMOS switch, gated by its
 own bit of the string's select word, and the logic sets exactly one bit of each word. No switch carries current, so
 the switch is sized for its noise and its pole alone. Its 13 to 26 Ohm gives under 0.7 nV/rtHz, and with the pair's
@@ -206,8 +206,8 @@ Driver noise
 The driver bench estimates the driver's additive phase noise at 1 kHz in both modes and its period jitter in the
 resistive mode. ngspice has no periodic noise analysis and its devices are silent in transient, so both are
 estimates from simulated sensitivities and device noise. iref50, irb and irr come from PMOS sources of one bench bias
-generator, a 16-fin diode shared by a private source for each output, so the generator's flicker noise reaches both
-modes.
+generator, a 16-fin diode shared by a private source for each output. The generator's flicker reaches the fallback
+through iref50, and the resistive mode only while a start device is on.
 
 Both modes are compared at 3.0 mA. The resistive mode runs at the main code whose tail lies nearest 3.0 mA at its
 operating point, one step from the trim's code or at it, and the mirror runs with the generator's current scaled so
@@ -250,7 +250,7 @@ gain, least case, dB (min 6)                4.33        2.90        4.70
 period jitter, resistive, fs (max 300)      178.7       179.6       142.0
 =========================================== =========== =========== ===========
 
-The string and its loop give 4.3 nV/rtHz at vtail at 1 kHz at tt by hand (the sensing pair 2.5, the string's foot and
+The string and its loop give 4.3 nV/rtHz at vtail at 1 kHz at tt by hand (3.55 of it from the sensing pair 2.5, the string's foot and
 head 1.5 and 0.8, the mode switch 1.2 and 0.9, the copy 1.1), about 15 dB under the fallback diode's 25.6 nV/rtHz, so
 the resistive mode's noise at 1 kHz is the driver's own: the predriver tail's flicker, the input pair's flicker and
 the load resistors' white noise. With the generator silent the fallback is the diode plus that same noise. The diode
@@ -427,8 +427,8 @@ reg_rdata[7:0]                                   out       register read data
 band[4:0]                                        out       oscillator band
 hold, holdb, cp_en                               out       vctrl preset and its complement, pump and phase detector
                                                            enable
-main_s[31:0], rep_s[31:0]                        out       tap select words, bit k alone set at code k, bit 0 after
-                                                           reset
+main_s[31:0], rep_s[31:0]                        out       tap select words, bit k alone set at code k, bit 16 and
+                                                           bit 0 after reset
 mode                                             out       1 resistive bias, 0 mirror
 az, strobe, xchg                                 out       comparator auto-zero and clock, current exchange
 lock                                             out       lock indication, cleared within 32 fb cycles of a stopped
@@ -567,7 +567,7 @@ corner, and each figure names its run:
   the band, the main trim code and lock windows of 4 cycles, 2 in a row, on the third to seventh reference edges (up
   to 25 ns). With the loop disabled, hold and cp_en stay low, and the driver takes the resistive mode once the code is
   written. A start-up run with the logic kept disabled, vctrl and the filter starting at the settling run's mean vctrl
-  and driver_bias's 10 pF tail-gate node at its operating point, measures the ring's frequency and finds the first fb
+  and the tail gate's node (the main string's top) at its operating point, measures the ring's frequency and finds the first fb
   edge after 35.7 ns. Two runs then keep the start-up run's reference through the writes, so that the band and the
   driver move at the same times in all three runs, and from 27.5 ns take the reference placed so that fb starts 30 ps
   late in one and 30 ps early in the other, beyond the settled offset. Where the run's phase lies, the reference has

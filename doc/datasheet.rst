@@ -42,13 +42,13 @@ Ports
 the signals between them are in ``doc/architecture.rst``.
 
 The trim codes reach the bias block as one tap select word for each string. Both words change on the falling edge of
-refclk, and exactly one bit of each is set at all times. Reset selects code 0 in both, and the main word takes code
-16, mid-span, on the first falling edge after reset.
+refclk, and exactly one bit of each is set at all times. Reset selects code 16, mid-span, in the main word and code 0
+in the replica's.
 
 ============== ========= ========== ==============================================
 Port           Direction Reset      Function
 ============== ========= ========== ==============================================
-main_s[31:0]   out       0x00000001 main string's tap, bit k alone set at code k
+main_s[31:0]   out       0x00010000 main string's tap, bit k alone set at code k
 rep_s[31:0]    out       0x00000001 replica string's tap, same form
 ============== ========= ========== ==============================================
 

@@ -217,6 +217,7 @@ module instra_ctrl (
 
   // Register every analog control on the falling edge. No decode glitch then reaches a switch, and the pump's
   // release, a mode change or a code step lands half a period away from the phase detector's rising ref edge.
+  // main_s resets to code 16, where the main code itself resets, so the tail gate never visits code 0.
   // hold is gated by clear as cp_en is, because a disable written on the first edge after reset meets the
   // search's step from IDLE to HOLD on that same edge.
   always_ff @(negedge clk or negedge rst_n_clk) begin
@@ -225,7 +226,7 @@ module instra_ctrl (
       hold   <= 1'b0;
       holdb  <= 1'b1;
       cp_en  <= 1'b0;
-      main_s <= 32'd1;
+      main_s <= 32'd1 << 16;
       rep_s  <= 32'd1;
       mode   <= 1'b0;
     end else begin

@@ -60,9 +60,9 @@ class LoopHarness:
         self.fb_stuck = None
         self.fb_rises_ps = []
         self.read_data = []
-        self._last = {"band": 16, "hold": 0, "holdb": 1, "cp_en": 0, "main_s": 1, "rep_s": 1,
+        self._last = {"band": 16, "hold": 0, "holdb": 1, "cp_en": 0, "main_s": 1 << 16, "rep_s": 1,
                       "az": 1, "strobe": 0, "xchg": 0, "lock": 0, "mode": 0}
-        self._codes = {"main_s": 0, "rep_s": 0}
+        self._codes = {"main_s": 16, "rep_s": 0}
         self._comp = 0
         self._tick = Event()
         self._clock = None

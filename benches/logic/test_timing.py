@@ -43,7 +43,10 @@ async def outputs_on_falling_edge(dut):
     """Band, hold, holdb, cp_en, the strings and mode must change on falling clk edges, lock, strobe, az and xchg on
     rising ones"""
     case = support.Case(dut, "outputs_on_falling_edge")
-    harness = await support.start(dut, support.make_plant("tt"), support.make_replica("tt"))
+
+    # Trim away from code 16, where main_s resets, so that the main string's word changes
+    replica = support.make_replica("tt", target_straight=12, target_exchanged=12)
+    harness = await support.start(dut, support.make_plant("tt"), replica)
     timeline = support.Timeline(dut, support.FALLING_OUTPUTS + support.RISING_OUTPUTS)
     timeline.start()
     if case.check(await support.run_to_lock(harness) is not None, "no lock within 15 us"):
