@@ -864,3 +864,83 @@ redesigned bias. The table gives each finding with what was done.
 
 Checked and sound by the reviewer: the strings' 4kTR, the ratio's immunity to the resistor spread, the half step of
 the replica, the one-tap selection, the permanent start current and the retrim's tracking of a drift.
+
+Fresh review of the tap select, the bias loops' compensation and the driver's noise
+-----------------------------------------------------------------------------------
+
+After the tap selection moved into the logic, the bias loops gained a zero and a switched start, and the driver
+bench's nudges were corrected, a reviewer who read only the specification and the architecture, by hand and without
+simulation, reviewed the changes. The table gives each finding with what was done. The runs named are the
+references and logic benches by hand with ``signoff sim`` on commit 4d06db7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Row 5 is not shown out of reach: the predriver tail's own flicker, the largest share of the resistive mode's
+       noise, was never made quieter, and a tail of much more gate area, or no predriver, could plausibly meet 6 dB.
+     - blocking
+     - ATTEMPT4_FIX
+     - ATTEMPT4_COVER
+   * - 2
+     - The 16-fin watch's threshold sat within about 10 % of the output's current at code 0 hot, against a 1-fin
+       sink, and a start left on at 6.4 uA could exceed the diode's current hot and take the loop out of control.
+       The watch has no hysteresis and was not run with mismatch, a slow ramp or a brown-out.
+     - serious
+     - The start copy is back to 2 fins (3.1 to 3.4 uA, under half the diode's current at code 0 hot, as the
+       always-on start of the earlier design that regulated at every corner), and the watch is 32 fins. The start
+       is 349.6, 383.5, 301.2 and 604.3 ns at tt, ss, ff and ss, -40 C, 0.665 V, and a generator step moves the tops
+       by at most 0.016 ppm, so the start is off. Hysteresis and the mismatch, slow-ramp and brown-out runs are not
+       built.
+     - References bench, rows ``reference_*``. ``signoff/pending``, ``review8_start_watch``.
+   * - 3
+     - The main select word reset to code 0 while the main code resets to 16, and the first trim raises mode on the
+       same edge as it writes the code.
+     - serious
+     - main_s now resets to code 16. The wait before mode rises is not built.
+     - Logic bench (34 of 34 cases), ``outputs_on_falling_edge`` now trims to code 12 so that main_s changes.
+       ``signoff/pending``, ``review7_mode_switch_step``.
+   * - 4
+     - With the exchange gone a stored difference of 1 is decision noise, estimated at about 8 % of start-ups, and
+       it could leave a later retrim up to 1.5 steps off (9.3 % of tail at ff).
+     - serious
+     - Not applied: storing 0 or dropping the second pass is a change in the logic.
+     - ``signoff/pending``, ``review7_stored_difference``.
+   * - 5
+     - The text named a 10 pF tail-gate node, which would put a pole at 29 MHz under the crossover, and only the
+       main loop carries the tail gates.
+     - serious
+     - The text was stale: no 10 pF exists, and the tail gate's node is the main string's top. The references bench's
+       loop break runs both loops with the mode switch and the driver's tails on the main top, at the corners whose
+       R and C are 20 % off, and takes the worse loop.
+     - References bench, rows ``reference_phase_margin`` and its crossing rows.
+   * - 6
+     - The one-hot word breaks before it makes during a code step, so the pair's gate floats for a moment, and 32
+       flops can hold an all-off or multi-hot word after an upset.
+     - minor
+     - The words are registered from the code on every falling edge, so an upset lasts one cycle. Make-before-break
+       is not built, and the effect of the floating gate (under 0.1 mV at the pair's drain, by the reviewer's
+       estimate) is not simulated.
+     - ``signoff/pending``, ``review8_select_break``, and ``review7_replica_settling``.
+   * - 7
+     - The thermometer decoder exists in the logic, but the string never sees a thermometer word.
+     - minor
+     - Recorded as a deviation: ``therm_decode`` gives the thermometer word and the select word is taken at its
+       edge, so the string sees one switch change a step.
+     - ``doc/architecture.rst``, Driver bias and trim, and the logic bench.
+   * - 8
+     - Stale text: the generator's flicker was said to reach both modes, the vtail contributors did not add to
+       4.3 nV/rtHz, and the steps were called equal. The tails' separate slopes add to 9 % more than their joint one.
+     - minor
+     - Corrected in the architecture. The slopes' non-additivity is left as the bench's resolution.
+     - ``doc/architecture.rst``.
+
+Checked and sound by the reviewer: exactly one select bit at every code, the falling-edge registers, the 80 MHz
+zero, the tap switch's pole and noise, the strings' 4kTR, the trim budget's 7.8 %, the start-up trim's 5.63 us and
+the period jitter against the stretch row.
