@@ -223,8 +223,8 @@ the driver's share of the power reads low. The static phase error at ss is 20.8 
 of the loop rows. The spur of the transistor run includes the correction of its 30 ps step, so it errs high; the
 settling runs give -85.6, -66.0 and -87.6 dBc.
 
-The whole transistor run from the preset at tt (by hand on commit cf6c67d, schematic) gave a static phase error of
-10.1 ps, a spur of -84.6 dBc and a model error of 3.6 % (``doc/plots/lock_transient_tt.png``). Before the trim's
+The whole transistor run from the preset at tt (by hand on commit f9f40a1, schematic) gave a static phase error of
+10.10 ps, a spur of -84.61 dBc, a model error of 3.55 % and 6.685 mW (``doc/plots/lock_transient_tt.png``). Before the trim's
 resistor and comparator changed, it gave 20.8 and 8.2 ps and model errors of 15.2 and 10.3 % at ss and ff (by hand);
 those corners have not been run since.
 

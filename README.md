@@ -81,12 +81,13 @@ correction's sign, the model agreement (half their difference against the model)
 mirror) and the analog power. Lock needs the settling run, both transistor runs and the logic's lock output in all
 three, and the spur is the worse of the two runs. `doc/architecture.rst` (Settling rule) gives the whole method.
 
-The whole transistor run (`make loop-whole CORNER=...`, 44 to 56 CPU-minutes a corner) at tt, by hand on commit
-cf6c67d (schematic, with the phase detector held by cp_en), gave locked 1 and fallback 1, a static phase error of
-10.1 ps, a spur of -84.6 dBc, a model error of 3.6 % and 5.23 mW, with the settling rule held at cycle 149, in 33
-CPU-minutes of ngspice. `doc/plots/lock_transient_tt.png` shows it. On the design before the trim's resistor moved
-by 3.5 % and the comparator gained its second stage, it gave static phase errors of 20.8 and 8.2 ps, spurs of -66.0
-and -87.0 dBc and model errors of 15.2 and 10.3 % at ss and ff (by hand); ss and ff have not been run since.
+The whole transistor run (`make loop-whole CORNER=...`, about 41 CPU-minutes at tt) at tt, by hand on commit
+f9f40a1 (schematic, the one-hot tap select and the compensated bias loops with their earlier start sizes), gave
+locked 1 and fallback 1, a static phase error of 10.10 ps, a spur of -84.61 dBc, a model error of 3.55 % and 6.685
+mW, with the settling rule held at cycle 148, in 2,453 s of ngspice CPU. `doc/plots/lock_transient_tt.png` shows
+it. On the design before the trim's resistor moved by 3.5 % and the comparator gained its second stage, it gave
+static phase errors of 20.8 and 8.2 ps, spurs of -66.0 and -87.0 dBc and model errors of 15.2 and 10.3 % at ss and
+ff (by hand); ss and ff have not been run since.
 
 The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model. In the
 same CI run, with fb stuck
