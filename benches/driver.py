@@ -233,18 +233,22 @@ Cloadn outn 0 1p
 Btemp temp 0 V=temper
 .tran {step:.4g} {stop} 0 {step:.4g}
 .control
-save all @n.xdriver.nout_tail[ids]
+save all @n.xdriver.nout_tail[ids] @n.xdriver.npre_tail[ids]
 run
 let vd = v(outp)-v(outn)
 let vc = vd*cos(2*pi*{LO_HZ}*time)
 let vs = vd*sin(2*pi*{LO_HZ}*time)
 let vds = v(xdriver.out_common)-v(xdriver.out_source)
+let pre_vds = v(xdriver.pre_common)-v(xdriver.pre_source)
 let supply = -v(vdd_drv)*i(vdrv)
 meas tran cos_part integ vc from={start} to={stop}
 meas tran sin_part integ vs from={start} to={stop}
 meas tran tail_a avg @n.xdriver.nout_tail[ids] from={start} to={stop}
 meas tran vds_v avg vds from={start} to={stop}
 meas tran vds_min_v min vds from={start} to={stop}
+meas tran pre_tail_a avg @n.xdriver.npre_tail[ids] from={start} to={stop}
+meas tran pre_vds_v avg pre_vds from={start} to={stop}
+meas tran pre_vds_min_v min pre_vds from={start} to={stop}
 meas tran power_w avg supply from={start} to={stop}
 meas tran temp_c avg v(temp) from={start} to={stop}
 meas tran period_s trig vd val=0 rise=4 targ vd val=0 rise=8
@@ -261,8 +265,9 @@ meas tran out_tail_v avg v({gates['Nout_tail']}) from={start} to={stop}
 .end
 """
     text = run_with_steps(deck, sim.work_folder("driver"), name)
-    names = ["cos_part", "sin_part", "tail_a", "vds_v", "vds_min_v", "power_w", "temp_c", "period_s", "rise_s",
-             "fall_s", "vtail_v", "input_v", "pair_v", "pre_tail_v", "out_tail_v"]
+    names = ["cos_part", "sin_part", "tail_a", "vds_v", "vds_min_v", "pre_tail_a", "pre_vds_v", "pre_vds_min_v",
+             "power_w", "temp_c", "period_s", "rise_s", "fall_s", "vtail_v", "input_v", "pair_v", "pre_tail_v",
+             "out_tail_v"]
     values = sim.measures(text, names)
     period = values["period_s"] / 4
     if abs(period * LO_HZ - 1) > 0.01:
@@ -273,6 +278,9 @@ meas tran out_tail_v avg v({gates['Nout_tail']}) from={start} to={stop}
             "tail": 1e3 * values["tail_a"],
             "margin": saturation_margin_mv(values["vds_v"], values["temp_c"]),
             "margin_min": saturation_margin_mv(values["vds_min_v"], values["temp_c"]),
+            "pre_tail_ma": 1e3 * values["pre_tail_a"],
+            "pre_margin": saturation_margin_mv(values["pre_vds_v"], values["temp_c"]),
+            "pre_margin_min": saturation_margin_mv(values["pre_vds_min_v"], values["temp_c"]),
             "power": 1e3 * values["power_w"], "rise_s": values["rise_s"], "temp_c": values["temp_c"],
             "fall_s": values["fall_s"], "vtail": values["vtail_v"], "input": values["input_v"],
             "pair": values["pair_v"], "pre_tail": values["pre_tail_v"], "out_tail": values["out_tail_v"]}
@@ -384,6 +392,8 @@ def main():
         run = results[mode]
         print(f"  {label}: tail {run['tail']:.3f} mA, swing {run['swing']:.1f} mV, "
               f"tail margin {run['margin']:.1f} mV mean and {run['margin_min']:.1f} mV least")
+        print(f"  {label}: predriver tail {run['pre_tail_ma']:.3f} mA, margin {run['pre_margin']:.1f} mV mean and "
+              f"{run['pre_margin_min']:.1f} mV least")
 
     # estimate the additive noise
     resistive, mirror = results[1], results[0]
