@@ -4,11 +4,11 @@
 * predriver
 Rpre_p vdd pre_p {300*rscale} $ 0.3 V swing at 1.0 mA
 Rpre_n vdd pre_n {300*rscale}
-Npre_a pre_n inp pre_common vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05 $ vgs 0.3 V at 0.5 mA keeps the tail saturated at ss
+Npre_a pre_n inp pre_common vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05 $ 1 uA a fin: 1 kHz flicker 4 dB under 256 fins, and 24 mV more tail margin at ss
 Npre_b pre_p inn pre_common vss nmos_lvt l=20n nfin=512 asej=4.7e-13 adej=4.7e-13 psej=1.389e-05 pdej=1.389e-05
-Npre_tail pre_common vtail pre_source vss nmos_lvt l=80n nfin=4352 asej=3.995e-12 adej=3.995e-12 psej=0.0001176 pdej=0.0001176 $ 80 nm and 0.23 uA a fin cut its own flicker 10 dB under the 1280-fin, 20 nm tail
-* At l = 80 nm the tail is no longer an exact copy of the 20 nm diode. With the 1:20 source resistor, 4352 fins
-* give 0.97 to 1.03 mA at the diode's gate over the corners and the crossings.
+Npre_tail pre_common vtail pre_source vss nmos_lvt l=80n nfin=4352 asej=3.995e-12 adej=3.995e-12 psej=0.0001176 pdej=0.0001176 $ 80 nm at 0.23 uA a fin: gate-referred flicker 11 dB under 1280 fins at 20 nm
+* At 80 nm the tail is no longer an exact copy of the 20 nm diode. With the 1:20 source resistor kept, 4352 fins
+* run within 1 % of a third of the output tail at every corner and crossing.
 Rpre_source pre_source vss {2k/20*rscale}
 
 * output stage
