@@ -42,7 +42,7 @@ ring_vco        four pseudo-differential inverter stages, NMOS footers on vctrl 
 cml_div2        CML master-slave divide-by-2 with resistor loads, tails copied from vbn
 cml2cmos        AC-coupled self-biased inverters that turn the LO into a rail-to-rail clock
 tspc_div4       two TSPC divide-by-2 stages, the 250 MHz feedback clock fb
-cml_driver      CML predriver (1.0 mA, 300 Ohm loads) and output stage (3.0 mA, 80 Ohm loads), tails on vtail
+cml_driver      CML predriver (1.0 mA, 300 Ohm loads, 512-fin pair, 80 nm tail) and output stage (3.0 mA, 80 Ohm loads), tails on vtail
 driver_bias     50 uA diode (vbn), the 1:60 mirror, the main and replica trim strings, the auto-zeroed comparator,
                 the exchange switches and the mode switch onto vtail
 instra_core     parent of every block above, the IP without its logic
@@ -105,8 +105,9 @@ middle of the pump's window, so that the lock point stays inside 0.34 to 0.53 V.
 Driver bias and trim
 --------------------
 
-The driver's tails and the diode are built alike, 60 to 1 and 20 to 1 in fins for the output stage and the
-predriver, each with a source resistor that drops about 100 mV, so that a voltage error moves the current less. In
+The output tail and the diode are built alike, 60 to 1 in fins, each with a source resistor that drops about 100 mV,
+so that a voltage error moves the current less. The predriver tail has 4352 fins at l = 80 nm on the same 1:20 source
+resistor, for less flicker, and runs within 1 % of a third of the output tail at every corner and crossing. In
 the fallback mode the tail gate is the diode's gate, a 1:60 mirror of iref50. In resistive mode the tail gate is the
 top of the main string, and the trim makes that voltage equal to the diode's gate voltage. The main code resets to
 16, mid-span, so that the string's top sits near its trimmed value when the first trim moves the driver to the
@@ -227,7 +228,7 @@ transients each carry a steady voltage in series with a gate, where the gate-ref
 the mean edge shift per volt of each, and replace the kick sums for the slow noise of the tails and pairs, whose kick
 responses cancel within the cycle. vtail's noise takes the slope of both tails together. Each tail's own noise and
 its source resistor take the slope of that tail alone, because the two tails move the edges in opposite directions
-(at ss -63.6 ps/V for the predriver's tail and 32.6 ps/V for the output's, -28.2 ps/V together). A current into inn
+(at ss -114.9 ps/V for the predriver's tail and 47.4 ps/V for the output's, -64.7 ps/V together). A current into inn
 or pre_p is not used, because it would also move the divider's latch or Npre_b's drain. The load and source
 resistors are read from the netlist.
 
@@ -237,30 +238,33 @@ moves the mean of the rising and falling edge by its sensitivity times its noise
 L(f) = (2 pi f0)^2 S_t(f) / 2. The period jitter sums the squared period changes of the kicks, weighted by each white
 source's density at that phase, plus each slow source's edge spectrum times 4 sin^2(pi f T).
 
-From the driver bench by hand with ``signoff sim`` on commit 2986c4a, schematic, both modes at the same tail current
+From the driver bench by hand with ``signoff sim`` on commit 21fc91c, schematic, both modes at the same tail current
 near 3.0 mA. The datasheet adds the crossings.
 
 =========================================== =========== =========== ===========
 Driver noise, schematic, estimate           tt          ss          ff
 =========================================== =========== =========== ===========
-resistive mode at 1 kHz, dBc/Hz             -171.7      -166.7      -176.5
-fallback, generator at its level, dBc/Hz    -153.5      -151.4      -157.8
-fallback, generator silent, dBc/Hz          -167.3      -163.8      -171.8
-gain, least case, dB (min 6)                4.33        2.90        4.70
-period jitter, resistive, fs (max 300)      178.7       179.6       142.0
+resistive mode at 1 kHz, dBc/Hz             -171.4      -165.7      -180.3
+fallback, generator at its level, dBc/Hz    -146.4      -144.3      -152.5
+fallback, generator silent, dBc/Hz          -161.6      -158.8      -167.9
+gain, least case, dB (min 6)                9.86        6.97        12.41
+period jitter, resistive, fs (max 300)      152.6       180.9       142.0
 =========================================== =========== =========== ===========
 
-The string and its loop give 4.3 nV/rtHz at vtail at 1 kHz at tt by hand (3.55 of it from the sensing pair 2.5, the string's foot and
-head 1.5 and 0.8, the mode switch 1.2 and 0.9, the copy 1.1), about 15 dB under the fallback diode's 25.6 nV/rtHz, so
-the resistive mode's noise at 1 kHz is the driver's own: the predriver tail's flicker, the input pair's flicker and
-the load resistors' white noise. With the generator silent the fallback is the diode plus that same noise. The diode
-reaches the LO only through vtail's slope, which is the difference of the two tails' opposite slopes, while the
-predriver tail's own flicker takes that tail's own slope, two to three times larger. The gain is therefore 2.9 to 4.7
-dB at every condition, and the row is missed after three recorded attempts (``doc/attempts/driver_pn_gain-1.rst`` to
-``driver_pn_gain-3.rst``). A larger input pair moved the noise onto the predriver's tail, and lower predriver loads
-met the row at ss, -40 C, 0.665 V (7.95 dB) but lost it elsewhere to the loads' white noise. The driver keeps the
-sizes of the first attempt, whose least gain over the conditions is the highest. Above 10 MHz the resistive mode's
-noise rises where the loops' gain runs out (``doc/plots/driver_phase_noise.png``).
+The string and its loop give 4.3 nV/rtHz at vtail at 1 kHz at tt by hand (3.55 of it from the sensing pair 2.5, the
+string's foot and head 1.5 and 0.8, the mode switch 1.2 and 0.9, the copy 1.1), about 15 dB under the fallback
+diode's 25.6 nV/rtHz, so the resistive mode's noise at 1 kHz is the driver's own. At ss it is mostly the input pair's
+flicker (31.8 % each device), then the predriver tail (6.1 %) and the output tail (4.2 %). With the generator silent
+the fallback is the diode plus that same noise, and the diode reaches the LO through vtail's slope, the difference of
+the two tails' opposite slopes. A 1280-fin, 20 nm predriver tail took a slope two to three times larger than vtail's
+and its own flicker capped the gain at 2.9 to 4.7 dB (``doc/attempts/driver_pn_gain-1.rst`` to
+``driver_pn_gain-3.rst``). The predriver tail now has 4352 fins at l = 80 nm, so its gate-referred flicker is about
+11 dB under that of the 20 nm copy, and the larger tail also made vtail's slope two to three times steeper (-64.7
+against -28.6 ps/V at ss), which raises the diode's share by about 7 dB. The input pair has 512 fins a side, because
+the steeper slopes raised its share too. The gain is 6.97 to 12.41 dB at every condition
+(``doc/attempts/driver_pn_gain-4.rst``). Over part of each cycle at ss the output tail's drain dips 28 mV under its
+saturation margin while the pair crosses, with 67.5 mV of mean margin. Above 10 MHz the resistive mode's noise rises
+where the loops' gain runs out (``doc/plots/driver_phase_noise.png``).
 
 The logic
 ---------

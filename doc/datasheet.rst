@@ -234,26 +234,23 @@ Driver noise
 All figures are estimates from simulated sensitivities and device noise (``doc/architecture.rst``, Driver noise),
 with iref50, irb and irr from PMOS sources of one bench bias generator and both modes at the same tail current near
 3.0 mA. Phase noise is the driver's additive noise at 1 kHz in dBc/Hz. Every column is from the driver bench by hand
-with ``signoff sim`` on commit 2986c4a, whose nudges sit in series with the gates and nudge each tail alone, on the
-driver of the present design (schematic).
+with ``signoff sim`` on commit 21fc91c (schematic).
 
 =================================== ============ ============ ============ ============ ============
 Figure                              tt           ss           ff           ss, -40 C,   ff, 125 C,
                                                                            0.665 V      0.665 V
 =================================== ============ ============ ============ ============ ============
-Resistive, every case               -171.7       -166.7       -176.5       -168.0       -172.8
-Fallback, generator at its level    -153.5       -151.4       -157.8       -147.6       -158.6
-Fallback, generator silent          -167.3       -163.8       -171.8       -163.3       -169.5
-Gain, least case (limit 6 dB)       4.33         2.90         4.70         4.64         3.36
-Gain, generator at its level        18.11        15.30        18.65        20.39        14.24
-Swing at the fundamental, mVppd     528.2        614.3        447.2        622.6        441.0
-Period jitter, resistive, fs        178.7        179.6        142.0        152.3        175.3
+Resistive, every case               -171.4       -165.7       -180.3       -169.1       -175.3
+Fallback, generator at its level    -146.4       -144.3       -152.5       -140.3       -153.1
+Fallback, generator silent          -161.6       -158.8       -167.9       -157.5       -165.9
+Gain, least case (limit 6 dB)       9.86         6.97         12.41        11.55        9.34
+Gain, generator at its level        25.10        21.40        27.84        28.77        22.21
+Swing at the fundamental, mVppd     528.8        613.4        447.7        623.9        440.5
+Period jitter, resistive, fs        152.6        180.9        142.0        148.2        162.5
 =================================== ============ ============ ============ ============ ============
 
-The least case is always the silent generator. The gain misses 6 dB at every condition, because the fallback diode
-reaches the LO only through the difference of the two tails' opposite slopes, while the predriver tail's own flicker
-takes its full slope. Three attempts are recorded (``doc/attempts/driver_pn_gain-1.rst`` to ``driver_pn_gain-3.rst``),
-and the row is printed as unmet with its best figure, 2.90 dB at ss on the present design.
+The least case is always the silent generator, and the gain meets 6 dB at every condition, with the least margin at
+ss (0.97 dB). The record of the four attempts at the row is in ``doc/attempts/``.
 
 Interface limit on the bias generator. The resistive mode takes no current from the generator for its string, so
 neither the shared diode nor irb's and irr's own sources reach it measurably: their share of the resistive mode's

@@ -754,11 +754,11 @@ the same rows in CI.
      - 550 Ohm strings at 0.45 to 0.9 mA, each with a loop that needs no current from the chip. The string and
        loop add about 4 to 5 nV/rtHz at vtail, 15 dB under the diode, and irb's and irr's own sources give
        0.0004 % of the resistive noise. The driver bench gives the gain in four cases of the generator and takes the
-       least, with its slow nudges in series with the gates and each tail nudged alone. The row is missed at every
-       condition (2.90 to 4.70 dB), because the diode reaches the LO only through the difference of the two tails'
-       opposite slopes. Three attempts are recorded (``doc/attempts/driver_pn_gain-1.rst`` to ``-3.rst``).
-     - Driver bench, rows ``driver_pn_gain``, ``driver_pn_gain_cold`` and ``driver_pn_gain_hot``. The misses stand
-       in ``signoff/pending`` with their best figures.
+       least, with its slow nudges in series with the gates and each tail nudged alone. The gain was 2.90 to 4.70 dB
+       after three attempts, because the diode reaches the LO only through the difference of the two tails' opposite
+       slopes. The fourth attempt, a 4352-fin, 80 nm predriver tail with a 512-fin input pair, meets it at 6.97 to
+       12.41 dB (``doc/attempts/driver_pn_gain-1.rst`` to ``-4.rst``).
+     - Driver bench, rows ``driver_pn_gain``, ``driver_pn_gain_cold`` and ``driver_pn_gain_hot``.
    * - 2
      - At ss, -40 C and 0.665 V the references ran out of headroom, the trim sweep compressed and an operating point
        failed. At tt and -40 C the copy ran in triode.
@@ -886,8 +886,10 @@ references and logic benches by hand with ``signoff sim`` on commit 4d06db7.
      - Row 5 is not shown out of reach: the predriver tail's own flicker, the largest share of the resistive mode's
        noise, was never made quieter, and a tail of much more gate area, or no predriver, could plausibly meet 6 dB.
      - blocking
-     - ATTEMPT4_FIX
-     - ATTEMPT4_COVER
+     - Attempt 4 gave the predriver tail 4352 fins at l = 80 nm (11 dB less flicker), which also made vtail's slope
+       two to three times steeper, and the input pair 512 fins. The row is met at every condition, 6.97 dB at ss the
+       least.
+     - Driver bench by hand on commit 21fc91c, rows ``driver_pn_gain`` and its crossing rows, in CI.
    * - 2
      - The 16-fin watch's threshold sat within about 10 % of the output's current at code 0 hot, against a 1-fin
        sink, and a start left on at 6.4 uA could exceed the diode's current hot and take the loop out of control.

@@ -280,10 +280,11 @@ Operating point at 0 V at slow and cold
 Gain with a silent generator bounded by the driver
    With the generator silent, the fallback's noise is the diode's flicker and the driver's own noise, and the
    resistive mode's is the driver's own noise alone, because the string adds under 5 nV/rtHz. The diode reaches the
-   LO only through vtail's slope, the difference of the two tails' opposite slopes, while the predriver tail's own
-   flicker takes that tail's full slope, two to three times larger. A larger input pair and lower predriver loads
-   each moved the noise onto another device (attempts 2 and 3), so the row stays missed at 2.90 to 4.70 dB on the
-   present design (driver bench by hand on commit 2986c4a, schematic).
+   LO only through vtail's slope, the difference of the two tails' opposite slopes, while the 1280-fin, 20 nm
+   predriver tail's own flicker took that tail's full slope, two to three times larger. A larger input pair and lower
+   predriver loads each moved the noise onto another device (attempts 2 and 3), and the row stayed at 2.90 to 4.70
+   dB. A 4352-fin, 80 nm predriver tail with a 512-fin input pair meets it at 6.97 to 12.41 dB (attempt 4, driver
+   bench by hand on commit 21fc91c, schematic).
 
 Driver bench's slow sensitivities
    The bench nudged the input pair and the output pair with a steady current into inn and pre_p, and took both tails'
@@ -497,7 +498,7 @@ Logic power read as a wrong unit
 Attempts at rows
 ----------------
 
-Each attempt at a row that is still missed has its own record in ``doc/attempts/``. Every best figure is the
+Each attempt at a row has its own record in ``doc/attempts/``. Every best figure is the
 silent generator's gain, the least of the generator's cases, from the driver bench with its corrected nudges.
 
 =================================== =========================================================== ====================
@@ -511,4 +512,7 @@ Record                              Attempt                                     
                                                                                                 least
 ``driver_pn_gain-3.rst``            predriver loads at 200 Ohm, so the output tail stays        1.48 dB at ff, 125 C,
                                     saturated                                                   0.665 V, the least
+``driver_pn_gain-4.rst``            predriver tail at 4352 fins, l = 80 nm, and the input pair  6.97 dB at ss, the
+                                    at 512 fins                                                 least, met at every
+                                                                                                condition
 =================================== =========================================================== ====================

@@ -45,9 +45,9 @@ last column says. Open items, with the rows still missed, are listed in `signoff
 | Reference spur at the LO | at most -35 dBc | -60.1 dBc | -66.0 dBc | -53.5 dBc | loop, worse of both runs, schematic |
 | Model against transistors | at most 20 % | 5.3 % | 1.9 % | 7.1 % | loop, transistor runs and model |
 | Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 0.75 ps | 0.93 ps | 0.62 ps | model, estimate |
-| Driver phase-noise gain at 1 kHz, least case of the generator | at least 6 dB | 6.88 dB | 4.22 dB (missed) | 6.19 dB | driver, schematic, estimate; CI on 27a6d8a, ff by hand on 99bb9f6 |
-| Driver period jitter (stretch) | at most 300 fs | 178.7 fs | 179.6 fs | 142.0 fs | driver, schematic, estimate; CI on 27a6d8a, ff by hand on 99bb9f6 |
-| Driver swing at the fundamental | at least 400 mV | 528.2 mV | 614.3 mV | 447.2 mV | driver, schematic; CI on 27a6d8a, ff by hand on 99bb9f6 |
+| Driver phase-noise gain at 1 kHz, least case of the generator | at least 6 dB | 9.86 dB | 6.97 dB | 12.41 dB | driver, schematic, estimate; by hand on 21fc91c |
+| Driver period jitter (stretch) | at most 300 fs | 152.6 fs | 180.9 fs | 142.0 fs | driver, schematic, estimate; by hand on 21fc91c |
+| Driver swing at the fundamental | at least 400 mV | 528.8 mV | 613.4 mV | 447.7 mV | driver, schematic; by hand on 21fc91c |
 | Tail error after trim, worst of 20 samples and two drifts | at most 8 % | 3.6 % | 3.4 % | 6.4 % | trim, schematic; CI on 27a6d8a |
 | Lock from reset | at most 15 us | 5.96 us | 9.74 us | 5.96 us | model, model with the RTL |
 | Analog power | at most 20 mW | 6.69 mW | | | loop, transistor run, schematic; CI on 27a6d8a |
