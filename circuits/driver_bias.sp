@@ -29,9 +29,9 @@ Cw_main_zero main_zero vss {cwire}
 Nmain_amp main_gate main_drain vss vss nmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Nmain_diode main_gate main_gate vdd vdd pmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 $ 50 uA
 Nmain_start_in irb irb vss vss nmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-Nmain_start main_start_drain irb vss vss nmos_lvt l=80n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07 $ 3.1 to 3.4 uA out of main_gate while the loop is off, under half the diode's current at code 0 hot, so a start left on still leaves the loop in control
+Nmain_start main_start_drain irb vss vss nmos_lvt l=80n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ 6.4 to 6.6 uA out of main_gate while the loop is off
 Nmain_start_switch main_start_drain main_running main_gate vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nmain_watch main_running main_gate vdd vdd pmos_lvt l=80n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 $ 32 fins with no source resistor: twice the 16 fins that first held main_running near vdd at code 0, ss, 125 C
+Nmain_watch main_running main_gate vdd vdd pmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07 $ 16 fins with no source resistor hold main_running within 0.1 V of vdd at code 0, ss, 125 C; 8 fins left the start on there
 Nmain_watch_load main_running irb vss vss nmos_lvt l=80n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1.6 uA holds the start on until the loop runs
 Cw_main_start_drain main_start_drain vss {cwire}
 Cw_main_running main_running vss {cwire}
@@ -47,9 +47,9 @@ Cw_rep_zero rep_zero vss {cwire}
 Nrep_amp rep_gate rep_drain vss vss nmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
 Nrep_diode rep_gate rep_gate vdd vdd pmos_lvt l=40n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07 $ 50 uA
 Nrep_start_in irr irr vss vss nmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
-Nrep_start rep_start_drain irr vss vss nmos_lvt l=80n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
+Nrep_start rep_start_drain irr vss vss nmos_lvt l=80n nfin=4 asej=3.672e-15 adej=3.672e-15 psej=1.76e-07 pdej=1.76e-07 $ 6.4 to 6.6 uA out of rep_gate while the loop is off
 Nrep_start_switch rep_start_drain rep_running rep_gate vdd pmos_lvt l=20n nfin=2 asej=1.836e-15 adej=1.836e-15 psej=1.22e-07 pdej=1.22e-07
-Nrep_watch rep_running rep_gate vdd vdd pmos_lvt l=80n nfin=32 asej=2.938e-14 adej=2.938e-14 psej=9.32e-07 pdej=9.32e-07
+Nrep_watch rep_running rep_gate vdd vdd pmos_lvt l=80n nfin=16 asej=1.469e-14 adej=1.469e-14 psej=5e-07 pdej=5e-07
 Nrep_watch_load rep_running irr vss vss nmos_lvt l=80n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=9.5e-08 pdej=9.5e-08 $ 1.6 uA holds the start on until the loop runs
 Cw_rep_start_drain rep_start_drain vss {cwire}
 Cw_rep_running rep_running vss {cwire}

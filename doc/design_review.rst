@@ -895,11 +895,11 @@ references and logic benches by hand with ``signoff sim`` on commit 4d06db7.
        sink, and a start left on at 6.4 uA could exceed the diode's current hot and take the loop out of control.
        The watch has no hysteresis and was not run with mismatch, a slow ramp or a brown-out.
      - serious
-     - The start copy is back to 2 fins (3.1 to 3.4 uA, under half the diode's current at code 0 hot, as the
-       always-on start of the earlier design that regulated at every corner), and the watch is 32 fins. The start
-       is 349.6, 383.5, 301.2 and 604.3 ns at tt, ss, ff and ss, -40 C, 0.665 V, and a generator step moves the tops
-       by at most 0.016 ppm, so the start is off. Hysteresis and the mismatch, slow-ramp and brown-out runs are not
-       built.
+     - Not applied. A 2-fin start copy (3.1 to 3.4 uA, under half the diode's current at code 0 hot) with a
+       32-fin watch met every references row by hand on the earlier predriver, but with the 80 nm predriver tail
+       the supply ramp at ff, code 20, stopped on a vanishing step at the bench generator's gate under every retry
+       (CI on commit 0b284c4). The 4-fin start and 16-fin watch are kept. Hysteresis and the mismatch, slow-ramp
+       and brown-out runs are not built.
      - References bench, rows ``reference_*``. ``signoff/pending``, ``review8_start_watch``.
    * - 3
      - The main select word reset to code 0 while the main code resets to 16, and the first trim raises mode on the

@@ -232,7 +232,9 @@ Bias loop margin at cold
 Start current in the hot loops
    The start current flowed always and, hot, took 37 to 46 % of the amplifier's current at code 0. It held the loop
    gain to 35.6 dB and let a 10 % generator step move the tops by 417 ppm at ss. A watch device now switches the start
-   off once the loop runs, which gives 40.8 dB and 0.6 ppm (same runs).
+   off once the loop runs, which gives 40.8 dB and 0.6 ppm (same runs). A smaller start with a larger watch, for
+   more margin on the watch's threshold, stopped the supply ramp at ff, code 20, on a vanishing step at the bench
+   generator's gate once the predriver tail grew (CI on commit 0b284c4), and was taken back.
 
 Thermometer decode inside the bias block
    Each string selected its tap with two series switches, gated by one thermometer bit and the inverse of the next,
