@@ -24,8 +24,8 @@ venv: $(VENV)/done
 sim: venv
 	signoff sim signoff/instra.toml $(BENCH) --corner $(CORNER)
 
-# The whole transistor loop at one corner, from the preset through settling and the mode switch: a hand run of 44
-# to 56 CPU-minutes, outside CI, whose figures the README records
+# The whole transistor loop at one corner, from the preset through settling and the mode switch: a hand run of about
+# 39 CPU-minutes at tt, outside CI, whose figures the README records
 loop-whole: venv
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/loop.py --whole --folder build/whole_$(CORNER)
 

@@ -137,8 +137,8 @@ and the second fails the search as above.
 Block figures
 -------------
 
-From the ``signoff run`` of CI on commit 4bd2835, schematic, except the driver and trim rows, which are from CI on
-commit 27a6d8a (the driver at ff by hand on commit 99bb9f6).
+From the ``signoff run`` of CI on commit 4bd2835, schematic, except the driver, trim and comparator rows, which are
+from CI on a fresh clone of commit 96ec3dc.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
@@ -153,11 +153,11 @@ Pump up against down            <= 5 %           0.03 %       0.75 %       0.02 
 Dummy node against vctrl        <= 5 mV          2.2 mV       3.7 mV       2.0 mV       cp
 PFD reset pulse                 40 to 60 ps      53.4 ps      73.1 ps      40.4 ps      cp
 Divider chain at 3.5 GHz        divides by 8     yes          yes          yes          divider
-Driver swing, fundamental       >= 400 mVppd     528.2 mV     614.3 mV     447.2 mV     driver
-Driver tail, resistive, mirror  3.0 mA, equal    2.91, 2.92   2.97, 2.97   2.96, 3.00   driver
+Driver swing, fundamental       >= 400 mVppd     528.8 mV     613.4 mV     447.7 mV     driver
+Driver tail, resistive, mirror  3.0 mA, equal    2.91, 2.93   2.96, 2.97   2.96, 2.97   driver
 Trim code found                 0 to 31          16           23           11           driver
-Driver tail margin                               181.2 mV     69.8 mV      264.0 mV     driver
-Tail error after trim, worst    <= 8 %           3.6 %        3.4 %        6.4 %        trim
+Driver tail margin, mean                         180.7 mV     67.5 mV      264.3 mV     driver
+Tail error after trim, worst    <= 8 %           3.7 %        3.5 %        6.0 %        trim
 Comparator wrong decisions      0 of 8           0            0            0            comparator
 =============================== ================ ============ ============ ============ ===============
 
@@ -170,7 +170,7 @@ the other.
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 4bd2835. Every
+From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 96ec3dc. Every
 parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
@@ -184,18 +184,19 @@ Loop bandwidth (model)                           11.63 MHz    10.80 MHz    10.24
 Phase margin (model)                             62.9 deg     62.1 deg     62.3 deg
 Lock from reset (model)         <= 15 us         5.96 us      9.74 us      5.96 us
 Integrated LO jitter (estimate) <= 5 ps          0.75 ps      0.93 ps      0.62 ps
-Area (estimate)                 reported         14,082 um2
+Area (estimate)                 reported         111,931 um2
 =============================== ================ ============ ============ ============
 
 Lock from reset runs the RTL of ``instra_ctrl`` in Icarus around the sampled loop, from reset release to the rising
 edge of lock, and counts only if lock then stays high and the loop's phase error stays within 50 ps for 512 cycles.
 At ss the band search needs its second pass, because band 16 runs under half of 2.0 GHz there, which adds 3.8 us.
-The area is an estimate from the fins and capacitors of the schematic, not from a layout (``model/area.py``).
+The area is an estimate from the fins and capacitors of the schematic, not from a layout (``model/area.py``). The
+two 100 pF dominant-pole capacitors of the bias loops are most of it.
 
 Closed loop
 -----------
 
-From the loop bench in the ``signoff run`` of CI on commit 4bd2835, in the specification's two runs at every corner
+From the loop bench in the ``signoff run`` of CI on commit 96ec3dc, in the specification's two runs at every corner
 (``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
 own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
 with a 300 ps phase step and is read over the 32 cycles after the settling rule held. The transistor runs are the
@@ -209,22 +210,21 @@ Figure                          Limit            tt           ss           ff   
 Locked, resistive bias          1                1            1            1            both
 Locked, fallback mirror         1                1            1            1            transistor
 Static phase error, settled     <= 25 ps         9.0 ps       20.8 ps      7.2 ps       settling
-Reference spur at the LO        <= -35 dBc       -60.1 dBc    -66.0 dBc    -53.5 dBc    worse of both
-Model against transistors       <= 20 %          5.3 %        1.9 %        7.1 %        transistor
+Reference spur at the LO        <= -35 dBc       -59.9 dBc    -66.0 dBc    -53.3 dBc    worse of both
+Model against transistors       <= 20 %          4.5 %        1.8 %        7.4 %        transistor
 vctrl at lock                   0.34 to 0.53 V   0.410 V      0.452 V      0.442 V      settling
 Settling rule held at cycle                      163          232          67           settling
-Analog power, locked            <= 20 mW         5.09 mW      4.22 mW      6.57 mW      transistor
+Analog power, locked            <= 20 mW         6.69 mW      5.41 mW      8.42 mW      transistor
 =============================== ================ ============ ============ ============ =====================
 
-The analog power includes the three reference currents. The logic's routed power is in Logic implementation. In the
-transistor runs the driver's tail gate stands 2.3 to 3.0 % (tt), 3.8 to 4.4 % (ss) and 0.8 to 1.2 % (ff) below its
-operating point over the power window, because the logic holds its reset code before the trim code is written, so
-the driver's share of the power reads low. The static phase error at ss is 20.8 ps against 25 ps, the least margin
+The analog power includes the three reference currents and the bias loops' 0.45 to 0.9 mA a string. The logic's
+routed power is in Logic implementation. At ss the late run's tail bias left its operating point by more than 1 % in
+the power window, so the ss power carries that offset (``signoff/pending``, ``transistor_run_tail_gate``). The static phase error at ss is 20.8 ps against 25 ps, the least margin
 of the loop rows. The spur of the transistor run includes the correction of its 30 ps step, so it errs high; the
-settling runs give -85.6, -66.0 and -87.6 dBc.
+settling runs give -85.57, -65.96 and -87.55 dBc.
 
-The whole transistor run from the preset at tt (by hand on commit f9f40a1, schematic) gave a static phase error of
-10.10 ps, a spur of -84.61 dBc, a model error of 3.55 % and 6.685 mW (``doc/plots/lock_transient_tt.png``). Before the trim's
+The whole transistor run from the preset at tt (by hand on commit 0b284c4, schematic) gave a static phase error of
+10.07 ps, a spur of -84.69 dBc, a model error of 3.55 % and 6.690 mW (``doc/plots/lock_transient_tt.png``). Before the trim's
 resistor and comparator changed, it gave 20.8 and 8.2 ps and model errors of 15.2 and 10.3 % at ss and ff (by hand);
 those corners have not been run since.
 
@@ -263,23 +263,23 @@ once its loop carries current.
 Bias references
 ---------------
 
-From the references bench with ``signoff sim`` on commit 6c27114 (schematic), at codes 0, 16 and 20 with the driver's
-tails on the main string's top, worst of both loops. The start is read after a 1 ns supply ramp, the step is a 10 %
-step of the generator's 25 uA, and the margins come from an AC loop break at each amplifier's gate.
+From the references bench in the ``signoff run`` of CI on commit 96ec3dc (schematic), at codes 0, 16 and 20 with
+the driver's tails on the main string's top, worst of both loops. The start is read after a 1 ns supply ramp, the
+step is a 10 % step of the generator's 25 uA, and the margins come from an AC loop break at each amplifier's gate.
 
 =============================== =========== ========== ========== ========== ========== ==========
 Figure                          Limit       tt         ss         ff         ss, -40 C, ff, 125 C,
                                                                              0.665 V    0.665 V
 =============================== =========== ========== ========== ========== ========== ==========
-Start                           <= 800 ns   242.2 ns   360.9 ns   205.5 ns   436.8 ns   160.6 ns
-Ripple, settled                 <= 10 ppm   0.071      0.071      0.081      0.008      0.126
-Generator step, settled         <= 1000 ppm 0.003      0.574      0.001      0.003      0.098
+Start                           <= 800 ns   242.3 ns   362.3 ns   205.4 ns   438.4 ns   161.9 ns
+Ripple, settled                 <= 10 ppm   0.083      0.069      0.143      0.009      0.167
+Generator step, settled         <= 1000 ppm 0.003      0.566      0.000      0.002      0.100
 Step settling to 100 ppm        <= 200 ns   0 ns       0 ns       0 ns       0 ns       0 ns
 Step peak                                   8 ppm      78 ppm     3 ppm      4 ppm      34 ppm
 vbn step (fallback)                         3.60 %     4.17 %     3.02 %     3.32 %     4.14 %
-Least phase margin              >= 45 deg   76.6       81.6       70.2       81.2       74.7
-Unity gain there                            40.3 MHz   12.3 MHz   95.0 MHz   51.1 MHz   22.3 MHz
-Least gain margin                           17.7 dB    21.5 dB    15.4 dB    15.9 dB    22.1 dB
+Least phase margin              >= 45 deg   76.0       81.3       69.4       80.6       74.3
+Unity gain there                            40.1 MHz   12.3 MHz   94.0 MHz   50.7 MHz   22.2 MHz
+Least gain margin                           17.7 dB    21.5 dB    15.4 dB    15.9 dB    22.0 dB
 Least loop gain at 100 Hz       >= 30 dB    51.3 dB    43.4 dB    54.7 dB    54.3 dB    40.8 dB
 =============================== =========== ========== ========== ========== ========== ==========
 
@@ -297,13 +297,13 @@ project's SDC, 250 MHz on clk and fb at its fastest, 437 MHz, with a 5 % derate.
 =============================== ================ =============== ========================================
 Figure                          Limit            Value           Conditions
 =============================== ================ =============== ========================================
-Worst setup slack               >= 0 ns          0.633 ns        slow corner, routed
-Worst hold slack                >= 0 ns          0.019 ns        fast corner, routed
+Worst setup slack               >= 0 ns          0.655 ns        slow corner, routed
+Worst hold slack                >= 0 ns          0.018 ns        fast corner, routed
 Violations after routing        0                0
-Logic power                     <= 20 mW         0.404 mW        typical corner, both clocks at 250 MHz,
+Logic power                     <= 20 mW         0.428 mW        typical corner, both clocks at 250 MHz,
                                                                  data inputs toggling on 0.1 of the cycles
-Cells, area                                      3509, 440 um2   without taps and fillers
+Cells, area                                      3560, 446 um2   without taps and fillers
 =============================== ================ =============== ========================================
 
-The figures are from the ``signoff run`` of CI on commit 4bd2835. With the analog power of 5.09 mW at tt, INSTRA
-takes 5.50 mW against the specification's 20 mW.
+The figures are from the ``signoff run`` of CI on commit 96ec3dc. With the analog power of 6.69 mW at tt, INSTRA
+takes 7.12 mW against the specification's 20 mW.

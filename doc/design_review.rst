@@ -889,7 +889,8 @@ references and logic benches by hand with ``signoff sim`` on commit 4d06db7.
      - Attempt 4 gave the predriver tail 4352 fins at l = 80 nm (11 dB less flicker), which also made vtail's slope
        two to three times steeper, and the input pair 512 fins. The row is met at every condition, 6.97 dB at ss the
        least.
-     - Driver bench by hand on commit 21fc91c, rows ``driver_pn_gain`` and its crossing rows, in CI.
+     - Driver bench, rows ``driver_pn_gain`` and its crossing rows, met in CI on commit 96ec3dc (6.97 dB at ss the
+       least).
    * - 2
      - The 16-fin watch's threshold sat within about 10 % of the output's current at code 0 hot, against a 1-fin
        sink, and a start left on at 6.4 uA could exceed the diode's current hot and take the loop out of control.
