@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loopdeck import TAPS, select_ports  # noqa: E402
 from model import sim  # noqa: E402
 
-TAPS = 32
 LAST_CODE = TAPS - 1
 # codes to start the search from, in turn while ngspice finds no operating point at one (at tt, -40 C and 0.665 V it
 # has found none at code 16 but one at 12)
@@ -85,8 +86,6 @@ def flop_netlist(folder):
 
 def bias_block(conditions, title, iref, code):
     """Header, supplies, references and the bias block, its codes driven from the source vcode as the trim does."""
-    main = " ".join(f"main_s{k}" for k in range(TAPS))
-    replica = " ".join(f"rep_s{k}" for k in range(TAPS))
     lines = [f"* {title}", sim.header(sim.corner_name()), sim.netlist(["driver_bias"]),
              "Vdd vdd 0 {vdd}",
              f"Iref50 vdd iref50 {iref}",
@@ -95,7 +94,7 @@ def bias_block(conditions, title, iref, code):
     lines += [f"Bmain{k} main_s{k} 0 V={{vdd}}*(abs(v(code)-{k})<0.5)" for k in range(TAPS)]
     lines += [f"Brep{k} rep_s{k} 0 V={{vdd}}*(abs(v(code)-{k})<0.5)" for k in range(TAPS)]
     lines += ["Vmode mode 0 {vdd}", "Vxchg xchg 0 {vdd}"]
-    lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd 0 driver_bias")
+    lines.append(f"Xbias iref50 irb irr {select_ports()} mode strobe az xchg comp vtail vbn vdd 0 driver_bias")
 
     # comp's hold latch has no reset, and the flop's slave holds while its clock is low, so an operating point finds
     # both at their metastable middles, where ngspice finds no operating point at some corners (ss and ff at -40 C

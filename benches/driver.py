@@ -8,11 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import drivernoise  # noqa: E402
-from loopdeck import reference_currents  # noqa: E402
+from loopdeck import TAPS, reference_currents, select_ports  # noqa: E402
 from model import sim  # noqa: E402
 from model.drivernoise import nudge_slope, pn_gain_db  # noqa: E402
 
-TAPS = 32
 LAST_CODE = TAPS - 1
 LO_HZ = 1.0e9
 CLOCK_HZ = 2 * LO_HZ
@@ -76,8 +75,6 @@ def supplies_and_bias(mode, xchg, generator=1.0):
     iref50, irb and irr come from PMOS sources of one bench bias generator in both modes, so that their flicker
     noise reaches the noise runs alike. generator scales the generator's own current, which sets iref50.
     """
-    main = " ".join(f"main_s{k}" for k in range(TAPS))
-    replica = " ".join(f"rep_s{k}" for k in range(TAPS))
     currents = reference_currents(supply="vdd_drv").replace(
         f"Igenerator generator_gate 0 {GENERATOR_UA:g}u", f"Igenerator generator_gate 0 {GENERATOR_UA * generator:.6g}u")
     if "Igenerator" in currents and f"{GENERATOR_UA * generator:.6g}u" not in currents:
@@ -92,7 +89,7 @@ def supplies_and_bias(mode, xchg, generator=1.0):
     # Hold the comparator in auto-zero. Its coupling capacitors leave floating nodes otherwise, and the
     # operating point then fails at ff.
     lines += ["Vaz az 0 {vdd}", "Vstrobe strobe 0 0"]
-    lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd_drv 0 driver_bias")
+    lines.append(f"Xbias iref50 irb irr {select_ports()} mode strobe az xchg comp vtail vbn vdd_drv 0 driver_bias")
     return "\n".join(lines)
 
 

@@ -6,7 +6,7 @@ from model import sim
 ROOT = sim.ROOT
 PERIOD = 4e-9
 EDGE = 20e-12
-TAPS = 32
+TAPS = cosim.TAPS
 LEAVES = ["tspc_dff", "cp", "ota5t", "loop_filter", "vctrl_preset", "ring_vco", "cml_div2", "cml2cmos",
           "tspc_div4", "cml_driver", "driver_bias"]
 KIT = ["INVx1_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"]
@@ -20,6 +20,11 @@ def select(code):
     if not 0 <= code < TAPS:
         raise ValueError(f"trim code {code} outside 0..{TAPS - 1}")
     return [int(bit == code) for bit in range(TAPS)]
+
+
+def select_ports():
+    """driver_bias's select ports in their order, main_s0 to main_s31 and then rep_s0 to rep_s31."""
+    return " ".join(f"{loop}_s{k}" for loop in ("main", "rep") for k in range(TAPS))
 
 
 def cells_text(swapped=()):

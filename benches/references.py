@@ -10,13 +10,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loopdeck import reference_currents, select  # noqa: E402
+from loopdeck import TAPS, reference_currents, select, select_ports  # noqa: E402
 from model import sim  # noqa: E402
 
-TAPS = 32
-
-# Near code 24 the output device runs out of headroom at ss, -40 C, 0.665 V, where the trim lands near code 16, and
-# the operating point there came out at 0 V. The hot conditions that trim into the twenties keep their headroom.
+# Stop at code 20, because at ss, -40 C, 0.665 V, where the trim lands near code 15, code 25 leaves the output
+# device 101 mV and code 27 under 4kT/q of Vsd. The hot conditions that trim into the twenties keep their headroom.
 CODES = (0, 16, 20)
 LOOPS = ("main", "rep")
 WORKERS = 2
@@ -141,9 +139,7 @@ def bias_lines(code, ramp=False, cell="driver_bias", ports=()):
 
     # Hold the comparator in auto-zero. Its coupling capacitors leave floating nodes otherwise.
     lines += [level("Vaz az 0", vdd), "Vstrobe strobe 0 0"]
-    main = " ".join(f"main_s{k}" for k in range(TAPS))
-    replica = " ".join(f"rep_s{k}" for k in range(TAPS))
-    lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd 0 "
+    lines.append(f"Xbias iref50 irb irr {select_ports()} mode strobe az xchg comp vtail vbn vdd 0 "
                  + " ".join([*ports, cell]))
     lines += [level("Vinp inp 0", vdd - INPUT_HIGH_V), level("Vinn inn 0", vdd - INPUT_LOW_V),
               "Xdriver inp inn outp outn vtail vdd 0 cml_driver"]

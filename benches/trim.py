@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from model import sim  # noqa: E402
 import trimlib  # noqa: E402
+from loopdeck import select_ports  # noqa: E402
 
 SAMPLES = 20
 FIRST_SEED = 7001
@@ -97,8 +98,8 @@ def deck_head(run, title, temp_c, transient=False, nodeset=None, code_steps=None
 
     The select bits are ideal drivers of the tap select word. Between two integer codes, which only the nominal
     code steps pass through, each bit is a smooth window around its own code: set within half a code of it and clear
-    from one code away, so that the next tap closes before the last one opens. follow = 1 sets the main code to the replica's. code_steps gives
-    the replica code as a PWL; comparator_held holds az high and strobe low.
+    from one code away, so that the next tap closes before the last one opens. follow = 1 sets the main code to the
+    replica's. code_steps gives the replica code as a PWL; comparator_held holds az high and strobe low.
     """
     lines = [f"* trim bench, {title}", header(run["corner"], run["conditions"]), f".temp {temp_c:g}",
              sim.netlist(["cml_driver", "driver_bias"])]
@@ -120,9 +121,7 @@ def deck_head(run, title, temp_c, transient=False, nodeset=None, code_steps=None
     strobe = f"pwl(0 0 {STROBE_S} 0 {STROBE_S + EDGE_S} {{vdd}})" if not comparator_held else "0"
     lines += [f"Vaz az_source 0 {az}", "Raz az_source az 100",
               f"Vstrobe strobe_source 0 {strobe}", "Rstrobe strobe_source strobe 100"]
-    main = " ".join(f"main_s{k}" for k in range(trimlib.TAPS))
-    replica = " ".join(f"rep_s{k}" for k in range(trimlib.TAPS))
-    lines.append(f"Xbias iref50 irb irr {main} {replica} mode strobe az xchg comp vtail vbn vdd_drv 0 driver_bias")
+    lines.append(f"Xbias iref50 irb irr {select_ports()} mode strobe az xchg comp vtail vbn vdd_drv 0 driver_bias")
 
     # driver held with one side on
     lines += ["Vinp inp 0 {vdd-0.05}", "Vinn inn 0 {vdd-0.25}",
