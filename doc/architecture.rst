@@ -42,9 +42,10 @@ ring_vco        four pseudo-differential inverter stages, NMOS footers on vctrl 
 cml_div2        CML master-slave divide-by-2 with resistor loads, tails copied from vbn
 cml2cmos        AC-coupled self-biased inverters that turn the LO into a rail-to-rail clock
 tspc_div4       two TSPC divide-by-2 stages, the 250 MHz feedback clock fb
-cml_driver      CML predriver (1.0 mA, 300 Ohm loads, 512-fin pair, 80 nm tail) and output stage (3.0 mA, 80 Ohm loads), tails on vtail
-driver_bias     50 uA diode (vbn), the 1:60 mirror, the main and replica trim strings, the auto-zeroed comparator,
-                the exchange switches and the mode switch onto vtail
+cml_driver      CML predriver (1.0 mA, 300 Ohm loads, 512-fin pair, 80 nm tail) and output stage (3.0 mA, 80 Ohm
+                loads), tails on vtail
+driver_bias     50 uA diode (vbn), the 1:60 mirror, the main and replica strings each held by a current loop, the
+                auto-zeroed comparator and the mode switch onto vtail
 instra_core     parent of every block above, the IP without its logic
 instra_ctrl     the logic (``rtl/``)
 =============== ==================================================================================================
@@ -133,24 +134,26 @@ the first small.
 
 At -40 C the pair's gm in weak inversion puts the unity gain of a plain 100 pF at 75 to 89 MHz, close to the pole of
 the string's top with its 2 pF and the driver's tail gates, where the margin at ff was 41 degrees. The 20 Ohm puts a
-zero at 80 MHz at tt, which gives 70 to 82 degrees of phase margin and at least 15 dB of gain margin at every corner
-and crossing. A larger resistor pushes the crossover into the higher poles and loses gain margin (40 Ohm left 10 dB
-at ff).
+zero at 80 MHz at tt, which gives 69.4 to 81.3 degrees of phase margin and at least 15.4 dB of gain margin at every
+corner and crossing (references bench in CI on commit 96ec3dc, schematic). A larger resistor pushes the crossover
+into the higher poles and loses gain margin (40 Ohm left 10 dB at ff, by hand).
 
 irb and irr each take a 16-fin diode whose 4-fin copy draws 6.4 to 6.6 uA from the loop's PMOS diode and starts the
 loop from a supply ramp. A 2-fin PMOS switch in series with that copy is gated by a watch node, which a 16-fin PMOS on
 the loop's gate drives against a 1-fin copy of the start diode (1.6 uA). Once the loop's output carries current, the
 watch node rises to within 0.1 V of vdd and the start is switched off. If the loop stops, the 1.6 uA pulls the node
 low and the start returns. The loop has no zero-current state: with the supply up, a sweep of the pair's drain from
-0 V to its operating value finds one operating point at every condition. Neither the generator's current nor its
-noise reaches the string, and a 10 % step of the generator moves the tops by at most 0.6 ppm.
+0 V to its operating value finds one operating point at every condition (by hand on commit 31a85c8). Neither the
+generator's current nor its noise reaches the string, and a 10 % step of the generator moves the tops by at most
+0.57 ppm (references bench in CI on commit 96ec3dc, schematic).
 
-The code moves the tap. The ratio steps from 0.7 to 1.3 times 1.54 in 31 equal relative steps of 2.0 %, and the replica's taps sit
-half a step higher. Each of a string's 32 taps reaches the pair's gate through one 512-fin NMOS switch, gated by its
-own bit of the string's select word, and the logic sets exactly one bit of each word. No switch carries current, so
-the switch is sized for its noise and its pole alone. Its 13 to 26 Ohm gives under 0.7 nV/rtHz, and with the pair's
-0.5 to 0.6 pF of gate it adds a pole above 1 GHz. Leakage through the off switches moves the string's top by under
-0.15 mV at any code. The tap strings and their switches are written by ``scripts/write_tap_strings.py``. The comparator compares
+The code moves the tap. The ratio steps from 0.7 to 1.3 times 1.54 in 31 equal relative steps of 2.0 %, and the
+replica's taps sit half a step higher. Each of a string's 32 taps reaches the pair's gate through one 512-fin NMOS
+switch, gated by its own bit of the string's select word, and the logic sets exactly one bit of each word. No switch
+carries current, so the switch is sized for its noise and its pole alone. Its 13 to 26 Ohm gives under 0.7 nV/rtHz,
+and with the pair's 0.5 to 0.6 pF of gate it adds a pole above 1 GHz. Leakage through the off switches moves the
+string's top by under 0.15 mV at any code (operating points by hand on commit ee0eb83, schematic). The tap strings
+and their switches are written by ``scripts/write_tap_strings.py``. The comparator compares
 the replica's top with the diode's gate. Counting the replica code up from 0, the first code at which the replica
 rises above the gate is therefore the code nearest the target, which the main string then takes.
 
@@ -269,20 +272,21 @@ where the loops' gain runs out (``doc/plots/driver_phase_noise.png``).
 The logic
 ---------
 
-``instra_ctrl`` runs on refclk with an active-low asynchronous reset that is released synchronously, two cycles after
-``rst_n`` rises. fb is a second clock domain with a reset synchroniser of its own. Two free-running 8-bit Gray
-counters run on fb. One advances on every fb edge and serves the lock detector. The other advances on every second fb
-edge and serves the band search, because a fast trial band runs fb at up to 437 MHz (a 3.5 GHz ring), where a code
-that moved on every edge could move twice between two 250 MHz samples. Each counter is sampled in the refclk domain
-through two-flop synchronisers. The logic adds the difference of successive samples into a 12-bit edge count, so
-that no window up to 256 cycles can wrap it, and differences that count at the ends of each counting window. Each
-bit of ``temp_code`` is synchronised, and a code is accepted once it has been stable for 4 cycles. Each trim code
-is decoded to its 31-bit thermometer word (``therm_decode``, bit k set for k at or above the code), and the tap select
-word is taken at the word's edge: select bit k is set where thermometer bit k is set and bit k - 1 is clear, with bit
-31 read as set and bit -1 as clear. band, hold, holdb, cp_en, main_s, rep_s and mode leave the logic from registers clocked on the falling edge of clk, so no decoding
-glitch reaches a switch, and none switches while the phase detector compares on the rising reference edge. The pump's
-release, the mode change and the retrim's code steps therefore land half a period from a comparison. lock, strobe,
-az, xchg and the read data change on the rising edge. Yosys synthesises it (``read_slang``) with no latch.
+``instra_ctrl`` runs on refclk with an active-low asynchronous reset that is released synchronously, two cycles
+after ``rst_n`` rises. fb is a second clock domain with a reset synchroniser of its own. Two free-running 8-bit Gray
+counters run on fb. One advances on every fb edge and serves the lock detector. The other advances on every second
+fb edge and serves the band search, because a fast trial band runs fb at up to 437 MHz (a 3.5 GHz ring), where a
+code that moved on every edge could move twice between two 250 MHz samples. Each counter is sampled in the refclk
+domain through two-flop synchronisers. The logic adds the difference of successive samples into a 12-bit edge count,
+so that no window up to 256 cycles can wrap it, and differences that count at the ends of each counting window. Each
+bit of ``temp_code`` is synchronised, and a code is accepted once it has been stable for 4 cycles. Each trim code is
+decoded to its 31-bit thermometer word (``therm_decode``, bit k set for k at or above the code), and the tap select
+word is taken at the word's edge: select bit k is set where thermometer bit k is set and bit k - 1 is clear, with
+bit 31 read as set and bit -1 as clear. band, hold, holdb, cp_en, main_s, rep_s and mode leave the logic from
+registers clocked on the falling edge of clk, so no decoding glitch reaches a switch, and none switches while the
+phase detector compares on the rising reference edge. The pump's release, the mode change and the retrim's code
+steps therefore land half a period from a comparison. lock, strobe, az, xchg and the read data change on the rising
+edge. Yosys synthesises it (``read_slang``) with no latch.
 
 The phase detector is held in reset while cp_en is low, so its flops start clean on the first edge after the pump's
 release.

@@ -236,6 +236,11 @@ Start current in the hot loops
    more margin on the watch's threshold, stopped the supply ramp at ff, code 20, on a vanishing step at the bench
    generator's gate once the predriver tail grew (CI on commit 0b284c4), and was taken back.
 
+Comparator bench's search stopped after the tap change
+   With the one-hot tap select, the comparator bench's iref50 search at tt, 125 C, 0.665 V missed its 50 uV target,
+   because two sweeps at one code landed 0.1 mV apart, which ngspice's default reltol allows at 0.3 V. Its operating
+   points now run at reltol = 1e-5, and the codes match the earlier design's.
+
 Thermometer decode inside the bias block
    Each string selected its tap with two series switches, gated by one thermometer bit and the inverse of the next,
    and held 31 bit inverters, so the tap selection was 252 of driver_bias's 314 devices and every deck that holds the
