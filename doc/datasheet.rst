@@ -223,7 +223,7 @@ the power window, so the ss power carries that offset (``signoff/pending``, ``tr
 of the loop rows. The spur of the transistor run includes the correction of its 30 ps step, so it errs high; the
 settling runs give -85.57, -65.96 and -87.55 dBc.
 
-The whole transistor run from the preset at tt (by hand on commit 0b284c4, schematic) gave a static phase error of
+The whole transistor run from the preset at tt (by hand on commit 91a63c5, schematic) gave a static phase error of
 10.07 ps, a spur of -84.69 dBc, a model error of 3.55 % and 6.690 mW (``doc/plots/lock_transient_tt.png``). Before the trim's
 resistor and comparator changed, it gave 20.8 and 8.2 ps and model errors of 15.2 and 10.3 % at ss and ff (by hand);
 those corners have not been run since.
