@@ -87,12 +87,12 @@ give the count, the correction's sign, the model agreement (half their differenc
 lock output in all three, and the spur is the worse of the two runs. `doc/architecture.rst` (Settling rule) gives
 the whole method.
 
-The whole transistor run (`make loop-whole CORNER=...`, about 40 CPU-minutes at tt) at tt, by hand on commit
-91a63c5 (schematic), gave locked 1 and fallback 1, a static phase error of 10.07 ps, a spur of -84.69 dBc, a model
-error of 3.55 % and 6.690 mW, with the settling rule held at cycle 149, in 2,400 s of ngspice CPU.
-`doc/plots/lock_transient_tt.png` shows it. On the design before the trim's resistor moved by 3.5 % and the comparator gained its second stage, it gave
-static phase errors of 20.8 and 8.2 ps, spurs of -66.0 and -87.0 dBc and model errors of 15.2 and 10.3 % at ss and
-ff (by hand); ss and ff have not been run since.
+The whole transistor run (`make loop-whole CORNER=...`, about 40 CPU-minutes at tt) at tt, by hand on commit 91a63c5
+(schematic), gave locked 1 and fallback 1, a static phase error of 10.07 ps, a spur of -84.69 dBc, a model error of
+3.55 % and 6.690 mW, with the settling rule held at cycle 149, in 2,400 s of ngspice CPU.
+`doc/plots/lock_transient_tt.png` shows it. On the design before the trim's resistor moved by 3.5 % and the
+comparator gained its second stage, it gave static phase errors of 20.8 and 8.2 ps, spurs of -66.0 and -87.0 dBc and
+model errors of 15.2 and 10.3 % at ss and ff (by hand); ss and ff have not been run since.
 
 The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model. In the
 same CI run, with fb stuck
