@@ -5,17 +5,18 @@
 + main_s24 main_s25 main_s26 main_s27 main_s28 main_s29 main_s30 main_s31 rep_s0 rep_s1 rep_s2 rep_s3
 + rep_s4 rep_s5 rep_s6 rep_s7 rep_s8 rep_s9 rep_s10 rep_s11 rep_s12 rep_s13 rep_s14 rep_s15 rep_s16
 + rep_s17 rep_s18 rep_s19 rep_s20 rep_s21 rep_s22 rep_s23 rep_s24 rep_s25 rep_s26 rep_s27 rep_s28
-+ rep_s29 rep_s30 rep_s31 mode strobe az xchg comp iref50 irb irr vdd vss
++ rep_s29 rep_s30 rep_s31 mode strobe az xchg comp iref50 irb irr vdda vdd vss
 
-* phase detector and pump
+* phase detector and pump, the pump and filter on the analog supply
 xpfd refclk fb cp_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl vdum vbn cp_en vdd vss cp
-xbuffer vctrl vdum vdum vbn vdd vss ota5t
-xfilter vctrl vdd vss loop_filter
+xcp up upb dn dnb vctrl vdum vbn cp_en vdda vss cp
+xbuffer vctrl vdum vdum vbn vdda vss ota5t
+xfilter vctrl vdda vss loop_filter
 xpreset vctrl hold holdb vdd vss vctrl_preset
 
-* oscillator and dividers
-xring vctrl band0 band1 band2 band3 band4 ring_p ring_n vdd vss ring_vco
+* oscillator on its fed supply, and dividers
+xfeed vbn vring vdda vss ring_feed
+xring vctrl band0 band1 band2 band3 band4 ring_p ring_n vring vss ring_vco
 xdiv2 ring_p ring_n lo_int_p lo_int_n vbn vdd vss cml_div2
 xconvert lo_int_p lo_int_n lo_cmos vdd vss cml2cmos
 xdiv4 lo_cmos fb vdd vss tspc_div4
