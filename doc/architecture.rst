@@ -37,8 +37,10 @@ cp              current-steering charge pump, 50 uA up and down, steered between
 ota5t           five-transistor OTA with an NMOS input pair as a unity-gain buffer that holds vdum at vctrl
 loop_filter     R in series with C1, and C2, from vctrl to vss
 vctrl_preset    transistor switches that tie vctrl to a 0.6 vdd divider while hold is high
-ring_vco        four pseudo-differential inverter stages, NMOS footers on vctrl beside an always-on footer, a 5-bit
-                binary capacitor bank on every node
+ring_feed       the ring's supply: a 1:9 PMOS mirror of a 100 uA vbn copy that feeds vring with 0.9 mA, its gate
+                filtered to vdda, and 500 pF of decoupling on vring
+ring_vco        four pseudo-differential inverter stages on vring, NMOS footers on vctrl beside an always-on footer,
+                a 5-bit binary capacitor bank on every node
 cml_div2        CML master-slave divide-by-2 with resistor loads, tails copied from vbn
 cml2cmos        AC-coupled self-biased inverters that turn the LO into a rail-to-rail clock
 tspc_div4       two TSPC divide-by-2 stages, the 250 MHz feedback clock fb
@@ -61,6 +63,9 @@ fb                 tspc_div4, to pfd and logic      ring frequency divided by 8
 up, upb, dn, dnb   pfd, to cp                       pump commands and their complements
 vctrl              cp and loop_filter, to ring_vco  oscillator control, 0.34 to 0.53 V in lock
 vdum               cp, held by ota5t                dummy node that takes the steered current while idle
+vring              ring_feed, to ring_vco           the ring's supply, set by the feed's current (0.44 to 0.50 V)
+vdda               chip, to ring_feed, cp, ota5t,   analog supply of the feed, the pump and the filter, at vdd or
+                   loop_filter                      from a quieter supply of the same range
 vbn                driver_bias, to cp, ota5t,       NMOS bias copied from the 50 uA diode
                    cml_div2
 band<4:0>          logic, to ring_vco               oscillator band, a set bit adds capacitance (slower)
@@ -96,12 +101,42 @@ reset, so the first comparison after the pump's release starts clean. cp_en driv
 which holds that NAND's inner node at vss.
 
 The oscillator's bands are set so that 2.000 GHz at the preset of 0.6 vdd falls inside the band range at every
-corner. Each ring node carries 30 fF of fixed load and a bank of 7.5 fF units, which puts 2.000 GHz at band 4
-at ss, 11 at tt and 26 at ff, with a band step there of about 8, 5 and 3 %. The dividers are rated to 3.5 GHz, while
-band 0 runs at 4.4 GHz at tt and 6.3 GHz at ff. The band search starts at band 16, which already reads fast at ff
-(2.7 GHz), so it never tries a faster band there. At tt it tries band 8 (2.4 GHz) at most, and at ss no band reaches
-3.5 GHz. The band search picks the band, and the loop then pulls vctrl to the lock point. The preset sits near the
-middle of the pump's window, so that the lock point stays inside 0.34 to 0.53 V.
+corner. Each ring node carries 10 fF of fixed load and a bank of 3.5 fF units, which puts 2.000 GHz near band 7 at
+ss, 13 at tt and 17 at ff on the fed supply (by hand on commit 5ed52ef, schematic). The band search starts at band
+16 and halves its step, so at ss it tries band 4 (about 2.4 GHz) at most and at tt band 8, under the dividers'
+rating of 3.5 GHz. The band search picks the band, and the loop then pulls vctrl to the lock point. The preset sits
+near the middle of the pump's window, so that the lock point stays inside 0.34 to 0.53 V.
+
+The oscillator's supply
+-----------------------
+
+The ring does not run from vdd. ``ring_feed`` sources a fixed 0.9 mA into the ring's own supply node vring, and vring
+settles where the ring's mean current equals it, near 0.46 V at tt, 0.49 V at ss and 0.44 V at ff. The frequency then
+follows vctrl through the footers and follows vdd only through the feed's output conductance. The feed copies vbn
+into 100 uA with a 128-fin NMOS on half the diode's source resistor, and a PMOS diode mirrors it 1 to 9 into a
+2880-fin, 80 nm source. The source runs at 0.3 uA a fin, in weak inversion, so it saturates with about 0.17 V across
+it at ss, where vdda is 0.665 V. Its gate reaches the diode through 20 kOhm with 10 pF to vdda. The capacitor makes
+the source's gate ride on vdda, so a supply ripple leaves its gate-source voltage alone, and the filter's 0.8 MHz
+corner keeps the copy's, the diode's and vbn's noise out of the ring's current above it. Only the source's own noise
+reaches the ring unfiltered.
+
+A ripple on vdda moves the feed's current by its output conductance, about 1 mS at ss, and that current divides
+between the ring (about 5 mS of mean-current slope) and the 500 pF on vring (31 mS at 10 MHz). So vring moves by
+about 1/60 of the ripple at 10 MHz and less above. A ring held at a fixed supply moves by 5 to 6 GHz/V of vring, so
+1 mV of ripple moves the ring by 0.09 to 0.13 GHz/V at 10 MHz and by 0.03 to 0.05 GHz/V at 50 MHz, against the
+3.13 GHz/V that the ring pushed when it ran from vdd (by hand on commit 5ed52ef, schematic). At DC the decoupling no
+longer helps, and the pushing is the feed's output conductance over the ring's slope.
+
+The same node gives the ring two gains. A fast change of vctrl meets vring held by the 500 pF, so the ring moves by
+its held-supply gain, about 2.1 GHz/V at tt. Over about 100 ns vring settles to the ring's new current balance, which
+moves it against the change, and the gain falls to about 1.3 GHz/V. The loop sees the held gain at its 10 MHz
+crossover, and the doublet of the two lies near 1 to 2 MHz, where the loop's gain is high. The model carries both
+gains and the time constant, measured at every corner.
+
+The feed is a plain mirror with no loop of its own, so it starts as soon as vbn does. The 200 ns of its gate filter
+and the 500 pF charged by 0.9 mA put vring within 1 % of its settled value in the time that the references bench
+prints, which must end before the logic's reset release. The pump, its buffer and the filter share the feed's supply
+port vdda, so a chip can feed all of them from a quieter supply than the logic's.
 
 Driver bias and trim
 --------------------

@@ -91,6 +91,34 @@ Frozen-point noise runs slow at ff
    groups left a foot node with only its wire capacitor. The foot and its cwire now stay only with the pull-down stack,
    with a nodeset from the transient, and a noise run with a singular matrix or failed stepping is refused.
 
+Ring pushed 3.13 GHz/V with the supply
+   Every block ran on the one 0.7 V supply, and the ring's PMOS devices and its always-on footers took their drive
+   from it. At tt on band 11 at the lock point the ring moved 3.13 GHz/V with vdd, 1.84 times its Kvco, so 1 mV of
+   ripple at 50 MHz gave about -34 dBc at the LO and a 35 mV step moved fb by 750 ps. The ring now runs on its own
+   node vring, fed a fixed current by ``ring_feed``, and the always-on footers take their gate from vring.
+
+Fed ring out of headroom at ss
+   On a fixed 1.53 mA the first fed ring settled at 0.60 V at tt but 0.66 V at ss, where vdda is 0.665 V, so the
+   source had no room to saturate. The ring's devices were made 4/3 larger and the current cut to 0.9 mA, which puts
+   vring at 0.49 to 0.50 V at ss and 0.44 V at ff. The fixed load was cut from 30 to 10 fF to regain the speed.
+
+Longer feed source rejected the supply less
+   With a 576-fin source and 60 pF, 1 mV at 10 MHz still moved the ring by 0.51 GHz/V at tt, and a source at
+   l = 160 or 320 nm did worse (0.62 and 0.82 GHz/V), because at 1.5 uA a fin the longer device sat in strong
+   inversion with too little Vds to saturate. The source is now 2880 fins at 80 nm, 0.3 uA a fin in weak inversion,
+   with 500 pF on vring: 0.09 GHz/V at tt and 0.13 GHz/V at ss at 10 MHz (by hand).
+
+Band overlap at ss with a light fixed load
+   With the fixed load at 6 fF, the settled tuning range of band 0 at ss no longer spanned its step to band 1
+   (20 % overlap against 30 %), because the fed ring tunes less than the ring on vdd did at DC. A 10 fF fixed load
+   with a 3.5 fF unit gives 50 % at that pair by hand and still covers 1.8 to 2.2 GHz at every corner.
+
+Feed noise through the mirror
+   With the filter on the copy's gate, the PMOS diode's and the copy's noise reached the ring through the 1:9 mirror
+   unfiltered, about 75 pA/rtHz on 0.9 mA, which by hand estimate puts about 3 ps of LO jitter above the loop's
+   crossover. The 20 kOhm and 10 pF now sit between the diode and the source's gate, so only the source's own noise
+   reaches the ring above 0.8 MHz.
+
 Dividers
 --------
 
