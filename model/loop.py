@@ -12,11 +12,18 @@ PADE_ORDER = 3
 
 @dataclass
 class LoopParams:
-    """The loop in SI units. Kvco is the ring's gain and f_start the ring frequency at vctrl_start."""
+    """The loop in SI units. f_start is the ring frequency at vctrl_start.
+
+    kvco is the ring's gain with its supply node vring held, kvco_settled its gain once vring has settled, and
+    tau_supply the time constant of vring. Left out, kvco_settled is kvco, and a tau_supply of 0 gives the ring the
+    settled gain at once.
+    """
 
     icp: float = 50e-6
     mismatch: float = 0.0
     kvco: float = 1.41e9
+    kvco_settled: float = None
+    tau_supply: float = 0.0
     r: float = 7.1e3
     c1: float = 13.4e-12
     c2: float = 0.37e-12
@@ -27,10 +34,14 @@ class LoopParams:
     t_reset: float = 50e-12
 
     def __post_init__(self):
-        for name in ("icp", "kvco", "r", "c1", "c2", "n", "fref", "f_start"):
+        if self.kvco_settled is None:
+            self.kvco_settled = self.kvco
+        for name in ("icp", "kvco", "kvco_settled", "r", "c1", "c2", "n", "fref", "f_start"):
             value = getattr(self, name)
             if not math.isfinite(value) or value <= 0:
                 raise ValueError(f"{name} must be positive and finite, got {value}")
+        if not (math.isfinite(self.tau_supply) and self.tau_supply >= 0):
+            raise ValueError(f"tau_supply must be finite and not negative, got {self.tau_supply}")
         if not 0 <= self.t_reset < 1 / self.fref:
             raise ValueError(f"t_reset {self.t_reset} outside one reference period")
         if not abs(self.mismatch) < 2:
@@ -72,15 +83,22 @@ class Settling(NamedTuple):
     slips: np.ndarray
 
 
+def ring_gain(params, s):
+    """The ring's gain K(s) in Hz/V: kvco_settled at low frequency, rising to kvco above 1 / tau_supply."""
+    tau = params.tau_supply
+    return (params.kvco_settled + params.kvco * s * tau) / (1 + s * tau)
+
+
 def open_loop(params):
-    """The continuous open-loop gain Icp Kvco Z(s) / (N s), with half a reference period of delay."""
+    """The continuous open-loop gain Icp K(s) Z(s) / (N s), with half a reference period of delay."""
     # Import control here, because it pulls in matplotlib and costs seconds inside every simulator process
     import control
 
     s = control.tf("s")
     impedance = (1 + s * params.r * params.c1) / (s * params.c_total * (1 + s * params.tau))
     delay = control.tf(*control.pade(params.period / 2, PADE_ORDER))
-    return params.icp * params.kvco * impedance / (params.n * s) * delay
+    gain = ring_gain(params, s) if params.tau_supply > 0 else params.kvco_settled
+    return params.icp * gain * impedance / (params.n * s) * delay
 
 
 def bandwidth_and_margin(params):
@@ -130,10 +148,59 @@ class _Filter:
         difference_part = self.difference * self.tau * decay + settled * (h - self.tau * decay)
         return (charge_part + self.c1 * difference_part) / self.c_total
 
+    def terms(self, current):
+        """The excess over the next stretch as level + slope t + transient exp(-t / tau)."""
+        settled = current * self.tau / self.c2
+        level = (self.charge + self.c1 * settled) / self.c_total
+        return level, current / self.c_total, self.c1 * (self.difference - settled) / self.c_total
+
     def advance(self, current, h):
         decay = math.exp(-h / self.tau)
         self.difference = self.difference * decay + current * self.tau / self.c2 * (1 - decay)
         self.charge += current * h
+
+
+class _Supply:
+    """vring's pull on the ring as a frequency offset (Hz).
+
+    The offset relaxes with tau_supply toward -(kvco - kvco_settled) times vctrl's excess, so the ring moves by kvco
+    at once and by kvco_settled once vring has settled. With tau_supply at 0 it follows at once.
+    """
+
+    def __init__(self, params):
+        self.tau = params.tau_supply
+        self.pull = params.kvco - params.kvco_settled
+        self.offset = 0.0
+
+    def _response(self, terms, tau_filter, h):
+        """The offset after h seconds and its integral, for an excess of level + slope t + transient exp(-t / tau)."""
+        level, slope, transient = terms
+        tau = self.tau
+        if tau == 0:
+            at_end = level + slope * h + transient * math.exp(-h / tau_filter)
+            area = level * h + slope * h * h / 2 + transient * tau_filter * -math.expm1(-h / tau_filter)
+            return -self.pull * at_end, -self.pull * area
+        decay = math.exp(-h / tau)
+        held = tau * -math.expm1(-h / tau)
+
+        # Pass the transient as two exponentials, or as t exp(-t / tau) where the two time constants meet
+        if abs(tau_filter - tau) > 1e-6 * max(tau_filter, tau):
+            share = tau_filter / (tau_filter - tau)
+            passed = share * (math.exp(-h / tau_filter) - decay)
+            passed_area = share * (tau_filter * -math.expm1(-h / tau_filter) - held)
+        else:
+            passed = h / tau * decay
+            passed_area = held - h * decay
+        at_end = self.offset * decay - self.pull * (level * (1 - decay) + slope * (h - held) + transient * passed)
+        area = self.offset * held - self.pull * (level * (h - held) + slope * (h * h / 2 - tau * (h - held))
+                                                 + transient * passed_area)
+        return at_end, area
+
+    def integral(self, terms, tau_filter, h):
+        return self._response(terms, tau_filter, h)[1]
+
+    def advance(self, terms, tau_filter, h):
+        self.offset = self._response(terms, tau_filter, h)[0]
 
 
 def settle(params, phase0_s, cycles, f_start_hz=None):
@@ -154,6 +221,7 @@ def settle(params, phase0_s, cycles, f_start_hz=None):
         raise ValueError("the ring must start at a positive frequency")
     icp_up, icp_down = params.icp_up, params.icp_down
     network = _Filter(params)
+    supply = _Supply(params)
 
     # Start at the first edge, with fb edge 0 at phase0_s
     time = min(0.0, phase0_s)
@@ -178,14 +246,16 @@ def settle(params, phase0_s, cycles, f_start_hz=None):
         return 0.0
 
     def phase_after(amps, h):
-        return phase + (f_start * h + params.kvco * network.integral(amps, h)) / params.n
+        pulled = supply.integral(network.terms(amps), network.tau, h)
+        return phase + (f_start * h + params.kvco * network.integral(amps, h) + pulled) / params.n
 
     def advance(amps, h):
         nonlocal phase, time
         phase = phase_after(amps, h)
+        supply.advance(network.terms(amps), network.tau, h)
         network.advance(amps, h)
         time += h
-        if f_start + params.kvco * network.excess() <= 0:
+        if f_start + params.kvco * network.excess() + supply.offset <= 0:
             raise ValueError(f"the ring stopped at {time:.3e} s, vctrl fell out of the model's range")
 
     while needed_fb is None or len(fb_edges) <= needed_fb:
@@ -250,8 +320,9 @@ def z_response(params, cycles, step_s=1.0):
     period = params.period
     decay = math.exp(-period / params.tau)
     gain = params.kvco * period / params.n
+    supply = _Supply(params)
 
-    # Track the total charge and the voltage across R after each edge
+    # Track the total charge and the voltage across R after each edge, and vring's pull
     charge = 0.0
     difference = 0.0
     error = np.empty(cycles)
@@ -261,6 +332,9 @@ def z_response(params, cycles, step_s=1.0):
         charge += pulse
         difference += pulse / params.c2
         area = (charge * period + params.c1 * difference * params.tau * (1 - decay)) / params.c_total
-        error[k + 1] = error[k] - gain * area
+        terms = (charge / params.c_total, 0.0, params.c1 * difference / params.c_total)
+        pulled = supply.integral(terms, params.tau, period)
+        supply.advance(terms, params.tau, period)
+        error[k + 1] = error[k] - gain * area - period / params.n * pulled
         difference *= decay
     return error

@@ -165,3 +165,97 @@ def test_settle_garbled_input_raises():
         settle(LoopParams(), math.nan, 10)
     with pytest.raises(ValueError):
         settle(LoopParams(), 0.0, 0)
+
+
+# The ring's supply doublet
+
+HELD = 2.1e9
+SETTLED = 1.3e9
+
+
+def doublet(tau):
+    return LoopParams(kvco=HELD, kvco_settled=SETTLED, tau_supply=tau)
+
+
+def test_no_supply_time_constant_gives_the_settled_loop():
+    print("tau 0 against a plain loop at the settled gain")
+    plain = LoopParams(kvco=SETTLED)
+    fed = doublet(0.0)
+    assert bandwidth_and_margin(fed) == pytest.approx(bandwidth_and_margin(plain), rel=1e-9)
+    assert np.max(np.abs(z_response(fed, 300, 5e-12) - z_response(plain, 300, 5e-12))) < 1e-20
+    assert np.max(np.abs(settle(fed, 20e-12, 300).error - settle(plain, 20e-12, 300).error)) < 1e-19
+
+
+@pytest.mark.parametrize("tau, near, far", [(1.0, HELD, SETTLED), (1e-12, SETTLED, HELD)])
+def test_phase_step_follows_the_held_or_the_settled_gain(tau, near, far):
+    print(f"phase step with tau {tau:g} s against the loops at {near:.3g} and {far:.3g} Hz/V")
+    run = settle(doublet(tau), 20e-12, 200).error
+    close = settle(LoopParams(kvco=near), 20e-12, 200).error
+    other = settle(LoopParams(kvco=far), 20e-12, 200).error
+    assert np.max(np.abs(run - close)) < 0.01 * 20e-12
+    assert np.max(np.abs(run - other)) > 0.1 * 20e-12
+
+
+def test_doublet_moves_the_crossover_to_the_held_gain():
+    print("bandwidth with tau 100 ns between the settled and held loops, and the gain at crossover by hand")
+    params = doublet(100e-9)
+    crossover, margin = bandwidth_and_margin(params)
+    low, high = (bandwidth_and_margin(LoopParams(kvco=gain))[0] for gain in (SETTLED, HELD))
+    assert low < crossover < high
+    s = 2j * math.pi * crossover
+    impedance = (1 + s * params.r * params.c1) / (s * params.c_total * (1 + s * params.tau))
+    ring = (SETTLED + HELD * s * 100e-9) / (1 + s * 100e-9)
+    gain = params.icp * ring * impedance / (params.n * s) * np.exp(-s * PERIOD / 2)
+    assert abs(gain) == pytest.approx(1, abs=1e-3)
+    assert 180 + math.degrees(np.angle(gain)) == pytest.approx(margin, abs=0.1)
+
+
+def test_doublet_settle_matches_z_response_for_small_step():
+    print("event-driven against sampled-linear loop with tau 100 ns")
+    params = doublet(100e-9)
+    run = settle(params, 5e-12, 600)
+    linear = z_response(params, 600, step_s=5e-12)
+    assert np.max(np.abs(run.error - linear)) < 0.02 * 5e-12
+    assert abs(run.error[-1]) < 1e-15
+
+
+def test_two_cycles_with_vring_match_direct_integration():
+    print("two cycles of a 0.45-period step with vring's state, against an ODE solver")
+    params = doublet(100e-9)
+    phase0 = 0.45 * PERIOD
+    run = settle(params, phase0, 2)
+    pull = HELD - SETTLED
+
+    def slope(current):
+        def derivative(t, state):
+            v1, v2, phase, offset = state
+            flow = (v2 - v1) / params.r
+            return [flow / params.c1, (current - flow) / params.c2,
+                    (params.f_start + HELD * (v2 - 0.42) + offset) / params.n,
+                    -(offset + pull * (v2 - 0.42)) / params.tau_supply]
+        return derivative
+
+    def edge(count):
+        def crossing(t, state):
+            return state[2] - count
+        crossing.terminal = True
+        return crossing
+
+    # Integrate the up pulse, the reset and the idle rest, then the next cycle's up pulse
+    tolerances = dict(method="DOP853", rtol=1e-12, atol=1e-15, max_step=1e-12)
+    start = [0.42, 0.42, -phase0 * params.f_start / params.n, 0.0]
+    pulse = solve_ivp(slope(params.icp), (0, PERIOD), start, events=edge(0), **tolerances)
+    first = pulse.t_events[0][0]
+    reset = solve_ivp(slope(0.0), (first, first + params.t_reset), pulse.y_events[0][0], **tolerances)
+    rest = solve_ivp(slope(0.0), (first + params.t_reset, PERIOD), reset.y[:, -1], **tolerances)
+    second = solve_ivp(slope(params.icp), (PERIOD, 2 * PERIOD), rest.y[:, -1], events=edge(1), **tolerances)
+    assert run.error[0] == pytest.approx(first, abs=1e-17)
+    assert run.error[1] == pytest.approx(second.t_events[0][0] - PERIOD, abs=5e-17)
+    assert run.vctrl[1] == pytest.approx(rest.y[1, -1], abs=1e-9)
+
+
+@pytest.mark.parametrize("field, value", [("kvco_settled", -1.3e9), ("kvco_settled", math.inf),
+                                          ("tau_supply", -1e-9), ("tau_supply", math.nan)])
+def test_garbled_supply_fields_raise(field, value):
+    with pytest.raises(ValueError):
+        LoopParams(**{field: value})
