@@ -67,7 +67,7 @@ vring              ring_feed, to ring_vco           the ring's supply, set by th
 vdda               chip, to ring_feed, cp, ota5t,   analog supply of the feed, the pump and the filter, at vdd or
                    loop_filter                      from a quieter supply of the same range
 vbn                driver_bias, to cp, ota5t,       NMOS bias copied from the 50 uA diode
-                   cml_div2
+                   cml_div2, ring_feed
 band<4:0>          logic, to ring_vco               oscillator band, a set bit adds capacitance (slower)
 hold, holdb        logic, to vctrl_preset           preset vctrl during the band search
 cp_en              logic, to cp and pfd             pump and phase detector enable, low while hold is high
@@ -88,10 +88,10 @@ The loop
 The charge pump sources and sinks 50 uA. The sink is a copy of the 50 uA diode, and the source is set by a replica
 branch whose drain an amplifier holds at vctrl, so the two currents match within 5 % over 0.34 to 0.53 V at every
 corner. The OTA buffer holds the dummy node within 5 mV of vctrl over the same window, so no charge is shared when a
-pump switch steers. The loop filter is R = 7.1 kOhm, C1 = 13.4 pF and C2 = 0.37 pF, designed for a Kvco of
-1.41 GHz/V (the geometric mean of 1.0 to 2.0 GHz/V) with N = 8, a crossover near 10 MHz, the zero at a sixth of it and
-C2 = C1 / 36. Over Kvco 1.0 to 2.0 GHz/V, R and C within 20 % and Icp within 10 %, with half a reference period of
-sampling delay, the phase margin stays above 52 degrees. The loop's parameters are measured at each corner by the
+pump switch steers. The loop filter is R = 4.77 kOhm, C1 = 20 pF and C2 = 0.55 pF, designed for the ring's gain with
+vring held, about 2.1 GHz/V at tt, with N = 8, a crossover near 10 MHz, the zero at a sixth of it and C2 = C1 / 36.
+With half a reference period of sampling delay the phase margin is 64 degrees at 2.1 GHz/V and 63 degrees at
+2.6 GHz/V (model, by hand). The loop's parameters are measured at each corner by the
 model bench, which prints the bandwidth and phase margin that follow.
 
 The PFD is tristate. Its reset passes through a kit NAND of up and dn, a second kit NAND with cp_en and four kit
@@ -110,19 +110,20 @@ near the middle of the pump's window, so that the lock point stays inside 0.34 t
 The oscillator's supply
 -----------------------
 
-The ring does not run from vdd. ``ring_feed`` sources a fixed 0.9 mA into the ring's own supply node vring, and vring
-settles where the ring's mean current equals it, near 0.46 V at tt, 0.49 V at ss and 0.44 V at ff. The frequency then
+The ring does not run from vdd. ``ring_feed`` sources a fixed 0.7 mA into the ring's own supply node vring, and vring
+settles where the ring's mean current equals it, near 0.45 V at ss, below 0.45 V at tt and ff. The frequency then
 follows vctrl through the footers and follows vdd only through the feed's output conductance. The feed copies vbn
-into 100 uA with a 128-fin NMOS on half the diode's source resistor, and a PMOS diode mirrors it 1 to 9 into a
-2880-fin, 80 nm source. The source runs at 0.3 uA a fin, in weak inversion, so it saturates with about 0.17 V across
-it at ss, where vdda is 0.665 V. Its gate reaches the diode through 20 kOhm with 10 pF to vdda. The capacitor makes
+into 100 uA with a 128-fin NMOS on half the diode's source resistor, and a PMOS diode mirrors it 1 to 7 into a
+2240-fin, 80 nm source. The source runs at 0.3 uA a fin, in weak inversion, and keeps about 0.21 V across it at ss,
+where vdda is 0.665 V. Its gate reaches the diode through 2 kOhm with 100 pF to vdda. The capacitor makes
 the source's gate ride on vdda, so a supply ripple leaves its gate-source voltage alone, and the filter's 0.8 MHz
-corner keeps the copy's, the diode's and vbn's noise out of the ring's current above it. Only the source's own noise
-reaches the ring unfiltered.
+corner keeps the copy's, the diode's and vbn's noise out of the ring's current above it. Below the corner that noise
+and the 2 kOhm's own 5.7 nV/rtHz reach the ring seven times over, where the loop's gain suppresses them, and above
+it only the source's own noise reaches the ring. The jitter estimate carries the feed as a source of its own.
 
-A ripple on vdda moves the feed's current by its output conductance, about 1 mS at ss, and that current divides
-between the ring (about 5 mS of mean-current slope) and the 500 pF on vring (31 mS at 10 MHz). So vring moves by
-about 1/60 of the ripple at 10 MHz and less above. A ring held at a fixed supply moves by 5 to 6 GHz/V of vring, so
+A ripple on vdda moves the feed's current by its output conductance, about 0.45 mS at ss, and that current divides
+between the ring (a few mS of mean-current slope) and the 500 pF on vring (31 mS at 10 MHz). So vring moves by
+about 1/70 of the ripple at 10 MHz and less above. A ring held at a fixed supply moves by 5 to 6 GHz/V of vring, so
 1 mV of ripple moves the ring by 0.09 to 0.13 GHz/V at 10 MHz and by 0.03 to 0.05 GHz/V at 50 MHz, against the
 3.13 GHz/V that the ring pushed when it ran from vdd (by hand on commit 5ed52ef, schematic). At DC the decoupling no
 longer helps, and the pushing is the feed's output conductance over the ring's slope.
@@ -487,18 +488,19 @@ Budgets
 ============================================== ===========
 Power at tt                                    mW
 ============================================== ===========
-ring_vco with its bank                         2.0
+ring_feed and ring_vco (0.7 mA and its copy)   0.6
 cml_div2, cml2cmos, tspc_div4                  1.1
 pfd, cp, ota5t, driver_bias (loops 1.5)        1.8
 cml_driver with predriver (3.0 + 1.0 mA)       2.8
 logic (routed, flow bench)                     0.40
-total, limit 20                                8.0
+total, limit 20                                6.6
 ============================================== ===========
 
 ============================================================================ =============
 Jitter at the LO, 10 kHz to 100 MHz                                          ps rms
 ============================================================================ =============
 oscillator with in-loop peaking (at or below -91 dBc/Hz at 1 MHz from 2 GHz)  1.8
+ring feed, its source and gate filter above the doublet                       0.3
 filter resistor                                                              0.6
 charge pump and PFD                                                          0.3
 dividers and driver                                                          0.3
