@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ringlib  # noqa: E402
+import vco  # noqa: E402
 from model import sim  # noqa: E402
 
 VRING = np.round(np.arange(0.2, 0.68 + 5e-4, 0.001), 6)
@@ -155,7 +156,7 @@ def test_period_means_of_a_ramp():
     assert means == pytest.approx([4e-9, 7.5e-9], rel=1e-9)
 
 
-# DC pushing
+# DC pushing and the drift window
 def test_pushing_slope_and_sign():
     low = {"supply": 0.665, "frequency": 1.99e9}
     high = {"supply": 0.735, "frequency": 2.025e9}
@@ -164,3 +165,20 @@ def test_pushing_slope_and_sign():
     assert ringlib.pushing(low, dict(high, frequency=1.955e9)) == pytest.approx(-0.5e9)
     with pytest.raises(ValueError):
         ringlib.pushing(low, dict(low))
+
+
+def test_drift_window_least_distance_in_either_direction():
+    print("drift window near each edge", flush=True)
+    # 0.40 V with a 20 mV move: 0.38 to 0.42 V, 40 mV above 0.34 and 110 mV under 0.53
+    assert vco.drift_window(0.40, 0.02) == pytest.approx((0.38, 0.42, 0.04))
+    assert vco.drift_window(0.40, -0.02) == pytest.approx((0.38, 0.42, 0.04))
+    # 0.50 V: 0.48 to 0.52 V, 10 mV under 0.53
+    assert vco.drift_window(0.50, 0.02) == pytest.approx((0.48, 0.52, 0.01))
+    # a move past the edge leaves a negative distance
+    assert vco.drift_window(0.35, 0.03)[2] == pytest.approx(-0.02)
+
+
+@pytest.mark.parametrize("vlock, move", [(np.nan, 0.01), (0.4, np.inf)])
+def test_drift_window_rejects_missing_figures(vlock, move):
+    with pytest.raises(ValueError):
+        vco.drift_window(vlock, move)
