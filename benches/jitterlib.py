@@ -33,6 +33,8 @@ GUARD_CYCLES = 1.25
 RING_NODES = 8
 PHASE_POINTS = 24
 NOISE_SWEEP = "dec 3 1k 1g"
+# The feed's noise passes its gate filter's 0.8 MHz pole, so its spectrum is read point by point on a finer sweep
+FEED_SWEEP = "dec 10 1k 1g"
 # The kicked node and its half stage: the drains on it, the gate that drives it and the latch gate
 KICKED = {"out": "p2", "input": "p1", "latch": "n2", "foot": "foot_p2"}
 HALF_STAGE = ("Npmain_p2", "Nnmain_p2", "Nplatch_p2", "Nnlatch_p2", "Nfctrl_p2", "Nfon_p2")
@@ -75,7 +77,8 @@ def kick_source(times, charge, node):
 
 
 def isf_deck(found, times, charge, stop, data):
-    """The ring at the lock vctrl with its divider load, kicked on one node at the given times."""
+    """The ring at the lock vctrl on vring held at its settled value, with its divider load, kicked on one node at
+    the given times."""
     step = 1 / (STEPS_PER_CYCLE * F_RING)
     bits = ringlib.band_bits(found["band"])
     node = f"xring.{KICKED['out']}"
@@ -87,11 +90,12 @@ def isf_deck(found, times, charge, stop, data):
         "",
         "* supplies and controls",
         "Vsupply vdd 0 {vdd}",
+        f"Vring vring 0 {found['vring']:.6f}",
         f"Vcontrol vctrl 0 {found['vlock']:.6f}",
         *[f"Vband{bit} band{bit} 0 {{{value}*vdd}}" for bit, value in enumerate(bits)],
         "",
         "* ring and its next stage, biased from a copy of the 50 uA diode",
-        "Xring vctrl band0 band1 band2 band3 band4 outp outn vdd 0 ring_vco",
+        "Xring vctrl band0 band1 band2 band3 band4 outp outn vring 0 ring_vco",
         *ringlib.NEXT_STAGE,
         "",
         "* charge kicks",
@@ -120,7 +124,8 @@ def isf_deck(found, times, charge, stop, data):
 def isf_run(found, folder, charge=KICK_CHARGE):
     """Delay per charge at each kick, the fitted period and the unkicked cycle's node voltages.
 
-    The ring runs at the lock vctrl with its divider load, so its frequency is the loop's. The voltages of the kicked
+    The ring runs at the lock vctrl on vring at its settled value, with its divider load, so its frequency is the
+    loop's. The voltages of the kicked
     half stage are sampled at PHASE_POINTS points of the cycle before the first kick.
     """
     folder = Path(folder)
@@ -187,12 +192,13 @@ GROUPS = {"pull-up": ("Npmain_p2",), "latch pull-up": ("Nplatch_p2",),
 
 
 def frozen_deck(found, points, files):
-    """Each noise group at each point of the cycle, its terminals held at the transient's voltages."""
+    """Each noise group at each point of the cycle, its terminals held at the transient's voltages and the ring's
+    supply at vring's settled value."""
     devices = half_stage()
     lines = [
         f"* Ring device noise at frozen points, vctrl {found['vlock']:.4f} V",
         sim.header(sim.corner_name()),
-        "Vsupply vdd 0 {vdd}",
+        f"Vring vring 0 {found['vring']:.6f}",
         f"Vcontrol vctrl 0 {found['vlock']:.6f}",
         "Vinput input 0 dc 0 ac 1",
     ]
@@ -203,7 +209,7 @@ def frozen_deck(found, points, files):
         for group, members in GROUPS.items():
             tag = f"{group.replace(' ', '_').replace('-', '')}_{index}"
             nodes = {KICKED["out"]: f"out_{tag}", KICKED["input"]: f"in_{index}", KICKED["latch"]: f"latch_{index}",
-                     KICKED["foot"]: f"foot_{tag}", "vdd": "vdd", "vss": "0", "vctrl": "vctrl"}
+                     KICKED["foot"]: f"foot_{tag}", "vdd": "vring", "vss": "0", "vctrl": "vctrl"}
             lines.append(f"Vout_{tag} out_{tag} 0 {points[KICKED['out']][index]:.6f}")
             for name in members:
                 words = devices[name]
@@ -300,6 +306,63 @@ def pump_noise(found, folder):
     return white, flicker
 
 
+# Feed noise
+
+def feed_deck(found, data):
+    """ring_feed on driver_bias's 50 uA diode, its output held at vring's settled value, and its output current's
+    noise."""
+    return "\n".join([
+        f"* Ring feed output noise, vring held at {found['vring']:.4f} V",
+        sim.header(sim.corner_name()),
+        sim.netlist(["ring_feed"]),
+        "Vsupply vdd 0 {vdd}",
+        "Vground vss 0 0",
+        loopdeck.reference_currents(["iref50"]),
+        *chainlib.bias_diode(),
+        "xfeed vbn vring vdd vss ring_feed",
+        f"Vhold vring 0 {found['vring']:.6f}",
+        "Hsense sense 0 Vhold 1",
+        "Vinput input 0 dc 0 ac 1",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        "op",
+        "print i(vhold)",
+        f"noise v(sense) Vinput {FEED_SWEEP}",
+        f"wrdata {data} noise1.onoise_spectrum",
+        "rusage everything",
+        ".endc",
+        ".end",
+    ])
+
+
+def feed_noise(found, folder):
+    """The feed's output current (A) into vring at its settled value, and its noise (frequencies, A2/Hz)."""
+    folder = Path(folder)
+    data = folder / "feed_noise.dat"
+    data.unlink(missing_ok=True)
+    text = noise_run(feed_deck(found, data.name), folder, "feed_noise")
+    printed = re.search(rf"(?m)^i\(vhold\)\s*=\s*({sim.NUMBER})", text)
+    if not printed:
+        raise sim.SimulationError(f"the feed deck printed no current; see {folder}/feed_noise.log")
+    current = float(printed.group(1))
+    if not 0 < current < 5e-3:
+        raise sim.SimulationError(f"the feed gives {current * 1e3:.3f} mA into vring, not a source's current")
+    frequencies, density = read_spectrum(data)
+    check_analysis(text, "feed_noise")
+    return current, frequencies, density
+
+
+def feed_on(frequencies, measured, density):
+    """The feed's noise density at each frequency, by log-log interpolation of the measured one."""
+    if frequencies[0] < measured[0] * (1 - 1e-9) or frequencies[-1] > measured[-1] * (1 + 1e-9):
+        raise ValueError("the feed's noise sweep does not cover the estimate's band")
+    if np.any(density <= 0):
+        raise ValueError("the feed's noise density has a zero or negative point")
+    return np.exp(np.interp(np.log(frequencies), np.log(measured), np.log(density)))
+
+
 # Divider chain and driver edges
 
 # Each stage's measured output, its other side and its tail (A); a CMOS stage has no tail
@@ -313,7 +376,7 @@ def chain_deck(found):
     """The ring at the lock vctrl driving the divider chain and the driver, loaded as in the core."""
     saves = [f"v({node})" for node, other, _ in CHAIN_NODES.values() for node in (node, other) if node]
     return chainlib.deck(found["band"], found["vlock"], found["vdd"], CHAIN_STEP, CHAIN_STOP, saves,
-                         "Divider chain and driver edges")
+                         "Divider chain and driver edges", vring=found["vring"])
 
 
 def crossing_slope(t, values, level):
@@ -364,9 +427,14 @@ def chain_edges(found, folder):
 
 # The estimate
 
+REQUIRED = ("band", "vlock", "vdd", "vpreset", "kvco", "kvco_settled", "tau_supply", "vring", "s_supply", "g_ring",
+            "g_feed", "f_band", "i_up", "i_down", "r", "c1", "c2", "t_reset")
+
+
 def loop_parameters(found):
-    return loop.LoopParams.from_currents(found["i_up"], found["i_down"], kvco=found["kvco"], r=found["r"],
-                                         c1=found["c1"], c2=found["c2"], n=N, fref=1 / PERIOD,
+    return loop.LoopParams.from_currents(found["i_up"], found["i_down"], kvco=found["kvco"],
+                                         kvco_settled=found["kvco_settled"], tau_supply=found["tau_supply"],
+                                         r=found["r"], c1=found["c1"], c2=found["c2"], n=N, fref=1 / PERIOD,
                                          vctrl_start=found["vpreset"], f_start=found["f_band"],
                                          t_reset=found["t_reset"])
 
@@ -379,8 +447,7 @@ def estimate(found, folder):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    missing = [key for key in ("band", "vlock", "vdd", "vpreset", "kvco", "f_band", "i_up", "i_down", "r", "c1",
-                               "c2", "t_reset") if key not in found]
+    missing = [key for key in REQUIRED if key not in found]
     if missing:
         raise ValueError(f"the block parameters lack {', '.join(missing)}")
     params = loop_parameters(found)
@@ -415,6 +482,20 @@ def estimate(found, folder):
           f"{ring_flicker / ring_white / 1e3:.0f} kHz ({cpu['ring kicks'] + cpu['ring noise']:.0f} s of CPU)",
           flush=True)
 
+    # Carry the feed's current noise through vring to the ring
+    conductance = found["g_ring"] + found["g_feed"]
+    feed_current, feed_frequencies, feed_density = feed_noise(found, folder / "feed")
+    cpu["feed"] = lap()
+    feed = jitter.feed_psd(frequencies, feed_on(frequencies, feed_frequencies, feed_density), found["s_supply"],
+                           conductance, found["tau_supply"], f_ring)
+    at = {offset: math.sqrt(float(feed_on(np.array([offset]), feed_frequencies, feed_density)[0]))
+          for offset in (10e3, 1e6, 10e6)}
+    print(f"Ring feed: {feed_current * 1e3:.3f} mA into vring held at {found['vring']:.4f} V, output noise "
+          + ", ".join(f"{value * 1e12:.2f} pA/rtHz at {offset / 1e6:g} MHz" for offset, value in at.items())
+          + f"; the ring moves {found['s_supply'] / 1e9:.2f} GHz/V of vring, which sees "
+          f"{conductance * 1e3:.2f} mS (ring {found['g_ring'] * 1e3:.2f}, feed {found['g_feed'] * 1e3:.2f}) and "
+          f"{found['tau_supply'] * 1e9:.0f} ns ({cpu['feed']:.0f} s of CPU)", flush=True)
+
     # Weight the pump by its on-time and add the filter resistor
     pump_white, pump_flicker = pump_noise(found, folder / "pump")
     cpu["pump"] = lap()
@@ -440,11 +521,14 @@ def estimate(found, folder):
           f"{driver * 1e15:.1f} fs with its predriver", flush=True)
 
     # Carry every source to the LO and integrate
-    sources = jitter.budget(frequencies, params, ring, pump, resistor, divider_lo, feedback, driver, F_RING / 2)
+    sources = jitter.budget(frequencies, params, ring, feed, pump, resistor, divider_lo, feedback, driver, F_RING / 2)
     total = jitter.total_jitter(sources)
     for source in sources:
         print(f"  {source.name}: {source.jitter * 1e12:.4f} ps, {100 * source.jitter ** 2 / total ** 2:.1f} % of the "
               "variance", flush=True)
+    feed_share = next(source.jitter for source in sources if source.name == "ring feed")
+    print(f"The ring feed gives {feed_share * 1e12:.4f} ps of the {total * 1e12:.4f} ps, "
+          f"{100 * feed_share ** 2 / total ** 2:.1f} % of the variance (estimate)", flush=True)
     print(f"Jitter estimate at the LO, {jitter.LOW / 1e3:.0f} kHz to {jitter.HIGH / 1e6:.0f} MHz: "
           f"{total * 1e12:.4f} ps rms, reference taken as ideal ({sum(cpu.values()):.0f} s of CPU)", flush=True)
 
@@ -455,9 +539,11 @@ def estimate(found, folder):
           f"{reference * 1e15:.1f} fs rms at the LO in root sum square, which the figure leaves out", flush=True)
 
     figures = {"jitter_ps": total * 1e12, "shares": {source.name: source.jitter * 1e12 for source in sources},
-               "ring_dbc_1mhz": at_1mhz, "reference_fs": reference * 1e15, "cpu_s": cpu}
+               "feed_share_pct": 100 * feed_share ** 2 / total ** 2, "ring_dbc_1mhz": at_1mhz,
+               "reference_fs": reference * 1e15, "cpu_s": cpu}
     spectra = {"frequency": frequencies.tolist(), "lo_hz": F_RING / 2,
-               "free_ring": ring.tolist(), "closed": {source.name: source.psd.tolist() for source in sources},
+               "free_ring": ring.tolist(), "free_feed": feed.tolist(),
+               "closed": {source.name: source.psd.tolist() for source in sources},
                "corner": sim.corner_name(), "figures": figures,
                "kicks": {"phase": fit.phase.tolist(), "ps_per_fc": (fit.sensitivity * 1e-3).tolist()},
                "frozen": {"white": white.tolist(), "flicker": flicker.tolist()}}

@@ -118,16 +118,20 @@ def settling_first():
 
 # Block parameters
 
-def kvco(band, vctrl, f_band, folder):
-    """Oscillator gain in Hz/V around vctrl and its two ring runs, both planned from 0.8 of the band's frequency.
+def kvco(band, vctrl, folder, guess=None):
+    """The ring's settled point on its feed at vctrl, with its held and settled gains and vring's time constant.
 
-    The ring library's own estimate gives a window in which the period at ss still drifts by 0.2 % after its
-    settling time, and a lower planning frequency lengthens the window.
+    Returns ringlib.settled()'s result. The held gain is the one that the loop sees at its crossover.
     """
-    gain, runs = ringlib.kvco_runs(band, vctrl, folder, expected=0.8 * f_band)
-    points = [{"vctrl": run["vctrl"], "frequency": run["frequency"], "control_current": run["control_current"]}
-              for run in runs]
-    return gain, points
+    point = ringlib.settled(band, vctrl, folder, guess=guess)
+    values = [point[key] for key in ("frequency", "kvco_held", "kvco_settled", "tau", "vring", "s_supply", "g_ring",
+                                     "g_feed", "capacitance")]
+    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+        raise sim.SimulationError(f"band {band} at {vctrl:.4f} V gave no settled point: {values}")
+    if not 0 < point["kvco_settled"] <= point["kvco_held"] or not point["tau"] > 0:
+        raise sim.SimulationError(f"band {band} at {vctrl:.4f} V has a held gain of {point['kvco_held']:.4g} Hz/V, "
+                                  f"a settled gain of {point['kvco_settled']:.4g} Hz/V and tau {point['tau']:.3g} s")
+    return point
 
 
 def filter_values(folder):
@@ -265,58 +269,130 @@ def band_search(vpreset, folder):
     return min(candidates, key=lambda band: abs(measured[band] - F_TARGET)), measured
 
 
+# The supply ripple that the model bench puts on vdd and vdda together, and the window's ends at which it is taken
+RIPPLE_TONES = (10e6, 50e6)
+RIPPLE_AMPLITUDE = 1e-3
+
+
+def ring_point(point):
+    """The keys of a settled ring point that the behavioural ring's fit reads."""
+    return {key: point[key] for key in ("vctrl", "frequency", "control_current", "vring")}
+
+
+def supply_point(band, vctrl, lock_point, folder):
+    """A settled point at vctrl for a supply response, with tau from the lock point's vring capacitance."""
+    point = ringlib.balance(band, vctrl, folder, guess=lock_point["vring"])
+    return dict(point, tau=lock_point["capacitance"] / (point["g_ring"] + point["g_feed"]))
+
+
 def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
     """Every parameter of the loop model, from short block runs at this corner.
 
-    Without whole_table the band comes from a bisection, which the loop bench takes; the model bench needs every
-    band for its band search from reset.
+    The ring's frequencies are its settled ones on its feed. Without whole_table the band comes from a bisection and
+    the supply response from the lock point alone, which the loop bench takes; the model bench needs every band for
+    its band search from reset, and the supply response at both ends of the pump's window as well.
     """
     found = {"vdd": vdd, "vpreset": vpreset}
+    rings = folder / "ring"
 
-    # Tabulate every band at the preset, or search for the nearest
+    # Tabulate every band's settled frequency at the preset, or search for the nearest
     if whole_table:
-        print(f"Band table at the {vpreset:.3f} V preset", flush=True)
-        table = []
+        print(f"Band table at the {vpreset:.3f} V preset, settled on the feed: {ringlib.BALANCE_RULE}", flush=True)
+        table, slopes, guess = [], None, None
         for band in range(BANDS):
-            table.append(ringlib.ring_frequency(band, vpreset, folder / "ring"))
-            print(f"  band {band:2d}: {table[-1] / 1e9:.4f} GHz", flush=True)
+            point = ringlib.balance(band, vpreset, rings, guess=guess, slopes=slopes)
+            table.append(point["frequency"])
+            guess = point["vring"]
+            if not point["carried"]:
+                slopes = (point["g_ring"], point["s_supply"] / point["frequency"])
+            print(f"  band {band:2d}: {point['frequency'] / 1e9:.4f} GHz, vring {point['vring']:.4f} V ("
+                  + ("slopes of the band before" if point["carried"] else f"{point['runs']} held runs") + ")",
+                  flush=True)
         band = measure.nearest_band(table, F_TARGET)
         found.update(band_table=table, band=band, f_band=table[band])
     else:
-        print(f"Band search at the {vpreset:.3f} V preset", flush=True)
-        band, measured = band_search(vpreset, folder / "ring")
+        print(f"Band search at the {vpreset:.3f} V preset, settled on the feed: {ringlib.BALANCE_RULE}", flush=True)
+        band, measured = band_search(vpreset, rings)
         table = measured
         found.update(band_searched={str(key): value for key, value in measured.items()}, band=band,
                      f_band=measured[band])
     print(f"Band {band} is nearest {F_TARGET / 1e9:.3f} GHz: {table[band] / 1e9:.4f} GHz "
           f"({clock.lap():.0f} s of CPU)", flush=True)
 
-    # Measure Kvco at the preset, then at the lock point it predicts
-    kvco_preset, points = kvco(band, vpreset, table[band], folder / "ring")
-    vlock = vpreset + (F_TARGET - table[band]) / kvco_preset
-    gain = kvco_preset
+    # Take the gains at the preset, then at the lock point that the settled gain predicts
+    preset = kvco(band, vpreset, rings)
+    vlock = vpreset + (F_TARGET - table[band]) / preset["kvco_settled"]
+    lock_point = preset
     if abs(vlock - vpreset) > ringlib.KVCO_STEP / 2:
-        gain, more = kvco(band, vlock, table[band], folder / "ring")
-        points += more
-    capacitance = ringlib.control_capacitance(band, vlock, folder / "ring")
-    found.update(kvco=gain, kvco_preset=kvco_preset, vlock=vlock, ring_points=points, ring_cin=capacitance)
-    print(f"Kvco {kvco_preset / 1e9:.3f} GHz/V at the preset; lock point near {vlock:.4f} V, Kvco there "
-          f"{gain / 1e9:.3f} GHz/V; the ring draws " + ", ".join(
-              f"{point['control_current'] * 1e9:.1f} nA at {point['vctrl']:.3f} V" for point in points)
+        lock_point = kvco(band, vlock, rings, guess=preset["vring"])
+    points = [ring_point(preset)] + ([ring_point(lock_point)] if lock_point is not preset else [])
+    capacitance = ringlib.control_capacitance(band, vlock, rings, vring=lock_point["vring"])
+    found.update(kvco=lock_point["kvco_held"], kvco_settled=lock_point["kvco_settled"], tau_supply=lock_point["tau"],
+                 vring=lock_point["vring"], s_supply=lock_point["s_supply"], g_ring=lock_point["g_ring"],
+                 g_feed=lock_point["g_feed"], ring_current=lock_point["current"],
+                 vring_capacitance=lock_point["capacitance"], kvco_preset=preset["kvco_held"],
+                 kvco_settled_preset=preset["kvco_settled"], vlock=vlock, ring_cin=capacitance)
+    for name, point in (("preset", preset), ("lock point", lock_point)):
+        print(f"At the {name} {point['vctrl']:.4f} V: {point['frequency'] / 1e9:.4f} GHz settled, vring "
+              f"{point['vring']:.4f} V at {point['current'] * 1e3:.3f} mA; Kvco {point['kvco_held'] / 1e9:.3f} GHz/V "
+              f"with vring held, {point['kvco_settled'] / 1e9:.3f} GHz/V settled; vring moves the ring "
+              f"{point['s_supply'] / 1e9:.2f} GHz/V and sees {point['capacitance'] * 1e12:.0f} pF against "
+              f"{point['g_ring'] * 1e3:.2f} mS of ring and {point['g_feed'] * 1e3:.3f} mS of feed, tau "
+              f"{point['tau'] * 1e9:.1f} ns", flush=True)
+    print(f"The ring draws " + ", ".join(f"{point['control_current'] * 1e9:.1f} nA at {point['vctrl']:.3f} V"
+                                         for point in points)
           + f" from vctrl, whose pin has {capacitance * 1e15:.1f} fF at the ring's balanced operating point "
           f"({clock.lap():.0f} s of CPU)", flush=True)
     if not WINDOW_V[0] <= vlock <= WINDOW_V[1]:
         print(f"Note: the lock point {vlock:.4f} V lies outside the pump's {WINDOW_V[0]} to {WINDOW_V[1]} V window",
               flush=True)
 
+    # Measure the ring's response to supply ripple, at the window's ends only in the model bench
+    wanted = [WINDOW_V[0], vlock, WINDOW_V[1]] if whole_table else [vlock]
+    print(f"Supply response to {RIPPLE_AMPLITUDE * 1e3:.0f} mV peak on vdd and vdda at "
+          + " and ".join(f"{tone / 1e6:.0f} MHz" for tone in RIPPLE_TONES) + f": {ringlib.FED_RULE}; the deviation "
+          f"is fitted over {ringlib.RIPPLE_CYCLES} cycles of the slowest tone after {ringlib.RIPPLE_SETTLE * 1e9:.0f} "
+          "ns", flush=True)
+    responses = []
+    for vctrl in wanted:
+        at_lock = vctrl == vlock
+        point = lock_point if at_lock else supply_point(band, vctrl, lock_point, rings)
+        response = ringlib.supply_response(band, vctrl, folder / "supply", frequencies=RIPPLE_TONES,
+                                           amplitude=RIPPLE_AMPLITUDE, point=point)
+        tones = response["tones"]
+        missing = [tone for tone in RIPPLE_TONES if tone not in tones or not tones[tone]["deviation"] > 0]
+        if missing:
+            raise sim.SimulationError(f"the supply response at {vctrl:.4f} V gave no deviation at {missing} Hz")
+        if not at_lock:
+            points.append(ring_point(point))
+        responses.append({"vctrl": vctrl, "at_lock": at_lock, "vring": point["vring"],
+                          "tones": {tone: tones[tone] for tone in RIPPLE_TONES}})
+        print(f"  vctrl {vctrl:.4f} V{' (lock point)' if at_lock else ''}, vring {point['vring']:.4f} V: "
+              + ", ".join(f"{tones[tone]['deviation'] / 1e3:.1f} kHz peak at {tone / 1e6:.0f} MHz "
+                          f"({tones[tone]['gain'] / 1e9:.3f} GHz/V, {tones[tone]['phase']:+.0f} deg)"
+                          for tone in RIPPLE_TONES)
+              + f", {response['steps_per_cycle']:.0f} steps a cycle ({response['cpu']:.0f} s of CPU)", flush=True)
+
+    # Keep at least two settled points on the static curve for the behavioural ring
+    if len({round(point["vctrl"], 4) for point in points}) < 2:
+        points.append(ring_point(ringlib.balance(band, vlock + 2 * ringlib.KVCO_STEP, rings,
+                                                 guess=lock_point["vring"])))
+    pushing = ringlib.dc_pushing(band, vlock, folder / "supply", guess=lock_point["vring"])
+    lock_response = next(response for response in responses if response["at_lock"])
+    found.update(supply_response=lock_response["tones"], supply_amplitude=RIPPLE_AMPLITUDE,
+                 supply_points=responses, dc_pushing=pushing, ring_points=points)
+    print(f"DC pushing at the lock point {pushing / 1e9:.4f} GHz/V over vdd from {ringlib.SUPPLY_RANGE[0]} to "
+          f"{ringlib.SUPPLY_RANGE[1]} V, settled on the feed ({clock.lap():.0f} s of CPU)", flush=True)
+
     # Measure the pump, the PFD reset and the divider chain
     i_up, i_down = cplib.pump_currents(vlock, folder / "pump")
     pulses = cplib.pfd_pulses(folder / "pfd", vlock)
-    delay, stages, rise = divider_delay(band, vlock, vdd, folder / "chain")
+    delay, stages, rise = chainlib.divider_delay(band, vlock, vdd, lock_point["vring"], folder / "chain")
     found.update(i_up=i_up, i_down=i_down, t_reset=pulses["reset_pulse"], divider_delay=delay, fb_rise=rise,
                  chain_data=str((folder / "chain" / "chain.dat").resolve()))
     print(f"Pump up {i_up * 1e6:.2f} uA, down {i_down * 1e6:.2f} uA; PFD reset pulse "
-          f"{pulses['reset_pulse'] * 1e12:.1f} ps; ring to fb {delay * 1e12:.1f} ps ("
+          f"{pulses['reset_pulse'] * 1e12:.1f} ps; ring to fb {delay * 1e12:.1f} ps with the ring on vring held at "
+          f"{lock_point['vring']:.4f} V, read after {chainlib.DIVIDER_SETTLE * 1e9:.0f} ns ("
           + ", ".join(f"{name} {value * 1e12:.1f} ps" for name, value in stages.items())
           + f"), fb rises in {rise * 1e12:.1f} ps from 10 to 90 % ({clock.lap():.0f} s of CPU)", flush=True)
 
@@ -336,8 +412,12 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
 
 
 def loop_params(found, f_start=None):
-    return loop.LoopParams.from_currents(found["i_up"], found["i_down"], kvco=found["kvco"], r=found["r"],
-                                         c1=found["c1"], c2=found["c2"], n=N, fref=1 / PERIOD,
+    """The loop model from block parameters. A set without the ring's settled gain and tau_supply, as written before
+    the ring had its feed, gives the loop with the held gain throughout."""
+    return loop.LoopParams.from_currents(found["i_up"], found["i_down"], kvco=found["kvco"],
+                                         kvco_settled=found.get("kvco_settled"),
+                                         tau_supply=found.get("tau_supply", 0.0),
+                                         r=found["r"], c1=found["c1"], c2=found["c2"], n=N, fref=1 / PERIOD,
                                          vctrl_start=found["vpreset"], f_start=f_start or found["f_band"],
                                          t_reset=found["t_reset"])
 
@@ -355,15 +435,41 @@ def netlist_text():
 
 
 def model_figures(found, folder):
-    """Lock from reset through the RTL, and the area estimate."""
-    from model import area, lock, plant
+    """The supply's spurs at the LO, lock from reset through the RTL, and the area estimate."""
+    from model import area, jitter, lock, plant
 
-    ring = plant.RingTable.from_preset(found["vpreset"], found["band_table"], found["kvco"])
+    # Carry each supply response to the LO through the lock point's loop
+    params = loop_params(found)
+    print(f"Supply spurs for {found['supply_amplitude'] * 1e3:.0f} mV peak of ripple on vdd and vdda: half the ring's "
+          "deviation at the LO, as FM sidebands, times the sampled loop's ring transfer 1 - G / (1 + L) at the "
+          "lock point's loop, the transfer that carries the ring's own noise in the jitter estimate", flush=True)
+    deviations = [{tone: values["deviation"] for tone, values in point["tones"].items()}
+                  for point in found["supply_points"]]
+    spurs, worst = jitter.worst_spurs(deviations, params, RIPPLE_TONES)
+    points = []
+    for point, deviation, spur in zip(found["supply_points"], deviations, spurs):
+        deviation = {float(tone): value for tone, value in deviation.items()}
+        points.append(dict(point, spur_dbc=spur))
+        print(f"  vctrl {point['vctrl']:.4f} V{' (lock point)' if point['at_lock'] else ''}: " + "; ".join(
+            f"{tone / 1e6:.0f} MHz: {deviation[tone] / 1e3:.1f} kHz at the ring, "
+            f"{jitter.open_spur_dbc(deviation[tone], tone):.1f} dBc open, loop "
+            f"{jitter.loop_term_db(params, tone):+.2f} dB, spur {spur[tone]:.1f} dBc" for tone in RIPPLE_TONES),
+              flush=True)
+    if len(points) != 3 or sum(point["at_lock"] for point in points) != 1:
+        raise ValueError(f"the model bench needs the supply response at 3 points with one lock point, got "
+                         f"{len(points)}")
+    (folder / "spurs.json").write_text(json.dumps({"points": points, "worst_dbc": worst}, indent=1) + "\n")
+
+    # Run the RTL around a plant on the settled band table, with vring's doublet
+    ring = plant.RingTable.from_preset(found["vpreset"], found["band_table"], found["kvco_settled"])
     trim = found["trim_code"]
     setup = lock.LockSetup(ring=ring, icp_up=found["i_up"], icp_down=found["i_down"], r=found["r"], c1=found["c1"],
                            c2=found["c2"], t_reset=found["t_reset"], divider_delay=found["divider_delay"],
-                           vpreset=found["vpreset"], trim_target=trim, n=N, fref=1 / PERIOD, vdd=found["vdd"])
-    print("Lock from reset: band search, trim, settling and lock detection in the RTL", flush=True)
+                           vpreset=found["vpreset"], trim_target=trim, n=N, fref=1 / PERIOD, vdd=found["vdd"],
+                           held_excess=found["kvco"] - found["kvco_settled"], tau_supply=found["tau_supply"])
+    print(f"Lock from reset: band search, trim, settling and lock detection in the RTL, on the settled band table "
+          f"with a slope of {found['kvco_settled'] / 1e9:.3f} GHz/V and {found['kvco'] / 1e9:.3f} GHz/V before vring "
+          f"settles ({found['tau_supply'] * 1e9:.1f} ns)", flush=True)
     result = lock.lock_time(setup, folder / "lock")
     if result.locked:
         print(f"Locked after {result.lock_time_s * 1e6:.3f} us on band {result.band}, trim code {result.trim_code}",
@@ -374,7 +480,8 @@ def model_figures(found, folder):
     estimate = area.area_um2(netlist_text())
     print(f"Active area {estimate:.1f} um2, an estimate from device sizes and capacitors, not from a layout",
           flush=True)
-    return {"lock_time_us": result.lock_time_s * 1e6, "area_um2": estimate}
+    return {"lock_time_us": result.lock_time_s * 1e6, "area_um2": estimate,
+            "supply_spur_10m_dbc": worst[10e6], "supply_spur_50m_dbc": worst[50e6]}
 
 
 # Transistor runs
@@ -998,10 +1105,13 @@ def main():
     if args.model_only:
         figures = model_figures(found, folder)
         noise = jitterlib.estimate(found, folder / "jitter")
-        print(f"Model bench took {Clock.now():.0f} s of simulator CPU in all")
+        spent = Clock.now()
+        print(f"Model bench took {spent:.0f} s ({spent / 60:.1f} min) of simulator CPU in all")
         print(f"lock_time_us = {figures['lock_time_us']:.4f}")
         print(f"area_um2 = {figures['area_um2']:.1f}")
         print(f"jitter_ps = {noise['jitter_ps']:.4f}")
+        print(f"supply_spur_10m_dbc = {figures['supply_spur_10m_dbc']:.2f}")
+        print(f"supply_spur_50m_dbc = {figures['supply_spur_50m_dbc']:.2f}")
         return
 
     print(f"Settling rule: {SETTLING_RULE}", flush=True)

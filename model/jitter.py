@@ -6,6 +6,8 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import nnls
 
+from model.loop import ring_gain
+
 BOLTZMANN = 1.380649e-23
 LOW = 10e3
 HIGH = 100e6
@@ -213,6 +215,28 @@ def ring_coefficients(sensitivity, white, flicker, nodes):
     return white_part, flicker_part
 
 
+def feed_psd(frequencies, current_psd, sensitivity, conductance, tau, carrier):
+    """The free ring's excess-time density (s2/Hz) from its feed's output current noise (A2/Hz) into vring.
+
+    The current meets the ring's and the feed's conductance (S) across vring's decoupling, so vring moves by
+    i / (conductance (1 + s tau)) and the ring by sensitivity (Hz/V) times that, a frequency noise that drifts the
+    ring's timing.
+    """
+    frequencies = _array("frequencies", frequencies)
+    current_psd = _array("current_psd", current_psd)
+    if current_psd.size != frequencies.size:
+        raise ValueError(f"{frequencies.size} frequencies against {current_psd.size} densities")
+    if np.any(frequencies <= 0) or np.any(current_psd < 0):
+        raise ValueError("frequencies must be positive and densities not negative")
+    for name, value in (("sensitivity", sensitivity), ("conductance", conductance), ("carrier", carrier)):
+        _positive(name, value)
+    if not (math.isfinite(tau) and tau >= 0):
+        raise ValueError(f"tau must be finite and not negative, got {tau}")
+    omega = 2 * math.pi * frequencies
+    frequency_psd = current_psd * (sensitivity / conductance) ** 2 / (1 + (omega * tau) ** 2)
+    return frequency_psd / (carrier * omega) ** 2
+
+
 def drift_psd(frequencies, white, flicker):
     """One-sided excess-time density (s2/Hz) of an oscillator whose timing drifts with white and 1/f rates."""
     frequencies = _array("frequencies", frequencies)
@@ -229,11 +253,11 @@ ALIASES = 4000
 
 
 def continuous_gain(params, frequencies):
-    """Icp Kvco Z / (N s): the pump's mean current against the phase error, with no sampling."""
+    """Icp K(s) Z / (N s): the pump's mean current against the phase error, with no sampling."""
     frequencies = np.asarray(frequencies, dtype=float)
     s = 2j * math.pi * frequencies
     impedance = (1 + s * params.r * params.c1) / (s * params.c_total * (1 + s * params.tau))
-    return params.icp * params.kvco * impedance / (params.n * s)
+    return params.icp * ring_gain(params, s) * impedance / (params.n * s)
 
 
 def sampled_gain(params, frequencies, aliases=ALIASES):
@@ -261,6 +285,46 @@ def transfers(params, frequencies):
     ring = (1 + loop_gain - continuous) / (1 + loop_gain)
     return {"ring": np.abs(ring) ** 2, "filter": np.abs(continuous * ring) ** 2,
             "edges": np.abs(continuous / (1 + loop_gain)) ** 2}
+
+
+def open_spur_dbc(deviation_hz, ripple_hz, divide=2):
+    """The LO's FM sideband (dBc) for a ring deviation of deviation_hz peak at ripple_hz, with no loop.
+
+    The LO carries the ring's deviation over divide, and a small FM puts each sideband at the deviation over twice
+    the modulating frequency.
+    """
+    _positive("deviation_hz", deviation_hz)
+    _positive("ripple_hz", ripple_hz)
+    _positive("divide", divide)
+    return 20 * math.log10(deviation_hz / divide / (2 * ripple_hz))
+
+
+def loop_term_db(params, ripple_hz):
+    """The sampled loop's effect (dB) on a disturbance of the ring at ripple_hz, transfers()' ring term."""
+    _positive("ripple_hz", ripple_hz)
+    return float(10 * math.log10(transfers(params, np.array([ripple_hz]))["ring"][0]))
+
+
+def supply_spur_dbc(deviation_hz, ripple_hz, params, divide=2):
+    """The LO's spur (dBc) for a ring deviation of deviation_hz peak at ripple_hz, with the loop closed."""
+    return open_spur_dbc(deviation_hz, ripple_hz, divide) + loop_term_db(params, ripple_hz)
+
+
+def worst_spurs(deviations, params, tones, divide=2):
+    """Each point's supply spur (dBc) at every tone, and the worst of the points at each tone.
+
+    deviations holds one {tone (Hz): ring deviation (Hz peak)} for each point, and every point must give every tone.
+    """
+    tones = sorted(float(tone) for tone in tones)
+    if not deviations or not tones:
+        raise ValueError("no points or no tones to take spurs from")
+    spurs = []
+    for point in deviations:
+        point = {float(tone): value for tone, value in point.items()}
+        if sorted(point) != tones:
+            raise ValueError(f"a point gives tones {sorted(point)} Hz, not {tones}")
+        spurs.append({tone: supply_spur_dbc(point[tone], tone, params, divide) for tone in tones})
+    return spurs, {tone: max(spur[tone] for spur in spurs) for tone in tones}
 
 
 def pump_input_psd(frequencies, white, flicker, duty, params):
@@ -303,17 +367,18 @@ class Source(NamedTuple):
     jitter: float
 
 
-def budget(frequencies, params, ring, pump, resistor, divider_lo, feedback, driver, lo_rate):
+def budget(frequencies, params, ring, feed, pump, resistor, divider_lo, feedback, driver, lo_rate):
     """Every source's excess-time density at the LO and its integrated jitter.
 
-    ring is the free ring's density; pump and resistor are densities at the PFD input; divider_lo is the edge jitter
+    ring and feed are the free ring's densities from its own devices and from its supply feed; pump and resistor are
+    densities at the PFD input; divider_lo is the edge jitter
     of the stage that makes the LO, counted at the LO with no credit for the loop; feedback the summed edge jitter of
     fb's path, sampled at fref; driver the driver's own.
     """
     carried = transfers(params, frequencies)
     fref = 1 / params.period
     divider = edge_psd(frequencies, divider_lo, lo_rate) + edge_psd(frequencies, feedback, fref) * carried["edges"]
-    parts = [("ring", np.asarray(ring) * carried["ring"]),
+    parts = [("ring", np.asarray(ring) * carried["ring"]), ("ring feed", np.asarray(feed) * carried["ring"]),
              ("filter resistor", np.asarray(resistor) * carried["filter"]),
              ("pump", np.asarray(pump) * carried["filter"]), ("dividers", divider),
              ("driver", edge_psd(frequencies, driver, lo_rate))]

@@ -163,13 +163,13 @@ class _Filter:
 class _Supply:
     """vring's pull on the ring as a frequency offset (Hz).
 
-    The offset relaxes with tau_supply toward -(kvco - kvco_settled) times vctrl's excess, so the ring moves by kvco
-    at once and by kvco_settled once vring has settled. With tau_supply at 0 it follows at once.
+    The offset relaxes with tau toward -pull times vctrl's excess, where pull is kvco - kvco_settled, so the ring
+    moves by kvco at once and by kvco_settled once vring has settled. With tau at 0 it follows at once.
     """
 
-    def __init__(self, params):
-        self.tau = params.tau_supply
-        self.pull = params.kvco - params.kvco_settled
+    def __init__(self, tau, pull):
+        self.tau = tau
+        self.pull = pull
         self.offset = 0.0
 
     def _response(self, terms, tau_filter, h):
@@ -221,7 +221,7 @@ def settle(params, phase0_s, cycles, f_start_hz=None):
         raise ValueError("the ring must start at a positive frequency")
     icp_up, icp_down = params.icp_up, params.icp_down
     network = _Filter(params)
-    supply = _Supply(params)
+    supply = _Supply(params.tau_supply, params.kvco - params.kvco_settled)
 
     # Start at the first edge, with fb edge 0 at phase0_s
     time = min(0.0, phase0_s)
@@ -320,7 +320,7 @@ def z_response(params, cycles, step_s=1.0):
     period = params.period
     decay = math.exp(-period / params.tau)
     gain = params.kvco * period / params.n
-    supply = _Supply(params)
+    supply = _Supply(params.tau_supply, params.kvco - params.kvco_settled)
 
     # Track the total charge and the voltage across R after each edge, and vring's pull
     charge = 0.0

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 from scipy.optimize import brentq
 
-from model.loop import _Filter
+from model.loop import _Filter, _Supply
 
 BANDS = 32
 TOP_CODE = 31
@@ -137,11 +137,15 @@ class Plant:
     divider_limit_hz the dividers pass only divider_kept_share of their edges. A rail holds
     vctrl at 0 or vdd while C1 follows it through R, because the pump has no compliance left there. The phase detector
     is held in reset while cp_en is low.
+
+    The table holds the ring's settled frequencies. A ring on a decoupled supply node moves faster than that at first,
+    by held_excess (Hz/V) more than the table's slope, which vring takes back with tau_supply. vring's state follows
+    vctrl alone, so the move of vring at a change of band is left out, and so is the clamp at a rail.
     """
 
     def __init__(self, ring, *, icp_up, icp_down, r, c1, c2, t_reset, divider_delay, vpreset, n=8, fref=250e6,
                  preset_tau=20e-9, divider_limit_hz=None, divider_kept_share=0.0, vctrl_start=None,
-                 phase_start=0.0, vdd=0.7):
+                 phase_start=0.0, vdd=0.7, held_excess=0.0, tau_supply=0.0):
         if not isinstance(ring, RingTable):
             raise ValueError("ring must be a RingTable")
         self.ring = ring
@@ -171,6 +175,13 @@ class Plant:
             raise ValueError(f"vctrl_start {start} outside the supply")
         self.network = _Filter(SimpleNamespace(c1=c1, c2=c2, c_total=c1 + c2, tau=r * c1 * c2 / (c1 + c2)))
         self.r_c1 = r * c1
+        self.held_excess = _finite("held_excess", held_excess)
+        if self.held_excess < 0:
+            raise ValueError("held_excess can't be negative")
+        tau_supply = _finite("tau_supply", tau_supply)
+        if tau_supply < 0:
+            raise ValueError("tau_supply can't be negative")
+        self.supply = _Supply(tau_supply, self.held_excess)
         self.base = start
         self.phase = _finite("phase_start", phase_start)
         self.next_crossing = math.floor(self.phase) + 1
@@ -200,7 +211,8 @@ class Plant:
 
     @property
     def ring_hz(self):
-        return self.ring.frequency(self.band, self.vctrl)
+        return self.ring.frequency(self.band, self.vctrl) + self.held_excess * self.network.excess() \
+            + self.supply.offset
 
     @property
     def slips(self):
@@ -272,21 +284,37 @@ class Plant:
             return -self.icp_down
         return 0.0
 
+    def _excess_terms(self, amps):
+        """vctrl's excess over the next stretch as level + slope t + transient exp(-t / tau), and that tau."""
+        if self.hold:
+            pull = self.vpreset - self.vctrl
+            return (self.network.excess() + pull, 0.0, -pull), self.preset_tau
+        return self.network.terms(amps), self.network.tau
+
     def _phase_function(self, amps):
         """The ring phase over the next x seconds, with the ring linear in vctrl about its value now."""
         v0 = self.vctrl
-        f0 = self.ring.frequency(self.band, v0)
-        kvco = self.ring.slope(self.band, v0)
+        f0 = self.ring.frequency(self.band, v0) + self.held_excess * self.network.excess() + self.supply.offset
+        kvco = self.ring.slope(self.band, v0) + self.held_excess
         phase, n = self.phase, self.n
+        supply, (terms, tau_terms) = self.supply, self._excess_terms(amps)
+
+        # Add vring's pull on the ring to the phase, relative to its value now
+        offset = supply.offset
+
+        def pulled(x):
+            return supply.integral(terms, tau_terms, x) - offset * x
+
         if self.hold:
             tau, pull = self.preset_tau, self.vpreset - v0
-            return lambda x: phase + (f0 * x + kvco * pull * (x + tau * math.expm1(-x / tau))) / n
+            return lambda x: phase + (f0 * x + kvco * pull * (x + tau * math.expm1(-x / tau)) + pulled(x)) / n
         network, e0 = self.network, self.network.excess()
-        return lambda x: phase + (f0 * x + kvco * (network.integral(amps, x) - e0 * x)) / n
+        return lambda x: phase + (f0 * x + kvco * (network.integral(amps, x) - e0 * x) + pulled(x)) / n
 
     def _advance(self, phase_after, amps, h):
         self.phase = phase_after(h)
         self.time += h
+        self.supply.advance(*self._excess_terms(amps), h)
         network = self.network
         if self.hold:
             decay = math.exp(-h / self.preset_tau)

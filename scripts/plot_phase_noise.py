@@ -1,6 +1,7 @@
 """Phase noise plot by source"""
 
-# Generates doc/plots/phase_noise_tt.png from the jitter.json that benches/jitterlib.estimate() writes.
+# Generates doc/plots/phase_noise_tt.png from the jitter.json that benches/jitterlib.estimate() writes and the
+# spurs.json that the model bench writes beside its jitter folder.
 
 import argparse
 import json
@@ -18,6 +19,7 @@ from model import jitter  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description="plot the LO's phase noise by source from a jitter run")
     parser.add_argument("spectra", help="jitter.json of a jitter run")
+    parser.add_argument("--spurs", help="spurs.json of the same model bench run (default: beside its jitter folder)")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "phase_noise_tt.png"))
     args = parser.parse_args()
 
@@ -26,16 +28,22 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    # Read the run
-    data = json.loads(Path(args.spectra).read_text())
+    # Read the run and its supply spurs
+    spectra = Path(args.spectra)
+    data = json.loads(spectra.read_text())
     frequency = np.array(data["frequency"])
     lo = data["lo_hz"]
     figures = data["figures"]
+    spurs_path = Path(args.spurs) if args.spurs else spectra.parent.parent / "spurs.json"
+    spurs = json.loads(spurs_path.read_text())
+    lock = [point for point in spurs["points"] if point["at_lock"]]
+    if len(lock) != 1:
+        raise SystemExit(f"{spurs_path} holds {len(lock)} lock points, not one")
     print(f"Spectra of corner {data['corner']}: {len(frequency)} frequencies, "
-          f"{figures['jitter_ps']:.3f} ps in all", flush=True)
+          f"{figures['jitter_ps']:.3f} ps in all; spurs from {spurs_path}", flush=True)
 
     # Draw each source at the LO, the total and the free ring
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=90)
     band = frequency >= 1e3
     total = np.zeros(frequency.size)
     for name, density in data["closed"].items():
@@ -49,15 +57,24 @@ def main():
     free = np.array(data["free_ring"])
     axes.semilogx(frequency[band], jitter.phase_noise_dbc(free[band], lo), color="grey", linestyle="--",
                   linewidth=1, label="ring free-running, at the LO")
+
+    # Mark the supply spurs at the lock point, which are tones in dBc
+    for ripple, spur in sorted((float(key), value) for key, value in lock[0]["spur_dbc"].items()):
+        axes.plot([ripple], [spur], marker="v", color="red", linestyle="none")
+        axes.annotate(f"{spur:.1f} dBc", (ripple, spur), textcoords="offset points", xytext=(6, 4), fontsize=7,
+                      color="red")
+    axes.plot([], [], marker="v", color="red", linestyle="none",
+              label=f"supply spur, 1 mV at {lock[0]['vctrl']:.3f} V (dBc)")
     for edge in (jitter.LOW, jitter.HIGH):
         axes.axvline(edge, color="grey", linewidth=0.6, linestyle=":")
     axes.set_xlim(1e3, 3e8)
-    axes.set_ylim(-190, -60)
+    axes.set_ylim(-190, -30)
     axes.set_xlabel("offset from the 1 GHz LO (Hz)")
-    axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"LO phase noise by source at {data['corner']} (model estimate, reference ideal)", fontsize=9)
+    axes.set_ylabel("L(f) (dBc/Hz); spurs in dBc")
+    axes.set_title(f"LO phase noise by source at {data['corner']}, an estimate from simulated sensitivities and "
+                   "device noise (reference ideal)", fontsize=8)
     axes.grid(True, which="major", linewidth=0.4)
-    axes.legend(fontsize=7, loc="upper right")
+    axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(args.out, metadata={"Software": "scripts/plot_phase_noise.py"})
     print(f"Wrote {args.out}", flush=True)

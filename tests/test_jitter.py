@@ -228,6 +228,15 @@ def test_transfers_follow_the_pump_current():
     assert half > 3 * full
 
 
+def test_loop_gain_takes_the_settled_gain_low_and_the_held_gain_high():
+    print("doublet of 1.3 and 2.1 GHz/V at 100 ns, at 1 kHz and 200 MHz")
+    fed = loop.LoopParams(kvco=2.1e9, kvco_settled=1.3e9, tau_supply=100e-9)
+    frequencies = np.array([1e3, 200e6])
+    ratio = jitter.continuous_gain(fed, frequencies) / jitter.continuous_gain(loop.LoopParams(kvco=2.1e9), frequencies)
+    assert abs(ratio[0]) == pytest.approx(1.3 / 2.1, rel=1e-4)
+    assert abs(ratio[1]) == pytest.approx(1.0, rel=1e-4)
+
+
 def test_alias_sum_of_a_double_integrator_by_hand():
     # With R near zero the loop is Icp Kvco / (N Ct s^2), whose sum over the aliases is
     # -Icp Kvco / (4 N Ct fref^2 sin^2(pi f / fref))
@@ -293,14 +302,82 @@ def test_budget_adds_in_power_and_keeps_the_names():
     band = np.geomspace(1e3, 3e8, 551)
     zero = np.zeros(band.size)
     ring = jitter.drift_psd(band, 1e-17, 0.0)
-    alone = jitter.budget(band, params, ring, zero, zero, 0.0, 0.0, 0.0, 1e9)
-    assert [source.name for source in alone] == ["ring", "filter resistor", "pump", "dividers", "driver"]
+    alone = jitter.budget(band, params, ring, zero, zero, zero, 0.0, 0.0, 0.0, 1e9)
+    assert [source.name for source in alone] == ["ring", "ring feed", "filter resistor", "pump", "dividers", "driver"]
     assert alone[0].jitter < jitter.rms_jitter(band, ring)
-    driven = jitter.budget(band, params, ring, zero, zero, 0.0, 0.0, 100e-15, 1e9)
+    fed = jitter.budget(band, params, zero, ring, zero, zero, 0.0, 0.0, 0.0, 1e9)
+    assert fed[1].jitter == pytest.approx(alone[0].jitter, rel=1e-12)
+    assert fed[0].jitter < 1e-100
+    driven = jitter.budget(band, params, ring, zero, zero, zero, 0.0, 0.0, 100e-15, 1e9)
     assert jitter.total_jitter(driven) ** 2 == pytest.approx(
         alone[0].jitter ** 2 + (100e-15 * math.sqrt(2 * (100e6 - 10e3) / 1e9)) ** 2, rel=1e-6)
     with pytest.raises(ValueError):
         jitter.total_jitter([])
+
+
+def test_feed_noise_by_hand():
+    print("1 pA/rtHz into 10 mS at 5 GHz/V, 100 ns, on a 2 GHz ring, at 100 kHz and 10 MHz")
+    frequencies = np.array([100e3, 10e6])
+    density = jitter.feed_psd(frequencies, np.full(2, 1e-24), 5e9, 10e-3, 100e-9, 2e9)
+    omega = 2 * math.pi * frequencies
+    expected = 1e-24 * (5e9 / 10e-3) ** 2 / (1 + (omega * 100e-9) ** 2) / (2e9 * omega) ** 2
+    assert density == pytest.approx(expected, rel=1e-12)
+    # Above 1 / (2 pi tau) the node takes 20 dB a decade off the frequency noise
+    flat = jitter.feed_psd(frequencies, np.full(2, 1e-24), 5e9, 10e-3, 0.0, 2e9)
+    assert flat[1] / density[1] == pytest.approx(1 + (2 * math.pi * 10e6 * 100e-9) ** 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("arguments", [
+    (np.full(2, -1e-24), 5e9, 10e-3, 100e-9, 2e9),
+    (np.full(2, 1e-24), 5e9, 0.0, 100e-9, 2e9),
+    (np.full(2, 1e-24), 5e9, 10e-3, math.nan, 2e9),
+    (np.full(3, 1e-24), 5e9, 10e-3, 100e-9, 2e9),
+])
+def test_garbled_feed_noise_raises(arguments):
+    print("garbled feed noise", arguments[1:])
+    with pytest.raises(ValueError):
+        jitter.feed_psd(np.array([1e5, 1e7]), *arguments)
+
+
+# Supply spur
+
+def test_open_spur_of_the_ring_on_vdd():
+    print("3.13 MHz of ring deviation at 50 MHz, halved at the LO")
+    assert jitter.open_spur_dbc(3.13e6, 50e6) == pytest.approx(-36.1, abs=0.05)
+    assert jitter.open_spur_dbc(3.13e6, 10e6) == pytest.approx(-36.1 + 20 * math.log10(5), abs=0.05)
+    assert jitter.open_spur_dbc(3.13e6, 50e6, divide=1) == pytest.approx(-36.1 + 20 * math.log10(2), abs=0.05)
+
+
+def test_loop_term_of_a_double_integrator_by_hand():
+    # With R near zero, G = -A / f^2 and its alias sum L = -A / (fref^2 sin^2(pi f / fref)), so the ring's term is
+    # 1 - G / (1 + L)
+    print("double integrator at 10 and 50 MHz")
+    params = loop.LoopParams(r=1e-6)
+    scale = params.icp * params.kvco / (4 * math.pi ** 2 * params.n * params.c_total)
+    for frequency in (10e6, 50e6):
+        continuous = -scale / frequency ** 2
+        sampled = -scale * math.pi ** 2 / (params.fref ** 2 * math.sin(math.pi * frequency / params.fref) ** 2)
+        expected = 20 * math.log10(abs(1 - continuous / (1 + sampled)))
+        assert jitter.loop_term_db(params, frequency) == pytest.approx(expected, abs=0.01)
+
+
+def test_old_loop_suppresses_at_10_and_peaks_at_50_mhz():
+    print("the loop of the ring on vdd at tt: 1.702 GHz/V, 50.09 uA")
+    params = loop.LoopParams(kvco=1.702e9, icp=50.09e-6)
+    suppression = jitter.loop_term_db(params, 10e6)
+    peak = jitter.loop_term_db(params, 50e6)
+    assert -3.0 < suppression < -1.0
+    assert 0.5 < peak < 2.0
+    total = jitter.supply_spur_dbc(3.13e6, 50e6, params)
+    assert total == pytest.approx(jitter.open_spur_dbc(3.13e6, 50e6) + peak, abs=1e-12)
+
+
+@pytest.mark.parametrize("deviation, ripple", [(0.0, 10e6), (-1e6, 10e6), (math.nan, 10e6), (1e6, 0.0),
+                                               (1e6, -10e6)])
+def test_garbled_spur_inputs_raise(deviation, ripple):
+    print("garbled spur input", deviation, ripple)
+    with pytest.raises(ValueError):
+        jitter.supply_spur_dbc(deviation, ripple, loop.LoopParams())
 
 
 # Bench inputs
@@ -328,3 +405,30 @@ def test_kick_plan_covers_the_cycle():
     phases = np.mod(times / 500e-12, 1.0)
     assert len(times) == jitterlib.KICKS
     assert np.allclose(np.sort(phases), np.arange(jitterlib.KICKS) / jitterlib.KICKS, atol=1e-9)
+
+
+# Worst supply spur
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_spur_takes_the_larger_deviation_in_either_order(order):
+    print("two points, 60 and 120 kHz at 10 MHz and 30 and 15 kHz at 50 MHz, in order", order)
+    params = loop.LoopParams()
+    points = [{10e6: 60e3, 50e6: 30e3}, {10e6: 120e3, 50e6: 15e3}]
+    spurs, worst = jitter.worst_spurs([points[index] for index in order], params, (10e6, 50e6))
+    assert worst[10e6] == pytest.approx(jitter.supply_spur_dbc(120e3, 10e6, params), abs=1e-12)
+    assert worst[50e6] == pytest.approx(jitter.supply_spur_dbc(30e3, 50e6, params), abs=1e-12)
+    assert worst[10e6] - min(spur[10e6] for spur in spurs) == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_worst_spur_reads_tones_written_as_text():
+    print("tones as JSON keys")
+    params = loop.LoopParams()
+    _, worst = jitter.worst_spurs([{"10000000.0": 60e3, "50000000.0": 30e3}], params, (10e6, 50e6))
+    assert worst[10e6] == pytest.approx(jitter.supply_spur_dbc(60e3, 10e6, params), abs=1e-12)
+
+
+@pytest.mark.parametrize("points", [[], [{10e6: 60e3}], [{10e6: 60e3, 50e6: math.nan}], [{10e6: 60e3, 20e6: 1e3}]])
+def test_garbled_spur_points_raise(points):
+    print("garbled spur points", points)
+    with pytest.raises(ValueError):
+        jitter.worst_spurs(points, loop.LoopParams(), (10e6, 50e6))
