@@ -43,7 +43,7 @@ def main():
           f"{figures['jitter_ps']:.3f} ps in all; spurs from {spurs_path}", flush=True)
 
     # Draw each source at the LO, the total and the free ring
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    figure, axes = plt.subplots(figsize=(8.0, 4.4), dpi=90)
     band = frequency >= 1e3
     total = np.zeros(frequency.size)
     for name, density in data["closed"].items():
@@ -56,7 +56,7 @@ def main():
                   label=f"total ({figures['jitter_ps']:.3f} ps)")
     free = np.array(data["free_ring"])
     axes.semilogx(frequency[band], jitter.phase_noise_dbc(free[band], lo), color="grey", linestyle="--",
-                  linewidth=1, label="ring free-running, at the LO")
+                  linewidth=1, label="ring's own devices, free-running")
 
     # Mark the supply spurs at the lock point, which are tones in dBc
     for ripple, spur in sorted((float(key), value) for key, value in lock[0]["spur_dbc"].items()):
@@ -71,10 +71,10 @@ def main():
     axes.set_ylim(-190, -30)
     axes.set_xlabel("offset from the 1 GHz LO (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz); spurs in dBc")
-    axes.set_title(f"LO phase noise by source at {data['corner']}, an estimate from simulated sensitivities and "
-                   "device noise (reference ideal)", fontsize=8)
+    axes.set_title(f"LO phase noise by source at {data['corner']} (estimate from simulated sensitivities and device "
+                   "noise,\nreference ideal)", fontsize=8)
     axes.grid(True, which="major", linewidth=0.4)
-    axes.legend(fontsize=7, loc="lower left")
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0))
     figure.tight_layout()
     figure.savefig(args.out, metadata={"Software": "scripts/plot_phase_noise.py"})
     print(f"Wrote {args.out}", flush=True)
