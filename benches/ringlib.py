@@ -620,7 +620,8 @@ def balance(band, vctrl, folder, supply=None, guess=None, slopes=None):
 def settled(band, vctrl, folder, supply=None, guess=None):
     """The ring's settled point on its feed with its gains and the time constant of vring.
 
-    Returns the keys of balance() and kvco_held (Hz/V, vctrl slope with vring held at the settled value, from
+    Returns the keys of balance(), with g_ring and s_supply taken again as tangents at the settled vring from held
+    runs HOLD_STEP / 2 either side, and kvco_held (Hz/V, vctrl slope with vring held at the settled value, from
     KVCO_STEP either side), kvco_settled (Hz/V, vctrl slope once vring has settled on the feed), capacitance (F, of
     the vring node, measured by node_capacitance()) and tau (s, capacitance over g_ring + g_feed). kvco_settled is
     kvco_held less s_supply times vring's settled move, the ring's current slope against vctrl over
@@ -628,21 +629,31 @@ def settled(band, vctrl, folder, supply=None, guess=None):
     """
     point = balance(band, vctrl, folder, supply=supply, guess=guess)
     vring, supply = point["vring"], point["supply"]
+    cpu = point["cpu"]
+
+    # Take the slopes against vring as tangents at the settled vring
+    above = run(band, vctrl, folder, vring=vring + HOLD_STEP / 2, supply=supply, expected=point["frequency"])
+    below = run(band, vctrl, folder, vring=vring - HOLD_STEP / 2, supply=supply, expected=point["frequency"],
+                cap=above["step"])
+    g_ring = (above["current"] - below["current"]) / HOLD_STEP
+    s_supply = (above["frequency"] - below["frequency"]) / HOLD_STEP
 
     # Measure the held gain and the current's slope against vctrl
-    upper = run(band, vctrl + KVCO_STEP, folder, vring=vring, supply=supply, expected=point["frequency"])
+    upper = run(band, vctrl + KVCO_STEP, folder, vring=vring, supply=supply, expected=point["frequency"],
+                cap=above["step"])
     lower = run(band, vctrl - KVCO_STEP, folder, vring=vring, supply=supply, expected=point["frequency"],
-                cap=upper["step"])
+                cap=above["step"])
     kvco_held = (upper["frequency"] - lower["frequency"]) / (2 * KVCO_STEP)
     current_slope = (upper["current"] - lower["current"]) / (2 * KVCO_STEP)
-    conductance = point["g_ring"] + point["g_feed"]
-    kvco_settled = kvco_held - point["s_supply"] * current_slope / conductance
+    conductance = g_ring + point["g_feed"]
+    kvco_settled = kvco_held - s_supply * current_slope / conductance
+    cpu += above["cpu"] + below["cpu"] + upper["cpu"] + lower["cpu"]
 
     # Measure vring's time constant on the feed
     capacitance, seconds = node_capacitance(band, vctrl, vring, folder, supply)
-    return dict(point, kvco_held=kvco_held, kvco_settled=kvco_settled, current_slope=current_slope,
-                capacitance=capacitance, tau=capacitance / conductance,
-                cpu=point["cpu"] + upper["cpu"] + lower["cpu"] + seconds)
+    return dict(point, g_ring=g_ring, s_supply=s_supply, kvco_held=kvco_held, kvco_settled=kvco_settled,
+                current_slope=current_slope, capacitance=capacitance, tau=capacitance / conductance,
+                cpu=cpu + seconds)
 
 
 def _fed(point, folder, stop, release, ripple=(), steps=STEPS_PER_CYCLE):

@@ -88,19 +88,28 @@ def drift_window(vlock, move, window=WINDOW):
 
 
 def lock_point(band, start, folder):
-    """The settled point of band at the vctrl where it runs at TARGET, by steps along the settled gain from start,
-    and the analysis seconds of the steps."""
+    """The settled point of band at the vctrl where it runs at TARGET, and the analysis seconds it took.
+
+    Steps along start's settled gain take a balance each, carrying its slopes, and the point found is settled in
+    full.
+    """
+    if abs(start["frequency"] - TARGET) <= LOCK_TOLERANCE:
+        return start, 0.0
     point, cpu = start, 0.0
+    slopes = (start["g_ring"], start["s_supply"] / start["frequency"])
     for _ in range(LOCK_STEPS):
         if abs(point["frequency"] - TARGET) <= LOCK_TOLERANCE:
-            return point, cpu
-        vctrl = round(point["vctrl"] + (TARGET - point["frequency"]) / point["kvco_settled"], 5)
-        point = ringlib.settled(band, vctrl, folder, guess=point["vring"])
+            break
+        vctrl = round(point["vctrl"] + (TARGET - point["frequency"]) / start["kvco_settled"], 5)
+        point = ringlib.balance(band, vctrl, folder, guess=point["vring"], slopes=slopes)
         cpu += point["cpu"]
         print(f"  band {band} at {vctrl:.5f} V: {point['frequency'] / 1e9:.5f} GHz", flush=True)
-    if abs(point["frequency"] - TARGET) > LOCK_TOLERANCE:
+    else:
         raise sim.SimulationError(f"band {band} did not reach {TARGET / 1e9:.3f} GHz within {LOCK_STEPS} steps")
-    return point, cpu
+
+    # Settle the point found with its gains
+    found = ringlib.settled(band, point["vctrl"], folder, guess=point["vring"])
+    return found, cpu + found["cpu"]
 
 
 def main():
