@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -84,10 +85,24 @@ TAIL_TOLERANCE = 0.01
 # of ns from a 0 V supply, against tens of ns of run, and the drain node's 100 pF keeps its start through the ramp.
 BIAS_LOOPS = ("main", "rep")
 BIAS_NODES = ("top", "gate", "drain", "sense", "sense_mid", "out_source", "bias_source")
+# The ring feed's nodes that the transistor decks start at the feed's operating point with vring settled. Its gate
+# filter (200 ns) and vring's 500 pF (about 100 ns) would otherwise take a microsecond to settle.
+FEED_NODES = ("mirror", "source_gate", "copy_source")
+# The supply step: vdd and vdda together by STEP_SIZE in loopdeck.STEP_EDGE, down from a supply at STEP_PIVOT or
+# more and up from a lower one, so that the supply stays within STEP_RANGE; STEP_CYCLES reference cycles follow it.
+STEP_SIZE = 0.035
+STEP_PIVOT = 0.70
+STEP_RANGE = (0.665, 0.735)
+STEP_CYCLES = 100
+STEP_TOLERANCE = 5e-12
 TAIL_RULE = (f"the tail bias holds when the means of the tail gate and of the tail current over each reference cycle "
              f"of the power window lie within {TAIL_TOLERANCE * 100:.0f} % of their operating points at the trim code")
 SETTLING_RULE = (f"settled once the means of fb - ref over two successive {WINDOW}-cycle windows agree within "
                  f"{RULE_TOLERANCE * 1e12:.0f} ps with no slip; figures are read over the {WINDOW} cycles after that")
+STEP_RULE = (f"the supply steps {STEP_SIZE * 1e3:.0f} mV in {loopdeck.STEP_EDGE * 1e9:.0f} ns once the settling window "
+             f"has been read, and the {STEP_CYCLES} reference cycles after it are measured against the window's mean "
+             f"fb - ref; recovery ends at the first cycle from which fb - ref stays within "
+             f"{STEP_TOLERANCE * 1e12:.0f} ps of that mean")
 
 
 class Clock:
@@ -249,6 +264,58 @@ def bias_start(found):
     return start
 
 
+def feed_point(vring, folder):
+    """The ring feed's operating point with vring held at a voltage: FEED_NODES (V, by node) and its current (A)."""
+    if not 0 < vring < sim.conditions()["vdd"]:
+        raise ValueError(f"a settled vring of {vring} V lies outside the supply")
+    deck = "\n".join([
+        f"* Ring feed at vring {vring:.4f} V",
+        sim.header(sim.corner_name()),
+        sim.netlist(["ring_feed"]),
+        "Vsupply vdd 0 {vdd}",
+        "Vanalog vdda 0 {vdd}",
+        "Vground vss 0 0",
+        loopdeck.reference_currents(["iref50"]),
+        *loopdeck.bias_diode(),
+        "xfeed vbn vring vdda vss ring_feed",
+        f"Vring vring 0 {vring:.6f}",
+        ".control",
+        "op",
+        *[f"print v(xfeed.{node})" for node in FEED_NODES],
+        "print i(vring)",
+        ".endc",
+        ".end",
+    ])
+    text = sim.run(deck, folder, "feed_point")
+    found = {name: float(value) for name, value in re.findall(rf"(?m)^\s*(\S+)\s*=\s*({sim.NUMBER})\s*$", text)}
+    names = [f"v(xfeed.{node})" for node in FEED_NODES] + ["i(vring)"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise sim.SimulationError(f"the feed deck printed no {', '.join(missing)}; see {folder}/feed_point.log")
+    nodes = {node: found[f"v(xfeed.{node})"] for node in FEED_NODES}
+    if not all(0 <= value <= sim.conditions()["vdd"] for value in nodes.values()) or not found["i(vring)"] > 0:
+        raise sim.SimulationError(f"the feed's operating point is off: {nodes}, {found['i(vring)']} A into vring")
+    return nodes, found["i(vring)"]
+
+
+def feed_start(found, folder):
+    """vring at found["vring"] and the feed's nodes at their operating point there, by node in the core."""
+    nodes, current = feed_point(found["vring"], folder)
+    start = {"xcore.vring": found["vring"]}
+    start.update({f"xcore.xfeed.{node}": value for node, value in nodes.items()})
+    print(f"Feed start: vring {found['vring']:.4f} V (the ring's settled supply at the lock point), and from the "
+          f"feed's operating point at that vring " + ", ".join(f"{node} {value:.4f} V" for node, value in nodes.items())
+          + f"; the feed gives {current * 1e3:.3f} mA there", flush=True)
+    return start
+
+
+def transistor_start(found):
+    """Every start voltage of a transistor deck: driver_bias's loops, the tails' gate, vring and the feed."""
+    if "feed_start" not in found:
+        raise ValueError("the transistor decks need the feed's start voltages")
+    return {**bias_start(found), **found["feed_start"]}
+
+
 def band_search(vpreset, folder):
     """The band nearest F_TARGET at the preset by bisection, as {band: Hz} of the bands it ran.
 
@@ -269,7 +336,7 @@ def band_search(vpreset, folder):
     return min(candidates, key=lambda band: abs(measured[band] - F_TARGET)), measured
 
 
-# The supply ripple that the model bench puts on vdd and vdda together, and the window's ends at which it is taken
+# The supply ripple of the supply response, on vdd and vdda together
 RIPPLE_TONES = (10e6, 50e6)
 RIPPLE_AMPLITUDE = 1e-3
 
@@ -339,8 +406,8 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
               f"{point['s_supply'] / 1e9:.2f} GHz/V and sees {point['capacitance'] * 1e12:.0f} pF against "
               f"{point['g_ring'] * 1e3:.2f} mS of ring and {point['g_feed'] * 1e3:.3f} mS of feed, tau "
               f"{point['tau'] * 1e9:.1f} ns", flush=True)
-    print(f"The ring draws " + ", ".join(f"{point['control_current'] * 1e9:.1f} nA at {point['vctrl']:.3f} V"
-                                         for point in points)
+    print("The ring draws " + ", ".join(f"{point['control_current'] * 1e9:.1f} nA at {point['vctrl']:.3f} V"
+                                        for point in points)
           + f" from vctrl, whose pin has {capacitance * 1e15:.1f} fF at the ring's balanced operating point "
           f"({clock.lap():.0f} s of CPU)", flush=True)
     if not WINDOW_V[0] <= vlock <= WINDOW_V[1]:
@@ -542,7 +609,7 @@ def startup(found, folder, t_max, clock, swapped=()):
     t_stop = T_HOLD + 1.1 * PERIOD
     timing = {"ref_delay": REF_HELD, "t_release": t_stop + PERIOD, "t_switch": t_stop + PERIOD, "t_stop": t_stop}
     run, _, _ = transient(found, timing, folder, ladder(t_max), clock, "startup", "Loop start-up, preset held",
-                          swapped=swapped, start_nodes=bias_start(found))
+                          swapped=swapped, start_nodes=transistor_start(found))
     fb_edges = measure.crossings(run["time"], run["fb"], found["vdd"] / 2)
     f_start = steady_frequency(fb_edges, T_HOLD)
     first = float(fb_edges[fb_edges > T_HOLD][0])
@@ -576,12 +643,14 @@ def ladder(first):
     return (first,) + tuple(step for step in SETTLING_STEPS if step < first)
 
 
-def transient(found, timing, folder, steps, clock, name, title, extra=(), read_back=True, **options):
+def transient(found, timing, folder, steps, clock, name, title, extra=(), read_back=True, marks=None, **options):
     """One loop run of the given form (loopdeck.deck's options), read back up to its stop time.
 
     steps are maximum steps tried in turn while ngspice stops with "Timestep too small"; returns the run, its CPU
     seconds (all attempts) and the step that ran through. extra names further nodes to record, or device values
     from @. read_back=False accepts a run with the logic that stops before the shell reads its registers back.
+    marks (a dict) takes the CPU seconds of the run that ran through at its supply step and in all, under
+    "before" and "total".
     """
     probes = loopdeck.PROBES + [node if node.startswith("@") else f"v({node})" for node in extra]
     clock.lap()
@@ -592,7 +661,11 @@ def transient(found, timing, folder, steps, clock, name, title, extra=(), read_b
                              t_release=timing["t_release"], t_switch=timing["t_switch"], t_stop=timing["t_stop"],
                              t_max=t_max, vpreset=found["vpreset"], save=f"{name}.dat", probes=probes, **options)
         try:
-            text = sim.run(deck, folder, name)
+            if options.get("supply_step"):
+                text, before, total = run_marked(deck, folder, name, options["supply_step"][0])
+                marks.update(before=before, total=total)
+            else:
+                text = sim.run(deck, folder, name)
             if options.get("logic"):
                 cosim.check_log(text, read_back=read_back)
         except sim.SimulationError as error:
@@ -606,7 +679,7 @@ def transient(found, timing, folder, steps, clock, name, title, extra=(), read_b
         points = [line.strip() for line in text.splitlines() if "timepoints" in line.lower()]
         print(f"{title} at a {t_max * 1e12:.1f} ps maximum step took {cpu:.0f} s of CPU in all; "
               f"{'; '.join(points)}", flush=True)
-        table = sim.read_table(folder / f"{name}.dat", ["ref", "fb", "vctrl", "supply", *extra],
+        table = sim.read_table(folder / f"{name}.dat", ["ref", "fb", "vctrl", "supply", "analog", *extra],
                                until=timing["t_stop"])
         return table, cpu, t_max
     raise ValueError("no maximum step to run with")
@@ -622,11 +695,13 @@ def pair_edges(run, vdd, start, stop):
 
 
 def span_figures(run, vdd, kvco_ring, first, last):
-    """Spur, power and mean vctrl between two ref edges."""
+    """Spur, power and mean vctrl between two ref edges. The power sums the currents of both supplies, vdd and
+    vdda."""
     span = (run["time"] >= first) & (run["time"] <= last)
     duration = run["time"][span][-1] - run["time"][span][0]
+    drawn = -(run["supply"][span] + run["analog"][span])
     return {"spur_dbc": measure.spur_dbc(run["time"][span], run["vctrl"][span], 1 / PERIOD, kvco_ring / 2),
-            "power_mw": 1e3 * vdd * np.trapezoid(-run["supply"][span], run["time"][span]) / duration,
+            "power_mw": 1e3 * vdd * np.trapezoid(drawn, run["time"][span]) / duration,
             "vctrl_v": float(np.mean(run["vctrl"][span]))}
 
 
@@ -675,34 +750,172 @@ def compare_settling(run, setup, ref_edges, offsets, held, folder):
 
 
 def analyse(run, setup, folder):
-    """The loop figures of a whole transistor run: settling, lock, fallback and the model's agreement."""
-    figures, (ref_edges, offsets, slips) = settled(run, setup, setup["t_switch"])
+    """The loop figures of a whole transistor run: settling, lock, fallback and the model's agreement, and the
+    supply step's figures when the run has one."""
+    stepped = "t_step" in setup
+    figures, (ref_edges, offsets, slips) = settled(run, setup, setup["t_step"] if stepped else setup["t_switch"])
     after = ref_edges >= setup["t_switch"]
     figures["fallback_locked"] = measure.lock_decision(offsets[after][:WINDOW], slips[after][:WINDOW], cycles=WINDOW)
     figures["model_error_pct"] = compare_settling(run, setup, ref_edges, offsets, figures["settled_cycle"], folder)
+    if stepped:
+        before, cpu = setup["cpu_before_step"], setup["cpu_after_step"]
+        step = step_figures(run, setup["vdd"], setup["t_step"], setup["t_switch"],
+                            figures["phase_offset_ps"] * 1e-12)
+        print_step(step, setup["step_change"], cpu, "fb - ref within 50 ps with no slip, as the whole run has no "
+                   "logic")
+        print(f"Whole run CPU: {before:.0f} s of ngspice CPU to the step and {cpu:.0f} s after it", flush=True)
+        figures.update(step, step_change_mv=setup["step_change"] * 1e3, step_cpu_s=cpu)
     return figures
 
 
 # Two-run form: the settling run with the behavioural ring and dividers, then the transistors started in lock
 
+def supply_gains(response):
+    """The ring's supply response as complex gains (Hz/V) by frequency (Hz), and whether phases were given.
+
+    An entry is a gain in Hz/V, or ringlib.supply_response's {"gain": Hz/V, "phase": degrees against the ripple}.
+    """
+    gains, phased = {}, []
+    for key, value in response.items():
+        if isinstance(value, dict):
+            gain = float(value["gain"]) * np.exp(1j * math.radians(float(value["phase"])))
+            phased.append(True)
+        else:
+            gain = complex(abs(float(value)))
+            phased.append(False)
+        gains[float(key)] = gain
+    if not gains or not all(key > 0 and math.isfinite(key) for key in gains) or \
+            not all(np.isfinite(gain) and abs(gain) > 0 for gain in gains.values()) or len(set(phased)) > 1:
+        raise ValueError(f"the supply response {response} gives no gains")
+    return gains, phased[0]
+
+
+def supply_fit(pushing, response, tau):
+    """The supply's path through vring and its direct part (Hz/V) that give the ring's supply response.
+
+    The behavioural ring moves by direct + through / (1 + s tau) for each volt of vdda, and the two parts sum to the
+    settled pushing. With phases in the response their split is fitted to the complex gains by least squares. With
+    magnitudes alone it is fitted to them on a log scale, where a direct part of either sign can fit equally well,
+    so the fit keeps the sign of the pushing unless the other sign fits clearly better.
+    """
+    if not (math.isfinite(pushing) and math.isfinite(tau) and tau > 0):
+        raise ValueError(f"no supply fit from a pushing of {pushing} Hz/V and tau {tau} s")
+    gains, phased = supply_gains(response)
+    frequencies = sorted(gains)
+    omega = 2 * math.pi * np.array(frequencies)
+    measured = np.array([gains[frequency] for frequency in frequencies])
+    lag = 1 / (1 + 1j * omega * tau)
+
+    # Fit the complex gains, each weighted by its own size
+    if phased:
+        weights = 1 / np.abs(measured)
+        rows = np.concatenate([((1 - lag) * weights).real, ((1 - lag) * weights).imag])
+        rest = np.concatenate([((measured - pushing * lag) * weights).real,
+                               ((measured - pushing * lag) * weights).imag])
+        direct = float(rows @ rest / (rows @ rows))
+        return pushing - direct, direct
+
+    target = np.log(np.abs(measured))
+
+    def misfit(direct):
+        direct = np.atleast_1d(direct)[:, None]
+        modelled = np.abs(direct + (pushing - direct) * lag)
+        return np.sum((np.log(modelled + 1e-30) - target) ** 2, axis=1)
+
+    # Search a wide grid on each side of zero, then narrow down around each side's best point
+    span = 4 * max(abs(pushing), *np.abs(measured))
+    sides = []
+    for sign in (1.0, -1.0) if pushing >= 0 else (-1.0, 1.0):
+        grid = sign * np.linspace(0, span, 20001)
+        best = grid[int(np.argmin(misfit(grid)))]
+        width = span / 20000
+        for _ in range(12):
+            grid = sign * np.clip(sign * np.linspace(best - width, best + width, 21), 0, None)
+            best = grid[int(np.argmin(misfit(grid)))]
+            width /= 10
+        sides.append((float(misfit(best)[0]), float(best)))
+    same, other = sides
+    direct = other[1] if other[0] < same[0] - 1e-3 else same[1]
+    return pushing - direct, direct
+
+
 def ring_model(found):
-    """ring_divided's parameters, fitted to the ring runs of block_parameters at this corner."""
+    """ring_divided's parameters, fitted to the ring runs of block_parameters at this corner.
+
+    The settled points give the static curve and vring's slope with vctrl. kring gives the measured step from the
+    settled gain to the held gain at the lock point, and the supply's parts come from supply_fit.
+    """
     points = found["ring_points"]
+    missing = [key for key in ("vctrl", "frequency", "control_current", "vring") for point in points
+               if key not in point]
+    if missing:
+        raise ValueError(f"the ring's settled points lack {', '.join(sorted(set(missing)))}")
     v = np.array([point["vctrl"] for point in points]) - found["vpreset"]
     frequency = np.array([point["frequency"] for point in points])
     current = np.array([point["control_current"] for point in points])
-    if len(points) < 2 or np.ptp(v) <= 0 or not np.all(frequency > 0) or not np.all(np.isfinite(current)):
+    vring = np.array([point["vring"] for point in points])
+    if len(points) < 2 or np.ptp(v) <= 0 or not np.all(frequency > 0) or not np.all(np.isfinite(current)) or \
+            not np.all((vring > 0) & (vring < found["vdd"])):
         raise ValueError(f"the ring runs give no fit: {points}")
     degree = 2 if np.unique(np.round(v, 4)).size >= 3 else 1
     fit = np.polyfit(v, frequency, degree)[::-1]
     leak = np.polyfit(v, current, 1)[::-1]
+    slope, vring0 = np.polyfit(v, vring, 1)
     # fb = vdd/2 (1 + tanh(sharp sin(pi/4 phase))) rises from 10 to 90 % in 2 atanh(0.8) / (sharp pi/4 f)
     rise = found["fb_rise"]
     if not 0 < rise < 0.25 / fit[0]:
         raise ValueError(f"fb's rise time {rise} s does not fit a quarter of a ring period")
     sharp = 2 * math.atanh(0.8) / (math.pi / 4 * fit[0] * rise)
-    return {"f0": fit[0], "k1": fit[1], "k2": fit[2] if degree == 2 else 0.0, "v0": found["vpreset"],
+
+    # Pull the frequency with vring by the measured step from the settled to the held gain at the lock point
+    k2 = fit[2] if degree == 2 else 0.0
+    if not slope < 0:
+        raise ValueError(f"the settled vring rises with vctrl ({slope:.4g} V/V), which no fed ring does")
+    kring = (found["kvco_settled"] - found["kvco"]) / slope
+    tau = found["tau_supply"]
+    through, direct = supply_fit(found["dc_pushing"], found["supply_response"], tau)
+    return {"f0": fit[0], "k1": fit[1], "k2": k2, "v0": found["vpreset"], "kring": kring, "vring0": vring0,
+            "slope": slope, "push": through / kring, "direct": direct, "vdda0": found["vdd"], "tau": tau,
             "cin": found["ring_cin"], "ileak": leak[0], "gleak": leak[1], "t_start": RING_START, "sharp": sharp}
+
+
+def ring_response(ring, vctrl, folder, tones=(10e6, 50e6)):
+    """The behavioural ring's own gains (Hz/V) in ngspice at vctrl: from vctrl with vring held and settled, and
+    from vdda at DC (supply_0) and at each tone (supply_10 for 10 MHz). The gains at DC and the held gain keep their
+    sign, and the tones are magnitudes.
+
+    The ring starts at once and its centre frequency is moved to 0 at vctrl, so that its phase node stays at rest.
+    """
+    dv = vctrl - ring["v0"]
+    values = dict(ring, t_start=-1e-9, f0=-(ring["k1"] * dv + ring["k2"] * dv * dv))
+    text = " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    points = {"held": 1e11, "settled": 1.0, "supply_0": 1.0}
+    points.update({f"supply_{tone / 1e6:g}".replace(".", "p"): tone for tone in tones})
+    lines = [
+        "* Behavioural ring response",
+        f'.include "{loopdeck.BEHAVIOURAL / "ring_divided.sp"}"',
+        f"Vsupply vdd 0 {ring['vdda0']:.6g}",
+        f"Vcontrol_a control_a 0 dc {vctrl:.6f} ac 1",
+        f"Vanalog_a analog_a 0 dc {ring['vdda0']:.6g}",
+        f"xa control_a fb_a analog_a vdd 0 ring_divided {text}",
+        f"Vcontrol_b control_b 0 dc {vctrl:.6f}",
+        f"Vanalog_b analog_b 0 dc {ring['vdda0']:.6g} ac 1",
+        f"xb control_b fb_b analog_b vdd 0 ring_divided {text}",
+        ".control",
+    ]
+    for name, frequency in points.items():
+        node = "xb" if name.startswith("supply") else "xa"
+        part = "mag" if name.startswith("supply") and frequency > 1 else "real"
+        lines += [f"ac lin 1 {frequency:.6g} {frequency:.6g}", f"let {name} = {part}(v({node}.frequency))",
+                  f"print {name}"]
+    lines += [".endc", ".end"]
+    printed = sim.run("\n".join(lines), folder, "ring_response")
+    found = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*({sim.NUMBER})\s*$",
+                                                                       printed)}
+    missing = [name for name in points if name not in found]
+    if missing:
+        raise sim.SimulationError(f"the ring's response deck printed no {', '.join(missing)}; see {folder}")
+    return {name: found[name] * 1e9 for name in points}
 
 
 def logic_lock(time, lock, vdd, start, stop):
@@ -719,15 +932,145 @@ def logic_lock(time, lock, vdd, start, stop):
     return rise, int(bool(np.all(lock[inside] > vdd / 2)))
 
 
+def step_change(vdd):
+    """The supply step (V) for a supply of vdd: down by STEP_SIZE from STEP_PIVOT or more, else up."""
+    if not math.isfinite(vdd):
+        raise ValueError(f"no supply step from a supply of {vdd} V")
+    change = -STEP_SIZE if vdd >= STEP_PIVOT - 1e-9 else STEP_SIZE
+    if not STEP_RANGE[0] - 1e-9 <= vdd + change <= STEP_RANGE[1] + 1e-9:
+        raise ValueError(f"a step of {change * 1e3:+.0f} mV from {vdd} V leaves {STEP_RANGE[0]} to {STEP_RANGE[1]} V")
+    return change
+
+
+def process_cpu(pid):
+    """CPU seconds of a running process, from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def passed_mark(text, mark):
+    """True once ngspice's progress lines in text have reached mark (s of simulated time). A line that the pipe has
+    cut off counts only once it is whole."""
+    values = re.findall(rf"Reference value\s*:\s*({sim.NUMBER})\s", text)
+    return bool(values) and float(values[-1]) >= mark
+
+
+def run_marked(deck, folder, name, mark):
+    """sim.run for a deck, with ngspice's CPU seconds noted as its progress passes mark (s). Returns the log, the
+    CPU at the mark and the CPU of the whole run.
+
+    The CPU is read from /proc while the run goes on. ngspice's own stop and resume left the settling deck, with its
+    co-simulated logic, stopped with Timestep too small once the pump was running.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=sim._environment(folder),
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    chunks, at_mark, recent = [], None, ""
+    while chunk := process.stdout.read1(1 << 16):
+        chunks.append(chunk)
+        recent = (recent + chunk.decode(errors="replace"))[-4096:]
+        if at_mark is None and passed_mark(recent, mark):
+            at_mark = process_cpu(process.pid)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    # Read the log with universal newlines, as sim.run does, so that lines split at ngspice's carriage returns
+    text = b"".join(chunks).decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
+    (folder / f"{name}.log").write_text(text)
+
+    # Judge the log as sim.run does
+    bad = sim.FATAL.search(text)
+    if process.returncode != 0 or bad:
+        where = bad.group(0) if bad else f"exit code {process.returncode}"
+        raise sim.SimulationError(f"ngspice failed on {path} ({where}); see {folder / f'{name}.log'}")
+    if not re.search(r"analysis time|No\. of Data Rows", text, re.I):
+        raise sim.SimulationError(f"ngspice ran no analysis to its end in {path}; see {folder / f'{name}.log'}")
+    if at_mark is None:
+        raise sim.SimulationError(f"ngspice's progress never passed {mark * 1e9:.1f} ns in {path}")
+    return text, at_mark, usage.ru_utime + usage.ru_stime
+
+
+def step_figures(run, vdd, t_step, t_end, mean, lock=None):
+    """The loop's response to the supply step at t_step, over the reference cycles up to t_end.
+
+    mean is fb - ref's settled mean (s) before the step. lock (the logic's lock output, V) is judged from the step to
+    t_end; without it lock is judged by fb - ref staying within 50 ps with no slip. Returns the peak excursion (ps,
+    signed), the recovery (ns from the step, inf when fb - ref ends outside STEP_TOLERANCE), the cycles, the slips,
+    lock held and the least margin of vctrl to the pump's window (mV).
+    """
+    ref_edges, _, offsets, slips = pair_edges(run, vdd, t_step, t_end + PERIOD / 2)
+    if ref_edges.size < STEP_CYCLES or not math.isfinite(mean):
+        raise sim.SimulationError(f"the run holds {ref_edges.size} reference cycles after the supply step, not "
+                                  f"{STEP_CYCLES}")
+    distances = offsets - mean
+    peak = int(np.argmax(np.abs(distances)))
+    since = settled_from(distances, STEP_TOLERANCE)
+    after = (run["time"] >= t_step) & (run["time"] <= t_end)
+    if np.count_nonzero(after) < 2:
+        raise sim.SimulationError("the run has no vctrl record after the supply step")
+    vctrl = run["vctrl"][after]
+    margin = min(float(np.min(vctrl)) - WINDOW_V[0], WINDOW_V[1] - float(np.max(vctrl)))
+    if lock is None:
+        held = measure.lock_decision(offsets, slips, cycles=offsets.size)
+    else:
+        held = logic_lock(run["time"], lock, vdd, t_step, t_end)[1]
+    return {"step_peak_ps": float(distances[peak]) * 1e12,
+            "step_recovery_ns": math.inf if since is None else (ref_edges[since] - t_step) * 1e9,
+            "step_cycles": int(ref_edges.size), "step_slips": int(np.count_nonzero(slips)), "step_lock_held": held,
+            "step_vctrl_margin_mv": margin * 1e3, "step_vctrl_range_v": (float(np.min(vctrl)), float(np.max(vctrl)))}
+
+
+def print_step(figures, change, cpu, judged):
+    """Print the supply step's figures."""
+    recovery = figures["step_recovery_ns"]
+    low, high = figures["step_vctrl_range_v"]
+    print(f"Supply step of {change * 1e3:+.0f} mV: fb - ref peaked {figures['step_peak_ps']:+.2f} ps from its settled "
+          f"mean, and " + (f"stays within {STEP_TOLERANCE * 1e12:.0f} ps of it from {recovery:.1f} ns after the step"
+                           if math.isfinite(recovery) else
+                           f"was still more than {STEP_TOLERANCE * 1e12:.0f} ps off it at the end")
+          + f"; {figures['step_slips']} slips in {figures['step_cycles']} cycles; lock "
+          f"{'held' if figures['step_lock_held'] else 'dropped'} ({judged}); vctrl {low:.4f} to {high:.4f} V, "
+          f"{figures['step_vctrl_margin_mv']:.1f} mV inside the pump's {WINDOW_V[0]} to {WINDOW_V[1]} V window; "
+          f"{cpu:.0f} s of ngspice CPU for the step part", flush=True)
+
+
+def print_ring(ring, found, folder):
+    """Print the behavioural ring's fit and its own response in ngspice beside the measured ring's."""
+    print(f"Settling run: ring_divided with f = {ring['f0'] / 1e9:.4f} GHz + {ring['k1'] / 1e9:.3f} GHz/V dv + "
+          f"{ring['k2'] / 1e9:.3f} GHz/V2 dv2 from {ring['v0']:.3f} V along the settled vring (band table "
+          f"{found['f_band'] / 1e9:.4f} GHz), vring settling in {ring['tau'] * 1e9:.1f} ns to {ring['vring0']:.4f} V "
+          f"{ring['slope']:+.4f} V/V dv {ring['push']:+.4f} V/V of vdda, {ring['kring'] / 1e9:.3f} GHz/V of vring "
+          f"held and {ring['direct'] / 1e9:+.4f} GHz/V of vdda directly; {ring['ileak'] * 1e9:.1f} nA + "
+          f"{ring['gleak'] * 1e6:.3f} uA/V dv and {ring['cin'] * 1e15:.1f} fF on vctrl; fb rises in "
+          f"{found['fb_rise'] * 1e12:.1f} ps (sharp {ring['sharp']:.1f})", flush=True)
+    dv = found["vlock"] - ring["v0"]
+    static = ring["k1"] + 2 * ring["k2"] * dv
+    print(f"Settled vring at the lock point {ring['vring0'] + ring['slope'] * dv:.4f} V in the fit, "
+          f"{found['vring']:.4f} V measured; the static curve's slope there {static / 1e9:.4f} GHz/V against a "
+          f"settled gain of {found['kvco_settled'] / 1e9:.4f} GHz/V", flush=True)
+    measured = {key: abs(value) for key, value in supply_gains(found["supply_response"])[0].items()}
+    own = ring_response(ring, found["vlock"], folder, sorted(measured))
+    rows = [("gain from vctrl, vring held", own["held"], found["kvco"]),
+            ("gain from vctrl, vring settled", own["settled"], found["kvco_settled"]),
+            ("supply pushing at DC", own["supply_0"], found["dc_pushing"])]
+    rows += [(f"supply pushing at {tone / 1e6:g} MHz", own[f"supply_{tone / 1e6:g}".replace(".", "p")], gain)
+             for tone, gain in sorted(measured.items())]
+    print(f"The behavioural ring in ngspice at the lock point {found['vlock']:.4f} V against the measured ring:",
+          flush=True)
+    for label, model, ring_figure in rows:
+        print(f"  {label:32s} {model / 1e9:8.4f} GHz/V, measured {ring_figure / 1e9:8.4f} GHz/V", flush=True)
+    return own
+
+
 def settling_run(found, folder, clock):
     """The settling run: ring and dividers behavioural, fitted to the ring runs; every other loop block on
-    transistors. Its figures: locked, phase_error_ps, spur_dbc."""
+    transistors. Once the settling window has been read, the supply steps and the run goes on for STEP_CYCLES.
+    Its figures: locked, phase_error_ps, spur_dbc and the step's."""
     ring = ring_model(found)
     f_start = ring["f0"]
-    print(f"Settling run: ring_divided with f = {f_start / 1e9:.4f} GHz + {ring['k1'] / 1e9:.3f} GHz/V dv + "
-          f"{ring['k2'] / 1e9:.3f} GHz/V2 dv2 from {ring['v0']:.3f} V (band table {found['f_band'] / 1e9:.4f} GHz), "
-          f"{ring['ileak'] * 1e9:.1f} nA + {ring['gleak'] * 1e6:.3f} uA/V dv and {ring['cin'] * 1e15:.1f} fF on "
-          f"vctrl; fb rises in {found['fb_rise'] * 1e12:.1f} ps (sharp {ring['sharp']:.1f})", flush=True)
+    print_ring(ring, found, folder / "ring_model")
 
     # The ring stands at phase0 until RING_START; choose phase0 so that an fb edge falls at FIRST_FB. The phase
     # detector stays reset until cp_en rises, so its first pulse is the phase step alone.
@@ -735,6 +1078,11 @@ def settling_run(found, folder, clock):
     # pure phase step's model by 485 % at tt where a late fb stays within 3.4 %.
     phase0 = float(-(FIRST_FB - RING_START) * f_start % N)
     timing = plan(found, f_start, FIRST_FB, phase=PHASE_START)
+
+    # Step the supply a quarter period after the model's run would have stopped, clear of the reference's edges
+    change = step_change(found["vdd"])
+    t_step = timing["t_stop"] + PERIOD / 4
+    timing.update(t_step=t_step, t_stop=t_step + STEP_CYCLES * PERIOD, step_change=change)
     timing["t_switch"] = timing["t_stop"]
 
     # Let instra_ctrl start the pump at the falling edge before the first counted reference edge, enabled with resume
@@ -749,15 +1097,22 @@ def settling_run(found, folder, clock):
                         window_count=8, release_cycle=release_cycle)
     release = timing["ref_edge"] - PERIOD / 2
     timing.update(t_release=release, release_cycle=release_cycle)
+    print(f"Supply step {change * 1e3:+.0f} mV (vdd {found['vdd']} V) at {t_step * 1e9:.1f} ns, where the model "
+          f"has the settling window read; the run goes on for {STEP_CYCLES} cycles to {timing['t_stop'] * 1e9:.1f} ns. "
+          f"Step rule: {STEP_RULE}", flush=True)
     steps = ladder(settling_first())
+    marks = {}
     run, cpu, t_max = transient(found, timing, folder, steps, clock, "settling",
                                 "Settling run (behavioural ring and dividers, instra_ctrl in Icarus)", ring=ring,
-                                phase0=phase0, logic=lines, extra=["lock", "hold"])
+                                phase0=phase0, logic=lines, extra=["lock", "hold", "xcore.xring.vring"],
+                                start_nodes={"xcore.xring.vring": ring["vring0"]}, supply_step=(t_step, change),
+                                marks=marks)
+    before, after = marks["before"], marks["total"] - marks["before"]
     preset_off(run, found["vdd"], "settling")
     setup = dict(found, **timing, f_start=f_start, first_fb=FIRST_FB, t_max=t_max, cpu_s=cpu,
                  ring_model=ring)
     (folder / "settling.json").write_text(json.dumps(setup, indent=1) + "\n")
-    figures, (ref_edges, offsets, _) = settled(run, setup, setup["t_stop"])
+    figures, (ref_edges, offsets, _) = settled(run, setup, t_step)
     window = (ref_edges[figures["settled_cycle"]], ref_edges[figures["settled_cycle"] + WINDOW - 1])
     rise, held = logic_lock(run["time"], run["lock"], found["vdd"], *window)
     print(f"instra_ctrl: lock rose at {rise * 1e9:.1f} ns ({(rise - release) / PERIOD:.1f} cycles after cp_en "
@@ -768,6 +1123,18 @@ def settling_run(found, folder, clock):
     error = compare_settling(run, setup, ref_edges, offsets, figures["settled_cycle"], folder)
     print(f"The model against the settling run: {error:.2f} % (for information; the row compares the model with "
           f"the transistor run)", flush=True)
+
+    # Measure the step against the settled window
+    inside = (run["time"] >= window[0]) & (run["time"] <= window[1])
+    stepped = run["time"] >= t_step
+    vring = run["xcore.xring.vring"]
+    print(f"Behavioural vring {np.mean(vring[inside]):.4f} V over the window, {np.min(vring[stepped]):.4f} to "
+          f"{np.max(vring[stepped]):.4f} V after the step", flush=True)
+    step = step_figures(run, found["vdd"], t_step, timing["t_stop"], figures["phase_offset_ps"] * 1e-12,
+                        lock=run["lock"])
+    print_step(step, change, after, "instra_ctrl's lock output from the step to the end")
+    print(f"Settling run CPU: {before:.0f} s of ngspice CPU to the step and {after:.0f} s after it", flush=True)
+    figures.update(step, step_change_mv=change * 1e3, step_cpu_s=after)
     return figures
 
 
@@ -809,7 +1176,7 @@ def locked_run(found, settled_figures, folder, t_max, clock):
         run, cpu, used = transient(found, deck_timing, folder, ladder(t_max), clock, f"locked_{name}",
                                    f"Transistor run, fb {name}", extra=("lock", "hold", TAIL_GATE, TAIL_CURRENT),
                                    vstart=vstart, logic=lines, ref_edges=[edge for edge in edges if edge < PLAN_TIME],
-                                   plan=plan, start_nodes=bias_start(found))
+                                   plan=plan, start_nodes=transistor_start(found))
         preset_off(run, vdd, name)
         placed = placement(run, vdd, offset, name)
         timing = run_times(placed["ref_edge"], mirror)
@@ -1014,7 +1381,8 @@ def correction_right(step, moved, first, last):
 
 def combine(settling, locked):
     """The loop rows from the settling run and the transistor run."""
-    for name, figures, keys in (("settling", settling, ("locked", "phase_error_ps", "spur_dbc")),
+    for name, figures, keys in (("settling", settling, ("locked", "phase_error_ps", "spur_dbc", "step_slips",
+                                                        "step_lock_held", "step_vctrl_margin_mv")),
                                 ("transistor", locked, ("count_right", "sign_right", "logic_lock", "fallback_locked",
                                                         "spur_dbc", "model_error_pct", "power_mw"))):
         missing = [key for key in keys if key not in figures or not math.isfinite(figures[key])]
@@ -1027,19 +1395,24 @@ def combine(settling, locked):
         "spur_dbc": max(settling["spur_dbc"], locked["spur_dbc"]),
         "model_error_pct": locked["model_error_pct"],
         "power_mw": locked["power_mw"],
+        "step_slips": settling["step_slips"],
+        "step_lock_held": settling["step_lock_held"],
+        "step_vctrl_margin_mv": settling["step_vctrl_margin_mv"],
     }
 
 
 def two_runs(found, folder, t_max, clock):
     """The loop figures in the two-run form, each named by its run."""
     settling = settling_run(found, folder, clock)
+    found = dict(found, feed_start=feed_start(found, folder / "feed"))
     locked = locked_run(found, settling, folder, t_max, clock)
     figures = combine(settling, locked)
     print(f"locked: settling run {settling['locked']} (32-cycle window within 50 ps), transistor run count "
           f"{locked['count_right']} and correction {locked['sign_right']}; fallback_locked: transistor run, "
           f"{FALLBACK_CYCLES} cycles on the mirror; phase_error_ps: settling run; spur_dbc: the worse of the "
           f"settling run ({settling['spur_dbc']:.2f} dBc) and the transistor run ({locked['spur_dbc']:.2f} dBc); "
-          "model_error_pct and power_mw: transistor run", flush=True)
+          "model_error_pct and power_mw: transistor run; step_slips, step_lock_held and step_vctrl_margin_mv: "
+          "settling run after its supply step", flush=True)
     return figures, settling, locked
 
 
@@ -1049,14 +1422,19 @@ def report(figures):
     print(f"phase_error_ps = {figures['phase_error_ps']:.3f}")
     print(f"spur_dbc = {figures['spur_dbc']:.2f}")
     print(f"model_error_pct = {figures['model_error_pct']:.2f}")
+    print("power_mw sums the currents of vdd and vdda, with the bias generator's reference currents from vdd")
     print(f"power_mw = {figures['power_mw']:.3f}")
+    if "step_slips" in figures:
+        print(f"step_slips = {figures['step_slips']}")
+        print(f"step_lock_held = {figures['step_lock_held']}")
+        print(f"step_vctrl_margin_mv = {figures['step_vctrl_margin_mv']:.2f}")
 
 
 def reanalyse(folder):
     """Hand use: the figures of an earlier run folder, from its loop.json and loop.dat."""
     folder = Path(folder)
     setup = json.loads((folder / "loop.json").read_text())
-    run = sim.read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "supply"], until=setup["t_stop"])
+    run = sim.read_table(folder / "loop.dat", ["ref", "fb", "vctrl", "supply", "analog"], until=setup["t_stop"])
     figures = analyse(run, setup, folder)
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     report(figures)
@@ -1071,12 +1449,17 @@ def main():
     parser.add_argument("--cycles", type=int, help="hand runs only: stop after this many cycles, unmeasured")
     parser.add_argument("--whole", action="store_true", help="hand runs only: the whole transistor run at any corner")
     parser.add_argument("--swap", default="", help="hand runs only: blocks to replace by their behavioural models")
+    parser.add_argument("--supply-step", action="store_true",
+                        help=f"hand runs only: with --whole, step the supply once the run has settled and go on for "
+                             f"{STEP_CYCLES} cycles before the mode switch")
     parser.add_argument("--analyse", metavar="FOLDER", help="hand use: measure an earlier run folder again")
     args = parser.parse_args()
     if args.analyse:
         reanalyse(args.analyse)
         return
-    hand = args.step or args.parameters or args.folder or args.cycles or args.whole or args.swap
+    hand = args.step or args.parameters or args.folder or args.cycles or args.whole or args.swap or args.supply_step
+    if args.supply_step and (not args.whole or args.cycles):
+        raise ValueError("--supply-step goes with --whole and a whole run, without --cycles")
     if hand and os.environ.get("SIGNOFF_NETLIST"):
         raise sim.SimulationError("the time step, the parameters and the folder are the bench's own under signoff")
 
@@ -1131,17 +1514,30 @@ def main():
 def whole_run(found, folder, step, clock, args, corner):
     """Hand runs: the whole transistor loop from the preset, to its settling rule and across the mode switch."""
     swapped = [name for name in args.swap.split(",") if name]
+    found = dict(found, feed_start=feed_start(found, folder / "feed"))
     f_start, first_fb = startup(found, folder, step, clock, swapped)
     timing = plan(found, f_start, first_fb)
+    supply_step = None
+    if args.supply_step:
+        # Step the supply where the mode switch was planned and move the switch STEP_CYCLES later
+        change = step_change(found["vdd"])
+        supply_step = (timing["t_switch"] + PERIOD / 4, change)
+        timing.update(t_step=supply_step[0], step_change=change, t_switch=timing["t_switch"] + STEP_CYCLES * PERIOD,
+                      t_stop=timing["t_stop"] + STEP_CYCLES * PERIOD)
+        print(f"Supply step {change * 1e3:+.0f} mV (vdd {found['vdd']} V) at {timing['t_step'] * 1e9:.1f} ns. Step "
+              f"rule: {STEP_RULE}", flush=True)
     if args.cycles:
         timing["t_stop"] = timing["t_switch"] = timing["ref_edge"] + (args.cycles - 0.5) * PERIOD
     print(f"Release at {timing['t_release'] * 1e9:.3f} ns, first reference edge at {timing['ref_edge'] * 1e9:.4f} ns "
           f"({timing['phase'] * 1e12:+.0f} ps); the model meets the rule at cycle {timing['model_held']}, so the run "
           f"holds {timing['cycles']} cycles before the mode switch at {timing['t_switch'] * 1e9:.1f} ns and stops at "
           f"{timing['t_stop'] * 1e9:.1f} ns, maximum step {step * 1e12:.1f} ps", flush=True)
+    marks = {}
     run, cpu, step = transient(found, timing, folder, (step,), clock, "loop", "Closed loop", swapped=swapped,
-                               start_nodes=bias_start(found))
+                               start_nodes=transistor_start(found), supply_step=supply_step, marks=marks)
     setup = dict(found, **timing, f_start=f_start, first_fb=first_fb, t_max=step, cpu_s=cpu, corner=corner)
+    if supply_step:
+        setup.update(cpu_before_step=marks["before"], cpu_after_step=marks["total"] - marks["before"])
     (folder / "loop.json").write_text(json.dumps(setup, indent=1) + "\n")
     if args.cycles:
         return None

@@ -7,12 +7,13 @@ ROOT = sim.ROOT
 PERIOD = 4e-9
 EDGE = 20e-12
 TAPS = cosim.TAPS
-LEAVES = ["tspc_dff", "cp", "ota5t", "loop_filter", "vctrl_preset", "ring_vco", "cml_div2", "cml2cmos",
+LEAVES = ["tspc_dff", "cp", "ota5t", "loop_filter", "vctrl_preset", "ring_feed", "ring_vco", "cml_div2", "cml2cmos",
           "tspc_div4", "cml_driver", "driver_bias"]
 KIT = ["INVx1_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"]
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
-PROBES = ["v(refclk)", "v(fb)", "v(vctrl)", "i(vsupply)"]
+PROBES = ["v(refclk)", "v(fb)", "v(vctrl)", "i(vsupply)", "i(vanalog)"]
 RAMP = 1e-9
+STEP_EDGE = 1e-9
 
 
 def select(code):
@@ -64,6 +65,11 @@ LOOP_BLOCKS = ("xpfd", "xcp", "xbuffer", "xfilter", "xpreset")
 BIAS_DIODE = ("Rref", "Ndiode", "Rdiode")
 
 
+def bias_diode():
+    """driver_bias's 50 uA diode, which gives vbn from iref50."""
+    return _lines("driver_bias", BIAS_DIODE)
+
+
 def _lines(cell, names):
     """The element lines of a circuit file that start with the given names, in the file's order."""
     text = (ROOT / "circuits" / f"{cell}.sp").read_text().replace("\n+", " ")
@@ -71,6 +77,22 @@ def _lines(cell, names):
     if sorted(line.split()[0] for line in found) != sorted(names):
         raise ValueError(f"{cell} no longer holds {', '.join(names)}, which the settling run takes from it")
     return found
+
+
+def supply_sources(vdd, step=None, ramp=RAMP):
+    """Vsupply (vdd) and Vanalog (vdda), with step = (time, change in V) moving both together in STEP_EDGE.
+
+    vdda stands at its level from the start and only vdd ramps up. The feed's gate node holds its start voltage
+    against vdda through its capacitor, so a ramped vdda would lift the gate with it and shut the ring's source off.
+    """
+    after = ""
+    if step is not None:
+        time, change = step
+        if not time > ramp or not 0 < abs(change) < vdd:
+            raise ValueError(f"a supply step of {change} V at {time} s must follow the ramp and stay under vdd")
+        after = f" {time:.9e} {vdd:g} {time + STEP_EDGE:.9e} {vdd + change:.6g}"
+    return "\n".join([f"Vsupply vdd 0 PWL(0 0 {ramp:.3e} {vdd:g}{after})",
+                      f"Vanalog vdda 0 PWL(0 {vdd:g}{after})"])
 
 
 def settling_core(ring):
@@ -82,10 +104,10 @@ def settling_core(ring):
     only load vbn's gate node), and the settling run never leaves that mode.
     """
     values = " ".join(f"{name}={value:.9g}" for name, value in ring.items())
-    return "\n".join([".subckt loop_settling refclk fb vctrl hold holdb cp_en iref50 vdd vss",
+    return "\n".join([".subckt loop_settling refclk fb vctrl hold holdb cp_en iref50 vdda vdd vss",
                       *_lines("instra_core", LOOP_BLOCKS),
-                      *_lines("driver_bias", BIAS_DIODE),
-                      f"xring vctrl fb vdd vss ring_divided {values}",
+                      *bias_diode(),
+                      f"xring vctrl fb vdda vdd vss ring_divided {values}",
                       ".ends"])
 
 
@@ -134,7 +156,7 @@ def planned_reference(vdd, plan, t_stop, period=PERIOD, edge=EDGE):
 
 def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop, t_max, vpreset, save,
          swapped=(), probes=None, ring=None, phase0=0.0, vstart=None, start_nodes=None, logic=None, ref_edges=None,
-         plan=None):
+         plan=None, supply_step=None):
     """The whole IP around its core, with the logic's outputs held by ties and timed sources.
 
     ring (ring_divided's parameters) makes the settling run's deck, with the behavioural ring and dividers, whose
@@ -145,6 +167,7 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
     reads a tied comp; in a transistor run it drives every control pin of the core and reads its comp, and the band,
     codes and times given here go unused. ref_edges lists the reference's rising edges in place of ref_delay's
     uniform clock, and plan (as for planned_reference) adds the edges that the run places itself after them.
+    supply_step (time, change in V) steps vdd and vdda together; the reference and the logic keep their levels.
     """
     cells, parents = cells_text(swapped)
     if ring:
@@ -160,6 +183,7 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
     probes = probes or PROBES
     edge = EDGE
     planned, start = planned_reference(vdd, plan, t_stop) if plan else (None, ["run"])
+    ring_top = (start_nodes or {}).get("xcore.vring", vdd)
     lines = [
         f"* {title}",
         sim.header(sim.corner_name()),
@@ -167,7 +191,7 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         parents,
         "",
         "* supply and reference currents, powered up from 0 V because the divider chain has no operating point at ff",
-        f"Vsupply vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
+        supply_sources(vdd, supply_step),
         "Vground vss 0 0",
         reference_currents(["iref50"] if ring else ("iref50", "irb", "irr"), ramp=RAMP),
         "",
@@ -193,10 +217,10 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         "",
         "* the loop with the behavioural ring and dividers" if ring else "* core driven by the logic" if logic
         else "* core with tied codes",
-        "xcore refclk fb vctrl hold holdb cp_en iref50 vdd vss loop_settling" if ring else
-        "xcore refclk fb lo_p lo_n vctrl " + cosim.CORE_PINS + " comp iref50 irb irr vdd vss instra_core" if logic else
-        "xcore refclk fb lo_p lo_n vctrl " + band_nodes + " hold holdb cp_en " + main_nodes + " " + rep_nodes
-        + " mode vss vdd vss comp iref50 irb irr vdd vss instra_core",
+        "xcore refclk fb vctrl hold holdb cp_en iref50 vdda vdd vss loop_settling" if ring else
+        "xcore refclk fb lo_p lo_n vctrl " + cosim.CORE_PINS + " comp iref50 irb irr vdda vdd vss instra_core" if logic
+        else "xcore refclk fb lo_p lo_n vctrl " + band_nodes + " hold holdb cp_en " + main_nodes + " " + rep_nodes
+        + " mode vss vdd vss comp iref50 irb irr vdda vdd vss instra_core",
         "",
         "* loads: logic input on fb, 1 pF on each LO pin",
         "xfbload vss vdd fb fbload_out INVx1_ASAP7_75t_L",
@@ -205,13 +229,15 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         "",
         "* start from the preset, or from the lock point",
         f".ic v(vctrl)={vstart} v(xcore.xfilter.vc1)={vstart}"
-        + (f" v(xcore.xring.phase)={phase0:.9g}" if ring else f" v(xcore.ring_p)=0 v(xcore.ring_n)={vdd}")
+        + (f" v(xcore.xring.phase)={phase0:.9g}" if ring else f" v(xcore.ring_p)=0 v(xcore.ring_n)={ring_top:.6f}")
         + "".join(f" v({node})={value:.6f}" for node, value in (start_nodes or {}).items()),
         ".option method=trap",
         f".tran 1p {t_stop:.9e} 0 {t_max:.6e}",
         ".save " + " ".join(probes),
         ".control",
         cosim.KEEP_TRTOL if logic else None,
+        "* write times with ten digits, as signoff's own settings do, so that a hand run's edges keep their precision",
+        "set numdgt=10",
         "set wr_singlescale",
         "set wr_vecnames",
         *start,

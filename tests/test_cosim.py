@@ -182,6 +182,8 @@ def test_core_pins_follow_instra_core():
     text = (ROOT / "circuits" / "instra_core.sp").read_text().replace("\n+", " ")
     ports = next(line for line in text.splitlines() if line.startswith(".subckt instra_core")).split()[2:]
     assert ports[ports.index("vctrl") + 1:ports.index("comp")] == cosim.CORE_PINS.split()
+    # The loop decks tie the pins after comp in this order, the analog supply vdda before vdd
+    assert ports[ports.index("comp"):] == ["comp", "iref50", "irb", "irr", "vdda", "vdd", "vss"]
 
 
 def test_outputs_follow_the_shell_ports():

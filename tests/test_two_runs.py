@@ -18,8 +18,16 @@ N_RING = 8
 
 # Ring fit
 
-def points(voltages, frequency, current):
-    return [{"vctrl": v, "frequency": frequency(v), "control_current": current(v)} for v in voltages]
+def points(voltages, frequency, current, vring=lambda v: 0.46 - 0.3 * (v - 0.42)):
+    return [{"vctrl": v, "frequency": frequency(v), "control_current": current(v), "vring": vring(v)}
+            for v in voltages]
+
+
+def ring_found(ring_points, **changes):
+    found = {"ring_points": ring_points, "vpreset": 0.42, "vlock": 0.44, "vdd": VDD, "ring_cin": 18e-15,
+             "fb_rise": 25e-12, "kvco": 2.1e9, "kvco_settled": 1.3e9, "tau_supply": 100e-9, "vring": 0.454,
+             "dc_pushing": 0.5e9, "supply_response": {"10000000.0": 0.09e9, "50000000.0": 0.04e9}}
+    return dict(found, **changes)
 
 
 def test_ring_model_recovers_a_quadratic_and_a_leak():
@@ -29,9 +37,7 @@ def test_ring_model_recovers_a_quadratic_and_a_leak():
     def current(v):
         return 100e-9 + 1e-6 * (v - 0.42)
 
-    found = {"ring_points": points([0.41, 0.43, 0.44, 0.46], frequency, current), "vpreset": 0.42,
-             "ring_cin": 18e-15, "fb_rise": 25e-12}
-    ring = loop.ring_model(found)
+    ring = loop.ring_model(ring_found(points([0.41, 0.43, 0.44, 0.46], frequency, current)))
     assert ring["f0"] == pytest.approx(2.0e9, rel=1e-9)
     assert ring["k1"] == pytest.approx(1.4e9, rel=1e-6)
     assert ring["k2"] == pytest.approx(-0.9e9, rel=1e-4)
@@ -43,18 +49,35 @@ def test_ring_model_recovers_a_quadratic_and_a_leak():
     assert 2 * theta / (math.pi / 4 * 2.0e9) == pytest.approx(25e-12, rel=0.01)
 
 
+def test_ring_model_holds_the_measured_gain_through_vring():
+    # Settled gain 1.4 - 1.8 * 0.02 GHz/V at the lock point, held 2.1 GHz/V: kring times the slope makes up the rest
+    found = ring_found(points([0.41, 0.43, 0.44, 0.46], lambda v: 2e9 + 1.4e9 * (v - 0.42) - 0.9e9 * (v - 0.42) ** 2,
+                              lambda v: 0.0), kvco_settled=1.364e9)
+    ring = loop.ring_model(found)
+    assert ring["slope"] == pytest.approx(-0.3, rel=1e-6) and ring["vring0"] == pytest.approx(0.46, rel=1e-9)
+    assert ring["k1"] + 2 * ring["k2"] * 0.02 - ring["kring"] * ring["slope"] == pytest.approx(2.1e9, rel=1e-6)
+    assert ring["kring"] == pytest.approx((2.1e9 - 1.364e9) / 0.3, rel=1e-6)
+    assert loop.ring_model(dict(found, kvco=1.764e9))["kring"] == pytest.approx(0.4e9 / 0.3, rel=1e-6)
+    assert ring["push"] * ring["kring"] + ring["direct"] == pytest.approx(0.5e9, rel=1e-9)
+    assert ring["tau"] == 100e-9 and ring["vdda0"] == VDD
+
+
+def test_ring_model_refuses_a_rising_vring():
+    found = ring_found(points([0.41, 0.43], lambda v: 2e9 + 1.3e9 * (v - 0.42), lambda v: 0.0,
+                              vring=lambda v: 0.46 + 0.3 * (v - 0.42)))
+    with pytest.raises(ValueError):
+        loop.ring_model(found)
+
+
 @pytest.mark.parametrize("rise", [0.0, -25e-12, 200e-12, math.nan])
 def test_ring_model_garbled_rise_fails(rise):
-    found = {"ring_points": points([0.41, 0.43], lambda v: 2e9, lambda v: 0.0), "vpreset": 0.42, "ring_cin": 18e-15,
-             "fb_rise": rise}
+    found = ring_found(points([0.41, 0.43], lambda v: 2e9 + 1.3e9 * (v - 0.42), lambda v: 0.0), fb_rise=rise)
     with pytest.raises(ValueError):
         loop.ring_model(found)
 
 
 def test_ring_model_two_points_is_linear():
-    found = {"ring_points": points([0.41, 0.43], lambda v: 2e9 + 1.2e9 * (v - 0.42), lambda v: 50e-9),
-             "vpreset": 0.42, "ring_cin": 18e-15, "fb_rise": 25e-12}
-    ring = loop.ring_model(found)
+    ring = loop.ring_model(ring_found(points([0.41, 0.43], lambda v: 2e9 + 1.2e9 * (v - 0.42), lambda v: 50e-9)))
     assert ring["k1"] == pytest.approx(1.2e9, rel=1e-6)
     assert ring["k2"] == 0.0
     assert ring["f0"] == pytest.approx(2e9, rel=1e-9)
@@ -65,16 +88,82 @@ def test_ring_model_two_points_is_linear():
     points([0.41, 0.41], lambda v: 2e9, lambda v: 0.0),
     points([0.41, 0.43], lambda v: 2e9, lambda v: math.nan),
     points([0.41, 0.43], lambda v: -2e9, lambda v: 0.0),
+    points([0.41, 0.43], lambda v: 2e9, lambda v: 0.0, vring=lambda v: math.nan),
+    [{"vctrl": 0.41, "frequency": 2e9, "control_current": 0.0}, {"vctrl": 0.43, "frequency": 2e9,
+                                                                  "control_current": 0.0}],
 ])
 def test_ring_model_garbled_points_fail(bad):
     with pytest.raises(ValueError):
-        loop.ring_model({"ring_points": bad, "vpreset": 0.42, "ring_cin": 18e-15, "fb_rise": 25e-12})
+        loop.ring_model(ring_found(bad))
 
 
-def test_ring_model_missing_capacitance_fails():
+@pytest.mark.parametrize("key", ["ring_cin", "kvco_settled", "tau_supply", "dc_pushing", "supply_response"])
+def test_ring_model_missing_figure_fails(key):
+    found = ring_found(points([0.41, 0.43], lambda v: 2e9 + 1.3e9 * (v - 0.42), lambda v: 0.0))
+    del found[key]
     with pytest.raises(KeyError):
-        loop.ring_model({"ring_points": points([0.41, 0.43], lambda v: 2e9, lambda v: 0.0), "vpreset": 0.42,
-                         "fb_rise": 25e-12})
+        loop.ring_model(found)
+
+
+# The ring's supply response
+
+def pushing(direct, through, frequency, tau=100e-9):
+    return abs(direct + through / (1 + 2j * math.pi * frequency * tau))
+
+
+@pytest.mark.parametrize("direct, through", [(0.03e9, 0.40e9), (0.0, 0.5e9), (-0.05e9, -0.30e9), (0.1e9, 0.05e9)])
+def test_supply_fit_recovers_both_parts(direct, through):
+    response = {10e6: pushing(direct, through, 10e6), 50e6: pushing(direct, through, 50e6)}
+    fitted_through, fitted_direct = loop.supply_fit(direct + through, response, 100e-9)
+    assert fitted_direct == pytest.approx(direct, abs=1e-4 * abs(through))
+    assert fitted_through == pytest.approx(through, rel=1e-4)
+
+
+@pytest.mark.parametrize("direct, through", [(-0.03e9, 0.46e9), (0.03e9, 0.40e9), (0.2e9, -0.1e9)])
+def test_supply_fit_with_phases_takes_the_sign_of_the_direct_part(direct, through):
+    response = {}
+    for frequency in (10e6, 50e6):
+        gain = direct + through / (1 + 2j * math.pi * frequency * 100e-9)
+        response[str(frequency)] = {"gain": abs(gain), "phase": math.degrees(np.angle(gain)), "deviation": 0.0}
+    fitted_through, fitted_direct = loop.supply_fit(direct + through, response, 100e-9)
+    assert fitted_direct == pytest.approx(direct, rel=1e-9)
+    assert fitted_through == pytest.approx(through, rel=1e-9)
+
+
+def test_supply_fit_mixed_entries_fail():
+    with pytest.raises(ValueError):
+        loop.supply_fit(0.5e9, {10e6: 0.09e9, 50e6: {"gain": 0.04e9, "phase": -80.0}}, 100e-9)
+    with pytest.raises(KeyError):
+        loop.supply_fit(0.5e9, {10e6: {"gain": 0.09e9}}, 100e-9)
+
+
+def test_supply_fit_takes_string_keys():
+    response = {"10000000.0": pushing(0.03e9, 0.4e9, 10e6), "50000000.0": pushing(0.03e9, 0.4e9, 50e6)}
+    assert loop.supply_fit(0.43e9, response, 100e-9)[1] == pytest.approx(0.03e9, rel=1e-4)
+
+
+@pytest.mark.parametrize("pushing_hz, response, tau", [
+    (0.5e9, {}, 100e-9), (0.5e9, {10e6: 0.0}, 100e-9), (0.5e9, {10e6: math.nan}, 100e-9),
+    (math.nan, {10e6: 0.09e9}, 100e-9), (0.5e9, {10e6: 0.09e9}, 0.0), (0.5e9, {10e6: "x"}, 100e-9),
+])
+def test_supply_fit_garbled_fails(pushing_hz, response, tau):
+    with pytest.raises(ValueError):
+        loop.supply_fit(pushing_hz, response, tau)
+
+
+RING = {"f0": 2.0e9, "k1": 1.3e9, "k2": -0.5e9, "v0": 0.42, "kring": 4e9, "vring0": 0.46, "slope": -0.2,
+        "push": 0.1, "direct": 0.03e9, "vdda0": VDD, "tau": 100e-9, "cin": 20e-15, "ileak": 0.0, "gleak": 0.0,
+        "t_start": 36e-9, "sharp": 60.0}
+
+
+def test_ring_response_in_ngspice(tmp_path):
+    # At 0.45 V: settled 1.3 - 1.0 * 0.03 GHz/V, held 0.8 GHz/V more; the supply as the formula gives
+    found = loop.ring_response(RING, 0.45, tmp_path)
+    assert found["settled"] == pytest.approx(1.27e9, rel=1e-4)
+    assert found["held"] == pytest.approx(2.07e9, rel=1e-4)
+    assert found["supply_0"] == pytest.approx(0.43e9, rel=1e-4)
+    for frequency in (10e6, 50e6):
+        assert found[f"supply_{frequency / 1e6:g}"] == pytest.approx(pushing(0.03e9, 0.4e9, frequency), rel=1e-4)
 
 
 # Correction sign
@@ -101,7 +190,8 @@ def test_correction_garbled_fails(values):
 
 # Combination of the two runs
 
-SETTLING = {"locked": 1, "phase_error_ps": 12.0, "spur_dbc": -60.0}
+SETTLING = {"locked": 1, "phase_error_ps": 12.0, "spur_dbc": -60.0, "step_slips": 0, "step_lock_held": 1,
+            "step_vctrl_margin_mv": 35.0}
 LOCKED = {"count_right": 1, "sign_right": 1, "logic_lock": 1, "fallback_locked": 1, "spur_dbc": -70.0,
           "model_error_pct": 8.0, "power_mw": 5.0}
 
@@ -124,9 +214,11 @@ def test_combine_locked_needs_all_four(run, key):
 def test_combine_names_each_figure_by_its_run():
     figures = loop.combine(SETTLING, LOCKED)
     assert figures["phase_error_ps"] == 12.0 and figures["model_error_pct"] == 8.0 and figures["power_mw"] == 5.0
+    assert figures["step_slips"] == 0 and figures["step_lock_held"] == 1 and figures["step_vctrl_margin_mv"] == 35.0
 
 
-@pytest.mark.parametrize("run, key", [("settling", "phase_error_ps"), ("locked", "model_error_pct")])
+@pytest.mark.parametrize("run, key", [("settling", "phase_error_ps"), ("locked", "model_error_pct"),
+                                      ("settling", "step_vctrl_margin_mv"), ("settling", "step_slips")])
 def test_combine_missing_or_garbled_fails(run, key):
     for broken in ({k: v for k, v in (SETTLING if run == "settling" else LOCKED).items() if k != key},
                    dict(SETTLING if run == "settling" else LOCKED, **{key: math.nan})):
@@ -158,12 +250,12 @@ def record(offsets, vctrl_slope, drop=None):
     fb_edges = np.concatenate([[ref_edges[0] + offsets[0] - PERIOD], fb_edges])
     vctrl = 0.45 + vctrl_slope * np.clip(time - 20e-9, 0, None) + 1e-4 * np.sin(2 * np.pi * time / PERIOD)
     return {"time": time, "ref": clock_wave(time, ref_edges, PERIOD), "fb": clock_wave(time, fb_edges, PERIOD),
-            "vctrl": vctrl, "supply": np.full_like(time, -5e-3)}
+            "vctrl": vctrl, "supply": np.full_like(time, -5e-3), "analog": np.full_like(time, -1e-3)}
 
 
 def setup(mirror):
-    found = {"vdd": VDD, "i_up": 50e-6, "i_down": 50e-6, "kvco": 1.4e9, "r": 7.1e3, "c1": 13.4e-12,
-             "c2": 0.37e-12, "vpreset": 0.42, "f_band": 2e9, "t_reset": 50e-12}
+    found = {"vdd": VDD, "i_up": 50e-6, "i_down": 50e-6, "kvco": 1.4e9, "kvco_settled": 1.4e9, "tau_supply": 0.0,
+             "r": 7.1e3, "c1": 13.4e-12, "c2": 0.37e-12, "vpreset": 0.42, "f_band": 2e9, "t_reset": 50e-12}
     ref_edge = 20e-9
     timing = {"t_release": 18.5e-9, "t_switch": ref_edge + (loop.LOCK_CYCLES - 0.5) * PERIOD}
     if mirror:
@@ -195,7 +287,7 @@ def test_transistor_runs_right_count_sign_and_fallback():
     assert figures["count_right"] == 1
     assert figures["sign_right"] == 1
     assert figures["fallback_locked"] == 1
-    assert figures["power_mw"] == pytest.approx(5e-3 * VDD * 1e3, rel=1e-6)
+    assert figures["power_mw"] == pytest.approx(6e-3 * VDD * 1e3, rel=1e-6)
 
 
 def test_transistor_runs_cancel_a_common_drift():
