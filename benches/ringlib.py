@@ -659,8 +659,8 @@ def settled(band, vctrl, folder, supply=None, guess=None):
 def _fed(point, folder, stop, release, ripple=(), steps=STEPS_PER_CYCLE):
     step = min(step_cap(), 1 / (steps * MARGIN * point["frequency"]))
     band, vctrl, vring = point["band"], point["vctrl"], point["vring"]
-    name = f"fed_b{band:02d}_v{round(vctrl * 1e4):04d}_s{round(point['supply'] * 1e4):04d}" + (
-        "_ripple" if ripple else "")
+    name = f"fed_b{band:02d}_v{round(vctrl * 1e4):04d}_s{round(point['supply'] * 1e4):04d}" + "".join(
+        f"_ripple{round(tone / 1e6)}m" for tone, _ in ripple)
     data = Path(folder) / f"{name}.txt"
     data.unlink(missing_ok=True)
     text = sim.run(fed_deck(band, vctrl, vring, step, stop, data.name, release, point["supply"], ripple,
@@ -751,28 +751,36 @@ def demodulate(time, difference, start, tones, origin=0.0, tau=None, cycles=RIPP
     return result
 
 
-def supply_response(band, vctrl, folder, frequencies=(10e6, 50e6), amplitude=1e-3, point=None):
+def supply_response(band, vctrl, folder, frequencies=(10e6, 50e6), amplitude=1e-3, point=None, shared=False):
     """The ring's frequency deviation for a sine on the bench supply, vdd and the feed's vdda together.
 
-    One fed run, started at the settled vring (point, a settled() result, or found here) and released onto the feed
-    after FED_HOLD, carries every tone from the release on. The frequency is demodulated by demodulate() over
-    RIPPLE_CYCLES cycles of the slowest tone after RIPPLE_SETTLE, the decay fitted at the point's tau. Returns
-    tones ({frequency: {"deviation": Hz, "phase": degrees, "gain": deviation over amplitude in Hz/V}}), mean (Hz),
-    settle (s), window (s), steps_per_cycle and cpu (the fed run's, plus the point's when found here).
+    Each tone has a fed run of its own, started at the settled vring (point, a settled() result, or found here) and
+    released onto the feed after FED_HOLD, with the tone from the release on; shared puts every tone in one run. The
+    frequency is demodulated by demodulate() over RIPPLE_CYCLES cycles of the run's slowest tone after
+    RIPPLE_SETTLE, the decay fitted at the point's tau. Returns tones ({frequency: {"deviation": Hz, "phase":
+    degrees, "gain": deviation over amplitude in Hz/V, "window": s}}), mean (Hz, of the first run), settle (s),
+    steps_per_cycle and cpu (the fed runs', plus the point's when found here).
     """
     found = point or settled(band, vctrl, folder)
     release = FED_HOLD
     start = release + RIPPLE_SETTLE
-    window = RIPPLE_CYCLES / min(frequencies)
-    stop = start + window + 2 * MARGIN / found["frequency"]
-    ripple = [(tone, amplitude) for tone in frequencies]
-    table, cpu, step = _fed(found, folder, stop, release, ripple, steps=RIPPLE_STEPS)
-    result = demodulate(table["time"], table["outp"] - table["outn"], start, frequencies, origin=release,
-                        tau=found["tau"])
-    tones = {tone: dict(result[float(tone)], gain=result[float(tone)]["deviation"] / amplitude)
-             for tone in frequencies}
-    return {"tones": tones, "mean": result["mean"], "settle": RIPPLE_SETTLE, "window": window,
-            "steps_per_cycle": 1 / (step * result["mean"]), "cpu": cpu + (0.0 if point else found["cpu"])}
+    groups = [tuple(frequencies)] if shared else [(tone,) for tone in frequencies]
+    tones, means, cpu = {}, [], 0.0
+
+    # Run and demodulate each group of tones
+    for group in groups:
+        window = RIPPLE_CYCLES / min(group)
+        stop = start + window + 2 * MARGIN / found["frequency"]
+        table, seconds, step = _fed(found, folder, stop, release, [(tone, amplitude) for tone in group],
+                                    steps=RIPPLE_STEPS)
+        cpu += seconds
+        result = demodulate(table["time"], table["outp"] - table["outn"], start, group, origin=release,
+                            tau=found["tau"])
+        means.append(result["mean"])
+        for tone in group:
+            tones[tone] = dict(result[float(tone)], gain=result[float(tone)]["deviation"] / amplitude, window=window)
+    return {"tones": tones, "mean": means[0], "settle": RIPPLE_SETTLE, "steps_per_cycle": 1 / (step * means[0]),
+            "cpu": cpu + (0.0 if point else found["cpu"])}
 
 
 def supply_ends(band, vctrl, folder, guess=None):
