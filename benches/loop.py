@@ -85,9 +85,13 @@ TAIL_TOLERANCE = 0.01
 # of ns from a 0 V supply, against tens of ns of run, and the drain node's 100 pF keeps its start through the ramp.
 BIAS_LOOPS = ("main", "rep")
 BIAS_NODES = ("top", "gate", "drain", "sense", "sense_mid", "out_source", "bias_source")
-# The ring feed's nodes that the transistor decks start at the feed's operating point with vring settled. Its gate
-# filter (200 ns) and vring's 500 pF (about 100 ns) would otherwise take a microsecond to settle.
+# The ring feed's nodes that the transistor decks start at the feed's operating point with vring settled, and vbn
+# with them. Its gate filter (200 ns) and vring's 500 pF (about 100 ns) would otherwise take a microsecond to settle.
+# vbn, left to rise from the supply ramp, sat near 0.30 V for the first 15 ns at tt and lifted the gate by 1.6 mV,
+# which drew vring 2.9 mV low and the ring 31 MHz slow for hundreds of ns; an .ic on vbn alone did not keep it up,
+# so vbn is held at its operating point until VBN_RELEASE, while driver_bias's input plates charge.
 FEED_NODES = ("mirror", "source_gate", "copy_source")
+VBN_RELEASE = 25e-9
 # The supply step: vdd and vdda together by STEP_SIZE in loopdeck.STEP_EDGE, down from a supply at STEP_PIVOT or
 # more and up from a lower one, so that the supply stays within STEP_RANGE; STEP_CYCLES reference cycles follow it.
 STEP_SIZE = 0.035
@@ -265,7 +269,8 @@ def bias_start(found):
 
 
 def feed_point(vring, folder):
-    """The ring feed's operating point with vring held at a voltage: FEED_NODES (V, by node) and its current (A)."""
+    """The ring feed's operating point with vring held at a voltage: FEED_NODES and vbn (V, by node from the feed's
+    instance) and its current (A)."""
     if not 0 < vring < sim.conditions()["vdd"]:
         raise ValueError(f"a settled vring of {vring} V lies outside the supply")
     deck = "\n".join([
@@ -282,17 +287,18 @@ def feed_point(vring, folder):
         ".control",
         "op",
         *[f"print v(xfeed.{node})" for node in FEED_NODES],
-        "print i(vring)",
+        "print v(vbn) i(vring)",
         ".endc",
         ".end",
     ])
     text = sim.run(deck, folder, "feed_point")
     found = {name: float(value) for name, value in re.findall(rf"(?m)^\s*(\S+)\s*=\s*({sim.NUMBER})\s*$", text)}
-    names = [f"v(xfeed.{node})" for node in FEED_NODES] + ["i(vring)"]
+    names = [f"v(xfeed.{node})" for node in FEED_NODES] + ["v(vbn)", "i(vring)"]
     missing = [name for name in names if name not in found]
     if missing:
         raise sim.SimulationError(f"the feed deck printed no {', '.join(missing)}; see {folder}/feed_point.log")
-    nodes = {node: found[f"v(xfeed.{node})"] for node in FEED_NODES}
+    nodes = {f"xfeed.{node}": found[f"v(xfeed.{node})"] for node in FEED_NODES}
+    nodes["vbn"] = found["v(vbn)"]
     if not all(0 <= value <= sim.conditions()["vdd"] for value in nodes.values()) or not found["i(vring)"] > 0:
         raise sim.SimulationError(f"the feed's operating point is off: {nodes}, {found['i(vring)']} A into vring")
     return nodes, found["i(vring)"]
@@ -302,7 +308,7 @@ def feed_start(found, folder):
     """vring at found["vring"] and the feed's nodes at their operating point there, by node in the core."""
     nodes, current = feed_point(found["vring"], folder)
     start = {"xcore.vring": found["vring"]}
-    start.update({f"xcore.xfeed.{node}": value for node, value in nodes.items()})
+    start.update({f"xcore.{node}": value for node, value in nodes.items()})
     print(f"Feed start: vring {found['vring']:.4f} V (the ring's settled supply at the lock point), and from the "
           f"feed's operating point at that vring " + ", ".join(f"{node} {value:.4f} V" for node, value in nodes.items())
           + f"; the feed gives {current * 1e3:.3f} mA there", flush=True)
@@ -310,10 +316,12 @@ def feed_start(found, folder):
 
 
 def transistor_start(found):
-    """Every start voltage of a transistor deck: driver_bias's loops, the tails' gate, vring and the feed."""
+    """Every start voltage of a transistor deck (driver_bias's loops, the tails' gate, vring, the feed and vbn), and
+    vbn's hold, as loopdeck.deck's start_nodes and held."""
     if "feed_start" not in found:
         raise ValueError("the transistor decks need the feed's start voltages")
-    return {**bias_start(found), **found["feed_start"]}
+    return {"start_nodes": {**bias_start(found), **found["feed_start"]},
+            "held": ({"xcore.vbn": found["feed_start"]["xcore.vbn"]}, VBN_RELEASE)}
 
 
 def band_search(vpreset, folder):
@@ -609,7 +617,7 @@ def startup(found, folder, t_max, clock, swapped=()):
     t_stop = T_HOLD + 1.1 * PERIOD
     timing = {"ref_delay": REF_HELD, "t_release": t_stop + PERIOD, "t_switch": t_stop + PERIOD, "t_stop": t_stop}
     run, _, _ = transient(found, timing, folder, ladder(t_max), clock, "startup", "Loop start-up, preset held",
-                          swapped=swapped, start_nodes=transistor_start(found))
+                          swapped=swapped, **transistor_start(found))
     fb_edges = measure.crossings(run["time"], run["fb"], found["vdd"] / 2)
     f_start = steady_frequency(fb_edges, T_HOLD)
     first = float(fb_edges[fb_edges > T_HOLD][0])
@@ -791,13 +799,17 @@ def supply_gains(response):
 
 
 def supply_fit(pushing, response, tau):
-    """The supply's path through vring and its direct part (Hz/V) that give the ring's supply response.
+    """The supply's paths to the ring's frequency (Hz/V) that give its supply response: through, lag and direct,
+    and tau_drive (s).
 
-    The behavioural ring moves by direct + through / (1 + s tau) for each volt of vdda, and the two parts sum to the
-    settled pushing. With phases in the response their split is fitted to the complex gains by least squares. With
-    magnitudes alone it is fitted to them on a log scale, where a direct part of either sign can fit equally well,
-    so the fit keeps the sign of the pushing unless the other sign fits clearly better.
+    The behavioural ring moves by direct + through / (1 + s tau) + lag / ((1 + s tau) (1 + s tau_drive)) for each
+    volt of vdda, and the three parts sum to the settled pushing. With phases in the response, lag, tau_drive and
+    direct are fitted to the complex gains by least squares. With magnitudes alone there is no lag, and direct is
+    fitted to them on a log scale, where a direct part of either sign can fit equally well, so the fit keeps the
+    sign of the pushing unless the other sign fits clearly better.
     """
+    from scipy.optimize import least_squares
+
     if not (math.isfinite(pushing) and math.isfinite(tau) and tau > 0):
         raise ValueError(f"no supply fit from a pushing of {pushing} Hz/V and tau {tau} s")
     gains, phased = supply_gains(response)
@@ -805,45 +817,53 @@ def supply_fit(pushing, response, tau):
     omega = 2 * math.pi * np.array(frequencies)
     measured = np.array([gains[frequency] for frequency in frequencies])
     lag = 1 / (1 + 1j * omega * tau)
+    scale = max(abs(pushing), *np.abs(measured))
 
-    # Fit the complex gains, each weighted by its own size
+    # Fit the complex gains, each weighted by its own size, from several starting filters
     if phased:
-        weights = 1 / np.abs(measured)
-        rows = np.concatenate([((1 - lag) * weights).real, ((1 - lag) * weights).imag])
-        rest = np.concatenate([((measured - pushing * lag) * weights).real,
-                               ((measured - pushing * lag) * weights).imag])
-        direct = float(rows @ rest / (rows @ rows))
-        return pushing - direct, direct
+        def modelled(values):
+            slow, direct, drive = values[0] * scale, values[1] * scale, tau * 10 ** values[2]
+            return direct + (pushing - slow - direct) * lag + slow * lag / (1 + 1j * omega * drive)
+
+        def misfit(values):
+            error = (modelled(values) - measured) / np.abs(measured)
+            return np.concatenate([error.real, error.imag])
+
+        fits = [least_squares(misfit, [0.0, 0.0, start], bounds=([-10, -10, -2], [10, 10, 2]))
+                for start in (-1.0, 0.0, 1.0)]
+        best = min(fits, key=lambda fit: fit.cost)
+        slow, direct, drive = best.x[0] * scale, best.x[1] * scale, tau * 10 ** best.x[2]
+        return {"through": pushing - slow - direct, "lag": slow, "tau_drive": drive, "direct": direct}
 
     target = np.log(np.abs(measured))
 
-    def misfit(direct):
+    def spread(direct):
         direct = np.atleast_1d(direct)[:, None]
-        modelled = np.abs(direct + (pushing - direct) * lag)
-        return np.sum((np.log(modelled + 1e-30) - target) ** 2, axis=1)
+        return np.sum((np.log(np.abs(direct + (pushing - direct) * lag) + 1e-30) - target) ** 2, axis=1)
 
     # Search a wide grid on each side of zero, then narrow down around each side's best point
-    span = 4 * max(abs(pushing), *np.abs(measured))
+    span = 4 * scale
     sides = []
     for sign in (1.0, -1.0) if pushing >= 0 else (-1.0, 1.0):
         grid = sign * np.linspace(0, span, 20001)
-        best = grid[int(np.argmin(misfit(grid)))]
+        best = grid[int(np.argmin(spread(grid)))]
         width = span / 20000
         for _ in range(12):
             grid = sign * np.clip(sign * np.linspace(best - width, best + width, 21), 0, None)
-            best = grid[int(np.argmin(misfit(grid)))]
+            best = grid[int(np.argmin(spread(grid)))]
             width /= 10
-        sides.append((float(misfit(best)[0]), float(best)))
+        sides.append((float(spread(best)[0]), float(best)))
     same, other = sides
     direct = other[1] if other[0] < same[0] - 1e-3 else same[1]
-    return pushing - direct, direct
+    return {"through": pushing - direct, "lag": 0.0, "tau_drive": tau, "direct": direct}
 
 
 def ring_model(found):
     """ring_divided's parameters, fitted to the ring runs of block_parameters at this corner.
 
-    The settled points give the static curve and vring's slope with vctrl. kring gives the measured step from the
-    settled gain to the held gain at the lock point, and the supply's parts come from supply_fit.
+    The settled gain at the lock point gives the static curve's slope, the settled points its level and vring's
+    slope with vctrl. kring gives the measured step from the settled gain to the held gain at the lock
+    point, and the supply's parts come from supply_fit.
     """
     points = found["ring_points"]
     missing = [key for key in ("vctrl", "frequency", "control_current", "vring") for point in points
@@ -857,25 +877,32 @@ def ring_model(found):
     if len(points) < 2 or np.ptp(v) <= 0 or not np.all(frequency > 0) or not np.all(np.isfinite(current)) or \
             not np.all((vring > 0) & (vring < found["vdd"])):
         raise ValueError(f"the ring runs give no fit: {points}")
-    degree = 2 if np.unique(np.round(v, 4)).size >= 3 else 1
-    fit = np.polyfit(v, frequency, degree)[::-1]
     leak = np.polyfit(v, current, 1)[::-1]
     slope, vring0 = np.polyfit(v, vring, 1)
+
+    # Take the static curve's slope from the settled gain at the lock point and its level from the settled points.
+    # The points lie too close for their chord to give the gain, which a 1 MHz error moves by 10 %, and the gains at
+    # the preset and the lock point differed by 14 % at tt, too much to trust as a curvature.
+    k1, k2 = found["kvco_settled"], 0.0
+    f0 = float(np.mean(frequency - k1 * v))
+    if not all(math.isfinite(value) and value > 0 for value in (f0, k1)):
+        raise ValueError(f"no static curve from {f0} Hz and a settled gain of {k1} Hz/V")
+
     # fb = vdd/2 (1 + tanh(sharp sin(pi/4 phase))) rises from 10 to 90 % in 2 atanh(0.8) / (sharp pi/4 f)
     rise = found["fb_rise"]
-    if not 0 < rise < 0.25 / fit[0]:
+    if not 0 < rise < 0.25 / f0:
         raise ValueError(f"fb's rise time {rise} s does not fit a quarter of a ring period")
-    sharp = 2 * math.atanh(0.8) / (math.pi / 4 * fit[0] * rise)
+    sharp = 2 * math.atanh(0.8) / (math.pi / 4 * f0 * rise)
 
     # Pull the frequency with vring by the measured step from the settled to the held gain at the lock point
-    k2 = fit[2] if degree == 2 else 0.0
     if not slope < 0:
         raise ValueError(f"the settled vring rises with vctrl ({slope:.4g} V/V), which no fed ring does")
     kring = (found["kvco_settled"] - found["kvco"]) / slope
     tau = found["tau_supply"]
-    through, direct = supply_fit(found["dc_pushing"], found["supply_response"], tau)
-    return {"f0": fit[0], "k1": fit[1], "k2": k2, "v0": found["vpreset"], "kring": kring, "vring0": vring0,
-            "slope": slope, "push": through / kring, "direct": direct, "vdda0": found["vdd"], "tau": tau,
+    supply = supply_fit(found["dc_pushing"], found["supply_response"], tau)
+    return {"f0": f0, "k1": k1, "k2": k2, "v0": found["vpreset"], "kring": kring, "vring0": vring0,
+            "slope": slope, "push": supply["through"] / kring, "lag": supply["lag"] / kring,
+            "tau_drive": supply["tau_drive"], "direct": supply["direct"], "vdda0": found["vdd"], "tau": tau,
             "cin": found["ring_cin"], "ileak": leak[0], "gleak": leak[1], "t_start": RING_START, "sharp": sharp}
 
 
@@ -1041,15 +1068,17 @@ def print_ring(ring, found, folder):
     print(f"Settling run: ring_divided with f = {ring['f0'] / 1e9:.4f} GHz + {ring['k1'] / 1e9:.3f} GHz/V dv + "
           f"{ring['k2'] / 1e9:.3f} GHz/V2 dv2 from {ring['v0']:.3f} V along the settled vring (band table "
           f"{found['f_band'] / 1e9:.4f} GHz), vring settling in {ring['tau'] * 1e9:.1f} ns to {ring['vring0']:.4f} V "
-          f"{ring['slope']:+.4f} V/V dv {ring['push']:+.4f} V/V of vdda, {ring['kring'] / 1e9:.3f} GHz/V of vring "
-          f"held and {ring['direct'] / 1e9:+.4f} GHz/V of vdda directly; {ring['ileak'] * 1e9:.1f} nA + "
+          f"{ring['slope']:+.4f} V/V dv {ring['push']:+.4f} V/V of vdda {ring['lag']:+.4f} V/V of vdda through "
+          f"{ring['tau_drive'] * 1e9:.1f} ns, {ring['kring'] / 1e9:.3f} GHz/V of vring held and "
+          f"{ring['direct'] / 1e9:+.4f} GHz/V of vdda directly; {ring['ileak'] * 1e9:.1f} nA + "
           f"{ring['gleak'] * 1e6:.3f} uA/V dv and {ring['cin'] * 1e15:.1f} fF on vctrl; fb rises in "
           f"{found['fb_rise'] * 1e12:.1f} ps (sharp {ring['sharp']:.1f})", flush=True)
     dv = found["vlock"] - ring["v0"]
-    static = ring["k1"] + 2 * ring["k2"] * dv
+    misses = [ring["f0"] + ring["k1"] * (point["vctrl"] - ring["v0"]) + ring["k2"] * (point["vctrl"] - ring["v0"]) ** 2
+              - point["frequency"] for point in found["ring_points"]]
     print(f"Settled vring at the lock point {ring['vring0'] + ring['slope'] * dv:.4f} V in the fit, "
-          f"{found['vring']:.4f} V measured; the static curve's slope there {static / 1e9:.4f} GHz/V against a "
-          f"settled gain of {found['kvco_settled'] / 1e9:.4f} GHz/V", flush=True)
+          f"{found['vring']:.4f} V measured; the static curve passes the settled points within "
+          f"{max(abs(miss) for miss in misses) / 1e6:.2f} MHz", flush=True)
     measured = {key: abs(value) for key, value in supply_gains(found["supply_response"])[0].items()}
     own = ring_response(ring, found["vlock"], folder, sorted(measured))
     rows = [("gain from vctrl, vring held", own["held"], found["kvco"]),
@@ -1174,10 +1203,12 @@ def locked_run(found, settled_figures, folder, t_max, clock):
         lines = run_logic(found, folder, release_cycle, mirror_cycle)
         plan = {"time": PLAN_TIME, "pre_roll": LOGIC_PRE_ROLL, "offset": offset, "guess": guess}
         run, cpu, used = transient(found, deck_timing, folder, ladder(t_max), clock, f"locked_{name}",
-                                   f"Transistor run, fb {name}", extra=("lock", "hold", TAIL_GATE, TAIL_CURRENT),
+                                   f"Transistor run, fb {name}",
+                                   extra=("lock", "hold", TAIL_GATE, TAIL_CURRENT, "xcore.vring", "xcore.vbn"),
                                    vstart=vstart, logic=lines, ref_edges=[edge for edge in edges if edge < PLAN_TIME],
-                                   plan=plan, start_nodes=transistor_start(found))
+                                   plan=plan, **transistor_start(found))
         preset_off(run, vdd, name)
+        print_supply_node(run, name)
         placed = placement(run, vdd, offset, name)
         timing = run_times(placed["ref_edge"], mirror)
         if timing["t_stop"] > deck_timing["t_stop"]:
@@ -1202,6 +1233,16 @@ def locked_run(found, settled_figures, folder, t_max, clock):
         (folder / f"locked_{name}.json").write_text(json.dumps(setup, indent=1) + "\n")
         runs.append((run, setup))
     return analyse_locked(*runs[0], *runs[1])
+
+
+def print_supply_node(run, name):
+    """Print vring and vbn of a transistor run at its start, at vbn's release and at its end."""
+    times = (run["time"][0], VBN_RELEASE, run["time"][-1])
+    values = [(np.interp(time, run["time"], run["xcore.vring"]), np.interp(time, run["time"], run["xcore.vbn"]))
+              for time in times]
+    print(f"vring and vbn in the {name} run: " + ", ".join(
+        f"{vring:.4f} and {vbn:.4f} V at {time * 1e9:.1f} ns" for time, (vring, vbn) in zip(times, values)),
+        flush=True)
 
 
 def run_times(ref_edge, mirror):
@@ -1534,7 +1575,7 @@ def whole_run(found, folder, step, clock, args, corner):
           f"{timing['t_stop'] * 1e9:.1f} ns, maximum step {step * 1e12:.1f} ps", flush=True)
     marks = {}
     run, cpu, step = transient(found, timing, folder, (step,), clock, "loop", "Closed loop", swapped=swapped,
-                               start_nodes=transistor_start(found), supply_step=supply_step, marks=marks)
+                               **transistor_start(found), supply_step=supply_step, marks=marks)
     setup = dict(found, **timing, f_start=f_start, first_fb=first_fb, t_max=step, cpu_s=cpu, corner=corner)
     if supply_step:
         setup.update(cpu_before_step=marks["before"], cpu_after_step=marks["total"] - marks["before"])

@@ -95,6 +95,19 @@ def supply_sources(vdd, step=None, ramp=RAMP):
                       f"Vanalog vdda 0 PWL(0 {vdd:g}{after})"])
 
 
+def held_lines(nodes, release):
+    """Sources and switches that hold nodes (by name, in V) until release (s) and then let them go."""
+    if not nodes or not release > 0:
+        raise ValueError(f"no nodes to hold, or a release at {release} s")
+    lines = ["* start aid: nodes held at their operating point until the release",
+             f"Vrelease_held release_held 0 PWL(0 1 {release:.9e} 1 {release + EDGE:.9e} 0)",
+             ".model holding sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
+    for node, value in nodes.items():
+        name = node.replace(".", "_")
+        lines += [f"Vheld_{name} held_{name} 0 {value:.6f}", f"Sheld_{name} {node} held_{name} release_held 0 holding"]
+    return lines
+
+
 def settling_core(ring):
     """The loop of instra_core with the behavioural ring_divided in place of the ring and the dividers.
 
@@ -156,7 +169,7 @@ def planned_reference(vdd, plan, t_stop, period=PERIOD, edge=EDGE):
 
 def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop, t_max, vpreset, save,
          swapped=(), probes=None, ring=None, phase0=0.0, vstart=None, start_nodes=None, logic=None, ref_edges=None,
-         plan=None, supply_step=None):
+         plan=None, supply_step=None, held=None):
     """The whole IP around its core, with the logic's outputs held by ties and timed sources.
 
     ring (ring_divided's parameters) makes the settling run's deck, with the behavioural ring and dividers, whose
@@ -168,6 +181,8 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
     codes and times given here go unused. ref_edges lists the reference's rising edges in place of ref_delay's
     uniform clock, and plan (as for planned_reference) adds the edges that the run places itself after them.
     supply_step (time, change in V) steps vdd and vdda together; the reference and the logic keep their levels.
+    held (nodes and their voltages, release time) holds nodes at those voltages through 1 Ohm switches until the
+    release.
     """
     cells, parents = cells_text(swapped)
     if ring:
@@ -227,6 +242,7 @@ def deck(*, title, vdd, band, trim_code, ref_delay, t_release, t_switch, t_stop,
         None if ring else "Clop lo_p vss 1p",
         None if ring else "Clon lo_n vss 1p",
         "",
+        *(held_lines(*held) if held else []),
         "* start from the preset, or from the lock point",
         f".ic v(vctrl)={vstart} v(xcore.xfilter.vc1)={vstart}"
         + (f" v(xcore.xring.phase)={phase0:.9g}" if ring else f" v(xcore.ring_p)=0 v(xcore.ring_n)={ring_top:.6f}")

@@ -192,9 +192,9 @@ def test_settling_core_feeds_the_pump_and_the_ring_from_vdda():
 
 # The feed's start
 
-def feed_log(values, current=0.91e-3):
+def feed_log(values, current=0.91e-3, vbn=0.35):
     lines = [f"v(xfeed.{node}) = {value:.6e}" for node, value in values.items()]
-    return "\n".join(lines + [f"i(vring) = {current:.6e}"])
+    return "\n".join(lines + ([f"v(vbn) = {vbn:.6e}"] if vbn is not None else []) + [f"i(vring) = {current:.6e}"])
 
 
 def test_feed_start_puts_vring_and_the_feed_nodes_in_the_core(monkeypatch, tmp_path):
@@ -203,21 +203,23 @@ def test_feed_start_puts_vring_and_the_feed_nodes_in_the_core(monkeypatch, tmp_p
     monkeypatch.setattr(loop.sim, "run", lambda deck, folder, name: decks.append(deck) or feed_log(values))
     start = loop.feed_start({"vring": 0.46}, tmp_path)
     assert start == {"xcore.vring": 0.46, "xcore.xfeed.mirror": 0.43, "xcore.xfeed.source_gate": 0.4301,
-                     "xcore.xfeed.copy_source": 0.102}
+                     "xcore.xfeed.copy_source": 0.102, "xcore.vbn": 0.35}
     assert "Vring vring 0 0.460000" in decks[0] and "\nop\n" in decks[0]
 
 
-@pytest.mark.parametrize("change", ["missing", "outside", "current"])
+@pytest.mark.parametrize("change", ["missing", "outside", "current", "vbn"])
 def test_feed_start_garbled_fails(monkeypatch, tmp_path, change):
     values = {"mirror": 0.43, "source_gate": 0.43, "copy_source": 0.1}
-    current = 0.91e-3
+    current, vbn = 0.91e-3, 0.35
     if change == "missing":
         del values["source_gate"]
     elif change == "outside":
         values["mirror"] = 0.9
-    else:
+    elif change == "current":
         current = -1e-6
-    monkeypatch.setattr(loop.sim, "run", lambda deck, folder, name: feed_log(values, current))
+    else:
+        vbn = None
+    monkeypatch.setattr(loop.sim, "run", lambda deck, folder, name: feed_log(values, current, vbn))
     with pytest.raises(loop.sim.SimulationError):
         loop.feed_start({"vring": 0.46}, tmp_path)
 
@@ -227,8 +229,20 @@ def test_transistor_start_needs_the_feed():
     found = {"bias_nodes": nodes, "vtail": 0.34}
     with pytest.raises(ValueError):
         loop.transistor_start(found)
-    start = loop.transistor_start(dict(found, feed_start={"xcore.vring": 0.46}))
-    assert start["xcore.vring"] == 0.46 and start["xcore.vtail"] == 0.34
+    start = loop.transistor_start(dict(found, feed_start={"xcore.vring": 0.46, "xcore.vbn": 0.35}))
+    assert start["start_nodes"]["xcore.vring"] == 0.46 and start["start_nodes"]["xcore.vtail"] == 0.34
+    assert start["held"] == ({"xcore.vbn": 0.35}, loop.VBN_RELEASE)
+
+
+def test_held_lines_hold_a_node_until_the_release(tmp_path):
+    deck = "\n".join(["* hold check", ".subckt inner a", "R1 a mid 1k", "C1 mid 0 1p", "R2 mid 0 1k", ".ends",
+                      "V1 in 0 1", "x1 in inner", *loopdeck.held_lines({"x1.mid": 0.2}, 5e-9), ".tran 10p 20n",
+                      ".control", "run", "meas tran held find v(x1.mid) at=4n",
+                      "meas tran free find v(x1.mid) at=19n", ".endc", ".end"])
+    found = loop.sim.measures(loop.sim.run(deck, tmp_path, "held"), ["held", "free"])
+    assert found["held"] == pytest.approx(0.2, abs=1e-3) and found["free"] == pytest.approx(0.5, abs=1e-3)
+    with pytest.raises(ValueError):
+        loopdeck.held_lines({}, 5e-9)
 
 
 def test_span_power_sums_both_supplies():

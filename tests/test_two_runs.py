@@ -25,22 +25,22 @@ def points(voltages, frequency, current, vring=lambda v: 0.46 - 0.3 * (v - 0.42)
 
 def ring_found(ring_points, **changes):
     found = {"ring_points": ring_points, "vpreset": 0.42, "vlock": 0.44, "vdd": VDD, "ring_cin": 18e-15,
-             "fb_rise": 25e-12, "kvco": 2.1e9, "kvco_settled": 1.3e9, "tau_supply": 100e-9, "vring": 0.454,
+             "fb_rise": 25e-12, "kvco": 2.1e9, "kvco_settled": 1.3e9, "tau_supply": 100e-9,
+             "vring": 0.454,
              "dc_pushing": 0.5e9, "supply_response": {"10000000.0": 0.09e9, "50000000.0": 0.04e9}}
     return dict(found, **changes)
 
 
-def test_ring_model_recovers_a_quadratic_and_a_leak():
+def test_ring_model_recovers_a_line_and_a_leak():
     def frequency(v):
-        return 2.0e9 + 1.4e9 * (v - 0.42) - 0.9e9 * (v - 0.42) ** 2
+        return 2.0e9 + 1.3e9 * (v - 0.42)
 
     def current(v):
         return 100e-9 + 1e-6 * (v - 0.42)
 
     ring = loop.ring_model(ring_found(points([0.41, 0.43, 0.44, 0.46], frequency, current)))
     assert ring["f0"] == pytest.approx(2.0e9, rel=1e-9)
-    assert ring["k1"] == pytest.approx(1.4e9, rel=1e-6)
-    assert ring["k2"] == pytest.approx(-0.9e9, rel=1e-4)
+    assert ring["k1"] == 1.3e9 and ring["k2"] == 0.0
     assert ring["ileak"] == pytest.approx(100e-9, rel=1e-6)
     assert ring["gleak"] == pytest.approx(1e-6, rel=1e-6)
     assert ring["v0"] == 0.42 and ring["cin"] == 18e-15
@@ -49,16 +49,25 @@ def test_ring_model_recovers_a_quadratic_and_a_leak():
     assert 2 * theta / (math.pi / 4 * 2.0e9) == pytest.approx(25e-12, rel=0.01)
 
 
+def test_ring_model_takes_the_gain_over_a_noisy_chord():
+    # Points 1 MHz off their line would give a chord of 1.2 GHz/V; the settled gain holds the slope at 1.3 GHz/V
+    found = ring_found([{"vctrl": 0.42, "frequency": 2.0005e9, "control_current": 0.0, "vring": 0.46},
+                        {"vctrl": 0.43, "frequency": 2.0125e9, "control_current": 0.0, "vring": 0.457}],
+                       vlock=0.43)
+    ring = loop.ring_model(found)
+    assert ring["k1"] == 1.3e9 and ring["k2"] == 0.0
+    assert ring["f0"] == pytest.approx(2.0e9, rel=1e-9)
+
+
 def test_ring_model_holds_the_measured_gain_through_vring():
-    # Settled gain 1.4 - 1.8 * 0.02 GHz/V at the lock point, held 2.1 GHz/V: kring times the slope makes up the rest
-    found = ring_found(points([0.41, 0.43, 0.44, 0.46], lambda v: 2e9 + 1.4e9 * (v - 0.42) - 0.9e9 * (v - 0.42) ** 2,
-                              lambda v: 0.0), kvco_settled=1.364e9)
+    # Settled gain 1.3 GHz/V, held 2.1 GHz/V: kring times the slope makes up the rest
+    found = ring_found(points([0.41, 0.43, 0.44, 0.46], lambda v: 2e9 + 1.3e9 * (v - 0.42), lambda v: 0.0))
     ring = loop.ring_model(found)
     assert ring["slope"] == pytest.approx(-0.3, rel=1e-6) and ring["vring0"] == pytest.approx(0.46, rel=1e-9)
-    assert ring["k1"] + 2 * ring["k2"] * 0.02 - ring["kring"] * ring["slope"] == pytest.approx(2.1e9, rel=1e-6)
-    assert ring["kring"] == pytest.approx((2.1e9 - 1.364e9) / 0.3, rel=1e-6)
-    assert loop.ring_model(dict(found, kvco=1.764e9))["kring"] == pytest.approx(0.4e9 / 0.3, rel=1e-6)
-    assert ring["push"] * ring["kring"] + ring["direct"] == pytest.approx(0.5e9, rel=1e-9)
+    assert ring["k1"] - ring["kring"] * ring["slope"] == pytest.approx(2.1e9, rel=1e-9)
+    assert ring["kring"] == pytest.approx(0.8e9 / 0.3, rel=1e-6)
+    assert loop.ring_model(dict(found, kvco=1.7e9))["kring"] == pytest.approx(0.4e9 / 0.3, rel=1e-6)
+    assert (ring["push"] + ring["lag"]) * ring["kring"] + ring["direct"] == pytest.approx(0.5e9, rel=1e-9)
     assert ring["tau"] == 100e-9 and ring["vdda0"] == VDD
 
 
@@ -76,13 +85,6 @@ def test_ring_model_garbled_rise_fails(rise):
         loop.ring_model(found)
 
 
-def test_ring_model_two_points_is_linear():
-    ring = loop.ring_model(ring_found(points([0.41, 0.43], lambda v: 2e9 + 1.2e9 * (v - 0.42), lambda v: 50e-9)))
-    assert ring["k1"] == pytest.approx(1.2e9, rel=1e-6)
-    assert ring["k2"] == 0.0
-    assert ring["f0"] == pytest.approx(2e9, rel=1e-9)
-
-
 @pytest.mark.parametrize("bad", [
     points([0.41], lambda v: 2e9, lambda v: 0.0),
     points([0.41, 0.41], lambda v: 2e9, lambda v: 0.0),
@@ -97,7 +99,7 @@ def test_ring_model_garbled_points_fail(bad):
         loop.ring_model(ring_found(bad))
 
 
-@pytest.mark.parametrize("key", ["ring_cin", "kvco_settled", "tau_supply", "dc_pushing", "supply_response"])
+@pytest.mark.parametrize("key", ["ring_cin", "kvco", "kvco_settled", "tau_supply", "dc_pushing", "supply_response"])
 def test_ring_model_missing_figure_fails(key):
     found = ring_found(points([0.41, 0.43], lambda v: 2e9 + 1.3e9 * (v - 0.42), lambda v: 0.0))
     del found[key]
@@ -107,27 +109,34 @@ def test_ring_model_missing_figure_fails(key):
 
 # The ring's supply response
 
-def pushing(direct, through, frequency, tau=100e-9):
-    return abs(direct + through / (1 + 2j * math.pi * frequency * tau))
+def pushing(direct, through, frequency, tau=100e-9, lag=0.0, drive=200e-9):
+    s = 2j * math.pi * frequency
+    return direct + through / (1 + s * tau) + lag / ((1 + s * tau) * (1 + s * drive))
 
 
 @pytest.mark.parametrize("direct, through", [(0.03e9, 0.40e9), (0.0, 0.5e9), (-0.05e9, -0.30e9), (0.1e9, 0.05e9)])
-def test_supply_fit_recovers_both_parts(direct, through):
-    response = {10e6: pushing(direct, through, 10e6), 50e6: pushing(direct, through, 50e6)}
-    fitted_through, fitted_direct = loop.supply_fit(direct + through, response, 100e-9)
-    assert fitted_direct == pytest.approx(direct, abs=1e-4 * abs(through))
-    assert fitted_through == pytest.approx(through, rel=1e-4)
+def test_supply_fit_recovers_both_parts_from_magnitudes(direct, through):
+    response = {10e6: abs(pushing(direct, through, 10e6)), 50e6: abs(pushing(direct, through, 50e6))}
+    fit = loop.supply_fit(direct + through, response, 100e-9)
+    assert fit["direct"] == pytest.approx(direct, abs=1e-4 * abs(through))
+    assert fit["through"] == pytest.approx(through, rel=1e-4)
+    assert fit["lag"] == 0.0
 
 
-@pytest.mark.parametrize("direct, through", [(-0.03e9, 0.46e9), (0.03e9, 0.40e9), (0.2e9, -0.1e9)])
-def test_supply_fit_with_phases_takes_the_sign_of_the_direct_part(direct, through):
+@pytest.mark.parametrize("direct, through, lag, drive", [(-0.015e9, 0.32e9, 0.17e9, 140e-9),
+                                                         (0.03e9, 0.40e9, 0.0, 100e-9),
+                                                         (0.02e9, 0.10e9, 0.30e9, 300e-9)])
+def test_supply_fit_with_phases_recovers_every_part(direct, through, lag, drive):
     response = {}
     for frequency in (10e6, 50e6):
-        gain = direct + through / (1 + 2j * math.pi * frequency * 100e-9)
+        gain = pushing(direct, through, frequency, lag=lag, drive=drive)
         response[str(frequency)] = {"gain": abs(gain), "phase": math.degrees(np.angle(gain)), "deviation": 0.0}
-    fitted_through, fitted_direct = loop.supply_fit(direct + through, response, 100e-9)
-    assert fitted_direct == pytest.approx(direct, rel=1e-9)
-    assert fitted_through == pytest.approx(through, rel=1e-9)
+    fit = loop.supply_fit(direct + through + lag, response, 100e-9)
+    for frequency in (10e6, 50e6):
+        modelled = pushing(fit["direct"], fit["through"], frequency, lag=fit["lag"], drive=fit["tau_drive"])
+        assert modelled == pytest.approx(pushing(direct, through, frequency, lag=lag, drive=drive), rel=1e-4)
+    assert fit["direct"] == pytest.approx(direct, abs=1e-3 * 0.5e9)
+    assert fit["direct"] + fit["through"] + fit["lag"] == pytest.approx(direct + through + lag, rel=1e-9)
 
 
 def test_supply_fit_mixed_entries_fail():
@@ -138,8 +147,8 @@ def test_supply_fit_mixed_entries_fail():
 
 
 def test_supply_fit_takes_string_keys():
-    response = {"10000000.0": pushing(0.03e9, 0.4e9, 10e6), "50000000.0": pushing(0.03e9, 0.4e9, 50e6)}
-    assert loop.supply_fit(0.43e9, response, 100e-9)[1] == pytest.approx(0.03e9, rel=1e-4)
+    response = {"10000000.0": abs(pushing(0.03e9, 0.4e9, 10e6)), "50000000.0": abs(pushing(0.03e9, 0.4e9, 50e6))}
+    assert loop.supply_fit(0.43e9, response, 100e-9)["direct"] == pytest.approx(0.03e9, rel=1e-4)
 
 
 @pytest.mark.parametrize("pushing_hz, response, tau", [
@@ -152,8 +161,8 @@ def test_supply_fit_garbled_fails(pushing_hz, response, tau):
 
 
 RING = {"f0": 2.0e9, "k1": 1.3e9, "k2": -0.5e9, "v0": 0.42, "kring": 4e9, "vring0": 0.46, "slope": -0.2,
-        "push": 0.1, "direct": 0.03e9, "vdda0": VDD, "tau": 100e-9, "cin": 20e-15, "ileak": 0.0, "gleak": 0.0,
-        "t_start": 36e-9, "sharp": 60.0}
+        "push": 0.1, "lag": 0.05, "tau_drive": 200e-9, "direct": 0.03e9, "vdda0": VDD, "tau": 100e-9, "cin": 20e-15,
+        "ileak": 0.0, "gleak": 0.0, "t_start": 36e-9, "sharp": 60.0}
 
 
 def test_ring_response_in_ngspice(tmp_path):
@@ -161,9 +170,10 @@ def test_ring_response_in_ngspice(tmp_path):
     found = loop.ring_response(RING, 0.45, tmp_path)
     assert found["settled"] == pytest.approx(1.27e9, rel=1e-4)
     assert found["held"] == pytest.approx(2.07e9, rel=1e-4)
-    assert found["supply_0"] == pytest.approx(0.43e9, rel=1e-4)
+    assert found["supply_0"] == pytest.approx(0.63e9, rel=1e-4)
     for frequency in (10e6, 50e6):
-        assert found[f"supply_{frequency / 1e6:g}"] == pytest.approx(pushing(0.03e9, 0.4e9, frequency), rel=1e-4)
+        expected = abs(pushing(0.03e9, 0.4e9, frequency, lag=0.2e9, drive=200e-9))
+        assert found[f"supply_{frequency / 1e6:g}"] == pytest.approx(expected, rel=1e-4)
 
 
 # Correction sign
