@@ -88,10 +88,12 @@ The loop
 The charge pump sources and sinks 50 uA. The sink is a copy of the 50 uA diode, and the source is set by a replica
 branch whose drain an amplifier holds at vctrl, so the two currents match within 5 % over 0.34 to 0.53 V at every
 corner. The OTA buffer holds the dummy node within 5 mV of vctrl over the same window, so no charge is shared when a
-pump switch steers. The loop filter is R = 4.77 kOhm, C1 = 20 pF and C2 = 0.55 pF, designed for the ring's gain with
-vring held, about 2.1 GHz/V at tt, with N = 8, a crossover near 10 MHz, the zero at a sixth of it and C2 = C1 / 36.
-With half a reference period of sampling delay the phase margin is 64 degrees at 2.1 GHz/V and 63 degrees at
-2.6 GHz/V (model, by hand). The loop's parameters are measured at each corner by the
+pump switch steers. The loop filter is R = 6.0 kOhm, C1 = 16 pF and C2 = 0.444 pF, designed for the ring's gain
+with vring held, 1.4 to 1.9 GHz/V over the corners at the lock point, with N = 8, a crossover near 10 MHz at tt, the
+zero at a sixth of it and C2 = C1 / 36. With the doublet of the fed ring and half a reference period of sampling
+delay, the crossover is 10.1 MHz with 69 degrees of margin at tt, and 6.4 to 12.5 MHz with at least 62 degrees over
+the corners' gains with R and C 20 % either way (model, by hand). The loop's parameters are measured at each corner
+by the
 model bench, which prints the bandwidth and phase margin that follow.
 
 The PFD is tristate. Its reset passes through a kit NAND of up and dn, a second kit NAND with cp_en and four kit
