@@ -10,8 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ringlib  # noqa: E402
 from loopdeck import TAPS, reference_currents, select, select_ports  # noqa: E402
-from model import sim  # noqa: E402
+from model import measure, sim  # noqa: E402
 
 # Stop at code 20, because at ss, -40 C, 0.665 V, where the trim lands near code 15, code 25 leaves the output
 # device 101 mV and code 27 under 4kT/q of Vsd. The hot conditions that trim into the twenties keep their headroom.
@@ -63,6 +64,32 @@ def run_transient(deck, folder, name, largest_s):
                 raise
             print(f"  {name} stopped on a vanishing step with {options}; running it again with "
                   f"{TRANSIENT_RETRIES[index + 1][0]} at {TRANSIENT_RETRIES[index + 1][1]:g} of its step", flush=True)
+
+
+# ring feed start
+RING_BAND = 16
+RING_CONTROL = 0.6
+FULL_SWING = 0.9
+RING_STEPS = 30
+RING_STOP_S = 3e-6
+RING_CONFIRM_S = 300e-9
+RING_HOLD_S = 100e-9
+RING_TAIL_S = 240e-9
+DIODE = ("Rref", "Ndiode", "Rdiode")
+HELD_NODES = ("vdd", "vss", "vctrl", "band0", "band1", "band2", "band3", "band4")
+LOAD_RAMP_S = 1e-9
+LOAD_STEP_S = 5e-12
+
+# Load the ring with cml_div2's mean clock capacitance, not with cml_div2. With cml_div2 on it the run at tt stopped
+# on a vanishing step near 0.7 us at a 20 or 25 ps cap and near 1.1 us at 10 ps, and the 5 ps of the ring's own
+# runs would take about 4 CPU minutes. Without it the run holds at 20 ps.
+RING_STEP_CAP_S = 20e-12
+
+# Run the ramp at a coarse step until vring reaches a quarter of its balance. The ring is still quiet there (it
+# starts near 0.45 of vring at tt), and the first 0.4 to 0.9 us at the ring's step cost a quarter of the run's CPU.
+RING_QUIET = 0.25
+RING_QUIET_STEP_S = 1e-9
+RING_QUIET_SWING = 1e-3
 
 # loop break
 BREAK_H = 1e9
@@ -212,6 +239,259 @@ def least_gain_margin(loops):
     """The broken loop with the least gain margin, or None where every phase stays above -180 degrees."""
     found = [entry for entry in loops if entry["gain_margin_db"] is not None]
     return min(found, key=lambda entry: entry["gain_margin_db"]) if found else None
+
+
+def bias_diode(text):
+    """driver_bias's 50 uA diode, which gives vbn from iref50, as the run's netlist holds it."""
+    text = re.sub(r"\n\+", " ", text.replace("\r", ""))
+    found = re.search(r"(?ims)^\.subckt\s+driver_bias\s.*?^\.ends\b", text)
+    if not found:
+        raise sim.SimulationError(f"{netlist_path()} holds no subcircuit driver_bias")
+    lines = [line for line in found.group(0).split("\n") if line.split()[:1] and line.split()[0] in DIODE]
+    if sorted(line.split()[0] for line in lines) != sorted(DIODE):
+        raise sim.SimulationError(f"driver_bias holds {len(lines)} of its diode's parts {', '.join(DIODE)}")
+    return "\n".join(lines)
+
+
+def clock_load(corner, text, vring):
+    """The mean capacitance (F) that cml_div2 puts on each clock input over a swing from 0 to vring, from the charge
+    the clocks draw in 1 ns ramps up and down."""
+    vdd = sim.conditions()["vdd"]
+    ramp = LOAD_RAMP_S
+    deck = f"""* cml_div2 clock load over a swing of {vring:.4f} V
+{sim.header(corner)}
+{sim.netlist(["cml_div2"])}
+Vground vss 0 0
+Vsupply vdd 0 {vdd:.6g}
+Iref 0 iref50 50u
+{bias_diode(text)}
+Vclkp clkp 0 pwl(0 0 {ramp:.3e} 0 {2 * ramp:.3e} {vring:.6f} {3 * ramp:.3e} {vring:.6f} {4 * ramp:.3e} 0)
+Vclkn clkn 0 pwl(0 {vring:.6f} {ramp:.3e} {vring:.6f} {2 * ramp:.3e} 0 {3 * ramp:.3e} 0 {4 * ramp:.3e} {vring:.6f})
+Xdivider clkp clkn divp divn vbn vdd vss cml_div2
+Cdivp divp 0 2f
+Cdivn divn 0 2f
+.option method=trap
+.tran {LOAD_STEP_S:.3e} {5 * ramp:.3e} 0 {LOAD_STEP_S:.3e}
+.control
+run
+meas tran charge_up integ i(vclkp) from={ramp:.3e} to={2.5 * ramp:.3e}
+meas tran charge_down integ i(vclkp) from={3 * ramp:.3e} to={4.5 * ramp:.3e}
+.endc
+.end
+"""
+    log = sim.run(deck, sim.work_folder("references"), "clock_load")
+    found = sim.measures(log, ["charge_up", "charge_down"])
+    return load_capacitance(found["charge_up"], found["charge_down"], vring)
+
+
+def load_capacitance(charge_up, charge_down, swing):
+    """The mean capacitance of an input from the charges its source delivers on a rise and a fall of swing.
+
+    A source's branch current is negative while it charges the input, so the rise reads a negative charge.
+    """
+    if not swing > 0:
+        raise ValueError(f"no capacitance from a swing of {swing} V")
+    rise, fall = -charge_up / swing, charge_down / swing
+    if not (rise > 0 and fall > 0):
+        raise ValueError(f"the input took {charge_up:.3g} C rising and {charge_down:.3g} C falling, "
+                         "which is no capacitive load")
+    return (rise + fall) / 2
+
+
+def period_figures(time, vring, outp, outn):
+    """vring's mean and outp's peak-to-peak over each period of outp - outn, between rising zero crossings.
+
+    Returns the crossings (s), and the mean (V) and swing (V) of each period between them.
+    """
+    time, vring, outp = np.asarray(time, float), np.asarray(vring, float), np.asarray(outp, float)
+    edges = measure.crossings(time, outp - np.asarray(outn, float), 0.0)
+    if edges.size < 2:
+        raise ValueError("outp - outn crosses zero rising fewer than twice")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (vring[1:] + vring[:-1]) / 2)))
+    means = np.diff(np.interp(edges, time, integral)) / np.diff(edges)
+    places = np.searchsorted(time, edges)
+    swings = np.array([np.ptp(outp[start:max(stop, start + 1)]) for start, stop in zip(places[:-1], places[1:])])
+    return edges, means, swings
+
+
+def settled_tail(time, values, span):
+    """The value that a settling tail tends to, from its means over three equal windows that end the last span (s).
+
+    The three means are taken as samples of one decaying exponential (Aitken's extrapolation). A tail that moves
+    by under 10 ppm over the span is taken as settled at its last mean. A tail that turns back or does not slow
+    down raises ValueError.
+    """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if time.size < 2 or time[-1] - time[0] < span:
+        raise ValueError(f"the run is shorter than the tail of {1e9 * span:.0f} ns")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    bounds = time[-1] - span * np.array([1, 2 / 3, 1 / 3, 0])
+    first, second, third = np.diff(np.interp(bounds, time, integral)) / (span / 3)
+    if abs(third - first) <= 1e-5 * abs(third):
+        return float(third)
+    earlier, later = second - first, third - second
+    if earlier * later <= 0 or abs(later) >= abs(earlier):
+        raise ValueError(f"the tail's means {first:.6g}, {second:.6g} and {third:.6g} do not settle")
+    return float(third - later ** 2 / (later - earlier))
+
+
+def supply_start(time, vring, outp, outn, settled, band, full_swing, hold):
+    """The end of the last period in which vring's mean lies outside band (relative) of settled or outp swings
+    less than full_swing of settled.
+
+    Every later period must hold both, and the run must go on for hold (s) after the start. Returns the start (s),
+    or raises ValueError with the reason.
+    """
+    if not settled > 0:
+        raise ValueError(f"no start against a settled vring of {settled} V")
+    edges, means, swings = period_figures(time, vring, outp, outn)
+    bad = (np.abs(means / settled - 1) > band) | (swings < full_swing * settled)
+    if bad[-1]:
+        raise ValueError(f"the last period before {1e9 * edges[-1]:.1f} ns has vring at {1e3 * means[-1]:.2f} mV "
+                         f"and a swing of {1e3 * swings[-1]:.0f} mV, against {1e3 * settled:.2f} mV settled")
+    start = float(edges[np.nonzero(bad)[0][-1] + 1]) if bad.any() else float(edges[0])
+    if start > time[-1] - hold:
+        raise ValueError(f"vring and the ring hold from {1e9 * start:.1f} ns, less than {1e9 * hold:.0f} ns "
+                         f"before the run ends at {1e9 * time[-1]:.1f} ns")
+    return start
+
+
+def ring_start_deck(corner, text, load, step, stop, control, start=None):
+    """ring_feed and the ring, loaded by cml_div2's clock capacitance, on the bench's generator and diode.
+
+    Without start, the supply, the generator and the held controls rise from 0 V over RAMP_S. With start (node
+    voltages), they sit at their final levels and every other node begins where start holds it.
+    """
+    vdd = sim.conditions()["vdd"]
+
+    def level(name, volts):
+        if start is None:
+            return f"{name} dc {volts:.6g} pwl(0 0 {RAMP_S:.3e} {volts:.6g})"
+        return f"{name} dc {volts:.6g}"
+
+    bits = ringlib.band_bits(RING_BAND)
+    held = "" if start is None else "\n".join(f".ic v({node})={volts:.9g}" for node, volts in start.items()
+                                              if node not in HELD_NODES)
+    return f"""* ring feed start, band {RING_BAND}
+{sim.header(corner)}
+{sim.netlist(["ring_feed", "ring_vco"])}
+Vground vss 0 0
+{level("Vsupply vdd 0", vdd)}
+{reference_currents(outputs=("iref50",), ramp=RAMP_S if start is None else None)}
+{bias_diode(text)}
+{level("Vcontrol vctrl 0", RING_CONTROL * vdd)}
+{chr(10).join(level(f"Vband{bit} band{bit} 0", vdd * value) for bit, value in enumerate(bits))}
+Xfeed vbn vring vdd 0 ring_feed
+Xring vctrl band0 band1 band2 band3 band4 outp outn vring 0 ring_vco
+Cloadp outp 0 {load:.4e}
+Cloadn outn 0 {load:.4e}
+{held}
+.option method=trap
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+{control}
+rusage everything
+.endc
+.end
+"""
+
+
+def quiet_control(level):
+    """Stop where vring reaches level, and write the ring's nodes and then every node."""
+    return f"""stop when v(vring) > {level:.6f}
+run
+wrdata ring_quiet.txt v(vring) v(outp) v(outn)
+wrdata ring_quiet_nodes.txt all"""
+
+
+def running_control(threshold, stop):
+    """Stop RING_CONFIRM_S after vring first reaches threshold, or at stop, and write the ring's nodes."""
+    return f"""save v(vring) v(outp) v(outn)
+stop when v(vring) > {threshold:.6f}
+run
+let entry = time[length(time) - 1]
+print entry
+if entry < {stop * (1 - 1e-6):.6e}
+  let until = entry + {RING_CONFIRM_S:.3e}
+  delete all
+  stop when time > $&until
+  resume
+end
+wrdata ring_start.txt v(vring) v(outp) v(outn)"""
+
+
+def ring_start_run(corner, text):
+    """ring_feed with the ring as its load from a supply ramp, in two runs: a coarse one while the ring is quiet
+    and a fine one from its last point.
+
+    The settled vring is extrapolated from the run's own tail. The ring's balance on its feed from held runs gives
+    the step, the run's stop and a comparison.
+    """
+    vdd = sim.conditions()["vdd"]
+    folder = sim.work_folder("references")
+    point = ringlib.balance(RING_BAND, RING_CONTROL * vdd, folder / "ring_balance")
+    balanced = point["vring"]
+    load = clock_load(corner, text, balanced)
+    step = min(RING_STEP_CAP_S, 1 / (RING_STEPS * point["frequency"]))
+    result = {"balanced": balanced, "frequency": point["frequency"], "load": load, "step": step}
+
+    # ramp while the ring is quiet
+    deck = ring_start_deck(corner, text, load, RING_QUIET_STEP_S, RING_STOP_S, quiet_control(RING_QUIET * balanced))
+    sim.run(deck, folder, "ring_quiet")
+    quiet = sim.read_table(folder / "ring_quiet.txt", ["vring", "outp", "outn"])
+    handover = float(quiet["time"][-1])
+    start = last_sample(folder / "ring_quiet_nodes.txt", handover)
+    (folder / "ring_quiet_nodes.txt").unlink()
+    swing = float(np.max(np.abs(quiet["outp"] - quiet["outn"])))
+    result.update(handover=handover, quiet_swing=swing)
+    if quiet["vring"][-1] < RING_QUIET * balanced or swing > RING_QUIET_SWING:
+        result["error"] = (f"the ring feed's coarse run ends at {1e9 * handover:.1f} ns with vring at "
+                           f"{1e3 * quiet['vring'][-1]:.1f} mV and outp - outn up to {1e3 * swing:.2f} mV")
+        return result
+
+    # Run on from the handover at the ring's step. Halve it once where the kit's gate tunnelling collapses it.
+    remaining = RING_STOP_S - handover
+    control = running_control((1 - START_BAND) * balanced, remaining)
+    for attempt in range(2):
+        try:
+            sim.run(ring_start_deck(corner, text, load, step, remaining, control, start), folder, "ring_start")
+            break
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt:
+                raise
+            print(f"  the ring feed's start stopped on a vanishing step at {1e12 * step:.1f} ps; running it again "
+                  f"at {0.5e12 * step:.1f} ps", flush=True)
+            step /= 2
+    running = sim.read_table(folder / "ring_start.txt", ["vring", "outp", "outn"])
+    table = {name: np.concatenate((quiet[name][:-1], running[name] + (handover if name == "time" else 0)))
+             for name in ("time", "vring", "outp", "outn")}
+    result.update(step=step, end=float(table["time"][-1]))
+
+    # read the start against the run's own settled vring
+    try:
+        settled = settled_tail(table["time"], table["vring"], RING_TAIL_S)
+        result["settled"] = settled
+        result["start"] = supply_start(table["time"], table["vring"], table["outp"], table["outn"], settled,
+                                       START_BAND, FULL_SWING, RING_HOLD_S)
+    except ValueError as error:
+        result["error"] = f"the ring feed's start: {error}"
+    return result
+
+
+def report_ring_start(run):
+    print(f"  band {RING_BAND} at vctrl {RING_CONTROL:g} vdd: {1e3 * run['balanced']:.2f} mV and "
+          f"{1e-9 * run['frequency']:.3f} GHz from the held runs, clock load {1e15 * run['load']:.2f} fF a side")
+    print(f"  coarse run to {1e9 * run['handover']:.1f} ns with outp - outn within {1e3 * run['quiet_swing']:.2f} mV"
+          + (f", then {1 / (run['step'] * run['frequency']):.0f} steps a cycle to {1e9 * run['end']:.1f} ns"
+             if "end" in run else ""))
+    if "settled" in run:
+        start = f"{1e9 * run['start']:.1f} ns" if "start" in run else "never"
+        print(f"  vring tends to {1e3 * run['settled']:.2f} mV "
+              f"({100 * (run['settled'] / run['balanced'] - 1):+.2f} % from the held runs), within "
+              f"{100 * START_BAND:g} % of it at full swing from {start}")
 
 
 def nodeset_lines(start):
@@ -469,12 +749,24 @@ def main():
           f"of it.")
     print(f"Loop gain T = -v(sensing node)/v(amplifier gate), with a {BREAK_H:g} H break and a {INJECT_F:g} F "
           f"injection at the gate of Nmain_amp and Nrep_amp, swept {SWEEP}.")
+    print(f"Settling rule for the ring's feed: ring_feed drives the ring at band {RING_BAND} and vctrl "
+          f"{RING_CONTROL:g} vdd, its outputs loaded by cml_div2's mean clock capacitance, with vbn from driver_bias's "
+          f"diode on the generator's 50 uA. The supply, the generator and the controls rise from 0 V over "
+          f"{1e9 * RAMP_S:g} ns. A coarse run ({1e9 * RING_QUIET_STEP_S:g} ns steps) lasts while vring is under "
+          f"{100 * RING_QUIET:g} % of the ring's balance on its feed from held runs and the ring is quiet, then a "
+          f"run of {RING_STEPS} steps a cycle (at most {1e12 * RING_STEP_CAP_S:g} ps) goes on to "
+          f"{1e9 * RING_CONFIRM_S:.0f} ns after vring first reaches {100 * (1 - START_BAND):g} % of that balance, "
+          f"or to {1e9 * RING_STOP_S:.0f} ns. The settled vring is extrapolated from its means over the last "
+          f"{1e9 * RING_TAIL_S:.0f} ns in thirds. The start is the first ring period after which every period's "
+          f"mean vring lies within {100 * START_BAND:g} % of it and outp swings at least {100 * FULL_SWING:g} % of "
+          f"it, and must come {1e9 * RING_HOLD_S:.0f} ns before the run's end.")
     text = netlist_path().read_text(errors="replace")
 
     # run the codes, two at a time
     print(f"Running the codes {', '.join(map(str, CODES))}, {WORKERS} at a time: at each a supply ramp, then the "
           f"operating point, a generator step and the broken loops, each started from the ramp's end.")
     with ThreadPoolExecutor(WORKERS) as pool:
+        feed = pool.submit(ring_start_run, corner, text)
         futures = [pool.submit(code_run, corner, text, code) for code in CODES]
         results, failures = {}, []
         for code, future in zip(CODES, futures):
@@ -491,6 +783,13 @@ def main():
                 else:
                     results[kind, code] = found[kind]
                     print(f"Finished the {kind} at code {code}.")
+        try:
+            ring = feed.result()
+            print("Finished the ring feed's start.")
+        except (sim.SimulationError, ValueError) as error:
+            ring = None
+            failures.append(f"the ring feed's start failed: {error}")
+            print("The ring feed's start failed.")
 
     # report each analysis
     ramps = [results[key] for key in results if key[0] == "ramp"]
@@ -505,6 +804,11 @@ def main():
     print("Broken loops:")
     for entry in loops:
         report_loop(entry)
+    if ring is not None:
+        print("Ring feed from the supply ramp:")
+        report_ring_start(ring)
+        if "error" in ring:
+            failures.append(ring["error"])
 
     # Print no figure unless every code and loop gave its own, so that a missing one never passes.
     failures += [run[loop]["error"] for run in ramps + steps for loop in LOOPS if "error" in run[loop]]
@@ -535,6 +839,7 @@ def main():
               f"{least['gain_margin_db']:.1f} dB.")
     print(f"ngspice used {sim.children_cpu():.1f} CPU seconds in all.")
     print(f"start_ns = {start_ns:.1f}")
+    print(f"ring_supply_start_ns = {1e9 * ring['start']:.1f}")
     print(f"start_ripple_ppm = {ripple:.3f}")
     print(f"step_change_ppm = {change:.3f}")
     print(f"step_static_ppm = {static:.3f}")
