@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import ringlib  # noqa: E402
 from driver import swing_mvppd  # noqa: E402
 from model import sim  # noqa: E402
 
@@ -33,6 +34,10 @@ STEP_CAP_S = 5e-12
 # Step caps by process
 STEP_CAPS_S = {"ff": 3.5e-12}
 
+# The fed ring whose settled vring sets the stimulus's swing: its fastest band at the preset
+SWING_BAND = 0
+SWING_CONTROL = 0.6
+
 STIMULUS = """
 * stimulus ring, four pseudo-differential stages with output buffers
 .subckt ring_stage inp inn outp outn vdd vss
@@ -53,7 +58,7 @@ Nlarge out mid vss vss nmos_lvt l=20n nfin=10
 Nplarge out mid vdd vdd pmos_lvt l=20n nfin=10
 .ends
 
-.subckt stimulus_ring clkp clkn vdd vss cload=1f
+.subckt stimulus_ring clkp clkn vdd vss cload=1f gain=1
 X1 a4 b4 a1 b1 vdd vss ring_stage
 X2 a1 b1 a2 b2 vdd vss ring_stage
 X3 a2 b2 a3 b3 vdd vss ring_stage
@@ -68,8 +73,17 @@ Ca4 a4 vss {cload}
 Cb4 b4 vss {cload}
 Xbufp b2 bufp vdd vss clock_buffer
 Xbufn a2 bufn vdd vss clock_buffer
-Rsourcep bufp clkp 100
-Rsourcen bufn clkn 100
+
+* Scale the buffers' swing to the fed ring's. Buffers on a supply at vring skewed the two outputs, which then
+* overlapped high or low and made cml_div2 divide by 1 or lose its state at tt. Each buffer keeps 4 fF, about
+* cml_div2's clock input, so that its edges keep their shape. Unloaded, their edges stopped the 3.5 GHz run at tt
+* on a vanishing step at 71 ps.
+Cbufp bufp vss 4f
+Cbufn bufn vss 4f
+Escalep scaledp vss bufp vss {gain}
+Escalen scaledn vss bufn vss {gain}
+Rsourcep scaledp clkp 100
+Rsourcen scaledn clkn 100
 .ends
 
 * predriver pair of the CML output driver, 1 mA from vbn
@@ -130,6 +144,16 @@ def cells(folder):
     return sim.netlist(OWN_CELLS) + "\n" + kit_cells(folder)
 
 
+def fed_swing(folder):
+    """The settled vring of the fed ring at SWING_BAND and SWING_CONTROL of vdd, from ringlib's balance of the ring's
+    held runs against its feed."""
+    vdd = sim.conditions()["vdd"]
+    point = ringlib.balance(SWING_BAND, SWING_CONTROL * vdd, folder / "ring_balance")
+    if not 0 < point["vring"] < vdd:
+        raise sim.SimulationError(f"the fed ring settles at {point['vring']:.4f} V, outside 0 to {vdd:g} V")
+    return point
+
+
 def supplies():
     """The ring runs from its operating point. The chain powers up from 0 V, since a TSPC stage
     clocked at mid-rail has no operating point that ngspice finds at every corner."""
@@ -159,16 +183,25 @@ def check_steps(step, frequency, what):
         raise sim.SimulationError(f"{what} ran with {steps:.1f} steps a cycle, fewer than {STEPS_PER_CYCLE}")
 
 
-def tuning_deck(caps, step, stop):
+def scale(swing):
+    """The stimulus buffers' gain that turns their swing from vdd into swing."""
+    vdd = sim.conditions()["vdd"]
+    if not 0 < swing <= vdd:
+        raise ValueError(f"a clock swing of {swing} V lies outside 0 to {vdd:g} V")
+    return swing / vdd
+
+
+def tuning_deck(caps, step, stop, swing):
     """One ring for each tuning capacitor. The ring's own buffers keep the divider's load off its frequency."""
     lines = []
     for index, cap in enumerate(caps):
-        lines += [f"Xring{index} clkp{index} clkn{index} vring 0 stimulus_ring cload={cap:.4g}",
+        lines += [f"Xring{index} clkp{index} clkn{index} vring 0 stimulus_ring cload={cap:.4g} "
+                  f"gain={scale(swing):.6f}",
                   f".ic v(xring{index}.a1)=0 v(xring{index}.b1)=0.7"]
     measures = []
     for index in range(len(caps)):
-        measures += [f"meas tran ring_start{index} when v(clkp{index})=$&vhalf rise=1 td=1n",
-                     f"meas tran ring_end{index} when v(clkp{index})=$&vhalf rise={TUNING_PERIODS + 1} td=1n"]
+        measures += [f"meas tran ring_start{index} when v(clkp{index})=$&vclock rise=1 td=1n",
+                     f"meas tran ring_end{index} when v(clkp{index})=$&vclock rise={TUNING_PERIODS + 1} td=1n"]
     return f"""* stimulus ring tuning
 {sim.header(sim.corner_name())}
 {STIMULUS}
@@ -176,16 +209,16 @@ Vring vring 0 {{vdd}}
 {chr(10).join(lines)}
 .option method=trap
 .control
-save {" ".join(f"v(clkp{index})" for index in range(len(caps)))} v(vring)
+save {" ".join(f"v(clkp{index})" for index in range(len(caps)))}
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
-let vhalf = v(vring)[0] / 2
+let vclock = {swing / 2:.6f}
 {chr(10).join(measures)}
 .endc
 .end
 """
 
 
-def tune(folder):
+def tune(folder, swing):
     """Capacitor against ring period; pick the capacitor for each target by linear interpolation.
 
     The fast and slow rings run in decks of their own, so that each takes the step and stop time it needs.
@@ -193,7 +226,7 @@ def tune(folder):
     caps, periods = [], []
     for number, (group, top, stop) in enumerate(TUNING_GROUPS):
         step = max_step(top)
-        text = simulate(tuning_deck(group, step, stop), folder, f"tuning{number}")
+        text = simulate(tuning_deck(group, step, stop, swing), folder, f"tuning{number}")
         names = [f"ring_{end}{index}" for index in range(len(group)) for end in ("start", "end")]
         found = sim.measures(text, names)
         measured = [(found[f"ring_end{index}"] - found[f"ring_start{index}"]) / TUNING_PERIODS
@@ -216,14 +249,14 @@ def tune(folder):
     return chosen
 
 
-def chain_deck(folder, cap, stop_s, step_s, control):
+def chain_deck(folder, cap, stop_s, step_s, control, swing):
     return f"""* divider chain from a stimulus ring
 {sim.header(sim.corner_name())}
 {cells(folder)}
 {STIMULUS}
 {BIAS}
 {supplies()}
-Xring clkp clkn vring 0 stimulus_ring cload={cap:.4g}
+Xring clkp clkn vring 0 stimulus_ring cload={cap:.4g} gain={scale(swing):.6f}
 .ic v(xring.a1)=0 v(xring.b1)=0.7
 Xdiv clkp clkn lop lon vbn vhalve 0 cml_div2
 Xpre lop lon vbn vload 0 predriver
@@ -236,25 +269,40 @@ Xinverter 0 vload fb inverter_y INVx1_ASAP7_75t_L
 save v(vring) i(vhalve) i(vconvert) i(vcount) v(clkp) v(lop) v(lon) v(clkcmos) v(fb)
 tran {step_s:.4g} {stop_s:.4g} 0 {step_s:.4g}
 let vhalf = v(vring)[0] / 2
+let vclock = {swing / 2:.6f}
 {control}
 .endc
 .end
 """
 
 
+def chain_run(folder, name, cap, stop, step, control, swing):
+    """Run the chain, and once more at half the step where ngspice cuts the step to nothing. Returns the log and
+    the step that ran."""
+    for attempt in range(2):
+        try:
+            return simulate(chain_deck(folder, cap, stop, step, control, swing), folder, name), step
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt:
+                raise
+            print(f"Deck {name} stopped on a vanishing step at {step * 1e12:.2f} ps; running it again at "
+                  f"{step * 0.5e12:.2f} ps")
+            step /= 2
+
+
 def ratio_control():
     """fb over 16 periods against the ring over the 128 periods that start with them."""
     return f"""meas tran fb_start when v(fb)=$&vhalf rise=1 td={SETTLE_S:.4g}
 meas tran fb_end when v(fb)=$&vhalf rise={FB_PERIODS + 1} td={SETTLE_S:.4g}
-meas tran in_start when v(clkp)=$&vhalf rise=1 td=$&fb_start
-meas tran in_end when v(clkp)=$&vhalf rise={8 * FB_PERIODS + 1} td=$&fb_start"""
+meas tran in_start when v(clkp)=$&vclock rise=1 td=$&fb_start
+meas tran in_end when v(clkp)=$&vclock rise={8 * FB_PERIODS + 1} td=$&fb_start"""
 
 
-def divides(folder, name, cap, target):
+def divides(folder, name, cap, target, swing):
     """Run the chain at one ring frequency. Returns the input frequency and whether fb is exactly an eighth of it."""
     stop = SETTLE_S + (FB_PERIODS + 2) * 8 / target * 1.1
     step = max_step(target * 1.1)
-    text = simulate(chain_deck(folder, cap, stop, step, ratio_control()), folder, name)
+    text, step = chain_run(folder, name, cap, stop, step, ratio_control(), swing)
     found = sim.measures(text, ["fb_start", "fb_end", "in_start", "in_end"])
     f_in = 8 * FB_PERIODS / (found["in_end"] - found["in_start"])
     f_fb = FB_PERIODS / (found["fb_end"] - found["fb_start"])
@@ -269,8 +317,8 @@ def nominal_control():
     lines += [f"meas tran out_fall{k} when v(clkcmos)=$&vhalf fall={k} td=$&out_rise1" for k in range(1, DUTY_CYCLES + 1)]
     lines += [f"meas tran fb_start when v(fb)=$&vhalf rise=1 td={SETTLE_S:.4g}",
               f"meas tran fb_end when v(fb)=$&vhalf rise={POWER_FB_PERIODS + 1} td={SETTLE_S:.4g}",
-              "meas tran in_start when v(clkp)=$&vhalf rise=1 td=$&fb_start",
-              f"meas tran in_end when v(clkp)=$&vhalf rise={8 * POWER_FB_PERIODS + 1} td=$&fb_start",
+              "meas tran in_start when v(clkp)=$&vclock rise=1 td=$&fb_start",
+              f"meas tran in_end when v(clkp)=$&vclock rise={8 * POWER_FB_PERIODS + 1} td=$&fb_start",
               "let vsupply = v(vring)",
               "let power_halve = -vsupply * i(vhalve)",
               "let power_convert = -vsupply * i(vconvert)",
@@ -286,7 +334,7 @@ def nominal_control():
     return "\n".join(lines)
 
 
-def nominal(folder, cap):
+def nominal(folder, cap, swing):
     """Duty cycle, LO swing at its fundamental and divider power from the 2.0 GHz ring.
 
     The swing is taken at the fundamental over whole LO cycles, because a peak-to-peak reading moves by about 1 %
@@ -294,7 +342,7 @@ def nominal(folder, cap):
     """
     stop = SETTLE_S + (POWER_FB_PERIODS + 2) * 8 / TARGET_NOMINAL_HZ * 1.1
     step = max_step(TARGET_NOMINAL_HZ * 1.1)
-    text = simulate(chain_deck(folder, cap, stop, step, nominal_control()), folder, "nominal")
+    text, step = chain_run(folder, "nominal", cap, stop, step, nominal_control(), swing)
     names = [f"out_rise{k}" for k in range(1, DUTY_CYCLES + 2)] + [f"out_fall{k}" for k in range(1, DUTY_CYCLES + 1)]
     blocks = ("power_halve_avg", "power_convert_avg", "power_count_avg")
     names += ["fb_start", "fb_end", "in_start", "in_end", "lo_cos_part", "lo_sin_part", *blocks]
@@ -318,17 +366,26 @@ def main():
     print(f"Settling rule: figures are read from the first fb edge after {SETTLE_S * 1e9:.0f} ns, once the chain "
           "has powered up from its 1 ns supply ramps and cml2cmos has biased itself")
 
+    print(f"Settling the fed ring at band {SWING_BAND} and vctrl {SWING_CONTROL:g} vdd for the stimulus's swing")
+    point = fed_swing(folder)
+    clock = point["vring"]
+    print(f"The fed ring settles at vring {clock * 1e3:.1f} mV ({point['frequency'] * 1e-9:.3f} GHz), so the "
+          f"stimulus's buffers are scaled by {scale(clock):.4f} and the divider's clock swings 0 to "
+          f"{clock * 1e3:.1f} mV")
+
     print("Tuning the stimulus ring")
-    caps = tune(folder)
+    caps = tune(folder, clock)
 
     print("Running the chain near 3.5 GHz")
-    f_fast, fast_ok = divides(folder, "fast", caps[TARGET_FAST_HZ], TARGET_FAST_HZ)
+    f_fast, fast_ok = divides(folder, "fast", caps[TARGET_FAST_HZ], TARGET_FAST_HZ, clock)
     print("Running the chain near 1.2 GHz")
-    f_slow, slow_ok = divides(folder, "slow", caps[TARGET_SLOW_HZ], TARGET_SLOW_HZ)
+    f_slow, slow_ok = divides(folder, "slow", caps[TARGET_SLOW_HZ], TARGET_SLOW_HZ, clock)
     print("Running the chain at 2.0 GHz for duty cycle, swing and power")
-    f_nominal, duty, power, swing = nominal(folder, caps[TARGET_NOMINAL_HZ])
+    f_nominal, duty, power, swing = nominal(folder, caps[TARGET_NOMINAL_HZ], clock)
     print(f"Nominal case ran at {f_nominal * 1e-9:.3f} GHz")
 
+    print(f"ngspice used {sim.children_cpu():.1f} CPU seconds in all")
+    print(f"clock_swing_mv = {clock * 1e3:.1f}")
     print(f"div8_ok_3g5 = {int(fast_ok)}")
     print(f"div8_ok_1g2 = {int(slow_ok)}")
     print(f"f_in_ghz_max = {f_fast * 1e-9:.4f}")
