@@ -432,8 +432,10 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
     for vctrl in wanted:
         at_lock = vctrl == vlock
         point = lock_point if at_lock else supply_point(band, vctrl, lock_point, rings)
+        # Share one run between the tones at the window's ends, where the 50 MHz figure stands over 20 dB inside its
+        # row and one run reads within the 5 % that two runs of the same tone differ by
         response = ringlib.supply_response(band, vctrl, folder / "supply", frequencies=RIPPLE_TONES,
-                                           amplitude=RIPPLE_AMPLITUDE, point=point)
+                                           amplitude=RIPPLE_AMPLITUDE, point=point, shared=not at_lock)
         tones = response["tones"]
         missing = [tone for tone in RIPPLE_TONES if tone not in tones or not tones[tone]["deviation"] > 0]
         if missing:

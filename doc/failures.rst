@@ -119,6 +119,13 @@ Feed noise through the mirror
    crossover. The 20 kOhm and 10 pF now sit between the diode and the source's gate, so only the source's own noise
    reaches the ring above 0.8 MHz.
 
+Filter capacitors exchanged no longer broke lock
+   The fault case that exchanges C1 and C2 had failed the model's lock from reset, because it left the loop with
+   about -3 degrees of margin. On the fed ring it settles within 650 reference cycles at every corner's gains (model,
+   by hand): the ring's held gain above vring's pole and settled gain below it form a lead network near 1 to 3 MHz,
+   which gives the loop a zero of its own (9 degrees of margin with the capacitors exchanged). The circuit fault of the
+   model bench is now the feed's gate capacitor tied to vss, which fails the 10 MHz supply spur row.
+
 Dividers
 --------
 
