@@ -24,10 +24,10 @@ venv: $(VENV)/done
 sim: venv
 	signoff sim signoff/instra.toml $(BENCH) --corner $(CORNER)
 
-# The whole transistor loop at one corner, from the preset through settling and the mode switch: a hand run of about
-# 39 CPU-minutes at tt, outside CI, whose figures the README records
+# The whole transistor loop at one corner, from the preset through settling, the mode switch and a 35 mV supply step:
+# a hand run of about 35 CPU-minutes at tt, outside CI, whose figures the README records
 loop-whole: venv
-	SIGNOFF_CORNER=$(CORNER) $(PY) benches/loop.py --whole --folder build/whole_$(CORNER)
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/loop.py --whole --supply-step --folder build/whole_$(CORNER)
 
 # The logic's OpenROAD flow, as its bench runs it, into build/flow: about 17 CPU-minutes on one core
 flow: venv

@@ -56,9 +56,6 @@ FIRST_FB = 44e-9
 LOCK_CYCLES = 10
 FALLBACK_CYCLES = 8
 LOCK_STEP = 30e-12
-DIVIDER_STEP = 2e-12
-DIVIDER_SETTLE = 8e-9
-DIVIDER_STOP = 16e-9
 WINDOW_V = (0.34, 0.53)
 # The transistor runs with the logic. Its reset is released before the first reference edge at REF_HELD, and the
 # shell writes CONTROL (loop disabled, resume set), BAND, TRIM and the lock windows on E3 to E7, which end by 27 ns.
@@ -185,37 +182,6 @@ def filter_values(folder):
     r = 1 / admittance.real
     c2 = admittance.imag / (2 * np.pi * 1e12)
     return r, c_total - c2, c2
-
-
-def divider_deck(band, vctrl, vdd):
-    """The ring at its band and vctrl driving the divider chain, loaded as in the core."""
-    saves = [f"v({node})" for node in chainlib.NODES]
-    return chainlib.deck(band, vctrl, vdd, DIVIDER_STEP, DIVIDER_STOP, saves, "Divider delay")
-
-
-def divider_delay(band, vctrl, vdd, folder):
-    """Ring edge to fb edge through cml_div2, cml2cmos and tspc_div4 (s), stage by stage, and fb's rise time from
-    10 to 90 % (s)."""
-    folder = Path(folder)
-    sim.run(divider_deck(band, vctrl, vdd), folder, "chain")
-    table = sim.read_table(folder / "chain.dat", chainlib.NODES, until=DIVIDER_STOP)
-    late = table["time"] >= DIVIDER_SETTLE
-    t = table["time"][late]
-
-    def both(values, level):
-        return np.sort(np.concatenate([measure.crossings(t, values, level),
-                                       measure.crossings(t, values, level, rising=False)]))
-
-    ring = both(table["ring_p"][late] - table["ring_n"][late], 0.0)
-    lo = both(table["lo_int_p"][late] - table["lo_int_n"][late], 0.0)
-    cmos = both(table["lo_cmos"][late], vdd / 2)
-    fb = measure.crossings(t, table["fb"][late], vdd / 2)
-    ring_half = float(np.median(np.diff(ring)))
-    stages = {"cml_div2": measure.edge_delay(ring, lo, ring_half),
-              "cml2cmos": measure.edge_delay(lo, cmos, 2 * ring_half),
-              "tspc_div4": measure.edge_delay(cmos, fb, 2 * ring_half)}
-    rise = measure.rise_time(t, table["fb"][late], 0.1 * vdd, 0.9 * vdd)
-    return sum(stages.values()), stages, rise
 
 
 def bias_point(code, vdd, folder):
@@ -773,7 +739,7 @@ def analyse(run, setup, folder):
                             figures["phase_offset_ps"] * 1e-12)
         print_step(step, setup["step_change"], cpu, "fb - ref within 50 ps with no slip, as the whole run has no "
                    "logic")
-        print(f"Whole run CPU: {before:.0f} s of ngspice CPU to the step and {cpu:.0f} s after it", flush=True)
+        print_split("Whole", before, cpu)
         figures.update(step, step_change_mv=setup["step_change"] * 1e3, step_cpu_s=cpu)
     return figures
 
@@ -986,7 +952,7 @@ def passed_mark(text, mark):
 
 def run_marked(deck, folder, name, mark):
     """sim.run for a deck, with ngspice's CPU seconds noted as its progress passes mark (s). Returns the log, the
-    CPU at the mark and the CPU of the whole run.
+    CPU at the mark (None where ngspice printed no progress lines) and the CPU of the whole run.
 
     The CPU is read from /proc while the run goes on. ngspice's own stop and resume left the settling deck, with its
     co-simulated logic, stopped with Timestep too small once the pump was running.
@@ -1016,7 +982,8 @@ def run_marked(deck, folder, name, mark):
         raise sim.SimulationError(f"ngspice failed on {path} ({where}); see {folder / f'{name}.log'}")
     if not re.search(r"analysis time|No\. of Data Rows", text, re.I):
         raise sim.SimulationError(f"ngspice ran no analysis to its end in {path}; see {folder / f'{name}.log'}")
-    if at_mark is None:
+    # signoff's own .spiceinit sets norefvalue, which silences the progress lines, so the split is then not known
+    if at_mark is None and re.search(r"Reference value", text):
         raise sim.SimulationError(f"ngspice's progress never passed {mark * 1e9:.1f} ns in {path}")
     return text, at_mark, usage.ru_utime + usage.ru_stime
 
@@ -1062,7 +1029,16 @@ def print_step(figures, change, cpu, judged):
           + f"; {figures['step_slips']} slips in {figures['step_cycles']} cycles; lock "
           f"{'held' if figures['step_lock_held'] else 'dropped'} ({judged}); vctrl {low:.4f} to {high:.4f} V, "
           f"{figures['step_vctrl_margin_mv']:.1f} mV inside the pump's {WINDOW_V[0]} to {WINDOW_V[1]} V window; "
-          f"{cpu:.0f} s of ngspice CPU for the step part", flush=True)
+          + (f"{cpu:.0f} s of ngspice CPU for the step part" if cpu is not None else
+             "the step part's CPU is not split from the run's, because ngspice printed no progress"), flush=True)
+
+
+def print_split(run, before, after):
+    """Print a run's ngspice CPU before and after its supply step, where the progress lines gave the split."""
+    if before is None:
+        print(f"{run} run CPU: not split at the step, because ngspice printed no progress lines", flush=True)
+    else:
+        print(f"{run} run CPU: {before:.0f} s of ngspice CPU to the step and {after:.0f} s after it", flush=True)
 
 
 def print_ring(ring, found, folder):
@@ -1138,7 +1114,8 @@ def settling_run(found, folder, clock):
                                 phase0=phase0, logic=lines, extra=["lock", "hold", "xcore.xring.vring"],
                                 start_nodes={"xcore.xring.vring": ring["vring0"]}, supply_step=(t_step, change),
                                 marks=marks)
-    before, after = marks["before"], marks["total"] - marks["before"]
+    before = marks["before"]
+    after = None if before is None else marks["total"] - before
     preset_off(run, found["vdd"], "settling")
     setup = dict(found, **timing, f_start=f_start, first_fb=FIRST_FB, t_max=t_max, cpu_s=cpu,
                  ring_model=ring)
@@ -1164,7 +1141,7 @@ def settling_run(found, folder, clock):
     step = step_figures(run, found["vdd"], t_step, timing["t_stop"], figures["phase_offset_ps"] * 1e-12,
                         lock=run["lock"])
     print_step(step, change, after, "instra_ctrl's lock output from the step to the end")
-    print(f"Settling run CPU: {before:.0f} s of ngspice CPU to the step and {after:.0f} s after it", flush=True)
+    print_split("Settling", before, after)
     figures.update(step, step_change_mv=change * 1e3, step_cpu_s=after)
     return figures
 
@@ -1580,7 +1557,8 @@ def whole_run(found, folder, step, clock, args, corner):
                                **transistor_start(found), supply_step=supply_step, marks=marks)
     setup = dict(found, **timing, f_start=f_start, first_fb=first_fb, t_max=step, cpu_s=cpu, corner=corner)
     if supply_step:
-        setup.update(cpu_before_step=marks["before"], cpu_after_step=marks["total"] - marks["before"])
+        setup.update(cpu_before_step=marks["before"],
+                     cpu_after_step=None if marks["before"] is None else marks["total"] - marks["before"])
     (folder / "loop.json").write_text(json.dumps(setup, indent=1) + "\n")
     if args.cycles:
         return None

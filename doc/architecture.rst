@@ -37,7 +37,7 @@ cp              current-steering charge pump, 50 uA up and down, steered between
 ota5t           five-transistor OTA with an NMOS input pair as a unity-gain buffer that holds vdum at vctrl
 loop_filter     R in series with C1, and C2, from vctrl to vss
 vctrl_preset    transistor switches that tie vctrl to a 0.6 vdd divider while hold is high
-ring_feed       the ring's supply: a 1:9 PMOS mirror of a 100 uA vbn copy that feeds vring with 0.9 mA, its gate
+ring_feed       the ring's supply: a 1:7 PMOS mirror of a 100 uA vbn copy that feeds vring with 0.7 mA, its gate
                 filtered to vdda, and 500 pF of decoupling on vring
 ring_vco        four pseudo-differential inverter stages on vring, NMOS footers on vctrl beside an always-on footer,
                 a 5-bit binary capacitor bank on every node
@@ -103,10 +103,11 @@ reset, so the first comparison after the pump's release starts clean. cp_en driv
 which holds that NAND's inner node at vss.
 
 The oscillator's bands are set so that 2.000 GHz at the preset of 0.6 vdd falls inside the band range at every
-corner. Each ring node carries 10 fF of fixed load and a bank of 3.5 fF units, which puts 2.000 GHz near band 7 at
-ss, 13 at tt and 17 at ff on the fed supply (by hand on commit 5ed52ef, schematic). The band search starts at band
-16 and halves its step, so at ss it tries band 4 (about 2.4 GHz) at most and at tt band 8, under the dividers'
-rating of 3.5 GHz. The band search picks the band, and the loop then pulls vctrl to the lock point. The preset sits
+corner. Each ring node carries 10 fF of fixed load and a bank of 3.0 fF units (3, 6, 12, 24 and 48 fF), which puts
+2.000 GHz at the preset on band 6 at ss, 11 at tt and 18 at ff on the fed supply (vco bench by hand on commit
+646a33b, schematic). The band search starts at band 16 and halves its step, so at ss it tries band 4 at most and at
+tt band 8. The fastest band reaches 3.31, 2.92 and 3.65 GHz at tt, ss and ff at the top of vctrl, and the divider
+chain divides by 8 at 3.5 GHz at every corner (divider bench). The band search picks the band, and the loop then pulls vctrl to the lock point. The preset sits
 near the middle of the pump's window, so that the lock point stays inside 0.34 to 0.53 V.
 
 The oscillator's supply
@@ -127,18 +128,41 @@ A ripple on vdda moves the feed's current by its output conductance, about 0.45 
 between the ring (a few mS of mean-current slope) and the 500 pF on vring (31 mS at 10 MHz). So vring moves by
 about 1/70 of the ripple at 10 MHz and less above. A ring held at a fixed supply moves by 5 to 6 GHz/V of vring, so
 1 mV of ripple moves the ring by 0.09 to 0.13 GHz/V at 10 MHz and by 0.03 to 0.05 GHz/V at 50 MHz, against the
-3.13 GHz/V that the ring pushed when it ran from vdd (by hand on commit 5ed52ef, schematic). At DC the decoupling no
-longer helps, and the pushing is the feed's output conductance over the ring's slope.
+3.13 GHz/V that the ring pushed when it ran from vdd. At DC the decoupling no longer helps, and the pushing is the
+feed's output conductance over the ring's slope: 0.470, 0.545 and 0.500 GHz/V at tt, ss and ff at the lock point
+(vco bench by hand on commit 646a33b, schematic).
+
+The spur at the LO for 1 mV peak of ripple at fm follows from the ring's measured deviation delta_f through the
+loop's supply transfer H_s(fm) from the model, halved by the divide-by-2:
+
+    spur = 20 log10(delta_f / 2 / (2 fm)) + 20 log10 |H_s(fm)|
+
+where delta_f / 2 is the LO's deviation and |H_s| is the loop's peaking (above 1) or suppression (below 1) of a
+frequency disturbance at fm. The check on the ring as it ran from vdd: 3.13 GHz/V gives delta_f = 3.13 MHz, so
+1.565 MHz at the LO and 20 log10(1.565 / 100) = -36.1 dBc at 50 MHz before the loop's 1.7 dB of peaking. The model
+bench measures delta_f from a sine on vdd and vdda, demodulated over at least three ripple cycles, at vctrl 0.34 V,
+the lock point and 0.53 V, and the rows take the worst of the three at every corner.
 
 The same node gives the ring two gains. A fast change of vctrl meets vring held by the 500 pF, so the ring moves by
-its held-supply gain, about 2.1 GHz/V at tt. Over about 100 ns vring settles to the ring's new current balance, which
-moves it against the change, and the gain falls to about 1.3 GHz/V. The loop sees the held gain at its 10 MHz
+its held-supply gain, 1.755 GHz/V at tt. Over a time constant of 79 ns (118 at ss, 49 at ff) vring settles to the
+ring's new current balance, which moves it against the change, and the gain falls to 0.915 GHz/V (vco bench by hand
+on commit 646a33b; 1.39 to 1.87 GHz/V held and 0.64 to 1.12 GHz/V settled over the corners). The loop sees the held gain at its 10 MHz
 crossover, and the doublet of the two lies near 1 to 2 MHz, where the loop's gain is high. The model carries both
 gains and the time constant, measured at every corner.
 
 The feed is a plain mirror with no loop of its own, so it starts as soon as vbn does. The 200 ns of its gate filter
-and the 500 pF charged by 0.9 mA put vring within 1 % of its settled value in the time that the references bench
-prints, which must end before the logic's reset release. The pump, its buffer and the filter share the feed's supply
+and the 500 pF charged by 0.7 mA put vring within 1 % of its settled value, with the ring at full swing, 1,372 ns
+after a 1 ns supply ramp at tt, 1,876 ns at ss and 921 ns at ff (references bench by hand, schematic), and 1,933 and
+907 ns at the two crossings. The row ``ring_supply_start`` holds it under 2 us at tt, ss and ff, and the chip
+releases the logic's reset no sooner than 2 us after vdd, vdda and iref50 are up.
+
+A supply that drifts slowly across the whole 0.665 to 0.735 V range after the band search moves the lock point by
+the DC pushing over the settled gain times the drift. The oscillator bench checks it statically at every corner: the
+lock point moved by the pushing over the settled gain times the whole 70 mV, either way, because the search may
+have run at either end of the range, must stay inside the pump's 0.34 to 0.53 V window, and ``supply_drift_window`` is the least margin left (56.5, 17.2 and 11.9 mV at tt, ss and ff, by hand
+on commit 646a33b). The loop bench steps the supply by 35 mV in 1 ns in the settling run at every corner, 100
+reference cycles after the settling rule holds, and judges the slips, the logic's lock output and vctrl's margin to
+the window. The pump, its buffer and the filter share the feed's supply
 port vdda, so a chip can feed all of them from a quieter supply than the logic's.
 
 Driver bias and trim

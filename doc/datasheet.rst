@@ -16,7 +16,10 @@ Operating conditions
 --------------------
 
 ========================= ==========================================================================
-Supply                    0.665 to 0.735 V (0.70 V typical)
+Supply vdd                0.665 to 0.735 V (0.70 V typical): dividers, driver, bias, phase detector
+Supply vdda               0.665 to 0.735 V: the ring's feed, the pump, its buffer and the loop filter;
+                          it may be vdd or a quieter supply of the same range (the benches tie it to vdd)
+Supply ripple             1 mV peak on vdd and vdda together, at 10 and 50 MHz (rows of the model bench)
 Temperature               -40 to 125 C
 Reference                 250 MHz, driven through 100 Ohm with 20 ps edges
 Reference currents        iref50 50 uA (mirror, vbn), irb and irr 25 uA (start the bias loops), into the IP
@@ -87,7 +90,11 @@ of the watchdog's toggle), and loss of lock (bit 4) is set with it if the loop w
 Start-up and recovery
 ---------------------
 
-After reset the IP starts by itself, since the enable bit resets to 1. The search and the trim run side by side, and
+The chip releases ``rst_n`` no sooner than 2 us after vdd, vdda and iref50 are within their ranges. The ring's
+feed has no loop of its own and starts with vbn: vring is within 1 % of its settled value 1,372 ns after a 1 ns
+supply ramp at tt, 1,876 ns at ss and 921 ns at ff, with the ring at full swing (references bench by hand,
+schematic; row ``ring_supply_start``, at most 2,000 ns). After reset the IP starts by itself, since the enable bit
+resets to 1. The search and the trim run side by side, and
 lock rises once the lock windows agree and the first trim has finished.
 
 ============================================================= ============ ============

@@ -947,3 +947,123 @@ references and logic benches by hand with ``signoff sim`` on commit 4d06db7.
 Checked and sound by the reviewer: exactly one select bit at every code, the falling-edge registers, the 80 MHz
 zero, the tap switch's pole and noise, the strings' 4kTR, the trim budget's 7.8 %, the start-up trim's 5.63 us and
 the period jitter against the stretch row.
+
+Review of the ring's supply
+---------------------------
+
+The design as it stood was reviewed for its supply. Every block ran on the one 0.7 V supply, which on a baseband
+chip carries the logic's ripple. The figures are from the review at tt on band 11 at the lock point (vctrl 0.4095 V),
+on the ring that ran from vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The ring pushed 3.13 GHz/V with the supply, 1.84 times its Kvco (1.969, 2.001 and 2.032 GHz at 0.69, 0.70 and
+       0.71 V).
+     - blocking
+     - The ring runs on its own node vring, fed 0.7 mA by ``ring_feed``, a PMOS source whose gate rides on vdda
+       through its filter, with 500 pF on vring. The always-on footers take their gate from vring.
+     - Oscillator bench (DC pushing at the lock point) and model bench (the ripple response at three vctrl points).
+   * - 2
+     - 1 mV peak of ripple at 50 MHz gave about -34 dBc at the LO, with the loop peaking by 1.7 dB there, and 1 mV at
+       10 MHz about -23 dBc, with 1.3 dB of suppression.
+     - blocking
+     - As case 1. The decoupling holds vring's ripple to about 1/70 of vdda's at 10 MHz and less above.
+     - Model bench, rows ``supply_spur_10m`` (at most -40 dBc) and ``supply_spur_50m`` (at most -50 dBc), worst of
+       vctrl 0.34 V, the lock point and 0.53 V at every corner.
+   * - 3
+     - A 35 mV supply step in 1 ns while locked moved fb - ref by +750 and -650 ps, back within 5 ps only after about
+       420 and 400 ns. After the step up vctrl dipped to 0.333 V, under the pump's window.
+     - serious
+     - As case 1.
+     - Loop bench, the settling run's step at every corner, rows ``supply_step_slips``, ``supply_step_lock`` and
+       ``supply_step_window``, and the whole transistor run with the step at tt by hand.
+   * - 4
+     - A supply that drifts across 0.665 to 0.735 V after a band search at one end moved vctrl by about 130 mV, more
+       than the window leaves on either side of the lock points (0.410, 0.451 and 0.442 V at tt, ss and ff).
+     - blocking
+     - As case 1.
+     - Oscillator bench, row ``supply_drift_window``.
+
+Fresh review of the ring's supply
+---------------------------------
+
+A reviewer who saw only the specification and the plan with the fed ring reviewed the ring's supply, its feed, the
+filter and the benches that cover them. The reviewer's figures are hand estimates unless a run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The band search leaves a residual of up to half a band step, and at ss the drift of a supply across its whole
+       range adds to it, so a band half a step fast with the worst drift leaves vctrl 20 to 50 mV under the window.
+     - serious
+     - Not applied. The drift row takes the lock point of the band that the search picks at 2.000 GHz, where 17.2 mV
+       (ss) and 11.9 mV (ff) are left (vco bench by hand on commit 646a33b); the worst residual is not combined with
+       the drift in a row.
+     - Oscillator bench, row ``supply_drift_window``. ``signoff/pending``, ``review9_drift_band_residual``.
+   * - 2
+     - The feed's 20 kOhm gate resistor put 18 nV/rtHz on the source's gate under the filter's corner, seven times
+       over through the mirror, a jitter source not in the estimate.
+     - serious
+     - The gate filter is 2 kOhm with 100 pF to vdda (the same 0.8 MHz corner, a tenth of the noise power), and the
+       feed is a source of its own in the jitter estimate.
+     - Model bench, row ``jitter`` with the feed's share printed.
+   * - 3
+     - The loop filter was sized for 1.41 GHz/V, the ring's gain on vdd, not for the fed ring's held gain.
+     - serious
+     - R = 6.0 kOhm, C1 = 16 pF, C2 = 0.444 pF, sized on the held gain of 1.4 to 1.9 GHz/V: 10.1 MHz with 69 degrees
+       at tt, 6.4 to 12.5 MHz with at least 62 degrees over the corners (model by hand).
+     - Model bench (bandwidth and phase margin printed at every corner), loop bench.
+   * - 4
+     - The settling run's behavioural ring took one gain, so it could show neither the held gain at the crossover nor
+       the settled gain at DC, nor the supply's path through vring.
+     - serious
+     - The behavioural ring carries a vring state with the held and settled gains, vring's time constant and the
+       supply's pull through the feed's gate filter, all measured at the corner.
+     - Loop bench, the settling run's supply step at every corner, and the whole transistor run with the step at tt
+       by hand.
+   * - 5
+     - A single DC pushing and two ripple tones miss the worst ripple frequency: the fed ring's doublet and the
+       loop's peaking put it near 1 to 3 MHz, where 1 mV would give about -36 to -40 dBc (reviewer's estimate at
+       2 MHz).
+     - serious
+     - Not applied: the rows ask for 10 and 50 MHz, and no tone between them is measured.
+     - ``signoff/pending``, ``review9_ripple_2mhz``.
+   * - 6
+     - The architecture's ratio of vring's ripple to vdda's at 10 MHz (1/60) did not follow from its own figures.
+     - minor
+     - Corrected to about 1/70, from the feed's 0.45 mS output conductance at ss against the ring's few mS and the
+       500 pF's 31 mS at 10 MHz.
+     - ``doc/architecture.rst``, The oscillator's supply.
+   * - 7
+     - The feed's start was not tied to the logic's reset release.
+     - minor
+     - The references bench prints the time until vring stays within 1 % of its settled value after a 1 ns ramp,
+       and row ``ring_supply_start`` holds it under 2 us at tt, ss and ff. The datasheet asks the chip to release
+       reset no sooner than 2 us after vdd, vdda and iref50. At the crossings the start is printed (1,933 ns at ss,
+       -40 C, 0.665 V by hand) and judged by no row.
+     - References bench, row ``ring_supply_start``. ``signoff/pending``, ``ring_supply_start_crossings``.
+   * - 8
+     - The transistor runs started vring at 0 V and spent their first 100 ns or more charging the 500 pF.
+     - minor
+     - The runs start vring and the feed's gate at their operating point and hold vbn there for the first 25 ns.
+     - Loop bench, transistor runs.
+   * - 9
+     - The architecture's power budget and vbn's list of loads predated the feed.
+     - minor
+     - Corrected.
+     - ``doc/architecture.rst``, Budgets and Signals between the blocks.

@@ -119,6 +119,37 @@ Feed noise through the mirror
    crossover. The 20 kOhm and 10 pF now sit between the diode and the source's gate, so only the source's own noise
    reaches the ring above 0.8 MHz.
 
+Feed's gate resistor as a noise source
+   The 20 kOhm gate resistor's own 18 nV/rtHz reached the source's gate unfiltered below the 0.8 MHz corner, seven
+   times over through the mirror's gain, and the 0.9 mA feed left the source short of headroom at ss. The feed now
+   carries 0.7 mA through a 2240-fin source (1:7), and its gate filter is 2 kOhm with 100 pF to vdda, the same
+   corner with a tenth of the resistor's noise power. The jitter estimate carries the feed as a source of its
+   own.
+
+Loop filter sized for the ring on vdd
+   The filter of 4.77 kOhm, 13.4 pF and 0.37 pF had been sized for 1.41 GHz/V, the ring's gain when it ran from
+   vdd. The fed ring's held gain at the lock point is 1.4 to 1.9 GHz/V over the corners, and its settled gain about
+   half that, so the crossover and margin moved with the corner. The filter is now 6.0 kOhm, 16 pF and 0.444 pF,
+   sized on the held gain for a 10 MHz crossover at tt.
+
+Band overlap at ss on the 0.7 mA feed
+   With 3.5 fF band units, adjacent bands at ss overlapped by too little on the settled gain once the feed was cut
+   to 0.7 mA. The unit is now 3.0 fF (3, 6, 12, 24 and 48 fF): 88.9, 51.8 and 134.4 % of a step at tt, ss and ff
+   (vco bench by hand on commit 646a33b).
+
+Divider chain driven at the supply's swing
+   The divider bench drove cml_div2 from stimulus buffers on vdd, which swing wider than the fed ring does on
+   vring (436, 457 and 414 mV at tt, ss and ff), so it overstated the chain's drive. The buffers are now scaled by
+   vring over vdd. The chain at 3.5 GHz still divides by 8 at every corner, and a deck that ngspice stops on a step
+   cut to nothing runs again at half its step.
+
+Loop bench failed in CI on the supply step's CPU split
+   The loop bench split the settling run's ngspice CPU at the supply step by reading ngspice's progress lines.
+   Under signoff the simulator's start-up file sets norefvalue, which silences those lines, so the bench stopped with
+   "progress never passed" at every corner, and the analog power and the loop rows had no figure (CI on commit
+   09dbf58). The bench now prints that the split is not known when ngspice prints no progress, and judges nothing on
+   it.
+
 Filter capacitors exchanged no longer broke lock
    The fault case that exchanges C1 and C2 had failed the model's lock from reset, because it left the loop with
    about -3 degrees of margin. On the fed ring it settles within 650 reference cycles at every corner's gains (model,
