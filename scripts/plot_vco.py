@@ -1,4 +1,4 @@
-"""Ring tuning curves at tt"""
+"""Ring tuning curves at tt, each point the fed ring settled on its own supply node vring"""
 
 import os
 import sys
@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import vco  # noqa: E402
 from model import sim  # noqa: E402
 
-VOLTAGES = tuple(round(value, 3) for value in np.linspace(0.30, 0.60, 11))
+VOLTAGES = tuple(round(value, 3) for value in np.linspace(0.30, 0.60, 7))
 BANDS = range(32)
 WORKERS = 3
 OUTPUT = sim.ROOT / "doc" / "plots" / "vco_tuning_tt.png"
@@ -34,12 +34,15 @@ def main():
     os.environ["SIGNOFF_CORNER"] = "tt"
     folder = sim.ROOT / "build" / "ring_vco" / "plot"
 
-    # Sweep every band, three runs at a time
-    jobs = [(band, vctrl) for band in BANDS for vctrl in VOLTAGES]
-    print(f"Running {len(jobs)} ring transients at tt, {len(VOLTAGES)} control voltages a band", flush=True)
-    results = vco.run_all(jobs, folder, workers=WORKERS)
-    table = {job: result["frequency"] for job, result in results.items()}
-    print(f"The runs took {sum(result['cpu'] for result in results.values()):.0f} s of analysis", flush=True)
+    # Settle every band on its feed, one chain of bands a worker, three workers at a time
+    jobs = [(vctrl, tuple(bands)) for vctrl in VOLTAGES for bands in vco.CHAINS]
+    print(f"Settling {len(BANDS)} bands of the fed ring at tt at {len(VOLTAGES)} control voltages, "
+          f"{len(jobs)} chains of bands", flush=True)
+    results = vco.run_all(jobs, folder, workers=WORKERS, task=vco.chain)
+    table = {(band, vctrl): point["frequency"] for (vctrl, _), points in results.items()
+             for band, point in points.items()}
+    cpu = sum(point["cpu"] for points in results.values() for point in points.values())
+    print(f"The settled points took {cpu:.0f} s of ngspice analysis", flush=True)
 
     # Draw one line a band, with the coverage limits and the control window
     figure, axes = plt.subplots(figsize=(7, 4.5), dpi=80)
@@ -54,7 +57,7 @@ def main():
     axes.axvline(0.42, color="black", linestyle=":", linewidth=1)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.set_title("Ring oscillator tuning at tt, band 0 (top) to band 31 (bottom)")
+    axes.set_title("Fed ring settled on vring at tt, band 0 (top) to band 31 (bottom)")
     axes.grid(alpha=0.3)
     figure.tight_layout()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)

@@ -5,12 +5,15 @@ models at 0.7 V. A charge-pump PLL locks a 2.0 GHz four-stage ring oscillator to
 (N = 8), a CML divide-by-2 gives the 1.0 GHz LO, and a CML driver delivers it into 1 pF per side. The driver's
 3.0 mA tail is biased by an IR drop across a trimmed resistor instead of a noisy diode-connected mirror. A
 comparator trims a replica of that resistor against the mirror's reference voltage, and the mirror stays as the
-fallback mode. The logic, `instra_ctrl`, runs the start-up, the band search, lock detection and the trim.
+fallback mode. The ring runs on its own node vring, fed a fixed 0.7 mA by `ring_feed` from the analog supply port
+vdda, so that its frequency follows vctrl and not the supply. The logic, `instra_ctrl`, runs the start-up, the band
+search, lock detection and the trim.
 
 ```
 refclk 250M -+-> pfd --up/dn--> cp --> loop_filter --vctrl--> ring_vco --2.0G--> cml_div2 --LO 1.0G--> cml_driver --> lo_p, lo_n
              |    ^                (vdum held by ota5t)   ^   ^ band[4:0]          |                      ^ vtail
              |    |                vctrl_preset (hold)                             |                      |
+             |    |                 ring_feed (vdda) --vring--+                    |                      |
              |    +---- fb 250M <-- tspc_div4 <-- cml2cmos <-----------------------+          driver_bias (mirror | resistive + replica trim)
              v
         instra_ctrl: sequencer, band search, lock detect, bias trim, registers
