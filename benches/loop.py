@@ -33,7 +33,9 @@ RELEASE_LEAD = 1.5e-9
 REF_HELD = 1e-9
 WINDOW = 32
 RULE_TOLERANCE = 1e-12
-RULE_SPARE = 32
+# The rule must go on holding for this many cycles
+RULE_PERSIST = 32
+RULE_SPARE = 64
 MODEL_CYCLES = 1000
 # Maximum time step of the loop runs by process. Above these the kit's gate-tunnelling term in the ring's NMOS
 # devices stops the run with "Timestep too small"; at ff the start-up stopped at 24 ns with 5 ps and at 39 ns with 4 ps.
@@ -41,6 +43,9 @@ MAX_STEP = {"tt": 5e-12, "ss": 5e-12, "ff": 3e-12}
 # Every corner's whole run takes over 30 CPU-minutes (44 at tt, 56 at ss, 55 at ff), so CI runs the two-run form
 # everywhere and the whole run is a hand run (--whole, make loop-whole).
 WHOLE_RUN_PROCESSES = ()
+# The settling run steps the supply at these processes only, which holds CI under its CPU budget; --supply-step runs
+# the step at any process by hand
+STEP_PROCESSES = ("tt",)
 # The settling run's maximum steps, tried in turn while a run stops with "Timestep too small": with the kit's gate
 # tunnelling term its phase detector stopped runs at 20, 10 and 7 ps at random points.
 SETTLING_STEPS = (5e-12, 3e-12, 2e-12)
@@ -95,11 +100,15 @@ STEP_SIZE = 0.035
 STEP_PIVOT = 0.70
 STEP_RANGE = (0.665, 0.735)
 STEP_CYCLES = 100
+# A window may end this far past the record's last point, which ngspice prints to limited precision
+RECORD_END_SLACK = 1e-12
 STEP_TOLERANCE = 5e-12
 TAIL_RULE = (f"the tail bias holds when the means of the tail gate and of the tail current over each reference cycle "
              f"of the power window lie within {TAIL_TOLERANCE * 100:.0f} % of their operating points at the trim code")
 SETTLING_RULE = (f"settled once the means of fb - ref over two successive {WINDOW}-cycle windows agree within "
-                 f"{RULE_TOLERANCE * 1e12:.0f} ps with no slip; figures are read over the {WINDOW} cycles after that")
+                 f"{RULE_TOLERANCE * 1e12:.0f} ps with no slip, and go on agreeing so at each of the next "
+                 f"{RULE_PERSIST - 1} cycles, so that a ringing response passing through equal means does not count; "
+                 f"figures are read over the {WINDOW} cycles from the first of those")
 STEP_RULE = (f"the supply steps {STEP_SIZE * 1e3:.0f} mV in {loopdeck.STEP_EDGE * 1e9:.0f} ns once the settling window "
              f"has been read, and the {STEP_CYCLES} reference cycles after it are measured against the window's mean "
              f"fb - ref; recovery ends at the first cycle from which fb - ref stays within "
@@ -604,7 +613,7 @@ def plan(found, f_start, first_fb, phase=None):
     t_release = first_fb - RELEASE_LEAD
     params = loop_params(found, f_start)
     modelled = loop.settle(params, phase, MODEL_CYCLES)
-    held = measure.settled_cycle(modelled.error, modelled.slips != 0, WINDOW, RULE_TOLERANCE)
+    held = measure.settled_cycle(modelled.error, modelled.slips != 0, WINDOW, RULE_TOLERANCE, RULE_PERSIST)
     if held is None:
         raise sim.SimulationError(f"the model does not settle within {MODEL_CYCLES} cycles")
     cycles = held + RULE_SPARE + WINDOW
@@ -688,7 +697,7 @@ def settled(run, setup, before):
     print(f"First fb edge after release at {first_fb * 1e9:.4f} ns, {(first_fb - setup['first_fb']) * 1e12:+.2f} ps "
           f"from the plan; first error {offsets[0] * 1e12:.1f} ps", flush=True)
     inside = ref_edges < before
-    held = measure.settled_cycle(offsets[inside], slips[inside], WINDOW, RULE_TOLERANCE)
+    held = measure.settled_cycle(offsets[inside], slips[inside], WINDOW, RULE_TOLERANCE, RULE_PERSIST)
     if held is None or held + WINDOW > inside.sum():
         raise sim.SimulationError(f"the loop did not meet the settling rule {WINDOW} cycles before "
                                   f"{before * 1e9:.1f} ns ({inside.sum()} cycles run, the model held at cycle "
@@ -919,6 +928,9 @@ def logic_lock(time, lock, vdd, start, stop):
     lock = np.asarray(lock, dtype=float)
     if time.size < 2 or time.size != lock.size or not (np.all(np.isfinite(lock)) and vdd > 0):
         raise ValueError("the lock record is missing or garbled")
+    # ngspice's last time point may fall short of the stop time by its printed precision
+    if time[-1] < stop <= time[-1] + RECORD_END_SLACK:
+        stop = float(time[-1])
     if not time[0] <= start < stop <= time[-1]:
         raise ValueError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
     rises = measure.crossings(time, lock, vdd / 2)
@@ -1071,10 +1083,10 @@ def print_ring(ring, found, folder):
     return own
 
 
-def settling_run(found, folder, clock):
+def settling_run(found, folder, clock, stepped=True):
     """The settling run: ring and dividers behavioural, fitted to the ring runs; every other loop block on
-    transistors. Once the settling window has been read, the supply steps and the run goes on for STEP_CYCLES.
-    Its figures: locked, phase_error_ps, spur_dbc and the step's."""
+    transistors. Once the settling window has been read, the supply steps, where stepped, and the run goes on for
+    STEP_CYCLES. Its figures: locked, phase_error_ps, spur_dbc and, where stepped, the step's."""
     ring = ring_model(found)
     f_start = ring["f0"]
     print_ring(ring, found, folder / "ring_model")
@@ -1089,7 +1101,10 @@ def settling_run(found, folder, clock):
     # Step the supply a quarter period after the model's run would have stopped, clear of the reference's edges
     change = step_change(found["vdd"])
     t_step = timing["t_stop"] + PERIOD / 4
-    timing.update(t_step=t_step, t_stop=t_step + STEP_CYCLES * PERIOD, step_change=change)
+    if stepped:
+        timing.update(t_step=t_step, t_stop=t_step + STEP_CYCLES * PERIOD, step_change=change)
+    else:
+        t_step = timing["t_stop"]
     timing["t_switch"] = timing["t_stop"]
 
     # Let instra_ctrl start the pump at the falling edge before the first counted reference edge, enabled with resume
@@ -1104,17 +1119,22 @@ def settling_run(found, folder, clock):
                         window_count=8, release_cycle=release_cycle)
     release = timing["ref_edge"] - PERIOD / 2
     timing.update(t_release=release, release_cycle=release_cycle)
-    print(f"Supply step {change * 1e3:+.0f} mV (vdd {found['vdd']} V) at {t_step * 1e9:.1f} ns, where the model "
-          f"has the settling window read; the run goes on for {STEP_CYCLES} cycles to {timing['t_stop'] * 1e9:.1f} ns. "
-          f"Step rule: {STEP_RULE}", flush=True)
+    if stepped:
+        print(f"Supply step {change * 1e3:+.0f} mV (vdd {found['vdd']} V) at {t_step * 1e9:.1f} ns, where the model "
+              f"has the settling window read; the run goes on for {STEP_CYCLES} cycles to "
+              f"{timing['t_stop'] * 1e9:.1f} ns. Step rule: {STEP_RULE}", flush=True)
+    else:
+        print(f"Supply step: not run at the {sim.conditions()['process']} process, where CI leaves it out to hold its "
+              f"CPU budget; the bench steps the supply at {', '.join(STEP_PROCESSES)} and by hand with --supply-step",
+              flush=True)
     steps = ladder(settling_first())
     marks = {}
     run, cpu, t_max = transient(found, timing, folder, steps, clock, "settling",
                                 "Settling run (behavioural ring and dividers, instra_ctrl in Icarus)", ring=ring,
                                 phase0=phase0, logic=lines, extra=["lock", "hold", "xcore.xring.vring"],
-                                start_nodes={"xcore.xring.vring": ring["vring0"]}, supply_step=(t_step, change),
-                                marks=marks)
-    before = marks["before"]
+                                start_nodes={"xcore.xring.vring": ring["vring0"]},
+                                supply_step=(t_step, change) if stepped else None, marks=marks)
+    before = marks.get("before")
     after = None if before is None else marks["total"] - before
     preset_off(run, found["vdd"], "settling")
     setup = dict(found, **timing, f_start=f_start, first_fb=FIRST_FB, t_max=t_max, cpu_s=cpu,
@@ -1131,6 +1151,9 @@ def settling_run(found, folder, clock):
     error = compare_settling(run, setup, ref_edges, offsets, figures["settled_cycle"], folder)
     print(f"The model against the settling run: {error:.2f} % (for information; the row compares the model with "
           f"the transistor run)", flush=True)
+
+    if not stepped:
+        return figures
 
     # Measure the step against the settled window
     inside = (run["time"] >= window[0]) & (run["time"] <= window[1])
@@ -1399,40 +1422,40 @@ def correction_right(step, moved, first, last):
     return int(np.sign(moved) == np.sign(step) and np.sign(first) == np.sign(step) and abs(last) < abs(first))
 
 
-def combine(settling, locked):
-    """The loop rows from the settling run and the transistor run."""
-    for name, figures, keys in (("settling", settling, ("locked", "phase_error_ps", "spur_dbc", "step_slips",
-                                                        "step_lock_held", "step_vctrl_margin_mv")),
+def combine(settling, locked, stepped=True):
+    """The loop rows from the settling run and the transistor run, with the supply step's where stepped."""
+    step_keys = ("step_slips", "step_lock_held", "step_vctrl_margin_mv") if stepped else ()
+    for name, figures, keys in (("settling", settling, ("locked", "phase_error_ps", "spur_dbc") + step_keys),
                                 ("transistor", locked, ("count_right", "sign_right", "logic_lock", "fallback_locked",
                                                         "spur_dbc", "model_error_pct", "power_mw"))):
         missing = [key for key in keys if key not in figures or not math.isfinite(figures[key])]
         if missing:
             raise ValueError(f"the {name} run has no {', '.join(missing)}")
-    return {
+    figures = {
         "locked": int(settling["locked"] and locked["count_right"] and locked["sign_right"] and locked["logic_lock"]),
         "fallback_locked": int(locked["fallback_locked"]),
         "phase_error_ps": settling["phase_error_ps"],
         "spur_dbc": max(settling["spur_dbc"], locked["spur_dbc"]),
         "model_error_pct": locked["model_error_pct"],
         "power_mw": locked["power_mw"],
-        "step_slips": settling["step_slips"],
-        "step_lock_held": settling["step_lock_held"],
-        "step_vctrl_margin_mv": settling["step_vctrl_margin_mv"],
     }
+    figures.update({key: settling[key] for key in step_keys})
+    return figures
 
 
-def two_runs(found, folder, t_max, clock):
+def two_runs(found, folder, t_max, clock, stepped=True):
     """The loop figures in the two-run form, each named by its run."""
-    settling = settling_run(found, folder, clock)
+    settling = settling_run(found, folder, clock, stepped)
     found = dict(found, feed_start=feed_start(found, folder / "feed"))
     locked = locked_run(found, settling, folder, t_max, clock)
-    figures = combine(settling, locked)
+    figures = combine(settling, locked, stepped)
     print(f"locked: settling run {settling['locked']} (32-cycle window within 50 ps), transistor run count "
           f"{locked['count_right']} and correction {locked['sign_right']}; fallback_locked: transistor run, "
           f"{FALLBACK_CYCLES} cycles on the mirror; phase_error_ps: settling run; spur_dbc: the worse of the "
           f"settling run ({settling['spur_dbc']:.2f} dBc) and the transistor run ({locked['spur_dbc']:.2f} dBc); "
-          "model_error_pct and power_mw: transistor run; step_slips, step_lock_held and step_vctrl_margin_mv: "
-          "settling run after its supply step", flush=True)
+          "model_error_pct and power_mw: transistor run"
+          + ("; step_slips, step_lock_held and step_vctrl_margin_mv: settling run after its supply step" if stepped
+             else ""), flush=True)
     return figures, settling, locked
 
 
@@ -1470,16 +1493,16 @@ def main():
     parser.add_argument("--whole", action="store_true", help="hand runs only: the whole transistor run at any corner")
     parser.add_argument("--swap", default="", help="hand runs only: blocks to replace by their behavioural models")
     parser.add_argument("--supply-step", action="store_true",
-                        help=f"hand runs only: with --whole, step the supply once the run has settled and go on for "
-                             f"{STEP_CYCLES} cycles before the mode switch")
+                        help=f"hand runs only: step the supply once the run has settled and go on for {STEP_CYCLES} "
+                             f"cycles, in the whole run before the mode switch, and in the settling run at any process")
     parser.add_argument("--analyse", metavar="FOLDER", help="hand use: measure an earlier run folder again")
     args = parser.parse_args()
     if args.analyse:
         reanalyse(args.analyse)
         return
     hand = args.step or args.parameters or args.folder or args.cycles or args.whole or args.swap or args.supply_step
-    if args.supply_step and (not args.whole or args.cycles):
-        raise ValueError("--supply-step goes with --whole and a whole run, without --cycles")
+    if args.supply_step and (args.cycles or args.model_only):
+        raise ValueError("--supply-step goes with a whole run or the two runs, without --cycles or --model-only")
     if hand and os.environ.get("SIGNOFF_NETLIST"):
         raise sim.SimulationError("the time step, the parameters and the folder are the bench's own under signoff")
 
@@ -1524,7 +1547,8 @@ def main():
         if figures is None:
             return
     else:
-        figures, settling, locked = two_runs(found, folder, step, clock)
+        stepped = args.supply_step or conditions["process"] in STEP_PROCESSES
+        figures, settling, locked = two_runs(found, folder, step, clock, stepped)
         (folder / "runs.json").write_text(json.dumps({"settling": settling, "transistors": locked}, indent=1) + "\n")
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     print(f"Loop bench took {Clock.now():.0f} s of ngspice CPU in all")

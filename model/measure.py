@@ -131,13 +131,18 @@ def model_error_pct(measured, modelled, initial):
     return float(np.max(np.abs(measured - modelled)) / abs(initial) * 100)
 
 
-def settled_cycle(offsets, slips, window=32, tolerance=1e-12):
-    """The first cycle k at which the means of offsets[k-2w:k-w] and offsets[k-w:k] agree within tolerance.
+def settled_cycle(offsets, slips, window=32, tolerance=1e-12, persist=1):
+    """The first cycle k at which the means of offsets[k-2w:k-w] and offsets[k-w:k] agree within tolerance, and go on
+    agreeing at every cycle up to k + persist - 1.
 
-    Neither window may hold a slip. Returns None when the rule never holds in the record.
+    Neither window may hold a slip. With persist above 1 the rule can't hold where a ringing response only passes
+    through equal means, as when the first window holds an overshoot. Returns None when the rule never holds so in
+    the record.
     """
     if window < 1:
         raise ValueError("window must be at least 1")
+    if persist < 1:
+        raise ValueError("persist must be at least 1")
     _positive("tolerance", tolerance)
     offsets = _series("offsets", offsets, 2 * window)
     flags = np.asarray(slips)
@@ -152,7 +157,13 @@ def settled_cycle(offsets, slips, window=32, tolerance=1e-12):
     earlier = (sums[ends - window] - sums[ends - 2 * window]) / window
     later = (sums[ends] - sums[ends - window]) / window
     clean = slipped[ends] == slipped[ends - 2 * window]
-    held = np.flatnonzero(clean & (np.abs(later - earlier) <= tolerance))
+    good = clean & (np.abs(later - earlier) <= tolerance)
+    if persist > 1:
+        # a run of persist good cycles from each start
+        runs = np.concatenate(([0], np.cumsum(good.astype(int))))
+        starts = np.arange(good.size - persist + 1)
+        good = runs[starts + persist] - runs[starts] == persist
+    held = np.flatnonzero(good)
     return int(ends[held[0]]) if held.size else None
 
 

@@ -261,6 +261,24 @@ def test_settled_cycle_tolerance_is_one_picosecond():
     assert measure.settled_cycle(offsets, np.zeros(96, bool)) == 64
 
 
+def test_settled_cycle_persist_skips_an_overshoot_that_passes_through_equal_means():
+    # a step that overshoots and then creeps back on a slow tail: the window over the overshoot passes through the
+    # mean of the window after it while the tail is still moving
+    cycles = np.arange(400)
+    offsets = -20e-12 - 70e-12 * np.exp(-cycles / 65.0) + 270e-12 * np.exp(-cycles / 3.0)
+    once = measure.settled_cycle(offsets, np.zeros(400, bool))
+    lasting = measure.settled_cycle(offsets, np.zeros(400, bool), persist=32)
+    assert once < 80
+    assert lasting > 200
+    assert abs(np.mean(offsets[lasting:lasting + 32]) + 20e-12) < 3e-12
+
+
+def test_settled_cycle_persist_one_is_the_plain_rule():
+    offsets = tail(400, 30e-12, 24.0)
+    assert measure.settled_cycle(offsets, np.zeros(400, bool), persist=1) == measure.settled_cycle(
+        offsets, np.zeros(400, bool))
+
+
 def test_settled_cycle_never_in_a_ramp():
     offsets = np.arange(300) * 0.1e-12
     assert measure.settled_cycle(offsets, np.zeros(300, bool)) is None

@@ -227,6 +227,14 @@ def test_combine_names_each_figure_by_its_run():
     assert figures["step_slips"] == 0 and figures["step_lock_held"] == 1 and figures["step_vctrl_margin_mv"] == 35.0
 
 
+def test_combine_without_the_step_gives_no_step_figures():
+    plain = {key: value for key, value in SETTLING.items() if not key.startswith("step_")}
+    figures = loop.combine(plain, LOCKED, stepped=False)
+    assert figures["phase_error_ps"] == 12.0 and not any(key.startswith("step_") for key in figures)
+    with pytest.raises(ValueError):
+        loop.combine(plain, LOCKED)
+
+
 @pytest.mark.parametrize("run, key", [("settling", "phase_error_ps"), ("locked", "model_error_pct"),
                                       ("settling", "step_vctrl_margin_mv"), ("settling", "step_slips")])
 def test_combine_missing_or_garbled_fails(run, key):
