@@ -243,11 +243,13 @@ def bias_start(found):
     return start
 
 
-def feed_point(vring, folder):
+def feed_point(vring, folder, vbn=None):
     """The ring feed's operating point with vring held at a voltage: FEED_NODES and vbn (V, by node from the feed's
-    instance) and its current (A)."""
+    instance) and its current (A). vbn comes from the reference diode, or is held at the given voltage."""
     if not 0 < vring < sim.conditions()["vdd"]:
         raise ValueError(f"a settled vring of {vring} V lies outside the supply")
+    bias = ([loopdeck.reference_currents(["iref50"]), *loopdeck.bias_diode()] if vbn is None else
+            [f"Vvbn vbn 0 {vbn:.6f}"])
     deck = "\n".join([
         f"* Ring feed at vring {vring:.4f} V",
         sim.header(sim.corner_name()),
@@ -255,8 +257,7 @@ def feed_point(vring, folder):
         "Vsupply vdd 0 {vdd}",
         "Vanalog vdda 0 {vdd}",
         "Vground vss 0 0",
-        loopdeck.reference_currents(["iref50"]),
-        *loopdeck.bias_diode(),
+        *bias,
         "xfeed vbn vring vdda vss ring_feed",
         f"Vring vring 0 {vring:.6f}",
         ".control",
@@ -280,13 +281,23 @@ def feed_point(vring, folder):
 
 
 def feed_start(found, folder):
-    """vring at found["vring"] and the feed's nodes at their operating point there, by node in the core."""
-    nodes, current = feed_point(found["vring"], folder)
+    """vring at found["vring"] and the feed's nodes at their operating point there, by node in the core.
+
+    vbn stands at the DC voltage that gives the feed's mirror the mean it has under the dividers' kick on vbn, as the
+    ring's settled point found it; the diode's own DC vbn gave the feed 1.4 % more current at ff, and the ring ran
+    0.5 % fast from the start.
+    """
+    if "feed_vbn" not in found:
+        raise ValueError("the block parameters give no feed_vbn, the vbn of the ring's settled point")
+    nodes, current = feed_point(found["vring"], folder, vbn=found["feed_vbn"])
     start = {"xcore.vring": found["vring"]}
     start.update({f"xcore.{node}": value for node, value in nodes.items()})
-    print(f"Feed start: vring {found['vring']:.4f} V (the ring's settled supply at the lock point), and from the "
-          f"feed's operating point at that vring " + ", ".join(f"{node} {value:.4f} V" for node, value in nodes.items())
-          + f"; the feed gives {current * 1e3:.3f} mA there", flush=True)
+    print(f"Feed start: vring {found['vring']:.4f} V (the ring's settled supply at the lock point), vbn "
+          f"{found['feed_vbn']:.4f} V (the DC vbn that gives the feed's mirror its mean under the dividers' kick at "
+          f"the settled point), and from the feed's operating point there " + ", ".join(
+              f"{node} {value:.4f} V" for node, value in nodes.items())
+          + f"; the feed gives {current * 1e3:.3f} mA there, against {found['ring_current'] * 1e3:.3f} mA at the "
+          "settled point", flush=True)
     return start
 
 
@@ -380,7 +391,7 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
     found.update(kvco=lock_point["kvco_held"], kvco_settled=lock_point["kvco_settled"], tau_supply=lock_point["tau"],
                  vring=lock_point["vring"], s_supply=lock_point["s_supply"], g_ring=lock_point["g_ring"],
                  g_feed=lock_point["g_feed"], ring_current=lock_point["current"],
-                 vring_capacitance=lock_point["capacitance"], kvco_preset=preset["kvco_held"],
+                 vring_capacitance=lock_point["capacitance"], feed_vbn=lock_point["vbn"], kvco_preset=preset["kvco_held"],
                  kvco_settled_preset=preset["kvco_settled"], vlock=vlock, ring_cin=capacitance)
     for name, point in (("preset", preset), ("lock point", lock_point)):
         print(f"At the {name} {point['vctrl']:.4f} V: {point['frequency'] / 1e9:.4f} GHz settled, vring "

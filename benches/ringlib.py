@@ -549,7 +549,8 @@ def balance(band, vctrl, folder, supply=None, guess=None, slopes=None):
 
     Returns band, vctrl, supply, frequency (Hz), vring (V), current (A), g_ring (A/V, the ring's mean current slope
     against vring), s_supply (Hz/V, frequency slope against a held vring), g_feed (A/V, the feed's output
-    conductance), gate (V, the feed source's settled gate), mirror (V), control_current (A), runs (held runs used),
+    conductance), gate (V, the feed source's settled gate), mirror (V), vbn (V, the DC vbn that gives the mirror's
+    mean under the next stage's kick), control_current (A), runs (held runs used),
     carried, and cpu (ngspice analysis seconds).
     """
     supply = bench_supply(supply)
@@ -563,7 +564,7 @@ def balance(band, vctrl, folder, supply=None, guess=None, slopes=None):
         current, g_feed = feed_at(line, target)
         return {"band": band, "vctrl": vctrl, "supply": supply, "frequency": frequency, "vring": target,
                 "current": current, "g_ring": g_ring, "s_supply": s_supply, "g_feed": g_feed,
-                "gate": float(np.interp(target, grid, line["gate"])), "mirror": line["mirror"],
+                "gate": float(np.interp(target, grid, line["gate"])), "mirror": line["mirror"], "vbn": line["vbn"],
                 "control_current": control, "runs": runs, "carried": carried, "cpu": cpu}
 
     # Run once at the guess

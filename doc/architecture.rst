@@ -526,7 +526,7 @@ total, limit 20                                6.6
 Jitter at the LO, 10 kHz to 100 MHz                                          ps rms
 ============================================================================ =============
 oscillator with in-loop peaking (at or below -91 dBc/Hz at 1 MHz from 2 GHz)  1.8
-ring feed, its source and gate filter above the doublet                       0.3
+ring feed, its source and its copy below the gate filter's corner            0.3 (2.1 at ff)
 filter resistor                                                              0.6
 charge pump and PFD                                                          0.3
 dividers and driver                                                          0.3
@@ -585,32 +585,50 @@ over its aliases at multiples of 250 MHz. The ring's noise reaches the LO throug
 current through G (1 + L - G)/(1 + L), and an fb edge through G/(1 + L). The divider's and the driver's own LO edges
 reach it directly.
 
-The source figures below are from hand runs of the model bench. CI on commit 1899fe6 gave totals of 0.754, 0.934 and
-0.619 ps at tt, ss and ff.
+The feed's current noise comes from .noise of ``ring_feed`` into vring held at its settled value, with the copy,
+the diode, vbn's diode and the gate filter in the deck. It moves vring through the ring's and the feed's conductance
+and vring's 500 pF, and the ring by its gain on vring, so it enters as a frequency noise of the ring below vring's
+pole and is carried to the LO as the ring's own noise is.
+
+The figures below are from the model bench in CI on commit 4bdad15 (schematic, estimate). The budget was set for the
+ring on vdd, and the fed ring exceeds it: the ring on about 0.43 V of vring swings less and is 4 to 7 dB noisier at
+1 MHz, and below the gate filter's 0.8 MHz corner the feed's copy, diode and vbn noise reaches the ring seven times
+over, where the loop suppresses it least at ff (6.6 MHz of bandwidth). Every corner stays inside the 5 ps limit.
 
 ======================================== ====== ====== ====== ======
 Integrated LO jitter, model estimate     Budget tt     ss     ff
 ======================================== ====== ====== ====== ======
-ring with in-loop peaking, ps            1.8    0.493  0.707  0.359
-filter resistor, ps                      0.6    0.517  0.538  0.463
-charge pump, ps                          0.3    0.229  0.264  0.192
-dividers and driver, ps                  0.3    0.070  0.101  0.053
-total, limit 5, ps                       2.0    0.754  0.933  0.619
-free ring L(1 MHz) from 2 GHz, dBc/Hz    -91    -98.0  -95.9  -100.7
-simulator CPU, minutes                          2.0    1.9    2.1
+ring with in-loop peaking, ps            1.8    0.984  1.057  1.100
+ring feed, ps                            0.3    0.880  0.433  2.080
+filter resistor, ps                      0.6    0.500  0.618  0.369
+charge pump, ps                          0.3    0.210  0.279  0.153
+dividers and driver, ps                  0.3    0.088  0.130  0.076
+total, limit 5, ps                       2.0    1.430  1.335  2.388
+free ring L(1 MHz) from 2 GHz, dBc/Hz    -91    -93.3  -92.1  -94.0
 ======================================== ====== ====== ====== ======
 
-The in-loop peaking of the ring's noise is 1.1 dB near 36 MHz at tt. The filter resistor is the largest source at tt
-and ff. A reference with 100 fs of white edge jitter would add about 40 fs in root sum square.
+On the ring as it ran from vdd, CI on commit 1899fe6 gave totals of 0.754, 0.934 and 0.619 ps. A reference with
+100 fs of white edge jitter would add 31 to 42 fs in root sum square. ``doc/plots/phase_noise_tt.png`` shows the
+sources at tt with the supply spurs for 1 mV of ripple at 10 and 50 MHz.
 
 Settling rule
 -------------
 
 The loop bench reads its figures from a settled loop. The loop counts as settled once the means of fb - ref over two
-successive 32-cycle windows agree within 1 ps with no slip. The bench runs a corner to the cycle at which the sampled
-model, with the parameters measured at that corner, meets the rule, plus 64 cycles of margin. It then checks the rule
-on the simulated data and fails if the rule never held. Lock, the static phase error and the reference spur are read
-over the 32 cycles after the rule held.
+successive 32-cycle windows agree within 1 ps with no slip, and go on agreeing so at each of the next 31 cycles. The
+second condition keeps a ringing response out: at ss the fed ring's slow doublet tail and the first overshoot once
+gave two windows equal means while fb - ref still crept by 3 ps every 8 cycles. The bench runs a corner to the cycle
+at which the sampled model, with the parameters measured at that corner, meets the rule, plus 96 cycles of margin.
+It then checks the rule on the simulated data and fails if the rule never held. Lock, the static phase error and the
+reference spur are read over the 32 cycles from the first cycle of the rule's run.
+
+The supply step follows the settling window. A quarter period after the window the bench steps vdd and vdda
+together by 35 mV in 1 ns (down from 0.70 V and above, up below it), and the run goes on for 100 reference cycles.
+The bench prints the peak of fb - ref from the window's mean, the time from which it stays within 5 ps of that mean,
+the slips, the logic's lock output over the 100 cycles and the least margin of vctrl to the pump's window. In the
+settling run the behavioural ring carries the supply through its vring state: the ring's fitted DC pushing, its
+response at 10 and 50 MHz and vring's time constant, all measured at the corner with the reference current held.
+CI runs the step at tt; ss and ff run it by hand with ``--supply-step``, which holds CI under its CPU budget.
 
 The whole transistor loop needs 117 to 220 cycles to meet the rule, at a 5 ps step (3 ps at ff), and takes 44 to 56
 CPU-minutes a corner (schematic, the loop bench's whole run in CI on commit e04b1d6 at tt and by hand at ss and ff),

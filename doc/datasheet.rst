@@ -235,6 +235,62 @@ The whole transistor run from the preset at tt (by hand on commit 91a63c5, schem
 resistor and comparator changed, it gave 20.8 and 8.2 ps and model errors of 15.2 and 10.3 % at ss and ff (by hand);
 those corners have not been run since.
 
+Supply rejection
+----------------
+
+The ring runs on its own node vring, fed 0.7 mA by ``ring_feed`` from vdda with 500 pF on vring, so its frequency
+follows vctrl and follows the supplies only through the feed's output conductance (``doc/architecture.rst``, The
+oscillator's supply). The ripple figures are for 1 mV peak on vdd and vdda together, the ring's deviation
+demodulated over at least three ripple cycles, at vctrl 0.34 V, the lock point and 0.53 V; each row is the worst of
+the three. The LO spur is spur = 20 log10(delta_f / 2 / (2 fm)) plus the loop's transfer at fm from the model. From
+the vco, model and references benches in CI on commit 4bdad15 (schematic) unless a run is named.
+
+=================================== ============ ============== ============== ============== =================
+Figure                              Limit        tt             ss             ff             Run
+=================================== ============ ============== ============== ============== =================
+Feed current, vring at lock                      0.710 mA,      0.705 mA,      0.717 mA,      model
+                                                 0.434 V        0.456 V        0.413 V
+Kvco at lock, vring held, settled                1.755, 0.915   1.872, 1.118   1.412, 0.651   model
+                                                 GHz/V          GHz/V          GHz/V
+vring's time constant                            78.7 ns        118.1 ns       48.8 ns        model
+DC pushing at the lock point                     0.470 GHz/V    0.545 GHz/V    0.500 GHz/V    vco
+Ring deviation, 1 mV at 10 MHz                   64.8 kHz       81.1 kHz       85.6 kHz       model
+Ring deviation, 1 mV at 50 MHz                   20.5 kHz       42.4 kHz       18.1 kHz       model
+Loop transfer at 10, 50 MHz                      -2.06, +0.89   -2.86, +1.17   -0.79, +0.47   model
+                                                 dB             dB             dB
+LO spur, 1 mV at 10 MHz             <= -40 dBc   -57.87 dBc     -56.72 dBc     -54.18 dBc     model
+LO spur, 1 mV at 50 MHz             <= -50 dBc   -78.88 dBc     -72.31 dBc     -80.39 dBc     model
+Ripple for a -60 dBc spur, 10 MHz                0.78 mV        0.69 mV        0.51 mV        from the row
+Ripple for a -60 dBc spur, 50 MHz                8.8 mV         4.1 mV         10.5 mV        from the row
+vctrl margin after a whole-range    >= 0 mV      56.5 mV        17.2 mV        11.9 mV        vco
+drift
+35 mV step in 1 ns: peak of                      +59.3 ps       -86.7 ps       +97.6 ps       settling run
+fb - ref from its settled mean
+Step: slips in 100 cycles           0            0              0              0              settling run
+Step: lock output held              1            1              1              1              settling run
+Step: least vctrl margin to the     >= 0 mV      79.6 mV        31.7 mV        37.1 mV        settling run
+pump's window
+Feed settled within 1 % after a     <= 2000 ns   1,372 ns       1,876 ns       921 ns         references
+1 ns supply ramp
+=================================== ============ ============== ============== ============== =================
+
+The ripple for a -60 dBc spur scales the 1 mV row linearly. The step is down by 35 mV from 0.70 and 0.735 V (tt,
+ff) and up from 0.665 V (ss). CI runs it at tt (loop bench, settling run, in CI on commit 4bdad15); ss is the loop
+bench by hand with ``signoff sim`` on the work tree just before commit 4bdad15, with its settling rule and with the
+step still run at every process, and ff is the loop bench by hand with ``--supply-step`` on commit 4bdad15, whose settling run gave the figures
+(158 s of ngspice CPU for the step's 100 cycles). At no corner is fb - ref back within 5 ps of its settled mean by
+the end of the 100 cycles: the step moves the lock point by the DC pushing, and the type-2 loop walks vctrl there
+through C1.
+
+The whole transistor run with the step at tt (``make loop-whole CORNER=tt``, by hand on commit feca4ee, schematic)
+locked with a static phase error of 7.60 ps and a spur of -75.26 dBc, and after the step fb - ref peaked +80.9 ps
+from its settled mean 52 cycles later, with no slip, vctrl from 0.4327 to 0.4631 V (66.9 mV inside the window), in
+2,022 s of ngspice CPU (1,399 to the step). It has no logic, so it judges lock by fb - ref staying within 50 ps,
+which the peak leaves. Its vctrl moved at least 30 mV against 18 mV in the settling run: the bench's reference
+generator, PMOS copies on vdd, moves iref50 with the supply, and the feed copies iref50, so the ring moves about
+12 MHz for 1 % of iref50 at tt (estimate). The chip's iref50 must therefore not follow the supply
+(``signoff/pending``, ``iref50_supply_path``). ``doc/plots/lock_transient_tt.png`` shows this run.
+
 Driver noise
 ------------
 

@@ -150,6 +150,26 @@ Loop bench failed in CI on the supply step's CPU split
    09dbf58). The bench now prints that the split is not known when ngspice prints no progress, and judges nothing on
    it.
 
+Settling rule met on the overshoot at ss
+   In CI on commit feca4ee the settling run at ss met the settling rule at cycle 65, where the 32-cycle window over
+   the first overshoot had the same mean as the window after it, while fb - ref still crept from -48.9 to -37.4 ps
+   over cycles 64 to 96 on the fed ring's slow doublet tail. It read 42.4 ps of static phase error. The rule must now
+   go on holding for 32 cycles, and the run keeps 64 spare cycles after the model's settling: the same corner then
+   met the rule at cycle 237 with 23.7 ps (loop bench by hand).
+
+Step window past the record's end
+   The settling runs at ss and ff stopped with "the window lies outside the record" in CI on commit feca4ee,
+   because the step's window ended at a stop time of 1.0907000000000002e-06 s and ngspice's last point printed as
+   1.0907e-06 s. A window may now end up to 1 ps past the record's last point.
+
+Fallback run at ff started off frequency
+   In CI on commit 4bdad15 the transistor runs at ff held vbn at the reference diode's own DC value, 0.3411 V, which
+   gave the feed 0.727 mA where the ring's settled point, with the dividers' kick on vbn, has 0.717 mA. vring rose,
+   the ring ran at 2.0096 GHz from the start, and fb - ref in the late run drifted to -138 ps on the mirror, so
+   lock_fallback read 0. The runs now hold vbn, and start the feed's nodes, at the DC vbn that gives the feed's
+   mirror its mean under the kick (0.3396 V at ff): the feed gives 0.717 mA, the ring starts at 2.0018 GHz, and the
+   late run stays within -27 to -39 ps on the mirror (loop bench by hand at ff).
+
 Filter capacitors exchanged no longer broke lock
    The fault case that exchanges C1 and C2 had failed the model's lock from reset, because it left the loop with
    about -3 degrees of margin. On the fed ring it settles within 650 reference cycles at every corner's gains (model,

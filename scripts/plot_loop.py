@@ -36,11 +36,16 @@ def main():
     for axis in (phase, control):
         axis.axvspan(edges[held], edges[held + 31], color="tab:green", alpha=0.15)
         axis.axvline(setup["t_switch"] * 1e9, color="tab:red", linewidth=1)
+        if "t_step" in setup:
+            axis.axvline(setup["t_step"] * 1e9, color="tab:purple", linewidth=1, linestyle="--")
         axis.grid(alpha=0.3)
     phase.plot([], [], color="tab:green", alpha=0.3, linewidth=6, label="32 cycles after the settling rule held")
     phase.plot([], [], color="tab:red", linewidth=1, label="driver to its mirror")
+    if "t_step" in setup:
+        phase.plot([], [], color="tab:purple", linewidth=1, linestyle="--",
+                   label=f"supply step {setup['step_change'] * 1e3:+.0f} mV in 1 ns")
     phase.set_ylabel("fb - ref (ps)")
-    phase.legend(loc="lower right", fontsize=8)
+    phase.legend(loc="upper center", fontsize=8)
     control.set_ylabel("vctrl (mV)")
     control.set_xlabel("time (ns)")
     phase.set_title(f"Closed-loop settling at {corner}, whole transistor run, "

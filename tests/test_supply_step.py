@@ -197,14 +197,24 @@ def feed_log(values, current=0.91e-3, vbn=0.35):
     return "\n".join(lines + ([f"v(vbn) = {vbn:.6e}"] if vbn is not None else []) + [f"i(vring) = {current:.6e}"])
 
 
+FOUND = {"vring": 0.46, "feed_vbn": 0.35, "ring_current": 0.7e-3}
+
+
 def test_feed_start_puts_vring_and_the_feed_nodes_in_the_core(monkeypatch, tmp_path):
     values = {"mirror": 0.43, "source_gate": 0.4301, "copy_source": 0.102}
     decks = []
     monkeypatch.setattr(loop.sim, "run", lambda deck, folder, name: decks.append(deck) or feed_log(values))
-    start = loop.feed_start({"vring": 0.46}, tmp_path)
+    start = loop.feed_start(FOUND, tmp_path)
     assert start == {"xcore.vring": 0.46, "xcore.xfeed.mirror": 0.43, "xcore.xfeed.source_gate": 0.4301,
                      "xcore.xfeed.copy_source": 0.102, "xcore.vbn": 0.35}
     assert "Vring vring 0 0.460000" in decks[0] and "\nop\n" in decks[0]
+    # vbn is held at the settled point's DC equivalent, not made by the diode
+    assert "Vvbn vbn 0 0.350000" in decks[0] and "iref50" not in decks[0]
+
+
+def test_feed_start_needs_the_settled_vbn(tmp_path):
+    with pytest.raises(ValueError):
+        loop.feed_start({"vring": 0.46, "ring_current": 0.7e-3}, tmp_path)
 
 
 @pytest.mark.parametrize("change", ["missing", "outside", "current", "vbn"])
@@ -221,7 +231,7 @@ def test_feed_start_garbled_fails(monkeypatch, tmp_path, change):
         vbn = None
     monkeypatch.setattr(loop.sim, "run", lambda deck, folder, name: feed_log(values, current, vbn))
     with pytest.raises(loop.sim.SimulationError):
-        loop.feed_start({"vring": 0.46}, tmp_path)
+        loop.feed_start(FOUND, tmp_path)
 
 
 def test_transistor_start_needs_the_feed():
