@@ -25,7 +25,7 @@ sim: venv
 	signoff sim signoff/instra.toml $(BENCH) --corner $(CORNER)
 
 # The whole transistor loop at one corner, from the preset through settling, the mode switch and a 35 mV supply step:
-# a hand run of about 35 CPU-minutes at tt, outside CI, whose figures the README records
+# a hand run of about 44 CPU-minutes at tt, outside CI, whose figures the README records
 loop-whole: venv
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/loop.py --whole --supply-step --folder build/whole_$(CORNER)
 

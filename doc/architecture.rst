@@ -520,7 +520,11 @@ pfd, cp, ota5t, driver_bias (loops 1.5)        1.8
 cml_driver with predriver (3.0 + 1.0 mA)       2.8
 logic (routed, flow bench)                     0.40
 total, limit 20                                6.6
+measured: analog (loop bench) and logic        5.45 + 0.43
 ============================================== ===========
+
+The measured analog power is the locked transistor run's at tt, vdd and vdda summed (loop bench in CI on a fresh
+clone of commit 5c9504f), and the logic's is the routed netlist's (flow bench).
 
 ============================================================================ =============
 Jitter at the LO, 10 kHz to 100 MHz                                          ps rms

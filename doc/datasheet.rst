@@ -144,17 +144,18 @@ and the second fails the search as above.
 Block figures
 -------------
 
-From the ``signoff run`` of CI on commit 4bd2835, schematic, except the driver, trim and comparator rows, which are
-from CI on a fresh clone of commit 96ec3dc.
+From the ``signoff run`` of CI on a fresh clone of commit 5c9504f, schematic. The ring's figures are those of the
+fed ring settled on vring.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
 =============================== ================ ============ ============ ============ ===============
-Lowest band frequency           <= 1.8 GHz       0.943 GHz    0.561 GHz    1.616 GHz    vco
-Highest band frequency          >= 2.2 GHz       4.385 GHz    2.919 GHz    6.314 GHz    vco
-Least band overlap              >= 30 % of step  93.7 %       43.8 %       171.4 %      vco
-Band nearest 2.0 GHz, 0.6 vdd                    11           4            26           vco
-Kvco there                                       1.702 GHz/V  1.444 GHz/V  1.793 GHz/V  vco
+Lowest band frequency           <= 1.8 GHz       1.121 GHz    0.891 GHz    1.418 GHz    vco
+Highest band frequency          >= 2.2 GHz       3.310 GHz    2.919 GHz    3.647 GHz    vco
+Least band overlap              >= 30 % of step  88.9 %       51.8 %       134.4 %      vco
+Band nearest 2.0 GHz, 0.6 vdd                    11           6            18           vco
+Kvco there, vring held                           1.893 GHz/V  1.816 GHz/V  1.670 GHz/V  vco
+Kvco there, vring settled                        0.997 GHz/V  1.066 GHz/V  0.776 GHz/V  vco
 Pump current at 0.6 vdd         50 uA            50.13 uA     49.53 uA     50.63 uA     cp
 Pump up against down            <= 5 %           0.03 %       0.75 %       0.02 %       cp
 Dummy node against vctrl        <= 5 mV          2.2 mV       3.7 mV       2.0 mV       cp
@@ -177,33 +178,36 @@ the other.
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on commit 96ec3dc. Every
-parameter is measured by that bench at its corner, and lock time and area come from the model.
+From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on a fresh clone of commit
+5c9504f. Every parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
 Figure                          Limit            tt           ss           ff
 =============================== ================ ============ ============ ============
-Band chosen from reset                           11           4            26
-Kvco at the lock point                           1.702 GHz/V  1.349 GHz/V  1.793 GHz/V
-Pump up, down                                    50.09 uA     49.72 uA     50.63 uA
-Ring edge to fb edge                             66.1 ps      90.5 ps      50.0 ps
-Loop bandwidth (model)                           11.63 MHz    10.80 MHz    10.24 MHz
-Phase margin (model)                             62.9 deg     62.1 deg     62.3 deg
-Lock from reset (model)         <= 15 us         5.96 us      9.74 us      5.96 us
-Integrated LO jitter (estimate) <= 5 ps          0.75 ps      0.93 ps      0.62 ps
-Area (estimate)                 reported         111,931 um2
+Band chosen from reset                           11           6            18
+Kvco at the lock point, held                     1.755 GHz/V  1.872 GHz/V  1.412 GHz/V
+Kvco at the lock point, settled                  0.915 GHz/V  1.118 GHz/V  0.651 GHz/V
+Pump up, down                                    50.16 uA     49.49 uA     50.69 uA
+Ring edge to fb edge                             176.0 ps     100.7 ps     296.2 ps
+Loop bandwidth (model)                           10.08 MHz    12.41 MHz    6.55 MHz
+Phase margin (model)                             69.5 deg     62.0 deg     73.4 deg
+Lock from reset (model)         <= 15 us         5.96 us      5.96 us      5.96 us
+Integrated LO jitter (estimate) <= 5 ps          1.43 ps      1.33 ps      2.39 ps
+Area (estimate)                 reported         412,702 um2
 =============================== ================ ============ ============ ============
 
 Lock from reset runs the RTL of ``instra_ctrl`` in Icarus around the sampled loop, from reset release to the rising
 edge of lock, and counts only if lock then stays high and the loop's phase error stays within 50 ps for 512 cycles.
-At ss the band search needs its second pass, because band 16 runs under half of 2.0 GHz there, which adds 3.8 us.
-The area is an estimate from the fins and capacitors of the schematic, not from a layout (``model/area.py``). The
-two 100 pF dominant-pole capacitors of the bias loops are most of it.
+The fed ring's band 16 runs over half of 2.0 GHz at every corner, so the band search needs no second pass. The area
+is an estimate from the fins and capacitors of the schematic, not from a layout (``model/area.py``). The feed's
+500 pF on vring and 100 pF on its gate and the bias loops' two 100 pF dominant-pole capacitors are most of it. The
+ring edge to fb edge is longest at ff, where ``cml2cmos`` takes 238 ps of it with the fed ring's lower swing.
 
 Closed loop
 -----------
 
-From the loop bench in the ``signoff run`` of CI on commit 96ec3dc, in the specification's two runs at every corner
+From the loop bench in the ``signoff run`` of CI on a fresh clone of commit 5c9504f, in the specification's two runs
+at every corner
 (``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
 own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
 with a 300 ps phase step and is read over the 32 cycles after the settling rule held. The transistor runs are the
@@ -216,24 +220,26 @@ Figure                          Limit            tt           ss           ff   
 =============================== ================ ============ ============ ============ =====================
 Locked, resistive bias          1                1            1            1            both
 Locked, fallback mirror         1                1            1            1            transistor
-Static phase error, settled     <= 25 ps         9.0 ps       20.8 ps      7.2 ps       settling
-Reference spur at the LO        <= -35 dBc       -59.9 dBc    -66.0 dBc    -53.3 dBc    worse of both
-Model against transistors       <= 20 %          4.5 %        1.8 %        7.4 %        transistor
-vctrl at lock                   0.34 to 0.53 V   0.410 V      0.452 V      0.442 V      settling
-Settling rule held at cycle                      163          232          67           settling
-Analog power, locked            <= 20 mW         6.69 mW      5.41 mW      8.42 mW      transistor
+Static phase error, settled     <= 25 ps         8.7 ps       23.7 ps      7.0 ps       settling
+Reference spur at the LO        <= -35 dBc       -77.4 dBc    -62.9 dBc    -67.1 dBc    worse of both
+Model against transistors       <= 20 %          4.4 %        1.8 %        4.3 %        transistor
+vctrl at lock                   0.34 to 0.53 V   0.433 V      0.391 V      0.466 V      settling
+Settling rule held at cycle                      186          237          157          settling
+Analog power, vdd and vdda      <= 20 mW         5.45 mW      4.74 mW      6.17 mW      transistor
 =============================== ================ ============ ============ ============ =====================
 
-The analog power includes the three reference currents and the bias loops' 0.45 to 0.9 mA a string. The logic's
-routed power is in Logic implementation. At ss the late run's tail bias left its operating point by more than 1 % in
-the power window, so the ss power carries that offset (``signoff/pending``, ``transistor_run_tail_gate``). The static phase error at ss is 20.8 ps against 25 ps, the least margin
-of the loop rows. The spur of the transistor run includes the correction of its 30 ps step, so it errs high; the
-settling runs give -85.57, -65.96 and -87.55 dBc.
+The analog power sums vdd and vdda and includes the three reference currents and the bias loops' 0.45 to 0.9 mA a
+string. The logic's routed power is in Logic implementation. At ss the late run's tail gate is within 1 % of its
+operating point only from 50.2 ns and the tail current from 58.2 ns, so the ss power carries up to 2.5 % of that
+offset (``signoff/pending``, ``transistor_run_tail_gate``). The static phase error at ss, 23.7 ps against 25 ps, is
+the least margin of the loop rows (``signoff/pending``, ``phase_error_ss_margin``). The spur of the transistor run
+includes the correction of its 30 ps step, so it errs high; the settling runs give -86.29, -63.97 and -90.58 dBc.
 
-The whole transistor run from the preset at tt (by hand on commit 91a63c5, schematic) gave a static phase error of
-10.07 ps, a spur of -84.69 dBc, a model error of 3.55 % and 6.690 mW (``doc/plots/lock_transient_tt.png``). Before the trim's
-resistor and comparator changed, it gave 20.8 and 8.2 ps and model errors of 15.2 and 10.3 % at ss and ff (by hand);
-those corners have not been run since.
+The whole transistor run from the preset at tt with the supply step (``make loop-whole CORNER=tt``, by hand on commit
+5c9504f, schematic) locked with a static phase error of 9.54 ps, a spur of -85.14 dBc, a model error of 14.26 % and
+5.451 mW, with the settling rule held at cycle 160 (``doc/plots/lock_transient_tt.png``). Its step is in Supply
+rejection. The whole run at ss and ff has not been run on the fed ring (``signoff/pending``,
+``whole_run_model_error``).
 
 Supply rejection
 ----------------
@@ -243,7 +249,8 @@ follows vctrl and follows the supplies only through the feed's output conductanc
 oscillator's supply). The ripple figures are for 1 mV peak on vdd and vdda together, the ring's deviation
 demodulated over at least three ripple cycles, at vctrl 0.34 V, the lock point and 0.53 V; each row is the worst of
 the three. The LO spur is spur = 20 log10(delta_f / 2 / (2 fm)) plus the loop's transfer at fm from the model. From
-the vco, model and references benches in CI on commit 4bdad15 (schematic) unless a run is named.
+the vco, model and references benches in CI on commits 4bdad15 and 5c9504f, which gave the same figures (schematic),
+unless a run is named.
 
 =================================== ============ ============== ============== ============== =================
 Figure                              Limit        tt             ss             ff             Run
@@ -282,10 +289,9 @@ step still run at every process, and ff is the loop bench by hand with ``--suppl
 the end of the 100 cycles: the step moves the lock point by the DC pushing, and the type-2 loop walks vctrl there
 through C1.
 
-The whole transistor run with the step at tt (``make loop-whole CORNER=tt``, by hand on commit feca4ee, schematic)
-locked with a static phase error of 7.60 ps and a spur of -75.26 dBc, and after the step fb - ref peaked +80.9 ps
-from its settled mean 52 cycles later, with no slip, vctrl from 0.4327 to 0.4631 V (66.9 mV inside the window), in
-2,022 s of ngspice CPU (1,399 to the step). It has no logic, so it judges lock by fb - ref staying within 50 ps,
+The whole transistor run with the step at tt (``make loop-whole CORNER=tt``, by hand on commit 5c9504f, schematic)
+settled by the rule at cycle 160, and after the step fb - ref peaked +82.0 ps from its settled mean, with no slip,
+vctrl from 0.4327 to 0.4631 V (66.9 mV inside the window), in 2,625 s of ngspice CPU (648 s of it after the step). It has no logic, so it judges lock by fb - ref staying within 50 ps,
 which the peak leaves. Its vctrl moved at least 30 mV against 18 mV in the settling run: the bench's reference
 generator, PMOS copies on vdd, moves iref50 with the supply, and the feed copies iref50, so the ring moves about
 12 MHz for 1 % of iref50 at tt (estimate). The chip's iref50 must therefore not follow the supply

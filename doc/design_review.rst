@@ -970,27 +970,32 @@ on the ring that ran from vdd.
      - blocking
      - The ring runs on its own node vring, fed 0.7 mA by ``ring_feed``, a PMOS source whose gate rides on vdda
        through its filter, with 500 pF on vring. The always-on footers take their gate from vring.
-     - Oscillator bench (DC pushing at the lock point) and model bench (the ripple response at three vctrl points).
+     - Oscillator bench (DC pushing at the lock point: 0.470, 0.545 and 0.500 GHz/V at tt, ss and ff) and model
+       bench (the ripple response at three vctrl points), in CI on commit 5c9504f.
    * - 2
      - 1 mV peak of ripple at 50 MHz gave about -34 dBc at the LO, with the loop peaking by 1.7 dB there, and 1 mV at
        10 MHz about -23 dBc, with 1.3 dB of suppression.
      - blocking
      - As case 1. The decoupling holds vring's ripple to about 1/70 of vdda's at 10 MHz and less above.
-     - Model bench, rows ``supply_spur_10m`` (at most -40 dBc) and ``supply_spur_50m`` (at most -50 dBc), worst of
-       vctrl 0.34 V, the lock point and 0.53 V at every corner.
+     - Model bench, rows ``supply_spur_10m`` (at most -40 dBc; -57.9, -56.7 and -54.2 dBc) and ``supply_spur_50m``
+       (at most -50 dBc; -78.9, -72.3 and -80.4 dBc), worst of vctrl 0.34 V, the lock point and 0.53 V at every
+       corner, in CI on commit 5c9504f.
    * - 3
      - A 35 mV supply step in 1 ns while locked moved fb - ref by +750 and -650 ps, back within 5 ps only after about
        420 and 400 ns. After the step up vctrl dipped to 0.333 V, under the pump's window.
      - serious
      - As case 1.
-     - Loop bench, the settling run's step at every corner, rows ``supply_step_slips``, ``supply_step_lock`` and
-       ``supply_step_window``, and the whole transistor run with the step at tt by hand.
+     - Loop bench, the settling run's step, rows ``supply_step_slips``, ``supply_step_lock`` and
+       ``supply_step_window``, in CI at tt and by hand at ss and ff (peaks of +59.3, -86.7 and +97.6 ps, no slip,
+       lock held, 79.6, 31.7 and 37.1 mV of margin), and the whole transistor run with the step at tt by hand on
+       commit 5c9504f (+82.0 ps, no slip, 66.9 mV).
    * - 4
      - A supply that drifts across 0.665 to 0.735 V after a band search at one end moved vctrl by about 130 mV, more
        than the window leaves on either side of the lock points (0.410, 0.451 and 0.442 V at tt, ss and ff).
      - blocking
      - As case 1.
-     - Oscillator bench, row ``supply_drift_window``.
+     - Oscillator bench, row ``supply_drift_window`` (56.5, 17.2 and 11.9 mV at tt, ss and ff in CI on commit
+       5c9504f), with the reference current held; ``signoff/pending``, ``iref50_supply_path``.
 
 Fresh review of the ring's supply
 ---------------------------------

@@ -30,31 +30,31 @@ design failures in `doc/failures.rst`.
 ## Results
 
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
-area and jitter are from the model, and the jitter and the driver's noise are estimates from simulated sensitivities
-and device noise. Each figure names the bench that made it. The figures come from the `signoff run` of CI on a fresh
-clone of commit 96ec3dc, which passed every row of the specification (45 of 45). Open cases are listed in
+area, jitter and the supply spurs are from the model, and the jitter and the driver's noise are estimates from
+simulated sensitivities and device noise. Each figure names the bench that made it. The figures come from the
+`signoff run` of CI on a fresh clone of commit 5c9504f, which ended in SIGNOFF PASS (52 of 52 rows, 4 of 4 faults). Open cases are listed in
 `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 1.8 GHz | 0.9427 GHz | 0.5609 GHz | 1.6162 GHz | vco, schematic |
-| Highest band frequency | at least 2.2 GHz | 4.385 GHz | 2.9186 GHz | 6.3141 GHz | vco, schematic |
-| Least band overlap | at least 30 % of a step | 93.68 % | 43.79 % | 171.37 % | vco, schematic |
+| Lowest band frequency | at most 1.8 GHz | 1.1206 GHz | 0.891 GHz | 1.4182 GHz | vco, schematic, fed ring settled |
+| Highest band frequency | at least 2.2 GHz | 3.3099 GHz | 2.9193 GHz | 3.6469 GHz | vco, schematic, fed ring settled |
+| Least band overlap | at least 30 % of a step | 88.93 % | 51.81 % | 134.38 % | vco, schematic |
 | Loop locked | 1 | 1 | 1 | 1 | loop, settling and transistor runs, schematic |
 | Locked on the fallback mirror | 1 | 1 | 1 | 1 | loop, transistor runs, schematic |
-| Static phase error, settled | at most 25 ps | 9.006 ps | 20.77 ps | 7.201 ps | loop, settling run, schematic |
-| Reference spur at the LO | at most -35 dBc | -59.92 dBc | -65.96 dBc | -53.25 dBc | loop, worse of both runs, schematic |
-| Model against transistors | at most 20 % | 4.49 % | 1.82 % | 7.43 % | loop, transistor runs and model |
-| Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 0.7555 ps | 0.9357 ps | 0.6202 ps | model, estimate |
+| Static phase error, settled | at most 25 ps | 8.717 ps | 23.749 ps | 6.955 ps | loop, settling run, schematic |
+| Reference spur at the LO | at most -35 dBc | -77.44 dBc | -62.92 dBc | -67.09 dBc | loop, worse of both runs, schematic |
+| Model against transistors | at most 20 % | 4.41 % | 1.75 % | 4.31 % | loop, transistor runs and model |
+| Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 1.4301 ps | 1.3345 ps | 2.3875 ps | model, estimate |
 | Driver phase-noise gain at 1 kHz, least case of the generator | at least 6 dB | 9.86 dB | 6.97 dB | 12.41 dB | driver, schematic, estimate |
 | Driver period jitter (stretch) | at most 300 fs | 152.6 fs | 180.9 fs | 142.0 fs | driver, schematic, estimate |
 | Driver swing at the fundamental | at least 400 mV | 528.8 mV | 613.4 mV | 447.7 mV | driver, schematic |
 | Fallback swing at the fundamental | at least 400 mV | 533.7 mV | 616.6 mV | 451.8 mV | driver, schematic |
 | Tail error after trim, worst of 20 samples and two drifts | at most 8 % | 3.681 % | 3.492 % | 6.043 % | trim, schematic |
-| Lock from reset | at most 15 us | 5.964 us | 9.74 us | 5.964 us | model, model with the RTL |
-| Analog power | at most 20 mW | 6.691 mW | | | loop, transistor run, schematic |
+| Lock from reset | at most 15 us | 5.964 us | 5.964 us | 5.964 us | model, model with the RTL |
+| Analog power, vdd and vdda | at most 20 mW | 5.451 mW | | | loop, transistor run, schematic |
 | Logic power, routed | at most 20 mW | 0.428 mW | | | flow, routed layout with extracted wires, typical Liberty |
-| Total power (goal) | at most 20 mW | 7.12 mW | | | sum of the two rows above |
+| Total power (goal) | at most 20 mW | 5.879 mW | | | sum of the two rows above |
 | Comparator wrong decisions | 0 | 0 | 0 | 0 | comparator, schematic |
 | Dummy node against vctrl | at most 5 mV | 2.224 mV | 3.675 mV | 1.994 mV | cp, schematic |
 | Pump up against down | at most 5 % | 0.029 % | 0.751 % | 0.024 % | cp, schematic |
@@ -70,89 +70,124 @@ clone of commit 96ec3dc, which passed every row of the specification (45 of 45).
 | Bias loops back within 100 ppm after that step | at most 200 ns | 0 ns | 0 ns | 0 ns | references, schematic |
 | Bias loops' least phase margin | at least 45 degrees | 76.0 degrees | 81.3 degrees | 69.4 degrees | references, schematic |
 | Bias loops' least gain at 100 Hz | at least 30 dB | 51.3 dB | 43.4 dB | 54.7 dB | references, schematic |
-| Area (reported) | | 111,931 um2 | | | model, estimate |
+| LO spur, 1 mV of supply ripple at 10 MHz (own row) | at most -40 dBc | -57.87 dBc | -56.72 dBc | -54.18 dBc | model, schematic ring response |
+| LO spur, 1 mV of supply ripple at 50 MHz (own row) | at most -50 dBc | -78.88 dBc | -72.31 dBc | -80.39 dBc | model, schematic ring response |
+| vctrl margin after a whole-range supply drift (own row) | at least 0 mV | 56.47 mV | 17.16 mV | 11.92 mV | vco, schematic |
+| Slips after a 35 mV supply step (own row) | 0 | 0 | 0 | 0 | loop, settling run (ss, ff by hand) |
+| Lock held through the step (own row) | 1 | 1 | 1 | 1 | loop, settling run (ss, ff by hand) |
+| vctrl margin after the step (own row) | at least 0 mV | 79.58 mV | 31.7 mV | 37.1 mV | loop, settling run (ss, ff by hand) |
+| Ring feed settled after a 1 ns supply ramp (own row) | at most 2000 ns | 1371.9 ns | 1876.3 ns | 920.6 ns | references, schematic |
+| Area (reported) | | 412,702 um2 | | | model, estimate |
 
 At the two crossings, ss at -40 C and ff at 125 C, both at 0.665 V (same CI run): the driver's gain (least case) is
 11.55 and 9.34 dB and its swing 623.9 and 440.5 mV, the worst tail error after trim is 5.865 and 4.655 %, the
 comparator made no wrong decision, and the bias loops start in 438.4 and 161.9 ns with least phase margins of 80.6
 and 74.3 degrees (54.3 dB of loop gain at 100 Hz at the cold crossing).
 
+### The ring's supply
+
+The ring runs on its own node vring, fed a fixed 0.7 mA by `ring_feed` from vdda with 500 pF on vring, so the supply
+reaches the ring only through the feed's output conductance. The feed, the pump, its buffer and the loop filter have
+their own supply port vdda on `instra_core`, which the benches tie to vdd at the corner, and the power row sums vdd
+and vdda. On the ring as it ran from vdd, the pushing was 3.13 GHz/V at tt. Now the DC pushing at the lock point is
+0.470, 0.545 and 0.500 GHz/V at tt, ss and ff (vco bench), and the ring moves by 62.4 kHz for 1 mV peak at 10 MHz
+and 20.1 kHz at 50 MHz at the lock point at tt (model bench).
+
+The LO spur is spur = 20 log10(delta_f / 2 / (2 fm)) plus the loop's transfer at fm, where delta_f is the ring's peak
+deviation for 1 mV of ripple and the divide-by-2 halves it. The check on the ring as it ran from vdd: 3.13 GHz/V
+gives delta_f = 3.13 MHz, 1.565 MHz at the LO, and 20 log10(1.565 MHz / 100 MHz) = -36.1 dBc at 50 MHz before the
+loop's 1.7 dB of peaking. On the fed ring at tt at the lock point: 20.1 kHz gives 10.05 kHz at the LO and
+20 log10(10.05 kHz / 100 MHz) = -80.0 dBc, plus the loop's +0.89 dB, -79.1 dBc; at 10 MHz 62.4 kHz gives
+20 log10(31.2 kHz / 20 MHz) = -56.1 dBc, less 2.06 dB of suppression, -58.2 dBc. The rows take the worst of vctrl
+0.34 V, the lock point and 0.53 V at every corner. The ring's own noise and the feed's raised the integrated jitter
+from 0.75, 0.93 and 0.62 ps (ring on vdd) to 1.43, 1.33 and 2.39 ps, inside the 5 ps limit; the static phase error
+at ss rose from 20.8 to 23.7 ps with the lower lock point. Both stand in `signoff/pending`.
+
+CI steps the supply at tt only, because CI took 168 CPU-minutes with the step there (commit 4bdad15), over the 160
+at which the step moves out of CI at ss and ff. The step at ss and ff ran by hand, named in the datasheet (Supply
+rejection): peaks of -86.7 and +97.6 ps, no slip, lock held, and 31.7 and 37.1 mV of vctrl margin.
+
+The whole transistor run with the step at tt (`make loop-whole CORNER=tt`, by hand on commit 5c9504f, schematic)
+locked with a static phase error of 9.54 ps, a spur of -85.14 dBc, a model error of 14.26 % and 5.451 mW, with the
+settling rule held at cycle 160, in 2,625 s of ngspice CPU. After the step fb - ref peaked +82.0 ps from its settled
+mean with no slip and vctrl stayed 66.9 mV inside the pump's window, against +59.3 ps and 79.6 mV in the settling
+run; the bench's reference generator moves iref50 with the supply, which the settling run's ring leaves out
+(`signoff/pending`, `iref50_supply_path`). The run has no logic and judges lock by fb - ref within 50 ps, which the
+step's peak leaves, and its mode switch came 100 cycles after the step with fb - ref still 51.8 ps off, so its
+fallback judgement gave 0 there. `doc/plots/lock_transient_tt.png` shows it.
+
+### The loop runs
+
 The loop rows come from the specification's two runs at every corner, because the whole transistor loop takes about
-39 CPU-minutes at tt and more at ss and ff (over the 30 allowed). The settling run has a behavioural ring and
-dividers, fitted to the bench's own ring and divider runs at the corner, with the phase detector, pump, filter,
-preset and bias diode on transistors and `instra_ctrl` running in Icarus through d_cosim. It settled by the stated
-rule (the means of fb - ref over two successive 32-cycle windows agree within 1 ps with no slip) and gives the
-static phase error and one spur. Two runs of the whole IP on transistors, with `instra_ctrl` in Icarus, start in
-lock with fb 30 ps late and 30 ps early. The logic writes its band, trim code and short lock windows, enables the
-loop with its resume bit, raises lock on the eighth cycle and, in the late run, moves the driver to its mirror. They
-give the count, the correction's sign, the model agreement (half their difference against the model), the fallback
-(8 cycles on the mirror) and the analog power. Lock needs the settling run, both transistor runs and the logic's
-lock output in all three, and the spur is the worse of the two runs. `doc/architecture.rst` (Settling rule) gives
-the whole method.
+44 CPU-minutes at tt and more at ss and ff (over the 30 allowed). The settling run has a behavioural ring and
+dividers, fitted to the bench's own ring and divider runs at the corner, with the ring's held and settled gains,
+vring's time constant and its supply response in a vring state, and with the phase detector, pump, filter, preset
+and bias diode on transistors and `instra_ctrl` running in Icarus through d_cosim. It settled by the stated rule
+(the means of fb - ref over two successive 32-cycle windows agree within 1 ps with no slip, and go on agreeing for
+32 cycles) and gives the static phase error and one spur; at tt it then steps the supply. Two runs of the whole IP on
+transistors, with `instra_ctrl` in Icarus, start in lock with fb 30 ps late and 30 ps early. The logic writes its
+band, trim code and short lock windows, enables the loop with its resume bit, raises lock on the eighth cycle and,
+in the late run, moves the driver to its mirror. They give the count, the correction's sign, the model agreement
+(half their difference against the model), the fallback (8 cycles on the mirror) and the analog power. Lock needs
+the settling run, both transistor runs and the logic's lock output in all three, and the spur is the worse of the
+two runs. `doc/architecture.rst` (Settling rule) gives the whole method.
 
-The whole transistor run (`make loop-whole CORNER=...`, about 40 CPU-minutes at tt) at tt, by hand on commit 91a63c5
-(schematic), gave locked 1 and fallback 1, a static phase error of 10.07 ps, a spur of -84.69 dBc, a model error of
-3.55 % and 6.690 mW, with the settling rule held at cycle 149, in 2,400 s of ngspice CPU.
-`doc/plots/lock_transient_tt.png` shows it. On the design before the trim's resistor moved by 3.5 % and the
-comparator gained its second stage, it gave static phase errors of 20.8 and 8.2 ps, spurs of -66.0 and -87.0 dBc and
-model errors of 15.2 and 10.3 % at ss and ff (by hand); ss and ff have not been run since.
-
-The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model. In the
-same CI run, with fb stuck
-high or low from reset, the search failed into the preset with the pump off and set the search-failed bit 1914
-cycles after reset release, and ran again 4096 cycles later. refclk stopped while locked cleared lock 31 fb edges
-after its last edge, for a 1 us outage and for one that let exactly one counter modulus of extra fb edges through.
-A resume in a band that can't lock timed out after 771 cycles and locked after the full search.
+The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model, whose ring
+tables still come from the ring as it ran from vdd (`signoff/pending`, `logic_plant_tables`). With fb stuck high or
+low from reset, the search failed into the preset with the pump off and set the search-failed bit, and ran again
+4096 cycles later. refclk stopped while locked cleared lock 31 fb edges after its last edge. A resume in a band that
+can't lock timed out and locked after the full search.
 
 The driver's resistive bias is quieter than its fallback mirror by 6.97 dB or more at 1 kHz at every corner and
 crossing (driver bench in the same CI run, schematic, estimate). driver_bias makes the current through its trimmed
 string from a current loop of its own, which irb only starts, and the predriver's 80 nm tail keeps the driver's own
-flicker under the mirror's. The flow bench takes the logic through the kit's stock OpenROAD flow,
-routed with no violation, and times it at the slow and fast corners with a 5 % derate.
+flicker under the mirror's. The flow bench takes the logic through the kit's stock OpenROAD flow, routed with no
+violation, and times it at the slow and fast corners with a 5 % derate.
 
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 96ec3dc took 1,926 s
-(32 minutes) of wall time and 142 CPU-minutes on this 8-core machine, with one hand run of the whole transistor loop
-at low priority beside it. CPU time moves by up to 20 minutes between runs with the machine's other load. The table
-gives the CPU time of each bench at each corner and crossing and of each fault in that run, as the benches print it
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 5c9504f took 2,728 s (45
+minutes) of wall time and 169 CPU-minutes on this 8-core machine, with one hand run of the whole transistor loop beside it.
+CPU time moves by up to 20 minutes between runs with the machine's other load. On commit 4bdad15, with the supply
+step at tt only, CI took 168 CPU-minutes; the step at ss and ff would add about 2 and 3 more, and CI on commit
+feca4ee, with the loop's ss and ff runs stopped before their transistor runs, took 148. The table gives the CPU time
+of each bench at each corner and crossing and of each fault in the run on 5c9504f, as the benches print it
 (simulator time, without Python). The cp bench's figure is the sum of its decks' analysis times. A fault reruns its
 row's bench at every corner that the row names.
 
 | Bench or fault | Share | tt | ss | ff | ss, -40 C, 0.665 V | ff, 125 C, 0.665 V | Runs |
 |---|---|---|---|---|---|---|---|
-| vco | 5 min a corner | 2.6 min | 3.8 min | 2.5 min | | | 97 ring transients a corner at 50 steps a cycle or more |
-| cp | | 1.5 min | 1.5 min | 1.5 min | | | pump at five vctrl points and 0.6 vdd, PFD pulses, PFD held by its enable |
-| divider | 2 min a corner | 1.3 min | 1.3 min | 1.8 min | | | divider chain at 1.2 and 3.5 GHz |
-| driver | 4 min a run | 2.7 min | 2.9 min | 3.1 min | 2.9 min | 3.5 min | trim bisection, both modes set to 3.0 mA, 32 charge kicks, five nudged runs, .noise at eight phases and of vtail in both modes at six offsets |
-| model | 5 min a corner | 3.4 min | 3.9 min | 3.3 min | | | 32 bands, Kvco, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate |
-| loop | 30 min a corner | 15.6 min | 16.8 min | 21.9 min | | | band search, Kvco, pump, PFD, dividers, filter, trim; the settling run with the logic; two transistor runs with the logic |
-| trim | 2 min a run | 1.0 min | 0.5 min | 0.5 min | 0.4 min | 1.0 min | 20 mismatch samples, two whole-range drifts, code-0 check, sweeps and the decision transients |
-| comparator | 1 min a run | 0.3 min | 0.6 min | 0.5 min | 0.5 min | 0.4 min | code search, 8 decisions with planted offsets |
-| references | 1 min a run | 0.5 min | 0.2 min | 0.2 min | 0.2 min | 0.2 min | supply ramp, generator step and AC loop break at codes 0, 16 and 20 |
-| logic | 3 min | 1.8 min | | | | | synthesis, reset test, 34 cases in two Icarus processes |
-| flow | 20 min | 17.5 min | | | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
-| fault filter_caps_swapped | | 4.1 min | 4.4 min | 3.4 min | | | the model bench again, with C1 and C2 exchanged |
-| fault replica_switch_polarity | | 0.2 min | 0.1 min | 0.2 min | | | the trim bench again, which stops at code 0 |
-| fault trim_code_unsettled | | 2.4 min | | | | | the logic bench again, with the unsettled trim |
-| fault flow_period_ns | | 0.6 min | | | | | the flow bench again, which stops after synthesis on the 4 ps clock |
+| vco | 5 min a corner | 2.9 min | 3.3 min | 4.0 min | | | band table of the fed ring settled on vring, gains and vring's time constant at the preset and the lock point, DC pushing over the supply range, fed checks |
+| cp | | 1.0 min | 1.1 min | 1.1 min | | | pump at five vctrl points and 0.6 vdd, PFD pulses, PFD held by its enable |
+| divider | 2 min a corner | 1.0 min | 1.1 min | 2.0 min | | | divider chain at 1.2 and 3.5 GHz at the fed ring's swing |
+| driver | 4 min a run | 1.8 min | 2.1 min | 2.1 min | 1.8 min | 2.1 min | trim bisection, both modes set to 3.0 mA, 32 charge kicks, five nudged runs, .noise at eight phases and of vtail in both modes at six offsets |
+| model | 12 min a corner | 9.8 min | 9.7 min | 12.5 min | | | 32 settled bands, gains, the supply response at three vctrl points, DC pushing, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate with the feed |
+| loop | 30 min a corner | 15.9 min | 14.6 min | 19.9 min | | | band search, gains, the supply response at the lock point, pump, PFD, dividers, filter, trim; the settling run with the logic (with the supply step at tt); two transistor runs with the logic |
+| trim | 2 min a run | 0.7 min | 0.4 min | 0.4 min | 0.3 min | 0.6 min | 20 mismatch samples, two whole-range drifts, code-0 check, sweeps and the decision transients |
+| comparator | 1 min a run | 0.3 min | 0.4 min | 0.3 min | 0.3 min | 0.3 min | code search, 8 decisions with planted offsets |
+| references | 3 min a run | 1.8 min | 2.3 min | 1.4 min | 2.4 min | 1.5 min | supply ramp with the ring's feed, generator step and AC loop break at codes 0, 16 and 20 |
+| logic | 3 min | 1.2 min | | | | | synthesis, reset test, 34 cases in two Icarus processes |
+| flow | 20 min | 10.4 min | | | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
+| fault feed_gate_to_ground | | 9.5 min | 9.6 min | 11.2 min | | | the model bench again, with the feed's gate capacitor tied to vss (10 MHz spur -18.8, -26.7 and -10.9 dBc) |
+| fault replica_switch_polarity | | 0.2 min | 0.1 min | 0.1 min | | | the trim bench again, which stops at code 0 |
+| fault trim_code_unsettled | | 1.5 min | | | | | the logic bench again, with the unsettled trim |
+| fault flow_period_ns | | 0.4 min | | | | | the flow bench again, which stops after synthesis on the 4 ps clock |
 
-The tap selection's decoders and bit inverters were 252 of driver_bias's 314 devices, and CI on commit 27a6d8a took
-196 CPU-minutes. The logic now registers a one-hot tap select word in their place (126 devices), which took the loop
-bench at tt from 20.4 to 15.2 CPU-minutes and the driver bench from 6.1 to 2.2 by hand. The loop bench's transistor
-runs at ff use a 3 ps step, because the phase detector's devices stop runs at 5 ps there. The flow bench spends about
-two thirds of its time in detailed routing.
+The loop bench's transistor runs at ff use a 3 ps step, because the phase detector's devices stop runs at 5 ps there.
+The flow bench spends about two thirds of its time in detailed routing.
 
 ## Sign-off
 
 The project needs the `signoff` command of this machine, which judges every row of the specification from the
 benches. `signoff run signoff/instra.toml` runs it whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason, and the Makefile prints that
-list before the run. CI on a fresh clone of commit 96ec3dc ended in SIGNOFF PASS, with 45 of 45 rows of the
-specification, 4 of 4 faults and the lock passed. `signoff/pending` holds no row of the specification, only the
-project's own open cases: the reviews' cases not yet built, the bench gaps, and the crossings and doubled wire loads
-of the other blocks, which are not run yet. `signoff run --release` has not been run.
+list before the run. CI on a fresh clone of commit 5c9504f ended in SIGNOFF PASS, with 52 of 52 rows (the
+specification's and the project's own), 4 of 4 faults and the goal passed; the lock check had no `../shared/lock`
+beside that clone and was not applicable there. `signoff/pending` holds no row of the specification, only the
+project's own open cases: the reviews' cases not yet built, the bench gaps, the fed ring's jitter and the static phase
+error at ss, which rose but stay inside their limits, the reference current's supply path, and the crossings and
+doubled wire loads of the other blocks, which are not run yet. `signoff run --release` has not been run.
 
 ## Getting started
 
