@@ -1109,13 +1109,12 @@ def settling_run(found, folder, clock, stepped=True):
     phase0 = float(-(FIRST_FB - RING_START) * f_start % N)
     timing = plan(found, f_start, FIRST_FB, phase=PHASE_START)
 
-    # Step the supply a quarter period after the model's run would have stopped, clear of the reference's edges
+    # Step the supply a quarter period after the model's run would have stopped, clear of the reference's edges; the
+    # settling window is read before t_step, which without a step is the run's end
     change = step_change(found["vdd"])
-    t_step = timing["t_stop"] + PERIOD / 4
+    t_step = timing["t_stop"] + PERIOD / 4 if stepped else timing["t_stop"]
     if stepped:
         timing.update(t_step=t_step, t_stop=t_step + STEP_CYCLES * PERIOD, step_change=change)
-    else:
-        t_step = timing["t_stop"]
     timing["t_switch"] = timing["t_stop"]
 
     # Let instra_ctrl start the pump at the falling edge before the first counted reference edge, enabled with resume
@@ -1168,10 +1167,10 @@ def settling_run(found, folder, clock, stepped=True):
 
     # Measure the step against the settled window
     inside = (run["time"] >= window[0]) & (run["time"] <= window[1])
-    stepped = run["time"] >= t_step
+    after_step = run["time"] >= t_step
     vring = run["xcore.xring.vring"]
-    print(f"Behavioural vring {np.mean(vring[inside]):.4f} V over the window, {np.min(vring[stepped]):.4f} to "
-          f"{np.max(vring[stepped]):.4f} V after the step", flush=True)
+    print(f"Behavioural vring {np.mean(vring[inside]):.4f} V over the window, {np.min(vring[after_step]):.4f} to "
+          f"{np.max(vring[after_step]):.4f} V after the step", flush=True)
     step = step_figures(run, found["vdd"], t_step, timing["t_stop"], figures["phase_offset_ps"] * 1e-12,
                         lock=run["lock"])
     print_step(step, change, after, "instra_ctrl's lock output from the step to the end")
