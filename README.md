@@ -32,7 +32,8 @@ design failures in `doc/failures.rst`.
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
 area, jitter and the supply spurs are from the model, and the jitter and the driver's noise are estimates from
 simulated sensitivities and device noise. Each figure names the bench that made it. The figures come from the
-`signoff run` of CI on a fresh clone of commit 5c9504f, which ended in SIGNOFF PASS (52 of 52 rows, 4 of 4 faults). Open cases are listed in
+`signoff run` of CI on a fresh clone of commit 5c9504f, which ended in SIGNOFF PASS (52 of 52 rows, 4 of 4 faults);
+CI on a fresh clone of commit 1fe728e with `../shared` beside it gave every figure the same. Open cases are listed in
 `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
@@ -182,9 +183,10 @@ The flow bench spends about two thirds of its time in detailed routing.
 The project needs the `signoff` command of this machine, which judges every row of the specification from the
 benches. `signoff run signoff/instra.toml` runs it whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason, and the Makefile prints that
-list before the run. CI on a fresh clone of commit 5c9504f ended in SIGNOFF PASS, with 52 of 52 rows (the
-specification's and the project's own), 4 of 4 faults and the goal passed; the lock check had no `../shared/lock`
-beside that clone and was not applicable there. `signoff/pending` holds no row of the specification, only the
+list before the run. CI on a fresh clone of commit 1fe728e, with a copy of `../shared` beside it, ended in SIGNOFF
+PASS, with the lock, 52 of 52 rows (the specification's and the project's own), 4 of 4 faults and the goal passed,
+in 2,469 s of wall time and 164 CPU-minutes. The earlier clean clone of 5c9504f had no `../shared` beside it, so its
+lock check was not applicable. `signoff/pending` holds no row of the specification, only the
 project's own open cases: the reviews' cases not yet built, the bench gaps, the fed ring's jitter and the static phase
 error at ss, which rose but stay inside their limits, the reference current's supply path, and the crossings and
 doubled wire loads of the other blocks, which are not run yet. `signoff run --release` has not been run.
