@@ -561,6 +561,17 @@ Trim decision taken after a stopped reference
    that had held its auto-zeroed offset through the outage. The trim now drops its pass while the synchronised stop
    is high and reads comp three cycles after the strobe (logic case ``reference_stopped_in_trim``).
 
+Logic plant on the ring as it ran from vdd
+   The logic bench's ring tables and loop values were made from an oscillator run of the ring on vdd with the
+   earlier filter (7.1 kOhm, 13.4 pF, 0.37 pF) and were not remade when the ring moved onto its feed, so the plant's
+   bands ran up to 2.2 GHz too fast at ff and carried no vring pole. The tables are now made by
+   ``scripts/ring_tables.py`` from the oscillator bench's log and the loop bench's block parameters at each corner.
+   Each names the hashes of the ring's netlists, and a test fails when either netlist no longer matches. On the new
+   tables three cases failed before they were mended. ``lock_off_frequency`` and ``resume_from_stored_band`` held
+   the ring off frequency with a flat table, but vring's pole still let the pump pull the ring back, so a ring held
+   off now loses that pull too. ``divider_drops_edges`` put its divider limit at 2.3 GHz, above band 16's 2.08 GHz
+   at ff, so no edge was dropped. Its limit now lies three quarters of the way from 2.0 GHz to band 16.
+
 Logic flow
 ----------
 

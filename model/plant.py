@@ -63,7 +63,8 @@ class RingTable:
     Outside the measured points each band follows its end segment, which is how the plant reaches vctrl at power-up.
     """
 
-    def __init__(self, vctrl, frequencies):
+    def __init__(self, vctrl, frequencies, details=None):
+        self.details = dict(details or {})
         vctrl = np.asarray(vctrl, dtype=float)
         frequencies = np.asarray(frequencies, dtype=float)
         if vctrl.ndim != 1 or vctrl.size < 2:
@@ -90,7 +91,8 @@ class RingTable:
             vctrl, frequencies = data["vctrl_v"], data["frequencies_hz"]
         except (OSError, ValueError, KeyError, TypeError) as error:
             raise ValueError(f"{path} is not a ring table: {error}") from error
-        return cls(vctrl, frequencies)
+        details = {key: value for key, value in data.items() if key not in ("vctrl_v", "frequencies_hz")}
+        return cls(vctrl, frequencies, details)
 
     @classmethod
     def from_preset(cls, vpreset, frequencies_at_preset, kvco_hz_per_v):
@@ -102,10 +104,13 @@ class RingTable:
             raise ValueError(f"expected {BANDS} frequencies at the preset, got shape {at_preset.shape}")
         return cls([vpreset, vpreset + 1.0], np.column_stack([at_preset, at_preset + kvco]))
 
-    def to_json(self, generated):
-        """The table as JSON text whose first line is the generator's statement."""
+    def to_json(self, generated, details=None):
+        """The table as JSON text whose first line is the generator's statement, with further keys after it."""
         rows = ",\n    ".join("[" + ", ".join(f"{value:.6e}" for value in row) + "]" for row in self.frequencies)
+        extra = "".join(f' {json.dumps(key)}: {json.dumps(value)},\n' for key, value in (details or {}).items()
+                        if key != "generated")
         return (f'{{"generated": {json.dumps(generated)},\n'
+                f'{extra}'
                 f' "vctrl_v": [{", ".join(f"{value:g}" for value in self.vctrl)}],\n'
                 f' "frequencies_hz": [\n    {rows}]}}\n')
 

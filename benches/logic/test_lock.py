@@ -3,7 +3,7 @@
 import cocotb
 
 import test_support as support
-from test_support import LOSS_LIMIT, OFF_SHARE, flat_ring
+from test_support import LOSS_LIMIT, OFF_SHARE, move_ring
 
 STEADY_CYCLES = 4096
 
@@ -42,7 +42,7 @@ async def lock_off_frequency(dut):
             break
         await harness.run_until(lambda state: False, 64)
         moved = len(harness.history)
-        plant.ring = flat_ring(plant.vpreset, share)
+        move_ring(plant, share)
         cleared = await harness.run_until(lambda state: not state.history[-1].lock, LOSS_LIMIT)
         lost = len(harness.history) - moved
         counts = support.window_counts(harness.history, moved, 32)

@@ -93,14 +93,18 @@ async def startup_ff(dut):
 
 @cocotb.test()
 async def divider_drops_edges(dut):
-    """Dividers that pass a quarter of their edges above 2.3 GHz must send the search to slower bands"""
+    """Dividers that pass a quarter of their edges above a limit between 2.0 GHz and band 16's frequency at the
+    preset must send the search to slower bands"""
     def dropped(case, harness):
         first = harness.plant.ring.frequency(16, harness.plant.vpreset)
         case.note(f"band 16 runs at {first / 1e9:.3f} GHz at the preset; {harness.plant.dropped} fb edges dropped")
         case.check(harness.plant.dropped > 0, "no edge was dropped, so the case tested nothing")
 
+    # Put the limit three quarters of the way from 2.0 GHz to band 16 at the preset
+    first = support.ring_table("ff").frequency(16, support.vpreset("ff"))
+    limit = support.TARGET_HZ + 0.75 * (first - support.TARGET_HZ)
     await startup_case(dut, "ff", "divider_drops_edges", extra=dropped,
-                       plant_fields=dict(divider_limit_hz=2.3e9, divider_kept_share=0.25))
+                       plant_fields=dict(divider_limit_hz=limit, divider_kept_share=0.25))
 
 
 @cocotb.test()

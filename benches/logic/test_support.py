@@ -30,18 +30,14 @@ CONTROL, BAND, TRIM, STATUS, TEMPERATURE, LAST_COUNT, WINDOW_LENGTH, WINDOW_COUN
 LOCK, TRIM_DONE, TRIM_FAIL, MODE, LOST, REFERENCE_LOST, SEARCHING, SEARCH_FAILED = (1 << bit for bit in range(8))
 RETRIM = 1
 
-# The loop at each corner. tt is the loop bench's measurement; ss and ff scale R and C with the corner's
-# passives and take the PFD reset pulse measured there. The logic sees only whole fb edges, so these set how
-# fast the loop settles, never what the logic decides.
-LOOP = {
-    "tt": dict(icp=50.13e-6, passives=1.0, t_reset=48.5e-12, vdd=0.70),
-    "ss": dict(icp=50.13e-6, passives=1.2, t_reset=65.9e-12, vdd=0.665),
-    "ff": dict(icp=50.13e-6, passives=0.8, t_reset=36.9e-12, vdd=0.735),
-}
+# The loop at each corner comes with its ring table, from the loop bench's block parameters. The logic sees only
+# whole fb edges, so these set how fast the loop settles, never what the logic decides.
+CORNERS = ("tt", "ss", "ff")
 
-# Trim targets (straight, exchanged) and the replica's comparator. The offset and noise are the auto-zeroed
-# comparator's residual and kT/C figures; the settling time is the replica model's own.
-TRIM_TARGETS = {"tt": (15, 16), "ss": (11, 12), "ff": (25, 27)}
+# Trim targets (straight, exchanged) and the replica's comparator. The targets are the driver bench's trim codes
+# (CI on commit 5c9504f), the same in both passes because the strings no longer exchange their currents. The offset
+# and noise are the auto-zeroed comparator's residual and kT/C figures; the settling time is the replica model's own.
+TRIM_TARGETS = {"tt": (16, 16), "ss": (23, 23), "ff": (11, 11)}
 COMPARATOR = dict(offset_v=0.4e-3, noise_v=0.5e-3, settle_cycles=4.0)
 
 
@@ -52,15 +48,24 @@ def ring_table(corner):
     return RingTable.from_json(folder / f"ring_{corner}.json")
 
 
+def loop_values(corner):
+    """The loop values and vring's pole stored with the corner's ring table."""
+    details = ring_table(corner).details
+    try:
+        loop = details["loop"]
+        return dict(icp_up=loop["i_up"], icp_down=loop["i_down"], r=loop["r"], c1=loop["c1"], c2=loop["c2"],
+                    t_reset=loop["t_reset"], divider_delay=loop["divider_delay"], vpreset=loop["vpreset"],
+                    vdd=loop["vdd"], held_excess=details["held_excess_hz_per_v"], tau_supply=details["tau_supply_s"])
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"the ring table at {corner} lacks its loop values: {error}") from error
+
+
 def vpreset(corner):
-    return 0.6 * LOOP[corner]["vdd"]
+    return loop_values(corner)["vpreset"]
 
 
 def make_plant(corner, ring=None, **overrides):
-    loop = LOOP[corner]
-    fields = dict(icp_up=loop["icp"], icp_down=loop["icp"], r=7.1e3 * loop["passives"],
-                  c1=13.4e-12 * loop["passives"], c2=0.37e-12 * loop["passives"], t_reset=loop["t_reset"],
-                  divider_delay=100e-12, vpreset=vpreset(corner), vdd=loop["vdd"])
+    fields = loop_values(corner)
     fields.update(overrides)
     return Plant(ring or ring_table(corner), **fields)
 
@@ -80,6 +85,15 @@ LOSS_LIMIT = 640
 def flat_ring(preset, share):
     """Every band at share off 2.0 GHz whatever vctrl is, so that the loop can't pull the ring back."""
     return RingTable.from_preset(preset, np.full(32, TARGET_HZ * (1 + share)), 1.0)
+
+
+def move_ring(plant, share):
+    """Hold the plant's ring at share off 2.0 GHz on every band. vring's pull goes too, because a ring that no
+    control reaches has no supply pole to move it."""
+    plant.ring = flat_ring(plant.vpreset, share)
+    plant.held_excess = 0.0
+    plant.supply.pull = 0.0
+    plant.supply.offset = 0.0
 
 
 # Checks on recorded cycles

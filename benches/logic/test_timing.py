@@ -6,7 +6,7 @@ from scipy.optimize import brentq
 
 import test_support as support
 from harness import PERIOD_PS
-from test_support import LOSS_LIMIT, OFF_SHARE, flat_ring
+from test_support import LOSS_LIMIT, OFF_SHARE
 
 ENABLE, FORCE_MIRROR, BAND_OVERRIDE, TRIM_OVERRIDE, RESTART, RESUME = (1 << bit for bit in range(6))
 HALF_PS = PERIOD_PS / 2
@@ -241,7 +241,7 @@ async def resume_from_stored_band(dut):
     # Lose lock with resume still set
     if locked:
         moved = len(harness.history)
-        plant.ring = flat_ring(vpreset, OFF_SHARE)
+        support.move_ring(plant, OFF_SHARE)
         cleared = await harness.run_until(lambda state: not state.history[-1].lock, LOSS_LIMIT)
         await wait_cycles(harness, 4)
         lock = changes_after(timeline, "lock", taken)
