@@ -5,6 +5,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import drivernoise  # noqa: E402
@@ -27,6 +29,7 @@ TAIL_MA = 3.0
 TAIL_TOLERANCE = 0.04
 MODES_TOLERANCE = 0.01
 GENERATOR_UA = 25.0
+FAR_HZ = (1e6, 1e7, 3e7, 1e8, 3e8, 1e9)
 LEAST_SWING_MVPPD = 400.0
 # Each nudge is a voltage in series with a gate, where the gate-referred noise it stands for sits. A current into inn
 # also moves the divider's latch, and one into pre_p also moves Npre_b's drain, and at ss they read the input's
@@ -304,6 +307,28 @@ def slow_slopes(corner, code, resistive):
     return slopes
 
 
+def at_offset(frequency, values, offset):
+    """values at one offset, interpolated in log frequency."""
+    return float(np.interp(np.log(offset), np.log(frequency), values))
+
+
+def report_far_out(noise):
+    """Print both modes' phase noise far out and the bias devices that carry vtail's noise there, all estimates."""
+    print("  Far out (estimate): offset, resistive, fallback with the generator at its level, vtail's noise in "
+          "resistive mode and its largest bias devices:")
+    bias = noise["bias"][1]
+    for offset in FAR_HZ:
+        resistive, fallback = (at_offset(noise["modes"][mode]["frequency"], noise["modes"][mode]["dbc"], offset)
+                               for mode in (1, 0))
+        density = np.exp(at_offset(bias["frequency"], np.log(bias["density"]), offset))
+        devices = {name: np.exp(at_offset(bias["frequency"], np.log(np.maximum(values, 1e-30)), offset))
+                   for name, values in bias["shares"].items()}
+        largest = sorted(devices.items(), key=lambda item: -item[1])[:3]
+        names = ", ".join(f"{name.split('.')[-1]} {1e9 * value:.2f}" for name, value in largest)
+        print(f"    {offset:8.0e} Hz {resistive:7.1f} {fallback:7.1f} dBc/Hz, vtail {1e9 * density:6.2f} nV/rtHz "
+              f"({names})")
+
+
 def report_noise(noise):
     """Print both modes' phase noise with their largest sources, the gain in each case of the generator and the
     jitter, all estimates."""
@@ -313,6 +338,7 @@ def report_noise(noise):
         total = run["edge_psd"][0]
         for name, psd in sorted(run["shares"].items(), key=lambda item: -item[1])[:6]:
             print(f"    {name:28s} {100 * psd / total:5.1f} %")
+    report_far_out(noise)
     print("  Phase noise at 1 kHz by case of the bias generator (estimate):")
     for case, gain in noise["gains"].items():
         resistive, fallback = (noise["modes"][mode]["cases"][case]["dbc"][0] for mode in (1, 0))

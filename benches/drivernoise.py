@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -24,8 +25,7 @@ DELAYS_S = tuple(delay * 1e-12 for delay in (830, 620, 555, 515, 330, 120, 55, 1
 PHASES = len(DELAYS_S)
 OFFSET_HZ = 1e3
 WHITE_HZ = 1e9
-PLOT_HZ = np.logspace(3, 8, 51)
-SHARE_HZ = np.logspace(3, 8, 6)
+PLOT_HZ = np.logspace(3, 9, 61)
 
 # The bench's bias generator: a shared diode and a private source for each output. Row 5 holds at the worst of
 # its sources, each anywhere between silent and its stated level, so each case leaves some of them out.
@@ -261,14 +261,13 @@ def device_noise(corner, frozen, head):
 
 
 def bias_noise(corner, code, mode, inputs, deck_parts):
-    """vtail's noise spectrum and each bias device's share of it at SHARE_HZ, with the driver's inputs held."""
+    """vtail's noise spectrum and each bias device's share of it at every offset of PLOT_HZ, with the driver's inputs
+    held."""
     folder = sim.work_folder("driver")
     spectrum = folder / f"vtail_mode{mode}.txt"
-    points = []
-    for index, frequency in enumerate(SHARE_HZ):
-        points += [f"noise v(vtail) Vinp lin 1 {frequency:g} {frequency:g} 1",
-                   f"print all > mode{mode}_shares{index}.txt"]
-    newline = "\n"
+
+    # One sweep with a summary at every point gives each device's share, so that no offset needs a noise run and an
+    # operating point of its own.
     deck = f"""* vtail noise, mode {mode}
 {deck_parts['head']}
 .param main_code={code} rep_code={code}
@@ -281,13 +280,12 @@ Cloadn outn 0 1p
 .control
 op
 echo "bias_op" $&v(vtail) $&v(iref50) $&v(irb)
-noise v(vtail) Vinp dec 10 {PLOT_HZ[0]:g} {PLOT_HZ[-1]:g}
+noise v(vtail) Vinp dec 10 {PLOT_HZ[0]:g} {PLOT_HZ[-1]:g} 1
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata {spectrum.name} onoise_spectrum
-{newline.join(points)}
+wrdata {spectrum.name} all
 .endc
 .end
 """
@@ -297,30 +295,38 @@ wrdata {spectrum.name} onoise_spectrum
         raise sim.SimulationError(f"the vtail noise run in mode {mode} printed no operating point")
     vtail, iref50, irb = (float(value) for value in found.groups())
 
-    # each device's share at each point, from the parts ngspice lists under it
-    shares = {}
-    for index in range(SHARE_HZ.size):
-        path = folder / f"mode{mode}_shares{index}.txt"
-        if not path.exists():
-            raise sim.SimulationError(f"the vtail noise run in mode {mode} wrote no shares at {SHARE_HZ[index]:g} Hz")
-        found = {name: float(value) for name, value in
-                 re.findall(rf"(?m)^onoise_(\S+)\s*=\s*({sim.NUMBER})\s*$", path.read_text())}
-        devices = {name: value for name, value in found.items()
-                   if name not in ("spectrum", "total") and any(other.startswith(name + "_") for other in found)}
-        if not devices:
-            raise sim.SimulationError(f"the vtail noise run in mode {mode} listed no device")
-        for name, value in devices.items():
-            shares.setdefault(name, np.zeros(SHARE_HZ.size))[index] = value
-    table = sim.read_table(spectrum, ["onoise_spectrum"])
+    # each device's share, from the parts ngspice lists under it
+    columns = read_columns(spectrum)
+    frequency, density = columns["frequency"], columns.get("onoise_spectrum")
+    if density is None or frequency.size != PLOT_HZ.size or np.max(np.abs(frequency / PLOT_HZ - 1)) > 1e-6:
+        raise sim.SimulationError(f"the vtail noise run in mode {mode} did not sweep the offsets of PLOT_HZ")
+    names = [name[len("onoise_"):] for name in columns if name.startswith("onoise_")]
+    shares = {name: columns["onoise_" + name] for name in names
+              if name not in ("spectrum", "total") and any(other.startswith(name + "_") for other in names)}
+    if not shares:
+        raise sim.SimulationError(f"the vtail noise run in mode {mode} listed no device")
     total = np.sqrt(sum(values ** 2 for values in shares.values()))
-    swept = np.exp(np.interp(np.log(SHARE_HZ), np.log(table["time"]), np.log(table["onoise_spectrum"])))
-    if np.max(np.abs(total / swept - 1)) > 0.02:
+    if np.max(np.abs(total / density - 1)) > 0.02:
         raise sim.SimulationError(f"the shares of the vtail noise in mode {mode} do not add up to its spectrum")
     missing = sorted(set(GENERATOR.values()) - set(shares))
     if missing:
         raise sim.SimulationError(f"the vtail noise run in mode {mode} did not list {', '.join(missing)}")
-    return {"vtail": vtail, "iref50": iref50, "irb": irb, "shares": shares,
-            "frequency": table["time"], "density": table["onoise_spectrum"]}
+    return {"vtail": vtail, "iref50": iref50, "irb": irb, "shares": shares, "frequency": frequency,
+            "density": density}
+
+
+def read_columns(path):
+    """Every column of a wrdata file written with wr_singlescale and wr_vecnames, the scale under its own name.
+
+    ngspice repeats the names of some parts of a device, and the first column of each name is kept.
+    """
+    heading, data = sim.read_wrdata(path)
+    if len(heading) != data.shape[1] or not np.all(np.isfinite(data)):
+        raise sim.SimulationError(f"{path} does not hold one finite number under each of its {len(heading)} names")
+    columns = {}
+    for index, name in enumerate(heading):
+        columns.setdefault(name, data[:, index])
+    return columns
 
 
 def source_noise(head, voltages):
@@ -471,7 +477,7 @@ def estimate(kicks, gm, low, high, bias, temp_c, slopes, scale=1.0):
         cases = {}
         for case, silent in CASES.items():
             kept = sum(value ** 2 for name, value in run["shares"].items() if name not in silent)
-            case_density = np.exp(np.interp(np.log(frequency), np.log(SHARE_HZ), 0.5 * np.log(kept)))
+            case_density = np.exp(np.interp(np.log(frequency), np.log(run["frequency"]), 0.5 * np.log(kept)))
             case_total = vtail_mean ** 2 * case_density ** 2 + sum(edge_psd.values())
             cases[case] = {"edge_psd": case_total, "dbc": drivernoise.phase_noise_dbc(case_total, LO_HZ)}
         modes[mode] = {"frequency": frequency, "edge_psd": total, "vtail_psd": vtail_psd,

@@ -437,12 +437,7 @@ def read_sweep(path, count, inner, outer):
 
     The file's scale column must repeat inner for each outer value.
     """
-    path = Path(path)
-    if not path.exists() or path.stat().st_size == 0:
-        raise sim.SimulationError(f"no data in {path}")
-    with path.open() as handle:
-        heading = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    heading, data = sim.read_wrdata(path)
     if len(heading) != count + 1 or data.shape != (inner.size * outer, count + 1):
         raise sim.SimulationError(f"{path} holds {data.shape} values under {heading}, expected {outer} sweeps of "
                                   f"{inner.size} points and {count} columns")

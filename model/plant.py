@@ -141,7 +141,8 @@ class Plant:
     capacitors relax toward vpreset with preset_tau (20 ns settles a step to 1 % in 92 ns). Above
     divider_limit_hz the dividers pass only divider_kept_share of their edges. A rail holds
     vctrl at 0 or vdd while C1 follows it through R, because the pump has no compliance left there. The phase detector
-    is held in reset while cp_en is low.
+    is held in reset while cp_en is low. A runt on refclk is an extra reference edge inside a period, which the
+    detector's flip-flop takes like any other.
 
     The table holds the ring's settled frequencies. A ring on a decoupled supply node moves faster than that at first,
     by held_excess (Hz/V) more than the table's slope, which vring takes back with tau_supply. vring's state follows
@@ -208,6 +209,7 @@ class Plant:
         self.t_up = self.t_down = math.nan
         self.ref_swallowed = 0
         self.fb_swallowed = 0
+        self.runts = 0
         self.phase_error_s = math.nan
 
     @property
@@ -221,12 +223,18 @@ class Plant:
 
     @property
     def slips(self):
-        """Ref edges swallowed by the PFD less fb edges swallowed."""
-        return self.ref_swallowed - self.fb_swallowed
+        """Ref edges swallowed by the PFD less fb edges swallowed, less the runt edges that reached it, so that a
+        runt taken in place of the real edge after it is no slip of the ring."""
+        return self.ref_swallowed - self.fb_swallowed - self.runts
 
-    def step(self, band, hold, cp_en, reference=True):
+    def step(self, band, hold, cp_en, reference=True, runt=None):
         """Advance one reference period from ref edge self.cycles; the fb edges in it, seconds after that edge.
-        With reference false the reference edge is missing, as while refclk is stopped."""
+        With reference false the reference edge is missing, as while refclk is stopped. runt puts an extra
+        reference edge that many seconds after the period's start."""
+        if runt is not None:
+            runt = _finite("runt", runt)
+            if not 0 < runt < self.period:
+                raise ValueError(f"runt {runt} outside the period")
         self.ring.frequency(band, self.vctrl)
         self.band = int(band)
         self.hold = _level("hold", hold)
@@ -239,13 +247,16 @@ class Plant:
             self._ref_edge()
 
         edges = []
+        runt_at = math.inf if runt is None else start + runt
         while True:
             amps = self._current()
             arrival = self.pending[0] if self.pending else math.inf
-            if arrival < end and arrival <= self.reset_end:
+            if arrival < end and arrival <= self.reset_end and arrival < runt_at:
                 bound, event = arrival, "fb"
-            elif self.reset_end <= end:
+            elif self.reset_end <= end and self.reset_end < runt_at:
                 bound, event = self.reset_end, "reset"
+            elif runt_at < end:
+                bound, event = runt_at, "runt"
             else:
                 bound, event = end, "ref"
 
@@ -272,6 +283,11 @@ class Plant:
             elif event == "reset":
                 self.up = self.down = False
                 self.reset_end = math.inf
+            elif event == "runt":
+                runt_at = math.inf
+                if self.enabled:
+                    self.runts += 1
+                self._ref_edge()
             else:
                 break
 

@@ -185,8 +185,8 @@ def measures(text, names=()):
     return found
 
 
-def read_table(path, names, until=None):
-    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of columns (time under 'time')."""
+def read_wrdata(path):
+    """The names and the numbers of a wrdata file written with wr_singlescale and wr_vecnames."""
     import numpy as np
 
     path = Path(path)
@@ -194,7 +194,14 @@ def read_table(path, names, until=None):
         raise SimulationError(f"no data in {path}")
     with path.open() as handle:
         heading = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    return heading, np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+def read_table(path, names, until=None):
+    """A wrdata file written with wr_singlescale and wr_vecnames, as a dict of columns (time under 'time')."""
+    import numpy as np
+
+    heading, data = read_wrdata(path)
     if len(heading) != data.shape[1] or len(heading) != len(names) + 1:
         raise SimulationError(f"{path} has columns {heading}, expected time and {list(names)}")
     if not np.all(np.isfinite(data)):

@@ -21,6 +21,7 @@ module ctrl_regs (
   input  logic              mode,
   input  logic              retrim_running,
   input  logic              searching,
+  input  logic              runt,
   input  logic              count_valid,
   input  logic [11:0]       count,
   output logic              enable,
@@ -52,6 +53,7 @@ module ctrl_regs (
 
   logic       lost;
   logic       lost_reference;
+  logic       glitch;
   logic [7:0] last_count;
   logic [7:0] difference_byte;
 
@@ -72,6 +74,7 @@ module ctrl_regs (
       window_count      <= 8'd8;
       lost              <= 1'b0;
       lost_reference    <= 1'b0;
+      glitch            <= 1'b0;
       last_count        <= '0;
     end else begin
       restart    <= 1'b0;
@@ -103,6 +106,10 @@ module ctrl_regs (
           end
           WINDOW_LENGTH: window_length <= (reg_wdata < SHORTEST_WINDOW) ? SHORTEST_WINDOW : reg_wdata;
           WINDOW_COUNT:  window_count <= (reg_wdata == 8'd0) ? 8'd1 : reg_wdata;
+          ACTIVITY: begin
+            if (reg_wdata[1])
+              glitch <= 1'b0;
+          end
           default: ;
         endcase
       end
@@ -111,6 +118,8 @@ module ctrl_regs (
         lost <= 1'b1;
       if (reference_lost)
         lost_reference <= 1'b1;
+      if (runt)
+        glitch <= 1'b1;
     end
   end
 
@@ -125,7 +134,7 @@ module ctrl_regs (
       WINDOW_LENGTH: reg_rdata = window_length;
       WINDOW_COUNT:  reg_rdata = window_count;
       DIFFERENCE:    reg_rdata = difference_byte;
-      ACTIVITY:      reg_rdata = {7'd0, retrim_running};
+      ACTIVITY:      reg_rdata = {6'd0, glitch, retrim_running};
       default:       reg_rdata = 8'd0;
     endcase
   end

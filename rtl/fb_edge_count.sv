@@ -5,7 +5,8 @@ module fb_edge_count (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [7:0]  gray_async,
-  output logic [11:0] edges
+  output logic [11:0] edges,
+  output logic [7:0]  step
 );
 
   logic [7:0] gray;
@@ -27,6 +28,7 @@ module fb_edge_count (
   );
 
   assign binary = gray_to_binary(gray);
+  assign step   = binary - previous;
 
   // Extend the 8-bit count so that a 256-cycle window can't wrap it
   always_ff @(posedge clk or negedge rst_n) begin
@@ -35,7 +37,7 @@ module fb_edge_count (
       edges    <= '0;
     end else begin
       previous <= binary;
-      edges    <= edges + {4'd0, binary - previous};
+      edges    <= edges + {4'd0, step};
     end
   end
 

@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 module fb_gray_counter #(
-  parameter int DIVIDE = 1
+  parameter int DIVIDE  = 1,
+  parameter bit FALLING = 1'b0
 ) (
   input  logic       fb,
   input  logic       rst_n,
@@ -13,13 +14,17 @@ module fb_gray_counter #(
   logic [7:0] next;
   logic [1:0] prescale;
   logic       advance;
+  logic       clock;
 
   assign next    = count + 8'd1;
   assign advance = prescale == 2'(DIVIDE - 1);
 
+  // Count on the chosen edge of fb
+  assign clock = FALLING ? !fb : fb;
+
   // Register the Gray code itself so that the clk domain samples no decode glitch. With DIVIDE = 2 the code moves
   // on every second fb edge, so a 437 MHz fb moves it at most once between two 250 MHz samples.
-  always_ff @(posedge fb or negedge rst_n) begin
+  always_ff @(posedge clock or negedge rst_n) begin
     if (!rst_n) begin
       prescale <= '0;
       count    <= '0;

@@ -28,8 +28,14 @@ module instra_ctrl (
   logic              rst_n_fb;
   logic [7:0]        gray;
   logic [7:0]        gray_half;
+  logic [7:0]        gray_fall;
   logic [11:0]       edges;
   logic [11:0]       edges_half;
+  logic [11:0]       edges_fall;
+  logic [7:0]        rise_step;
+  logic [7:0]        fall_step;
+  logic [11:0]       edges_filtered;
+  logic              runt;
   logic              enable;
   logic              force_mirror;
   logic              band_override;
@@ -79,12 +85,27 @@ module instra_ctrl (
   reset_sync fb_reset  (.clk(fb),  .rst_n(rst_n_clk), .rst_n_sync(rst_n_fb));
 
   // Count feedback edges for the lock detector, and every second one for the band search, whose trial bands can
-  // run fb faster than clk
+  // run fb faster than clk. The falling edges serve the runt filter.
   fb_gray_counter #(.DIVIDE(1)) fb_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray));
   fb_gray_counter #(.DIVIDE(2)) fb_half_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray_half));
+  fb_gray_counter #(.DIVIDE(1), .FALLING(1'b1)) fb_fall_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray_fall));
 
-  fb_edge_count edge_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray), .edges(edges));
-  fb_edge_count edge_half_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray_half), .edges(edges_half));
+  fb_edge_count edge_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray), .edges(edges), .step(rise_step));
+  fb_edge_count edge_half_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray_half), .edges(edges_half),
+                                 .step());
+  fb_edge_count edge_fall_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray_fall), .edges(edges_fall),
+                                 .step(fall_step));
+
+  // Keep runt refclk edges out of the lock count while locked
+  runt_filter filter (
+    .clk       (clk),
+    .rst_n     (rst_n_clk),
+    .enable    (locked),
+    .rise_step (rise_step),
+    .fall_step (fall_step),
+    .edges     (edges_filtered),
+    .runt      (runt)
+  );
 
   // Watch refclk from the fb domain
   ref_watchdog watchdog (
@@ -134,7 +155,7 @@ module instra_ctrl (
     .active        (search_cp_en && !clear),
     .trim_ready    (trim_done),
     .abort         (reference_lost),
-    .edges         (edges),
+    .edges         (edges_filtered),
     .window_length (window_length),
     .window_count  (window_count),
     .lock          (locked),
@@ -188,6 +209,7 @@ module instra_ctrl (
     .mode           (mode),
     .retrim_running (retrim_running),
     .searching      (searching),
+    .runt           (runt),
     .count_valid    (search_count_valid || lock_count_valid),
     .count          (search_count_valid ? search_count : lock_count),
     .enable         (enable),

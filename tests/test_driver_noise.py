@@ -1,11 +1,18 @@
 """Driver noise measurement tests"""
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from model import drivernoise
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import driver  # noqa: E402
+import drivernoise as bench_noise  # noqa: E402
 
 PERIOD = 1e-9
 DELAYS = np.array([15, 55, 120, 330, 515, 555, 620, 830]) * 1e-12
@@ -267,3 +274,41 @@ def test_nudge_slope_rejects_a_missing_edge():
     base = {"rise_s": 7.0e-9, "fall_s": 7.5e-9, "vtail": 0.35}
     with pytest.raises(ValueError):
         drivernoise.nudge_slope(base, {"rise_s": 7.0e-9, "vtail": 0.36}, "vtail", PERIOD)
+
+
+# The bench's noise tables and far offsets
+
+def test_read_columns_keeps_the_first_of_a_repeated_name(tmp_path):
+    table = tmp_path / "vtail.txt"
+    table.write_text(" frequency frequency onoise_spectrum onoise_a onoise_a_id onoise_a_id\n"
+                     " 1e3 1e3 2e-9 2e-9 1e-9 9e-9\n 1e9 1e9 1e-9 1e-9 5e-10 9e-9\n")
+    columns = bench_noise.read_columns(table)
+    print(f"read {len(columns)} columns from a table of six names")
+    assert list(columns) == ["frequency", "onoise_spectrum", "onoise_a", "onoise_a_id"]
+    assert columns["onoise_a_id"] == pytest.approx([1e-9, 5e-10])
+    assert columns["frequency"] == pytest.approx([1e3, 1e9])
+
+
+def test_read_columns_rejects_a_missing_value(tmp_path):
+    table = tmp_path / "vtail.txt"
+    table.write_text(" frequency onoise_spectrum onoise_a\n 1e3 2e-9\n 1e9 1e-9\n")
+    with pytest.raises(bench_noise.sim.SimulationError):
+        bench_noise.read_columns(table)
+
+
+def test_read_columns_rejects_an_empty_table(tmp_path):
+    table = tmp_path / "vtail.txt"
+    table.write_text("")
+    with pytest.raises(bench_noise.sim.SimulationError):
+        bench_noise.read_columns(table)
+
+
+def test_noise_offsets_reach_1_ghz():
+    assert bench_noise.PLOT_HZ[0] == pytest.approx(1e3)
+    assert bench_noise.PLOT_HZ[-1] == pytest.approx(1e9)
+    assert np.diff(np.log10(bench_noise.PLOT_HZ)) == pytest.approx(np.full(60, 0.1))
+    assert max(driver.FAR_HZ) == pytest.approx(1e9)
+
+
+def test_at_offset_interpolates_in_log_frequency():
+    assert driver.at_offset([1e6, 1e8], [-170.0, -150.0], 1e7) == pytest.approx(-160.0)

@@ -145,3 +145,28 @@ def test_garbled_failure_figures_fail(tmp_path):
     write_figures(tmp_path, "group1", '{"search_fail_cycles": ')
     with pytest.raises(logic.BenchError):
         logic.failure_figures(tmp_path, {})
+
+
+# Listed misses
+
+def test_listed_miss_that_fails_is_counted_apart():
+    outcome = {"first": True, "second": False, "third": False}
+    failed, missed, passed = logic.tally(outcome, {"third": "known"})
+    assert (failed, missed, passed) == (["second"], ["third"], [])
+
+
+def test_listed_miss_that_passes_counts_neither_way():
+    outcome = {"first": True, "third": True}
+    assert logic.tally(outcome, {"third": "known"}) == ([], [], ["third"])
+
+
+def test_listed_miss_of_no_case_raises():
+    with pytest.raises(logic.BenchError):
+        logic.tally({"first": True}, {"second": "known"})
+
+
+def test_every_listed_miss_names_a_case_and_a_reason():
+    declared = {name for group in logic.GROUPS for module in group for name in logic.case_names(module)}
+    for name, reason in logic.LISTED_MISSES.items():
+        assert name in declared
+        assert reason.strip()

@@ -64,6 +64,10 @@ class LoopHarness:
                       "az": 1, "strobe": 0, "xchg": 0, "lock": 0, "mode": 0}
         self._codes = {"main_s": 16, "rep_s": 0}
         self._comp = 0
+        self.runt_cycles = []
+        self.fb_lag_ps = 0
+        self._runt_next = None
+        self._runt_rises = set()
         self._tick = Event()
         self._clock = None
         self._task = None
@@ -125,8 +129,18 @@ class LoopHarness:
     async def _close(self):
         while True:
             await RisingEdge(self.dut.clk)
+            if get_sim_time("ps") in self._runt_rises:
+                self._runt_rises.discard(get_sim_time("ps"))
+                continue
             await ReadOnly()
             self._cycle()
+
+    def runt(self, at_ps=3000, width_ps=100):
+        """Pulse clk high for width_ps at at_ps into the next reference period, while clk is low. The plant takes
+        the runt as an extra reference edge in that period and is not stepped for it."""
+        if not PERIOD_PS // 2 < at_ps < at_ps + width_ps < PERIOD_PS:
+            raise ValueError(f"a runt at {at_ps} ps for {width_ps} ps does not fit the low half of clk")
+        self._runt_next = (at_ps, width_ps)
 
     def _cycle(self):
         band, hold, cp_en = self._read("band"), self._read("hold"), self._read("cp_en")
@@ -138,8 +152,9 @@ class LoopHarness:
         data = self.dut.reg_rdata.value
         self.read_data.append(data.to_unsigned() if data.is_resolvable else None)
 
-        # Step the plant and the replica over this period
-        edges = self.plant.step(band, hold, cp_en)
+        # Step the plant and the replica over this period, with a runt if one is due
+        runt, self._runt_next = self._runt_next, None
+        edges = self.plant.step(band, hold, cp_en, runt=None if runt is None else runt[0] * 1e-12)
         comp = self.replica.step(az, strobe, xchg, rep_code)
 
         if lock and self.lock_cycle is None:
@@ -149,8 +164,13 @@ class LoopHarness:
                                    xchg, comp))
         self.cycles += 1
 
-        # Schedule fb high for half its period, and comp when it changes
+        # Schedule fb high for half its period, the runt, and comp when it changes
         events = self._fb_events(edges)
+        if runt is not None:
+            at_ps, width_ps = runt
+            self._runt_rises.add(get_sim_time("ps") + at_ps)
+            self.runt_cycles.append(self.cycles - 1)
+            events += [(at_ps, self.dut.clk, 1), (at_ps + width_ps, self.dut.clk, 0)]
         if comp != self._comp:
             events.append((COMP_DELAY_PS, self.dut.comp, comp))
             self._comp = comp
@@ -162,18 +182,18 @@ class LoopHarness:
             cocotb.start_soon(self._drive(sorted(events, key=lambda event: event[0])))
 
     def _fb_events(self, edges):
-        """fb rising at each edge (s after this reference edge) and falling half a ring period later. A stuck fb
-        sends none."""
+        """fb rising at each edge (s after this reference edge) and falling half a ring period later, both
+        fb_lag_ps later at the logic than at the phase detector. A stuck fb sends none."""
         if self.fb_stuck is not None:
             return []
         half = self.plant.n / (2 * self.plant.ring_hz)
         now = get_sim_time("ps")
         events = []
         for index, edge in enumerate(edges):
-            rise = max(1, round(edge * 1e12))
-            fall = round((edge + half) * 1e12)
+            rise = max(1, round(edge * 1e12)) + self.fb_lag_ps
+            fall = round((edge + half) * 1e12) + self.fb_lag_ps
             if index + 1 < len(edges):
-                fall = min(fall, round(edges[index + 1] * 1e12) - 1)
+                fall = min(fall, round(edges[index + 1] * 1e12) + self.fb_lag_ps - 1)
             events += [(rise, self.dut.fb, 1), (max(fall, rise + 1), self.dut.fb, 0)]
             self.fb_rises_ps.append(now + rise)
         return events
