@@ -474,15 +474,16 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
     return found
 
 
-def loop_params(found, f_start=None):
+def loop_params(found, f_start=None, f_settled=None):
     """The loop model from block parameters. A set without the ring's settled gain and tau_supply, as written before
-    the ring had its feed, gives the loop with the held gain throughout."""
+    the ring had its feed, gives the loop with the held gain throughout. f_settled is given where the run starts the
+    ring off its settled point at the preset."""
     return loop.LoopParams.from_currents(found["i_up"], found["i_down"], kvco=found["kvco"],
                                          kvco_settled=found.get("kvco_settled"),
                                          tau_supply=found.get("tau_supply", 0.0),
                                          r=found["r"], c1=found["c1"], c2=found["c2"], n=N, fref=1 / PERIOD,
                                          vctrl_start=found["vpreset"], f_start=f_start or found["f_band"],
-                                         t_reset=found["t_reset"])
+                                         t_reset=found["t_reset"], f_settled=f_settled)
 
 
 # Model bench
@@ -614,7 +615,7 @@ def startup(found, folder, t_max, clock, swapped=()):
     return f_start, first
 
 
-def plan(found, f_start, first_fb, phase=None):
+def plan(found, f_start, first_fb, phase=None, f_settled=None):
     """Release, reference phase, the model's settling cycle and the times of a run to the settling rule."""
     # Place the reference edge on the side to which the ring's frequency offset drives the phase, so that the step
     # and the pull-in do not add; a fast ring gives fb early, a negative error.
@@ -622,7 +623,7 @@ def plan(found, f_start, first_fb, phase=None):
         phase = -PHASE_START if f_start > F_TARGET else PHASE_START
     ref_edge = first_fb - phase
     t_release = first_fb - RELEASE_LEAD
-    params = loop_params(found, f_start)
+    params = loop_params(found, f_start, f_settled)
     modelled = loop.settle(params, phase, MODEL_CYCLES)
     held = measure.settled_cycle(modelled.error, modelled.slips != 0, WINDOW, RULE_TOLERANCE, RULE_PERSIST)
     if held is None:
@@ -728,13 +729,23 @@ def settled(run, setup, before):
     return figures, (ref_edges, offsets, slips)
 
 
-def compare_settling(run, setup, ref_edges, offsets, held, folder):
-    """The settling against the model from the run's own phase step, written to settling.csv; the largest error."""
-    params = loop_params(setup, setup["f_start"])
+def compare_settling(run, setup, ref_edges, offsets, held, folder, f_settled=None):
+    """The settling against the model from the run's own phase step, written to settling.csv; the largest error.
+
+    The model settles to 0 and the run to its static offset, the mean over its settled window. The model therefore
+    takes the step from that offset and its errors are compared with the run's less the offset, as the two-run form's
+    difference of a late and an early run does. f_settled is the ring's settled frequency at the preset where the
+    run starts the ring off it.
+    """
+    params = loop_params(setup, setup["f_start"], f_settled)
+    static = float(np.mean(offsets[held:held + WINDOW]))
     step = setup["first_fb"] - ref_edges[0]
     settling = offsets[:held + WINDOW]
-    modelled = loop.settle(params, step, len(settling)).error
-    print(f"Phase step at the start {step * 1e12:.1f} ps", flush=True)
+    modelled = static + loop.settle(params, step - static, len(settling)).error
+    print(f"Phase step at the start {step * 1e12:.1f} ps, {(step - static) * 1e12:.1f} ps from the settled offset of "
+          f"{static * 1e12:+.2f} ps, which the model's errors carry below; the ring at {setup['f_start'] / 1e9:.4f} GHz"
+          + ("" if f_settled is None else f" drifts toward {f_settled / 1e9:.4f} GHz, its settled frequency at the "
+             f"preset, with vring's {setup['tau_supply'] * 1e9:.1f} ns"), flush=True)
     for cycle in range(0, len(settling), 8):
         print(f"  cycle {cycle:3d}: run {settling[cycle] * 1e12:8.2f} ps, model {modelled[cycle] * 1e12:8.2f} ps")
     model_column = np.append(modelled, np.full(len(offsets) - len(modelled), np.nan))
@@ -742,7 +753,7 @@ def compare_settling(run, setup, ref_edges, offsets, held, folder):
     table = np.column_stack([np.arange(len(offsets)), ref_edges * 1e9, offsets * 1e12, model_column * 1e12, vctrl])
     np.savetxt(folder / "settling.csv", table, delimiter=",", fmt="%.6g",
                header="cycle,ref_edge_ns,run_ps,model_ps,vctrl_v", comments="")
-    return measure.model_error_pct(settling, modelled, step)
+    return measure.model_error_pct(settling, modelled, step - static)
 
 
 def analyse(run, setup, folder):
@@ -752,7 +763,9 @@ def analyse(run, setup, folder):
     figures, (ref_edges, offsets, slips) = settled(run, setup, setup["t_step"] if stepped else setup["t_switch"])
     after = ref_edges >= setup["t_switch"]
     figures["fallback_locked"] = measure.lock_decision(offsets[after][:WINDOW], slips[after][:WINDOW], cycles=WINDOW)
-    figures["model_error_pct"] = compare_settling(run, setup, ref_edges, offsets, figures["settled_cycle"], folder)
+    # Give the model the ring's drift, since the run starts vring at the lock point's value with vctrl at the preset
+    figures["model_error_pct"] = compare_settling(run, setup, ref_edges, offsets, figures["settled_cycle"], folder,
+                                                  f_settled=setup["f_band"])
     if stepped:
         before, cpu = setup["cpu_before_step"], setup["cpu_after_step"]
         step = step_figures(run, setup["vdd"], setup["t_step"], setup["t_switch"],
@@ -1570,7 +1583,7 @@ def whole_run(found, folder, step, clock, args, corner):
     swapped = [name for name in args.swap.split(",") if name]
     found = dict(found, feed_start=feed_start(found, folder / "feed"))
     f_start, first_fb = startup(found, folder, step, clock, swapped)
-    timing = plan(found, f_start, first_fb)
+    timing = plan(found, f_start, first_fb, f_settled=found["f_band"])
     supply_step = None
     if args.supply_step:
         # Step the supply where the mode switch was planned and move the switch STEP_CYCLES later

@@ -282,7 +282,8 @@ swings must reach 400 mV, or the bench stops. Row 5 is judged at the worst of th
 between silent and its stated level, so the gain is taken in four cases: every source at its level, every source
 silent (the IP's own devices alone), iref50's own source silent, and iref50's own source and the shared diode silent.
 The row's figure is the least of the four. Each case comes from the same noise runs, because every device's share of
-vtail's noise is listed at six offsets from 1 kHz to 100 MHz and a silent source's share is left out.
+vtail's noise is listed at every offset of one .noise sweep, ten a decade from 1 kHz to 1 GHz, and a silent source's
+share is left out.
 
 The sensitivities are found in the resistive mode at the compared code. One transient carries charge kicks
 (8 ps wide, 0.3 to 1 fC) at six sites: the output and predriver tails, both common nodes, outp and pre_p. Each site is
@@ -328,16 +329,30 @@ and its own flicker capped the gain at 2.9 to 4.7 dB (``doc/attempts/driver_pn_g
 against -28.6 ps/V at ss), which raises the diode's share by about 7 dB. The input pair has 512 fins a side, because
 the steeper slopes raised its share too. The gain is 6.97 to 12.41 dB at every condition
 (``doc/attempts/driver_pn_gain-4.rst``). Over part of each cycle at ss the output tail's drain dips 28 mV under its
-saturation margin while the pair crosses, with 67.5 mV of mean margin. Above 10 MHz the resistive mode's noise rises
-where the loops' gain runs out (``doc/plots/driver_phase_noise.png``).
+saturation margin while the pair crosses, with 67.5 mV of mean margin.
+
+Above 1 MHz the resistive mode's noise rises to a peak just above the bias loop's crossover and falls again past it
+(``doc/plots/driver_phase_noise.png``). The peak is the noise of the loop's second stage, the 32-fin Nmain_amp and
+the 32-fin PMOS diode Nmain_diode that gates the 4096-fin output. The loop suppresses that noise by its gain, so it
+grows with the offset up to the crossover. Above the crossover the output carries it onto the string's top unchecked,
+until the pole of the top's 2 pF, the string and the tails' gates rolls it off. In the driver bench's .noise of vtail
+by device at tt, Nmain_amp gives 0.37 nV/rtHz at 1 MHz and 11.7 at 100 MHz, Nmain_diode about the same, and together
+they carry 16.2 of vtail's 16.9 nV/rtHz there. The string's own resistors stay flat instead (Rmain_foot 1.43 nV/rtHz
+up to 30 MHz), and the filter of the string's top only lowers every share past the peak (Rmain_foot 0.17 nV/rtHz at
+1 GHz). vtail's peak follows the loop's crossover over the corners: 31.6 MHz at ss against a unity gain at 16.7 MHz,
+63.1 MHz at tt against 48.9 MHz and 125.9 MHz at ff against 108.9 MHz. These come from the driver bench by hand with
+``signoff sim`` on the work tree of 2026-12-22 (on commit 5d39473, schematic, estimate) and from the references
+bench's main loop at code 16 in the ``signoff run`` of CI on commit 5c9504f. The resistive mode stays 19.8 dB or more
+under the loop's own LO noise at every offset up to 1 GHz, so the LO's far-out floor is the loop's (INSTRA datasheet,
+Driver noise), and the second stage keeps its size.
 
 The logic
 ---------
 
 ``instra_ctrl`` runs on refclk with an active-low asynchronous reset that is released synchronously, two cycles
 after ``rst_n`` rises. fb is a second clock domain with a reset synchroniser of its own. Two free-running 8-bit Gray
-counters run on fb. One advances on every fb edge and serves the lock detector. The other advances on every second
-fb edge and serves the band search, because a fast trial band runs fb at up to 437 MHz (a 3.5 GHz ring), where a
+counters run on fb. One advances on every fb edge and serves the lock detector. A third advances on every falling
+fb edge and serves the runt filter (Lock). The second advances on every second fb edge and serves the band search, because a fast trial band runs fb at up to 437 MHz (a 3.5 GHz ring), where a
 code that moved on every edge could move twice between two 250 MHz samples. Each counter is sampled in the refclk
 domain through two-flop synchronisers. The logic adds the difference of successive samples into a 12-bit edge count,
 so that no window up to 256 cycles can wrap it, and differences that count at the ends of each counting window. Each
@@ -431,7 +446,21 @@ Once locked, the signed count difference of every window is summed from the mome
 sum reaches three in magnitude. A window off by two or more clears it at once. A locked ring stays within one count
 in all, while a ring 0.7 % off frequency reaches three within about 450 cycles. A loss of lock sets a sticky status
 bit and reruns the band search. A fb that stops while locked clears lock at the end of that window, or of the next
-one when it stops in a window's last two cycles, and the search that follows fails as above.
+one when it stops in a window's last four cycles (two in the synchroniser and two in the runt filter), and the search that follows fails as above.
+
+A runt on refclk adds a clock edge and would shorten one window by a reference period, which the sum would keep.
+While locked, a runt filter between the edge counts and the lock detector therefore looks for it. fb's falls lie
+half a period from refclk's edges, so every reference period holds exactly one fall, while each period's rise count
+is ambiguous by one. A period without a fall, with single falls in the three periods before and the one after, and
+a missing rise in the same or an adjacent sample is taken for a runt. The filter adds the lost count back to the
+sample that lost its rise, so the window whose count the runt shortened gets it back, and sets the sticky runt bit
+(register 0x9, bit 1). It holds the rise counts two samples for this, so lock sees fb two cycles later than before.
+A slip whose phase moves less than a quarter fb period a cycle misses its rise at least two samples from its fall,
+so every slip stays in the sum. The rule fails where the runt's own pump pulse pulls fb's rise across the logic's
+sampling edge (up to 183 ps early at tt in the plant). The rise then goes missing about 25 cycles after the fall,
+exactly as for a slow slip, and the runt is counted as one. The plant also shows that a runt more than 1.5 ns
+before the next reference edge lets the following real edge through the phase detector, so the loop slips forward a
+cycle and the count sees that slip.
 
 Reference watchdog
 ~~~~~~~~~~~~~~~~~~
@@ -686,6 +715,16 @@ and the late transistor run.
 The whole run (``make loop-whole CORNER=...``) stays as a hand run. It releases the preset 1.5 ns before the first fb
 edge of a start-up run that holds the preset, places the first reference edge 300 ps from it, compares the model over
 the whole settling and judges the fallback over the 32 cycles after the mode switch.
+
+The whole run starts vring at the lock point's settled value while the preset holds vctrl, so the ring is still moving
+toward its settled frequency at the preset when the pump starts. At tt its start-up run read 1.9809 GHz against 1.9883
+GHz settled (whole run by hand on commit 5c9504f, schematic). The model therefore starts the ring at the start-up run's
+frequency with vring's pull at the difference, which decays with vring's time constant, and settles where the ring's
+settled frequency at the preset asks. The run settles to its static phase offset and the model to 0, so the model takes
+the step from the mean over the run's settled window and carries that offset in its errors. The model error is the
+largest difference over the settling, as a share of that step. At ff the ring also speeds up by about 11 MHz as vbn
+settles after its release at 25 ns, which neither the ring bench's settled point nor the model carries (INSTRA
+datasheet, Closed loop).
 
 A run that ngspice stops with "Timestep too small" runs again at the next smaller maximum step of 5, 3 and 2 ps; the
 kit's gate-tunnelling term in the phase detector's devices stops runs at random points at larger steps.

@@ -79,7 +79,7 @@ Address Register             Access Reset   Content
 0x6     window length        rw     32      4 to 255 (a smaller value is written as 4)
 0x7     window count         rw     8       1 to 255 (0 is written as 1)
 0x8     exchange difference  r      0       signed code difference of the two start-up passes
-0x9     activity             r      0       [0] retrim running
+0x9     activity             r, w1c 0       [0] retrim running, [1] refclk runt (sticky, write 1 to clear)
 0xA-0xF                      r      0       read 0, writes are ignored
 ======= ==================== ====== ======= =====================================================================
 
@@ -123,12 +123,36 @@ The logic recovers from these failures by itself, and each leaves a status bit f
        the next enable or restart.
      - search failed, with search running 0 while it waits
    * - fb stops while locked
-     - Lock falls at the end of the window (at most 35 cycles), then the search runs and fails as above.
+     - Lock falls at the end of the window (at most 37 cycles), then the search runs and fails as above.
      - loss of lock, then search failed
    * - refclk stops
      - Lock falls within 32 fb cycles of the last reference edge. When refclk returns, the search runs again, a
        trim pass in progress starts again, and lock returns only by the window rule.
      - reference lost, loss of lock
+   * - Runt on refclk while locked
+     - A runt adds a clock edge, which shortens a lock window by one reference period. The logic finds a
+       reference period without an fb fall beside a sample without an fb rise, gives the lost count back to its
+       window and keeps lock. This holds while fb's rises stay on one side of the logic's sampling edge. The
+       runt's pump pulse pulls fb up to 183 ps early at tt, so where fb reaches the logic less than that after
+       refclk, the runt is counted as a slip and three such runts drop lock. A runt more than 1.5 ns before the
+       next reference edge makes the loop slip forward one cycle, which counts as a slip.
+     - refclk runt (if found)
+   * - Frequency error while locked
+     - An error of two counts in a window (6.3 % with 32 cycles) drops lock at the end of that window. A
+       smaller error e, in counts a cycle, drops it through the sum since lock within 3 / e cycles, one
+       window and 8 cycles of count latency (340 cycles at 1 %).
+     - loss of lock
+   * - Cycle slips while locked
+     - Every slip stays in the sum since lock. Lock falls when the count error reaches three, at the third or
+       fourth slip, because the rise count is ambiguous by one.
+     - loss of lock
+   * - Divider passes every second edge while locked
+     - Lock falls and the search runs again. At tt and ss no band reaches twice the frequency, the search fails
+       and retries every 4096 cycles. At ff the search ends on band 0, and lock returns with the ring at
+       3.85 GHz, over the dividers' 3.5 GHz rating and with the LO at twice its frequency. You can find this
+       fault by counting the LO against refclk in your own logic, or by reading a band (register 0x1) far
+       from the band nearest 2.0 GHz that Block figures give for the corner (band 0 against 18 at ff).
+     - tt, ss: loss of lock, then search failed; ff: loss of lock only
    * - No lock after the pump's release
      - After N + 16 windows (768 cycles with the windows of reset) the band is given up and the preset and
        search run again. After a resume, the override band is dropped until the next enable. A second timeout
@@ -140,6 +164,11 @@ The logic recovers from these failures by itself, and each leaves a status bit f
 
 With band override set and no resume, a band that never locks is preset and tried again after the first timeout,
 and the second fails the search as above.
+
+The runt, frequency error, slip and divider figures are from the logic bench cases ``runt_fb_late``,
+``runt_while_locked``, ``frequency_error_sum``, ``slips_while_locked`` and ``divider_half_rate`` (RTL in Icarus around
+the plant model, work tree of 2026-12-22). ``runt_while_locked`` and ``divider_half_rate`` are listed misses of that
+bench.
 
 Block figures
 -------------
@@ -235,10 +264,37 @@ offset (``signoff/pending``, ``transistor_run_tail_gate``). The static phase err
 the least margin of the loop rows (``signoff/pending``, ``phase_error_ss_margin``). The spur of the transistor run
 includes the correction of its 30 ps step, so it errs high; the settling runs give -86.29, -63.97 and -90.58 dBc.
 
-The whole transistor run from the preset at tt with the supply step (``make loop-whole CORNER=tt``, by hand on commit
-5c9504f, schematic) locked with a static phase error of 9.54 ps, a spur of -85.14 dBc, a model error of 14.26 % and
-5.451 mW, with the settling rule held at cycle 160 (``doc/plots/lock_transient_tt.png``). Its step is in Supply
-rejection. The whole run at ss and ff has not been run on the fed ring (``signoff/pending``,
+The whole transistor run from the preset (``make loop-whole``, by hand, schematic) is set against the model below.
+Each run folder was measured again with the loop bench's ``--analyse`` on the work tree of 2026-12-22. That model
+starts the ring still moving toward its settled frequency at the preset, as the run starts vring at the lock point's
+value, and takes the step from the run's settled offset (INSTRA architecture, Settling rule). The tt run has the
+supply step, which is in Supply rejection (``doc/plots/lock_transient_tt.png``), and ss and ff have none.
+
+=============================== ============ ============ ============
+Whole run                       tt           ss           ff
+=============================== ============ ============ ============
+Commit                          5c9504f      426eadc      426eadc
+Maximum time step               5 ps         5 ps         2 ps
+Settling rule held at cycle     160          157          not held
+Static phase error, settled     9.54 ps      19.96 ps     (8.05 ps)
+Reference spur at the LO        -85.14 dBc   -67.01 dBc
+vctrl at lock                   0.4335 V     0.3922 V     (0.4489 V)
+Analog power, vdd and vdda      5.451 mW     4.797 mW
+Model error                     3.11 %       4.42 %       (15.3 %)
+Model error before the change   14.26 %      10.49 %      (33.7 %)
+=============================== ============ ============ ============
+
+Before the change the model started the ring settled at the start-up run's frequency and compared its errors, which
+settle to 0, with the run's, which settle to the static offset. At tt the first part gave most of the error and at ss
+the second (INSTRA design failures, Closed loop). At ff the run did not meet the settling rule in the 260 cycles before
+its mode switch, so the bench gives no figures there. The bracketed ff figures are read by hand over the 32 cycles
+before the switch, whose mean stood 1.0 ps from that of the 32 before and crept by 0.02 ps a cycle. At ff the ring keeps
+speeding up on its own after the release. In a run by hand with the preset held for 600 ns from the whole run's start
+(work tree of 2026-12-22, schematic), the ring went from 1.9775 GHz to 1.9958 GHz at 556 ns, toward 1.9961 GHz with a
+time constant of about 140 ns (one exponential fitted), while vring rose by 1.2 mV and vdda's current by 7 uA. vbn, held
+at 0.3396 V until 25 ns, settles at 0.3409 V, and the feed follows through its gate filter. The ring therefore settles
+10.9 MHz (0.55 %) above the ring bench's settled point at the same vctrl, and the run locked at 0.449 V against the
+0.465 V that the bench predicts. The model carries neither, so the ff figure stays open (``signoff/pending``,
 ``whole_run_model_error``).
 
 Supply rejection
@@ -320,6 +376,39 @@ Period jitter, resistive, fs        152.6        180.9        142.0        148.2
 
 The least case is always the silent generator, and the gain meets 6 dB at every condition, with the least margin at
 ss (0.97 dB). The record of the four attempts at the row is in ``doc/attempts/``.
+
+Far out, the resistive mode's noise rises from its flat part near 1 MHz to a peak at 30 to 130 MHz and falls again
+by 1 GHz. The cause is the noise of the bias loop's second stage (Nmain_amp and Nmain_diode), which the loop's gain
+suppresses below its crossover and which reaches vtail unchecked just above it (``doc/architecture.rst``, Driver
+noise). The string's own resistors and the filter of the string's top do not cause it. The table gives the resistive
+mode in dBc/Hz from the driver bench by hand with ``signoff sim`` on the work tree of 2026-12-22 (on commit 5d39473,
+schematic, estimate), and the loop's LO noise from the model bench in the ``signoff run`` of CI on commit 5c9504f
+(model, estimate). The loop's figure at 1 GHz is the free ring's drift fitted to the model's last two offsets,
+because the model ends at 300 MHz.
+
+========= ======== ======== ======== ============ ============ ======== ======== ========
+Offset    Driver   Driver   Driver   Driver, ss,  Driver, ff,  Loop     Loop     Loop
+          tt       ss       ff       -40 C,       125 C,       tt       ss       ff
+                                     0.665 V      0.665 V
+========= ======== ======== ======== ============ ============ ======== ======== ========
+1 MHz     -177.6   -173.3   -183.2   -175.5       -178.4       -110.1   -115.5   -103.9
+10 MHz    -174.0   -165.9   -182.1   -172.5       -173.2       -120.1   -119.3   -119.8
+30 MHz    -167.8   -161.8   -178.0   -167.2       -166.5       -126.9   -124.9   -128.6
+100 MHz   -165.8   -165.2   -171.9   -165.7       -166.5       -138.4   -137.3   -139.2
+300 MHz   -173.2   -174.0   -175.2   -171.9       -175.6       -147.1   -146.0   -147.5
+1 GHz     -180.9   -178.1   -184.1   -178.8       -183.2       -159.5   -158.3   -160.1
+========= ======== ======== ======== ============ ============ ======== ======== ========
+
+The driver stays 19.8 dB or more under the loop's LO noise at every offset and condition, least at 1 GHz at ss, so
+no change to the driver or its bias was needed. The model does not run at the crossings, so each crossing is compared
+with the loop at its process. The LO's far-out floor is therefore the loop's own. Taking the loop without its model's
+driver term and adding the resistive driver, the floor is -147.4, -146.3 and -147.8 dBc/Hz at 300 MHz and -159.4,
+-158.3 and -160.1 dBc/Hz at 1 GHz at tt, ss and ff. At tt it is drawn in ``doc/plots/driver_phase_noise.png``
+(``scripts/plot_driver_noise.py`` at tt on the same work tree, with the model bench's run named above). Above a few
+hundred MHz the driver's figures take the slow sensitivities of the nudged runs, which hold while a cycle sees the
+tail's noise as steady, so at 1 GHz they are only an order of size. With vtail's noise now taken to 1 GHz, the
+period jitter in the same hand runs is 153.4, 181.4, 142.5, 149.3 and 163.0 fs, 0.5 to 1.1 fs above the table, and
+every other figure of the table is unchanged.
 
 Interface limit on the bias generator. The resistive mode takes no current from the generator for its string, so
 neither the shared diode nor irb's and irr's own sources reach it measurably: their share of the resistive mode's

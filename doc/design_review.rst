@@ -1072,3 +1072,84 @@ filter and the benches that cover them. The reviewer's figures are hand estimate
      - minor
      - Corrected.
      - ``doc/architecture.rst``, Budgets and Signals between the blocks.
+
+Review of the lock detector, the divider fault, the driver's far-out noise and the whole run
+-------------------------------------------------------------------------------------------
+
+A reviewer ran five logic cases that the project had not run, through the project's own logic harness and plant at
+tt on commit 9681b0e, and read the committed plots and the whole transistor runs. A runt refclk pulse, a reset during
+a retrim, a temperature jump of 8 codes during a retrim and enable toggled during the band search were handled by the
+logic as it stood. The last three are not in the logic bench. The findings below were mended on the fed ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A runt refclk pulse of 100 ps while locked left lock high but moved the summed count error to -1 for good,
+       so every runt spent a count of the three-count margin, and three runts at any distance dropped lock and
+       reran the band search.
+     - serious
+     - fb's falls are counted beside its rises. A reference period that holds no fall next to a sample that lost
+       its rise is a runt, whose lost count is given back to its window, and a sticky runt bit (activity register,
+       bit 1) records it. Slips stay in the sum. The rule holds while the runt's own pump pulse leaves fb's rises on
+       one side of the logic's sampling edge. With fb 300 ps after refclk at the logic, three runts 30 us apart keep
+       lock. With fb on refclk's edge the pulse pulls fb up to 183 ps early, each runt counts as a slip and the
+       third drops lock.
+     - Logic bench cases ``runt_fb_late`` and ``runt_while_locked`` (a listed miss). ``signoff/pending``,
+       ``logic_runt_on_edge``.
+   * - 2
+     - A leak that forgot count errors would forget slips too, so a loop slipping four cycles a minute would keep
+       lock.
+     - serious
+     - No leak. Every slip stays in the sum since lock.
+     - Logic bench case ``slips_while_locked`` (four real slips of the plant over 200 us drop lock, at the third
+       slip in the run of the work tree of 2026-12-22).
+   * - 3
+     - No case showed that a frequency error too small for one window is caught by the sum within a stated time.
+     - minor
+     - The datasheet's failure table gives the bound, 3 / e cycles plus a window and 8 cycles of count latency for
+       an error of e counts a cycle.
+     - Logic bench case ``frequency_error_sum`` (1 % either way, lock cleared in 320 and 224 cycles against 340).
+   * - 4
+     - With fb at half its rate while locked, the search ended on band 0 with the ring at 4.0 GHz at tt, over the
+       dividers' 3.5 GHz rating, and lock rose again with only the sticky loss bit set.
+     - serious
+     - Not detected. On the fed ring the search fails at tt and ss, and at ff lock returns on band 0 with the ring
+       at 3.85 GHz. The datasheet's failure table states this and how a chip finds the fault.
+     - Logic bench case ``divider_half_rate`` (a listed miss). ``signoff/pending``, ``logic_divider_half_rate``.
+   * - 5
+     - The logic bench's plant read ring tables and loop values made from the ring as it ran from vdd, with the
+       earlier filter, and nothing tied them to the netlist.
+     - serious
+     - The tables are made by ``scripts/ring_tables.py`` from the oscillator bench and the loop bench's block
+       parameters at each corner, carry vring's pole and the loop values, and name the hashes of ``ring_vco`` and
+       ``ring_feed``.
+     - ``tests/test_plant.py`` fails when either netlist no longer matches a table. Logic bench, every case.
+   * - 6
+     - The driver's resistive mode rose from about -177 dBc/Hz near 1 MHz to -166 dBc/Hz at 100 MHz, 6 dB above the
+       fallback, and the bench stopped at 100 MHz.
+     - minor
+     - The driver bench takes vtail's noise to 1 GHz by device. The rise is the bias loop's second stage near the
+       loop's crossover, not the string's resistors or the tail-gate filter. It stays 19.8 dB or more under the
+       loop's own LO noise at every offset, so the circuit is unchanged, and the datasheet gives the LO's far-out
+       floor.
+     - Driver bench at tt, ss, ff and the crossings. ``doc/plots/driver_phase_noise.png``.
+   * - 7
+     - The whole transistor run from the preset disagreed with the model by 14.6 % at ss and 11.1 % at ff (commit
+       9681b0e), against 1.8 and 7.4 % in the two-run form.
+     - serious
+     - The whole run starts vring at the lock point's value while the preset holds vctrl, so the ring is still
+       moving toward its settled frequency at the release, and the run settles to its static offset. The model now
+       starts the ring with vring's pull at that difference, decaying with vring's time constant, and takes the step
+       from the settled offset. The same runs give 3.11 % at tt and 4.42 % at ss, against 14.26 and 10.49 % before.
+       At ff the run did not meet the settling rule in its 260 cycles, because vbn settles 1.3 mV above the value at
+       which the run holds it and the ring speeds up by a further 0.55 % over about 140 ns. It stays 15.3 % off the
+       model by hand, and is not mended.
+     - Whole transistor runs by hand at tt (commit 5c9504f), ss and ff (commit 426eadc), measured again with the
+       loop bench's ``--analyse``. ``signoff/pending``, ``whole_run_model_error``.

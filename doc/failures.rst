@@ -388,6 +388,14 @@ Driver bench's slow sensitivities
    gave the same slopes within 3 %. On the design of the first attempt the corrected bench gives 2.90 dB at ss and
    4.33 dB at tt, against 4.22 and 6.88 dB before.
 
+Driver noise drawn between six offsets
+   The driver bench listed each device's share of vtail's noise at six offsets from 1 kHz to 100 MHz, each in a .noise
+   run with an operating point of its own, and drew every case of the generator between them. The resistive curve
+   was therefore straight from 10 to 100 MHz, read 2.3 dB low at 30 MHz and hid the peak at 63 MHz, and nothing was
+   known past 100 MHz. The bench now reads every device's share at every offset of one .noise sweep to 1 GHz, ten a
+   decade, which cut the vtail noise runs at tt from about 21 to 5 CPU seconds (driver bench by hand on the work tree
+   of 2026-12-22).
+
 Closed loop
 -----------
 
@@ -507,6 +515,24 @@ Settling run with fb early left the model
    settling left the pure phase step's model by 485 % (3.4 % with fb late), though it still met the rule at cycle
    200. The settling run keeps fb 300 ps late at every corner.
 
+Whole run left the model by 14 % at tt
+   The whole transistor run from the preset differed from the model by 14.26 % at tt (by hand on commit 5c9504f) and
+   10.49 % at ss (by hand on commit 426eadc), against 4.4 and 1.8 % in the two-run form. The run starts vring at the
+   lock point's settled value while the preset holds vctrl, so at the release the ring was still moving toward its
+   settled frequency at the preset with vring's time constant. At tt the start-up run read 1.9809 GHz against
+   1.9883 GHz settled, and vring's 1.05 mV offset times its 10.6 GHz/V, decayed for 30 ns with its 79 ns time
+   constant, gives 7.6 MHz. That drift closes 7.4 of the 19.1 MHz that the loop must make up, but the model left all of it to
+   the pump and lagged the run by 43 ps at cycle 33. The run also settles to its static phase offset (-9.5 ps at
+   tt, -20.0 ps at ss) and the model to 0, which was most of the error at ss. The model now starts the ring at the
+   start-up run's frequency with vring's pull at the difference to the settled frequency, decaying with vring's
+   time constant, and takes the step from the run's settled offset, as the two-run form's difference of two runs
+   does. The same runs then give 3.11 % at tt and 4.42 % at ss. Neither gain explains the error alone: the preset's
+   gains gave 6.6 % at tt and 2.7 % at ss, and the held gain throughout 15.6 and 8.2 %. At ff (by hand on commit
+   426eadc, 2 ps step) the run did not meet the settling rule before its mode switch and stays 15.3 % off the model
+   over its 260 cycles. There the ring speeds up by a further 10.9 MHz over about 140 ns, because vbn settles 1.3 mV
+   above the value at which the run holds it until 25 ns and the feed follows, which neither the ring bench's settled
+   point nor the model has. That start is not mended yet.
+
 Logic
 -----
 
@@ -571,6 +597,17 @@ Logic plant on the ring as it ran from vdd
    the ring off frequency with a flat table, but vring's pole still let the pump pull the ring back, so a ring held
    off now loses that pull too. ``divider_drops_edges`` put its divider limit at 2.3 GHz, above band 16's 2.08 GHz
    at ff, so no edge was dropped. Its limit now lies three quarters of the way from 2.0 GHz to band 16.
+
+Runt on refclk left a lasting count error
+   A 100 ps runt on refclk while locked adds a clock edge, so the window that holds it spans one reference period
+   less and counts one fb edge less. Lock stayed high, but the sum since lock kept the -1, and three runts at any
+   distance dropped lock and reran the search. A counter of fb's falling edges now runs beside the rise counter,
+   and a runt filter gives the lost count back where a period without an fb fall lies beside a sample without an fb
+   rise, and sets a sticky status bit. A slip misses its rise at least two samples from its fall and stays counted.
+   With fb on refclk's edge at the logic, the runt's pump pulse pulls fb's rise across the sampling edge and the
+   rise goes missing 25 cycles later, so such a runt is still counted as a slip. The logic bench case
+   ``runt_while_locked`` stays a listed miss for it, and ``runt_fb_late`` (fb 300 ps late) holds lock through three
+   runts.
 
 Logic flow
 ----------

@@ -16,7 +16,8 @@ class LoopParams:
 
     kvco is the ring's gain with its supply node vring held, kvco_settled its gain once vring has settled, and
     tau_supply the time constant of vring. Left out, kvco_settled is kvco, and a tau_supply of 0 gives the ring the
-    settled gain at once.
+    settled gain at once. f_settled is the ring's settled frequency at vctrl_start where vring has not settled at the
+    start, so that the ring drifts from f_start toward it with tau_supply; left out, the ring starts settled.
     """
 
     icp: float = 50e-6
@@ -32,6 +33,7 @@ class LoopParams:
     vctrl_start: float = 0.42
     f_start: float = 2.0e9
     t_reset: float = 50e-12
+    f_settled: float = None
 
     def __post_init__(self):
         if self.kvco_settled is None:
@@ -42,6 +44,8 @@ class LoopParams:
                 raise ValueError(f"{name} must be positive and finite, got {value}")
         if not (math.isfinite(self.tau_supply) and self.tau_supply >= 0):
             raise ValueError(f"tau_supply must be finite and not negative, got {self.tau_supply}")
+        if self.f_settled is not None and not (math.isfinite(self.f_settled) and self.f_settled > 0):
+            raise ValueError(f"f_settled must be positive and finite, got {self.f_settled}")
         if not 0 <= self.t_reset < 1 / self.fref:
             raise ValueError(f"t_reset {self.t_reset} outside one reference period")
         if not abs(self.mismatch) < 2:
@@ -164,13 +168,14 @@ class _Supply:
     """vring's pull on the ring as a frequency offset (Hz).
 
     The offset relaxes with tau toward -pull times vctrl's excess, where pull is kvco - kvco_settled, so the ring
-    moves by kvco at once and by kvco_settled once vring has settled. With tau at 0 it follows at once.
+    moves by kvco at once and by kvco_settled once vring has settled. With tau at 0 it follows at once. A ring whose
+    vring has not settled at the start begins with an offset of its own, which decays with tau.
     """
 
-    def __init__(self, tau, pull):
+    def __init__(self, tau, pull, offset=0.0):
         self.tau = tau
         self.pull = pull
-        self.offset = 0.0
+        self.offset = offset
 
     def _response(self, terms, tau_filter, h):
         """The offset after h seconds and its integral, for an excess of level + slope t + transient exp(-t / tau)."""
@@ -206,10 +211,11 @@ class _Supply:
 def settle(params, phase0_s, cycles, f_start_hz=None):
     """Step the loop edge by edge through the tristate PFD from a phase error phase0_s (fb late when positive).
 
-    Ref edge k is at k / fref. fb edge 0 would fall at phase0_s if the ring kept its start frequency, but a late
-    fb edge already moves under the up current, so error[0] can be smaller than phase0_s. Neither clock has an edge
-    before its first one. The error of cycle k pairs ref edge k with fb edge k - slips[k], where slips counts the
-    ref edges that the PFD swallowed less the fb edges that it swallowed.
+    The ring starts at f_start_hz (params.f_start when left out). With params.f_settled given, vring's pull starts at
+    f_start less f_settled and decays with tau_supply. Ref edge k is at k / fref. fb edge 0 would fall at phase0_s
+    if the ring kept its start frequency, but a late fb edge already moves under the up current, so error[0] can be
+    smaller than phase0_s. Neither clock has an edge before its first one. The error of cycle k pairs ref edge k with
+    fb edge k - slips[k], where slips counts the ref edges that the PFD swallowed less the fb edges that it swallowed.
     """
     if cycles < 1:
         raise ValueError("cycles must be at least 1")
@@ -219,9 +225,12 @@ def settle(params, phase0_s, cycles, f_start_hz=None):
     f_start = params.f_start if f_start_hz is None else f_start_hz
     if not f_start > 0:
         raise ValueError("the ring must start at a positive frequency")
+    f_settled = f_start if params.f_settled is None else params.f_settled
+    if params.tau_supply == 0 and f_settled != f_start:
+        raise ValueError("a ring that starts off its settled frequency needs vring's tau_supply")
     icp_up, icp_down = params.icp_up, params.icp_down
     network = _Filter(params)
-    supply = _Supply(params.tau_supply, params.kvco - params.kvco_settled)
+    supply = _Supply(params.tau_supply, params.kvco - params.kvco_settled, f_start - f_settled)
 
     # Start at the first edge, with fb edge 0 at phase0_s
     time = min(0.0, phase0_s)
@@ -247,7 +256,7 @@ def settle(params, phase0_s, cycles, f_start_hz=None):
 
     def phase_after(amps, h):
         pulled = supply.integral(network.terms(amps), network.tau, h)
-        return phase + (f_start * h + params.kvco * network.integral(amps, h) + pulled) / params.n
+        return phase + (f_settled * h + params.kvco * network.integral(amps, h) + pulled) / params.n
 
     def advance(amps, h):
         nonlocal phase, time
@@ -255,7 +264,7 @@ def settle(params, phase0_s, cycles, f_start_hz=None):
         supply.advance(network.terms(amps), network.tau, h)
         network.advance(amps, h)
         time += h
-        if f_start + params.kvco * network.excess() + supply.offset <= 0:
+        if f_settled + params.kvco * network.excess() + supply.offset <= 0:
             raise ValueError(f"the ring stopped at {time:.3e} s, vctrl fell out of the model's range")
 
     while needed_fb is None or len(fb_edges) <= needed_fb:

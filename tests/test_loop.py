@@ -219,9 +219,11 @@ def test_doublet_settle_matches_z_response_for_small_step():
     assert abs(run.error[-1]) < 1e-15
 
 
-def test_two_cycles_with_vring_match_direct_integration():
-    print("two cycles of a 0.45-period step with vring's state, against an ODE solver")
-    params = doublet(100e-9)
+@pytest.mark.parametrize("f_settled", [None, 2.01e9])
+def test_two_cycles_with_vring_match_direct_integration(f_settled):
+    print(f"two cycles of a 0.45-period step with vring's state, settled at {f_settled} Hz, against an ODE solver")
+    params = LoopParams(kvco=HELD, kvco_settled=SETTLED, tau_supply=100e-9, f_settled=f_settled)
+    settled = params.f_start if f_settled is None else f_settled
     phase0 = 0.45 * PERIOD
     run = settle(params, phase0, 2)
     pull = HELD - SETTLED
@@ -231,7 +233,7 @@ def test_two_cycles_with_vring_match_direct_integration():
             v1, v2, phase, offset = state
             flow = (v2 - v1) / params.r
             return [flow / params.c1, (current - flow) / params.c2,
-                    (params.f_start + HELD * (v2 - 0.42) + offset) / params.n,
+                    (settled + HELD * (v2 - 0.42) + offset) / params.n,
                     -(offset + pull * (v2 - 0.42)) / params.tau_supply]
         return derivative
 
@@ -243,7 +245,7 @@ def test_two_cycles_with_vring_match_direct_integration():
 
     # Integrate the up pulse, the reset and the idle rest, then the next cycle's up pulse
     tolerances = dict(method="DOP853", rtol=1e-12, atol=1e-15, max_step=1e-12)
-    start = [0.42, 0.42, -phase0 * params.f_start / params.n, 0.0]
+    start = [0.42, 0.42, -phase0 * params.f_start / params.n, params.f_start - settled]
     pulse = solve_ivp(slope(params.icp), (0, PERIOD), start, events=edge(0), **tolerances)
     first = pulse.t_events[0][0]
     reset = solve_ivp(slope(0.0), (first, first + params.t_reset), pulse.y_events[0][0], **tolerances)
@@ -255,7 +257,34 @@ def test_two_cycles_with_vring_match_direct_integration():
 
 
 @pytest.mark.parametrize("field, value", [("kvco_settled", -1.3e9), ("kvco_settled", math.inf),
-                                          ("tau_supply", -1e-9), ("tau_supply", math.nan)])
+                                          ("tau_supply", -1e-9), ("tau_supply", math.nan), ("f_settled", 0.0),
+                                          ("f_settled", math.nan)])
 def test_garbled_supply_fields_raise(field, value):
     with pytest.raises(ValueError):
         LoopParams(**{field: value})
+
+
+# A ring that starts before its vring has settled
+
+def test_start_at_the_settled_frequency_is_the_settled_start():
+    print("f_settled equal to f_start against f_settled left out")
+    run = settle(LoopParams(kvco=HELD, kvco_settled=SETTLED, tau_supply=80e-9, f_settled=2e9), 300e-12, 300).error
+    plain = settle(doublet(80e-9), 300e-12, 300).error
+    assert np.max(np.abs(run - plain)) == 0
+
+
+def test_drifting_ring_locks_where_its_settled_frequency_asks():
+    print("ring from 1.981 GHz drifting to 1.988 GHz with tau 80 ns, against a ring started settled at 1.981 GHz")
+    drifting = LoopParams(kvco=HELD, kvco_settled=SETTLED, tau_supply=80e-9, f_start=1.981e9, f_settled=1.988e9)
+    run = settle(drifting, 300e-12, 600)
+    assert np.max(np.abs(run.error[-32:])) < 1e-15
+    assert run.vctrl[-1] == pytest.approx(0.42 + (2e9 - 1.988e9) / SETTLED, abs=1e-6)
+
+    # Check that the drift does part of the loop's work against a ring that stays at 1.981 GHz
+    slow = settle(LoopParams(kvco=HELD, kvco_settled=SETTLED, tau_supply=80e-9, f_start=1.981e9), 300e-12, 600)
+    assert np.all(run.error[10:80] < slow.error[10:80])
+
+
+def test_start_off_the_settled_frequency_without_tau_raises():
+    with pytest.raises(ValueError):
+        settle(LoopParams(f_start=1.981e9, f_settled=1.988e9), 300e-12, 10)

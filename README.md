@@ -109,8 +109,11 @@ at which the step moves out of CI at ss and ff. The step at ss and ff ran by han
 rejection): peaks of -86.7 and +97.6 ps, no slip, lock held, and 31.7 and 37.1 mV of vctrl margin.
 
 The whole transistor run with the step at tt (`make loop-whole CORNER=tt`, by hand on commit 5c9504f, schematic)
-locked with a static phase error of 9.54 ps, a spur of -85.14 dBc, a model error of 14.26 % and 5.451 mW, with the
-settling rule held at cycle 160, in 2,625 s of ngspice CPU. After the step fb - ref peaked +82.0 ps from its settled
+locked with a static phase error of 9.54 ps, a spur of -85.14 dBc and 5.451 mW, with the settling rule held at cycle
+160, in 2,625 s of ngspice CPU. Against the model, which now starts the ring still moving toward its settled
+frequency with vring's time constant and compares from the run's settled offset, it differs by 3.11 % (14.26 %
+before), and the whole run at ss (commit 426eadc) by 4.42 % (10.49 % before). At ff the run did not meet the
+settling rule before its mode switch and stays 15.3 % off by hand (`signoff/pending`, `whole_run_model_error`). After the step fb - ref peaked +82.0 ps from its settled
 mean with no slip and vctrl stayed 66.9 mV inside the pump's window, against +59.3 ps and 79.6 mV in the settling
 run; the bench's reference generator moves iref50 with the supply, which the settling run's ring leaves out
 (`signoff/pending`, `iref50_supply_path`). The run has no logic and judges lock by fb - ref within 50 ps, which the
@@ -133,11 +136,16 @@ in the late run, moves the driver to its mirror. They give the count, the correc
 the settling run, both transistor runs and the logic's lock output in all three, and the spur is the worse of the
 two runs. `doc/architecture.rst` (Settling rule) gives the whole method.
 
-The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model, whose ring
-tables still come from the ring as it ran from vdd (`signoff/pending`, `logic_plant_tables`). With fb stuck high or
-low from reset, the search failed into the preset with the pump off and set the search-failed bit, and ran again
-4096 cycles later. refclk stopped while locked cleared lock 31 fb edges after its last edge. A resume in a band that
-can't lock timed out and locked after the full search.
+The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model. The plant's
+ring tables and loop values are made by `scripts/ring_tables.py` from the oscillator bench and the loop bench's block
+parameters of the fed ring, and a test fails when the ring's netlists no longer match the hashes that the tables
+name. With fb stuck high or low from reset, the search failed into the preset with the pump off and set the
+search-failed bit, and ran again 4096 cycles later. refclk stopped while locked cleared lock 31 fb edges after its
+last edge. A resume in a band that can't lock timed out and locked after the full search. Four slips over 200 us
+drop lock, a 1 % frequency error clears it within 320 cycles, and three refclk runts keep lock and set the runt bit
+where fb reaches the logic 300 ps after refclk. Two cases are listed misses, printed apart and not counted as
+failures: three runts with fb on refclk's edge drop lock, and a divider passing every second edge relocks at ff with
+the ring over the dividers' rating (`signoff/pending`, `logic_runt_on_edge` and `logic_divider_half_rate`).
 
 The driver's resistive bias is quieter than its fallback mirror by 6.97 dB or more at 1 kHz at every corner and
 crossing (driver bench in the same CI run, schematic, estimate). driver_bias makes the current through its trimmed
