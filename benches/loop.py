@@ -600,19 +600,36 @@ def steady_frequency(fb_edges, before):
     return N / float(np.mean(held))
 
 
-def startup(found, folder, t_max, clock, swapped=()):
+def startup(found, folder, t_max, clock, swapped=(), hold=T_HOLD):
     """A run with the preset holding vctrl from timed sources and the pump off, for the ring's frequency in the loop
-    and its first fb edge after T_HOLD."""
-    t_stop = T_HOLD + 1.1 * PERIOD
+    and its first fb edge after the hold."""
+    t_stop = hold + 1.1 * PERIOD
     timing = {"ref_delay": REF_HELD, "t_release": t_stop + PERIOD, "t_switch": t_stop + PERIOD, "t_stop": t_stop}
     run, _, _ = transient(found, timing, folder, ladder(t_max), clock, "startup", "Loop start-up, preset held",
                           swapped=swapped, **transistor_start(found))
-    fb_edges = measure.crossings(run["time"], run["fb"], found["vdd"] / 2)
-    f_start = steady_frequency(fb_edges, T_HOLD)
-    first = float(fb_edges[fb_edges > T_HOLD][0])
-    print(f"Start-up run: ring at {f_start / 1e9:.4f} GHz in the loop; first fb edge after {T_HOLD * 1e9:.1f} ns at "
+    return startup_edges(run["time"], run["fb"], found["vdd"], hold)
+
+
+def startup_edges(time, fb, vdd, hold):
+    """The ring's frequency at the end of a preset hold and the first fb edge after it."""
+    fb_edges = measure.crossings(time, fb, vdd / 2)
+    f_start = steady_frequency(fb_edges, hold)
+    later = fb_edges[fb_edges > hold]
+    if not later.size:
+        raise sim.SimulationError(f"the start-up run has no fb edge after {hold * 1e9:.1f} ns")
+    first = float(later[0])
+    print(f"Start-up run: ring at {f_start / 1e9:.4f} GHz in the loop; first fb edge after {hold * 1e9:.1f} ns at "
           f"{first * 1e9:.4f} ns", flush=True)
     return f_start, first
+
+
+def earlier_startup(path, vdd, hold):
+    """The start-up figures from an earlier preset-held run of the same deck, read from its wrdata file."""
+    heading, data = sim.read_wrdata(path)
+    if "v(fb)" not in heading or heading[0] != "time":
+        raise sim.SimulationError(f"{path} holds no fb against time")
+    print(f"Start-up taken from {path}, which runs to {data[-1, 0] * 1e9:.1f} ns", flush=True)
+    return startup_edges(data[:, 0], data[:, heading.index("v(fb)")], vdd, hold)
 
 
 def plan(found, f_start, first_fb, phase=None, f_settled=None):
@@ -765,7 +782,7 @@ def analyse(run, setup, folder):
     figures["fallback_locked"] = measure.lock_decision(offsets[after][:WINDOW], slips[after][:WINDOW], cycles=WINDOW)
     # Give the model the ring's drift, since the run starts vring at the lock point's value with vctrl at the preset
     figures["model_error_pct"] = compare_settling(run, setup, ref_edges, offsets, figures["settled_cycle"], folder,
-                                                  f_settled=setup["f_band"])
+                                                  f_settled=setup.get("f_settled", setup["f_band"]))
     if stepped:
         before, cpu = setup["cpu_before_step"], setup["cpu_after_step"]
         step = step_figures(run, setup["vdd"], setup["t_step"], setup["t_switch"],
@@ -1518,12 +1535,19 @@ def main():
     parser.add_argument("--supply-step", action="store_true",
                         help=f"hand runs only: step the supply once the run has settled and go on for {STEP_CYCLES} "
                              f"cycles, in the whole run before the mode switch, and in the settling run at any process")
+    parser.add_argument("--hold", type=float, metavar="NS",
+                        help=f"hand runs only: hold the preset this long before the whole run's release "
+                             f"(default {T_HOLD * 1e9:.0f} ns)")
+    parser.add_argument("--startup", metavar="FILE",
+                        help="hand runs only: take the whole run's start-up from an earlier preset-held run of the "
+                             "same deck (its wrdata file) instead of running it")
     parser.add_argument("--analyse", metavar="FOLDER", help="hand use: measure an earlier run folder again")
     args = parser.parse_args()
     if args.analyse:
         reanalyse(args.analyse)
         return
-    hand = args.step or args.parameters or args.folder or args.cycles or args.whole or args.swap or args.supply_step
+    hand = (args.step or args.parameters or args.folder or args.cycles or args.whole or args.swap or args.supply_step
+            or args.hold or args.startup)
     if args.supply_step and (args.cycles or args.model_only):
         raise ValueError("--supply-step goes with a whole run or the two runs, without --cycles or --model-only")
     if hand and os.environ.get("SIGNOFF_NETLIST"):
@@ -1582,8 +1606,16 @@ def whole_run(found, folder, step, clock, args, corner):
     """Hand runs: the whole transistor loop from the preset, to its settling rule and across the mode switch."""
     swapped = [name for name in args.swap.split(",") if name]
     found = dict(found, feed_start=feed_start(found, folder / "feed"))
-    f_start, first_fb = startup(found, folder, step, clock, swapped)
-    timing = plan(found, f_start, first_fb, f_settled=found["f_band"])
+    hold = args.hold * 1e-9 if args.hold else T_HOLD
+    if args.startup:
+        f_start, first_fb = earlier_startup(args.startup, found["vdd"], hold)
+    else:
+        f_start, first_fb = startup(found, folder, step, clock, swapped, hold)
+
+    # After a short hold the ring is still moving toward its settled frequency at the preset with vring's time
+    # constant. A hold of several time constants of vring and the feed leaves it settled where the run releases it.
+    f_settled = found["f_band"] if hold <= T_HOLD else None
+    timing = plan(found, f_start, first_fb, f_settled=f_settled)
     supply_step = None
     if args.supply_step:
         # Step the supply where the mode switch was planned and move the switch STEP_CYCLES later
@@ -1602,7 +1634,8 @@ def whole_run(found, folder, step, clock, args, corner):
     marks = {}
     run, cpu, step = transient(found, timing, folder, (step,), clock, "loop", "Closed loop", swapped=swapped,
                                **transistor_start(found), supply_step=supply_step, marks=marks)
-    setup = dict(found, **timing, f_start=f_start, first_fb=first_fb, t_max=step, cpu_s=cpu, corner=corner)
+    setup = dict(found, **timing, f_start=f_start, first_fb=first_fb, t_max=step, cpu_s=cpu, corner=corner,
+                 hold=hold, f_settled=f_settled)
     if supply_step:
         setup.update(cpu_before_step=marks["before"],
                      cpu_after_step=None if marks["before"] is None else marks["total"] - marks["before"])

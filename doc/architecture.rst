@@ -342,18 +342,18 @@ up to 30 MHz), and the filter of the string's top only lowers every share past t
 1 GHz). vtail's peak follows the loop's crossover over the corners: 31.6 MHz at ss against a unity gain at 16.7 MHz,
 63.1 MHz at tt against 48.9 MHz and 125.9 MHz at ff against 108.9 MHz. These come from the driver bench by hand with
 ``signoff sim`` on the work tree of 2026-12-22 (on commit 5d39473, schematic, estimate) and from the references
-bench's main loop at code 16 in the ``signoff run`` of CI on commit 5c9504f. The resistive mode stays 19.8 dB or more
-under the loop's own LO noise at every offset up to 1 GHz, so the LO's far-out floor is the loop's (INSTRA datasheet,
+bench's main loop at code 16 in the ``signoff run`` of CI on commit 5c9504f. The resistive mode stays 25.9 dB or more
+under the loop's own LO noise at every offset up to 500 MHz, half the LO frequency, above which the LO's phase noise folds, so the LO's far-out floor is the loop's (INSTRA datasheet,
 Driver noise), and the second stage keeps its size.
 
 The logic
 ---------
 
 ``instra_ctrl`` runs on refclk with an active-low asynchronous reset that is released synchronously, two cycles
-after ``rst_n`` rises. fb is a second clock domain with a reset synchroniser of its own. Two free-running 8-bit Gray
-counters run on fb. One advances on every fb edge and serves the lock detector. A third advances on every falling
-fb edge and serves the runt filter (Lock). The second advances on every second fb edge and serves the band search, because a fast trial band runs fb at up to 437 MHz (a 3.5 GHz ring), where a
-code that moved on every edge could move twice between two 250 MHz samples. Each counter is sampled in the refclk
+after ``rst_n`` rises. fb is a second clock domain with a reset synchroniser of its own. Three free-running 8-bit Gray
+counters run on fb. The first advances on every rising fb edge and the second on every falling one, and both serve
+the lock detector through the runt filter (Lock). The third advances on every second rising fb edge and serves the
+band search, because a fast trial band runs fb at up to 437 MHz (a 3.5 GHz ring), where a code that moved on every edge could move twice between two 250 MHz samples. Each counter is sampled in the refclk
 domain through two-flop synchronisers. The logic adds the difference of successive samples into a 12-bit edge count,
 so that no window up to 256 cycles can wrap it, and differences that count at the ends of each counting window. Each
 bit of ``temp_code`` is synchronised, and a code is accepted once it has been stable for 4 cycles. Each trim code is
@@ -449,12 +449,13 @@ bit and reruns the band search. A fb that stops while locked clears lock at the 
 one when it stops in a window's last four cycles (two in the synchroniser and two in the runt filter), and the search that follows fails as above.
 
 A runt on refclk adds a clock edge and would shorten one window by a reference period, which the sum would keep.
-While locked, a runt filter between the edge counts and the lock detector therefore looks for it. fb's falls lie
-half a period from refclk's edges, so every reference period holds exactly one fall, while each period's rise count
-is ambiguous by one. A period without a fall, with single falls in the three periods before and the one after, and
-a missing rise in the same or an adjacent sample is taken for a runt. The filter adds the lost count back to the
-sample that lost its rise, so the window whose count the runt shortened gets it back, and sets the sticky runt bit
-(register 0x9, bit 1). It holds the rise counts two samples for this, so lock sees fb two cycles later than before.
+A runt filter between the edge counts and the lock detector therefore looks for it. fb's falls lie half a period from
+refclk's edges in lock, so every reference period holds exactly one fall, while each period's rise count is ambiguous
+by one. The lock windows therefore count falls, so a window that holds a runt reads one count short and never two. A
+period without a fall, with single falls in the three periods before and the one after, and a missing rise in the
+same or an adjacent sample is taken for a runt. The filter gives the period without a fall its count back, so the
+window that the runt shortened reads true, and sets the sticky runt bit (register 0x9, bit 1). It holds the counts
+two samples for this, so lock sees fb two cycles later than the counters.
 A slip whose phase moves less than a quarter fb period a cycle misses its rise at least two samples from its fall,
 so every slip stays in the sum. The rule fails where the runt's own pump pulse pulls fb's rise across the logic's
 sampling edge (up to 183 ps early at tt in the plant). The rise then goes missing about 25 cycles after the fall,

@@ -79,7 +79,7 @@ Address Register             Access Reset   Content
 0x6     window length        rw     32      4 to 255 (a smaller value is written as 4)
 0x7     window count         rw     8       1 to 255 (0 is written as 1)
 0x8     exchange difference  r      0       signed code difference of the two start-up passes
-0x9     activity             r, w1c 0       [0] retrim running, [1] refclk runt (sticky, write 1 to clear)
+0x9     activity             r, w1c 0       [0] retrim running, [1] refclk runt or one swallowed fb period (sticky, write 1 to clear)
 0xA-0xF                      r      0       read 0, writes are ignored
 ======= ==================== ====== ======= =====================================================================
 
@@ -135,7 +135,9 @@ The logic recovers from these failures by itself, and each leaves a status bit f
        window and keeps lock. This holds while fb's rises stay on one side of the logic's sampling edge. The
        runt's pump pulse pulls fb up to 183 ps early at tt, so where fb reaches the logic less than that after
        refclk, the runt is counted as a slip and three such runts drop lock. A runt more than 1.5 ns before the
-       next reference edge makes the loop slip forward one cycle, which counts as a slip.
+       next reference edge makes the loop slip forward one cycle, which counts as a slip. The filter covers a
+       runt that the logic clocks cleanly. A runt splits a period so that one part is 2 ns or less, and a register
+       whose path is longer than that part can take a wrong value, which the RTL cases do not show.
      - refclk runt (if found)
    * - Frequency error while locked
      - An error of two counts in a window (6.3 % with 32 cycles) drops lock at the end of that window. A
@@ -399,8 +401,9 @@ Offset    Driver   Driver   Driver   Driver, ss,  Driver, ff,  Loop     Loop    
 1 GHz     -180.9   -178.1   -184.1   -178.8       -183.2       -159.5   -158.3   -160.1
 ========= ======== ======== ======== ============ ============ ======== ======== ========
 
-The driver stays 19.8 dB or more under the loop's LO noise at every offset and condition, least at 1 GHz at ss, so
-no change to the driver or its bias was needed. The model does not run at the crossings, so each crossing is compared
+Up to 500 MHz, half the LO frequency, the driver stays 25.9 dB or more under the loop's LO noise at every offset and
+condition of the table, least at 300 MHz at ss, -40 C, 0.665 V, so no change to the driver or its bias was needed.
+Above 500 MHz the LO's phase noise folds, so the 1 GHz row (19.8 dB at ss) is an order of size only. The model does not run at the crossings, so each crossing is compared
 with the loop at its process. The LO's far-out floor is therefore the loop's own. Taking the loop without its model's
 driver term and adding the resistive driver, the floor is -147.4, -146.3 and -147.8 dBc/Hz at 300 MHz and -159.4,
 -158.3 and -160.1 dBc/Hz at 1 GHz at tt, ss and ff. At tt it is drawn in ``doc/plots/driver_phase_noise.png``

@@ -1136,7 +1136,7 @@ logic as it stood. The last three are not in the logic bench. The findings below
        fallback, and the bench stopped at 100 MHz.
      - minor
      - The driver bench takes vtail's noise to 1 GHz by device. The rise is the bias loop's second stage near the
-       loop's crossover, not the string's resistors or the tail-gate filter. It stays 19.8 dB or more under the
+       loop's crossover, not the string's resistors or the tail-gate filter. Up to 500 MHz it stays 25.9 dB or more under the
        loop's own LO noise at every offset, so the circuit is unchanged, and the datasheet gives the LO's far-out
        floor.
      - Driver bench at tt, ss, ff and the crossings. ``doc/plots/driver_phase_noise.png``.
@@ -1153,3 +1153,73 @@ logic as it stood. The last three are not in the logic bench. The findings below
        model by hand, and is not mended.
      - Whole transistor runs by hand at tt (commit 5c9504f), ss and ff (commit 426eadc), measured again with the
        loop bench's ``--analyse``. ``signoff/pending``, ``whole_run_model_error``.
+
+Fresh review of the lock detector, the whole run's start and the driver's far-out noise
+---------------------------------------------------------------------------------------
+
+A reviewer who saw only the specification and ``doc/architecture.rst`` reviewed the runt filter, the model's start of
+the whole transistor run and the driver's far-out noise, by hand and without simulation. The reviewer's figures are
+hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With fb's rise at the logic's sampling edge, the runt's pump pulse pulls the rise into the runt's own sample,
+       so the filter finds no missing rise beside the missing fall, and with the rise dithering at the edge a window
+       that held a runt could read two counts short and clear lock at once. Nothing bounds where fb's rise lies
+       against the logic's clock, since the two clocks are asynchronous.
+     - serious
+     - Partly applied. The lock windows now count fb's falls, which lie half a period from refclk's edges in lock,
+       so a window holds at most the runt's one count and never two. The reviewer's leak of one count every 16,384
+       cycles is not built, because it would also forget slips that come a few a minute. A copy of fb retimed a
+       quarter period late for the logic, which would keep the rise count clear of the edge, and runt cases over a
+       spread of fb offsets are not built.
+     - Logic bench cases ``runt_fb_late`` and ``runt_while_locked`` (a listed miss). ``signoff/pending``,
+       ``logic_runt_on_edge``.
+   * - 2
+     - A runt shortens one logic cycle below the 4 ns that the flow times (one of the two parts is 2 ns or less),
+       so a long path can capture a wrong value rather than count one extra sample.
+     - minor
+     - Not applied. The datasheet's failure table states that the filter covers a runt that the logic clocks
+       cleanly, and that a runt can upset a register whose path is longer than the shorter part of the split period.
+     - ``signoff/pending``, ``logic_runt_timing``.
+   * - 3
+     - A divider glitch that swallows exactly one fb period looks like a runt to the filter. Restoring the count is
+       right, since the LO has not slipped against the reference, but the bit blames refclk.
+     - minor
+     - The datasheet's register map names the bit "refclk runt or one swallowed fb period".
+     - ``doc/datasheet.rst``, Registers.
+   * - 4
+     - The architecture spoke of two Gray counters and then described three.
+     - minor
+     - Corrected.
+     - ``doc/architecture.rst``, Logic.
+   * - 5
+     - The whole run's start is not a clean phase step. vring's pull at the release is about as large as the step,
+       and at ff the feed's vbn moves the ring by a further 11 MHz after 25 ns, which the product does not see because
+       its vbn settles in the 2 us before reset release.
+     - minor
+     - Applied at ff, where the model was furthest off: the whole run holds the preset for 580 ns, so the ring is
+       released settled, and the model then starts the ring settled with no pull term. The runs at tt and ss keep the
+       32 ns hold with the pull term, and are not repeated.
+     - Whole transistor run at ff by hand (``--hold 580``). ``signoff/pending``, ``whole_run_model_error``.
+   * - 6
+     - Above 500 MHz, half the LO frequency, the LO's phase noise is folded, and the nudged runs' slow sensitivities
+       no longer hold.
+     - minor
+     - The datasheet quotes the driver's margin to 500 MHz and gives the figures above it as an order of size.
+     - ``doc/datasheet.rst``, Driver noise.
+   * - 7
+     - The far-out peaks came from a work tree and the bias loop's crossovers from an earlier commit, on a grid
+       26 % apart, and no margin is given with doubled wire loads.
+     - minor
+     - The driver bench runs in CI on the committed design, at every corner and crossing. The doubled wire loads
+       are not run yet.
+     - Driver bench in CI. ``signoff/pending``, ``doubled_wire_load``.
