@@ -724,8 +724,8 @@ frequency with vring's pull at the difference, which decays with vring's time co
 settled frequency at the preset asks. The run settles to its static phase offset and the model to 0, so the model takes
 the step from the mean over the run's settled window and carries that offset in its errors. The model error is the
 largest difference over the settling, as a share of that step. At ff the ring also speeds up by about 11 MHz as vbn
-settles after its release at 25 ns, which neither the ring bench's settled point nor the model carries (INSTRA
-datasheet, Closed loop).
+settles after its release at 25 ns, which neither the ring bench's settled point nor the model carries, so the whole
+run at ff holds the preset for 580 ns and the model starts the ring settled there (INSTRA datasheet, Closed loop).
 
 A run that ngspice stops with "Timestep too small" runs again at the next smaller maximum step of 5, 3 and 2 ps; the
 kit's gate-tunnelling term in the phase detector's devices stops runs at random points at larger steps.

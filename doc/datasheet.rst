@@ -175,7 +175,7 @@ bench.
 Block figures
 -------------
 
-From the ``signoff run`` of CI on a fresh clone of commit 5c9504f, schematic. The ring's figures are those of the
+From the ``signoff run`` of CI on a fresh clone of commit 5c9504f, schematic, which CI on commit 5783bf8 repeated figure for figure. The ring's figures are those of the
 fed ring settled on vring.
 
 =============================== ================ ============ ============ ============ ===============
@@ -210,7 +210,7 @@ Loop parameters and lock time
 -----------------------------
 
 From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on a fresh clone of commit
-5c9504f. Every parameter is measured by that bench at its corner, and lock time and area come from the model.
+5c9504f, repeated figure for figure in CI on commit 5783bf8. Every parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
 Figure                          Limit            tt           ss           ff
@@ -237,7 +237,7 @@ ring edge to fb edge is longest at ff, where ``cml2cmos`` takes 238 ps of it wit
 Closed loop
 -----------
 
-From the loop bench in the ``signoff run`` of CI on a fresh clone of commit 5c9504f, in the specification's two runs
+From the loop bench in the ``signoff run`` of CI on a fresh clone of commit 5c9504f (repeated figure for figure on 5783bf8), in the specification's two runs
 at every corner
 (``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
 own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
@@ -267,37 +267,39 @@ the least margin of the loop rows (``signoff/pending``, ``phase_error_ss_margin`
 includes the correction of its 30 ps step, so it errs high; the settling runs give -86.29, -63.97 and -90.58 dBc.
 
 The whole transistor run from the preset (``make loop-whole``, by hand, schematic) is set against the model below.
-Each run folder was measured again with the loop bench's ``--analyse`` on the work tree of 2026-12-22. That model
-starts the ring still moving toward its settled frequency at the preset, as the run starts vring at the lock point's
-value, and takes the step from the run's settled offset (INSTRA architecture, Settling rule). The tt run has the
-supply step, which is in Supply rejection (``doc/plots/lock_transient_tt.png``), and ss and ff have none.
+At tt and ss the preset holds vctrl for 32 ns, so the ring is still moving toward its settled frequency at the
+preset when the pump starts, as the run starts vring at the lock point's value. The model starts the ring there with
+vring's pull, which decays with vring's time constant. At ff the feed's vbn also settles 1.3 mV above the value at
+which the run holds it until 25 ns, and the ring speeds up by a further 10.9 MHz (0.55 %) with about 140 ns, which
+the product does not see, since its vbn settles in the 2 us before reset is released. The ff run therefore holds the
+preset for 580 ns (``--hold 580``, its start-up taken from a run of the same deck held for 600 ns), so the ring is
+released settled, and the model starts it settled. Every model takes the step from the run's settled offset
+(INSTRA architecture, Settling rule). The tt and ss folders were measured again with the loop bench's ``--analyse``
+on the work tree of 2026-12-22. The tt run has the supply step, which is in Supply rejection
+(``doc/plots/lock_transient_tt.png``), and ss and ff have none.
 
 =============================== ============ ============ ============
 Whole run                       tt           ss           ff
 =============================== ============ ============ ============
-Commit                          5c9504f      426eadc      426eadc
+Commit                          5c9504f      426eadc      5783bf8
+Preset hold                     32 ns        32 ns        580 ns
 Maximum time step               5 ps         5 ps         2 ps
-Settling rule held at cycle     160          157          not held
-Static phase error, settled     9.54 ps      19.96 ps     (8.05 ps)
-Reference spur at the LO        -85.14 dBc   -67.01 dBc
-vctrl at lock                   0.4335 V     0.3922 V     (0.4489 V)
-Analog power, vdd and vdda      5.451 mW     4.797 mW
-Model error                     3.11 %       4.42 %       (15.3 %)
-Model error before the change   14.26 %      10.49 %      (33.7 %)
+Settling rule held at cycle     160          157          134
+Static phase error, settled     9.54 ps      19.96 ps     7.48 ps
+Reference spur at the LO        -85.14 dBc   -67.01 dBc   -90.35 dBc
+vctrl at lock                   0.4335 V     0.3922 V     0.4488 V
+Analog power, vdd and vdda      5.451 mW     4.797 mW     6.175 mW
+Locked on the fallback mirror   1            1            1
+Model error                     3.11 %       4.42 %       5.53 %
+Model error before the change   14.26 %      10.49 %      33.7 % (32 ns hold, by hand)
+ngspice CPU of the closed run   2,625 s      1,686 s      4,863 s
 =============================== ============ ============ ============
 
 Before the change the model started the ring settled at the start-up run's frequency and compared its errors, which
 settle to 0, with the run's, which settle to the static offset. At tt the first part gave most of the error and at ss
-the second (INSTRA design failures, Closed loop). At ff the run did not meet the settling rule in the 260 cycles before
-its mode switch, so the bench gives no figures there. The bracketed ff figures are read by hand over the 32 cycles
-before the switch, whose mean stood 1.0 ps from that of the 32 before and crept by 0.02 ps a cycle. At ff the ring keeps
-speeding up on its own after the release. In a run by hand with the preset held for 600 ns from the whole run's start
-(work tree of 2026-12-22, schematic), the ring went from 1.9775 GHz to 1.9958 GHz at 556 ns, toward 1.9961 GHz with a
-time constant of about 140 ns (one exponential fitted), while vring rose by 1.2 mV and vdda's current by 7 uA. vbn, held
-at 0.3396 V until 25 ns, settles at 0.3409 V, and the feed follows through its gate filter. The ring therefore settles
-10.9 MHz (0.55 %) above the ring bench's settled point at the same vctrl, and the run locked at 0.449 V against the
-0.465 V that the bench predicts. The model carries neither, so the ff figure stays open (``signoff/pending``,
-``whole_run_model_error``).
+the second (INSTRA design failures, Closed loop). The ff run with the 32 ns hold (commit 426eadc) did not meet the
+settling rule in the 260 cycles before its mode switch and stood 15.3 % off the mended model by hand over its last 32
+cycles.
 
 Supply rejection
 ----------------
@@ -360,8 +362,8 @@ Driver noise
 
 All figures are estimates from simulated sensitivities and device noise (``doc/architecture.rst``, Driver noise),
 with iref50, irb and irr from PMOS sources of one bench bias generator and both modes at the same tail current near
-3.0 mA. Phase noise is the driver's additive noise at 1 kHz in dBc/Hz. Every column is from the driver bench by hand
-with ``signoff sim`` on commit 21fc91c (schematic).
+3.0 mA. Phase noise is the driver's additive noise at 1 kHz in dBc/Hz. Every column is from the driver bench in the
+``signoff run`` of CI on a fresh clone of commit 5783bf8 (schematic, estimate).
 
 =================================== ============ ============ ============ ============ ============
 Figure                              tt           ss           ff           ss, -40 C,   ff, 125 C,
@@ -373,7 +375,7 @@ Fallback, generator silent          -161.6       -158.8       -167.9       -157.
 Gain, least case (limit 6 dB)       9.86         6.97         12.41        11.55        9.34
 Gain, generator at its level        25.10        21.40        27.84        28.77        22.21
 Swing at the fundamental, mVppd     528.8        613.4        447.7        623.9        440.5
-Period jitter, resistive, fs        152.6        180.9        142.0        148.2        162.5
+Period jitter, resistive, fs        153.4        181.4        142.5        149.3        163.0
 =================================== ============ ============ ============ ============ ============
 
 The least case is always the silent generator, and the gain meets 6 dB at every condition, with the least margin at
@@ -409,9 +411,9 @@ driver term and adding the resistive driver, the floor is -147.4, -146.3 and -14
 -158.3 and -160.1 dBc/Hz at 1 GHz at tt, ss and ff. At tt it is drawn in ``doc/plots/driver_phase_noise.png``
 (``scripts/plot_driver_noise.py`` at tt on the same work tree, with the model bench's run named above). Above a few
 hundred MHz the driver's figures take the slow sensitivities of the nudged runs, which hold while a cycle sees the
-tail's noise as steady, so at 1 GHz they are only an order of size. With vtail's noise now taken to 1 GHz, the
-period jitter in the same hand runs is 153.4, 181.4, 142.5, 149.3 and 163.0 fs, 0.5 to 1.1 fs above the table, and
-every other figure of the table is unchanged.
+tail's noise as steady, so at 1 GHz they are only an order of size. With vtail's noise taken to 1 GHz, the period
+jitter rose by 0.5 to 1.1 fs (the table above, against 152.6, 180.9, 142.0, 148.2 and 162.5 fs with vtail's noise to
+100 MHz on commit 21fc91c), and every other figure of the table is unchanged.
 
 Interface limit on the bias generator. The resistive mode takes no current from the generator for its string, so
 neither the shared diode nor irb's and irr's own sources reach it measurably: their share of the resistive mode's
@@ -458,13 +460,13 @@ project's SDC, 250 MHz on clk and fb at its fastest, 437 MHz, with a 5 % derate.
 =============================== ================ =============== ========================================
 Figure                          Limit            Value           Conditions
 =============================== ================ =============== ========================================
-Worst setup slack               >= 0 ns          0.655 ns        slow corner, routed
-Worst hold slack                >= 0 ns          0.018 ns        fast corner, routed
+Worst setup slack               >= 0 ns          0.648 ns        slow corner, routed
+Worst hold slack                >= 0 ns          0.019 ns        fast corner, routed
 Violations after routing        0                0
-Logic power                     <= 20 mW         0.428 mW        typical corner, both clocks at 250 MHz,
+Logic power                     <= 20 mW         0.457 mW        typical corner, both clocks at 250 MHz,
                                                                  data inputs toggling on 0.1 of the cycles
-Cells, area                                      3560, 446 um2   without taps and fillers
+Cells, area                                      3919, 496 um2   without taps and fillers
 =============================== ================ =============== ========================================
 
-The figures are from the ``signoff run`` of CI on commit 96ec3dc. With the analog power of 6.69 mW at tt, INSTRA
-takes 7.12 mW against the specification's 20 mW.
+The figures are from the ``signoff run`` of CI on a fresh clone of commit 5783bf8. With the analog power of 5.451 mW
+at tt, INSTRA takes 5.908 mW against the specification's 20 mW.

@@ -1148,11 +1148,11 @@ logic as it stood. The last three are not in the logic bench. The findings below
        moving toward its settled frequency at the release, and the run settles to its static offset. The model now
        starts the ring with vring's pull at that difference, decaying with vring's time constant, and takes the step
        from the settled offset. The same runs give 3.11 % at tt and 4.42 % at ss, against 14.26 and 10.49 % before.
-       At ff the run did not meet the settling rule in its 260 cycles, because vbn settles 1.3 mV above the value at
-       which the run holds it and the ring speeds up by a further 0.55 % over about 140 ns. It stays 15.3 % off the
-       model by hand, and is not mended.
-     - Whole transistor runs by hand at tt (commit 5c9504f), ss and ff (commit 426eadc), measured again with the
-       loop bench's ``--analyse``. ``signoff/pending``, ``whole_run_model_error``.
+       At ff vbn settles 1.3 mV above the value at which the run holds it and the ring speeds up by a further
+       0.55 % over about 140 ns, so with a 32 ns hold the run did not meet the settling rule in its 260 cycles. The ff
+       run now holds the preset for 580 ns and gives 5.53 %.
+     - Whole transistor runs by hand at tt (commit 5c9504f), ss (commit 426eadc) and ff (commit 5783bf8, 580 ns
+       hold), the first two measured again with the loop bench's ``--analyse``.
 
 Fresh review of the lock detector, the whole run's start and the driver's far-out noise
 ---------------------------------------------------------------------------------------
@@ -1207,9 +1207,9 @@ hand estimates.
        its vbn settles in the 2 us before reset release.
      - minor
      - Applied at ff, where the model was furthest off: the whole run holds the preset for 580 ns, so the ring is
-       released settled, and the model then starts the ring settled with no pull term. The runs at tt and ss keep the
-       32 ns hold with the pull term, and are not repeated.
-     - Whole transistor run at ff by hand (``--hold 580``). ``signoff/pending``, ``whole_run_model_error``.
+       released settled, and the model then starts the ring settled with no pull term (5.53 %). The runs at tt and ss
+       keep the 32 ns hold with the pull term, and are not repeated.
+     - Whole transistor run at ff by hand (``--hold 580``, commit 5783bf8).
    * - 6
      - Above 500 MHz, half the LO frequency, the LO's phase noise is folded, and the nudged runs' slow sensitivities
        no longer hold.

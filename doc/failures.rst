@@ -531,7 +531,9 @@ Whole run left the model by 14 % at tt
    426eadc, 2 ps step) the run did not meet the settling rule before its mode switch and stays 15.3 % off the model
    over its 260 cycles. There the ring speeds up by a further 10.9 MHz over about 140 ns, because vbn settles 1.3 mV
    above the value at which the run holds it until 25 ns and the feed follows, which neither the ring bench's settled
-   point nor the model has. That start is not mended yet.
+   point nor the model has, and which the product does not see because its vbn settles before reset is released.
+   The ff run now holds the preset for 580 ns, so the ring is released settled, and gives 5.53 % (by hand on commit
+   5783bf8).
 
 Logic
 -----

@@ -32,8 +32,8 @@ design failures in `doc/failures.rst`.
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
 area, jitter and the supply spurs are from the model, and the jitter and the driver's noise are estimates from
 simulated sensitivities and device noise. Each figure names the bench that made it. The figures come from the
-`signoff run` of CI on a fresh clone of commit 5c9504f, which ended in SIGNOFF PASS (52 of 52 rows, 4 of 4 faults);
-CI on a fresh clone of commit 1fe728e with `../shared` beside it gave every figure the same. Open cases are listed in
+`signoff run` of CI on a fresh clone of commit 5783bf8 with `../shared` beside it, which ended in SIGNOFF PASS (the
+lock, 52 of 52 rows, 4 of 4 faults and the goal). Open cases are listed in
 `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
@@ -48,22 +48,22 @@ CI on a fresh clone of commit 1fe728e with `../shared` beside it gave every figu
 | Model against transistors | at most 20 % | 4.41 % | 1.75 % | 4.31 % | loop, transistor runs and model |
 | Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 1.4301 ps | 1.3345 ps | 2.3875 ps | model, estimate |
 | Driver phase-noise gain at 1 kHz, least case of the generator | at least 6 dB | 9.86 dB | 6.97 dB | 12.41 dB | driver, schematic, estimate |
-| Driver period jitter (stretch) | at most 300 fs | 152.6 fs | 180.9 fs | 142.0 fs | driver, schematic, estimate |
+| Driver period jitter (stretch) | at most 300 fs | 153.4 fs | 181.4 fs | 142.5 fs | driver, schematic, estimate |
 | Driver swing at the fundamental | at least 400 mV | 528.8 mV | 613.4 mV | 447.7 mV | driver, schematic |
 | Fallback swing at the fundamental | at least 400 mV | 533.7 mV | 616.6 mV | 451.8 mV | driver, schematic |
 | Tail error after trim, worst of 20 samples and two drifts | at most 8 % | 3.681 % | 3.492 % | 6.043 % | trim, schematic |
 | Lock from reset | at most 15 us | 5.964 us | 5.964 us | 5.964 us | model, model with the RTL |
 | Analog power, vdd and vdda | at most 20 mW | 5.451 mW | | | loop, transistor run, schematic |
-| Logic power, routed | at most 20 mW | 0.428 mW | | | flow, routed layout with extracted wires, typical Liberty |
-| Total power (goal) | at most 20 mW | 5.879 mW | | | sum of the two rows above |
+| Logic power, routed | at most 20 mW | 0.4567 mW | | | flow, routed layout with extracted wires, typical Liberty |
+| Total power (goal) | at most 20 mW | 5.908 mW | | | sum of the two rows above |
 | Comparator wrong decisions | 0 | 0 | 0 | 0 | comparator, schematic |
 | Dummy node against vctrl | at most 5 mV | 2.224 mV | 3.675 mV | 1.994 mV | cp, schematic |
 | Pump up against down | at most 5 % | 0.029 % | 0.751 % | 0.024 % | cp, schematic |
 | Divider chain at 3.5 GHz divides by 8 | 1 | 1 | 1 | 1 | divider, schematic |
 | Logic bench failures | 0 | 0 | | | logic, RTL in Icarus around the plant model |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.655 ns | | | flow, routed layout with extracted wires |
-| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0176 ns | | | flow, routed layout with extracted wires |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.6477 ns | | | flow, routed layout with extracted wires |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.0189 ns | | | flow, routed layout with extracted wires |
 | Violations after routing | 0 | 0 | | | flow, routed layout |
 | Bias loops' start after a 1 ns supply ramp | at most 800 ns | 242.3 ns | 362.3 ns | 205.4 ns | references, schematic |
 | Bias loops' settled ripple | at most 10 ppm | 0.083 ppm | 0.069 ppm | 0.143 ppm | references, schematic |
@@ -112,8 +112,10 @@ The whole transistor run with the step at tt (`make loop-whole CORNER=tt`, by ha
 locked with a static phase error of 9.54 ps, a spur of -85.14 dBc and 5.451 mW, with the settling rule held at cycle
 160, in 2,625 s of ngspice CPU. Against the model, which now starts the ring still moving toward its settled
 frequency with vring's time constant and compares from the run's settled offset, it differs by 3.11 % (14.26 %
-before), and the whole run at ss (commit 426eadc) by 4.42 % (10.49 % before). At ff the run did not meet the
-settling rule before its mode switch and stays 15.3 % off by hand (`signoff/pending`, `whole_run_model_error`). After the step fb - ref peaked +82.0 ps from its settled
+before), and the whole run at ss (commit 426eadc) by 4.42 % (10.49 % before). At ff, where the feed's vbn settles
+after the run's 25 ns hold and speeds the ring by a further 0.55 %, the whole run holds the preset for 580 ns
+(`--hold 580`, by hand on commit 5783bf8) and differs from the model by 5.53 %, with 7.48 ps of static phase error
+and a spur of -90.35 dBc, in 4,863 s of ngspice CPU. After the step fb - ref peaked +82.0 ps from its settled
 mean with no slip and vctrl stayed 66.9 mV inside the pump's window, against +59.3 ps and 79.6 mV in the settling
 run; the bench's reference generator moves iref50 with the supply, which the settling run's ring leaves out
 (`signoff/pending`, `iref50_supply_path`). The run has no logic and judges lock by fb - ref within 50 ps, which the
@@ -156,32 +158,33 @@ violation, and times it at the slow and fast corners with a 5 % derate.
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 5c9504f took 2,728 s (45
-minutes) of wall time and 169 CPU-minutes on this 8-core machine, with one hand run of the whole transistor loop beside it.
-CPU time moves by up to 20 minutes between runs with the machine's other load. On commit 4bdad15, with the supply
-step at tt only, CI took 168 CPU-minutes; the step at ss and ff would add about 2 and 3 more, and CI on commit
-feca4ee, with the loop's ss and ff runs stopped before their transistor runs, took 148. The table gives the CPU time
-of each bench at each corner and crossing and of each fault in the run on 5c9504f, as the benches print it
-(simulator time, without Python). The cp bench's figure is the sum of its decks' analysis times. A fault reruns its
-row's bench at every corner that the row names.
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 5783bf8, with a copy
+of `../shared` beside it, took 2,791 s (47 minutes) of wall time and 173 CPU-minutes on this 8-core machine, with one
+hand run of the whole transistor loop beside it. CPU time moves by up to 20 minutes between runs with the machine's
+other load; CI on commit 1fe728e took 164 CPU-minutes, and the logic bench's new cases and its fault's rerun add about
+2.5 of the difference. On commit 4bdad15, with the supply step at tt only, CI took 168 CPU-minutes; the step at ss and
+ff would add about 2 and 3 more. The table gives the CPU time of each bench at each corner and crossing and of each
+fault in the run on 5783bf8, as the benches print it (simulator time, without Python; the cp bench's figure, the sum
+of its decks' analysis times, is from the run on 5c9504f). A fault reruns its row's bench at every corner that the
+row names.
 
 | Bench or fault | Share | tt | ss | ff | ss, -40 C, 0.665 V | ff, 125 C, 0.665 V | Runs |
 |---|---|---|---|---|---|---|---|
-| vco | 5 min a corner | 2.9 min | 3.3 min | 4.0 min | | | band table of the fed ring settled on vring, gains and vring's time constant at the preset and the lock point, DC pushing over the supply range, fed checks |
+| vco | 5 min a corner | 3.3 min | 3.8 min | 4.6 min | | | band table of the fed ring settled on vring, gains and vring's time constant at the preset and the lock point, DC pushing over the supply range, fed checks |
 | cp | | 1.0 min | 1.1 min | 1.1 min | | | pump at five vctrl points and 0.6 vdd, PFD pulses, PFD held by its enable |
-| divider | 2 min a corner | 1.0 min | 1.1 min | 2.0 min | | | divider chain at 1.2 and 3.5 GHz at the fed ring's swing |
-| driver | 4 min a run | 1.8 min | 2.1 min | 2.1 min | 1.8 min | 2.1 min | trim bisection, both modes set to 3.0 mA, 32 charge kicks, five nudged runs, .noise at eight phases and of vtail in both modes at six offsets |
-| model | 12 min a corner | 9.8 min | 9.7 min | 12.5 min | | | 32 settled bands, gains, the supply response at three vctrl points, DC pushing, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate with the feed |
-| loop | 30 min a corner | 15.9 min | 14.6 min | 19.9 min | | | band search, gains, the supply response at the lock point, pump, PFD, dividers, filter, trim; the settling run with the logic (with the supply step at tt); two transistor runs with the logic |
-| trim | 2 min a run | 0.7 min | 0.4 min | 0.4 min | 0.3 min | 0.6 min | 20 mismatch samples, two whole-range drifts, code-0 check, sweeps and the decision transients |
+| divider | 2 min a corner | 1.0 min | 0.9 min | 1.9 min | | | divider chain at 1.2 and 3.5 GHz at the fed ring's swing |
+| driver | 4 min a run | 1.7 min | 1.9 min | 2.1 min | 1.6 min | 1.9 min | trim bisection, both modes set to 3.0 mA, 32 charge kicks, five nudged runs, .noise at eight phases and one .noise sweep of vtail to 1 GHz in both modes |
+| model | 12 min a corner | 10.2 min | 10.0 min | 12.3 min | | | 32 settled bands, gains, the supply response at three vctrl points, DC pushing, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate with the feed |
+| loop | 30 min a corner | 16.0 min | 14.6 min | 20.3 min | | | band search, gains, the supply response at the lock point, pump, PFD, dividers, filter, trim; the settling run with the logic (with the supply step at tt); two transistor runs with the logic |
+| trim | 2 min a run | 0.7 min | 0.3 min | 0.4 min | 0.2 min | 0.5 min | 20 mismatch samples, two whole-range drifts, code-0 check, sweeps and the decision transients |
 | comparator | 1 min a run | 0.3 min | 0.4 min | 0.3 min | 0.3 min | 0.3 min | code search, 8 decisions with planted offsets |
-| references | 3 min a run | 1.8 min | 2.3 min | 1.4 min | 2.4 min | 1.5 min | supply ramp with the ring's feed, generator step and AC loop break at codes 0, 16 and 20 |
-| logic | 3 min | 1.2 min | | | | | synthesis, reset test, 34 cases in two Icarus processes |
-| flow | 20 min | 10.4 min | | | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
-| fault feed_gate_to_ground | | 9.5 min | 9.6 min | 11.2 min | | | the model bench again, with the feed's gate capacitor tied to vss (10 MHz spur -18.8, -26.7 and -10.9 dBc) |
-| fault replica_switch_polarity | | 0.2 min | 0.1 min | 0.1 min | | | the trim bench again, which stops at code 0 |
-| fault trim_code_unsettled | | 1.5 min | | | | | the logic bench again, with the unsettled trim |
-| fault flow_period_ns | | 0.4 min | | | | | the flow bench again, which stops after synthesis on the 4 ps clock |
+| references | 3 min a run | 1.7 min | 2.2 min | 1.3 min | 2.4 min | 1.5 min | supply ramp with the ring's feed, generator step and AC loop break at codes 0, 16 and 20 |
+| logic | 3 min | 2.4 min | | | | | synthesis, reset test, 39 cases in two Icarus processes |
+| flow | 20 min | 11.4 min | | | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
+| fault feed_gate_to_ground | | 10.0 min | 9.8 min | 11.3 min | | | the model bench again, with the feed's gate capacitor tied to vss (10 MHz spur -18.8, -26.7 and -10.9 dBc) |
+| fault replica_switch_polarity | | 0.1 min | 0.1 min | 0.1 min | | | the trim bench again, which stops at code 0 |
+| fault trim_code_unsettled | | 2.4 min | | | | | the logic bench again, with the unsettled trim |
+| fault flow_period_ns | | 0.3 min | | | | | the flow bench again, which stops after synthesis on the 4 ps clock |
 
 The loop bench's transistor runs at ff use a 3 ps step, because the phase detector's devices stop runs at 5 ps there.
 The flow bench spends about two thirds of its time in detailed routing.
@@ -191,13 +194,14 @@ The flow bench spends about two thirds of its time in detailed routing.
 The project needs the `signoff` command of this machine, which judges every row of the specification from the
 benches. `signoff run signoff/instra.toml` runs it whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason, and the Makefile prints that
-list before the run. CI on a fresh clone of commit 1fe728e, with a copy of `../shared` beside it, ended in SIGNOFF
+list before the run. CI on a fresh clone of commit 5783bf8, with a copy of `../shared` beside it, ended in SIGNOFF
 PASS, with the lock, 52 of 52 rows (the specification's and the project's own), 4 of 4 faults and the goal passed,
-in 2,469 s of wall time and 164 CPU-minutes. The earlier clean clone of 5c9504f had no `../shared` beside it, so its
-lock check was not applicable. `signoff/pending` holds no row of the specification, only the
-project's own open cases: the reviews' cases not yet built, the bench gaps, the fed ring's jitter and the static phase
-error at ss, which rose but stay inside their limits, the reference current's supply path, and the crossings and
-doubled wire loads of the other blocks, which are not run yet. `signoff run --release` has not been run.
+in 2,791 s of wall time and 173 CPU-minutes. `signoff/pending` holds no row of the specification, only the project's
+own open cases: the reviews' cases not yet built, the bench gaps, the logic bench's two listed misses (a runt with
+fb on refclk's edge and a divider at half rate), the fed ring's jitter and the
+static phase error at ss, which rose but stay inside their limits, the reference current's supply path, and the
+crossings and doubled wire loads of the other blocks, which are not run yet. `signoff run --release` has not been
+run.
 
 ## Getting started
 
