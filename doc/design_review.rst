@@ -1109,13 +1109,13 @@ logic as it stood. The last three are not in the logic bench. The findings below
      - serious
      - No leak. Every slip stays in the sum since lock.
      - Logic bench case ``slips_while_locked`` (four real slips of the plant over 200 us drop lock, at the third
-       slip in the run of the work tree of 2026-12-22).
+       slip in CI on commit 5783bf8).
    * - 3
      - No case showed that a frequency error too small for one window is caught by the sum within a stated time.
      - minor
      - The datasheet's failure table gives the bound, 3 / e cycles plus a window and 8 cycles of count latency for
        an error of e counts a cycle.
-     - Logic bench case ``frequency_error_sum`` (1 % either way, lock cleared in 320 and 224 cycles against 340).
+     - Logic bench case ``frequency_error_sum`` (1 % either way, lock cleared in 288 cycles both ways against 340, CI on commit 5783bf8).
    * - 4
      - With fb at half its rate while locked, the search ended on band 0 with the ring at 4.0 GHz at tt, over the
        dividers' 3.5 GHz rating, and lock rose again with only the sticky loss bit set.

@@ -144,7 +144,7 @@ parameters of the fed ring, and a test fails when the ring's netlists no longer 
 name. With fb stuck high or low from reset, the search failed into the preset with the pump off and set the
 search-failed bit, and ran again 4096 cycles later. refclk stopped while locked cleared lock 31 fb edges after its
 last edge. A resume in a band that can't lock timed out and locked after the full search. Four slips over 200 us
-drop lock, a 1 % frequency error clears it within 320 cycles, and three refclk runts keep lock and set the runt bit
+drop lock, a 1 % frequency error clears it within 288 cycles (logic bench in CI on commit 5783bf8), and three refclk runts keep lock and set the runt bit
 where fb reaches the logic 300 ps after refclk. Two cases are listed misses, printed apart and not counted as
 failures: three runts with fb on refclk's edge drop lock, and a divider passing every second edge relocks at ff with
 the ring over the dividers' rating (`signoff/pending`, `logic_runt_on_edge` and `logic_divider_half_rate`).
