@@ -609,7 +609,9 @@ Runt on refclk left a lasting count error
    With fb on refclk's edge at the logic, the runt's pump pulse pulls fb's rise across the sampling edge and the
    rise goes missing 25 cycles later, so such a runt is still counted as a slip. The logic bench case
    ``runt_while_locked`` stays a listed miss for it, and ``runt_fb_late`` (fb 300 ps late) holds lock through three
-   runts.
+   runts. The first filter gave the count back to the rise count, whose dither of one at the sampling edge could
+   still leave a runt's window two counts short and clear lock at once. The lock windows now count fb's falls, which
+   lie half a period from refclk's edges in lock, and the filter gives the count back to the period without a fall.
 
 Logic flow
 ----------

@@ -29,9 +29,7 @@ module instra_ctrl (
   logic [7:0]        gray;
   logic [7:0]        gray_half;
   logic [7:0]        gray_fall;
-  logic [11:0]       edges;
   logic [11:0]       edges_half;
-  logic [11:0]       edges_fall;
   logic [7:0]        rise_step;
   logic [7:0]        fall_step;
   logic [11:0]       edges_filtered;
@@ -84,19 +82,18 @@ module instra_ctrl (
   // for a stopped reference
   reset_sync fb_reset  (.clk(fb),  .rst_n(rst_n_clk), .rst_n_sync(rst_n_fb));
 
-  // Count feedback edges for the lock detector, and every second one for the band search, whose trial bands can
-  // run fb faster than clk. The falling edges serve the runt filter.
+  // Count fb's rising and falling edges for the lock detector's runt filter, and every second rising edge for the
+  // band search, whose trial bands can run fb faster than clk
   fb_gray_counter #(.DIVIDE(1)) fb_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray));
   fb_gray_counter #(.DIVIDE(2)) fb_half_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray_half));
   fb_gray_counter #(.DIVIDE(1), .FALLING(1'b1)) fb_fall_counter (.fb(fb), .rst_n(rst_n_fb), .gray(gray_fall));
 
-  fb_edge_count edge_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray), .edges(edges), .step(rise_step));
+  fb_edge_count edge_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray), .edges(), .step(rise_step));
   fb_edge_count edge_half_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray_half), .edges(edges_half),
                                  .step());
-  fb_edge_count edge_fall_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray_fall), .edges(edges_fall),
-                                 .step(fall_step));
+  fb_edge_count edge_fall_count (.clk(clk), .rst_n(rst_n_clk), .gray_async(gray_fall), .edges(), .step(fall_step));
 
-  // Keep runt refclk edges out of the lock count while locked
+  // Count the lock windows on fb's falls, with runt refclk edges kept out of them while locked
   runt_filter filter (
     .clk       (clk),
     .rst_n     (rst_n_clk),

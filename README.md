@@ -120,7 +120,7 @@ mean with no slip and vctrl stayed 66.9 mV inside the pump's window, against +59
 run; the bench's reference generator moves iref50 with the supply, which the settling run's ring leaves out
 (`signoff/pending`, `iref50_supply_path`). The run has no logic and judges lock by fb - ref within 50 ps, which the
 step's peak leaves, and its mode switch came 100 cycles after the step with fb - ref still 51.8 ps off, so its
-fallback judgement gave 0 there. `doc/plots/lock_transient_tt.png` shows it.
+fallback judgement gave 0 there. `doc/plots/lock_transient_tt.png` shows it with the mended model (`scripts/plot_loop.py` on the run folder, measured again with `--analyse` on the work tree of 2026-12-22).
 
 ### The loop runs
 
