@@ -308,6 +308,10 @@ def pump_noise(found, folder):
 
 # Feed noise
 
+# The bench generator's 16-fin PMOS diode at 25 uA has 0.32 V of gate-source voltage at tt
+GENERATOR_VGS = 0.32
+
+
 def feed_deck(found, data):
     """ring_feed on driver_bias's 50 uA diode, its output held at vring's settled value, and its output current's
     noise."""
@@ -321,6 +325,9 @@ def feed_deck(found, data):
         *chainlib.bias_diode(),
         "xfeed vbn vring vdd vss ring_feed",
         f"Vhold vring 0 {found['vring']:.6f}",
+        "* Start the generator's diode near its operating point, since from 0 V Newton's first attempt meets a",
+        "* singular matrix there at some held vring (0.4339 V at tt).",
+        f".nodeset v(generator_gate)={found['vdd'] - GENERATOR_VGS:.4f}",
         "Hsense sense 0 Vhold 1",
         "Vinput input 0 dc 0 ac 1",
         ".control",

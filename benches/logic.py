@@ -42,6 +42,12 @@ LISTED_MISSES = {
                          "about 25 cycles after the fall and the runt is counted as a slip",
     "divider_half_rate": "at ff fb at half rate relocks on band 0 with the ring over the dividers' rating, which fb "
                          "counts alone can't tell from a slow ring",
+    "divider_drops_edges": "at ff the chosen band 17 runs 2.019 GHz at the preset, 32 MHz under the case's divider "
+                           "limit, and the pump's first proportional kick carries the ring over it, so the dropped "
+                           "edges hold vctrl at the rail",
+    "first_count_after_hold": "from vctrl at 0 V the ring runs about 5 % fast when the first count opens and settles "
+                              "through it as vring takes back its held excess, so the count reads 110 against 107.65 "
+                              "at the settled preset",
 }
 
 

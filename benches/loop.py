@@ -50,8 +50,8 @@ STEP_PROCESSES = ("tt",)
 # tunnelling term its phase detector stopped runs at 20, 10 and 7 ps at random points.
 SETTLING_STEPS = (5e-12, 3e-12, 2e-12)
 # The settling run's first step by process. At ff, where fb's edge is sharpest, it stopped at 5 ps within 100 s of
-# CPU every time.
-SETTLING_FIRST = {"ff": 3e-12}
+# CPU every time, and with the lock point of band 17 at 3 ps after 212 ns, while 2.5 ps ran through.
+SETTLING_FIRST = {"ff": 2.5e-12}
 # The settling run's logic starts disabled and is enabled with resume after its register writes, about ten cycles
 # after its reset, so the ring waits until just before
 RING_START = 36e-9
@@ -346,12 +346,14 @@ def supply_point(band, vctrl, lock_point, folder):
     return dict(point, tau=lock_point["capacitance"] / (point["g_ring"] + point["g_feed"]))
 
 
-def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
+def block_parameters(folder, vdd, vpreset, clock, whole_table=True, supply=True):
     """Every parameter of the loop model, from short block runs at this corner.
 
     The ring's frequencies are its settled ones on its feed. Without whole_table the band comes from a bisection and
     the supply response from the lock point alone, which the loop bench takes; the model bench needs every band for
-    its band search from reset, and the supply response at both ends of the pump's window as well.
+    its band search from reset, and the supply response at both ends of the pump's window as well. Without supply
+    the ring's supply response and DC pushing are not run, for a settling run that holds vdd and vdda, where the
+    behavioural ring's supply terms stay zero.
     """
     found = {"vdd": vdd, "vpreset": vpreset}
     rings = folder / "ring"
@@ -359,10 +361,11 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
     # Tabulate every band's settled frequency at the preset, or search for the nearest
     if whole_table:
         print(f"Band table at the {vpreset:.3f} V preset, settled on the feed: {ringlib.BALANCE_RULE}", flush=True)
-        table, slopes, guess = [], None, None
+        table, vrings, slopes, guess = [], [], None, None
         for band in range(BANDS):
             point = ringlib.balance(band, vpreset, rings, guess=guess, slopes=slopes)
             table.append(point["frequency"])
+            vrings.append(point["vring"])
             guess = point["vring"]
             if not point["carried"]:
                 slopes = (point["g_ring"], point["s_supply"] / point["frequency"])
@@ -379,6 +382,15 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
                      f_band=measured[band])
     print(f"Band {band} is nearest {F_TARGET / 1e9:.3f} GHz: {table[band] / 1e9:.4f} GHz "
           f"({clock.lap():.0f} s of CPU)", flush=True)
+
+    # Count every band through the transistor chain, as the band search sees it
+    if whole_table:
+        print(f"Band sweep of the ring on ring_feed from band 0's vring {vrings[0]:.4f} V, the chain loaded as in the "
+              f"core: {chainlib.SWEEP_RULE}", flush=True)
+        sweep, _ = chainlib.band_sweep(table, vpreset, vdd, vrings[0], folder / "sweep")
+        found.update(chainlib.report_sweep(sweep), band_divisions=[result["division"] for result in sweep])
+        (folder / "sweep.json").write_text(json.dumps(sweep, indent=1) + "\n")
+        print(f"The band sweep took {clock.lap():.0f} s of CPU", flush=True)
 
     # Take the gains at the preset, then at the lock point that the settled gain predicts
     preset = kvco(band, vpreset, rings)
@@ -409,43 +421,53 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True):
               flush=True)
 
     # Measure the ring's response to supply ripple, at the window's ends only in the model bench
-    wanted = [WINDOW_V[0], vlock, WINDOW_V[1]] if whole_table else [vlock]
-    print(f"Supply response to {RIPPLE_AMPLITUDE * 1e3:.0f} mV peak on vdd and vdda at "
-          + " and ".join(f"{tone / 1e6:.0f} MHz" for tone in RIPPLE_TONES) + f": {ringlib.FED_RULE}; the deviation "
-          f"is fitted over {ringlib.RIPPLE_CYCLES} cycles of the slowest tone after {ringlib.RIPPLE_SETTLE * 1e9:.0f} "
-          "ns", flush=True)
-    responses = []
-    for vctrl in wanted:
-        at_lock = vctrl == vlock
-        point = lock_point if at_lock else supply_point(band, vctrl, lock_point, rings)
-        # Share one run between the tones at the window's ends, where the 50 MHz figure stands over 20 dB inside its
-        # row and one run reads within the 5 % that two runs of the same tone differ by
-        response = ringlib.supply_response(band, vctrl, folder / "supply", frequencies=RIPPLE_TONES,
-                                           amplitude=RIPPLE_AMPLITUDE, point=point, shared=not at_lock)
-        tones = response["tones"]
-        missing = [tone for tone in RIPPLE_TONES if tone not in tones or not tones[tone]["deviation"] > 0]
-        if missing:
-            raise sim.SimulationError(f"the supply response at {vctrl:.4f} V gave no deviation at {missing} Hz")
-        if not at_lock:
-            points.append(ring_point(point))
-        responses.append({"vctrl": vctrl, "at_lock": at_lock, "vring": point["vring"],
-                          "tones": {tone: tones[tone] for tone in RIPPLE_TONES}})
-        print(f"  vctrl {vctrl:.4f} V{' (lock point)' if at_lock else ''}, vring {point['vring']:.4f} V: "
-              + ", ".join(f"{tones[tone]['deviation'] / 1e3:.1f} kHz peak at {tone / 1e6:.0f} MHz "
-                          f"({tones[tone]['gain'] / 1e9:.3f} GHz/V, {tones[tone]['phase']:+.0f} deg)"
-                          for tone in RIPPLE_TONES)
-              + f", {response['steps_per_cycle']:.0f} steps a cycle ({response['cpu']:.0f} s of CPU)", flush=True)
+    if supply:
+        wanted = [WINDOW_V[0], vlock, WINDOW_V[1]] if whole_table else [vlock]
+        print(f"Supply response to {RIPPLE_AMPLITUDE * 1e3:.0f} mV peak on vdd and vdda at "
+              + " and ".join(f"{tone / 1e6:.0f} MHz" for tone in RIPPLE_TONES) + f": {ringlib.FED_RULE}; the "
+              f"deviation is fitted over {ringlib.RIPPLE_CYCLES} cycles of the slowest tone after "
+              f"{ringlib.RIPPLE_SETTLE * 1e9:.0f} ns", flush=True)
+        responses = []
+        for vctrl in wanted:
+            at_lock = vctrl == vlock
+            point = lock_point if at_lock else supply_point(band, vctrl, lock_point, rings)
+            # Share one run between the tones at the window's ends, where the 50 MHz figure stands over 20 dB inside
+            # its row and one run reads within the 5 % that two runs of the same tone differ by
+            response = ringlib.supply_response(band, vctrl, folder / "supply", frequencies=RIPPLE_TONES,
+                                               amplitude=RIPPLE_AMPLITUDE, point=point, shared=not at_lock)
+            tones = response["tones"]
+            missing = [tone for tone in RIPPLE_TONES if tone not in tones or not tones[tone]["deviation"] > 0]
+            if missing:
+                raise sim.SimulationError(f"the supply response at {vctrl:.4f} V gave no deviation at {missing} Hz")
+            if not at_lock:
+                points.append(ring_point(point))
+            responses.append({"vctrl": vctrl, "at_lock": at_lock, "vring": point["vring"],
+                              "tones": {tone: tones[tone] for tone in RIPPLE_TONES}})
+            print(f"  vctrl {vctrl:.4f} V{' (lock point)' if at_lock else ''}, vring {point['vring']:.4f} V: "
+                  + ", ".join(f"{tones[tone]['deviation'] / 1e3:.1f} kHz peak at {tone / 1e6:.0f} MHz "
+                              f"({tones[tone]['gain'] / 1e9:.3f} GHz/V, {tones[tone]['phase']:+.0f} deg)"
+                              for tone in RIPPLE_TONES)
+                  + f", {response['steps_per_cycle']:.0f} steps a cycle ({response['cpu']:.0f} s of CPU)", flush=True)
+    else:
+        found["supply_held"] = True
+        print("No supply response: the settling run holds vdd and vdda, where the behavioural ring's supply "
+              "terms stay zero", flush=True)
 
     # Keep at least two settled points on the static curve for the behavioural ring
     if len({round(point["vctrl"], 4) for point in points}) < 2:
         points.append(ring_point(ringlib.balance(band, vlock + 2 * ringlib.KVCO_STEP, rings,
                                                  guess=lock_point["vring"])))
-    pushing = ringlib.dc_pushing(band, vlock, folder / "supply", guess=lock_point["vring"])
-    lock_response = next(response for response in responses if response["at_lock"])
-    found.update(supply_response=lock_response["tones"], supply_amplitude=RIPPLE_AMPLITUDE,
-                 supply_points=responses, dc_pushing=pushing, ring_points=points)
-    print(f"DC pushing at the lock point {pushing / 1e9:.4f} GHz/V over vdd from {ringlib.SUPPLY_RANGE[0]} to "
-          f"{ringlib.SUPPLY_RANGE[1]} V, settled on the feed ({clock.lap():.0f} s of CPU)", flush=True)
+    found["ring_points"] = points
+    if supply:
+        lock_response = next(response for response in responses if response["at_lock"])
+        found.update(supply_response=lock_response["tones"], supply_amplitude=RIPPLE_AMPLITUDE, supply_points=responses)
+
+    # Take the DC pushing for the behavioural ring, which only the loop bench runs
+    if supply and not whole_table:
+        found["dc_pushing"] = ringlib.dc_pushing(band, vlock, folder / "supply", guess=lock_point["vring"])
+        print(f"DC pushing at the lock point {found['dc_pushing'] / 1e9:.4f} GHz/V over vdd from "
+              f"{ringlib.SUPPLY_RANGE[0]} to {ringlib.SUPPLY_RANGE[1]} V, settled on the feed", flush=True)
+    print(f"The supply response took {clock.lap():.0f} s of CPU", flush=True)
 
     # Measure the pump, the PFD reset and the divider chain
     i_up, i_down = cplib.pump_currents(vlock, folder / "pump")
@@ -530,10 +552,12 @@ def model_figures(found, folder):
     setup = lock.LockSetup(ring=ring, icp_up=found["i_up"], icp_down=found["i_down"], r=found["r"], c1=found["c1"],
                            c2=found["c2"], t_reset=found["t_reset"], divider_delay=found["divider_delay"],
                            vpreset=found["vpreset"], trim_target=trim, n=N, fref=1 / PERIOD, vdd=found["vdd"],
-                           held_excess=found["kvco"] - found["kvco_settled"], tau_supply=found["tau_supply"])
+                           held_excess=found["kvco"] - found["kvco_settled"], tau_supply=found["tau_supply"],
+                           divisions=found["band_divisions"])
     print(f"Lock from reset: band search, trim, settling and lock detection in the RTL, on the settled band table "
           f"with a slope of {found['kvco_settled'] / 1e9:.3f} GHz/V and {found['kvco'] / 1e9:.3f} GHz/V before vring "
-          f"settles ({found['tau_supply'] * 1e9:.1f} ns)", flush=True)
+          f"settles ({found['tau_supply'] * 1e9:.1f} ns), fb divided from the ring as the band sweep counted it in "
+          "each band", flush=True)
     result = lock.lock_time(setup, folder / "lock")
     if result.locked:
         print(f"Locked after {result.lock_time_s * 1e6:.3f} us on band {result.band}, trim code {result.trim_code}",
@@ -917,7 +941,10 @@ def ring_model(found):
         raise ValueError(f"the settled vring rises with vctrl ({slope:.4g} V/V), which no fed ring does")
     kring = (found["kvco_settled"] - found["kvco"]) / slope
     tau = found["tau_supply"]
-    supply = supply_fit(found["dc_pushing"], found["supply_response"], tau)
+    if found.get("supply_held"):
+        supply = {"through": 0.0, "lag": 0.0, "tau_drive": tau, "direct": 0.0}
+    else:
+        supply = supply_fit(found["dc_pushing"], found["supply_response"], tau)
     return {"f0": f0, "k1": k1, "k2": k2, "v0": found["vpreset"], "kring": kring, "vring0": vring0,
             "slope": slope, "push": supply["through"] / kring, "lag": supply["lag"] / kring,
             "tau_drive": supply["tau_drive"], "direct": supply["direct"], "vdda0": found["vdd"], "tau": tau,
@@ -1110,11 +1137,13 @@ def print_ring(ring, found, folder):
     print(f"Settled vring at the lock point {ring['vring0'] + ring['slope'] * dv:.4f} V in the fit, "
           f"{found['vring']:.4f} V measured; the static curve passes the settled points within "
           f"{max(abs(miss) for miss in misses) / 1e6:.2f} MHz", flush=True)
-    measured = {key: abs(value) for key, value in supply_gains(found["supply_response"])[0].items()}
+    held = found.get("supply_held")
+    measured = {} if held else {key: abs(value) for key, value in supply_gains(found["supply_response"])[0].items()}
     own = ring_response(ring, found["vlock"], folder, sorted(measured))
     rows = [("gain from vctrl, vring held", own["held"], found["kvco"]),
-            ("gain from vctrl, vring settled", own["settled"], found["kvco_settled"]),
-            ("supply pushing at DC", own["supply_0"], found["dc_pushing"])]
+            ("gain from vctrl, vring settled", own["settled"], found["kvco_settled"])]
+    if not held:
+        rows.append(("supply pushing at DC", own["supply_0"], found["dc_pushing"]))
     rows += [(f"supply pushing at {tone / 1e6:g} MHz", own[f"supply_{tone / 1e6:g}".replace(".", "p")], gain)
              for tone, gain in sorted(measured.items())]
     print(f"The behavioural ring in ngspice at the lock point {found['vlock']:.4f} V against the measured ring:",
@@ -1565,11 +1594,13 @@ def main():
           f"{conditions['temp']:g} C), vdd {vdd} V, preset {vpreset} V", flush=True)
 
     # Measure the blocks and run the linear model
+    stepped = args.supply_step or conditions["process"] in STEP_PROCESSES
     if args.parameters:
         found = json.loads(Path(args.parameters).read_text())
         print(f"Block parameters taken from {args.parameters}", flush=True)
     else:
-        found = block_parameters(folder, vdd, vpreset, clock, whole_table=args.model_only)
+        found = block_parameters(folder, vdd, vpreset, clock, whole_table=args.model_only,
+                                 supply=args.model_only or args.whole or stepped)
     (folder / "parameters.json").write_text(json.dumps(found, indent=1) + "\n")
     bandwidth, margin = loop.bandwidth_and_margin(loop_params(found))
     print(f"Model: bandwidth {bandwidth / 1e6:.2f} MHz, phase margin {margin:.1f} deg", flush=True)
@@ -1581,6 +1612,8 @@ def main():
         spent = Clock.now()
         print(f"Model bench took {spent:.0f} s ({spent / 60:.1f} min) of simulator CPU in all")
         print(f"lock_time_us = {figures['lock_time_us']:.4f}")
+        print(f"bands_miscounted = {found['bands_miscounted']}")
+        print(f"hold_level_mv = {found['hold_level_mv']:.1f}")
         print(f"area_um2 = {figures['area_um2']:.1f}")
         print(f"jitter_ps = {noise['jitter_ps']:.4f}")
         print(f"supply_spur_10m_dbc = {figures['supply_spur_10m_dbc']:.2f}")
@@ -1594,7 +1627,8 @@ def main():
         if figures is None:
             return
     else:
-        stepped = args.supply_step or conditions["process"] in STEP_PROCESSES
+        if stepped and found.get("supply_held"):
+            raise ValueError("the block parameters hold no supply response, which a supply step needs")
         figures, settling, locked = two_runs(found, folder, step, clock, stepped)
         (folder / "runs.json").write_text(json.dumps({"settling": settling, "transistors": locked}, indent=1) + "\n")
     (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")

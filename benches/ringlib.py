@@ -76,6 +76,9 @@ NEXT_STAGE = ("Iref vdd vbn 50u", "Rref vdd vbn 1meg", "Nref vbn vbn sref 0 nmos
               "Rsref sref 0 {2k*rscale}", "Xdivider outp outn divp divn vbn vdd 0 cml_div2", "Cdivp divp 0 2f",
               "Cdivn divn 0 2f")
 REFERENCE = NEXT_STAGE[:4]
+# cml_div2's clock gates sit at 0.7 of its supply, and its 50 fF couple about 0.9 of the ring's swing onto them
+CLOCK_BIAS = 0.7
+CLOCK_COUPLING = 0.9
 CELLS = ["ring_feed", "ring_vco", "cml_div2"]
 
 _feed_lock = threading.Lock()
@@ -133,8 +136,8 @@ def _controls(band, vctrl):
     return lines
 
 
-def _start(band, vring, start):
-    """Initial conditions of the ring's nodes, scaled to its supply node."""
+def _start(band, vring, start, supply):
+    """Initial conditions of the ring's nodes, scaled to its supply node, and of the next stage's clock gates."""
     bits = band_bits(band)
     if start == "common":
         return [f".ic v(outp)=0 v(outn)={0.05 * vring:.6f}"]
@@ -147,6 +150,12 @@ def _start(band, vring, start):
     lines += [f".ic v(outp)=0 v(outn)={vring:.6f}"]
     lines += [f".ic v(xring.plate_{node}_{bit})={level * vring:.6f}"
               for node, level in RING_LEVELS for bit in range(5) if not bits[bit]]
+
+    # Start cml_div2's coupled clock gates where the running ring holds them. From their operating point at the
+    # bias the divider's tails step at the first edges and kick vbn, which left the feed's mirror 0.23 mV off its
+    # running level over the first nanosecond of a held run at ff.
+    bias, share = CLOCK_BIAS * supply, CLOCK_COUPLING * vring / 2
+    lines += [f".ic v(xdivider.gatep)={bias - share:.6f} v(xdivider.gaten)={bias + share:.6f}"]
     return lines
 
 
@@ -179,7 +188,7 @@ def deck(band, vctrl, vring, step, stop, data, start="differential", supply=None
         "* next stage, biased from a copy of the 50 uA reference diode",
         *NEXT_STAGE,
         "",
-        *_start(band, vring, start),
+        *_start(band, vring, start, supply),
         ".option method=trap",
         f".tran {step:.4g} {stop:.7g} 0 {step:.4g}",
         ".control",
@@ -231,7 +240,7 @@ def fed_deck(band, vctrl, vring, step, stop, data, release, supply=None, ripple=
         "* next stage, biased from a copy of the 50 uA reference diode",
         *NEXT_STAGE,
         "",
-        *_start(band, vring, "differential"),
+        *_start(band, vring, "differential", supply),
         f".ic v(vring)={vring:.6f}",
         *([f".ic v(xfeed.source_gate)={gate:.6f}"] if gate is not None else []),
         ".option method=trap",

@@ -41,7 +41,8 @@ ring_feed       the ring's supply: a 1:7 PMOS mirror of a 100 uA vbn copy that f
                 filtered to vdda, and 500 pF of decoupling on vring
 ring_vco        four pseudo-differential inverter stages on vring, NMOS footers on vctrl beside an always-on footer,
                 a 5-bit binary capacitor bank on every node
-cml_div2        CML master-slave divide-by-2 with resistor loads, tails copied from vbn
+cml_div2        CML master-slave divide-by-2 with resistor loads, tails copied from vbn, clock pairs coupled from
+                the ring and biased at 0.7 vdd
 cml2cmos        AC-coupled self-biased inverters that turn the LO into a rail-to-rail clock
 tspc_div4       two TSPC divide-by-2 stages, the 250 MHz feedback clock fb
 cml_driver      CML predriver (1.0 mA, 300 Ohm loads, 512-fin pair, 80 nm tail) and output stage (3.0 mA, 80 Ohm
@@ -104,10 +105,11 @@ which holds that NAND's inner node at vss.
 
 The oscillator's bands are set so that 2.000 GHz at the preset of 0.6 vdd falls inside the band range at every
 corner. Each ring node carries 10 fF of fixed load and a bank of 3.0 fF units (3, 6, 12, 24 and 48 fF), which puts
-2.000 GHz at the preset on band 6 at ss, 11 at tt and 18 at ff on the fed supply (vco bench by hand on commit
-646a33b, schematic). The band search starts at band 16 and halves its step, so at ss it tries band 4 at most and at
-tt band 8. The fastest band reaches 3.31, 2.92 and 3.65 GHz at tt, ss and ff at the top of vctrl, and the divider
-chain divides by 8 at 3.5 GHz at every corner (divider bench). The band search picks the band, and the loop then pulls vctrl to the lock point. The preset sits
+2.000 GHz at the preset on band 6 at ss, 11 at tt and 17 at ff on the fed supply (vco bench with ``signoff sim`` on
+the work tree of 2026-12-23, schematic). The band search starts at band 16 and halves its step, so at ss it tries
+band 4 at most and at tt band 8. The fastest band reaches 3.29, 2.90 and 3.63 GHz at tt, ss and ff at the top of
+vctrl, and the divider chain gives fb at an eighth of the ring in every band (Divider chain). The band search picks
+the band, and the loop then pulls vctrl to the lock point. The preset sits
 near the middle of the pump's window, so that the lock point stays inside 0.34 to 0.53 V.
 
 The oscillator's supply
@@ -159,11 +161,33 @@ releases the logic's reset no sooner than 2 us after vdd, vdda and iref50 are up
 A supply that drifts slowly across the whole 0.665 to 0.735 V range after the band search moves the lock point by
 the DC pushing over the settled gain times the drift. The oscillator bench checks it statically at every corner: the
 lock point moved by the pushing over the settled gain times the whole 70 mV, either way, because the search may
-have run at either end of the range, must stay inside the pump's 0.34 to 0.53 V window, and ``supply_drift_window`` is the least margin left (56.5, 17.2 and 11.9 mV at tt, ss and ff, by hand
-on commit 646a33b). The loop bench steps the supply by 35 mV in 1 ns in the settling run at every corner, 100
+have run at either end of the range, must stay inside the pump's 0.34 to 0.53 V window, and
+``supply_drift_window`` is the least margin left (47.4, 24.3 and 40.1 mV at tt, ss and ff, vco bench with ``signoff
+sim`` on the work tree of 2026-12-23). The loop bench steps the supply by 35 mV in 1 ns in the settling run, 100
 reference cycles after the settling rule holds, and judges the slips, the logic's lock output and vctrl's margin to
-the window. The pump, its buffer and the filter share the feed's supply
+the window (Settling rule). The pump, its buffer and the filter share the feed's supply
 port vdda, so a chip can feed all of them from a quieter supply than the logic's.
+
+Divider chain
+-------------
+
+``cml_div2`` is a master-slave pair of CML latches, each with a 0.4 mA tail copied from vbn and 680 Ohm loads. The
+ring's outputs swing from 0 to vring, about 0.4 V, so a clock pair driven straight from them would cross near 0.2 V,
+where both clock devices are nearly off and the tail collapses at every crossing. The clock pairs therefore take the
+ring through 50 fF and sit on a 0.7 vdd bias through 20 kOhm, a high-pass near 150 MHz, below the slowest band. The
+held output stays at 108 mV or more in every band at every corner and crossing (INSTRA datasheet, Divider
+chain), where ``cml2cmos`` switches at zero. ``cml2cmos`` is AC-coupled and self-biased at its own trip
+point, turns the LO into a rail-to-rail clock and clocks ``tspc_div4``, whose output fb goes to the phase detector
+and the logic.
+
+The band search can try any band, so the chain must give fb at an eighth of the ring in all 32 of them. The model
+bench, and the chain bench at the two crossings, step the ring on its feed through every band at the preset in one
+transient, with the chain, the driver and 1 pF per side loaded as in the core. Each band is read from its band change
+to the next, about four ring periods: every ``cml2cmos`` period that ends there must hold two ring edges, and every
+fb half period two ``cml2cmos`` edges. ``divider_bands`` counts the bands that miss at tt, ss and ff, and
+``divider_bands_cold`` and ``divider_bands_hot`` at the crossings. The model and the logic bench take each band's
+division from the sweep. The divider bench also drives the chain from a stimulus ring at 3.5 GHz at every corner
+(``divider_3g5``).
 
 Driver bias and trim
 --------------------
@@ -385,7 +409,8 @@ bit is set (slower). A count below half its target means that a divider has drop
 fast and the search moves to slower bands. After the fifth decision the search counts the chosen band over 256
 cycles (target 128), then its neighbour on the side that the chosen band's own count points to, and keeps the one
 whose count is nearer the target. Then ``hold`` falls and ``cp_en`` rises. The last count register shows the
-search's counts doubled, in fb edges.
+search's counts doubled, in fb edges. The chain gives fb at an eighth of the ring in every band at the preset
+(Divider chain), so each count the search takes is its band's own frequency.
 
 A ring that really runs under half its target (the slow bands at ss) would be read as dropping edges and sent to
 ever slower bands. A search that ends on a band whose own 256-cycle count is still under half therefore runs once
@@ -662,7 +687,9 @@ The bench prints the peak of fb - ref from the window's mean, the time from whic
 the slips, the logic's lock output over the 100 cycles and the least margin of vctrl to the pump's window. In the
 settling run the behavioural ring carries the supply through its vring state: the ring's fitted DC pushing, its
 response at 10 and 50 MHz and vring's time constant, all measured at the corner with the reference current held.
-CI runs the step at tt; ss and ff run it by hand with ``--supply-step``, which holds CI under its CPU budget.
+CI runs the step at tt; ss and ff run it by hand with ``--supply-step``, which holds CI under its CPU budget. A
+settling run without the step holds vdd and vdda, where those supply terms are zero, so the bench then measures
+neither the ring's supply response nor its DC pushing.
 
 The whole transistor loop needs 117 to 220 cycles to meet the rule, at a 5 ps step (3 ps at ff), and takes 44 to 56
 CPU-minutes a corner (schematic, the loop bench's whole run in CI on commit e04b1d6 at tt and by hand at ss and ff),

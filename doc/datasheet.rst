@@ -169,8 +169,8 @@ and the second fails the search as above.
 
 The runt, frequency error, slip and divider figures are from the logic bench cases ``runt_fb_late``,
 ``runt_while_locked``, ``frequency_error_sum``, ``slips_while_locked`` and ``divider_half_rate`` (RTL in Icarus around
-the plant model, work tree of 2026-12-22). ``runt_while_locked`` and ``divider_half_rate`` are listed misses of that
-bench.
+the plant model, work tree of 2026-12-22). ``runt_while_locked``, ``divider_half_rate``, ``divider_drops_edges`` and
+``first_count_after_hold`` are listed misses of that bench.
 
 Block figures
 -------------
@@ -206,33 +206,53 @@ worst of 20 mismatch samples at each corner (threshold shifts of 15 mV over the 
 device of driver_bias and cml_driver), and two samples trimmed at one end of the temperature range and retrimmed at
 the other.
 
+Divider chain
+-------------
+
+The band sweep steps the ring on its feed through all 32 bands at the preset of 0.6 vdd in one transient, with
+``cml_div2``, ``cml2cmos``, ``tspc_div4``, the driver with 1 pF per side and fb's loads as in the core. A band counts
+right when every ``cml2cmos`` period read in it holds two ring edges and every fb half period two ``cml2cmos``
+edges. The held level is the least differential output of ``cml_div2`` over the middle half of each of its half
+periods, in the band where it is least. The figures at tt, ss and ff are the model bench's and those at the
+crossings the chain bench's, with ``signoff sim`` on the work tree of 2026-12-23 (schematic).
+
+=============================== ======= ========= ========= ========= ================== ==================
+Figure                          Limit   tt        ss        ff        ss, -40 C, 0.665 V ff, 125 C, 0.665 V
+=============================== ======= ========= ========= ========= ================== ==================
+Bands that miss fb = ring / 8   0       0         0         0         0                  0
+Least held level of the LO              177.1 mV  146.2 mV  156.4 mV  109.9 mV           108.1 mV
+Band of the least held level            31        31        31        0                  31
+=============================== ======= ========= ========= ========= ================== ==================
+
 Loop parameters and lock time
 -----------------------------
 
-From the model bench (``benches/loop.py --model-only``) in the ``signoff run`` of CI on a fresh clone of commit
-5c9504f, repeated figure for figure in CI on commit 5783bf8. Every parameter is measured by that bench at its corner, and lock time and area come from the model.
+From the model bench (``benches/loop.py --model-only``) with ``signoff sim`` on the work tree of 2026-12-23
+(schematic). Every parameter is measured by that bench at its corner, and lock time and area come from the model.
 
 =============================== ================ ============ ============ ============
 Figure                          Limit            tt           ss           ff
 =============================== ================ ============ ============ ============
-Band chosen from reset                           11           6            18
-Kvco at the lock point, held                     1.755 GHz/V  1.872 GHz/V  1.412 GHz/V
-Kvco at the lock point, settled                  0.915 GHz/V  1.118 GHz/V  0.651 GHz/V
-Pump up, down                                    50.16 uA     49.49 uA     50.69 uA
-Ring edge to fb edge                             176.0 ps     100.7 ps     296.2 ps
-Loop bandwidth (model)                           10.08 MHz    12.41 MHz    6.55 MHz
-Phase margin (model)                             69.5 deg     62.0 deg     73.4 deg
+Band chosen from reset                           11           6            17
+Kvco at the lock point, held                     1.647 GHz/V  1.804 GHz/V  2.170 GHz/V
+Kvco at the lock point, settled                  0.847 GHz/V  1.056 GHz/V  1.027 GHz/V
+Pump up, down                                    50.18 uA     49.54 uA     50.49 uA
+Ring edge to fb edge                             71.3 ps      97.4 ps      51.5 ps
+Loop bandwidth (model)                           9.48 MHz     12.00 MHz    10.08 MHz
+Phase margin (model)                             70.3 deg     62.8 deg     71.4 deg
 Lock from reset (model)         <= 15 us         5.96 us      5.96 us      5.96 us
-Integrated LO jitter (estimate) <= 5 ps          1.43 ps      1.33 ps      2.39 ps
-Area (estimate)                 reported         412,702 um2
+Integrated LO jitter (estimate) <= 5 ps          1.51 ps      1.34 ps      1.61 ps
+Area (estimate)                 reported         412,781 um2
 =============================== ================ ============ ============ ============
 
 Lock from reset runs the RTL of ``instra_ctrl`` in Icarus around the sampled loop, from reset release to the rising
 edge of lock, and counts only if lock then stays high and the loop's phase error stays within 50 ps for 512 cycles.
-The fed ring's band 16 runs over half of 2.0 GHz at every corner, so the band search needs no second pass. The area
-is an estimate from the fins and capacitors of the schematic, not from a layout (``model/area.py``). The feed's
-500 pF on vring and 100 pF on its gate and the bias loops' two 100 pF dominant-pole capacitors are most of it. The
-ring edge to fb edge is longest at ff, where ``cml2cmos`` takes 238 ps of it with the fed ring's lower swing.
+fb is divided from the ring in each band as the band sweep counted it there. The fed ring's band 16 runs over half of
+2.0 GHz at every corner, so the band search needs no second pass, and the search and the lock windows set the lock
+time at every corner (1491 cycles, Start-up and recovery). The area is an estimate from the fins and capacitors of the schematic, not from a layout
+(``model/area.py``). The feed's 500 pF on vring and 100 pF on its gate and the bias loops' two 100 pF dominant-pole
+capacitors are most of it. Of the ring edge to fb edge, ``cml_div2`` takes 7.9 to 19.0 ps, ``cml2cmos`` 17.4 to
+34.4 ps and ``tspc_div4`` 26.2 to 44.0 ps over the corners, each longest at ss.
 
 Closed loop
 -----------
@@ -274,28 +294,29 @@ which the run holds it until 25 ns, and the ring speeds up by a further 10.9 MHz
 the product does not see, since its vbn settles in the 2 us before reset is released. The ff run therefore holds the
 preset for 580 ns (``--hold 580``, its start-up taken from a run of the same deck held for 600 ns), so the ring is
 released settled, and the model starts it settled. Every model takes the step from the run's settled offset
-(INSTRA architecture, Settling rule). The tt and ss folders were measured again with the loop bench's ``--analyse``
-on the work tree of 2026-12-22. The tt run has the supply step, which is in Supply rejection
+(INSTRA architecture, Settling rule). The tt run is from the work tree of 2026-12-23, with the divider's coupled
+clock pairs; the ss and ff runs are from before that change, and the ss folder was measured again with the loop
+bench's ``--analyse`` on the work tree of 2026-12-22. The tt run has the supply step, which is in Supply rejection
 (``doc/plots/lock_transient_tt.png``), and ss and ff have none.
 
 =============================== ============ ============ ============
 Whole run                       tt           ss           ff
 =============================== ============ ============ ============
-Commit                          5c9504f      426eadc      5783bf8
+Commit                          2026-12-23   426eadc      5783bf8
 Preset hold                     32 ns        32 ns        580 ns
 Maximum time step               5 ps         5 ps         2 ps
-Settling rule held at cycle     160          157          134
-Static phase error, settled     9.54 ps      19.96 ps     7.48 ps
-Reference spur at the LO        -85.14 dBc   -67.01 dBc   -90.35 dBc
-vctrl at lock                   0.4335 V     0.3922 V     0.4488 V
-Analog power, vdd and vdda      5.451 mW     4.797 mW     6.175 mW
-Locked on the fallback mirror   1            1            1
-Model error                     3.11 %       4.42 %       5.53 %
+Settling rule held at cycle     175          157          134
+Static phase error, settled     10.15 ps     19.96 ps     7.48 ps
+Reference spur at the LO        -84.75 dBc   -67.01 dBc   -90.35 dBc
+vctrl at lock                   0.4423 V     0.3922 V     0.4488 V
+Analog power, vdd and vdda      5.646 mW     4.797 mW     6.175 mW
+Locked on the fallback mirror   0            1            1
+Model error                     5.05 %       4.42 %       5.53 %
 Model error before the change   14.26 %      10.49 %      33.7 % (32 ns hold, by hand)
-ngspice CPU of the closed run   2,625 s      1,686 s      4,863 s
+ngspice CPU of the closed run   2,307 s      1,686 s      4,863 s
 =============================== ============ ============ ============
 
-Before the change the model started the ring settled at the start-up run's frequency and compared its errors, which
+The tt figure before the change is from the run on commit 5c9504f. Before the change the model started the ring settled at the start-up run's frequency and compared its errors, which
 settle to 0, with the run's, which settle to the static offset. At tt the first part gave most of the error and at ss
 the second (INSTRA design failures, Closed loop). The ff run with the 32 ns hold (commit 426eadc) did not meet the
 settling rule in the 260 cycles before its mode switch and stood 15.3 % off the mended model by hand over its last 32
@@ -349,10 +370,12 @@ step still run at every process, and ff is the loop bench by hand with ``--suppl
 the end of the 100 cycles: the step moves the lock point by the DC pushing, and the type-2 loop walks vctrl there
 through C1.
 
-The whole transistor run with the step at tt (``make loop-whole CORNER=tt``, by hand on commit 5c9504f, schematic)
-settled by the rule at cycle 160, and after the step fb - ref peaked +82.0 ps from its settled mean, with no slip,
-vctrl from 0.4327 to 0.4631 V (66.9 mV inside the window), in 2,625 s of ngspice CPU (648 s of it after the step). It has no logic, so it judges lock by fb - ref staying within 50 ps,
-which the peak leaves. Its vctrl moved at least 30 mV against 18 mV in the settling run: the bench's reference
+The whole transistor run with the step at tt (``make loop-whole CORNER=tt``, by hand on the work tree of 2026-12-23,
+schematic) settled by the rule at cycle 175, and after the step fb - ref peaked +96.55 ps from its settled mean, with
+no slip, vctrl from 0.4417 to 0.4746 V (55.4 mV inside the window), in 2,307 s of ngspice CPU (676 s of it after the
+step). It has no logic, so it judges lock by fb - ref staying within 50 ps, which the peak leaves, and its fallback
+judgement 100 cycles after the step gave 0 with fb - ref still 72.4 ps off its settled mean (``signoff/pending``,
+``whole_run_step_fallback``). Its vctrl moved 33 mV: the bench's reference
 generator, PMOS copies on vdd, moves iref50 with the supply, and the feed copies iref50, so the ring moves about
 12 MHz for 1 % of iref50 at tt (estimate). The chip's iref50 must therefore not follow the supply
 (``signoff/pending``, ``iref50_supply_path``). ``doc/plots/lock_transient_tt.png`` shows this run.

@@ -48,7 +48,8 @@ First review
      - serious
      - ``cml_div2`` divides to 3.5 GHz and ``cml2cmos`` and ``tspc_div4`` to 1.75 GHz at every corner. A count
        below half its target sends the search to slower bands.
-     - Divider bench at every corner (row ``divider_3g5``). Logic bench case ``divider_drops_edges``.
+     - Divider bench at every corner (row ``divider_3g5``). Logic bench case ``divider_drops_edges`` (a listed
+       miss at ff). ``signoff/pending``, ``logic_divider_drops_edges``.
    * - 6
      - The longest runs summed to about 350 CPU-minutes, three times the CI limit.
      - serious
@@ -66,7 +67,8 @@ First review
      - The first band count opened 32 ns after hold while the preset needs up to 100 ns.
      - minor
      - The first count starts 32 cycles (128 ns) after hold.
-     - Logic bench case ``first_count_after_hold``.
+     - Logic bench case ``first_count_after_hold`` (a listed miss). ``signoff/pending``,
+       ``logic_first_count_settling``.
    * - 9
      - The oscillator's jitter line left out the in-loop peaking.
      - minor
@@ -1223,3 +1225,21 @@ hand estimates.
      - The driver bench runs in CI on the committed design, at every corner and crossing. The doubled wire loads
        are not run yet.
      - Driver bench in CI. ``signoff/pending``, ``doubled_wire_load``.
+
+Divider chain in the slow bands
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ff the divider's held output dipped to 22 mV at slow ring edges, so bands 21 to 31 counted fb twice.
+     - blocking
+     - Clock pairs AC-coupled, biased at 0.7 vdd.
+     - Rows ``divider_bands``, ``divider_bands_cold``, ``divider_bands_hot``.

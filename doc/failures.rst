@@ -177,6 +177,13 @@ Filter capacitors exchanged no longer broke lock
    which gives the loop a zero of its own (9 degrees of margin with the capacitors exchanged). The circuit fault of the
    model bench is now the feed's gate capacitor tied to vss, which fails the 10 MHz supply spur row.
 
+Feed noise deck refused for a singular matrix
+   With the divider's new load the lock point's vring at tt moved from 0.4343 to 0.4339 V, and the jitter estimate's
+   feed deck then met a singular matrix at the bench generator's diode on Newton's first attempt. gmin stepping
+   found the same operating point, but the estimate refuses any deck that meets one, so the model bench stopped at tt
+   and ff. The deck now starts the generator's gate near its operating point, and no held vring from 0.410 to 0.470 V
+   meets one at tt (by hand).
+
 Dividers
 --------
 
@@ -196,6 +203,24 @@ Negative node capacitance at the chain's operating point
    An AC probe at the operating point gave -41 fF at cml_div2's output and -0.9 fF at cml2cmos's, because the
    latches sit at their metastable balance and the self-biased inverter has gain. The edge estimate now takes a CML
    node as its tail over the measured differential slope and a CMOS node as 1 fF.
+
+fb counted twice in the slow bands at ff
+   The clock pairs of ``cml_div2`` took the ring's outputs directly. The ring swings from 0 to vring, so each clock
+   crossing lay near 0.2 V, where both clock devices are nearly off. The tail collapsed at every crossing, and the
+   held output fell from about 170 mV to 22 to 50 mV. In the slow bands ``cml2cmos`` took the dip for an edge. At ff,
+   bands 21 to 31 gave fb at a quarter of the ring (band sweep by hand with the former divider, 2026-12-23), so the band
+   search read every band it tried as fast and never found one. The divider bench had missed it, because it drove the
+   chain from a buffered stimulus ring with sharp edges and a light load, and the model and the logic bench divided
+   by 8 in every band. The clock pairs are now coupled through 50 fF and biased at 0.7 vdd, the model and chain
+   benches run every band through the transistor chain, and the model and the logic bench take each band's count
+   from that sweep. The starved tails had also given ``cml2cmos`` a slow LO, so it took 113, 27 and 238 ps of the ring
+   edge to fb edge at tt, ss and ff (model bench in CI on commit 5c9504f); it now takes 25.3, 34.4 and 17.4 ps.
+
+Held ring runs started with the divider's clock gates at their bias
+   With the coupled clock gates at their operating point, the divider's tails stepped at the ring's first edges and
+   kicked vbn, which the feed copies. Over the first nanosecond of a held run at ff the feed's mirror stood 0.23 mV
+   off its running level, so the solved vring of band 0 at 0.53 V was high and its fed run settled 0.204 % away,
+   over the oscillator bench's 0.2 % bound. The ring runs now start the gates where the running ring holds them.
 
 Driver and its bias
 -------------------
@@ -515,6 +540,13 @@ Settling run with fb early left the model
    settling left the pure phase step's model by 485 % (3.4 % with fb late), though it still met the rule at cycle
    200. The settling run keeps fb 300 ps late at every corner.
 
+Settling run at ff stopped at 3 ps and stalled at 2 ps
+   With the chain's shorter delay and band 17's lock point at ff, the settling run stopped with "Timestep too small"
+   at 211.7 ns at its 3 ps step. The bench's rerun at 2 ps ran 29 CPU-minutes without ending and was stopped by hand;
+   a scratch copy of that deck stalled at 27.7 ns, the reference edge of the logic's release cycle, with ngspice
+   still iterating its Newton loop. A copy at 2.5 ps ran the whole 1.29 us through (by hand, work tree of
+   2026-12-23), so the settling run at ff now starts at 2.5 ps.
+
 Whole run left the model by 14 % at tt
    The whole transistor run from the preset differed from the model by 14.26 % at tt (by hand on commit 5c9504f) and
    10.49 % at ss (by hand on commit 426eadc), against 4.4 and 1.8 % in the two-run form. The run starts vring at the
@@ -612,6 +644,15 @@ Runt on refclk left a lasting count error
    runts. The first filter gave the count back to the rise count, whose dither of one at the sampling edge could
    still leave a runt's window two counts short and clear lock at once. The lock windows now count fb's falls, which
    lie half a period from refclk's edges in lock, and the filter gives the count back to the period without a fall.
+
+Two cases failed on the tables with the chain's counts
+   The ring tables made with the mended divider and the band sweep moved two logic cases past their bounds (logic
+   bench by hand, work tree of 2026-12-23). At ff the search now chooses band 17, which runs 2.019 GHz at the
+   preset, and ``divider_drops_edges`` puts its limit at 2.051 GHz; the pump's first proportional kick carries the
+   ring over it, and the dropped edges hold vctrl at the rail, so the IP never locks. At tt
+   ``first_count_after_hold`` read 110 counts against 107.65 at the settled preset, where the former table gave 108.07
+   and the same 110, because the ring still runs fast while vring settles after vctrl rises from 0 V. Neither case
+   was changed; both are listed misses of the bench.
 
 Logic flow
 ----------

@@ -48,6 +48,7 @@ class LockSetup:
     vdd: float = 0.7
     held_excess: float = 0.0
     tau_supply: float = 0.0
+    divisions: list = None
     starts: list = field(default_factory=lambda: [None, 0.0])
 
     def plant(self, vctrl_start=None, phase_start=0.0):
@@ -55,7 +56,8 @@ class LockSetup:
                      t_reset=self.t_reset, divider_delay=self.divider_delay, vpreset=self.vpreset, n=self.n,
                      fref=self.fref, preset_tau=self.preset_tau, divider_limit_hz=self.divider_limit_hz,
                      divider_kept_share=self.divider_kept_share, vctrl_start=vctrl_start, phase_start=phase_start,
-                     vdd=self.vdd, held_excess=self.held_excess, tau_supply=self.tau_supply)
+                     vdd=self.vdd, held_excess=self.held_excess, tau_supply=self.tau_supply,
+                     divisions=self.divisions)
 
     def replica(self, seed):
         exchanged = self.trim_target if self.trim_target_exchanged is None else self.trim_target_exchanged

@@ -212,3 +212,59 @@ def nearest_band(frequencies, target):
     if np.any(frequencies <= 0):
         raise ValueError("every band needs a positive frequency")
     return int(np.argmin(np.abs(frequencies - target)))
+
+
+def chain_count(ring, lo, fb, start, end):
+    """How the divider chain counts the ring over one band's window [start, end).
+
+    ring holds the ring's rising crossings, lo the rising edges of cml2cmos's output and fb both edges of fb, each
+    over the whole record. Each lo period that ends in the window is counted in ring edges (2 when the divide-by-2
+    and cml2cmos hold), and each fb half period that ends in the window in lo edges (2 when tspc_div4 holds), so a
+    period that spans the window's start still counts whole. Returns the ring period over the window, both lists of
+    counts and the division, ring edges per fb period over the lo periods counted.
+    """
+    ring, lo, fb = _time("ring", ring, 2), _time("lo", lo, 2), _time("fb", fb, 2)
+    if not (math.isfinite(start) and math.isfinite(end) and start < end):
+        raise ValueError(f"the window {start} to {end} is empty")
+    inside = ring[(ring >= start) & (ring < end)]
+    if inside.size < 2:
+        raise ValueError(f"the window {start:.4e} to {end:.4e} s holds {inside.size} ring edges, needs 2")
+    period = float(np.median(np.diff(inside)))
+
+    def counted(edges, bounds):
+        return [int(np.count_nonzero((edges >= before) & (edges < after)))
+                for before, after in zip(bounds[:-1], bounds[1:]) if start <= after < end]
+
+    lo_counts, fb_counts = counted(ring, lo), counted(lo, fb)
+    if not lo_counts or not fb_counts:
+        raise ValueError(f"the window {start:.4e} to {end:.4e} s ends {len(lo_counts)} lo periods and "
+                         f"{len(fb_counts)} fb half periods, needs one of each")
+    return {"period": period, "lo_counts": lo_counts, "fb_counts": fb_counts,
+            "division": 4.0 * float(np.mean(lo_counts))}
+
+
+def counts_right(count):
+    """Whether one band's chain_count shows fb at an eighth of the ring: two ring edges in every lo period and two lo
+    edges in every fb half period."""
+    return all(value == 2 for value in count["lo_counts"]) and all(value == 2 for value in count["fb_counts"])
+
+
+def hold_level(t, difference, start, end):
+    """The least |difference| over the middle half of each interval between its zero crossings in [start, end): how
+    far a latch output stays from zero while it should hold."""
+    t = _time("t", t, 2)
+    difference = _series("difference", difference, 2)
+    _same_length(t, difference)
+    span = (t >= start) & (t < end)
+    if np.count_nonzero(span) < 2:
+        raise ValueError(f"no samples in {start:.4e} to {end:.4e} s")
+    t, difference = t[span], difference[span]
+    zeros = np.sort(np.concatenate([crossings(t, difference, 0.0), crossings(t, difference, 0.0, rising=False)]))
+    levels = []
+    for before, after in zip(zeros[:-1], zeros[1:]):
+        middle = (t > before + (after - before) / 4) & (t < after - (after - before) / 4)
+        if middle.any():
+            levels.append(float(np.min(np.abs(difference[middle]))))
+    if not levels:
+        raise ValueError(f"no whole half period of the difference in {start:.4e} to {end:.4e} s")
+    return min(levels)

@@ -136,7 +136,8 @@ class Plant:
     """The analog loop around the logic, stepped one reference period at a time.
 
     Ref edge k is at k / fref. The ring phase is counted in fb periods, and the dividers put out an fb edge
-    divider_delay after each whole number. phase_start is that phase at ref edge 0, so the first fb edge comes
+    divider_delay after each whole number. divisions gives the ring cycles of an fb period in each band, as the
+    transistor chain counts them there (n in every band unless given). phase_start is that phase at ref edge 0, so the first fb edge comes
     where the phase reaches the next whole number above it. While hold is high the pump is off and both filter
     capacitors relax toward vpreset with preset_tau (20 ns settles a step to 1 % in 92 ns). Above
     divider_limit_hz the dividers pass only divider_kept_share of their edges. A rail holds
@@ -151,7 +152,7 @@ class Plant:
 
     def __init__(self, ring, *, icp_up, icp_down, r, c1, c2, t_reset, divider_delay, vpreset, n=8, fref=250e6,
                  preset_tau=20e-9, divider_limit_hz=None, divider_kept_share=0.0, vctrl_start=None,
-                 phase_start=0.0, vdd=0.7, held_excess=0.0, tau_supply=0.0):
+                 phase_start=0.0, vdd=0.7, held_excess=0.0, tau_supply=0.0, divisions=None):
         if not isinstance(ring, RingTable):
             raise ValueError("ring must be a RingTable")
         self.ring = ring
@@ -170,6 +171,11 @@ class Plant:
         self.n = _code("n", n, 1 << 16)
         if self.n < 1:
             raise ValueError("n must be at least 1")
+        self.divisions = np.full(BANDS, float(self.n)) if divisions is None else np.asarray(divisions, dtype=float)
+        if self.divisions.shape != (BANDS,):
+            raise ValueError(f"divisions must hold one value a band, got shape {self.divisions.shape}")
+        if not np.all(np.isfinite(self.divisions)) or np.any(self.divisions <= 0):
+            raise ValueError("every band's division must be positive and finite")
         self.preset_tau = _positive("preset_tau", preset_tau)
         self.divider_limit_hz = None if divider_limit_hz is None else _positive("divider_limit_hz", divider_limit_hz)
         self.divider_kept_share = _finite("divider_kept_share", divider_kept_share)
@@ -317,7 +323,7 @@ class Plant:
         v0 = self.vctrl
         f0 = self.ring.frequency(self.band, v0) + self.held_excess * self.network.excess() + self.supply.offset
         kvco = self.ring.slope(self.band, v0) + self.held_excess
-        phase, n = self.phase, self.n
+        phase, n = self.phase, float(self.divisions[self.band])
         supply, (terms, tau_terms) = self.supply, self._excess_terms(amps)
 
         # Add vring's pull on the ring to the phase, relative to its value now

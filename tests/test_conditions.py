@@ -77,6 +77,6 @@ def test_steps_and_estimates_follow_the_process(environment):
     slow = ringlib.estimate(4, 0.42)
     environment(PROCESS="ff")
     assert loop.max_step() == 3e-12
-    assert loop.settling_first() == 3e-12
+    assert loop.settling_first() == 2.5e-12
     assert ringlib.step_cap() == 3.5e-12
     assert ringlib.estimate(4, 0.42) > slow

@@ -382,3 +382,72 @@ def test_rise_time_without_an_edge_fails():
     t = np.linspace(0, 1e-9, 101)
     with pytest.raises(ValueError):
         measure.rise_time(t, np.full_like(t, 0.5), 0.1, 0.9)
+
+
+# Divider chain counts
+
+def chain_edges(ring_period=0.5e-9, cycles=64, doubled=False):
+    """Ring rises, cml2cmos rises every second ring edge (every one where doubled) and fb's edges every second of
+    those, each a little late, as a chain that works or one whose LO dips at every held edge."""
+    ring = np.arange(cycles) * ring_period
+    lo = (ring if doubled else ring[::2]) + 0.14e-9
+    return ring, lo, lo[::2] + 0.03e-9
+
+
+def test_chain_count_of_a_chain_that_divides_by_eight():
+    ring, lo, fb = chain_edges()
+    count = measure.chain_count(ring, lo, fb, 10e-9, 12.1e-9)
+    assert count["period"] == pytest.approx(0.5e-9)
+    assert count["lo_counts"] == [2, 2]
+    assert count["fb_counts"] == [2]
+    assert count["division"] == pytest.approx(8.0)
+    assert measure.counts_right(count)
+
+
+def test_chain_count_sees_a_doubled_lo():
+    ring, lo, fb = chain_edges(doubled=True)
+    count = measure.chain_count(ring, lo, fb, 10e-9, 12.1e-9)
+    assert count["lo_counts"] == [1, 1, 1, 1]
+    assert count["division"] == pytest.approx(4.0)
+    assert not measure.counts_right(count)
+
+
+def test_chain_count_sees_a_lost_fb_edge():
+    ring, lo, fb = chain_edges()
+    fb = np.delete(fb, 6)
+    count = measure.chain_count(ring, lo, fb, 10e-9, 15e-9)
+    assert 4 in count["fb_counts"]
+    assert not measure.counts_right(count)
+
+
+def test_chain_count_takes_a_period_that_spans_the_start():
+    ring, lo, fb = chain_edges()
+    count = measure.chain_count(ring, lo, fb, 10.05e-9, 11.2e-9)
+    assert count["lo_counts"] == [2, 2]
+
+
+@pytest.mark.parametrize("start, end", [(10e-9, 10.1e-9), (12e-9, 10e-9), (math.nan, 12e-9), (40e-9, 50e-9)])
+def test_chain_count_of_a_window_too_short_or_garbled_raises(start, end):
+    ring, lo, fb = chain_edges()
+    with pytest.raises(ValueError):
+        measure.chain_count(ring, lo, fb, start, end)
+
+
+def test_chain_count_garbled_edges_raise():
+    ring, lo, fb = chain_edges()
+    with pytest.raises(ValueError):
+        measure.chain_count(ring[::-1], lo, fb, 10e-9, 12e-9)
+
+
+def test_hold_level_of_a_dipping_square():
+    t = np.arange(0, 20e-9, 5e-12)
+    square = 0.2 * np.sign(np.sin(2 * np.pi * t / 2e-9 + 0.1))
+    dip = 1 - 0.8 * np.exp(-((np.mod(t, 1e-9) - 0.5e-9) / 40e-12) ** 2)
+    assert measure.hold_level(t, square, 2e-9, 18e-9) == pytest.approx(0.2, abs=1e-9)
+    assert measure.hold_level(t, square * dip, 2e-9, 18e-9) == pytest.approx(0.04, abs=2e-3)
+
+
+def test_hold_level_without_a_crossing_raises():
+    t = np.arange(0, 2e-9, 5e-12)
+    with pytest.raises(ValueError):
+        measure.hold_level(t, np.full(t.size, 0.1), 0.0, 2e-9)

@@ -247,6 +247,31 @@ def test_dividers_drop_edges_above_limit(limit, share, expected):
     assert len(edges) == pytest.approx(expected * 400 * 3e9 / 2e9, abs=1)
 
 
+@pytest.mark.parametrize("band, division", [(3, 4.0), (4, 8.0), (5, 12.0)])
+def test_divisions_set_each_band_s_fb_rate(band, division):
+    divisions = np.full(BANDS, 8.0)
+    divisions[3], divisions[5] = 4.0, 12.0
+    plant = Plant(flat_ring(2.4e9), **LOOP, divisions=divisions)
+    edges, _ = run_plant(plant, 100, band=band, cp_en=0)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, division / 2.4e9), abs=1e-16)
+
+
+def test_divisions_follow_a_band_change():
+    divisions = np.full(BANDS, 8.0)
+    divisions[20] = 4.0
+    plant = Plant(flat_ring(2e9), **LOOP, divisions=divisions)
+    counts = [len(plant.step(band, 0, 0)) for band in [10] * 50 + [20] * 50]
+    assert sum(counts[1:50]) == pytest.approx(49, abs=1)
+    assert sum(counts[51:]) == pytest.approx(98, abs=1)
+
+
+@pytest.mark.parametrize("divisions", [np.full(BANDS - 1, 8.0), np.where(np.arange(BANDS) == 7, 0.0, 8.0),
+                                       np.where(np.arange(BANDS) == 7, math.nan, 8.0)])
+def test_garbled_divisions_raise(divisions):
+    with pytest.raises(ValueError):
+        Plant(flat_ring(2e9), **LOOP, divisions=divisions)
+
+
 # Plant against the event model
 
 @pytest.mark.parametrize("phase0, up, down", [(0.3e-9, 50e-6, 50e-6), (1.8e-9, 50e-6, 50e-6),
@@ -500,6 +525,28 @@ def test_committed_table_carries_the_loop(corner):
     assert 0.6 * 0.665 - 1e-6 <= loop["vpreset"] <= 0.6 * 0.735 + 1e-6
     assert 40e-6 < loop["i_up"] < 60e-6 and 40e-6 < loop["i_down"] < 60e-6
     assert details["held_excess_hz_per_v"] > 0 and details["tau_supply_s"] > 0
+    assert len(details["divisions"]) == BANDS and all(value > 0 for value in details["divisions"])
+
+
+def sweep_file(tmp_path, entries):
+    path = tmp_path / "sweep.json"
+    path.write_text(json.dumps(entries))
+    return path
+
+
+def test_divisions_read_in_band_order(tmp_path):
+    entries = [{"band": band, "division": 4.0 if band == 7 else 8.0} for band in reversed(range(BANDS))]
+    found = load_script().divisions(sweep_file(tmp_path, entries))
+    assert found[7] == 4.0 and found[8] == 8.0 and len(found) == BANDS
+
+
+@pytest.mark.parametrize("entries", [[{"band": band, "division": 8.0} for band in range(BANDS - 1)],
+                                     [{"band": band % 31, "division": 8.0} for band in range(BANDS)],
+                                     [{"band": band, "division": -8.0} for band in range(BANDS)],
+                                     [{"band": band} for band in range(BANDS)], {"band": 0}])
+def test_garbled_sweep_raises(tmp_path, entries):
+    with pytest.raises(ValueError):
+        load_script().divisions(sweep_file(tmp_path, entries))
 
 
 def test_netlist_hash_follows_the_file(tmp_path):

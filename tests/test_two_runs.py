@@ -107,6 +107,14 @@ def test_ring_model_missing_figure_fails(key):
         loop.ring_model(found)
 
 
+def test_ring_model_with_the_supply_held_has_no_supply_terms():
+    found = ring_found(points([0.41, 0.43], lambda v: 2e9 + 1.3e9 * (v - 0.42), lambda v: 0.0), supply_held=True)
+    del found["dc_pushing"], found["supply_response"]
+    ring = loop.ring_model(found)
+    assert ring["push"] == 0 and ring["lag"] == 0 and ring["direct"] == 0
+    assert ring["k1"] == pytest.approx(1.3e9)
+
+
 # The ring's supply response
 
 def pushing(direct, through, frequency, tau=100e-9, lag=0.0, drive=200e-9):

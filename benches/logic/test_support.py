@@ -30,8 +30,9 @@ CONTROL, BAND, TRIM, STATUS, TEMPERATURE, LAST_COUNT, WINDOW_LENGTH, WINDOW_COUN
 LOCK, TRIM_DONE, TRIM_FAIL, MODE, LOST, REFERENCE_LOST, SEARCHING, SEARCH_FAILED = (1 << bit for bit in range(8))
 RETRIM = 1
 
-# The loop at each corner comes with its ring table, from the loop bench's block parameters. The logic sees only
-# whole fb edges, so these set how fast the loop settles, never what the logic decides.
+# The loop at each corner comes with its ring table, from the model bench's block parameters, and with the
+# chain's division in each band from its band sweep. The logic sees only whole fb edges, so the loop values set
+# how fast the loop settles, never what the logic decides.
 CORNERS = ("tt", "ss", "ff")
 
 # Trim targets (straight, exchanged) and the replica's comparator. The targets are the driver bench's trim codes
@@ -49,13 +50,14 @@ def ring_table(corner):
 
 
 def loop_values(corner):
-    """The loop values and vring's pole stored with the corner's ring table."""
+    """The loop values, vring's pole and the chain's divisions stored with the corner's ring table."""
     details = ring_table(corner).details
     try:
         loop = details["loop"]
         return dict(icp_up=loop["i_up"], icp_down=loop["i_down"], r=loop["r"], c1=loop["c1"], c2=loop["c2"],
                     t_reset=loop["t_reset"], divider_delay=loop["divider_delay"], vpreset=loop["vpreset"],
-                    vdd=loop["vdd"], held_excess=details["held_excess_hz_per_v"], tau_supply=details["tau_supply_s"])
+                    vdd=loop["vdd"], held_excess=details["held_excess_hz_per_v"], tau_supply=details["tau_supply_s"],
+                    divisions=details["divisions"])
     except (KeyError, TypeError) as error:
         raise ValueError(f"the ring table at {corner} lacks its loop values: {error}") from error
 

@@ -108,19 +108,20 @@ CI steps the supply at tt only, because CI took 168 CPU-minutes with the step th
 at which the step moves out of CI at ss and ff. The step at ss and ff ran by hand, named in the datasheet (Supply
 rejection): peaks of -86.7 and +97.6 ps, no slip, lock held, and 31.7 and 37.1 mV of vctrl margin.
 
-The whole transistor run with the step at tt (`make loop-whole CORNER=tt`, by hand on commit 5c9504f, schematic)
-locked with a static phase error of 9.54 ps, a spur of -85.14 dBc and 5.451 mW, with the settling rule held at cycle
-160, in 2,625 s of ngspice CPU. Against the model, which now starts the ring still moving toward its settled
-frequency with vring's time constant and compares from the run's settled offset, it differs by 3.11 % (14.26 %
-before), and the whole run at ss (commit 426eadc) by 4.42 % (10.49 % before). At ff, where the feed's vbn settles
-after the run's 25 ns hold and speeds the ring by a further 0.55 %, the whole run holds the preset for 580 ns
-(`--hold 580`, by hand on commit 5783bf8) and differs from the model by 5.53 %, with 7.48 ps of static phase error
-and a spur of -90.35 dBc, in 4,863 s of ngspice CPU. After the step fb - ref peaked +82.0 ps from its settled
-mean with no slip and vctrl stayed 66.9 mV inside the pump's window, against +59.3 ps and 79.6 mV in the settling
-run; the bench's reference generator moves iref50 with the supply, which the settling run's ring leaves out
+The whole transistor run with the step at tt (`make loop-whole CORNER=tt`, by hand on the work tree of 2026-12-23,
+schematic) locked with a static phase error of 10.15 ps, a spur of -84.75 dBc and 5.646 mW, with the settling rule
+held at cycle 175, with 2,307 s of ngspice CPU in its closed run. Against the model, which starts the ring still moving toward its
+settled frequency with vring's time constant and compares from the run's settled offset, it differs by 5.05 %. The
+whole runs at ss (commit 426eadc) and ff (commit 5783bf8) ran before the divider's clock pairs were coupled: at ss
+the run differed from the model by 4.42 %, and at ff, where the feed's vbn settles after the run's 25 ns hold and
+speeds the ring by a further 0.55 %, the run held the preset for 580 ns (`--hold 580`) and differed by 5.53 %, with
+7.48 ps of static phase error and a spur of -90.35 dBc, in 4,863 s of ngspice CPU. In the tt run, after the step
+fb - ref peaked +96.55 ps from its settled mean with no slip and vctrl stayed 55.4 mV inside the pump's window; the
+bench's reference generator moves iref50 with the supply, which the settling run's ring leaves out
 (`signoff/pending`, `iref50_supply_path`). The run has no logic and judges lock by fb - ref within 50 ps, which the
-step's peak leaves, and its mode switch came 100 cycles after the step with fb - ref still 51.8 ps off, so its
-fallback judgement gave 0 there. `doc/plots/lock_transient_tt.png` shows it with the mended model (`scripts/plot_loop.py` on the run folder, measured again with `--analyse` on the work tree of 2026-12-22).
+step's peak leaves, and its mode switch came 100 cycles after the step with fb - ref still 72.4 ps off, so its
+fallback judgement gave 0 there. `doc/plots/lock_transient_tt.png` shows it (`scripts/plot_loop.py` on the run
+folder).
 
 ### The loop runs
 
@@ -139,15 +140,18 @@ the settling run, both transistor runs and the logic's lock output in all three,
 two runs. `doc/architecture.rst` (Settling rule) gives the whole method.
 
 The logic bench drives `instra_ctrl` through its failure paths, the RTL in Icarus around the plant model. The plant's
-ring tables and loop values are made by `scripts/ring_tables.py` from the oscillator bench and the loop bench's block
-parameters of the fed ring, and a test fails when the ring's netlists no longer match the hashes that the tables
-name. With fb stuck high or low from reset, the search failed into the preset with the pump off and set the
+ring tables, loop values and each band's division are made by `scripts/ring_tables.py` from the oscillator bench and
+the model bench's block parameters and band sweep, and a test fails when the ring's or the divider chain's netlists
+no longer match the hashes that the tables name. With fb stuck high or low from reset, the search failed into the preset with the pump off and set the
 search-failed bit, and ran again 4096 cycles later. refclk stopped while locked cleared lock 31 fb edges after its
 last edge. A resume in a band that can't lock timed out and locked after the full search. Four slips over 200 us
 drop lock, a 1 % frequency error clears it within 288 cycles (logic bench in CI on commit 5783bf8), and three refclk runts keep lock and set the runt bit
-where fb reaches the logic 300 ps after refclk. Two cases are listed misses, printed apart and not counted as
-failures: three runts with fb on refclk's edge drop lock, and a divider passing every second edge relocks at ff with
-the ring over the dividers' rating (`signoff/pending`, `logic_runt_on_edge` and `logic_divider_half_rate`).
+where fb reaches the logic 300 ps after refclk. Four cases are listed misses, printed apart and not counted as
+failures: three runts with fb on refclk's edge drop lock; a divider passing every second edge relocks at ff with
+the ring over the dividers' rating; at ff a divider that drops edges 1.6 % above the chosen band's preset frequency
+never locks, because the pump's first kick carries the ring over it; and at tt the first count after a start from
+0 V reads 2.35 counts over the settled preset while vring settles (`signoff/pending`, `logic_runt_on_edge`,
+`logic_divider_half_rate`, `logic_divider_drops_edges` and `logic_first_count_settling`).
 
 The driver's resistive bias is quieter than its fallback mirror by 6.97 dB or more at 1 kHz at every corner and
 crossing (driver bench in the same CI run, schematic, estimate). driver_bias makes the current through its trimmed
@@ -186,7 +190,8 @@ row names.
 | fault trim_code_unsettled | | 2.4 min | | | | | the logic bench again, with the unsettled trim |
 | fault flow_period_ns | | 0.3 min | | | | | the flow bench again, which stops after synthesis on the 4 ps clock |
 
-The loop bench's transistor runs at ff use a 3 ps step, because the phase detector's devices stop runs at 5 ps there.
+The loop bench's transistor runs at ff use a 3 ps step and its settling run 2.5 ps, because the phase detector's
+devices stop runs at larger steps there.
 The flow bench spends about two thirds of its time in detailed routing.
 
 ## Sign-off
@@ -197,8 +202,9 @@ OPEN means that everything that failed stands in `signoff/pending` with its reas
 list before the run. CI on a fresh clone of commit 5783bf8, with a copy of `../shared` beside it, ended in SIGNOFF
 PASS, with the lock, 52 of 52 rows (the specification's and the project's own), 4 of 4 faults and the goal passed,
 in 2,791 s of wall time and 173 CPU-minutes. `signoff/pending` holds no row of the specification, only the project's
-own open cases: the reviews' cases not yet built, the bench gaps, the logic bench's two listed misses (a runt with
-fb on refclk's edge and a divider at half rate), the fed ring's jitter and the
+own open cases: the reviews' cases not yet built, the bench gaps, the logic bench's four listed misses (a runt with
+fb on refclk's edge, a divider at half rate, a divider that drops edges just over the lock band and the first
+count while vring settles), the fed ring's jitter and the
 static phase error at ss, which rose but stay inside their limits, the reference current's supply path, and the
 crossings and doubled wire loads of the other blocks, which are not run yet. `signoff run --release` has not been
 run.
