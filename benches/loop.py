@@ -425,16 +425,18 @@ def block_parameters(folder, vdd, vpreset, clock, whole_table=True, supply=True)
         wanted = [WINDOW_V[0], vlock, WINDOW_V[1]] if whole_table else [vlock]
         print(f"Supply response to {RIPPLE_AMPLITUDE * 1e3:.0f} mV peak on vdd and vdda at "
               + " and ".join(f"{tone / 1e6:.0f} MHz" for tone in RIPPLE_TONES) + f": {ringlib.FED_RULE}; the "
-              f"deviation is fitted over {ringlib.RIPPLE_CYCLES} cycles of the slowest tone after "
-              f"{ringlib.RIPPLE_SETTLE * 1e9:.0f} ns", flush=True)
+              f"deviation is fitted over {ringlib.RIPPLE_CYCLES} cycles of the slowest tone, and no less than "
+              f"{ringlib.RIPPLE_SPAN * 1e9:.0f} ns, after {ringlib.RIPPLE_SETTLE * 1e9:.0f} ns", flush=True)
         responses = []
         for vctrl in wanted:
             at_lock = vctrl == vlock
             point = lock_point if at_lock else supply_point(band, vctrl, lock_point, rings)
-            # Share one run between the tones at the window's ends, where the 50 MHz figure stands over 20 dB inside
-            # its row and one run reads within the 5 % that two runs of the same tone differ by
+            # One run carries both tones at every point. At the lock point a shared run read within 0.3 % of
+            # separate runs at 10 MHz and within 4 % at ss and 11 % at tt at 50 MHz, where the bench's separate run
+            # and one from a settled point found by hand differed by 10 % (work tree of 2026-12-23); the 50 MHz
+            # figure stands over 25 dB inside its row
             response = ringlib.supply_response(band, vctrl, folder / "supply", frequencies=RIPPLE_TONES,
-                                               amplitude=RIPPLE_AMPLITUDE, point=point, shared=not at_lock)
+                                               amplitude=RIPPLE_AMPLITUDE, point=point, shared=True)
             tones = response["tones"]
             missing = [tone for tone in RIPPLE_TONES if tone not in tones or not tones[tone]["deviation"] > 0]
             if missing:

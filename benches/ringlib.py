@@ -68,7 +68,11 @@ FED_RULE = (f"vring held at the solved value for {FED_HOLD * 1e9:.0f} ns while t
 
 # Supply ripple runs
 RIPPLE_SETTLE = 30e-9
-RIPPLE_CYCLES = 3
+# The fit's window: RIPPLE_CYCLES cycles of a run's slowest tone, and no less than RIPPLE_SPAN. Refitted by hand over
+# the model bench's fed runs of CI on commit ff0f549, two cycles of 10 MHz read within 1.8 % of three at every corner
+# and vctrl, while a 50 MHz run alone moved by up to 6.6 % on two cycles, so it keeps the three that RIPPLE_SPAN gives.
+RIPPLE_CYCLES = 2
+RIPPLE_SPAN = 60e-9
 RIPPLE_STEPS = 100
 
 # The ring's next stage in its benches: cml_div2 on a copy of the 50 uA diode, with 2 fF loads
@@ -761,8 +765,8 @@ def supply_response(band, vctrl, folder, frequencies=(10e6, 50e6), amplitude=1e-
 
     Each tone has a fed run of its own, started at the settled vring (point, a settled() result, or found here) and
     released onto the feed after FED_HOLD, with the tone from the release on; shared puts every tone in one run. The
-    frequency is demodulated by demodulate() over RIPPLE_CYCLES cycles of the run's slowest tone after
-    RIPPLE_SETTLE, the decay fitted at the point's tau. Returns tones ({frequency: {"deviation": Hz, "phase":
+    frequency is demodulated by demodulate() over RIPPLE_CYCLES cycles of the run's slowest tone, and no less than
+    RIPPLE_SPAN, after RIPPLE_SETTLE, the decay fitted at the point's tau. Returns tones ({frequency: {"deviation": Hz, "phase":
     degrees, "gain": deviation over amplitude in Hz/V, "window": s}}), mean (Hz, of the first run), settle (s),
     steps_per_cycle and cpu (the fed runs', plus the point's when found here).
     """
@@ -774,13 +778,13 @@ def supply_response(band, vctrl, folder, frequencies=(10e6, 50e6), amplitude=1e-
 
     # Run and demodulate each group of tones
     for group in groups:
-        window = RIPPLE_CYCLES / min(group)
+        window = max(RIPPLE_CYCLES / min(group), RIPPLE_SPAN)
         stop = start + window + 2 * MARGIN / found["frequency"]
         table, seconds, step = _fed(found, folder, stop, release, [(tone, amplitude) for tone in group],
                                     steps=RIPPLE_STEPS)
         cpu += seconds
         result = demodulate(table["time"], table["outp"] - table["outn"], start, group, origin=release,
-                            tau=found["tau"])
+                            tau=found["tau"], cycles=window * min(group))
         means.append(result["mean"])
         for tone in group:
             tones[tone] = dict(result[float(tone)], gain=result[float(tone)]["deviation"] / amplitude, window=window)

@@ -142,7 +142,7 @@ loop's supply transfer H_s(fm) from the model, halved by the divide-by-2:
 where delta_f / 2 is the LO's deviation and |H_s| is the loop's peaking (above 1) or suppression (below 1) of a
 frequency disturbance at fm. The check on the ring as it ran from vdd: 3.13 GHz/V gives delta_f = 3.13 MHz, so
 1.565 MHz at the LO and 20 log10(1.565 / 100) = -36.1 dBc at 50 MHz before the loop's 1.7 dB of peaking. The model
-bench measures delta_f from a sine on vdd and vdda, demodulated over at least three ripple cycles, at vctrl 0.34 V,
+bench measures delta_f from a sine on vdd and vdda, both tones demodulated from one run over two cycles of 10 MHz, at vctrl 0.34 V,
 the lock point and 0.53 V, and the rows take the worst of the three at every corner.
 
 The same node gives the ring two gains. A fast change of vctrl meets vring held by the 500 pF, so the ring moves by

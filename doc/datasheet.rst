@@ -328,7 +328,7 @@ Supply rejection
 The ring runs on its own node vring, fed 0.7 mA by ``ring_feed`` from vdda with 500 pF on vring, so its frequency
 follows vctrl and follows the supplies only through the feed's output conductance (``doc/architecture.rst``, The
 oscillator's supply). The ripple figures are for 1 mV peak on vdd and vdda together, the ring's deviation
-demodulated over at least three ripple cycles, at vctrl 0.34 V, the lock point and 0.53 V; each row is the worst of
+both tones demodulated from one run over two cycles of 10 MHz, at vctrl 0.34 V, the lock point and 0.53 V; each row is the worst of
 the three. The LO spur is spur = 20 log10(delta_f / 2 / (2 fm)) plus the loop's transfer at fm from the model. From
 the vco, model and references benches in CI on commits 4bdad15 and 5c9504f, which gave the same figures (schematic),
 unless a run is named.

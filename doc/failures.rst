@@ -547,6 +547,16 @@ Settling run at ff stopped at 3 ps and stalled at 2 ps
    still iterating its Newton loop. A copy at 2.5 ps ran the whole 1.29 us through (by hand, work tree of
    2026-12-23), so the settling run at ff now starts at 2.5 ps.
 
+CI over its CPU budget with the band sweep
+   CI on a fresh clone of commit ff0f549 ended in SIGNOFF PASS but took 186 CPU-minutes, over the 180 that a 2-core
+   machine allows. The band sweep in the model bench and in its fault's rerun, the chain bench at the crossings and
+   the settling run's 2.5 ps at ff had added about 11. Most of the model bench's time was its supply response, whose
+   10 MHz fit ran over three cycles. Refitted by hand over that run's own records, two cycles read within 1.8 % of
+   three at every corner and vctrl, so the fit now takes two cycles of its slowest tone and no less than 60 ns,
+   which would keep three cycles for a 50 MHz run alone, where two moved it by up to 6.6 %. The lock point's two
+   tones now share one run as the window's ends do: by hand at tt and ss the shared run read within 0.3 % of the
+   separate runs at 10 MHz and within 11 % at 50 MHz, about the 10 % by which two separate runs at tt differed.
+
 Whole run left the model by 14 % at tt
    The whole transistor run from the preset differed from the model by 14.26 % at tt (by hand on commit 5c9504f) and
    10.49 % at ss (by hand on commit 426eadc), against 4.4 and 1.8 % in the two-run form. The run starts vring at the

@@ -136,6 +136,16 @@ def test_demodulate_fits_a_decay():
     assert found[10e6]["phase"] == pytest.approx(0.0, abs=1.5)
 
 
+def test_demodulate_fits_a_decay_over_two_cycles():
+    time = np.arange(0, 240e-9, 1 / (64 * 2e9))
+    frequency = 2e9 + 0.5e6 * np.exp(-time / 120e-9) + 3e12 * time
+    phase = 2 * np.pi * np.cumsum(frequency) * (time[1] - time[0])
+    wave = np.sin(phase - 70e3 / 10e6 * np.cos(2 * np.pi * 10e6 * (time - 3e-9) + np.radians(40.0)))
+    found = ringlib.demodulate(time, wave, 33e-9, (10e6,), origin=3e-9, tau=120e-9, cycles=2)
+    assert found[10e6]["deviation"] == pytest.approx(70e3, rel=0.02)
+    assert found[10e6]["phase"] == pytest.approx(40.0, abs=1.5)
+
+
 @pytest.mark.parametrize("case", ["short", "nan", "flat", "no tones"])
 def test_demodulate_rejects_short_or_garbled_records(case):
     time, wave = modulated([(10e6, 90e3, 0.0)], stop=200e-9)

@@ -38,28 +38,29 @@ lock, 52 of 52 rows, 4 of 4 faults and the goal). Open cases are listed in
 
 | Row | Limit | tt | ss | ff | Bench, source |
 |---|---|---|---|---|---|
-| Lowest band frequency | at most 1.8 GHz | 1.1206 GHz | 0.891 GHz | 1.4182 GHz | vco, schematic, fed ring settled |
-| Highest band frequency | at least 2.2 GHz | 3.3099 GHz | 2.9193 GHz | 3.6469 GHz | vco, schematic, fed ring settled |
-| Least band overlap | at least 30 % of a step | 88.93 % | 51.81 % | 134.38 % | vco, schematic |
+| Lowest band frequency | at most 1.8 GHz | 1.1167 GHz | 0.8879 GHz | 1.4128 GHz | vco, schematic, fed ring settled |
+| Highest band frequency | at least 2.2 GHz | 3.2915 GHz | 2.9006 GHz | 3.6301 GHz | vco, schematic, fed ring settled |
+| Least band overlap | at least 30 % of a step | 87.99 % | 51.86 % | 135.36 % | vco, schematic |
 | Loop locked | 1 | 1 | 1 | 1 | loop, settling and transistor runs, schematic |
 | Locked on the fallback mirror | 1 | 1 | 1 | 1 | loop, transistor runs, schematic |
-| Static phase error, settled | at most 25 ps | 8.717 ps | 23.749 ps | 6.955 ps | loop, settling run, schematic |
-| Reference spur at the LO | at most -35 dBc | -77.44 dBc | -62.92 dBc | -67.09 dBc | loop, worse of both runs, schematic |
-| Model against transistors | at most 20 % | 4.41 % | 1.75 % | 4.31 % | loop, transistor runs and model |
-| Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 1.4301 ps | 1.3345 ps | 2.3875 ps | model, estimate |
-| Driver phase-noise gain at 1 kHz, least case of the generator | at least 6 dB | 9.86 dB | 6.97 dB | 12.41 dB | driver, schematic, estimate |
-| Driver period jitter (stretch) | at most 300 fs | 153.4 fs | 181.4 fs | 142.5 fs | driver, schematic, estimate |
-| Driver swing at the fundamental | at least 400 mV | 528.8 mV | 613.4 mV | 447.7 mV | driver, schematic |
-| Fallback swing at the fundamental | at least 400 mV | 533.7 mV | 616.6 mV | 451.8 mV | driver, schematic |
+| Static phase error, settled | at most 25 ps | 8.579 ps | 23.982 ps | 6.819 ps | loop, settling run, schematic |
+| Reference spur at the LO | at most -35 dBc | -66.15 dBc | -57.25 dBc | -52.14 dBc | loop, worse of both runs, schematic |
+| Model against transistors | at most 20 % | 1.58 % | 1.7 % | 1.58 % | loop, transistor runs and model |
+| Integrated LO jitter, 10 kHz to 100 MHz | at most 5 ps | 1.5134 ps | 1.3395 ps | 1.6129 ps | model, estimate |
+| Driver phase-noise gain at 1 kHz, least case of the generator | at least 6 dB | 9.35 dB | 6.78 dB | 11.71 dB | driver, schematic, estimate |
+| Driver period jitter (stretch) | at most 300 fs | 153.7 fs | 203.1 fs | 141.4 fs | driver, schematic, estimate |
+| Driver swing at the fundamental | at least 400 mV | 528.9 mV | 613.6 mV | 447.8 mV | driver, schematic |
+| Fallback swing at the fundamental | at least 400 mV | 534.5 mV | 617.3 mV | 452.6 mV | driver, schematic |
 | Tail error after trim, worst of 20 samples and two drifts | at most 8 % | 3.681 % | 3.492 % | 6.043 % | trim, schematic |
 | Lock from reset | at most 15 us | 5.964 us | 5.964 us | 5.964 us | model, model with the RTL |
-| Analog power, vdd and vdda | at most 20 mW | 5.451 mW | | | loop, transistor run, schematic |
+| Analog power, vdd and vdda | at most 20 mW | 5.645 mW | | | loop, transistor run, schematic |
 | Logic power, routed | at most 20 mW | 0.4567 mW | | | flow, routed layout with extracted wires, typical Liberty |
-| Total power (goal) | at most 20 mW | 5.908 mW | | | sum of the two rows above |
+| Total power (goal) | at most 20 mW | 6.102 mW | | | sum of the two rows above |
 | Comparator wrong decisions | 0 | 0 | 0 | 0 | comparator, schematic |
 | Dummy node against vctrl | at most 5 mV | 2.224 mV | 3.675 mV | 1.994 mV | cp, schematic |
 | Pump up against down | at most 5 % | 0.029 % | 0.751 % | 0.024 % | cp, schematic |
 | Divider chain at 3.5 GHz divides by 8 | 1 | 1 | 1 | 1 | divider, schematic |
+| Bands in which fb misses ring / 8, fed ring at the preset (own row) | 0 | 0 | 0 | 0 | model, band sweep, schematic |
 | Logic bench failures | 0 | 0 | | | logic, RTL in Icarus around the plant model |
 | Unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | Worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.6477 ns | | | flow, routed layout with extracted wires |
@@ -71,19 +72,20 @@ lock, 52 of 52 rows, 4 of 4 faults and the goal). Open cases are listed in
 | Bias loops back within 100 ppm after that step | at most 200 ns | 0 ns | 0 ns | 0 ns | references, schematic |
 | Bias loops' least phase margin | at least 45 degrees | 76.0 degrees | 81.3 degrees | 69.4 degrees | references, schematic |
 | Bias loops' least gain at 100 Hz | at least 30 dB | 51.3 dB | 43.4 dB | 54.7 dB | references, schematic |
-| LO spur, 1 mV of supply ripple at 10 MHz (own row) | at most -40 dBc | -57.87 dBc | -56.72 dBc | -54.18 dBc | model, schematic ring response |
-| LO spur, 1 mV of supply ripple at 50 MHz (own row) | at most -50 dBc | -78.88 dBc | -72.31 dBc | -80.39 dBc | model, schematic ring response |
-| vctrl margin after a whole-range supply drift (own row) | at least 0 mV | 56.47 mV | 17.16 mV | 11.92 mV | vco, schematic |
+| LO spur, 1 mV of supply ripple at 10 MHz (own row) | at most -40 dBc | -58.51 dBc | -57.51 dBc | -55.45 dBc | model, schematic ring response |
+| LO spur, 1 mV of supply ripple at 50 MHz (own row) | at most -50 dBc | -82.6 dBc | -79.42 dBc | -79.3 dBc | model, schematic ring response |
+| vctrl margin after a whole-range supply drift (own row) | at least 0 mV | 47.37 mV | 24.27 mV | 40.14 mV | vco, schematic |
 | Slips after a 35 mV supply step (own row) | 0 | 0 | 0 | 0 | loop, settling run (ss, ff by hand) |
 | Lock held through the step (own row) | 1 | 1 | 1 | 1 | loop, settling run (ss, ff by hand) |
-| vctrl margin after the step (own row) | at least 0 mV | 79.58 mV | 31.7 mV | 37.1 mV | loop, settling run (ss, ff by hand) |
-| Ring feed settled after a 1 ns supply ramp (own row) | at most 2000 ns | 1371.9 ns | 1876.3 ns | 920.6 ns | references, schematic |
-| Area (reported) | | 412,702 um2 | | | model, estimate |
+| vctrl margin after the step (own row) | at least 0 mV | 65.05 mV | 31.7 mV | 37.1 mV | loop, settling run (ss, ff by hand) |
+| Ring feed settled after a 1 ns supply ramp (own row) | at most 2000 ns | 1372.8 ns | 1874.4 ns | 920.7 ns | references, schematic |
+| Area (reported) | | 412,781 um2 | | | model, estimate |
 
 At the two crossings, ss at -40 C and ff at 125 C, both at 0.665 V (same CI run): the driver's gain (least case) is
-11.55 and 9.34 dB and its swing 623.9 and 440.5 mV, the worst tail error after trim is 5.865 and 4.655 %, the
-comparator made no wrong decision, and the bias loops start in 438.4 and 161.9 ns with least phase margins of 80.6
-and 74.3 degrees (54.3 dB of loop gain at 100 Hz at the cold crossing).
+10.98 and 9.0 dB and its swing 624.0 and 440.7 mV, the worst tail error after trim is 5.865 and 4.655 %, the
+comparator made no wrong decision, the bias loops start in 438.4 and 161.9 ns with least phase margins of 80.6
+and 74.3 degrees (54.3 dB of loop gain at 100 Hz at the cold crossing), and the divider chain gives fb at an eighth
+of the ring in all 32 bands (chain bench), with its least held level 109.9 and 108.1 mV.
 
 ### The ring's supply
 
@@ -91,18 +93,18 @@ The ring runs on its own node vring, fed a fixed 0.7 mA by `ring_feed` from vdda
 reaches the ring only through the feed's output conductance. The feed, the pump, its buffer and the loop filter have
 their own supply port vdda on `instra_core`, which the benches tie to vdd at the corner, and the power row sums vdd
 and vdda. On the ring as it ran from vdd, the pushing was 3.13 GHz/V at tt. Now the DC pushing at the lock point is
-0.470, 0.545 and 0.500 GHz/V at tt, ss and ff (vco bench), and the ring moves by 62.4 kHz for 1 mV peak at 10 MHz
-and 20.1 kHz at 50 MHz at the lock point at tt (model bench).
+0.483, 0.549 and 0.490 GHz/V at tt, ss and ff (vco bench), and the ring moves by 56.1 kHz for 1 mV peak at 10 MHz
+and 11.3 kHz at 50 MHz at the lock point at tt (model bench).
 
 The LO spur is spur = 20 log10(delta_f / 2 / (2 fm)) plus the loop's transfer at fm, where delta_f is the ring's peak
 deviation for 1 mV of ripple and the divide-by-2 halves it. The check on the ring as it ran from vdd: 3.13 GHz/V
 gives delta_f = 3.13 MHz, 1.565 MHz at the LO, and 20 log10(1.565 MHz / 100 MHz) = -36.1 dBc at 50 MHz before the
-loop's 1.7 dB of peaking. On the fed ring at tt at the lock point: 20.1 kHz gives 10.05 kHz at the LO and
-20 log10(10.05 kHz / 100 MHz) = -80.0 dBc, plus the loop's +0.89 dB, -79.1 dBc; at 10 MHz 62.4 kHz gives
-20 log10(31.2 kHz / 20 MHz) = -56.1 dBc, less 2.06 dB of suppression, -58.2 dBc. The rows take the worst of vctrl
+loop's 1.7 dB of peaking. On the fed ring at tt at the lock point: 11.3 kHz gives 5.65 kHz at the LO and
+20 log10(5.65 kHz / 100 MHz) = -85.0 dBc, plus the loop's +0.83 dB, -84.1 dBc; at 10 MHz 56.1 kHz gives
+20 log10(28.05 kHz / 20 MHz) = -57.1 dBc, less 1.78 dB of suppression, -58.8 dBc. The rows take the worst of vctrl
 0.34 V, the lock point and 0.53 V at every corner. The ring's own noise and the feed's raised the integrated jitter
-from 0.75, 0.93 and 0.62 ps (ring on vdd) to 1.43, 1.33 and 2.39 ps, inside the 5 ps limit; the static phase error
-at ss rose from 20.8 to 23.7 ps with the lower lock point. Both stand in `signoff/pending`.
+from 0.75, 0.93 and 0.62 ps (ring on vdd) to 1.51, 1.34 and 1.61 ps, inside the 5 ps limit; the static phase error
+at ss rose from 20.8 to 23.98 ps with the lower lock point. Both stand in `signoff/pending`.
 
 CI steps the supply at tt only, because CI took 168 CPU-minutes with the step there (commit 4bdad15), over the 160
 at which the step moves out of CI at ss and ff. The step at ss and ff ran by hand, named in the datasheet (Supply
