@@ -328,17 +328,17 @@ moves the mean of the rising and falling edge by its sensitivity times its noise
 L(f) = (2 pi f0)^2 S_t(f) / 2. The period jitter sums the squared period changes of the kicks, weighted by each white
 source's density at that phase, plus each slow source's edge spectrum times 4 sin^2(pi f T).
 
-From the driver bench by hand with ``signoff sim`` on commit 21fc91c, schematic, both modes at the same tail current
-near 3.0 mA. The datasheet adds the crossings.
+From the driver bench in CI on a fresh clone of commit 971d80a, schematic, both modes at the same tail current near
+3.0 mA. The datasheet adds the crossings.
 
 =========================================== =========== =========== ===========
 Driver noise, schematic, estimate           tt          ss          ff
 =========================================== =========== =========== ===========
-resistive mode at 1 kHz, dBc/Hz             -171.4      -165.7      -180.3
-fallback, generator at its level, dBc/Hz    -146.4      -144.3      -152.5
-fallback, generator silent, dBc/Hz          -161.6      -158.8      -167.9
-gain, least case, dB (min 6)                9.86        6.97        12.41
-period jitter, resistive, fs (max 300)      152.6       180.9       142.0
+resistive mode at 1 kHz, dBc/Hz             -174.0      -167.1      -182.2
+fallback, generator at its level, dBc/Hz    -149.5      -145.9      -155.1
+fallback, generator silent, dBc/Hz          -164.7      -160.3      -170.5
+gain, least case, dB (min 6)                9.35        6.78        11.71
+period jitter, resistive, fs (max 300)      153.7       203.1       141.4
 =========================================== =========== =========== ===========
 
 The string and its loop give 4.3 nV/rtHz at vtail at 1 kHz at tt by hand (3.55 of it from the sensing pair 2.5, the
@@ -351,8 +351,8 @@ and its own flicker capped the gain at 2.9 to 4.7 dB (``doc/attempts/driver_pn_g
 ``driver_pn_gain-3.rst``). The predriver tail now has 4352 fins at l = 80 nm, so its gate-referred flicker is about
 11 dB under that of the 20 nm copy, and the larger tail also made vtail's slope two to three times steeper (-64.7
 against -28.6 ps/V at ss), which raises the diode's share by about 7 dB. The input pair has 512 fins a side, because
-the steeper slopes raised its share too. The gain is 6.97 to 12.41 dB at every condition
-(``doc/attempts/driver_pn_gain-4.rst``). Over part of each cycle at ss the output tail's drain dips 28 mV under its
+the steeper slopes raised its share too. The gain was 6.97 to 12.41 dB at every condition in that attempt
+(``doc/attempts/driver_pn_gain-4.rst``), and is 6.78 to 11.71 dB with the divider's coupled clock pairs. Over part of each cycle at ss the output tail's drain dips 28 mV under its
 saturation margin while the pair crosses, with 67.5 mV of mean margin.
 
 Above 1 MHz the resistive mode's noise rises to a peak just above the bias loop's crossover and falls again past it

@@ -175,27 +175,28 @@ the plant model, work tree of 2026-12-22). ``runt_while_locked``, ``divider_half
 Block figures
 -------------
 
-From the ``signoff run`` of CI on a fresh clone of commit 5c9504f, schematic, which CI on commit 5783bf8 repeated figure for figure. The ring's figures are those of the
-fed ring settled on vring.
+From the ``signoff run`` of CI on a fresh clone of commit 971d80a, schematic; the cp bench's figures, whose blocks did
+not change, are from CI on commit 5c9504f, which CI on commit 5783bf8 repeated figure for figure. The ring's figures
+are those of the fed ring settled on vring.
 
 =============================== ================ ============ ============ ============ ===============
 Figure                          Limit            tt           ss           ff           Bench
 =============================== ================ ============ ============ ============ ===============
-Lowest band frequency           <= 1.8 GHz       1.121 GHz    0.891 GHz    1.418 GHz    vco
-Highest band frequency          >= 2.2 GHz       3.310 GHz    2.919 GHz    3.647 GHz    vco
-Least band overlap              >= 30 % of step  88.9 %       51.8 %       134.4 %      vco
-Band nearest 2.0 GHz, 0.6 vdd                    11           6            18           vco
-Kvco there, vring held                           1.893 GHz/V  1.816 GHz/V  1.670 GHz/V  vco
-Kvco there, vring settled                        0.997 GHz/V  1.066 GHz/V  0.776 GHz/V  vco
+Lowest band frequency           <= 1.8 GHz       1.117 GHz    0.888 GHz    1.413 GHz    vco
+Highest band frequency          >= 2.2 GHz       3.292 GHz    2.901 GHz    3.630 GHz    vco
+Least band overlap              >= 30 % of step  88.0 %       51.9 %       135.4 %      vco
+Band nearest 2.0 GHz, 0.6 vdd                    11           6            17           vco
+Kvco there, vring held                           1.880 GHz/V  1.804 GHz/V  1.699 GHz/V  vco
+Kvco there, vring settled                        0.989 GHz/V  1.056 GHz/V  0.788 GHz/V  vco
 Pump current at 0.6 vdd         50 uA            50.13 uA     49.53 uA     50.63 uA     cp
 Pump up against down            <= 5 %           0.03 %       0.75 %       0.02 %       cp
 Dummy node against vctrl        <= 5 mV          2.2 mV       3.7 mV       2.0 mV       cp
 PFD reset pulse                 40 to 60 ps      53.4 ps      73.1 ps      40.4 ps      cp
 Divider chain at 3.5 GHz        divides by 8     yes          yes          yes          divider
-Driver swing, fundamental       >= 400 mVppd     528.8 mV     613.4 mV     447.7 mV     driver
+Driver swing, fundamental       >= 400 mVppd     528.9 mV     613.6 mV     447.8 mV     driver
 Driver tail, resistive, mirror  3.0 mA, equal    2.91, 2.93   2.96, 2.97   2.96, 2.97   driver
 Trim code found                 0 to 31          16           23           11           driver
-Driver tail margin, mean                         180.7 mV     67.5 mV      264.3 mV     driver
+Driver tail margin, mean                         180.8 mV     68.0 mV      264.3 mV     driver
 Tail error after trim, worst    <= 8 %           3.7 %        3.5 %        6.0 %        trim
 Comparator wrong decisions      0 of 8           0            0            0            comparator
 =============================== ================ ============ ============ ============ ===============
@@ -257,7 +258,7 @@ capacitors are most of it. Of the ring edge to fb edge, ``cml_div2`` takes 7.9 t
 Closed loop
 -----------
 
-From the loop bench in the ``signoff run`` of CI on a fresh clone of commit 5c9504f (repeated figure for figure on 5783bf8), in the specification's two runs
+From the loop bench in the ``signoff run`` of CI on a fresh clone of commit 971d80a, in the specification's two runs
 at every corner
 (``doc/architecture.rst``, Settling rule). The settling run has a behavioural ring and dividers fitted to the bench's
 own block runs, every other loop block on transistors and ``instra_ctrl`` in the deck; it starts from the preset
@@ -271,20 +272,20 @@ Figure                          Limit            tt           ss           ff   
 =============================== ================ ============ ============ ============ =====================
 Locked, resistive bias          1                1            1            1            both
 Locked, fallback mirror         1                1            1            1            transistor
-Static phase error, settled     <= 25 ps         8.7 ps       23.7 ps      7.0 ps       settling
-Reference spur at the LO        <= -35 dBc       -77.4 dBc    -62.9 dBc    -67.1 dBc    worse of both
-Model against transistors       <= 20 %          4.4 %        1.8 %        4.3 %        transistor
-vctrl at lock                   0.34 to 0.53 V   0.433 V      0.391 V      0.466 V      settling
-Settling rule held at cycle                      186          237          157          settling
-Analog power, vdd and vdda      <= 20 mW         5.45 mW      4.74 mW      6.17 mW      transistor
+Static phase error, settled     <= 25 ps         8.6 ps       24.0 ps      6.8 ps       settling
+Reference spur at the LO        <= -35 dBc       -66.2 dBc    -57.3 dBc    -52.1 dBc    worse of both
+Model against transistors       <= 20 %          1.6 %        1.7 %        1.6 %        transistor
+vctrl at lock                   0.34 to 0.53 V   0.444 V      0.401 V      0.416 V      settling
+Settling rule held at cycle                      216          108          194          settling
+Analog power, vdd and vdda      <= 20 mW         5.65 mW      4.92 mW      6.37 mW      transistor
 =============================== ================ ============ ============ ============ =====================
 
 The analog power sums vdd and vdda and includes the three reference currents and the bias loops' 0.45 to 0.9 mA a
 string. The logic's routed power is in Logic implementation. At ss the late run's tail gate is within 1 % of its
-operating point only from 50.2 ns and the tail current from 58.2 ns, so the ss power carries up to 2.5 % of that
-offset (``signoff/pending``, ``transistor_run_tail_gate``). The static phase error at ss, 23.7 ps against 25 ps, is
+operating point from 47.6 ns and the tail current only from 51.6 ns, one cycle into the power window from 47.6 ns
+(``signoff/pending``, ``transistor_run_tail_gate``). The static phase error at ss, 24.0 ps against 25 ps, is
 the least margin of the loop rows (``signoff/pending``, ``phase_error_ss_margin``). The spur of the transistor run
-includes the correction of its 30 ps step, so it errs high; the settling runs give -86.29, -63.97 and -90.58 dBc.
+includes the correction of its 30 ps step, so it errs high; the settling runs give -86.47, -63.92 and -87.77 dBc.
 
 The whole transistor run from the preset (``make loop-whole``, by hand, schematic) is set against the model below.
 At tt and ss the preset holds vctrl for 32 ns, so the ring is still moving toward its settled frequency at the
@@ -327,46 +328,46 @@ Supply rejection
 
 The ring runs on its own node vring, fed 0.7 mA by ``ring_feed`` from vdda with 500 pF on vring, so its frequency
 follows vctrl and follows the supplies only through the feed's output conductance (``doc/architecture.rst``, The
-oscillator's supply). The ripple figures are for 1 mV peak on vdd and vdda together, the ring's deviation
-both tones demodulated from one run over two cycles of 10 MHz, at vctrl 0.34 V, the lock point and 0.53 V; each row is the worst of
-the three. The LO spur is spur = 20 log10(delta_f / 2 / (2 fm)) plus the loop's transfer at fm from the model. From
-the vco, model and references benches in CI on commits 4bdad15 and 5c9504f, which gave the same figures (schematic),
-unless a run is named.
+oscillator's supply). The ripple figures are for 1 mV peak on vdd and vdda together, the ring's deviation at both
+tones demodulated from one run over two cycles of 10 MHz, at vctrl 0.34 V, the lock point and 0.53 V; each row, and
+each deviation below, is the worst of the three. The LO spur is spur = 20 log10(delta_f / 2 / (2 fm)) plus the
+loop's transfer at fm from the model. From the vco, model, loop and references benches in CI on a fresh clone of
+commit 971d80a (schematic), except the step at ss and ff, whose runs are named below.
 
 =================================== ============ ============== ============== ============== =================
 Figure                              Limit        tt             ss             ff             Run
 =================================== ============ ============== ============== ============== =================
-Feed current, vring at lock                      0.710 mA,      0.705 mA,      0.717 mA,      model
-                                                 0.434 V        0.456 V        0.413 V
-Kvco at lock, vring held, settled                1.755, 0.915   1.872, 1.118   1.412, 0.651   model
+Feed current, vring at lock                      0.712 mA,      0.707 mA,      0.719 mA,      model
+                                                 0.433 V        0.454 V        0.416 V
+Kvco at lock, vring held, settled                1.647, 0.847   1.804, 1.056   2.170, 1.027   model
                                                  GHz/V          GHz/V          GHz/V
-vring's time constant                            78.7 ns        118.1 ns       48.8 ns        model
-DC pushing at the lock point                     0.470 GHz/V    0.545 GHz/V    0.500 GHz/V    vco
-Ring deviation, 1 mV at 10 MHz                   64.8 kHz       81.1 kHz       85.6 kHz       model
-Ring deviation, 1 mV at 50 MHz                   20.5 kHz       42.4 kHz       18.1 kHz       model
-Loop transfer at 10, 50 MHz                      -2.06, +0.89   -2.86, +1.17   -0.79, +0.47   model
+vring's time constant                            78.8 ns        118.5 ns       49.9 ns        model
+DC pushing at the lock point                     0.483 GHz/V    0.549 GHz/V    0.490 GHz/V    vco
+Ring deviation, 1 mV at 10 MHz                   58.4 kHz       71.4 kHz       88.2 kHz       model
+Ring deviation, 1 mV at 50 MHz                   13.6 kHz       18.8 kHz       20.0 kHz       model
+Loop transfer at 10, 50 MHz                      -1.78, +0.83   -2.66, +1.13   -2.30, +0.70   model
                                                  dB             dB             dB
-LO spur, 1 mV at 10 MHz             <= -40 dBc   -57.87 dBc     -56.72 dBc     -54.18 dBc     model
-LO spur, 1 mV at 50 MHz             <= -50 dBc   -78.88 dBc     -72.31 dBc     -80.39 dBc     model
-Ripple for a -60 dBc spur, 10 MHz                0.78 mV        0.69 mV        0.51 mV        from the row
-Ripple for a -60 dBc spur, 50 MHz                8.8 mV         4.1 mV         10.5 mV        from the row
-vctrl margin after a whole-range    >= 0 mV      56.5 mV        17.2 mV        11.9 mV        vco
+LO spur, 1 mV at 10 MHz             <= -40 dBc   -58.50 dBc     -57.63 dBc     -55.43 dBc     model
+LO spur, 1 mV at 50 MHz             <= -50 dBc   -82.50 dBc     -79.43 dBc     -79.29 dBc     model
+Ripple for a -60 dBc spur, 10 MHz                0.84 mV        0.76 mV        0.59 mV        from the row
+Ripple for a -60 dBc spur, 50 MHz                13.3 mV        9.4 mV         9.2 mV         from the row
+vctrl margin after a whole-range    >= 0 mV      47.4 mV        24.3 mV        40.1 mV        vco
 drift
-35 mV step in 1 ns: peak of                      +59.3 ps       -86.7 ps       +97.6 ps       settling run
+35 mV step in 1 ns: peak of                      +81.3 ps       -86.7 ps       +97.6 ps       settling run
 fb - ref from its settled mean
 Step: slips in 100 cycles           0            0              0              0              settling run
 Step: lock output held              1            1              1              1              settling run
-Step: least vctrl margin to the     >= 0 mV      79.6 mV        31.7 mV        37.1 mV        settling run
+Step: least vctrl margin to the     >= 0 mV      65.1 mV        31.7 mV        37.1 mV        settling run
 pump's window
-Feed settled within 1 % after a     <= 2000 ns   1,372 ns       1,876 ns       921 ns         references
+Feed settled within 1 % after a     <= 2000 ns   1,373 ns       1,874 ns       921 ns         references
 1 ns supply ramp
 =================================== ============ ============== ============== ============== =================
 
 The ripple for a -60 dBc spur scales the 1 mV row linearly. The step is down by 35 mV from 0.70 and 0.735 V (tt,
-ff) and up from 0.665 V (ss). CI runs it at tt (loop bench, settling run, in CI on commit 4bdad15); ss is the loop
+ff) and up from 0.665 V (ss). CI runs it at tt (loop bench, settling run, in CI on commit 971d80a); ss is the loop
 bench by hand with ``signoff sim`` on the work tree just before commit 4bdad15, with its settling rule and with the
 step still run at every process, and ff is the loop bench by hand with ``--supply-step`` on commit 4bdad15, whose settling run gave the figures
-(158 s of ngspice CPU for the step's 100 cycles). At no corner is fb - ref back within 5 ps of its settled mean by
+(158 s of ngspice CPU for the step's 100 cycles); both ran before the divider's clock pairs were coupled. At no corner is fb - ref back within 5 ps of its settled mean by
 the end of the 100 cycles: the step moves the lock point by the DC pushing, and the type-2 loop walks vctrl there
 through C1.
 
@@ -386,23 +387,23 @@ Driver noise
 All figures are estimates from simulated sensitivities and device noise (``doc/architecture.rst``, Driver noise),
 with iref50, irb and irr from PMOS sources of one bench bias generator and both modes at the same tail current near
 3.0 mA. Phase noise is the driver's additive noise at 1 kHz in dBc/Hz. Every column is from the driver bench in the
-``signoff run`` of CI on a fresh clone of commit 5783bf8 (schematic, estimate).
+``signoff run`` of CI on a fresh clone of commit 971d80a (schematic, estimate).
 
 =================================== ============ ============ ============ ============ ============
 Figure                              tt           ss           ff           ss, -40 C,   ff, 125 C,
                                                                            0.665 V      0.665 V
 =================================== ============ ============ ============ ============ ============
-Resistive, every case               -171.4       -165.7       -180.3       -169.1       -175.3
-Fallback, generator at its level    -146.4       -144.3       -152.5       -140.3       -153.1
-Fallback, generator silent          -161.6       -158.8       -167.9       -157.5       -165.9
-Gain, least case (limit 6 dB)       9.86         6.97         12.41        11.55        9.34
-Gain, generator at its level        25.10        21.40        27.84        28.77        22.21
-Swing at the fundamental, mVppd     528.8        613.4        447.7        623.9        440.5
-Period jitter, resistive, fs        153.4        181.4        142.5        149.3        163.0
+Resistive, every case               -174.0       -167.1       -182.2       -169.1       -177.8
+Fallback, generator at its level    -149.5       -145.9       -155.1       -141.0       -155.9
+Fallback, generator silent          -164.7       -160.3       -170.5       -158.2       -168.8
+Gain, least case (limit 6 dB)       9.35         6.78         11.71        10.98        9.00
+Gain, generator at its level        24.53        21.17        27.09        28.16        21.83
+Swing at the fundamental, mVppd     528.9        613.6        447.8        624.0        440.7
+Period jitter, resistive, fs        153.7        203.1        141.4        182.7        160.1
 =================================== ============ ============ ============ ============ ============
 
 The least case is always the silent generator, and the gain meets 6 dB at every condition, with the least margin at
-ss (0.97 dB). The record of the four attempts at the row is in ``doc/attempts/``.
+ss (0.78 dB). The record of the four attempts at the row is in ``doc/attempts/``.
 
 Far out, the resistive mode's noise rises from its flat part near 1 MHz to a peak at 30 to 130 MHz and falls again
 by 1 GHz. The cause is the noise of the bias loop's second stage (Nmain_amp and Nmain_diode), which the loop's gain
@@ -491,5 +492,5 @@ Logic power                     <= 20 mW         0.457 mW        typical corner,
 Cells, area                                      3919, 496 um2   without taps and fillers
 =============================== ================ =============== ========================================
 
-The figures are from the ``signoff run`` of CI on a fresh clone of commit 5783bf8. With the analog power of 5.451 mW
-at tt, INSTRA takes 5.908 mW against the specification's 20 mW.
+The figures are from the ``signoff run`` of CI on a fresh clone of commit 971d80a. With the analog power of 5.645 mW
+at tt, INSTRA takes 6.102 mW against the specification's 20 mW.

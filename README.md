@@ -32,8 +32,8 @@ design failures in `doc/failures.rst`.
 Every analog figure below is from the schematic (no layout exists on ASAP7), simulated in ngspice 45. Lock time,
 area, jitter and the supply spurs are from the model, and the jitter and the driver's noise are estimates from
 simulated sensitivities and device noise. Each figure names the bench that made it. The figures come from the
-`signoff run` of CI on a fresh clone of commit 5783bf8 with `../shared` beside it, which ended in SIGNOFF PASS (the
-lock, 52 of 52 rows, 4 of 4 faults and the goal). Open cases are listed in
+`signoff run` of CI on a fresh clone of commit 971d80a with `../shared` beside it, which ended in SIGNOFF PASS (the
+lock, 55 of 55 rows, 4 of 4 faults and the goal). Open cases are listed in
 `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench, source |
@@ -72,12 +72,12 @@ lock, 52 of 52 rows, 4 of 4 faults and the goal). Open cases are listed in
 | Bias loops back within 100 ppm after that step | at most 200 ns | 0 ns | 0 ns | 0 ns | references, schematic |
 | Bias loops' least phase margin | at least 45 degrees | 76.0 degrees | 81.3 degrees | 69.4 degrees | references, schematic |
 | Bias loops' least gain at 100 Hz | at least 30 dB | 51.3 dB | 43.4 dB | 54.7 dB | references, schematic |
-| LO spur, 1 mV of supply ripple at 10 MHz (own row) | at most -40 dBc | -58.51 dBc | -57.51 dBc | -55.45 dBc | model, schematic ring response |
-| LO spur, 1 mV of supply ripple at 50 MHz (own row) | at most -50 dBc | -82.6 dBc | -79.42 dBc | -79.3 dBc | model, schematic ring response |
+| LO spur, 1 mV of supply ripple at 10 MHz (own row) | at most -40 dBc | -58.5 dBc | -57.63 dBc | -55.43 dBc | model, schematic ring response |
+| LO spur, 1 mV of supply ripple at 50 MHz (own row) | at most -50 dBc | -82.5 dBc | -79.43 dBc | -79.29 dBc | model, schematic ring response |
 | vctrl margin after a whole-range supply drift (own row) | at least 0 mV | 47.37 mV | 24.27 mV | 40.14 mV | vco, schematic |
 | Slips after a 35 mV supply step (own row) | 0 | 0 | 0 | 0 | loop, settling run (ss, ff by hand) |
 | Lock held through the step (own row) | 1 | 1 | 1 | 1 | loop, settling run (ss, ff by hand) |
-| vctrl margin after the step (own row) | at least 0 mV | 65.05 mV | 31.7 mV | 37.1 mV | loop, settling run (ss, ff by hand) |
+| vctrl margin after the step (own row) | at least 0 mV | 65.06 mV | 31.7 mV | 37.1 mV | loop, settling run (ss, ff by hand) |
 | Ring feed settled after a 1 ns supply ramp (own row) | at most 2000 ns | 1372.8 ns | 1874.4 ns | 920.7 ns | references, schematic |
 | Area (reported) | | 412,781 um2 | | | model, estimate |
 
@@ -94,13 +94,13 @@ reaches the ring only through the feed's output conductance. The feed, the pump,
 their own supply port vdda on `instra_core`, which the benches tie to vdd at the corner, and the power row sums vdd
 and vdda. On the ring as it ran from vdd, the pushing was 3.13 GHz/V at tt. Now the DC pushing at the lock point is
 0.483, 0.549 and 0.490 GHz/V at tt, ss and ff (vco bench), and the ring moves by 56.1 kHz for 1 mV peak at 10 MHz
-and 11.3 kHz at 50 MHz at the lock point at tt (model bench).
+and 11.8 kHz at 50 MHz at the lock point at tt (model bench).
 
 The LO spur is spur = 20 log10(delta_f / 2 / (2 fm)) plus the loop's transfer at fm, where delta_f is the ring's peak
 deviation for 1 mV of ripple and the divide-by-2 halves it. The check on the ring as it ran from vdd: 3.13 GHz/V
 gives delta_f = 3.13 MHz, 1.565 MHz at the LO, and 20 log10(1.565 MHz / 100 MHz) = -36.1 dBc at 50 MHz before the
-loop's 1.7 dB of peaking. On the fed ring at tt at the lock point: 11.3 kHz gives 5.65 kHz at the LO and
-20 log10(5.65 kHz / 100 MHz) = -85.0 dBc, plus the loop's +0.83 dB, -84.1 dBc; at 10 MHz 56.1 kHz gives
+loop's 1.7 dB of peaking. On the fed ring at tt at the lock point: 11.8 kHz gives 5.9 kHz at the LO and
+20 log10(5.9 kHz / 100 MHz) = -84.6 dBc, plus the loop's +0.83 dB, -83.8 dBc; at 10 MHz 56.1 kHz gives
 20 log10(28.05 kHz / 20 MHz) = -57.1 dBc, less 1.78 dB of suppression, -58.8 dBc. The rows take the worst of vctrl
 0.34 V, the lock point and 0.53 V at every corner. The ring's own noise and the feed's raised the integrated jitter
 from 0.75, 0.93 and 0.62 ps (ring on vdd) to 1.51, 1.34 and 1.61 ps, inside the 5 ps limit; the static phase error
@@ -155,7 +155,7 @@ never locks, because the pump's first kick carries the ring over it; and at tt t
 0 V reads 2.35 counts over the settled preset while vring settles (`signoff/pending`, `logic_runt_on_edge`,
 `logic_divider_half_rate`, `logic_divider_drops_edges` and `logic_first_count_settling`).
 
-The driver's resistive bias is quieter than its fallback mirror by 6.97 dB or more at 1 kHz at every corner and
+The driver's resistive bias is quieter than its fallback mirror by 6.78 dB or more at 1 kHz at every corner and
 crossing (driver bench in the same CI run, schematic, estimate). driver_bias makes the current through its trimmed
 string from a current loop of its own, which irb only starts, and the predriver's 80 nm tail keeps the driver's own
 flicker under the mirror's. The flow bench takes the logic through the kit's stock OpenROAD flow, routed with no
@@ -164,33 +164,34 @@ violation, and times it at the slow and fast corners with a 5 % derate.
 ## CPU time
 
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
-machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 5783bf8, with a copy
-of `../shared` beside it, took 2,791 s (47 minutes) of wall time and 173 CPU-minutes on this 8-core machine, with one
-hand run of the whole transistor loop beside it. CPU time moves by up to 20 minutes between runs with the machine's
-other load; CI on commit 1fe728e took 164 CPU-minutes, and the logic bench's new cases and its fault's rerun add about
-2.5 of the difference. On commit 4bdad15, with the supply step at tt only, CI took 168 CPU-minutes; the step at ss and
-ff would add about 2 and 3 more. The table gives the CPU time of each bench at each corner and crossing and of each
-fault in the run on 5783bf8, as the benches print it (simulator time, without Python; the cp bench's figure, the sum
-of its decks' analysis times, is from the run on 5c9504f). A fault reruns its row's bench at every corner that the
-row names.
+machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 971d80a, with a copy
+of `../shared` beside it, took 2,450 s (41 minutes) of wall time and 167 CPU-minutes on this 8-core machine, with no
+other run beside it. CPU time moves by up to 20 minutes between runs with the machine's other load. CI on commit
+ff0f549 took 186 CPU-minutes, before the supply response's 10 MHz fit went from three cycles to two with both tones
+in one run (INSTRA design failures, CI over its CPU budget with the band sweep). CI steps the supply at tt only; the
+step at ss and ff would add about 2 and 3 minutes. The table gives the CPU time of each bench at each corner and
+crossing and of each fault in the run on 971d80a, as the benches print it (simulator time, without Python; the cp
+bench's figure, the sum of its decks' analysis times, is from the run on 5c9504f). A fault reruns its row's bench at
+every corner that the row names.
 
 | Bench or fault | Share | tt | ss | ff | ss, -40 C, 0.665 V | ff, 125 C, 0.665 V | Runs |
 |---|---|---|---|---|---|---|---|
-| vco | 5 min a corner | 3.3 min | 3.8 min | 4.6 min | | | band table of the fed ring settled on vring, gains and vring's time constant at the preset and the lock point, DC pushing over the supply range, fed checks |
+| vco | 5 min a corner | 3.5 min | 4.0 min | 4.7 min | | | band table of the fed ring settled on vring, gains and vring's time constant at the preset and the lock point, DC pushing over the supply range, fed checks |
 | cp | | 1.0 min | 1.1 min | 1.1 min | | | pump at five vctrl points and 0.6 vdd, PFD pulses, PFD held by its enable |
-| divider | 2 min a corner | 1.0 min | 0.9 min | 1.9 min | | | divider chain at 1.2 and 3.5 GHz at the fed ring's swing |
-| driver | 4 min a run | 1.7 min | 1.9 min | 2.1 min | 1.6 min | 1.9 min | trim bisection, both modes set to 3.0 mA, 32 charge kicks, five nudged runs, .noise at eight phases and one .noise sweep of vtail to 1 GHz in both modes |
-| model | 12 min a corner | 10.2 min | 10.0 min | 12.3 min | | | 32 settled bands, gains, the supply response at three vctrl points, DC pushing, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate with the feed |
-| loop | 30 min a corner | 16.0 min | 14.6 min | 20.3 min | | | band search, gains, the supply response at the lock point, pump, PFD, dividers, filter, trim; the settling run with the logic (with the supply step at tt); two transistor runs with the logic |
-| trim | 2 min a run | 0.7 min | 0.3 min | 0.4 min | 0.2 min | 0.5 min | 20 mismatch samples, two whole-range drifts, code-0 check, sweeps and the decision transients |
-| comparator | 1 min a run | 0.3 min | 0.4 min | 0.3 min | 0.3 min | 0.3 min | code search, 8 decisions with planted offsets |
-| references | 3 min a run | 1.7 min | 2.2 min | 1.3 min | 2.4 min | 1.5 min | supply ramp with the ring's feed, generator step and AC loop break at codes 0, 16 and 20 |
-| logic | 3 min | 2.4 min | | | | | synthesis, reset test, 39 cases in two Icarus processes |
-| flow | 20 min | 11.4 min | | | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
-| fault feed_gate_to_ground | | 10.0 min | 9.8 min | 11.3 min | | | the model bench again, with the feed's gate capacitor tied to vss (10 MHz spur -18.8, -26.7 and -10.9 dBc) |
+| divider | 2 min a corner | 0.9 min | 1.3 min | 1.2 min | | | divider chain at 1.2 and 3.5 GHz at the fed ring's swing |
+| chain | 2 min a run | | | | 1.3 min | 1.1 min | fed ring at bands 0 and 31, band sweep of all 32 bands through the chain |
+| driver | 4 min a run | 1.8 min | 2.2 min | 2.1 min | 1.8 min | 2.3 min | trim bisection, both modes set to 3.0 mA, 32 charge kicks, five nudged runs, .noise at eight phases and one .noise sweep of vtail to 1 GHz in both modes |
+| model | 12 min a corner | 8.6 min | 8.4 min | 10.4 min | | | 32 settled bands, band sweep, gains, the supply response at three vctrl points, pump, PFD, dividers, filter, trim sweep, lock from reset with the RTL, jitter estimate with the feed |
+| loop | 30 min a corner | 17.0 min | 10.2 min | 19.7 min | | | band search, gains, pump, PFD, dividers, filter, trim; at tt the supply response and DC pushing at the lock point and the settling run with the logic and the supply step; at ss and ff the settling run with the supply held; two transistor runs with the logic |
+| trim | 2 min a run | 0.7 min | 0.3 min | 0.4 min | 0.3 min | 0.6 min | 20 mismatch samples, two whole-range drifts, code-0 check, sweeps and the decision transients |
+| comparator | 1 min a run | 0.2 min | 0.3 min | 0.3 min | 0.3 min | 0.3 min | code search, 8 decisions with planted offsets |
+| references | 3 min a run | 1.9 min | 2.6 min | 1.7 min | 3.0 min | 1.7 min | supply ramp with the ring's feed, generator step and AC loop break at codes 0, 16 and 20 |
+| logic | 3 min | 2.3 min | | | | | synthesis, reset test, 39 cases in two Icarus processes |
+| flow | 20 min | 12.0 min | | | | | the logic through ORFS on one thread, routed timing at the slow and fast corners, power at tt |
+| fault feed_gate_to_ground | | 8.6 min | 8.7 min | 10.2 min | | | the model bench again, with the feed's gate capacitor tied to vss (10 MHz spur -18.5, -26.5 and -12.2 dBc) |
 | fault replica_switch_polarity | | 0.1 min | 0.1 min | 0.1 min | | | the trim bench again, which stops at code 0 |
-| fault trim_code_unsettled | | 2.4 min | | | | | the logic bench again, with the unsettled trim |
-| fault flow_period_ns | | 0.3 min | | | | | the flow bench again, which stops after synthesis on the 4 ps clock |
+| fault trim_code_unsettled | | 2.3 min | | | | | the logic bench again, with the unsettled trim |
+| fault flow_period_ns | | 0.4 min | | | | | the flow bench again, which stops after synthesis on the 4 ps clock |
 
 The loop bench's transistor runs at ff use a 3 ps step and its settling run 2.5 ps, because the phase detector's
 devices stop runs at larger steps there.
@@ -201,9 +202,9 @@ The flow bench spends about two thirds of its time in detailed routing.
 The project needs the `signoff` command of this machine, which judges every row of the specification from the
 benches. `signoff run signoff/instra.toml` runs it whole. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending` with its reason, and the Makefile prints that
-list before the run. CI on a fresh clone of commit 5783bf8, with a copy of `../shared` beside it, ended in SIGNOFF
-PASS, with the lock, 52 of 52 rows (the specification's and the project's own), 4 of 4 faults and the goal passed,
-in 2,791 s of wall time and 173 CPU-minutes. `signoff/pending` holds no row of the specification, only the project's
+list before the run. CI on a fresh clone of commit 971d80a, with a copy of `../shared` beside it, ended in SIGNOFF
+PASS, with the lock, 55 of 55 rows (the specification's and the project's own), 4 of 4 faults and the goal passed,
+in 2,450 s of wall time and 167 CPU-minutes. `signoff/pending` holds no row of the specification, only the project's
 own open cases: the reviews' cases not yet built, the bench gaps, the logic bench's four listed misses (a runt with
 fb on refclk's edge, a divider at half rate, a divider that drops edges just over the lock band and the first
 count while vring settles), the fed ring's jitter and the
