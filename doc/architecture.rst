@@ -649,26 +649,28 @@ the diode, vbn's diode and the gate filter in the deck. It moves vring through t
 and vring's 500 pF, and the ring by its gain on vring, so it enters as a frequency noise of the ring below vring's
 pole and is carried to the LO as the ring's own noise is.
 
-The figures below are from the model bench in CI on commit 4bdad15 (schematic, estimate). The budget was set for the
-ring on vdd, and the fed ring exceeds it: the ring on about 0.43 V of vring swings less and is 4 to 7 dB noisier at
-1 MHz, and below the gate filter's 0.8 MHz corner the feed's copy, diode and vbn noise reaches the ring seven times
-over, where the loop suppresses it least at ff (6.6 MHz of bandwidth). Every corner stays inside the 5 ps limit.
+The figures below are from the model bench in CI on a fresh clone of commit 971d80a (schematic, estimate); the free
+ring's line is from CI on commit 4bdad15. The budget was set for the ring on vdd, and the fed ring exceeds it: the
+ring on about 0.43 V of vring swings less and is 4 to 7 dB noisier at 1 MHz, and below the gate filter's 0.8 MHz
+corner the feed's copy, diode and vbn noise reaches the ring seven times over. Every corner stays inside the 5 ps
+limit.
 
 ======================================== ====== ====== ====== ======
 Integrated LO jitter, model estimate     Budget tt     ss     ff
 ======================================== ====== ====== ====== ======
-ring with in-loop peaking, ps            1.8    0.984  1.057  1.100
-ring feed, ps                            0.3    0.880  0.433  2.080
-filter resistor, ps                      0.6    0.500  0.618  0.369
-charge pump, ps                          0.3    0.210  0.279  0.153
-dividers and driver, ps                  0.3    0.088  0.130  0.076
-total, limit 5, ps                       2.0    1.430  1.335  2.388
+ring with in-loop peaking, ps            1.8    1.047  1.063  0.840
+ring feed, ps                            0.3    0.956  0.457  1.280
+filter resistor, ps                      0.6    0.483  0.606  0.470
+charge pump, ps                          0.3    0.205  0.274  0.183
+dividers and driver, ps                  0.3    0.073  0.116  0.058
+total, limit 5, ps                       2.0    1.513  1.340  1.613
 free ring L(1 MHz) from 2 GHz, dBc/Hz    -91    -93.3  -92.1  -94.0
 ======================================== ====== ====== ====== ======
 
 On the ring as it ran from vdd, CI on commit 1899fe6 gave totals of 0.754, 0.934 and 0.619 ps. A reference with
 100 fs of white edge jitter would add 31 to 42 fs in root sum square. ``doc/plots/phase_noise_tt.png`` shows the
-sources at tt with the supply spurs for 1 mV of ripple at 10 and 50 MHz.
+sources at tt with the supply spurs for 1 mV of ripple at 10 and 50 MHz at the lock point (model bench in CI on
+commit 971d80a, estimate, ``scripts/plot_phase_noise.py``).
 
 Settling rule
 -------------

@@ -221,7 +221,8 @@ def chain_count(ring, lo, fb, start, end):
     over the whole record. Each lo period that ends in the window is counted in ring edges (2 when the divide-by-2
     and cml2cmos hold), and each fb half period that ends in the window in lo edges (2 when tspc_div4 holds), so a
     period that spans the window's start still counts whole. Returns the ring period over the window, both lists of
-    counts and the division, ring edges per fb period over the lo periods counted.
+    counts and the division, ring periods per fb period: two fb half periods of the mean lo edges each, of the mean
+    ring edges each.
     """
     ring, lo, fb = _time("ring", ring, 2), _time("lo", lo, 2), _time("fb", fb, 2)
     if not (math.isfinite(start) and math.isfinite(end) and start < end):
@@ -240,7 +241,7 @@ def chain_count(ring, lo, fb, start, end):
         raise ValueError(f"the window {start:.4e} to {end:.4e} s ends {len(lo_counts)} lo periods and "
                          f"{len(fb_counts)} fb half periods, needs one of each")
     return {"period": period, "lo_counts": lo_counts, "fb_counts": fb_counts,
-            "division": 4.0 * float(np.mean(lo_counts))}
+            "division": 2.0 * float(np.mean(lo_counts)) * float(np.mean(fb_counts))}
 
 
 def counts_right(count):

@@ -417,6 +417,7 @@ def test_chain_count_sees_a_lost_fb_edge():
     fb = np.delete(fb, 6)
     count = measure.chain_count(ring, lo, fb, 10e-9, 15e-9)
     assert 4 in count["fb_counts"]
+    assert count["division"] > 8.0
     assert not measure.counts_right(count)
 
 
