@@ -166,7 +166,8 @@ violation, and times it at the slow and fast corners with a 5 % derate.
 The whole of CI must stay under 60 minutes of wall time on 8 cores and under 180 CPU-minutes, because a later
 machine may have 2 cores. `.ci/run` prints both for the whole run. CI on a fresh clone of commit 971d80a, with a copy
 of `../shared` beside it, took 2,450 s (41 minutes) of wall time and 167 CPU-minutes on this 8-core machine, with no
-other run beside it. CPU time moves by up to 20 minutes between runs with the machine's other load. CI on commit
+other run beside it; CI on commit 310a5b8, which changed no bench's runs, took 2,604 s and 179 CPU-minutes, so the
+budget's margin is thin. CPU time moves by up to 20 minutes between runs with the machine's other load. CI on commit
 ff0f549 took 186 CPU-minutes, before the supply response's 10 MHz fit went from three cycles to two with both tones
 in one run (INSTRA design failures, CI over its CPU budget with the band sweep). CI steps the supply at tt only; the
 step at ss and ff would add about 2 and 3 minutes. The table gives the CPU time of each bench at each corner and
